@@ -1,0 +1,1 @@
+"""Ixlo: long-route delay and risk screens on sky130 blocks."""
