@@ -1,0 +1,25 @@
+# Ixlo
+
+Ixlo judges long routes on sky130 blocks. It reduces each net to a pi model, finds the effective capacitance that the driver sees on the driver's own Liberty tables, and reports driver and far-end delay and slew at the two corners ss_n40C_1v60 and ss_100C_1v60. It writes Liberty and SPEF for OpenSTA. Every number comes from Ixlo's own ngspice runs on its own Magic extractions of the kit's cells.
+
+## Set-up and use
+
+You need the sky130A kit under `$PDK_ROOT`, ngspice, Magic, OpenSTA (`sta`), Yosys, Python 3.11 and the sign-off command `signoff`, which the project needs as its sign-off tool. Two commands do everything:
+
+| Command | What it does |
+|---|---|
+| `make run` | extracts the drivers, characterises them, analyses the routes in nets/default.toml at both corners and writes build/report/ |
+| `make test` | builds the CI sample (inv_2 and buf_8 characterised afresh), runs every unit test, then `signoff run signoff/ixlo.toml` |
+
+Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed stands on signoff/pending, the list of what is not met or not built yet.
+
+Other targets are `make lib`, which characterises every driver at both corners and rewrites the committed lib/ixlo_CORNER.lib, and `make bench`, which times Ixlo's analysis of the unseen routes against direct ngspice runs of the same routes.
+
+## Documents
+
+| File | Content |
+|---|---|
+| doc/guide.rst | user guide: commands, inputs and outputs |
+| doc/methods.rst | characterisation, reduction and delay methods, with measured figures and the runs that made them |
+| doc/design_review.rst | the review of the design, with the test or run that covers each finding |
+| signoff/pending | what is not met or not built yet |
