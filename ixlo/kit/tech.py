@@ -1,5 +1,7 @@
 """Magic tech file reader."""
 
+import functools
+import os
 import re
 from dataclasses import dataclass
 
@@ -273,6 +275,20 @@ def metal(layer, style=DEFAULT_STYLE, path=None):
     if layer not in METAL_LAYERS:
         raise KitError(f"unknown metal layer {layer!r}; Ixlo reads {', '.join(METAL_LAYERS)}")
     path = tech_file() if path is None else path
+    return _metal(layer, style, str(path), *_stamp(path))
+
+
+def _stamp(path):
+    """Modification time and size, so that a changed file is read again."""
+    try:
+        status = os.stat(path)
+    except OSError:
+        raise KitError(f"{path}: kit file not found") from None
+    return status.st_mtime_ns, status.st_size
+
+
+@functools.lru_cache(maxsize=64)
+def _metal(layer, style, path, mtime_ns, size):
     magic_type, plane = METAL_LAYERS[layer]
     values = extract_values(path, style, magic_type, plane)
     sidewall_cap, sidewall_offset = values["defaultsidewall"]

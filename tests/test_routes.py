@@ -1,0 +1,242 @@
+"""Route file reader."""
+
+import math
+import re
+
+import pytest
+
+from ixlo.kit import metal
+from ixlo.nets.routes import LAYERS, RouteError, load_routes, width
+from ixlo.paths import ROOT
+
+FIRST = """\
+[[route]]
+name = "first"
+set = "fit"
+layer = "met2"
+width_um = "min"
+length_um = 100
+load_ff = 10
+"""
+
+SECOND = {
+    "name": '"second"',
+    "set": '"unseen"',
+    "layer": '"met3"',
+    "width_um": "0.9",
+    "length_um": "600",
+    "load_ff": "30",
+}
+
+
+def write(tmp_path, file_name="routes.toml", **changes):
+    """A file of two routes, the second changed as given; None drops a key."""
+    table = dict(SECOND)
+    table.update(changes)
+    lines = [f"{key} = {value}" for key, value in table.items() if value is not None]
+    path = tmp_path / file_name
+    path.write_text(FIRST + "\n[[route]]\n" + "\n".join(lines) + "\n")
+    return path
+
+
+def refused(path, *words):
+    """Load the file, expect a RouteError naming the file, and return its message."""
+    with pytest.raises(RouteError) as caught:
+        load_routes(path)
+    message = str(caught.value)
+    print(f"refused: {message}")
+    assert str(path) in message
+    for word in words:
+        assert word in message
+    return message
+
+
+# Design route file
+
+def test_default_routes_load():
+    routes = load_routes("nets/default.toml")
+    print(f"{len(routes)} routes in nets/default.toml")
+    counts = {}
+    for route in routes:
+        counts[route.set] = counts.get(route.set, 0) + 1
+    assert counts == {"fit": 24, "unseen": 9, "asymmetric": 1, "resistive": 6}
+    assert len({route.name for route in routes}) == len(routes)
+
+
+def test_default_glob_matches_default_file():
+    by_glob = {route.name for route in load_routes("nets/*.toml")}
+    by_path = {route.name for route in load_routes(ROOT / "nets" / "default.toml")}
+    assert by_path <= by_glob
+
+
+def test_default_wide_routes_are_three_times_minimum():
+    for route in load_routes("nets/default.toml"):
+        if route.width_um != "min":
+            assert math.isclose(route.width_um, 3 * metal(route.layer).min_width, rel_tol=1e-9), route.name
+
+
+def test_fit_set_spans_lengths_layers_and_widths():
+    fit = [route for route in load_routes("nets/default.toml") if route.set == "fit"]
+    assert {route.layer for route in fit} == set(LAYERS)
+    assert {route.length_um for route in fit} == {50, 200, 1000, 3000}
+    assert {route.load_ff for route in fit} == {10}
+    for layer in LAYERS:
+        widths = {width(route) for route in fit if route.layer == layer}
+        assert len(widths) == 2
+
+
+# Width resolution
+
+def test_min_width_comes_from_kit(tmp_path):
+    first, second = load_routes(write(tmp_path))
+    assert width(first) == metal("met2").min_width
+    assert width(second) == 0.9
+
+
+def test_width_at_minimum_is_accepted(tmp_path):
+    least = metal("met3").min_width
+    (_, route) = load_routes(write(tmp_path, width_um=repr(least)))
+    assert width(route) == least
+
+
+def test_width_just_below_minimum_is_refused(tmp_path):
+    least = metal("met3").min_width
+    refused(write(tmp_path, width_um=repr(least - 1e-5)), "second", "minimum width")
+
+
+def test_width_zero_and_negative_are_refused(tmp_path):
+    refused(write(tmp_path, width_um="0"), "width_um must be positive")
+    refused(write(tmp_path, width_um="-0.9"), "width_um must be positive")
+
+
+def test_width_word_other_than_min_is_refused(tmp_path):
+    refused(write(tmp_path, width_um='"minimum"'), "width_um")
+
+
+# Length and load limits
+
+def test_length_just_above_zero_is_accepted(tmp_path):
+    (_, route) = load_routes(write(tmp_path, length_um="1e-6"))
+    assert route.length_um == 1e-6
+
+
+def test_length_zero_and_negative_are_refused(tmp_path):
+    refused(write(tmp_path, length_um="0"), "length_um must be positive")
+    refused(write(tmp_path, length_um="-1e-6"), "length_um must be positive")
+
+
+def test_zero_load_is_accepted(tmp_path):
+    (_, route) = load_routes(write(tmp_path, load_ff="0"))
+    assert route.load_ff == 0
+
+
+def test_load_just_below_zero_is_refused(tmp_path):
+    refused(write(tmp_path, load_ff="-1e-9"), "load_ff must not be negative")
+
+
+def test_garbled_numbers_are_refused(tmp_path):
+    refused(write(tmp_path, length_um='"600"'), "length_um must be a number")
+    refused(write(tmp_path, load_ff="true"), "load_ff must be a number")
+    refused(write(tmp_path, length_um="nan"), "length_um must be finite")
+    refused(write(tmp_path, load_ff="inf"), "load_ff must be finite")
+
+
+# Names, sets and layers
+
+def test_unknown_set_is_refused(tmp_path):
+    refused(write(tmp_path, set='"fitted"'), "unknown set 'fitted'")
+
+
+def test_unknown_layers_are_refused(tmp_path):
+    refused(write(tmp_path, layer='"met1"'), "unknown layer 'met1'")
+    refused(write(tmp_path, layer='"met5"'), "unknown layer 'met5'")
+
+
+def test_bad_names_are_refused(tmp_path):
+    refused(write(tmp_path, name='"2nd"'), "name must be")
+    refused(write(tmp_path, name='"sec-ond"'), "name must be")
+
+
+def test_duplicate_name_in_one_file_is_refused(tmp_path):
+    message = refused(write(tmp_path, name='"first"'), "duplicate name")
+    assert f"{tmp_path / 'routes.toml'}:1" in message
+
+
+def test_duplicate_name_across_files_is_refused(tmp_path):
+    write(tmp_path, "a.toml")
+    write(tmp_path, "b.toml", name='"other"')
+    with pytest.raises(RouteError, match="duplicate name") as caught:
+        load_routes(tmp_path / "*.toml")
+    assert "a.toml" in str(caught.value) and "b.toml" in str(caught.value)
+
+
+# Keys
+
+def test_every_missing_key_is_refused(tmp_path):
+    for key in SECOND:
+        refused(write(tmp_path, **{key: None}), f"missing key {key!r}")
+
+
+def test_unknown_key_is_refused(tmp_path):
+    refused(write(tmp_path, spacing_um="0.3"), "unknown key 'spacing_um'")
+
+
+def test_unknown_top_level_key_is_refused(tmp_path):
+    path = tmp_path / "routes.toml"
+    path.write_text("corner = 'ss_100C_1v60'\n" + FIRST)
+    refused(path, "unknown top-level key 'corner'")
+
+
+def test_error_names_line_of_route(tmp_path):
+    path = write(tmp_path, layer='"met1"')
+    header = FIRST.count("\n") + 2
+    assert path.read_text().splitlines()[header - 1] == "[[route]]"
+    message = refused(path)
+    assert f"{path}:{header}: route 'second'" in message
+
+
+# Drivers
+
+def test_drivers_are_read(tmp_path):
+    (first, second) = load_routes(write(tmp_path, drivers='["buf_4", "inv_8"]'))
+    assert first.drivers is None
+    assert second.drivers == ("buf_4", "inv_8")
+
+
+def test_bad_driver_lists_are_refused(tmp_path):
+    refused(write(tmp_path, drivers="[]"), "drivers must be a non-empty list")
+    refused(write(tmp_path, drivers='"buf_4"'), "drivers must be a non-empty list")
+    refused(write(tmp_path, drivers='["buf_4", "buf_4"]'), "listed twice")
+    refused(write(tmp_path, drivers='["buf 4"]'), "not a cell name")
+
+
+# Files
+
+def test_glob_matching_no_file_is_refused(tmp_path):
+    with pytest.raises(RouteError, match="no route file matches"):
+        load_routes(tmp_path / "*.nothing")
+
+
+def test_missing_file_is_refused(tmp_path):
+    with pytest.raises(RouteError, match=re.escape(str(tmp_path / "absent.toml"))):
+        load_routes(tmp_path / "absent.toml")
+
+
+def test_garbled_toml_names_file_and_line(tmp_path):
+    path = tmp_path / "routes.toml"
+    path.write_text(FIRST + "\n[[route]]\nname = \"second\nset = \"fit\"\n")
+    message = refused(path, "not valid TOML")
+    assert "line 10" in message
+
+
+def test_file_without_routes_is_refused(tmp_path):
+    path = tmp_path / "routes.toml"
+    path.write_text("# no routes here\n")
+    refused(path, "no [[route]] table")
+
+
+def test_inline_route_tables_are_refused(tmp_path):
+    path = tmp_path / "routes.toml"
+    path.write_text('route = [{name = "a", set = "fit", layer = "met2", width_um = "min", '
+                    "length_um = 10, load_ff = 0}]\n")
+    refused(path, "[[route]] header")
