@@ -1,0 +1,753 @@
+"""Driver characterisation."""
+
+import argparse
+import bisect
+import hashlib
+import json
+import multiprocessing
+import os
+import sys
+import time
+from dataclasses import dataclass, field
+
+from ixlo.cells.drivers import POWER_PINS, driver as driver_named
+from ixlo.corners import corner as corner_named
+from ixlo.kit import KitError, cell_area, liberty_header
+from ixlo.paths import BUILD, ROOT
+from ixlo.spice import SpiceError, measures, model_lines, ngspice_version, render, run, subckt_ports
+
+# Grid
+SLEW_FIRST = 0.005
+SLEW_LAST = 5.0
+LOAD_FIRST = 0.0005
+AXIS_POINTS = 8
+AXIS_LIMIT = 15
+MAX_CAPACITANCE_MARGIN = 3.5
+
+# Refinement limits
+RELATIVE_LIMIT = 0.025
+ABSOLUTE_LIMIT = 0.001
+
+# Maximum capacitance search
+SEARCH_LOADS = (0.01, 0.05)
+SEARCH_TOLERANCE = 0.001
+SEARCH_ROUNDS = 8
+
+# Transient settings
+SETTLE_FRACTION = 0.01
+SETTLE_FACTOR = 8.0
+STEP_DIVISOR = 50.0
+EDGE_START = 0.02
+EDGE_MARGIN = 0.02
+OPTIONS = "reltol=1e-4 abstol=1e-13 vntol=1e-7 chgtol=1e-16 noinit"
+
+# Window estimate before any run of the cell: a slow 20 kOhm driver
+PROBE_INTRINSIC = 0.5
+PROBE_SLOPE = 30.0
+
+TIMING_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+EDGES = ("rise", "fall")
+
+
+class CharacterisationError(RuntimeError):
+    pass
+
+
+@dataclass(frozen=True)
+class Thresholds:
+    input_rise: float
+    input_fall: float
+    output_rise: float
+    output_fall: float
+    lower_rise: float
+    upper_rise: float
+    lower_fall: float
+    upper_fall: float
+    max_transition: float
+
+    def ramp(self, slew, edge):
+        """The 0-100% time of a straight ramp whose slew measure equals slew."""
+        if edge == "rise":
+            return slew / (self.upper_rise - self.lower_rise)
+        return slew / (self.upper_fall - self.lower_fall)
+
+
+@dataclass
+class Estimate:
+    """Output transition estimate, intrinsic plus slope times load, per input slew (ns, pF)."""
+
+    slews: list = field(default_factory=list)
+    intrinsic: list = field(default_factory=list)
+    slope: list = field(default_factory=list)
+
+    def transition(self, slew, load):
+        if not self.slews:
+            return PROBE_INTRINSIC + PROBE_SLOPE * load
+
+        # Take the larger estimate of the two neighbouring slews
+        position = bisect.bisect_left(self.slews, slew)
+        neighbours = {min(position, len(self.slews) - 1), max(position - 1, 0)}
+        return max(self.intrinsic[k] + self.slope[k] * load for k in neighbours)
+
+
+@dataclass
+class PointResult:
+    delay: dict
+    transition: dict
+    energy: dict
+    input_capacitance: dict
+
+
+@dataclass
+class Job:
+    cell: str
+    corner: str
+    net_capacitance: float
+
+
+def log(message):
+    print(f"[characterize {time.strftime('%H:%M:%S')}] {message}", flush=True)
+
+
+def unit_text(unit):
+    """A Liberty unit as lower-case text without blanks, such as 1ns or 1pf."""
+    if isinstance(unit, (tuple, list)) and len(unit) == 2:
+        scale, name = unit
+        return f"{float(scale):g}{str(name).strip().lower()}"
+    return str(unit).replace('"', "").replace(" ", "").lower()
+
+
+def thresholds(corner_name, vdd, temp):
+    """Measurement thresholds from the kit Liberty header, as fractions."""
+    header = liberty_header(corner_name)
+    source = f"kit Liberty header of {corner_name}"
+
+    def number(key):
+        try:
+            return float(header[key])
+        except KeyError:
+            raise CharacterisationError(f"{source}: no {key}") from None
+        except (TypeError, ValueError):
+            raise CharacterisationError(f"{source}: {key} = {header[key]!r} is not a number") from None
+
+    # Refuse headers whose conventions the tables would not follow
+    if number("slew_derate_from_library") != 1.0:
+        raise CharacterisationError(f"{source}: slew_derate_from_library is not 1.0")
+    if abs(number("nom_voltage") - vdd) > 1e-9:
+        raise CharacterisationError(f"{source}: nom_voltage {number('nom_voltage')} differs from the corner's {vdd}")
+    if abs(number("nom_temperature") - temp) > 1e-9:
+        raise CharacterisationError(f"{source}: nom_temperature {number('nom_temperature')} differs from the corner's {temp}")
+    if unit_text(header.get("time_unit")) != "1ns":
+        raise CharacterisationError(f"{source}: time_unit {header.get('time_unit')!r} is not 1ns")
+    if unit_text(header.get("capacitive_load_unit")) != "1pf":
+        raise CharacterisationError(f"{source}: capacitive_load_unit {header.get('capacitive_load_unit')!r} is not 1 pF")
+    if unit_text(header.get("leakage_power_unit")) != "1nw":
+        raise CharacterisationError(f"{source}: leakage_power_unit {header.get('leakage_power_unit')!r} is not 1 nW")
+
+    return Thresholds(
+        input_rise=number("input_threshold_pct_rise") / 100,
+        input_fall=number("input_threshold_pct_fall") / 100,
+        output_rise=number("output_threshold_pct_rise") / 100,
+        output_fall=number("output_threshold_pct_fall") / 100,
+        lower_rise=number("slew_lower_threshold_pct_rise") / 100,
+        upper_rise=number("slew_upper_threshold_pct_rise") / 100,
+        lower_fall=number("slew_lower_threshold_pct_fall") / 100,
+        upper_fall=number("slew_upper_threshold_pct_fall") / 100,
+        max_transition=number("default_max_transition"),
+    )
+
+
+# Grid and refinement
+
+def geometric_axis(first, last, count):
+    """count points from first to last with a constant ratio, end points exact."""
+    if count < 2 or not 0 < first < last:
+        raise ValueError(f"geometric axis needs 0 < first < last and two points or more, got {first}, {last}, {count}")
+    if count > AXIS_LIMIT:
+        raise ValueError(f"an axis holds at most {AXIS_LIMIT} points, asked for {count}")
+    ratio = (last / first) ** (1 / (count - 1))
+    points = [first * ratio**k for k in range(count)]
+    points[-1] = last
+    return points
+
+
+def midpoint(low, high):
+    return (low + high) / 2
+
+
+def bilinear(index_1, index_2, values, x, y):
+    """Bilinear value of a row-major table inside its grid."""
+    if not (index_1[0] <= x <= index_1[-1] and index_2[0] <= y <= index_2[-1]):
+        raise ValueError(f"({x}, {y}) lies outside the table")
+    i = min(max(bisect.bisect_right(index_1, x) - 1, 0), len(index_1) - 2)
+    j = min(max(bisect.bisect_right(index_2, y) - 1, 0), len(index_2) - 2)
+    u = (x - index_1[i]) / (index_1[i + 1] - index_1[i])
+    v = (y - index_2[j]) / (index_2[j + 1] - index_2[j])
+    return (
+        values[i][j] * (1 - u) * (1 - v)
+        + values[i + 1][j] * u * (1 - v)
+        + values[i][j + 1] * (1 - u) * v
+        + values[i + 1][j + 1] * u * v
+    )
+
+
+def midpoint_error(simulated, interpolated):
+    """The miss of an interpolated value, its limit (the larger of 2.5% and 1 ps) and whether it exceeds it."""
+    error = abs(simulated - interpolated)
+    limit = max(RELATIVE_LIMIT * abs(simulated), ABSOLUTE_LIMIT)
+    return error, limit, error > limit
+
+
+def midpoint_runs(index_1, index_2):
+    """Midpoints of every interval of each axis, taken at the other axis' own points."""
+    along_1 = [(midpoint(index_1[i], index_1[i + 1]), y, 1, i) for i in range(len(index_1) - 1) for y in index_2]
+    along_2 = [(x, midpoint(index_2[j], index_2[j + 1]), 2, j) for j in range(len(index_2) - 1) for x in index_1]
+    return along_1 + along_2
+
+
+def table_of(results, index_1, index_2, name):
+    return [[table_value(results[(x, y)], name) for y in index_2] for x in index_1]
+
+
+def table_value(result, name):
+    if name == "cell_rise":
+        return result.delay["rise"]
+    if name == "cell_fall":
+        return result.delay["fall"]
+    if name == "rise_transition":
+        return result.transition["rise"]
+    if name == "fall_transition":
+        return result.transition["fall"]
+    raise KeyError(name)
+
+
+def refinement_misses(results, index_1, index_2):
+    """Test every midpoint against the bilinear value of the grid.
+
+    A midpoint along one axis sits on a grid line of the other axis, where the
+    bilinear value depends on that one axis alone, so each miss is charged to
+    the interval it splits.
+    """
+    misses = {1: {}, 2: {}}
+    worst = {}
+    tables = {name: table_of(results, index_1, index_2, name) for name in TIMING_TABLES}
+    for x, y, axis, interval in midpoint_runs(index_1, index_2):
+        for name in TIMING_TABLES:
+            simulated = table_value(results[(x, y)], name)
+            interpolated = bilinear(index_1, index_2, tables[name], x, y)
+            error, limit, missed = midpoint_error(simulated, interpolated)
+            if name not in worst or error / limit > worst[name]["error"] / worst[name]["limit"]:
+                worst[name] = {"error": error, "limit": limit, "simulated": simulated, "index_1": x, "index_2": y}
+            if missed:
+                misses[axis][interval] = max(misses[axis].get(interval, 0.0), error)
+    return misses, worst
+
+
+def split_axis(index, misses):
+    """Add the midpoints of the missed intervals, worst first, up to the axis limit."""
+    room = AXIS_LIMIT - len(index)
+    chosen = sorted(misses, key=lambda interval: (-misses[interval], interval))[: max(room, 0)]
+    added = [midpoint(index[i], index[i + 1]) for i in chosen]
+    return sorted(index + added), len(chosen) < len(misses)
+
+
+# Decks
+
+def connections(ports, driver, netlist):
+    """The deck node of each port in the .subckt order: supplies by name, signals by lower-case pin."""
+    nodes = []
+    for port in ports:
+        if port in POWER_PINS:
+            nodes.append(POWER_PINS[port])
+        elif port in driver.inputs or port in driver.functions():
+            nodes.append(port.lower())
+        else:
+            raise CharacterisationError(f"{netlist}: port {port} of {driver.full_name} has no connection")
+    missing = set(POWER_PINS) | set(driver.inputs) | set(driver.functions())
+    missing -= set(ports)
+    if missing:
+        raise CharacterisationError(f"{netlist}: .subckt {driver.full_name} lacks ports {', '.join(sorted(missing))}")
+    return nodes
+
+
+def check_settled(value, rail, vdd, where):
+    """Raise unless the output lies within 1% of vdd of its rail."""
+    if abs(value - rail) > SETTLE_FRACTION * vdd:
+        raise CharacterisationError(f"{where}: output did not settle, {value:.6g} V against a rail of {rail:g} V")
+
+
+def internal_energy(supplied, leakage_before, leakage_after, window, load, vdd, output_edge):
+    """Internal energy of one edge (pJ).
+
+    This is the energy drawn from the supply over the edge window, less the
+    mean leakage of the states before and after the edge over the window, less
+    the load's C*V^2 where the output rises. Units are pJ, nW, ns, pF and V.
+    """
+    energy = supplied - (leakage_before + leakage_after) / 2 * window * 1e-6
+    if output_edge == "rise":
+        energy -= load * vdd**2
+    return energy
+
+
+def seconds(ns):
+    return f"{ns * 1e-9:.9g}"
+
+
+def farads(pf):
+    return f"{pf * 1e-12:.9g}"
+
+
+class Bench:
+    """One arc of one cell at one corner, with the decks that measure it."""
+
+    def __init__(self, job, arc=None):
+        self.driver = driver_named(job.cell)
+        self.corner = corner_named(job.corner)
+        self.arc = arc if arc is not None else self.driver.arcs[0]
+        self.vdd = self.corner.vdd
+        self.thresholds = thresholds(self.corner.name, self.vdd, self.corner.temp)
+        self.estimate = Estimate()
+        self.netlist = self.driver.netlist
+        if not self.netlist.is_file():
+            raise CharacterisationError(f"{self.netlist}: extracted netlist not found")
+        self.ports = subckt_ports(self.netlist, self.driver.full_name)
+        self.leakage = None
+
+    def input_source_lines(self):
+        lines = []
+        side = dict(self.arc.side_inputs)
+        for pin in self.driver.inputs:
+            node = pin.lower()
+            if pin == self.arc.related_pin:
+                lines.append(f"Vin_{node} {node} 0 dc 0 pulse(0 {self.vdd:g} 1e-9 1e-10 1e-10 1e-9 1e-8)")
+            else:
+                lines.append(f"Vin_{node} {node} 0 dc {side[pin] * self.vdd:g}")
+        return lines
+
+    def leakage_steps(self):
+        steps = []
+        for k, (_, levels) in enumerate(self.driver.input_states()):
+            for pin, level in levels.items():
+                steps.append(f"alter vin_{pin.lower()} dc={level * self.vdd:g}")
+            steps += ["op", f"let leak{k} = -i(vvdd)*{self.vdd:g}", f"print leak{k}"]
+
+        # Put the inputs back to the transient's starting levels
+        side = dict(self.arc.side_inputs)
+        for pin in self.driver.inputs:
+            level = 0 if pin == self.arc.related_pin else side[pin]
+            steps.append(f"alter vin_{pin.lower()} dc={level * self.vdd:g}")
+        return steps
+
+    def timing(self, slew, load):
+        """Edge times of one point (ns): start of each edge, stop time and step limit."""
+        ramp_rise = self.thresholds.ramp(slew, "rise")
+        ramp_fall = self.thresholds.ramp(slew, "fall")
+        transition = self.estimate.transition(slew, load)
+        window_rise = ramp_rise + SETTLE_FACTOR * transition + EDGE_MARGIN
+        window_fall = ramp_fall + SETTLE_FACTOR * transition + EDGE_MARGIN
+        first = EDGE_START
+        second = first + window_rise
+        stop = second + window_fall
+
+        # Limit the step by the output transition alone. The ramp corners are
+        # breakpoints, and a step of ramp/200 moved no delay or transition by more
+        # than 0.15% in a comparison run on buf_8, at five to ten times the cost.
+        step = transition / STEP_DIVISOR
+        return {"ramp_rise": ramp_rise, "ramp_fall": ramp_fall, "first": first, "second": second,
+                "stop": stop, "step": step}
+
+    def point_steps(self, k, slew, load):
+        edge_times = self.timing(slew, load)
+        t = self.thresholds
+        vdd = self.vdd
+        source = f"vin_{self.arc.related_pin.lower()}"
+        node_in = self.arc.related_pin.lower()
+        node_out = self.arc.pin.lower()
+        rises = self.arc.output_rises_with_input()
+        width = edge_times["second"] - edge_times["first"] - edge_times["ramp_rise"]
+        steps = [
+            f"alter cload {farads(load)}",
+            f"alter @{source}[pulse] = [ 0 {vdd:g} {seconds(edge_times['first'])} {seconds(edge_times['ramp_rise'])}"
+            f" {seconds(edge_times['ramp_fall'])} {seconds(width)} {seconds(4 * edge_times['stop'])} ]",
+            f"tran {seconds(edge_times['step'])} {seconds(edge_times['stop'])} 0 {seconds(edge_times['step'])}",
+        ]
+
+        # Delay and transition of each input edge
+        for input_edge in EDGES:
+            output_edge = input_edge if rises else ("fall" if input_edge == "rise" else "rise")
+            trigger = t.input_rise if input_edge == "rise" else t.input_fall
+            target = t.output_rise if output_edge == "rise" else t.output_fall
+            steps.append(
+                f"meas tran p{k}_delay_{output_edge} trig v({node_in}) val={trigger * vdd:.9g} {input_edge}=1"
+                f" targ v({node_out}) val={target * vdd:.9g} {output_edge}=1"
+            )
+            if output_edge == "rise":
+                low, high = t.lower_rise * vdd, t.upper_rise * vdd
+                steps.append(
+                    f"meas tran p{k}_transition_rise trig v({node_out}) val={low:.9g} rise=1"
+                    f" targ v({node_out}) val={high:.9g} rise=1"
+                )
+            else:
+                low, high = t.lower_fall * vdd, t.upper_fall * vdd
+                steps.append(
+                    f"meas tran p{k}_transition_fall trig v({node_out}) val={high:.9g} fall=1"
+                    f" targ v({node_out}) val={low:.9g} fall=1"
+                )
+
+        # Settling and supply charge over each edge window, input charge over each ramp
+        windows = {"rise": (edge_times["first"], edge_times["second"]),
+                   "fall": (edge_times["second"], edge_times["stop"])}
+        for input_edge, (start, end) in windows.items():
+            ramp_end = start + edge_times[f"ramp_{input_edge}"]
+            steps += [
+                f"meas tran p{k}_settled_{input_edge} find v({node_out}) at={seconds(end - edge_times['step'])}",
+                f"meas tran p{k}_supply_{input_edge} integ i(vvdd) from={seconds(start)} to={seconds(end)}",
+                f"meas tran p{k}_input_{input_edge} integ i({source}) from={seconds(start)} to={seconds(ramp_end)}",
+            ]
+        return steps
+
+    def deck(self, points):
+        ports = " ".join(connections(self.ports, self.driver, self.netlist))
+        steps = self.leakage_steps()
+        for k, (slew, load) in enumerate(points):
+            steps += self.point_steps(k, slew, load)
+        return render(
+            "characterize",
+            cell=self.driver.full_name,
+            corner=self.corner.name,
+            related_pin=self.arc.related_pin,
+            pin=self.arc.pin,
+            models="\n".join(model_lines(self.corner)),
+            netlist=str(self.netlist),
+            options=OPTIONS,
+            inputs="\n".join(self.input_source_lines()),
+            ports=ports,
+            pin_node=self.arc.pin.lower(),
+            steps="\n".join(steps),
+        )
+
+    @property
+    def label(self):
+        return f"{self.driver.name} {self.corner.name} {self.arc.related_pin}->{self.arc.pin}"
+
+    def run_name(self, tag):
+        arc = f"{self.arc.related_pin}{self.arc.pin}"
+        return f"char_{self.driver.name}_{self.corner.name}_{arc}_{tag}"
+
+    def simulate(self, points, tag):
+        """Run the points in one batch and return their results, keyed by (slew, load)."""
+        points = list(points)
+        if not points:
+            return {}
+        name = self.run_name(tag)
+        folder = BUILD / "runs" / name
+        text = self.deck(points)
+        values = measures(run(text, name, netlists=[self.netlist]), source=f"{folder}/deck.log")
+
+        def value(key):
+            try:
+                return values[key]
+            except KeyError:
+                raise CharacterisationError(f"{folder}/deck.log: no value for {key}") from None
+
+        leakage = {}
+        for k, (when, _) in enumerate(self.driver.input_states()):
+            leakage[when] = value(f"leak{k}") * 1e9
+        self.leakage = leakage
+
+        results = {}
+        rises = self.arc.output_rises_with_input()
+        for k, (slew, load) in enumerate(points):
+            edge_times = self.timing(slew, load)
+            windows = {"rise": edge_times["second"] - edge_times["first"],
+                       "fall": edge_times["stop"] - edge_times["second"]}
+
+            # Check that the output reached its rail before the next edge and at the end
+            for input_edge in EDGES:
+                rail = self.vdd if (input_edge == "rise") == rises else 0.0
+                check_settled(value(f"p{k}_settled_{input_edge}"), rail, self.vdd,
+                              f"{folder}, point {k} (slew {slew:.6g} ns, load {load:.6g} pF), input {input_edge}")
+
+            delay = {edge: value(f"p{k}_delay_{edge}") * 1e9 for edge in EDGES}
+            transition = {edge: value(f"p{k}_transition_{edge}") * 1e9 for edge in EDGES}
+            input_capacitance = {edge: abs(value(f"p{k}_input_{edge}")) / self.vdd * 1e12 for edge in EDGES}
+            energy = {}
+            for input_edge in EDGES:
+                output_edge = input_edge if rises else ("fall" if input_edge == "rise" else "rise")
+                supplied = -value(f"p{k}_supply_{input_edge}") * self.vdd * 1e12
+                before = leakage[self.state_when(0 if input_edge == "rise" else 1)]
+                after = leakage[self.state_when(1 if input_edge == "rise" else 0)]
+                energy[output_edge] = internal_energy(supplied, before, after, windows[input_edge], load, self.vdd,
+                                                      output_edge)
+            results[(slew, load)] = PointResult(delay, transition, energy, input_capacitance)
+        return results
+
+    def state_when(self, level):
+        levels = dict(self.arc.side_inputs)
+        levels[self.arc.related_pin] = level
+        for when, state in self.driver.input_states():
+            if state == levels:
+                return when
+        raise CharacterisationError(f"{self.driver.full_name}: no input state {levels}")
+
+
+# Maximum capacitance
+
+def worst_transition(results, load, slews):
+    return max(max(results[(s, load)].transition.values()) for s in slews)
+
+
+def fit_estimate(bench, results, slews, low, high):
+    """Fit intrinsic and slope per slew from the worst edge at two loads."""
+    estimate = Estimate(slews=list(slews))
+    for s in slews:
+        t_low = max(results[(s, low)].transition.values())
+        t_high = max(results[(s, high)].transition.values())
+        slope = max((t_high - t_low) / (high - low), 0.0)
+
+        # Keep 10 ps of intrinsic transition so that windows at the smallest loads still cover the edge
+        estimate.intrinsic.append(max(t_low - slope * low, 0.0) + 0.01)
+        estimate.slope.append(slope)
+    bench.estimate = estimate
+
+
+def find_max_capacitance(bench, slews):
+    """The load at which the slowest output transition reaches default_max_transition."""
+    target = bench.thresholds.max_transition
+    low, high = SEARCH_LOADS
+    results = bench.simulate([(s, c) for c in (low, high) for s in slews], "search1")
+    fit_estimate(bench, results, slews, low, high)
+    history = [(low, worst_transition(results, low, slews)), (high, worst_transition(results, high, slews))]
+    log(f"{bench.label}: worst transition {history[0][1]:.4g} ns at {low} pF, "
+        f"{history[1][1]:.4g} ns at {high} pF")
+
+    for round_number in range(2, SEARCH_ROUNDS + 1):
+        # Step along the secant of the last two loads
+        (c0, t0), (c1, t1) = history[-2], history[-1]
+        if t1 == t0:
+            raise CharacterisationError(f"{bench.label}: transition does not change with load")
+        load = c1 + (target - t1) * (c1 - c0) / (t1 - t0)
+        if load <= 0:
+            raise CharacterisationError(f"{bench.label}: secant step gave a load of {load} pF")
+
+        results.update(bench.simulate([(s, load) for s in slews], f"search{round_number}"))
+        worst = worst_transition(results, load, slews)
+        history.append((load, worst))
+        log(f"{bench.label}: round {round_number}, worst transition {worst:.5g} ns at {load:.6g} pF")
+        if abs(worst - target) <= SEARCH_TOLERANCE * target:
+            fit_estimate(bench, results, slews, low, load)
+            return load
+    raise CharacterisationError(
+        f"{bench.label}: max_capacitance not found within {SEARCH_ROUNDS} rounds: {history}"
+    )
+
+
+# Characterisation of one cell at one corner
+
+@dataclass
+class ArcResult:
+    bench: object
+    slews: list
+    loads: list
+    results: dict
+    rounds: int
+    converged: bool
+    worst: dict
+
+
+def characterize_arc(bench, slews, loads):
+    """Main grid and refinement rounds of one arc."""
+    name = bench.label
+
+    # Main grid with leakage
+    results = bench.simulate([(s, c) for s in slews for c in loads], "grid")
+    log(f"{name}: main grid {len(slews)}x{len(loads)} done")
+
+    # Refinement rounds
+    round_number = 0
+    while True:
+        round_number += 1
+        needed = [(s, c) for s in slews for c in loads if (s, c) not in results]
+        needed += [(x, y) for x, y, _, _ in midpoint_runs(slews, loads) if (x, y) not in results]
+        results.update(bench.simulate(list(dict.fromkeys(needed)), f"refine{round_number}"))
+        misses, worst = refinement_misses(results, slews, loads)
+        log(f"{name}: refinement round {round_number}, grid {len(slews)}x{len(loads)}, "
+            f"{len(needed)} runs, {len(misses[1])} slew and {len(misses[2])} load intervals miss")
+        if not misses[1] and not misses[2]:
+            return ArcResult(bench, slews, loads, results, round_number, True, worst)
+
+        # Stop when neither axis has room for the missed intervals
+        new_slews, _ = split_axis(slews, misses[1])
+        new_loads, _ = split_axis(loads, misses[2])
+        if new_slews == slews and new_loads == loads:
+            return ArcResult(bench, slews, loads, results, round_number, False, worst)
+        slews, loads = new_slews, new_loads
+
+
+def characterize(job):
+    """Characterise one cell at one corner and write build/char/CELL/CORNER.json."""
+    started = time.time()
+    log(f"start {job.cell} {job.corner}")
+    driver = driver_named(job.cell)
+    benches = [Bench(job, arc) for arc in driver.arcs]
+    slews = geometric_axis(SLEW_FIRST, SLEW_LAST, AXIS_POINTS)
+
+    # Maximum capacitance over every arc, and the load axis
+    max_capacitance = min(find_max_capacitance(bench, slews) for bench in benches)
+    load_last = max(MAX_CAPACITANCE_MARGIN * max_capacitance, job.net_capacitance)
+    loads = geometric_axis(LOAD_FIRST, load_last, AXIS_POINTS)
+    log(f"{job.cell} {job.corner}: max_capacitance {max_capacitance:.5g} pF, load axis to {load_last:.5g} pF")
+
+    arcs = [characterize_arc(bench, slews, loads) for bench in benches]
+    document = json_document(driver, benches[0], arcs, max_capacitance)
+    path = BUILD / "char" / driver.name / f"{benches[0].corner.name}.json"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    temporary = path.with_suffix(f".{os.getpid()}.tmp")
+    temporary.write_text(json.dumps(document, indent=1) + "\n")
+    os.replace(temporary, path)
+
+    elapsed = time.time() - started
+    refinement = document["refinement"]
+    grids = ", ".join(f"{len(arc.slews)}x{len(arc.loads)}" for arc in arcs)
+    log(f"done {job.cell} {job.corner}: grid {grids}, converged {refinement['converged']}, "
+        f"{elapsed:.0f} s, wrote {path.relative_to(ROOT) if path.is_relative_to(ROOT) else path}")
+    return {"cell": job.cell, "corner": job.corner, "seconds": elapsed, "grid": grids,
+            "max_capacitance": max_capacitance, "converged": refinement["converged"], "rounds": refinement["rounds"]}
+
+
+def json_document(driver, bench, arcs, max_capacitance):
+    """The characterisation document of one cell at one corner."""
+
+    # Input pins from the final grids of their arcs
+    pins = {}
+    for pin in driver.inputs:
+        grid = [arc.results[(s, c)] for arc in arcs if arc.bench.arc.related_pin == pin
+                for s in arc.slews for c in arc.loads]
+        if not grid:
+            raise CharacterisationError(f"{driver.full_name}: input {pin} has no characterised arc")
+        capacitance = {edge: sum(r.input_capacitance[edge] for r in grid) / len(grid) for edge in EDGES}
+        pins[pin] = {
+            "direction": "input",
+            "capacitance": (capacitance["rise"] + capacitance["fall"]) / 2,
+            "rise_capacitance": capacitance["rise"],
+            "fall_capacitance": capacitance["fall"],
+        }
+    for pin, function in driver.outputs:
+        pins[pin] = {"direction": "output", "function": function, "max_capacitance": max_capacitance}
+
+    # Timing and power tables
+    tables = []
+    for arc in arcs:
+        def table(kind, edge):
+            return [[getattr(arc.results[(s, c)], kind)[edge] for c in arc.loads] for s in arc.slews]
+
+        timing = arc.bench.arc
+        tables.append({
+            "related_pin": timing.related_pin,
+            "pin": timing.pin,
+            "timing_sense": timing.timing_sense,
+            "timing_type": timing.timing_type,
+            "when": timing.when,
+            "index_1": arc.slews,
+            "index_2": arc.loads,
+            "cell_rise": table("delay", "rise"),
+            "cell_fall": table("delay", "fall"),
+            "rise_transition": table("transition", "rise"),
+            "fall_transition": table("transition", "fall"),
+            "rise_power": table("energy", "rise"),
+            "fall_power": table("energy", "fall"),
+        })
+
+    # Worst midpoint error of each table over the arcs
+    worst = {}
+    for arc in arcs:
+        for name, entry in arc.worst.items():
+            entry = dict(entry, related_pin=arc.bench.arc.related_pin, pin=arc.bench.arc.pin)
+            if name not in worst or entry["error"] / entry["limit"] > worst[name]["error"] / worst[name]["limit"]:
+                worst[name] = entry
+
+    try:
+        netlist = str(bench.netlist.relative_to(ROOT))
+    except ValueError:
+        netlist = str(bench.netlist)
+    return {
+        "generator": f"ixlo.cells.characterize ({ngspice_version()})",
+        "cell": driver.full_name,
+        "corner": bench.corner.name,
+        "netlist": netlist,
+        "netlist_sha256": hashlib.sha256(bench.netlist.read_bytes()).hexdigest(),
+        "area": cell_area(driver.full_name),
+        "pins": pins,
+        "leakage": [{"when": when, "value": bench.leakage[when]} for when, _ in driver.input_states()],
+        "arcs": tables,
+        "refinement": {
+            "rounds": max(arc.rounds for arc in arcs),
+            "converged": all(arc.converged for arc in arcs),
+            "worst_midpoint_error": worst,
+        },
+    }
+
+
+# Command line
+
+def largest_net_capacitance(corner_name):
+    """The largest total net capacitance over the route sets (pF)."""
+    try:
+        from ixlo.nets.ladder import total_capacitance
+        from ixlo.nets.routes import load_routes
+    except ImportError as error:
+        raise CharacterisationError(
+            f"cannot read the route sets ({error}); give --net-capacitance in pF"
+        ) from None
+    routes = load_routes(str(ROOT / "nets" / "*.toml"))
+    if not routes:
+        raise CharacterisationError("nets/*.toml holds no routes; give --net-capacitance in pF")
+    return max(total_capacitance(route, corner_named(corner_name)) for route in routes) * 1e12
+
+
+def netlist_size(job):
+    netlist = driver_named(job.cell).netlist
+    return netlist.stat().st_size if netlist.is_file() else 0
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Characterise driver cells with ngspice")
+    parser.add_argument("--cells", nargs="+", required=True)
+    parser.add_argument("--corners", nargs="+", required=True)
+    parser.add_argument("--jobs", type=int, default=os.cpu_count())
+    parser.add_argument("--net-capacitance", type=float, default=None,
+                        help="largest total net capacitance in pF (default: from nets/*.toml)")
+    arguments = parser.parse_args(argv)
+
+    for name in arguments.cells:
+        driver_named(name)
+    jobs = []
+    for corner_name in arguments.corners:
+        corner_named(corner_name)
+        net = arguments.net_capacitance
+        if net is None:
+            net = largest_net_capacitance(corner_name)
+        jobs += [Job(cell, corner_name, net) for cell in arguments.cells]
+
+    # Start the largest netlists first so that a small pool does not end on one long job
+    jobs.sort(key=netlist_size, reverse=True)
+    workers = max(1, min(arguments.jobs, len(jobs)))
+    log(f"{len(jobs)} jobs on {workers} workers")
+    if workers == 1:
+        summaries = [characterize(job) for job in jobs]
+    else:
+        with multiprocessing.Pool(workers) as pool:
+            summaries = pool.map(characterize, jobs, chunksize=1)
+    for summary in summaries:
+        log(f"{summary['cell']} {summary['corner']}: {summary['seconds']:.0f} s, grid "
+            f"{summary['grid']}, max_capacitance {summary['max_capacitance']:.5g} pF, "
+            f"converged {summary['converged']} after {summary['rounds']} rounds")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (CharacterisationError, KitError, SpiceError, ValueError) as error:
+        print(f"characterize: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,176 @@
+"""Timing tables."""
+
+import bisect
+import json
+import math
+from pathlib import Path
+
+from ixlo.corners import LIBRARY, corner
+from ixlo.paths import BUILD
+
+TIMING_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+POWER_TABLES = ("rise_power", "fall_power")
+
+
+class OutsideTable(ValueError):
+    """A lookup below the first or past the last index of a table."""
+
+
+class CharError(ValueError):
+    """A characterisation file that is missing or cannot be used."""
+
+
+# Lookup
+
+def _interval(index, value, axis, name):
+    """The left end k of the grid interval [index[k], index[k+1]] that holds value."""
+    if not math.isfinite(value):
+        raise OutsideTable(f"{name}: {axis} {value!r} is not a finite number")
+    if value < index[0] or value > index[-1]:
+        raise OutsideTable(
+            f"{name}: {axis} {value:.6g} lies outside the table ({index[0]:.6g} to {index[-1]:.6g})"
+        )
+    return min(bisect.bisect_right(index, value) - 1, len(index) - 2)
+
+
+def _cell(index_1, index_2, x, y, name):
+    i = _interval(index_1, x, "index_1", name)
+    j = _interval(index_2, y, "index_2", name)
+    u = (x - index_1[i]) / (index_1[i + 1] - index_1[i])
+    v = (y - index_2[j]) / (index_2[j + 1] - index_2[j])
+    return i, j, u, v
+
+
+def lookup(index_1, index_2, values, x, y, name="table"):
+    """Bilinear value at (x, y); a point off either end of an axis raises OutsideTable."""
+    i, j, u, v = _cell(index_1, index_2, x, y, name)
+    low = values[i][j] + v * (values[i][j + 1] - values[i][j])
+    high = values[i + 1][j] + v * (values[i + 1][j + 1] - values[i + 1][j])
+    return low + u * (high - low)
+
+
+def slope_2(index_1, index_2, values, x, y, name="table"):
+    """Derivative of the bilinear surface along index_2 at (x, y).
+
+    On a grid line of index_2 the interval above the point is used, and on the
+    last grid line the last interval.
+    """
+    i, j, u, _ = _cell(index_1, index_2, x, y, name)
+    width = index_2[j + 1] - index_2[j]
+    low = (values[i][j + 1] - values[i][j]) / width
+    high = (values[i + 1][j + 1] - values[i + 1][j]) / width
+    return low + u * (high - low)
+
+
+# Characterisation files
+
+def char_path(cell, corner_name, root=BUILD):
+    return Path(root) / "char" / cell / f"{corner_name}.json"
+
+
+def _short_name(cell):
+    prefix = f"{LIBRARY}__"
+    return cell[len(prefix):] if cell.startswith(prefix) else cell
+
+
+def _number_list(value, path, where):
+    if not isinstance(value, list) or len(value) < 2:
+        raise CharError(f"{path}: {where} must be a list of at least two numbers")
+    for k, item in enumerate(value):
+        if isinstance(item, bool) or not isinstance(item, (int, float)) or not math.isfinite(item):
+            raise CharError(f"{path}: {where}[{k}] is not a finite number ({item!r})")
+    return [float(item) for item in value]
+
+
+def _check_index(value, path, where):
+    index = _number_list(value, path, where)
+    for k in range(1, len(index)):
+        if not index[k] > index[k - 1]:
+            raise CharError(
+                f"{path}: {where} is not strictly ascending at position {k} ({index[k - 1]!r}, {index[k]!r})"
+            )
+    return index
+
+
+def _check_values(value, rows, columns, path, where):
+    if not isinstance(value, list) or len(value) != rows:
+        count = len(value) if isinstance(value, list) else type(value).__name__
+        raise CharError(f"{path}: {where} has {count} rows, index_1 has {rows} points")
+    table = []
+    for i, row in enumerate(value):
+        if not isinstance(row, list) or len(row) != columns:
+            count = len(row) if isinstance(row, list) else type(row).__name__
+            raise CharError(f"{path}: {where}[{i}] has {count} values, index_2 has {columns} points")
+        table.append(_number_list(row, path, f"{where}[{i}]"))
+    return table
+
+
+def _check_arc(arc, path, where):
+    if not isinstance(arc, dict):
+        raise CharError(f"{path}: {where} is not an object")
+    for key in ("related_pin", "pin", "timing_sense"):
+        if not isinstance(arc.get(key), str):
+            raise CharError(f"{path}: {where} has no {key}")
+    if "when" in arc and arc["when"] is not None and not isinstance(arc["when"], str):
+        raise CharError(f"{path}: {where}.when must be a string or null")
+    index_1 = _check_index(arc.get("index_1"), path, f"{where}.index_1")
+    index_2 = _check_index(arc.get("index_2"), path, f"{where}.index_2")
+    arc["index_1"], arc["index_2"] = index_1, index_2
+    for table in TIMING_TABLES + POWER_TABLES:
+        if table not in arc:
+            if table in TIMING_TABLES:
+                raise CharError(f"{path}: {where} has no {table} table")
+            continue
+        arc[table] = _check_values(arc[table], len(index_1), len(index_2), path, f"{where}.{table}")
+
+
+def load_char(cell, corner_name, root=BUILD):
+    """The characterisation of a cell (short name, as buf_8) at a corner, checked."""
+    corner(corner_name)
+    cell = _short_name(cell)
+    path = char_path(cell, corner_name, root)
+
+    # Read the file
+    try:
+        text = path.read_text(encoding="utf-8")
+    except (OSError, UnicodeDecodeError) as error:
+        raise CharError(f"{path}: cannot read characterisation file ({error})") from None
+    try:
+        char = json.loads(text)
+    except json.JSONDecodeError as error:
+        raise CharError(f"{path}, line {error.lineno}: not valid JSON ({error.msg})") from None
+
+    # Check identity
+    if not isinstance(char, dict):
+        raise CharError(f"{path}: top level is not an object")
+    if char.get("cell") != f"{LIBRARY}__{cell}":
+        raise CharError(f"{path}: cell is {char.get('cell')!r}, expected {LIBRARY}__{cell}")
+    if char.get("corner") != corner_name:
+        raise CharError(f"{path}: corner is {char.get('corner')!r}, expected {corner_name}")
+
+    # Check pins and arcs
+    if not isinstance(char.get("pins"), dict) or not char["pins"]:
+        raise CharError(f"{path}: no pins")
+    arcs = char.get("arcs")
+    if not isinstance(arcs, list) or not arcs:
+        raise CharError(f"{path}: no arcs")
+    for k, arc in enumerate(arcs):
+        _check_arc(arc, path, f"arcs[{k}]")
+
+    char["path"] = str(path)
+    return char
+
+
+def find_arc(char, related_pin, pin, when=None):
+    """Index of the one arc from related_pin to pin under the condition when."""
+    matches = [
+        k for k, arc in enumerate(char["arcs"])
+        if arc["related_pin"] == related_pin and arc["pin"] == pin and arc.get("when") == when
+    ]
+    source = char.get("path", char.get("cell", "characterisation"))
+    if not matches:
+        known = ", ".join(f"{arc['related_pin']}->{arc['pin']} when {arc.get('when')}" for arc in char["arcs"])
+        raise CharError(f"{source}: no arc {related_pin}->{pin} when {when}; the file holds {known}")
+    if len(matches) > 1:
+        raise CharError(f"{source}: {len(matches)} arcs {related_pin}->{pin} when {when}")
+    return matches[0]

@@ -1,0 +1,20 @@
+* Ixlo characterisation of ${cell} at ${corner}, arc ${related_pin} to ${pin}
+${models}
+.include "${netlist}"
+.option ${options}
+
+* Supply of VPWR and VPB
+Vvdd vdd 0 {vdd}
+
+* Inputs
+${inputs}
+
+* Cell and load
+Xdut ${ports} ${cell}
+Cload ${pin_node} 0 1e-15
+
+.control
+set num_threads=1
+${steps}
+.endc
+.end

@@ -1,0 +1,197 @@
+"""Table lookup and characterisation files."""
+
+import copy
+import json
+import math
+from pathlib import Path
+
+import pytest
+
+from ixlo.cells.table import CharError, OutsideTable, find_arc, load_char, lookup, slope_2
+
+CASES = Path(__file__).resolve().parent / "cases" / "delay"
+CORNER = "ss_100C_1v60"
+
+# Every corner of every cell differs
+INDEX_1 = [0.1, 0.4, 1.0]
+INDEX_2 = [0.01, 0.05, 0.2]
+VALUES = [
+    [1.0, 2.0, 4.5],
+    [1.7, 3.1, 6.2],
+    [2.9, 4.4, 9.8],
+]
+
+
+def bilinear(x0, x1, y0, y1, q00, q01, q10, q11, x, y):
+    """Textbook bilinear interpolation on one cell."""
+    area = (x1 - x0) * (y1 - y0)
+    return (
+        q00 * (x1 - x) * (y1 - y)
+        + q10 * (x - x0) * (y1 - y)
+        + q01 * (x1 - x) * (y - y0)
+        + q11 * (x - x0) * (y - y0)
+    ) / area
+
+
+def expected(i, j, x, y):
+    return bilinear(INDEX_1[i], INDEX_1[i + 1], INDEX_2[j], INDEX_2[j + 1],
+                    VALUES[i][j], VALUES[i][j + 1], VALUES[i + 1][j], VALUES[i + 1][j + 1], x, y)
+
+
+# Lookup
+
+@pytest.mark.parametrize("i, j, x, y", [
+    (0, 0, 0.25, 0.03),
+    (1, 1, 0.7, 0.12),
+    (1, 0, 0.93, 0.011),
+    (0, 1, 0.13, 0.19),
+])
+def test_lookup_off_grid(i, j, x, y):
+    print(f"lookup at ({x}, {y}) in cell ({i}, {j})")
+    assert lookup(INDEX_1, INDEX_2, VALUES, x, y) == pytest.approx(expected(i, j, x, y), rel=1e-12)
+
+
+def test_lookup_on_grid_points():
+    print("lookup at every grid point")
+    for i, x in enumerate(INDEX_1):
+        for j, y in enumerate(INDEX_2):
+            assert lookup(INDEX_1, INDEX_2, VALUES, x, y) == pytest.approx(VALUES[i][j], rel=1e-15)
+
+
+@pytest.mark.parametrize("x, y", [
+    (math.nextafter(1.0, 2.0), 0.1),
+    (math.nextafter(0.1, 0.0), 0.1),
+    (0.5, math.nextafter(0.2, 1.0)),
+    (0.5, math.nextafter(0.01, 0.0)),
+    (float("nan"), 0.1),
+    (0.5, float("inf")),
+])
+def test_lookup_outside_raises(x, y):
+    print(f"lookup at ({x!r}, {y!r}) must raise")
+    with pytest.raises(OutsideTable, match="outside the table|not a finite"):
+        lookup(INDEX_1, INDEX_2, VALUES, x, y, name="cell_rise")
+
+
+def test_outside_table_is_value_error():
+    assert issubclass(OutsideTable, ValueError)
+
+
+@pytest.mark.parametrize("i, j, x, y", [
+    (0, 0, 0.25, 0.03),
+    (1, 1, 0.7, 0.12),
+    (1, 1, 1.0, 0.2),
+    (0, 1, 0.1, 0.05),
+])
+def test_slope_along_index_2(i, j, x, y):
+    print(f"slope at ({x}, {y}) uses cell ({i}, {j})")
+    step = 1e-7
+    numeric = (expected(i, j, x, y + step) - expected(i, j, x, y - step)) / (2 * step)
+    assert slope_2(INDEX_1, INDEX_2, VALUES, x, y) == pytest.approx(numeric, rel=1e-6)
+
+
+def test_slope_outside_raises():
+    with pytest.raises(OutsideTable):
+        slope_2(INDEX_1, INDEX_2, VALUES, 0.5, math.nextafter(0.2, 1.0))
+
+
+# Characterisation files
+
+def copy_case(tmp_path, change):
+    """Copy the synthetic buf_8 case into tmp_path after applying change to its JSON."""
+    document = json.loads((CASES / "char" / "buf_8" / f"{CORNER}.json").read_text())
+    change(document)
+    path = tmp_path / "char" / "buf_8" / f"{CORNER}.json"
+    path.parent.mkdir(parents=True)
+    path.write_text(json.dumps(document, indent=1))
+    return path
+
+
+def test_load_char_reads_case():
+    print("read the synthetic buf_8 case")
+    char = load_char("buf_8", CORNER, root=CASES)
+
+    # "area": 15.0144
+    assert char["area"] == 15.0144
+    assert char["arcs"][0]["index_2"][3] == 0.027
+    assert load_char("sky130_fd_sc_hd__buf_8", CORNER, root=CASES)["cell"] == "sky130_fd_sc_hd__buf_8"
+
+
+def test_load_char_missing_file(tmp_path):
+    path = tmp_path / "char" / "buf_8" / f"{CORNER}.json"
+    with pytest.raises(CharError, match=str(path)):
+        load_char("buf_8", CORNER, root=tmp_path)
+
+
+def test_load_char_unknown_corner(tmp_path):
+    with pytest.raises(ValueError, match="nokit"):
+        load_char("buf_8", "nokit", root=tmp_path)
+
+
+def test_load_char_bad_json(tmp_path):
+    path = copy_case(tmp_path, lambda document: None)
+    lines = path.read_text().splitlines()
+    lines[5] = lines[5] + " ,,"
+    path.write_text("\n".join(lines))
+    with pytest.raises(CharError, match=rf"{path}, line \d+: not valid JSON"):
+        load_char("buf_8", CORNER, root=tmp_path)
+
+
+def set_value(document, where, value):
+    target = document
+    for key in where[:-1]:
+        target = target[key]
+    target[where[-1]] = value
+
+
+@pytest.mark.parametrize("where, value, message", [
+    (("arcs", 0, "cell_rise", 1, 2), float("nan"), r"arcs\[0\]\.cell_rise\[1\]\[2\] is not a finite number"),
+    (("arcs", 0, "fall_transition", 0, 0), "0.1", r"arcs\[0\]\.fall_transition\[0\]\[0\] is not a finite number"),
+    (("arcs", 0, "cell_fall", 3), [0.1, 0.2], r"arcs\[0\]\.cell_fall\[3\] has 2 values, index_2 has 8 points"),
+    (("arcs", 0, "rise_power"), [[0.1] * 8] * 5, r"arcs\[0\]\.rise_power has 5 rows, index_1 has 6 points"),
+    (("arcs", 0, "index_1"), [0.005, 0.021, 0.31, 0.083, 1.2, 5.0], r"arcs\[0\]\.index_1 is not strictly ascending at position 3"),
+    (("arcs", 0, "index_2", 0), 0.0019, r"arcs\[0\]\.index_2 is not strictly ascending at position 1"),
+    (("arcs", 0, "index_2"), [0.1], r"arcs\[0\]\.index_2 must be a list of at least two numbers"),
+    (("corner",), "ss_n40C_1v60", r"corner is 'ss_n40C_1v60', expected ss_100C_1v60"),
+    (("cell",), "sky130_fd_sc_hd__inv_2", r"cell is 'sky130_fd_sc_hd__inv_2'"),
+    (("arcs",), [], r"no arcs"),
+])
+def test_load_char_garbled(tmp_path, where, value, message):
+    print(f"set {where} to {value!r}")
+    path = copy_case(tmp_path, lambda document: set_value(document, where, value))
+    with pytest.raises(CharError, match=f"{path}: {message}"):
+        load_char("buf_8", CORNER, root=tmp_path)
+
+
+def test_load_char_missing_table(tmp_path):
+    path = copy_case(tmp_path, lambda document: document["arcs"][0].pop("rise_transition"))
+    with pytest.raises(CharError, match=rf"{path}: arcs\[0\] has no rise_transition table"):
+        load_char("buf_8", CORNER, root=tmp_path)
+
+
+# Arcs
+
+def two_conditions(order):
+    char = load_char("buf_8", CORNER, root=CASES)
+    first = char["arcs"][0]
+    second = copy.deepcopy(first)
+    first["when"], second["when"] = order
+    char["arcs"].append(second)
+    return char
+
+
+@pytest.mark.parametrize("order", [("B", "!B"), ("!B", "B")])
+def test_find_arc_by_condition(order):
+    print(f"arcs with when {order}")
+    char = two_conditions(order)
+    assert find_arc(char, "A", "X", when="B") == order.index("B")
+    assert find_arc(char, "A", "X", when="!B") == order.index("!B")
+
+
+def test_find_arc_missing_and_ambiguous():
+    char = load_char("buf_8", CORNER, root=CASES)
+    assert find_arc(char, "A", "X") == 0
+    with pytest.raises(CharError, match="no arc B->X"):
+        find_arc(char, "B", "X")
+    char["arcs"].append(copy.deepcopy(char["arcs"][0]))
+    with pytest.raises(CharError, match="2 arcs A->X"):
+        find_arc(char, "A", "X")
