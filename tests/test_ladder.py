@@ -38,8 +38,10 @@ def test_ten_segment_route_matches_hand_formula(tmp_path):
         assert len(ladder.segments) == 10
         assert len(ladder.resistors) == 10
         assert len(ladder.grounded) == len(ladder.nodes) == 11
-        for length in ladder.segments:
-            assert math.isclose(length, 200 / 10, rel_tol=1e-6)
-        assert math.isclose(sum(ohm for _, _, ohm in ladder.resistors), resistance, rel_tol=1e-6)
-        assert math.isclose(sum(ladder.grounded), capacitance, rel_tol=1e-6)
+        for k, length in enumerate(ladder.segments):
+            assert math.isclose(length, 200 / 10, rel_tol=1e-6), f"segment {k} is {length} um, differs from the hand formula"
+        total_r = sum(ohm for _, _, ohm in ladder.resistors)
+        assert math.isclose(total_r, resistance, rel_tol=1e-6), f"total R {total_r} ohm differs from the hand formula"
+        total_c = sum(ladder.grounded)
+        assert math.isclose(total_c, capacitance, rel_tol=1e-6), f"total C {total_c} F differs from the hand formula"
         assert ladder.sinks == {"far": 10}

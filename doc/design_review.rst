@@ -1,0 +1,97 @@
+Design review
+=============
+
+The design was reviewed before it was built. Each finding below names the failing case that was put to the design, its severity, the fix that the design took, and the test or run that covers it in this repository. Rows whose part is not built yet name that part, and the part stands on signoff/pending.
+
+Findings of the first review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Row
+     - Finding and failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A single charge-matched Ceff ramp has no tail. buf_8 at ss_100C_1v60 into 3 mm of minimum met4 with a 20 fF sink gave delay within 2 to 5% but driver slew 21 to 38% fast, and 1 mm of met2 with 80 fF gave driver slew -38% and far-end slew -35%.
+     - high
+     - Ceff by charge to the 50% point stays for delay. Slew and the far end come from a Thevenin driver (a ramp behind a resistance fitted to the table at Ceff) that drives the pi model and the PRIMA model. The resistive routes are run first.
+     - The delay benches ``delay_inv_2`` and ``delay_buf_8`` at both corners, whose route list holds the resistive set (met2, met3 and met4 at 1 mm with 80 fF and 3 mm with 20 fF). ``tests/test_thevenin.py`` checks the fit against the table at Ceff.
+   * - R2
+     - The grid ended at max_capacitance and 1.5 ns. mux2i_2 at ss_n40C_1v60 on 1 mm of met3 with 100 fF needs Ceff near 185 fF against a table ending near 49 fF, and its output slew of about 5 ns lies past the transition axis.
+     - high
+     - The axes run to 5 ns and to the larger of 3.5 times max_capacitance and the largest net capacitance in the route sets. max_capacitance is only an attribute. A lookup past the last point is an error.
+     - ``tests/test_table.py`` (a lookup just past the last point on either axis fails). The delay benches analyse every resistive and unseen route, so a lookup past a table's end fails the bench. mux2i_2 itself waits for its characterisation (``plan:drivers:mux2i_2``).
+   * - R3
+     - Six drivers at two corners need about 2,900 transients before refinement, and the 14-point cap allowed up to 86 minutes. The refinement threshold had no picosecond floor.
+     - high
+     - CI characterises a fixed sample (inv_2 and buf_8). ``make lib`` characterises every driver outside CI and the Liberty is committed. ``[[rebuilt]]`` compares the sample with it. The threshold is the larger of 2.5% and 1 ps, with a cap of 15 points.
+     - ``.ci/run`` prints the time of each stage. ``tests/test_characterize.py`` covers the threshold and the cap.
+   * - R4
+     - The swapped-pi fault was not caught. On 1 mm of met3 with 100 fF the swap moved buf_8's delay by 1.4 to 7.6%, and that route was not in the delay bench.
+     - high
+     - The asymmetric route is 2 mm of minimum met2 with 100 fF (pi resistance near 1 kOhm). The playback bench on it catches the swap.
+     - ``[[fault]]`` ``pi_swapped`` in signoff/ixlo.toml, which must fail the playback row of buf_8 on the asymmetric route.
+   * - R5
+     - The doubled-segment fault was invisible, because the direct runs used the same ladder builder and one doubled 20 um segment moves a 3 mm route's totals by 0.67%.
+     - medium
+     - The direct runs use a separate reference writer with segments of at most 5 um. An own test builds a 10-segment route and compares total R, total C and each segment length with the hand formula to a relative 1e-6.
+     - ``tests/test_ladder.py::test_ten_segment_route_matches_hand_formula``, run as the ``[[fault]]`` ``segment_doubled``.
+   * - R6
+     - The hot corner's kit median sits at the 10% bound (10.2% on a sample with nominal RC extraction), and a missed median can't be pending.
+     - high
+     - The first characterisation measures the median at both corners first. Above 9% at the hot corner the hrhc extraction style is measured next. The choice and both medians go in doc/methods.rst. A corner that still misses has its Liberty withheld.
+     - signoff's reference check at both corners in every CI run. The medians are in doc/methods.rst.
+   * - R7
+     - three_state_disable cannot be measured 50% to 50%, because a disabled output floats. The enable arc starts from a floating level.
+     - high
+     - Enable: Z is preset to the opposite rail with ``.ic``. Disable: Z is pulled to the opposite rail through 10 kOhm, and the delay runs to a 10% departure, with transitions of zero.
+     - Not built yet. The tristate bench waits for ebufn_2 (``plan:bench:tristate``, ``plan:drivers:ebufn_2``).
+   * - R8
+     - Dropping a cell or corner for a miss left its benches without a table, so CI stayed red on gates that may never be pending.
+     - high
+     - The benches read the characterisation results, not the published Liberty. A cell that fails the arcs check is left out of the Liberty and listed with its error. Results on withheld tables are marked.
+     - ``tests/test_benches.py`` runs the bench plumbing for a cell that is missing from the committed Liberty and checks that the output is marked.
+   * - R9
+     - The exclusivity waiver removed the glitch it should find. A quiet inv_2 victim beside a buf_8 aggressor on 2 mm of met3, with windows 700 ps apart, was waived while its capacitive glitch is near 1 V against 64 mV.
+     - high
+     - The waivers concern inductive coupling. The capacitive glitch on a quiet victim is never waived.
+     - Not built yet (``plan:screens:glitch``).
+   * - R10
+     - A three-moment pi loses accuracy where its resistance exceeds the driver's (met2, 2 mm with 100 fF, 1.7 kOhm driver: -7.3% in playback).
+     - medium
+     - Such a class may carry one measured playback figure of at most 10%, with its reason.
+     - The playback benches, whose asymmetric route gives its own figure.
+
+Cases from the second review
+----------------------------
+
+These cases were found by reading the design. Each is entered with the result of following it through.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 28 26
+
+   * - Case
+     - Case as put
+     - Result
+     - Covered by
+   * - C1
+     - In CI only inv_2 and buf_8 are characterised, so build/char holds no tables for clkbuf_4, nand3_1, mux2i_2 and ebufn_2, and their benches, which read build/char, can't run. Old files in a developer's build/ hide this.
+     - Holds for the design. It does not bite yet, because only inv_2 and buf_8 have benches. The four drivers need committed characterisation tables, written by ``make lib``, before their benches are added.
+     - Not built yet (``plan:char:committed_tables``).
+   * - C2
+     - Two aggressors 400 ps apart on a 2 mm met2 victim, 50 mV each, add to about 75 mV, because the first glitch has not decayed. A screen that never adds aggressors more than 390 ps apart reports 50 mV and passes the 64 mV budget.
+     - Holds for the design. The rule for the glitch screen is that capacitive glitches add in the linear model at the worst times that the switching windows allow, and the 390 ps rule is kept for inductive coupling. One two-aggressor case is to be confirmed directly.
+     - Not built yet (``plan:screens:glitch``).
+   * - C3
+     - A drawn route keeps Magic's nominal resistance at both corners, because only the tech-file ladder builder scales resistance. A 400 Ohm met3 route should be about 496 Ohm at 100 C and 304 Ohm at -40 C.
+     - Holds for the design. The rule for drawn routes is that each extracted wire resistance is scaled with its layer's tc1 and tc2 when the route is split, with totals kept before scaling. One drawn route's total resistance is to be tested at both corners.
+     - Not built yet (``plan:nets:drawn_routes``).
+   * - C4
+     - The glitch row's class figure has no ceiling and is not fixed before the confirming runs, so a screen that reads 30 mV low could pass a net whose real peak breaks the 64 mV budget.
+     - Holds for the design. The rule is that each class figure is set before the confirming runs, as a stated fraction of the 64 mV budget, and is added to the screened peak before it is compared with the budget.
+     - Not built yet (``plan:screens:glitch``).

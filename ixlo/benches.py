@@ -1,0 +1,184 @@
+"""Delay and playback benches."""
+
+import argparse
+import os
+import sys
+from pathlib import Path
+
+from ixlo import spice
+from ixlo.cells.drivers import driver
+from ixlo.corners import corner as corner_named
+from ixlo.delay import direct
+from ixlo.delay.domain import analyze_routes, window_ns
+from ixlo.nets.ladder import build_ladder
+from ixlo.nets.reference import write_reference
+from ixlo.nets.routes import load_routes
+from ixlo.paths import ROOT
+from ixlo.reduce.pi import pi_model
+
+ROUTES = "nets/default.toml"
+INPUT_SLEWS_NS = (0.06, 0.4)
+SPLIT_NS = 0.040
+QUANTITIES = ("driver_delay", "driver_slew", "far_delay", "far_slew")
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def setup(cell, corner_name, bench):
+    """Models and netlist from the sign-off tool's environment, or Ixlo's own when run alone."""
+    name = os.environ.get("SIGNOFF_CORNER") or corner_name
+    if not name:
+        raise BenchError("no corner: set SIGNOFF_CORNER or pass --corner")
+    corner = corner_named(name)
+    run_name = f"{bench}_{cell}_{corner.name}"
+    if os.environ.get("SIGNOFF_HEADER") and os.environ.get("SIGNOFF_NETLIST"):
+        netlist = Path(os.environ["SIGNOFF_NETLIST"])
+        spice.subckt_ports(netlist, driver(cell).full_name)
+        return direct.Setup(corner, Path(os.environ["SIGNOFF_HEADER"]), netlist, run_name)
+    return direct.own_setup(cell, corner, run_name)
+
+
+def withheld(cell, corner, library_folder=None):
+    """True where the committed Liberty of the corner leaves the cell out."""
+    path = Path(library_folder or ROOT / "lib") / f"ixlo_{corner.name}.lib"
+    return not path.is_file() or f'cell ("{driver(cell).full_name}")' not in path.read_text()
+
+
+def routes_for(cell, sets, path=ROUTES):
+    chosen = [route for route in load_routes(path) if route.set in sets and (not route.drivers or cell in route.drivers)]
+    if not chosen:
+        raise BenchError(f"no route of the sets {', '.join(sets)} is driven by {cell}")
+    return chosen
+
+
+def reference_loads(routes, corner, prefix="r"):
+    return {f"{prefix}{k}": ((lambda group, route=route, k=k: write_reference(route, corner, f"{prefix}{k}g{group}")),
+                             f"{prefix}{k}g{{group}}_in", f"{prefix}{k}g{{group}}_out") for k, route in enumerate(routes)}
+
+
+def error_case(quantity, route, slew, edge, ixlo_ns, spice_ns, path=""):
+    return {"quantity": quantity, "route": route, "slew_ns": slew, "edge": edge, "path": path, "ixlo_ns": ixlo_ns,
+            "spice_ns": spice_ns, "error_ps": (ixlo_ns - spice_ns) * 1000, "error_pct": 100 * (ixlo_ns - spice_ns) / spice_ns}
+
+
+def worst(cases, quantity):
+    """The worst percent error at or above 40 ps and the worst picosecond error below it, for one quantity."""
+    above = [case for case in cases if case["quantity"] == quantity and case["spice_ns"] >= SPLIT_NS]
+    below = [case for case in cases if case["quantity"] == quantity and case["spice_ns"] < SPLIT_NS]
+    figures = {}
+    if above:
+        figures[f"{quantity}_pct"] = max(above, key=lambda case: abs(case["error_pct"]))
+    if below:
+        figures[f"{quantity}_ps"] = max(below, key=lambda case: abs(case["error_ps"]))
+    return figures
+
+
+def print_cases(cases):
+    print("case, quantity, route, input_ns, output_edge, path, ixlo_ps, ngspice_ps, error_ps, error_pct")
+    for number, case in enumerate(cases, 1):
+        print(f"case {number}, {case['quantity']}, {case['route']}, {case['slew_ns']:g}, {case['edge']}, {case['path']}, "
+              f"{case['ixlo_ns'] * 1000:.2f}, {case['spice_ns'] * 1000:.2f}, {case['error_ps']:+.2f}, {case['error_pct']:+.2f}")
+
+
+def print_figures(figures):
+    for name, case in figures.items():
+        value = abs(case["error_pct"]) if name.endswith("_pct") else abs(case["error_ps"])
+        print(f"{name} = {value:.4f}")
+        print(f"  worst {name} at {case['route']}, input {case['slew_ns']:g} ns, output {case['edge']}: "
+              f"Ixlo {case['ixlo_ns'] * 1000:.2f} ps against ngspice {case['spice_ns'] * 1000:.2f} ps")
+
+
+def announce(bench, cell, corner, routes):
+    print(f"{bench} bench: {cell} at {corner.name}, {len(routes)} routes, input transitions {INPUT_SLEWS_NS} ns")
+    if withheld(cell, corner):
+        print(f"note: {cell} at {corner.name} is withheld from the committed Liberty; these results rest on a withheld table")
+
+
+def delay_bench(cell, corner_name=None):
+    """Ixlo's driver and far-end delay and slew against the extracted driver on reference ladders."""
+    run = setup(cell, corner_name, "delay")
+    routes = routes_for(cell, ("resistive", "unseen"))
+    announce("delay", cell, run.corner, routes)
+
+    # Analyse with Ixlo, direct runs included
+    outcomes, models = analyze_routes(cell, run.corner, routes, INPUT_SLEWS_NS)
+    paths = [outcome.path for outcome in outcomes.values()]
+    print(f"Ixlo: {paths.count('model')} cases on the reduced model, {paths.count('direct')} simulated directly")
+
+    # Run the reference ladders
+    window = window_ns([sum(result.far_end["far"]) for result in models.values()])
+    measured = direct.run(cell, run, reference_loads(routes, run.corner), INPUT_SLEWS_NS, window, "reference")
+
+    # Compare
+    cases = []
+    for k, route in enumerate(routes):
+        for group, slew in enumerate(INPUT_SLEWS_NS):
+            for edge in ("rise", "fall"):
+                got, ref = outcomes[route.name, slew, edge], measured[f"r{k}", group, edge]
+                for quantity, mine, theirs in (("driver_delay", got.driver_delay_ns, ref["d_drv"]),
+                                               ("driver_slew", got.driver_slew_ns, ref["s_drv"]),
+                                               ("far_delay", got.far_delay_ns, ref["d_far"]),
+                                               ("far_slew", got.far_slew_ns, ref["s_far"])):
+                    cases.append(error_case(quantity, route.name, slew, edge, mine, theirs, got.path))
+    print_cases(cases)
+    figures = {}
+    for quantity in QUANTITIES:
+        figures |= worst(cases, quantity)
+    print_figures(figures)
+    return cases, figures
+
+
+def pi_cards(pi, prefix):
+    """The pi model from {prefix}_in to {prefix}_far."""
+    return "\n".join([f"C{prefix}_near {prefix}_in 0 {pi.c1:.12g}", f"R{prefix} {prefix}_in {prefix}_far {pi.r:.12g}",
+                      f"C{prefix}_far {prefix}_far 0 {pi.c2:.12g}"]) + "\n"
+
+
+def playback_bench(cell, corner_name=None):
+    """The pi model's driver-output delay against the full reference ladder, same driver, same run."""
+    run = setup(cell, corner_name, "playback")
+    routes = routes_for(cell, ("resistive", "unseen", "asymmetric"))
+    announce("playback", cell, run.corner, routes)
+
+    # Pi and full ladder side by side
+    loads = reference_loads(routes, run.corner)
+    for k, route in enumerate(routes):
+        pi = pi_model(build_ladder(route, run.corner))
+        loads[f"p{k}"] = ((lambda group, pi=pi, k=k: pi_cards(pi, f"p{k}g{group}")), f"p{k}g{{group}}_in", None)
+
+    # Size the transient from the reduced model alone
+    _, models = analyze_routes(cell, run.corner, routes, INPUT_SLEWS_NS, limit=float("inf"))
+    window = window_ns([sum(result.far_end["far"]) for result in models.values()])
+    measured = direct.run(cell, run, loads, INPUT_SLEWS_NS, window, "playback")
+
+    # Compare driver-output delays
+    cases = []
+    for k, route in enumerate(routes):
+        quantity = "asymmetric_delay" if route.set == "asymmetric" else "delay"
+        for group, slew in enumerate(INPUT_SLEWS_NS):
+            for edge in ("rise", "fall"):
+                cases.append(error_case(quantity, route.name, slew, edge, measured[f"p{k}", group, edge]["d_drv"],
+                                        measured[f"r{k}", group, edge]["d_drv"], "pi"))
+    print_cases(cases)
+    figures = worst(cases, "delay") | worst(cases, "asymmetric_delay")
+    print_figures(figures)
+    return cases, figures
+
+
+def main(bench, argv=None):
+    parser = argparse.ArgumentParser(description=f"Ixlo {bench} bench")
+    parser.add_argument("cell")
+    parser.add_argument("--corner")
+    args = parser.parse_args(argv)
+    try:
+        {"delay": delay_bench, "playback": playback_bench}[bench](args.cell, args.corner)
+    except (BenchError, direct.DirectError, spice.SpiceError, ValueError, KeyError) as problem:
+        print(f"{bench} bench failed: {type(problem).__name__}: {problem}")
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1]))

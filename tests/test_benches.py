@@ -1,0 +1,111 @@
+"""Bench logic tests."""
+
+from types import SimpleNamespace
+
+import pytest
+
+from ixlo import benches
+from ixlo.corners import corner
+from ixlo.delay import direct, domain
+from ixlo.nets.ladder import build_ladder
+from ixlo.nets.routes import load_routes
+
+COLD = corner("ss_n40C_1v60")
+
+
+def case(quantity, spice_ps, ixlo_ps):
+    return benches.error_case(quantity, "r", 0.06, "rise", ixlo_ps / 1000, spice_ps / 1000)
+
+
+def test_worst_percent_picks_largest_either_order():
+    print("worst percent error in both orders")
+    small, large = case("far_delay", 100, 101), case("far_delay", 100, 96)
+    for cases in ([small, large], [large, small]):
+        figures = benches.worst(cases, "far_delay")
+        assert figures["far_delay_pct"] is large
+        assert "far_delay_ps" not in figures
+
+
+def test_worst_picosecond_picks_largest_either_order():
+    print("worst picosecond error in both orders")
+    small, large = case("driver_slew", 30, 31), case("driver_slew", 20, 17.5)
+    for cases in ([small, large], [large, small]):
+        assert benches.worst(cases, "driver_slew")["driver_slew_ps"] is large
+
+
+def test_split_at_forty_picoseconds():
+    print("a reference of 40 ps is judged in percent, one just under in picoseconds")
+    at, under = case("driver_delay", 40.0, 41.0), case("driver_delay", 39.99, 41.0)
+    assert set(benches.worst([at], "driver_delay")) == {"driver_delay_pct"}
+    assert set(benches.worst([under], "driver_delay")) == {"driver_delay_ps"}
+
+
+def test_error_sign_and_size():
+    found = case("far_slew", 200, 210)
+    assert found["error_pct"] == pytest.approx(5.0)
+    assert found["error_ps"] == pytest.approx(10.0)
+
+
+def test_withheld_marks_missing_cell(tmp_path):
+    print("a cell absent from the committed Liberty is withheld")
+    (tmp_path / "ixlo_ss_n40C_1v60.lib").write_text('library (x) {\n  cell ("sky130_fd_sc_hd__inv_2") {\n  }\n}\n')
+    assert benches.withheld("buf_8", COLD, tmp_path)
+    assert not benches.withheld("inv_2", COLD, tmp_path)
+    assert benches.withheld("inv_2", corner("ss_100C_1v60"), tmp_path)
+
+
+def test_delay_bench_on_withheld_table_runs_and_is_marked(tmp_path, monkeypatch, capsys):
+    print("the delay bench of a withheld cell still runs and marks its output")
+    monkeypatch.setattr(benches, "ROOT", tmp_path)
+    routes = benches.routes_for("inv_2", ("resistive", "unseen"))[:1]
+    monkeypatch.setattr(benches, "routes_for", lambda cell, sets: routes)
+    monkeypatch.setattr(benches, "setup", lambda cell, name, bench: direct.Setup(COLD, tmp_path / "h", tmp_path / "n", "t"))
+    outcome = domain.Outcome(routes[0].name, 0.06, "rise", "model", 0.01, 0.02, 0.100, 0.050, 0.120, 0.060)
+    outcomes = {(routes[0].name, slew, edge): outcome for slew in benches.INPUT_SLEWS_NS for edge in ("rise", "fall")}
+    model = SimpleNamespace(far_end={"far": (0.12, 0.06)})
+    monkeypatch.setattr(benches, "analyze_routes", lambda *args, **kwargs: (outcomes, {"x": model}))
+    measured = {("r0", group, edge): {"d_drv": 0.101, "s_drv": 0.051, "d_far": 0.121, "s_far": 0.061}
+                for group in range(len(benches.INPUT_SLEWS_NS)) for edge in ("rise", "fall")}
+    monkeypatch.setattr(direct, "run", lambda *args, **kwargs: measured)
+    cases, figures = benches.delay_bench("inv_2", "ss_n40C_1v60")
+    out = capsys.readouterr().out
+    assert "withheld from the committed Liberty" in out
+    assert "driver_delay_pct = 0.9901" in out
+    assert len(cases) == 4 * 2 * len(benches.INPUT_SLEWS_NS)
+
+
+def test_bench_without_corner_fails(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
+    with pytest.raises(benches.BenchError, match="no corner"):
+        benches.setup("inv_2", None, "delay")
+
+
+def test_unknown_route_set_fails():
+    with pytest.raises(benches.BenchError):
+        benches.routes_for("inv_2", ("slices",))
+
+
+def test_domain_limit_just_past():
+    print("ratio at the limit is inside the domain, just past it is outside")
+    at = SimpleNamespace(pi=SimpleNamespace(r=domain.RATIO_LIMIT * 1000.0), thevenin=SimpleNamespace(rd_ohm=1000.0))
+    past = SimpleNamespace(pi=SimpleNamespace(r=domain.RATIO_LIMIT * 1000.0 * 1.001), thevenin=SimpleNamespace(rd_ohm=1000.0))
+    assert domain.in_domain(at)
+    assert not domain.in_domain(past)
+
+
+def test_ladder_cards_keep_totals():
+    print("the direct-run cards of a ladder carry its total resistance and capacitance")
+    route = next(route for route in load_routes("nets/default.toml") if route.name == "res_m2_1000_min")
+    ladder = build_ladder(route, COLD)
+    cards = direct.ladder_cards(ladder, "x").splitlines()
+    total_r = sum(float(card.split()[3]) for card in cards if card.startswith("R"))
+    total_c = sum(float(card.split()[3]) for card in cards if card.startswith("C"))
+    assert total_r == pytest.approx(sum(r for _, _, r in ladder.resistors), rel=1e-9)
+    assert total_c == pytest.approx(sum(ladder.grounded), rel=1e-9)
+    assert any(" x_in " in card for card in cards) and any(" x_out " in card for card in cards)
+
+
+def test_window_has_a_floor_and_grows():
+    assert domain.window_ns([0.1]) == 2.0
+    assert domain.window_ns([1.0, 0.5]) == pytest.approx(6.0)
+    assert domain.window_ns([0.5, 1.0]) == pytest.approx(6.0)
