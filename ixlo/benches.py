@@ -36,7 +36,8 @@ def setup(cell, corner_name, bench):
     if os.environ.get("SIGNOFF_HEADER") and os.environ.get("SIGNOFF_NETLIST"):
         netlist = Path(os.environ["SIGNOFF_NETLIST"])
         spice.subckt_ports(netlist, driver(cell).full_name)
-        return direct.Setup(corner, Path(os.environ["SIGNOFF_HEADER"]), netlist, run_name)
+        # Run the sign-off tool's own files afresh every time, never from the cache
+        return direct.Setup(corner, Path(os.environ["SIGNOFF_HEADER"]), netlist, run_name, cache=False)
     return direct.own_setup(cell, corner, run_name)
 
 

@@ -62,12 +62,8 @@ def routes_verilog(routes):
 
 
 def analyze(args):
-    """Ixlo's delay and slew for every route, driver, corner and edge."""
-    from ixlo.cells.drivers import driver
-    from ixlo.cells.table import find_arc, load_char
-    from ixlo.delay.ceff import analyze as analyze_net
-    from ixlo.kit import liberty_header
-    from ixlo.nets.ladder import build_ladder
+    """Ixlo's delay and slew for every route, driver, corner and edge; nets outside the domain run in ngspice."""
+    from ixlo.delay.domain import analyze_routes
     from ixlo.nets.routes import load_routes
 
     routes = load_routes(args.routes)
@@ -76,26 +72,19 @@ def analyze(args):
     rows = []
     for name in args.corners:
         corner = corner_named(name)
-        header = liberty_header(corner.name)
         for cell in args.cells:
-            char = load_char(cell, corner.name)
-            arc = driver(cell).arcs[0]
-            index = find_arc(char, arc.related_pin, arc.pin)
-            for route in routes:
-                if route.drivers and cell not in route.drivers:
-                    continue
-                ladder = build_ladder(route, corner)
-                for slew in INPUT_SLEWS_NS:
-                    for edge in ("rise", "fall"):
-                        result = analyze_net(ladder, char, index, edge, slew, header)
-                        far = result.far_end.get("far") if result.converged else None
-                        rows.append({"corner": corner.name, "extrapolated": corner.extrapolated, "driver": cell,
-                                     "route": route.name, "set": route.set, "layer": route.layer,
-                                     "length_um": route.length_um, "load_ff": route.load_ff, "input_ns": slew, "output_edge": edge,
-                                     "converged": result.converged, "ceff_pf": result.ceff_pf,
-                                     "driver_delay_ns": result.driver_delay_ns, "driver_slew_ns": result.driver_slew_ns,
-                                     "far_delay_ns": far[0] if far else None, "far_slew_ns": far[1] if far else None})
-        print(f"analyze: {corner.name} done", flush=True)
+            chosen = [route for route in routes if not route.drivers or cell in route.drivers]
+            outcomes, _ = analyze_routes(cell, corner, chosen, INPUT_SLEWS_NS)
+            by_name = {route.name: route for route in chosen}
+            for (route_name, slew, edge), outcome in outcomes.items():
+                route = by_name[route_name]
+                rows.append({"corner": corner.name, "extrapolated": corner.extrapolated, "driver": cell,
+                             "route": route.name, "set": route.set, "layer": route.layer,
+                             "length_um": route.length_um, "load_ff": route.load_ff, "input_ns": slew, "output_edge": edge,
+                             "path": outcome.path, "ratio": outcome.ratio, "ceff_pf": outcome.ceff_pf,
+                             "driver_delay_ns": outcome.driver_delay_ns, "driver_slew_ns": outcome.driver_slew_ns,
+                             "far_delay_ns": outcome.far_delay_ns, "far_slew_ns": outcome.far_slew_ns})
+            print(f"analyze: {cell} at {corner.name} done", flush=True)
     path = folder / "results.csv"
     with open(path, "w", newline="") as stream:
         writer = csv.DictWriter(stream, fieldnames=list(rows[0]))

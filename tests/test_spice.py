@@ -248,3 +248,23 @@ def test_template_missing_value_raises():
     print("render: template value left unset")
     with pytest.raises(SpiceError, match="characterize.sp"):
         runner.render("characterize", cell="sky130_fd_sc_hd__inv_2")
+
+
+def test_memory_statistics_line_is_not_a_measure():
+    print("ngspice's memory statistics are passed over, a garbled trailer is not")
+    from ixlo.spice import SpiceError, measures
+
+    assert measures("d1 = 1.5e-10 targ= 2e-10 trig= 5e-11\nStack = 0 bytes.\n") == {"d1": 1.5e-10}
+    with pytest.raises(SpiceError):
+        measures("d1 = 1.5e-10 watts\n")
+
+
+def test_ports_found_through_an_include(tmp_path):
+    print("a wrapper netlist of .include lines leads to the subcircuit")
+    from ixlo.spice import SpiceError, subckt_ports
+
+    (tmp_path / "cell.spice").write_text(".subckt sky130_fd_sc_hd__inv_2 VPB VNB VPWR VGND Y A\n.ends\n")
+    (tmp_path / "wrapper.spice").write_text('* cells\n.include "cell.spice"\n')
+    assert subckt_ports(tmp_path / "wrapper.spice", "sky130_fd_sc_hd__inv_2") == ["VPB", "VNB", "VPWR", "VGND", "Y", "A"]
+    with pytest.raises(SpiceError):
+        subckt_ports(tmp_path / "wrapper.spice", "sky130_fd_sc_hd__buf_8")

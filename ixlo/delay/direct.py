@@ -22,6 +22,7 @@ class Setup:
     header: Path
     netlist: Path
     name: str
+    cache: bool = True
 
 
 def own_setup(cell, corner, name):
@@ -125,7 +126,7 @@ def run(cell, setup, loads, slews_ns, window_ns, title, use_cache=True):
                         netlist=setup.netlist, vdd=f"{vdd:g}", sources="\n".join(sources), instances="\n".join(instances),
                         loads="\n".join(cards), step="1p", stop=f"{START_NS + 2 * longest + 2 * window_ns:.6g}n",
                         max_step=f"{min(shortest / 20, 0.01) * 1000:.4g}p", measures="\n".join(measures))
-    options = {} if use_cache else {"use_cache": False}
+    options = {} if use_cache and setup.cache else {"use_cache": False}
     values = spice.measures(spice.run(deck, f"{setup.name}_{title}", netlists=[setup.netlist], **options))
 
     # Check that every watched node settled before each edge

@@ -34,15 +34,16 @@ def write_report(results_path, out_path):
                 marks.append("rests on a table withheld from the committed Liberty")
             if any(row["extrapolated"] == "True" for row in chosen):
                 marks.append("extrapolated")
+            direct = sum(row["path"] == "direct" for row in chosen)
             lines += [f"## {cell} at {corner}" + (f" ({'; '.join(marks)})" if marks else ""), "",
-                      "| Route | Set | Input (ns) | Output | Ceff (fF) | Driver delay (ps) | Driver slew (ps) | Far delay (ps) | Far slew (ps) |",
-                      "|---|---|---|---|---|---|---|---|---|"]
+                      f"{len(chosen) - direct} cases used the reduced model and {direct} lay outside its domain and were "
+                      "simulated directly in ngspice.", "",
+                      "| Route | Set | Input (ns) | Output | Path | Ceff (fF) | Driver delay (ps) | Driver slew (ps) | Far delay (ps) | Far slew (ps) |",
+                      "|---|---|---|---|---|---|---|---|---|---|"]
             for row in chosen:
-                if row["converged"] != "True":
-                    lines.append(f"| {row['route']} | {row['set']} | {row['input_ns']} | {row['output_edge']} | not converged | | | | |")
-                    continue
-                lines.append(f"| {row['route']} | {row['set']} | {row['input_ns']} | {row['output_edge']} | "
-                             f"{float(row['ceff_pf']) * 1000:.1f} | {float(row['driver_delay_ns']) * 1000:.1f} | "
+                ceff = f"{float(row['ceff_pf']) * 1000:.1f}" if row["ceff_pf"] else ""
+                lines.append(f"| {row['route']} | {row['set']} | {row['input_ns']} | {row['output_edge']} | {row['path']} | "
+                             f"{ceff} | {float(row['driver_delay_ns']) * 1000:.1f} | "
                              f"{float(row['driver_slew_ns']) * 1000:.1f} | {float(row['far_delay_ns']) * 1000:.1f} | "
                              f"{float(row['far_slew_ns']) * 1000:.1f} |")
             lines.append("")

@@ -20,6 +20,10 @@ def measures(log_text, source="ngspice log"):
         if not match:
             continue
         name, text, rest = match.groups()
+
+        # Skip ngspice's own memory statistics, such as "Stack = 0 bytes."
+        if rest.strip() == "bytes.":
+            continue
         if text.lower() == "failed":
             raise SpiceError(f"{source}, line {number}: failed measure {name}: {line.strip()}")
         if not NUMBER.match(text):
