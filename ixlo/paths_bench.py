@@ -423,7 +423,7 @@ def subcircuit_file(netlists, cell):
             text = netlist.read_text(errors="replace")
         except OSError as error:
             raise BenchError(f"{netlist}: cannot read the netlist: {error}") from None
-        for candidate in [netlist] + loaded_files(text, netlist.parent):
+        for candidate in loaded_files(text, netlist.parent) + [netlist]:
             try:
                 spice.subckt_ports(candidate, cell)
             except spice.SpiceError:

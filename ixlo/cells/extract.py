@@ -11,7 +11,7 @@ from ixlo.paths import BUILD, pdk_root
 
 LIBRARY = "sky130_fd_sc_hd"
 DRIVERS = ("buf_8", "clkbuf_4", "inv_2", "nand3_1", "mux2i_2", "ebufn_2")
-STYLE = "ngspice()"
+STYLE = "ngspice(hrhc)"
 SCRIPT = Path(__file__).with_name("extract.tcl")
 
 
