@@ -60,17 +60,23 @@ def reference_loads(routes, corner, prefix="r"):
 
 
 def error_case(quantity, route, slew, edge, ixlo_ns, spice_ns, path=""):
+    error_ps = (ixlo_ns - spice_ns) * 1000
     return {"quantity": quantity, "route": route, "slew_ns": slew, "edge": edge, "path": path, "ixlo_ns": ixlo_ns,
-            "spice_ns": spice_ns, "error_ps": (ixlo_ns - spice_ns) * 1000, "error_pct": 100 * (ixlo_ns - spice_ns) / spice_ns}
+            "spice_ns": spice_ns, "error_ps": error_ps, "error_pct": 100 * (ixlo_ns - spice_ns) / spice_ns,
+            "judged_pct": 100 * abs(ixlo_ns - spice_ns) / max(spice_ns, SPLIT_NS)}
 
 
 def worst(cases, quantity):
-    """The worst percent error at or above 40 ps and the worst picosecond error below it, for one quantity."""
-    above = [case for case in cases if case["quantity"] == quantity and case["spice_ns"] >= SPLIT_NS]
-    below = [case for case in cases if case["quantity"] == quantity and case["spice_ns"] < SPLIT_NS]
+    """The worst judged error of one quantity, and the worst picosecond error of its cases under 40 ps.
+
+    A case of 40 ps or more is judged in percent of its reference. A shorter one is judged against 40 ps, so that
+    5% of the judged figure is exactly 2 ps, and every case stands under the one percent figure.
+    """
+    chosen = [case for case in cases if case["quantity"] == quantity]
+    below = [case for case in chosen if case["spice_ns"] < SPLIT_NS]
     figures = {}
-    if above:
-        figures[f"{quantity}_pct"] = max(above, key=lambda case: abs(case["error_pct"]))
+    if chosen:
+        figures[f"{quantity}_pct"] = max(chosen, key=lambda case: case["judged_pct"])
     if below:
         figures[f"{quantity}_ps"] = max(below, key=lambda case: abs(case["error_ps"]))
     return figures
@@ -85,10 +91,13 @@ def print_cases(cases):
 
 def print_figures(figures):
     for name, case in figures.items():
-        value = abs(case["error_pct"]) if name.endswith("_pct") else abs(case["error_ps"])
+        value = case["judged_pct"] if name.endswith("_pct") else abs(case["error_ps"])
         print(f"{name} = {value:.4f}")
         print(f"  worst {name} at {case['route']}, input {case['slew_ns']:g} ns, output {case['edge']}: "
               f"Ixlo {case['ixlo_ns'] * 1000:.2f} ps against ngspice {case['spice_ns'] * 1000:.2f} ps")
+    under = sum(1 for name in figures if name.endswith("_ps"))
+    if not under:
+        print("note: no reference lies under 40 ps, so every case is judged in percent of its own reference")
 
 
 def announce(bench, cell, corner, routes):

@@ -34,10 +34,25 @@ def test_worst_picosecond_picks_largest_either_order():
 
 
 def test_split_at_forty_picoseconds():
-    print("a reference of 40 ps is judged in percent, one just under in picoseconds")
-    at, under = case("driver_delay", 40.0, 41.0), case("driver_delay", 39.99, 41.0)
+    print("a reference of 40 ps is judged in percent of itself, one just under against 40 ps")
+    at, under = case("driver_delay", 40.0, 42.0), case("driver_delay", 39.99, 41.99)
     assert set(benches.worst([at], "driver_delay")) == {"driver_delay_pct"}
-    assert set(benches.worst([under], "driver_delay")) == {"driver_delay_ps"}
+    assert set(benches.worst([under], "driver_delay")) == {"driver_delay_pct", "driver_delay_ps"}
+    assert at["judged_pct"] == pytest.approx(5.0)
+    assert under["judged_pct"] == pytest.approx(5.0)
+
+
+def test_two_picoseconds_is_the_bound_under_forty():
+    print("2 ps under 40 ps is exactly the 5% bound of the percent figure; 2.01 ps is past it")
+    assert case("far_slew", 25.0, 27.0)["judged_pct"] == pytest.approx(5.0)
+    assert case("far_slew", 25.0, 27.01)["judged_pct"] > 5.0
+
+
+def test_percent_figure_covers_short_and_long_cases_in_both_orders():
+    print("a short case with 3 ps outranks a long case with 6%, whichever comes first")
+    short, long = case("driver_slew", 30, 33), case("driver_slew", 100, 106)
+    for cases in ([short, long], [long, short]):
+        assert benches.worst(cases, "driver_slew")["driver_slew_pct"] is short
 
 
 def test_error_sign_and_size():

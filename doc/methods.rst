@@ -1,0 +1,152 @@
+Methods
+=======
+
+This page describes how Ixlo characterises its drivers, reduces a route and finds its delay, and gives the figures that were measured for each step. Every figure names the run that made it. The runs were made on 2026-12-19 on an 8-core machine, with ngspice 45 and the kit's combined device models (section ss).
+
+Driver extraction
+-----------------
+
+Each driver is extracted from the kit's GDS with Magic 8.3 (``python3 -m ixlo.cells.extract``), with ``extresist`` and ``ext2spice extresist on``. The extraction style is ``ngspice(hrhc)`` of the kit's Magic tech file. The nominal style ``ngspice()`` was measured first and missed the kit median at the hot corner, so the hrhc style was measured next and taken (see Kit medians below). The subcircuit keeps Magic's port order, so every deck connects the ports by name. The same netlists are given to ``signoff`` as the library's ``netlist``.
+
+Characterisation
+----------------
+
+``python3 -m ixlo.cells.characterize`` runs one ngspice batch per cell and corner. Its control block loads the models once and loops over the grid with ``alter`` and ``tran``. One transient covers an input rise and an input fall. The input is a straight ramp whose 20% to 80% time equals the index transition. Delay runs from the input's 50% crossing to the output's 50% crossing, and transition is the output's 20% to 80% time, as the kit header defines them.
+
+The transition axis runs from 5 ps to 5 ns. The load axis runs from 0.5 fF to the larger of 3.5 times the cell's max_capacitance and the largest total net capacitance of the route sets (289 fF, fit_m3_3000_w3). Both axes start with 8 geometric points. max_capacitance is the load at which the slowest output transition reaches the kit header's default_max_transition (1.5 ns). The grid then gains a point wherever a run at the midpoint of an interval differs from the bilinear value by more than the larger of 2.5% and 1 ps, until no interval misses or an axis holds 15 points. Each interval's midpoint is run at every point of the other axis, so a miss is charged to that interval alone.
+
+Pin capacitance is the input charge over the swing during the input ramp. Leakage is the static supply current times VDD for each input state. Internal energy is the supply energy over the edge window, less leakage over the window and, where the output rises, the load's CV².
+
+The table below comes from ``make sample`` (``python3 -m ixlo.cells.characterize --cells inv_2 buf_8 --corners ss_n40C_1v60 ss_100C_1v60 --jobs 4``) with hrhc netlists.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Corner
+     - Grid (transition by load)
+     - max_capacitance (pF)
+     - Refinement rounds
+     - Wall time (s)
+   * - inv_2
+     - ss_n40C_1v60
+     - 14 by 12
+     - 0.1127
+     - 3
+     - 75
+   * - inv_2
+     - ss_100C_1v60
+     - 15 by 14
+     - 0.0868
+     - 3
+     - 90
+   * - buf_8
+     - ss_n40C_1v60
+     - 10 by 8
+     - 0.5049
+     - 2
+     - 258
+   * - buf_8
+     - ss_100C_1v60
+     - 12 by 8
+     - 0.6586
+     - 3
+     - 273
+
+Every interval met the refinement threshold at the end, so no cell was left out of the Liberty.
+
+Kit medians
+-----------
+
+The kit median is signoff's reference check: the median error of Ixlo's delay and transition entries against the kit's own tables of the same corner. It must not exceed 10% for extracted netlists. It was measured at both corners before anything else was built on the tables.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Extraction style
+     - ss_n40C_1v60
+     - ss_100C_1v60
+     - Run
+   * - ``ngspice()`` (nominal)
+     - 8.74%
+     - 10.25%
+     - ``signoff run signoff/ixlo.toml --only reference,arcs,liberty,logic`` on the nominal extraction
+   * - ``ngspice(hrhc)``
+     - 9.21%
+     - 9.89%
+     - the same check on a configuration that differs only in its netlists and Liberty (hrhc extraction, characterised afresh)
+
+The hot median of the nominal style was above 9% and above the 10% bound, so the hrhc style was measured. It meets the bound at both corners and is the style Ixlo uses. The hot corner keeps only 0.11 points of margin. The largest contributions come from cell_rise of buf_8 and both delay tables of inv_2 at the hot corner.
+
+Reduction and delay
+-------------------
+
+Each route is built as a ladder from the Magic tech file (``ixlo.nets.ladder``), with segments of at most 20 um and at least 10, each a pi section. Wire resistance is scaled to the corner temperature with the kit's tc1 and tc2 about their reference temperature (30 C).
+
+The admittance moments y1, y2 and y3 at the driving point give the pi model (C2 = y2²/y3, R = -y3²/y2³, C1 = y1 - C2). Ceff is iterated on the driver's own tables by matching the charge that a saturated ramp delivers into the pi model up to its 50% crossing, until Ceff moves by less than 0.1% or 30 iterations have been made. The driver delay is the table's delay at Ceff.
+
+The driver slew and the far end come from a Thevenin driver, a saturated ramp behind a resistance Rd. Delay and transition at Ceff leave one of the three source parameters free once its 50% point is anchored at the driver delay. Ixlo therefore also matches the slope of the table's transition against load at Ceff. The Thevenin source drives the pi model for the driver pin and an order-4 PRIMA model of the ladder for each sink.
+
+Method domain
+-------------
+
+On resistive routes a linear Thevenin source is too weak a model of the driver. Its slew comes out slow, and the error grows with the ratio of the pi resistance R to the fitted Rd. Ixlo therefore uses the reduced model only where this ratio is at most 0.057. A net outside that domain is simulated directly in ngspice, with the extracted driver on Ixlo's own ladder, and the report says how many cases took that path.
+
+The limit was measured on the fit route set, which the accuracy benches do not use, with ``python3 benches/domain.py CELL --corner CORNER`` for both drivers at both corners (input transitions 0.03 ns and 0.2 ns, both edges). Each run compares the reduced model with the extracted driver on the reference ladders and gives the largest ratio below which every case lies within 4% (one point inside the 5% bound) on all four figures. The outputs are committed under reports/domain/.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Driver
+     - Corner
+     - Largest ratio within 4%
+     - Worst error at or below 0.057
+     - Worst error above 0.057
+   * - inv_2
+     - ss_n40C_1v60
+     - 0.0571
+     - 2.84%
+     - 18.6%
+   * - inv_2
+     - ss_100C_1v60
+     - 0.1009
+     - 2.72%
+     - 19.5%
+   * - buf_8
+     - ss_n40C_1v60
+     - 0.0878
+     - 2.25%
+     - 55.9%
+   * - buf_8
+     - ss_100C_1v60
+     - 0.1158
+     - 1.41%
+     - 69.3%
+
+The limit is the smallest of the four, 0.057.
+
+Accuracy benches
+----------------
+
+The delay bench of each driver compares Ixlo's driver delay, driver slew, far-end delay and far-end slew with ngspice runs of the extracted driver on the reference ladders, which a separate writer builds straight from the route description with segments of at most 5 um. It covers the resistive and unseen route sets at input transitions of 0.06 ns and 0.4 ns, both edges. A case whose ngspice value is 40 ps or more is judged in percent (5%), a shorter one in picoseconds (2 ps). The playback bench runs the extracted driver on the pi model and on the reference ladder in the same batch and compares the driver-output delays. The paths bench times inv_2, 1 mm of met3, buf_8 and 2 mm of met4 into 20 fF with OpenSTA, Ixlo's Liberty and Ixlo's SPEF, against one transistor-level ngspice run.
+
+FIGURES_FROM_SIGNOFF
+
+Rules for parts not built yet
+-----------------------------
+
+These parts stand on signoff/pending. Their rules were settled from cases put to the design, and they bind the parts when they are built.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Rule
+   * - Benches of clkbuf_4, nand3_1, mux2i_2 and ebufn_2
+     - ``make lib`` also commits compact characterisation tables of every driver, withheld ones included. The benches read those tables, and CI compares its fresh inv_2 and buf_8 tables with them, because CI characterises only its sample and a bench with no table can't run.
+   * - Drawn routes
+     - Each wire resistance of a Magic route extraction is scaled to the corner with its layer's tc1 and tc2 when the route is split into segments. Totals are kept exactly before the scaling. A test checks one drawn route's total resistance at both corners.
+   * - Coupling glitch, adding aggressors
+     - Capacitive glitches of several aggressors add in the linear model at the worst times that their switching windows allow. The 390 ps exclusivity rule applies to inductive coupling only. One two-aggressor case is confirmed by a direct ngspice run.
+   * - Coupling glitch, class figure
+     - The absolute figure of each class of net is set before the confirming runs, as a stated fraction of the 64 mV budget (4% of 1.6 V), and it is added to the screened peak before the peak is compared with the budget.
