@@ -19,7 +19,7 @@ Findings of the first review
      - A single charge-matched Ceff ramp has no tail. buf_8 at ss_100C_1v60 into 3 mm of minimum met4 with a 20 fF sink gave delay within 2 to 5% but driver slew 21 to 38% fast, and 1 mm of met2 with 80 fF gave driver slew -38% and far-end slew -35%.
      - high
      - Ceff by charge to the 50% point stays for delay. Slew and the far end come from a Thevenin driver (a ramp behind a resistance fitted to the table at Ceff) that drives the pi model and the PRIMA model. The resistive routes are run first.
-     - The delay benches ``delay_inv_2`` and ``delay_buf_8`` at both corners, whose route list holds the resistive set (met2, met3 and met4 at 1 mm with 80 fF and 3 mm with 20 fF). ``tests/test_thevenin.py`` checks the fit against the table at Ceff.
+     - The delay benches ``delay_inv_2`` and ``delay_buf_8`` at both corners, whose route list holds the resistive set (met2, met3 and met4 at 1 mm with 80 fF and 3 mm with 20 fF). On the resistive set the Thevenin slew was still up to 84% slow for buf_8 at ss_100C_1v60, so the method's domain was measured (doc/methods.rst, Method domain) and nets outside it are simulated directly. The benches include cases on both sides of the limit. ``tests/test_thevenin.py`` checks the fit against the table at Ceff, and ``tests/test_benches.py`` the limit itself.
    * - R2
      - The grid ended at max_capacitance and 1.5 ns. mux2i_2 at ss_n40C_1v60 on 1 mm of met3 with 100 fF needs Ceff near 185 fF against a table ending near 49 fF, and its output slew of about 5 ns lies past the transition axis.
      - high
@@ -34,7 +34,7 @@ Findings of the first review
      - The swapped-pi fault was not caught. On 1 mm of met3 with 100 fF the swap moved buf_8's delay by 1.4 to 7.6%, and that route was not in the delay bench.
      - high
      - The asymmetric route is 2 mm of minimum met2 with 100 fF (pi resistance near 1 kOhm). The playback bench on it catches the swap.
-     - ``[[fault]]`` ``pi_swapped`` in signoff/ixlo.toml, which must fail the playback row of buf_8 on the asymmetric route.
+     - ``[[fault]]`` ``pi_swapped`` in signoff/ixlo.toml. In the sign-off run of doc/methods.rst it moved the playback figure of buf_8 on the asymmetric route to 36.9% and 74.5%, against a bound of 5%.
    * - R5
      - The doubled-segment fault was invisible, because the direct runs used the same ladder builder and one doubled 20 um segment moves a 3 mm route's totals by 0.67%.
      - medium
@@ -44,7 +44,7 @@ Findings of the first review
      - The hot corner's kit median sits at the 10% bound (10.2% on a sample with nominal RC extraction), and a missed median can't be pending.
      - high
      - The first characterisation measures the median at both corners first. Above 9% at the hot corner the hrhc extraction style is measured next. The choice and both medians go in doc/methods.rst. A corner that still misses has its Liberty withheld.
-     - signoff's reference check at both corners in every CI run. The medians are in doc/methods.rst.
+     - signoff's reference check at both corners in every CI run. Nominal extraction gave 8.74% cold and 10.25% hot, so the hrhc style was measured (9.21% and 9.89%) and taken. The runs are named in doc/methods.rst.
    * - R7
      - three_state_disable cannot be measured 50% to 50%, because a disabled output floats. The enable arc starts from a floating level.
      - high
@@ -64,7 +64,7 @@ Findings of the first review
      - A three-moment pi loses accuracy where its resistance exceeds the driver's (met2, 2 mm with 100 fF, 1.7 kOhm driver: -7.3% in playback).
      - medium
      - Such a class may carry one measured playback figure of at most 10%, with its reason.
-     - The playback benches, whose asymmetric route gives its own figure.
+     - The playback benches, whose asymmetric route gives its own row at the arc bound of 5%. The sign-off run of doc/methods.rst measured 1.75% for buf_8 and 0.14% for inv_2 there, so no class needed a figure of its own.
 
 Cases from the second review
 ----------------------------

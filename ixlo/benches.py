@@ -114,6 +114,9 @@ def delay_bench(cell, corner_name=None):
 
     # Analyse with Ixlo, direct runs included
     outcomes, models = analyze_routes(cell, run.corner, routes, INPUT_SLEWS_NS)
+    unsettled = [key for key, outcome in outcomes.items() if not outcome.converged]
+    if unsettled:
+        raise BenchError(f"Ceff did not converge for {len(unsettled)} cases, first {unsettled[0]}")
     paths = [outcome.path for outcome in outcomes.values()]
     print(f"Ixlo: {paths.count('model')} cases on the reduced model, {paths.count('direct')} simulated directly")
 

@@ -56,6 +56,25 @@ def check_netlist(path, cell):
     return ports
 
 
+def canonical_capacitors(path):
+    """Sort the coupling capacitor cards, whose order and node order Magic varies from run to run."""
+    lines = path.read_text().splitlines()
+    cards = [line for line in lines if re.match(r"^C\d+\s", line)]
+    if not cards:
+        return
+    first = lines.index(cards[0])
+    others = [line for line in lines if line not in set(cards)]
+    shaped = []
+    for card in cards:
+        words = card.split()
+        if len(words) != 4:
+            raise ExtractionError(f"{path}: capacitor card not understood: {card}")
+        shaped.append((*sorted(words[1:3]), words[3]))
+    shaped.sort()
+    renamed = [f"C{k} {a} {b} {value}" for k, (a, b, value) in enumerate(shaped)]
+    path.write_text("\n".join(others[:first] + renamed + others[first:]) + "\n")
+
+
 def extract(cells=DRIVERS, style=STYLE):
     """Extract each driver from the kit's GDS with Magic; returns the netlist paths."""
     folder = extract_folder(style)
@@ -72,6 +91,7 @@ def extract(cells=DRIVERS, style=STYLE):
         path = folder / f"{full_name(cell)}.spice"
         if done.returncode != 0 or not path.is_file():
             raise ExtractionError(f"Magic failed on {full_name(cell)} (exit {done.returncode}); see {log}")
+        canonical_capacitors(path)
         check_netlist(path, cell)
         paths.append(path)
     return paths

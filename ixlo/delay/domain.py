@@ -12,6 +12,7 @@ from ixlo.nets.ladder import build_ladder
 # Largest ratio of pi resistance to the fitted Thevenin resistance at which the reduced model is used. Nets above it
 # are simulated directly in ngspice. The value was measured on the fit route set (doc/methods.rst).
 RATIO_LIMIT = 0.057
+NOT_CONVERGED = "not converged"
 
 
 @dataclass
@@ -22,10 +23,14 @@ class Outcome:
     path: str
     ratio: float | None
     ceff_pf: float | None
-    driver_delay_ns: float
-    driver_slew_ns: float
-    far_delay_ns: float
-    far_slew_ns: float
+    driver_delay_ns: float | None
+    driver_slew_ns: float | None
+    far_delay_ns: float | None
+    far_slew_ns: float | None
+
+    @property
+    def converged(self):
+        return self.path != NOT_CONVERGED
 
 
 def ratio(result):
@@ -56,8 +61,12 @@ def analyze_routes(cell, corner, routes, slews_ns, limit=None, char=None, use_ca
         for slew in slews_ns:
             for edge in ("rise", "fall"):
                 result = analyze(ladder, char, index, edge, slew, header)
+
+                # Report a net whose Ceff did not settle, with no delay
                 if not result.converged:
-                    raise ValueError(f"{route.name}: Ceff did not converge for {cell} at {corner.name}, input {slew} ns, {edge}")
+                    outcomes[route.name, slew, edge] = Outcome(route.name, slew, edge, NOT_CONVERGED, None, None,
+                                                               None, None, None, None)
+                    continue
                 models[route.name, slew, edge] = result
                 if in_domain(result, limit):
                     delay, slew_far = result.far_end["far"]

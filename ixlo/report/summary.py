@@ -35,12 +35,17 @@ def write_report(results_path, out_path):
             if any(row["extrapolated"] == "True" for row in chosen):
                 marks.append("extrapolated")
             direct = sum(row["path"] == "direct" for row in chosen)
+            model = sum(row["path"] == "model" for row in chosen)
+            unsettled = len(chosen) - direct - model
             lines += [f"## {cell} at {corner}" + (f" ({'; '.join(marks)})" if marks else ""), "",
-                      f"{len(chosen) - direct} cases used the reduced model and {direct} lay outside its domain and were "
-                      "simulated directly in ngspice.", "",
+                      f"{model} cases used the reduced model and {direct} lay outside its domain and were "
+                      f"simulated directly in ngspice. {unsettled} did not converge.", "",
                       "| Route | Set | Input (ns) | Output | Path | Ceff (fF) | Driver delay (ps) | Driver slew (ps) | Far delay (ps) | Far slew (ps) |",
                       "|---|---|---|---|---|---|---|---|---|---|"]
             for row in chosen:
+                if row["path"] == "not converged":
+                    lines.append(f"| {row['route']} | {row['set']} | {row['input_ns']} | {row['output_edge']} | not converged | | | | | |")
+                    continue
                 ceff = f"{float(row['ceff_pf']) * 1000:.1f}" if row["ceff_pf"] else ""
                 lines.append(f"| {row['route']} | {row['set']} | {row['input_ns']} | {row['output_edge']} | {row['path']} | "
                              f"{ceff} | {float(row['driver_delay_ns']) * 1000:.1f} | "
