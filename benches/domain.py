@@ -13,7 +13,7 @@ from ixlo.corners import corner as corner_named
 from ixlo.delay import direct
 from ixlo.delay.domain import analyze_routes, window_ns
 
-SLEWS_NS = (0.03, 0.2)
+SLEWS_NS = (0.03, 0.2, 0.8)
 MARGIN_PCT = 4.0
 
 

@@ -34,10 +34,11 @@ def write(tmp_path, rows):
 def test_counts_paths_and_marks(tmp_path, monkeypatch):
     print("the report counts each path and marks withheld and extrapolated results")
     monkeypatch.setattr(summary, "ROOT", tmp_path)
-    results = write(tmp_path, [row("model", True), row("direct", True), row("direct", True), row("not converged", True)])
+    second_edge = dict(row("direct", True), output_edge="fall")
+    results = write(tmp_path, [row("model", True), row("direct", True), second_edge, row("not converged", True)])
     text = summary.write_report(results, tmp_path / "report.md").read_text()
-    assert "1 cases used the reduced model and 2 lay outside its domain" in text
-    assert "1 did not converge" in text
+    assert "1 nets used the reduced model and 1 lay outside its domain" in text
+    assert "1 had a case that did not converge" in text
     assert "withheld" in text and "extrapolated" in text
     assert "| r_not_converged | fit | 0.06 | rise | not converged |" in text
     assert "| r_model | fit | 0.06 | rise | model | 20.0 | 100.0 | 50.0 | 120.0 | 60.0 |" in text

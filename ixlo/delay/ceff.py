@@ -3,7 +3,7 @@
 import math
 from dataclasses import dataclass
 
-from ixlo.cells.table import lookup, slope_2
+from ixlo.cells.table import lookup
 from ixlo.corners import corner
 from ixlo.delay import farend
 from ixlo.delay.edges import Thresholds, check_edge
@@ -12,6 +12,10 @@ from ixlo.reduce.pi import Pi, pi_model
 
 MAX_ITERATIONS = 30
 TOLERANCE = 1e-3
+
+# Half-width of the secant that gives the transition slope, as a share of Ceff. A secant keeps the slope, and so Rd,
+# continuous where Ceff crosses a grid line of the table.
+SECANT = 0.1
 PF_PER_F = 1e12
 KOHM_PER_OHM = 1e-3
 
@@ -73,6 +77,16 @@ def ceff_from_ramp(c1_pf, r_kohm, c2_pf, ramp_ns, level, vdd):
     return (near + far) / (level * vdd)
 
 
+def secant_slope(arc, name, input_slew_ns, load_pf, where):
+    """Transition slope with load (ns/pF) over +-10% of the load, one-sided at the ends of the table."""
+    index = arc["index_2"]
+    low, high = max(load_pf * (1 - SECANT), index[0]), min(load_pf * (1 + SECANT), index[-1])
+    if not high > low:
+        raise DelayError(f"{where} {name}: no secant around {load_pf:.6g} pF inside the table")
+    values = [lookup(arc["index_1"], index, arc[name], input_slew_ns, load, name=f"{where} {name}") for load in (low, high)]
+    return (values[1] - values[0]) / (high - low)
+
+
 def settled(previous, current):
     """True when Ceff moved by less than the relative tolerance."""
     return abs(current - previous) < TOLERANCE * abs(previous)
@@ -119,8 +133,7 @@ def analyze(ladder, char, arc_index, output_edge, input_slew_ns, header):
     # Read the driver at the converged Ceff
     delay = table(delay_table, ceff)
     slew = table(slew_table, ceff)
-    slope = slope_2(arc["index_1"], arc["index_2"], arc[slew_table], input_slew_ns, ceff,
-                    name=f"{where} {slew_table}")
+    slope = secant_slope(arc, slew_table, input_slew_ns, ceff, where)
     try:
         driver = fit(delay, slew, slope, ceff, thresholds)
     except TheveninError as error:

@@ -42,6 +42,11 @@ def in_domain(result, limit=None):
     return ratio(result) <= (RATIO_LIMIT if limit is None else limit)
 
 
+def within_drive(ladder, char, pin):
+    """True where the net's total capacitance is at most the driver's max_capacitance."""
+    return sum(ladder.grounded) * 1e12 <= char["pins"][pin]["max_capacitance"]
+
+
 def window_ns(far_times):
     """Half a transient: long enough for the slowest far end to settle."""
     return max(2.0, 6.0 * max(far_times))
@@ -54,10 +59,11 @@ def analyze_routes(cell, corner, routes, slews_ns, limit=None, char=None, use_ca
     index = find_arc(char, arc.related_pin, arc.pin)
     header = liberty_header(corner.name)
 
-    # Reduced model first
+    # Reduced model first; a net takes one path for all its cases
     outcomes, models, outside = {}, {}, []
     for route in routes:
         ladder = build_ladder(route, corner)
+        cases = {}
         for slew in slews_ns:
             for edge in ("rise", "fall"):
                 result = analyze(ladder, char, index, edge, slew, header)
@@ -67,12 +73,14 @@ def analyze_routes(cell, corner, routes, slews_ns, limit=None, char=None, use_ca
                     outcomes[route.name, slew, edge] = Outcome(route.name, slew, edge, NOT_CONVERGED, None, None,
                                                                None, None, None, None)
                     continue
-                models[route.name, slew, edge] = result
-                if in_domain(result, limit):
-                    delay, slew_far = result.far_end["far"]
-                    outcomes[route.name, slew, edge] = Outcome(route.name, slew, edge, "model", ratio(result), result.ceff_pf,
-                                                               result.driver_delay_ns, result.driver_slew_ns, delay, slew_far)
-        if any((route.name, slew, edge) not in outcomes for slew in slews_ns for edge in ("rise", "fall")):
+                models[route.name, slew, edge] = cases[slew, edge] = result
+        inside = within_drive(ladder, char, arc.pin) and all(in_domain(result, limit) for result in cases.values())
+        if limit == float("inf") or inside:
+            for (slew, edge), result in cases.items():
+                delay, slew_far = result.far_end["far"]
+                outcomes[route.name, slew, edge] = Outcome(route.name, slew, edge, "model", ratio(result), result.ceff_pf,
+                                                           result.driver_delay_ns, result.driver_slew_ns, delay, slew_far)
+        elif cases:
             outside.append((route, ladder))
 
     # Direct runs of the driver on Ixlo's own ladder outside the domain
@@ -80,8 +88,8 @@ def analyze_routes(cell, corner, routes, slews_ns, limit=None, char=None, use_ca
         setup = direct.own_setup(cell, corner, f"direct_{cell}_{corner.name}")
         loads = {f"n{k}": ((lambda group, ladder=ladder, k=k: direct.ladder_cards(ladder, f"n{k}g{group}")),
                            f"n{k}g{{group}}_in", f"n{k}g{{group}}_out") for k, (_, ladder) in enumerate(outside)}
-        window = window_ns([sum(models[route.name, slew, edge].far_end["far"]) for route, _ in outside
-                            for slew in slews_ns for edge in ("rise", "fall")])
+        window = window_ns([sum(models[key].far_end["far"]) for route, _ in outside
+                            for key in models if key[0] == route.name])
         measured = direct.run(cell, setup, loads, slews_ns, window, "nets", use_cache=use_cache)
         for k, (route, _) in enumerate(outside):
             for group, slew in enumerate(slews_ns):

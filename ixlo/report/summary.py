@@ -34,12 +34,11 @@ def write_report(results_path, out_path):
                 marks.append("rests on a table withheld from the committed Liberty")
             if any(row["extrapolated"] == "True" for row in chosen):
                 marks.append("extrapolated")
-            direct = sum(row["path"] == "direct" for row in chosen)
-            model = sum(row["path"] == "model" for row in chosen)
-            unsettled = len(chosen) - direct - model
+            nets = {path: len({row["route"] for row in chosen if row["path"] == path})
+                    for path in ("model", "direct", "not converged")}
             lines += [f"## {cell} at {corner}" + (f" ({'; '.join(marks)})" if marks else ""), "",
-                      f"{model} cases used the reduced model and {direct} lay outside its domain and were "
-                      f"simulated directly in ngspice. {unsettled} did not converge.", "",
+                      f"{nets['model']} nets used the reduced model and {nets['direct']} lay outside its domain and were "
+                      f"simulated directly in ngspice. {nets['not converged']} had a case that did not converge.", "",
                       "| Route | Set | Input (ns) | Output | Path | Ceff (fF) | Driver delay (ps) | Driver slew (ps) | Far delay (ps) | Far slew (ps) |",
                       "|---|---|---|---|---|---|---|---|---|---|"]
             for row in chosen:
