@@ -95,3 +95,40 @@ These cases were found by reading the design. Each is entered with the result of
      - The glitch row's class figure has no ceiling and is not fixed before the confirming runs, so a screen that reads 30 mV low could pass a net whose real peak breaks the 64 mV budget.
      - Holds for the design. The rule is that each class figure is set before the confirming runs, as a stated fraction of the 64 mV budget, and is added to the screened peak before it is compared with the budget.
      - Not built yet (``plan:screens:glitch``).
+
+Review of the method as built
+-----------------------------
+
+The Thevenin fit's third condition, the method domain and the bench figures were reviewed after they were built, by a reviewer who was given only the requirement and the changed plan. The reviewer ran short ngspice decks of the extracted drivers against the reference ladders. The findings and their fixes follow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 24 22
+
+   * - Row
+     - Finding and failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - The domain limit was measured on fit routes with 10 fF sinks at input transitions of 0.03 ns and 0.2 ns only. inv_2 at ss_n40C_1v60 on 178 um of minimum met2 with 250 fF and a 1.0 ns input had a ratio of 0.0563 and a driver slew 6.2% slow. That load lies past inv_2's max_capacitance (113 fF).
+     - high
+     - A net whose total capacitance exceeds the driver's max_capacitance is outside the domain. The fit set gained four routes with 60 fF and 100 fF, and the domain is measured at 0.03, 0.2 and 0.8 ns.
+     - ``tests/test_domain.py::test_net_past_max_capacitance_leaves_the_domain`` and the domain runs of doc/methods.rst.
+   * - D2
+     - The delay bench could not tell a limit set too high. Its worst in-domain case sat at 4.44% up to a ratio of 0.113. 260 um of minimum met2 with 60 fF (ratio 0.075) gave a driver slew 5.4% slow on the reduced model.
+     - medium
+     - The unseen set gained two routes near the limit (met2, 260 um with 60 fF and 180 um with 90 fF), and a fault raises the limit.
+     - ``[[fault]]`` ``domain_widened`` in signoff/ixlo.toml, which must fail the delay bench of inv_2.
+   * - D3
+     - The third Thevenin condition took the slope of the bilinear interval above Ceff, so Rd jumped by up to 7.3% where Ceff crossed a grid line. The path and the reported far slew then moved back and forth with load (200 um of minimum met2, inv_2 at ss_n40C_1v60, 38 fF to 52 fF).
+     - medium
+     - The slope is a secant over 10% either side of Ceff, and a net takes one path for all its cases.
+     - ``tests/test_domain.py::test_ratio_has_no_jump_and_the_path_changes_once``.
+   * - D4
+     - The report counted cases, not nets, and its count of unconverged cases could never be non-zero, because the analysis stopped at the first one.
+     - low
+     - The report counts nets on each path. An unconverged case is reported with no delay.
+     - ``tests/test_report.py::test_counts_paths_and_marks``.
+
+The reviewer found no fault in the normalisation of short references to 40 ps, in the third condition's solvability on the eight characterised transition tables, or in a ladder-builder fault hiding behind the direct path.

@@ -103,6 +103,6 @@ Outputs
    * - build/report/results.csv, report.md
      - Ceff, driver and far-end delay and slew for every route, driver, input transition and edge
 
-Each result carries its path. ``model`` means the reduced model gave it. ``direct`` means the net lay outside the method's domain (the pi resistance exceeds 0.057 times the driver's fitted Thevenin resistance, see doc/methods.rst) and was simulated in ngspice with the extracted driver on Ixlo's own ladder. The report gives the count of each.
+Each result carries its path. ``model`` means the reduced model gave it. ``direct`` means the net lay outside the method's domain (the pi resistance exceeds 0.061 times the driver's fitted Thevenin resistance for one of its cases, or its capacitance exceeds the driver's max_capacitance, see doc/methods.rst) and was simulated in ngspice with the extracted driver on Ixlo's own ladder. The report gives the count of each.
 
 A net whose Ceff iteration does not converge in 30 iterations is an error for that net, with no delay. A lookup outside a driver's table is an error for that net, never an extrapolation.

@@ -85,14 +85,14 @@ Each route is built as a ladder from the Magic tech file (``ixlo.nets.ladder``),
 
 The admittance moments y1, y2 and y3 at the driving point give the pi model (C2 = y2²/y3, R = -y3²/y2³, C1 = y1 - C2). Ceff is iterated on the driver's own tables by matching the charge that a saturated ramp delivers into the pi model up to its 50% crossing, until Ceff moves by less than 0.1% or 30 iterations have been made. The driver delay is the table's delay at Ceff.
 
-The driver slew and the far end come from a Thevenin driver, a saturated ramp behind a resistance Rd. Delay and transition at Ceff leave one of the three source parameters free once its 50% point is anchored at the driver delay. Ixlo therefore also matches the slope of the table's transition against load at Ceff. The Thevenin source drives the pi model for the driver pin and an order-4 PRIMA model of the ladder for each sink.
+The driver slew and the far end come from a Thevenin driver, a saturated ramp behind a resistance Rd. Delay and transition at Ceff leave one of the three source parameters free once its 50% point is anchored at the driver delay. Ixlo therefore also matches the slope of the table's transition against load, taken as a secant over 10% either side of Ceff so that Rd does not jump where Ceff crosses a grid line. The Thevenin source drives the pi model for the driver pin and an order-4 PRIMA model of the ladder for each sink.
 
 Method domain
 -------------
 
-On resistive routes a linear Thevenin source is too weak a model of the driver. Its slew comes out slow, and the error grows with the ratio of the pi resistance R to the fitted Rd. Ixlo therefore uses the reduced model only where this ratio is at most 0.057. A net outside that domain is simulated directly in ngspice, with the extracted driver on Ixlo's own ladder, and the report says how many cases took that path.
+On resistive routes a linear Thevenin source is too weak a model of the driver. Its slew comes out slow, and the error grows with the ratio of the pi resistance R to the fitted Rd. Ixlo therefore uses the reduced model for a net only where this ratio is at most 0.061 for every input transition and edge of the net, and where the net's total capacitance is at most the driver's max_capacitance. A net outside that domain is simulated directly in ngspice, with the extracted driver on Ixlo's own ladder, and the report says how many nets took that path.
 
-The limit was measured on the fit route set, which the accuracy benches do not use, with ``python3 benches/domain.py CELL --corner CORNER`` for both drivers at both corners (input transitions 0.03 ns and 0.2 ns, both edges). Each run compares the reduced model with the extracted driver on the reference ladders and gives the largest ratio below which every case lies within 4% (one point inside the 5% bound) on all four figures. The outputs are committed under reports/domain/.
+The limit was measured on the fit route set, which the accuracy benches do not use, with ``python3 benches/domain.py CELL --corner CORNER`` for both drivers at both corners (28 routes, input transitions of 0.03, 0.2 and 0.8 ns, both edges). Each run compares the reduced model with the extracted driver on the reference ladders and gives the largest ratio below which every case lies within 4% (one point inside the 5% bound) on all four figures. The outputs are committed under reports/domain/.
 
 .. list-table::
    :header-rows: 1
@@ -100,30 +100,30 @@ The limit was measured on the fit route set, which the accuracy benches do not u
    * - Driver
      - Corner
      - Largest ratio within 4%
-     - Worst error at or below 0.057
-     - Worst error above 0.057
+     - Worst error at or below 0.061
+     - Worst error above 0.061
    * - inv_2
      - ss_n40C_1v60
-     - 0.0571
-     - 2.84%
-     - 18.6%
+     - 0.0613
+     - 3.97%
+     - 21.2%
    * - inv_2
      - ss_100C_1v60
-     - 0.1009
-     - 2.72%
-     - 19.5%
+     - 0.0751
+     - 3.37%
+     - 22.1%
    * - buf_8
      - ss_n40C_1v60
-     - 0.0878
-     - 2.25%
-     - 55.9%
+     - 0.1156
+     - 3.17%
+     - 56.6%
    * - buf_8
      - ss_100C_1v60
-     - 0.1158
-     - 1.41%
-     - 69.3%
+     - 0.1095
+     - 2.23%
+     - 69.7%
 
-The limit is the smallest of the four, 0.057.
+The limit is the smallest of the four, 0.061. It will have to be measured again for each new driver, since it was measured on inv_2 and buf_8 only.
 
 Accuracy benches
 ----------------

@@ -11,7 +11,7 @@ from ixlo.nets.ladder import build_ladder
 
 # Largest ratio of pi resistance to the fitted Thevenin resistance at which the reduced model is used. Nets above it
 # are simulated directly in ngspice. The value was measured on the fit route set (doc/methods.rst).
-RATIO_LIMIT = 0.057
+RATIO_LIMIT = 0.061
 NOT_CONVERGED = "not converged"
 
 
