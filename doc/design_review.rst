@@ -1,7 +1,7 @@
 Design review
 =============
 
-The design was reviewed before it was built. Each finding below names the failing case that was put to the design, its severity, the fix that the design took, and the test or run that covers it in this repository. Rows whose part is not built yet name that part, and the part stands on signoff/pending.
+Before the design was built, three reviewers worked concrete cases through it, and the plan was fixed after their findings. Each finding below names the failing case that was put to the design, its severity, the fix that the design took, and the test or run that covers it in this repository. Rows whose part is not built yet name that part, and the part stands on signoff/pending.
 
 Findings of the first review
 ----------------------------

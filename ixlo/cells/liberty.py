@@ -10,6 +10,7 @@ from pathlib import Path
 
 from ixlo.corners import LIBRARY, corner
 from ixlo.kit import liberty_header
+from ixlo.kit.liberty import THRESHOLD_KEYS
 from ixlo.paths import BUILD
 
 GENERATOR_LINE = (
@@ -37,17 +38,6 @@ DIRECTIONS = ("input", "output")
 # Library header
 UNIT_KEYS = ("time_unit", "voltage_unit", "current_unit", "pulling_resistance_unit", "leakage_power_unit")
 NOMINAL_KEYS = ("nom_process", "nom_voltage", "nom_temperature")
-THRESHOLD_KEYS = (
-    "input_threshold_pct_rise",
-    "input_threshold_pct_fall",
-    "output_threshold_pct_rise",
-    "output_threshold_pct_fall",
-    "slew_lower_threshold_pct_rise",
-    "slew_lower_threshold_pct_fall",
-    "slew_upper_threshold_pct_rise",
-    "slew_upper_threshold_pct_fall",
-    "slew_derate_from_library",
-)
 CONDITION_KEYS = ("process", "voltage", "temperature")
 
 IDENTIFIER = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")

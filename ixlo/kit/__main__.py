@@ -2,18 +2,7 @@
 
 from ixlo.corners import CORNERS
 from ixlo.kit import METAL_LAYERS, liberty_header, metal, metal_tc, resistance_scale
-
-THRESHOLD_KEYS = (
-    "input_threshold_pct_rise",
-    "input_threshold_pct_fall",
-    "output_threshold_pct_rise",
-    "output_threshold_pct_fall",
-    "slew_lower_threshold_pct_rise",
-    "slew_lower_threshold_pct_fall",
-    "slew_upper_threshold_pct_rise",
-    "slew_upper_threshold_pct_fall",
-    "slew_derate_from_library",
-)
+from ixlo.kit.liberty import THRESHOLD_KEYS
 
 
 def main():

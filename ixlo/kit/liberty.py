@@ -15,7 +15,7 @@ TEXT_KEYS = (
     "default_operating_conditions",
     "delay_model",
 )
-NUMBER_KEYS = (
+THRESHOLD_KEYS = (
     "input_threshold_pct_rise",
     "input_threshold_pct_fall",
     "output_threshold_pct_rise",
@@ -25,11 +25,8 @@ NUMBER_KEYS = (
     "slew_upper_threshold_pct_rise",
     "slew_upper_threshold_pct_fall",
     "slew_derate_from_library",
-    "nom_process",
-    "nom_voltage",
-    "nom_temperature",
-    "default_max_transition",
 )
+NUMBER_KEYS = THRESHOLD_KEYS + ("nom_process", "nom_voltage", "nom_temperature", "default_max_transition")
 CONDITION_NUMBERS = ("voltage", "process", "temperature")
 CONDITION_TEXTS = ("tree_type",)
 
