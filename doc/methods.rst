@@ -130,7 +130,52 @@ Accuracy benches
 
 The delay bench of each driver compares Ixlo's driver delay, driver slew, far-end delay and far-end slew with ngspice runs of the extracted driver on the reference ladders, which a separate writer builds straight from the route description with segments of at most 5 um. It covers the resistive and unseen route sets at input transitions of 0.06 ns and 0.4 ns, both edges. A case whose ngspice value is 40 ps or more is judged in percent (5%), a shorter one in picoseconds (2 ps). The playback bench runs the extracted driver on the pi model and on the reference ladder in the same batch and compares the driver-output delays. The paths bench times inv_2, 1 mm of met3, buf_8 and 2 mm of met4 into 20 fF with OpenSTA, Ixlo's Liberty and Ixlo's SPEF, against one transistor-level ngspice run.
 
-FIGURES_FROM_SIGNOFF
+The figures below come from ``signoff run signoff/ixlo.toml`` of 2026-12-19 on the tables of ``make sample``, which ended in SIGNOFF PASS. Each is the worst over both corners, with the corner where it occurred.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Figure
+     - inv_2
+     - buf_8
+     - Bound
+   * - delay
+     - driver delay
+     - 1.37% (ss_100C_1v60)
+     - 2.06% (ss_n40C_1v60)
+     - 5%
+   * - delay
+     - driver slew
+     - 4.02% (ss_n40C_1v60)
+     - 1.14% (ss_100C_1v60)
+     - 5%
+   * - delay
+     - far-end delay
+     - 1.37% (ss_100C_1v60)
+     - 2.06% (ss_n40C_1v60)
+     - 5%
+   * - delay
+     - far-end slew
+     - 4.00% (ss_n40C_1v60)
+     - 1.14% (ss_100C_1v60)
+     - 5%
+   * - playback
+     - driver-output delay, resistive and unseen routes
+     - 0.44% (ss_100C_1v60)
+     - 2.34% (ss_100C_1v60)
+     - 5%
+   * - playback
+     - driver-output delay, asymmetric route
+     - 0.14% (ss_100C_1v60)
+     - 1.75% (ss_100C_1v60)
+     - 5%
+
+No reference of the delay bench lay under 40 ps, so every case was judged in percent of its own reference. Of the 17 routes of the delay bench, 7 took the reduced model for inv_2 at ss_n40C_1v60 and 6 at ss_100C_1v60, and 4 took it for buf_8 at both corners. The rest lay outside the domain and were simulated directly. Every direct case agreed with the reference within the bench's figures, since both runs simulate the same driver and differ only in the ladder's segment length (20 um against 5 um).
+
+The paths bench gave 6.23% at ss_n40C_1v60 and 3.76% at ss_100C_1v60 against its bound of 10%. OpenSTA was low on the input rise at both corners, and within 0.6% on the input fall.
+
+The faults of signoff/ixlo.toml were each caught in the same run. The swapped pi moved buf_8's playback figure on the asymmetric route to 36.9% and 74.5%. The doubled segment failed the ten-segment test. The widened domain failed the delay bench of inv_2.
 
 Rules for parts not built yet
 -----------------------------

@@ -117,8 +117,8 @@ def delay_bench(cell, corner_name=None):
     unsettled = [key for key, outcome in outcomes.items() if not outcome.converged]
     if unsettled:
         raise BenchError(f"Ceff did not converge for {len(unsettled)} cases, first {unsettled[0]}")
-    paths = [outcome.path for outcome in outcomes.values()]
-    print(f"Ixlo: {paths.count('model')} cases on the reduced model, {paths.count('direct')} simulated directly")
+    nets = {path: len({outcome.route for outcome in outcomes.values() if outcome.path == path}) for path in ("model", "direct")}
+    print(f"Ixlo: {nets['model']} nets on the reduced model, {nets['direct']} outside its domain and simulated directly")
 
     # Run the reference ladders
     window = window_ns([sum(result.far_end["far"]) for result in models.values()])

@@ -22,4 +22,5 @@ Other targets are `make lib`, which characterises every driver at both corners a
 | doc/guide.rst | user guide: commands, inputs and outputs |
 | doc/methods.rst | characterisation, reduction and delay methods, with measured figures and the runs that made them |
 | doc/design_review.rst | the review of the design, with the test or run that covers each finding |
+| reports/summary.md | the main figures, each with the run that made it |
 | signoff/pending | what is not met or not built yet |
