@@ -177,6 +177,11 @@ The paths bench gave 6.23% at ss_n40C_1v60 and 3.76% at ss_100C_1v60 against its
 
 The faults of signoff/ixlo.toml were each caught in the same run. The swapped pi moved buf_8's playback figure on the asymmetric route to 36.9% and 74.5%. The doubled segment failed the ten-segment test. The widened domain failed the delay bench of inv_2.
 
+Speed
+-----
+
+``make bench`` times Ixlo's analysis of each unseen route against a direct ngspice run of the extracted driver on the same route's reference ladder (buf_8 at ss_100C_1v60, input transitions of 0.06 ns and 0.4 ns, both edges, no cached result). Each ngspice run holds one route and loads the device models itself, which takes most of its 7 to 11 s. In the run of 2026-12-19, the 4 routes on the reduced model took 27 to 44 ms in Ixlo, 196 to 284 times less than ngspice. The 7 routes outside the domain took 0.9 to 1.2 times as long as ngspice, because Ixlo simulates them directly too. In ``ixlo analyze`` the direct nets of one driver and corner share one batch run, so their model loading is paid once.
+
 Rules for parts not built yet
 -----------------------------
 
