@@ -7,7 +7,7 @@ import re
 import subprocess
 import sys
 import tomllib
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 from ixlo import spice
@@ -15,10 +15,10 @@ from ixlo.cells.characterize import OPTIONS
 from ixlo.cells.drivers import driver
 from ixlo.cells.extract import netlist_path
 from ixlo.corners import corner as corner_named
-from ixlo.kit import KitError, liberty_header, metal
+from ixlo.kit import KitError, liberty_header
 from ixlo.nets.ladder import build_ladder
 from ixlo.nets.reference import write_reference
-from ixlo.nets.routes import LAYERS, MIN_WIDTH, WIDTH_DIGITS, Route
+from ixlo.nets.routes import Route, RouteError, route_from_table
 from ixlo.nets.spef import SpefNet, write_spef
 from ixlo.paths import BUILD, ROOT
 from ixlo.spice.cache import loaded_files
@@ -208,37 +208,11 @@ def _stage(table, source, where):
 def _route(table, source, where, cell):
     if not isinstance(table, dict):
         raise PathError(f"{where}: route must be a table with the keys {', '.join(ROUTE_KEYS)}")
-    for key in ROUTE_KEYS:
-        if key not in table:
-            raise PathError(f"{where}: route is missing key {key!r}")
-    for key in table:
-        if key not in ROUTE_KEYS:
-            raise PathError(f"{where}: route has unknown key {key!r}")
-    name = table["name"]
-    if not isinstance(name, str) or not NAME.match(name):
-        raise PathError(f"{where}: route name must be letters, digits and underscores, not starting with a digit")
-    layer = table["layer"]
-    if layer not in LAYERS:
-        raise PathError(f"{where}: unknown layer {layer!r}; expected one of {', '.join(LAYERS)}")
-
-    # Check the numbers
-    length = _number(table["length_um"], "length_um", where)
-    if length <= 0:
-        raise PathError(f"{where}: length_um must be positive, got {length}")
-    load = _number(table["load_ff"], "load_ff", where)
-    if load < 0:
-        raise PathError(f"{where}: load_ff must not be negative, got {load}")
-
-    # Check the width against the kit
-    drawn = table["width_um"]
-    if drawn != MIN_WIDTH:
-        drawn = _number(drawn, "width_um", where)
-        least = metal(layer).min_width
-        if round(drawn, WIDTH_DIGITS) < round(least, WIDTH_DIGITS):
-            raise PathError(f"{where}: width_um {drawn} is below the {layer} minimum width {least} um")
-
-    return Route(name=name, set="path", layer=layer, width_um=drawn, length_um=length, load_ff=load,
-                 drivers=(cell,), source=str(source), line=0)
+    try:
+        route = route_from_table(table, where, source, set_name="path")
+    except RouteError as error:
+        raise PathError(str(error)) from None
+    return replace(route, drivers=(cell,))
 
 
 def _number(value, key, where):

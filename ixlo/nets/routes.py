@@ -111,20 +111,27 @@ def _read_file(path):
 def _route(table, path, line):
     label = table.get("name")
     where = f"{path}:{line}: route {label!r}" if isinstance(label, str) else f"{path}:{line}: route"
+    return route_from_table(table, where, path, line)
+
+
+def route_from_table(table, where, source="", line=0, set_name=None):
+    """A checked Route from one TOML table; with set_name the table carries no set and no drivers."""
+    required = REQUIRED if set_name is None else tuple(key for key in REQUIRED if key != "set")
+    optional = OPTIONAL if set_name is None else ()
 
     # Check the keys
-    for key in REQUIRED:
+    for key in required:
         if key not in table:
             raise RouteError(f"{where}: missing key {key!r}")
     for key in table:
-        if key not in REQUIRED + OPTIONAL:
+        if key not in required + optional:
             raise RouteError(f"{where}: unknown key {key!r}")
 
     # Check the name, set and layer
     name = table["name"]
     if not isinstance(name, str) or not NAME_PATTERN.match(name):
         raise RouteError(f"{where}: name must be letters, digits and underscores, not starting with a digit")
-    if table["set"] not in SETS:
+    if set_name is None and table["set"] not in SETS:
         raise RouteError(f"{where}: unknown set {table['set']!r}; expected one of {', '.join(SETS)}")
     layer = table["layer"]
     if layer not in LAYERS:
@@ -162,8 +169,8 @@ def _route(table, path, line):
             raise RouteError(f"{where}: a driver is listed twice")
         drivers = tuple(drivers)
 
-    return Route(name=name, set=table["set"], layer=layer, width_um=drawn, length_um=length,
-                 load_ff=load, drivers=drivers, source=str(path), line=line)
+    return Route(name=name, set=table["set"] if set_name is None else set_name, layer=layer, width_um=drawn,
+                 length_um=length, load_ff=load, drivers=drivers, source=str(source), line=line)
 
 
 def _number(value, key, where):
