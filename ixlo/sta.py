@@ -34,6 +34,17 @@ def output_problems(output, returncode, marker, program):
     return problems
 
 
+def run_logged(command, folder, environment, log_name, marker, program, error):
+    """Run a tool in its folder, keep its log there, and return its output and the problems found in it."""
+    try:
+        run = subprocess.run(command, cwd=folder, env=environment, stdin=subprocess.DEVNULL,
+                             stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, errors="replace")
+    except OSError as problem:
+        raise error(f"{program} could not be started: {problem}") from None
+    (folder / log_name).write_text(run.stdout, encoding="utf-8")
+    return run.stdout, output_problems(run.stdout, run.returncode, marker, program)
+
+
 def _files(paths, kind):
     if isinstance(paths, (str, os.PathLike)):
         paths = [paths]
@@ -76,17 +87,7 @@ def read_check(libs, spefs=(), verilog=None, top=None, run_root=None):
     run_root.mkdir(parents=True, exist_ok=True)
     run_folder = Path(tempfile.mkdtemp(prefix="read_check-", dir=run_root))
     print(f"sta: reading {len(libs)} Liberty, {len(verilog)} Verilog and {len(spefs)} SPEF files in {run_folder}")
-    try:
-        run = subprocess.run(
-            sta_command(SCRIPT), cwd=run_folder, env=environment, stdin=subprocess.DEVNULL,
-            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, errors="replace",
-        )
-    except OSError as error:
-        raise StaError(f"OpenSTA could not be started: {error}") from None
-    output = run.stdout
-    (run_folder / "sta.log").write_text(output, encoding="utf-8")
-
-    problems = output_problems(output, run.returncode, MARKER, "sta")
+    output, problems = run_logged(sta_command(SCRIPT), run_folder, environment, "sta.log", MARKER, "sta", StaError)
     if problems:
         raise StaError(f"OpenSTA read check failed (log {run_folder / 'sta.log'}):\n  " + "\n  ".join(problems))
     print("sta: read check passed")

@@ -4,12 +4,11 @@ import json
 import os
 import re
 import shutil
-import subprocess
 import tempfile
 from pathlib import Path
 
 from ixlo.paths import BUILD, ROOT
-from ixlo.sta import output_problems
+from ixlo.sta import run_logged
 
 SCRIPT = ROOT / "synth" / "map.tcl"
 CELLS_MAP = ROOT / "synth" / "cells_map.v"
@@ -74,17 +73,7 @@ def map_design(lib, design=DESIGN, top=TOP, run_root=None):
     environment["TMPDIR"] = "/tmp"
 
     print(f"yosys: mapping {design.name} onto {lib.name} in {run_folder}")
-    try:
-        run = subprocess.run(
-            yosys_command(SCRIPT), cwd=run_folder, env=environment, stdin=subprocess.DEVNULL,
-            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, errors="replace",
-        )
-    except OSError as error:
-        raise SynthError(f"Yosys could not be started: {error}") from None
-    output = run.stdout
-    (run_folder / "yosys.log").write_text(output, encoding="utf-8")
-
-    problems = output_problems(output, run.returncode, MARKER, "yosys")
+    _, problems = run_logged(yosys_command(SCRIPT), run_folder, environment, "yosys.log", MARKER, "yosys", SynthError)
     if problems:
         raise SynthError(f"Yosys mapping failed (log {run_folder / 'yosys.log'}):\n  " + "\n  ".join(problems))
 
