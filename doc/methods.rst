@@ -171,7 +171,7 @@ The figures below come from ``signoff run signoff/ixlo.toml`` of 2026-12-19 on t
      - 1.75% (ss_100C_1v60)
      - 5%
 
-No reference of the delay bench lay under 40 ps, so every case was judged in percent of its own reference. Of the 17 routes of the delay bench, 7 took the reduced model for inv_2 at ss_n40C_1v60 and 6 at ss_100C_1v60, and 4 took it for buf_8 at both corners. The rest lay outside the domain and were simulated directly. Every direct case agreed with the reference to the 0.01 ps that the bench prints, because both runs simulate the same driver and differ only in the ladder's segment length (20 um against 5 um). These cases therefore test the builder and the direct path, and only the cases on the reduced model test the method. The worst figure of every row above came from a net on the reduced model.
+No reference of the delay bench lay under 40 ps, so every case was judged in percent of its own reference. Of the 17 routes of the delay bench, 7 took the reduced model for inv_2 at ss_n40C_1v60 and 6 at ss_100C_1v60, and 4 took it for buf_8 at both corners. The rest lay outside the domain and were simulated directly. Every direct case agreed with the reference to the 0.01 ps that the bench prints, because both runs simulate the same driver and differ only in the ladder's segment length (20 um against 5 um). These cases therefore test the builder and the direct path, and only the cases on the reduced model test the method. The worst figure of every delay-bench row above came from a net on the reduced model.
 
 The paths bench gave 6.23% at ss_n40C_1v60 and 3.76% at ss_100C_1v60 against its bound of 10%. OpenSTA was low on the input rise at both corners, and within 0.6% on the input fall.
 
