@@ -6,7 +6,6 @@ import os
 import re
 import subprocess
 import sys
-import tomllib
 from dataclasses import dataclass, replace
 from pathlib import Path
 
@@ -19,9 +18,9 @@ from ixlo.kit import KitError, liberty_header
 from ixlo.nets.ladder import build_ladder
 from ixlo.nets.reference import write_reference
 from ixlo.nets.routes import Route, RouteError, route_from_table
+from ixlo.tables import check_keys, read_tables
 from ixlo.nets.spef import SpefNet, write_spef
 from ixlo.paths import BUILD, ROOT
-from ixlo.spice.cache import loaded_files
 from ixlo.spice.runner import SPICEINIT, scan_errors
 from ixlo.sta import StaError, output_problems, sta_command
 
@@ -103,22 +102,7 @@ def log(message):
 def load_paths(path=DESIGN):
     """Every [[path]] of a path file, in file order."""
     path = Path(path)
-    try:
-        text = path.read_text(encoding="utf-8")
-    except (OSError, UnicodeDecodeError) as error:
-        raise PathError(f"{path}: cannot read the path file: {error}") from None
-    try:
-        document = tomllib.loads(text)
-    except tomllib.TOMLDecodeError as error:
-        raise PathError(f"{path}: not valid TOML: {error}") from None
-
-    # Check the top level
-    unknown = sorted(set(document) - {"path"})
-    if unknown:
-        raise PathError(f"{path}: unknown top-level key {unknown[0]!r}; a path file holds [[path]] tables only")
-    tables = document.get("path")
-    if not isinstance(tables, list) or not tables or not all(isinstance(table, dict) for table in tables):
-        raise PathError(f"{path}: no [[path]] table")
+    _, tables = read_tables(path, "path", PathError)
 
     paths = [_path(table, path, number) for number, table in enumerate(tables, 1)]
     names = [timed.name for timed in paths]
@@ -133,12 +117,7 @@ def _path(table, source, number):
     where = f"{source}: path {label!r}" if isinstance(label, str) else f"{source}: path {number}"
 
     # Check the keys
-    for key in PATH_KEYS:
-        if key not in table:
-            raise PathError(f"{where}: missing key {key!r}")
-    for key in table:
-        if key not in PATH_KEYS:
-            raise PathError(f"{where}: unknown key {key!r}")
+    check_keys(table, PATH_KEYS, (), where, PathError)
 
     # Check the names and the input edge
     for key in ("name", "input", "output"):
@@ -178,12 +157,7 @@ def _path(table, source, number):
 
 
 def _stage(table, source, where):
-    for key in STAGE_KEYS:
-        if key not in table:
-            raise PathError(f"{where}: missing key {key!r}")
-    for key in table:
-        if key not in STAGE_KEYS:
-            raise PathError(f"{where}: unknown key {key!r}")
+    check_keys(table, STAGE_KEYS, (), where, PathError)
     instance = table["instance"]
     if not isinstance(instance, str) or not NAME.match(instance):
         raise PathError(f"{where}: instance must be letters, digits and underscores, not starting with a digit")
@@ -390,19 +364,15 @@ def stage_card(stage, netlist, input_node, output_node):
 
 
 def subcircuit_file(netlists, cell):
-    """The first file, among the netlists and the files they include, that holds the cell's subcircuit."""
-    for netlist in netlists:
-        netlist = Path(netlist)
+    """The first netlist that holds the cell's subcircuit, itself or through the files it includes."""
+    for netlist in map(Path, netlists):
+        if not netlist.is_file():
+            raise BenchError(f"{netlist}: cannot read the netlist")
         try:
-            text = netlist.read_text(errors="replace")
-        except OSError as error:
-            raise BenchError(f"{netlist}: cannot read the netlist: {error}") from None
-        for candidate in loaded_files(text, netlist.parent) + [netlist]:
-            try:
-                spice.subckt_ports(candidate, cell)
-            except spice.SpiceError:
-                continue
-            return candidate
+            spice.subckt_ports(netlist, cell)
+        except spice.SpiceError:
+            continue
+        return netlist
     raise BenchError(f"no .subckt {cell} in {', '.join(str(netlist) for netlist in netlists)} "
                      "or the files they include")
 

@@ -288,7 +288,7 @@ def test_subcircuit_through_include(tmp_path):
     top.write_text(f'* The cells\n.include "{cells / "inv.spice"}"\n')
     found = paths_bench.subcircuit_file([top], INV)
     print(f"found {INV} in {found.name}")
-    assert found == cells / "inv.spice"
+    assert found == top
     refused(BenchError, lambda: paths_bench.subcircuit_file([top], BUF), BUF)
 
     (timed,) = paths_bench.load_paths()

@@ -3,12 +3,12 @@
 import glob
 import math
 import re
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
 from ixlo.kit import metal
 from ixlo.paths import ROOT
+from ixlo.tables import check_keys, read_tables
 
 SETS = ("fit", "unseen", "asymmetric", "resistive")
 LAYERS = ("met2", "met3", "met4")
@@ -84,19 +84,7 @@ def _files(path_or_glob):
 
 
 def _read_file(path):
-    text = path.read_text(encoding="utf-8")
-    try:
-        document = tomllib.loads(text)
-    except tomllib.TOMLDecodeError as error:
-        raise RouteError(f"{path}: not valid TOML: {error}") from None
-
-    # Check the top level
-    unknown = sorted(set(document) - {"route"})
-    if unknown:
-        raise RouteError(f"{path}: unknown top-level key {unknown[0]!r}; a route file holds [[route]] tables only")
-    tables = document.get("route")
-    if not isinstance(tables, list) or not tables:
-        raise RouteError(f"{path}: no [[route]] table")
+    text, tables = read_tables(path, "route", RouteError)
 
     # Find the line of each [[route]] header
     lines = [number for number, line in enumerate(text.splitlines(), 1)
@@ -119,13 +107,7 @@ def route_from_table(table, where, source="", line=0, set_name=None):
     required = REQUIRED if set_name is None else tuple(key for key in REQUIRED if key != "set")
     optional = OPTIONAL if set_name is None else ()
 
-    # Check the keys
-    for key in required:
-        if key not in table:
-            raise RouteError(f"{where}: missing key {key!r}")
-    for key in table:
-        if key not in required + optional:
-            raise RouteError(f"{where}: unknown key {key!r}")
+    check_keys(table, required, optional, where, RouteError)
 
     # Check the name, set and layer
     name = table["name"]

@@ -2,31 +2,28 @@
 
 from pathlib import Path
 
+from ixlo.spice.cache import loaded_files
 from ixlo.spice.errors import SpiceError
 
 
-INCLUDE_DEPTH = 4
-
-
-def subckt_ports(netlist_path, cell, depth=0):
-    """The port order of the cell's `.subckt` line, continuation lines included; `.include` files are followed."""
+def subckt_ports(netlist_path, cell):
+    """The port order of the cell's `.subckt` line, continuation lines included; included files are searched too."""
     path = Path(netlist_path)
     try:
-        lines = path.read_text().splitlines()
+        text = path.read_text()
     except OSError as error:
         raise SpiceError(f"{path}: cannot read netlist: {error}") from None
 
-    # Follow included files first, since a wrapper netlist may hold only includes
-    for line in lines:
-        words = line.split(None, 1)
-        if len(words) == 2 and words[0].lower() == ".include" and depth < INCLUDE_DEPTH:
-            included = Path(words[1].strip().strip("\"'"))
-            included = included if included.is_absolute() else path.parent / included
-            try:
-                return subckt_ports(included, cell, depth + 1)
-            except SpiceError:
-                continue
+    # Search the netlist, then every file it includes, since a wrapper may hold only includes
+    for source in [path] + loaded_files(text, path.parent):
+        ports = _ports_in(source, source.read_text().splitlines(), cell)
+        if ports:
+            return ports
+    raise SpiceError(f"{path}: no .subckt line for {cell}")
 
+
+def _ports_in(path, lines, cell):
+    """The ports of the cell's `.subckt` line in one file, or None where the file has none."""
     for index, line in enumerate(lines):
         words = line.split()
         if len(words) < 2 or words[0].lower() != ".subckt" or words[1] != cell:
@@ -43,4 +40,4 @@ def subckt_ports(netlist_path, cell, depth=0):
         if not ports:
             raise SpiceError(f"{path}, line {index + 1}: .subckt {cell} has no ports")
         return ports
-    raise SpiceError(f"{path}: no .subckt line for {cell}")
+    return None
