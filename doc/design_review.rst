@@ -19,7 +19,7 @@ Findings of the first review
      - A single charge-matched Ceff ramp has no tail. buf_8 at ss_100C_1v60 into 3 mm of minimum met4 with a 20 fF sink gave delay within 2 to 5% but driver slew 21 to 38% fast, and 1 mm of met2 with 80 fF gave driver slew -38% and far-end slew -35%.
      - high
      - Ceff by charge to the 50% point stays for delay. Slew and the far end come from a Thevenin driver (a ramp behind a resistance fitted to the table at Ceff) that drives the pi model and the PRIMA model. The resistive routes are run first.
-     - The delay benches ``delay_inv_2`` and ``delay_buf_8`` at both corners, whose route list holds the resistive set (met2, met3 and met4 at 1 mm with 80 fF and 3 mm with 20 fF). On the resistive set the Thevenin slew was still up to 84% slow for buf_8 at ss_100C_1v60, so the method's domain was measured (doc/methods.rst, Method domain) and nets outside it are simulated directly. The benches include cases on both sides of the limit. ``tests/test_thevenin.py`` checks the fit against the table at Ceff, and ``tests/test_benches.py`` the limit itself.
+     - The delay benches ``delay_inv_2`` and ``delay_buf_8`` at both corners, whose route list holds the resistive set (met2, met3 and met4 at 1 mm with 80 fF and 3 mm with 20 fF). In the first delay-bench run (``python3 benches/delay.py buf_8 --corner ss_100C_1v60`` on 2026-12-19, nominal extraction, before the domain existed) the Thevenin driver slew on the resistive set was still up to 84% slow, so the method's domain was measured (doc/methods.rst, Method domain) and nets outside it are simulated directly. The benches include cases on both sides of the limit. ``tests/test_thevenin.py`` checks the fit against the table at Ceff, and ``tests/test_benches.py`` the limit itself.
    * - R2
      - The grid ended at max_capacitance and 1.5 ns. mux2i_2 at ss_n40C_1v60 on 1 mm of met3 with 100 fF needs Ceff near 185 fF against a table ending near 49 fF, and its output slew of about 5 ns lies past the transition axis.
      - high
