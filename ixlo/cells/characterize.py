@@ -11,6 +11,7 @@ import time
 from dataclasses import dataclass, field
 
 from ixlo.cells.drivers import POWER_PINS, driver as driver_named
+from ixlo.cells.table import merge_char_file
 from ixlo.corners import corner as corner_named
 from ixlo.kit import KitError, cell_area, liberty_header
 from ixlo.paths import BUILD, ROOT
@@ -601,10 +602,7 @@ def characterize(job):
     arcs = [characterize_arc(bench, slews, loads) for bench in benches]
     document = json_document(driver, benches[0], arcs, max_capacitance)
     path = BUILD / "char" / driver.name / f"{benches[0].corner.name}.json"
-    path.parent.mkdir(parents=True, exist_ok=True)
-    temporary = path.with_suffix(f".{os.getpid()}.tmp")
-    temporary.write_text(json.dumps(document, indent=1) + "\n")
-    os.replace(temporary, path)
+    write_document(path, document)
 
     elapsed = time.time() - started
     refinement = document["refinement"]
@@ -613,6 +611,17 @@ def characterize(job):
         f"{elapsed:.0f} s, wrote {path.relative_to(ROOT) if path.is_relative_to(ROOT) else path}")
     return {"cell": job.cell, "corner": job.corner, "seconds": elapsed, "grid": grids,
             "max_capacitance": max_capacitance, "converged": refinement["converged"], "rounds": refinement["rounds"]}
+
+
+def write_document(path, document):
+    """Write the characterisation file, keeping the stage tables of the file it replaces."""
+
+    def update(previous):
+        if isinstance(previous, dict) and "stages" in previous:
+            return dict(document, stages=previous["stages"])
+        return document
+
+    merge_char_file(path, update, CharacterisationError)
 
 
 def json_document(driver, bench, arcs, max_capacitance):
@@ -690,8 +699,8 @@ def json_document(driver, bench, arcs, max_capacitance):
 
 # Command line
 
-def largest_net_capacitance(corner_name):
-    """The largest total net capacitance over the route sets (pF)."""
+def largest_net_capacitance(corner_name, cell):
+    """The largest total net capacitance (pF) over the routes of the route sets that the cell drives."""
     try:
         from ixlo.nets.ladder import total_capacitance
         from ixlo.nets.routes import load_routes
@@ -699,9 +708,9 @@ def largest_net_capacitance(corner_name):
         raise CharacterisationError(
             f"cannot read the route sets ({error}); give --net-capacitance in pF"
         ) from None
-    routes = load_routes(str(ROOT / "nets" / "*.toml"))
+    routes = [route for route in load_routes(str(ROOT / "nets" / "*.toml")) if not route.drivers or cell in route.drivers]
     if not routes:
-        raise CharacterisationError("nets/*.toml holds no routes; give --net-capacitance in pF")
+        raise CharacterisationError(f"nets/*.toml holds no route for {cell}; give --net-capacitance in pF")
     return max(total_capacitance(route, corner_named(corner_name)) for route in routes) * 1e12
 
 
@@ -724,10 +733,11 @@ def main(argv=None):
     jobs = []
     for corner_name in arguments.corners:
         corner_named(corner_name)
-        net = arguments.net_capacitance
-        if net is None:
-            net = largest_net_capacitance(corner_name)
-        jobs += [Job(cell, corner_name, net) for cell in arguments.cells]
+        for cell in arguments.cells:
+            net = arguments.net_capacitance
+            if net is None:
+                net = largest_net_capacitance(corner_name, driver_named(cell).name)
+            jobs.append(Job(cell, corner_name, net))
 
     # Start the largest netlists first so that a small pool does not end on one long job
     jobs.sort(key=netlist_size, reverse=True)

@@ -1,5 +1,6 @@
 """Driver cells."""
 
+import re
 from dataclasses import dataclass
 from itertools import product
 
@@ -32,6 +33,7 @@ class Driver:
     inputs: tuple
     outputs: tuple
     arcs: tuple
+    three_state: tuple = ()
 
     @property
     def full_name(self):
@@ -52,10 +54,149 @@ class Driver:
             states.append((when, dict(zip(self.inputs, levels))))
         return states
 
+    def output_rises(self, arc):
+        """Whether the output of the arc moves up when its input rises under the arc's side state.
+
+        A three-state arc takes the edge that enables the output, on which the
+        output moves to the function's value. It counts as rising with the input
+        where a rising input enables a high output or a falling input a low one.
+        """
+        where = f"{self.name} arc {arc.related_pin}->{arc.pin} when {arc.when}"
+        levels = dict(arc.side_inputs)
+        missing = set(self.inputs) - set(levels) - {arc.related_pin}
+        if missing:
+            raise ValueError(f"{where}: side inputs {', '.join(sorted(missing))} have no level")
+        low = dict(levels, **{arc.related_pin: 0})
+        high = dict(levels, **{arc.related_pin: 1})
+        function = self.functions()[arc.pin]
+
+        # Enabling edge of a three-state output
+        enable = dict(self.three_state).get(arc.pin)
+        if enable is not None:
+            off_low, off_high = evaluate(enable, low), evaluate(enable, high)
+            if off_low and off_high:
+                raise ValueError(f"{where}: the output is disabled at both input levels")
+            if off_low != off_high:
+                driven = evaluate(function, high if off_low else low)
+                return bool(driven) if off_low else not driven
+
+        # Ordinary arc
+        before, after = evaluate(function, low), evaluate(function, high)
+        if before == after:
+            raise ValueError(f"{where}: the output does not follow the input ({function} is {before} at both levels)")
+        return after > before
+
+
+# Liberty boolean functions
+
+TOKEN = re.compile(r"\s*(?:([A-Za-z_][A-Za-z0-9_]*)|([01])|([!&|^()]))")
+
+
+def _tokens(expression):
+    tokens = []
+    position = 0
+    text = expression.rstrip()
+    while position < len(text):
+        match = TOKEN.match(text, position)
+        if not match:
+            raise ValueError(f"function {expression!r}: cannot read {text[position:]!r}")
+        tokens.append(match.group(1) or match.group(2) or match.group(3))
+        position = match.end()
+    return tokens
+
+
+def evaluate(expression, levels):
+    """Value (0 or 1) of a Liberty function of !, ^, &, | and parentheses at the given pin levels.
+
+    Inversion binds first, then XOR, then AND, then OR, as in Liberty.
+    """
+    tokens = _tokens(expression)
+    position = 0
+
+    def peek():
+        return tokens[position] if position < len(tokens) else None
+
+    def take(expected=None):
+        nonlocal position
+        token = peek()
+        if token is None or (expected is not None and token != expected):
+            raise ValueError(f"function {expression!r}: expected {expected or 'an operand'} at token {position + 1}")
+        position += 1
+        return token
+
+    def operand():
+        token = take()
+        if token == "!":
+            return 1 - operand()
+        if token == "(":
+            value = either()
+            take(")")
+            return value
+        if token in ("0", "1"):
+            return int(token)
+        if token in "&|^)":
+            raise ValueError(f"function {expression!r}: operator {token} where an operand belongs")
+        if token not in levels:
+            raise ValueError(f"function {expression!r}: pin {token} has no level")
+        return 1 if levels[token] else 0
+
+    def exclusive():
+        value = operand()
+        while peek() == "^":
+            take()
+            value ^= operand()
+        return value
+
+    def both():
+        value = exclusive()
+        while peek() == "&":
+            take()
+            value &= exclusive()
+        return value
+
+    def either():
+        value = both()
+        while peek() == "|":
+            take()
+            value |= both()
+        return value
+
+    if not tokens:
+        raise ValueError("empty function")
+    result = either()
+    if position != len(tokens):
+        raise ValueError(f"function {expression!r}: unexpected {tokens[position]!r} at token {position + 1}")
+    return result
+
+
+def _three_state_arcs(enable, data, output):
+    """Enable and disable arcs of a low-active enable pin, with the data input held at each level."""
+    arcs = []
+    for kind, sense in (("three_state_enable", "negative_unate"), ("three_state_disable", "positive_unate")):
+        for level, when in ((1, data), (0, f"!{data}")):
+            arcs.append(Arc(enable, output, sense, ((data, level),), kind, when))
+    return tuple(arcs)
+
 
 DRIVERS = {
     "inv_2": Driver("inv_2", ("A",), (("Y", "!A"),), (Arc("A", "Y", "negative_unate"),)),
     "buf_8": Driver("buf_8", ("A",), (("X", "A"),), (Arc("A", "X", "positive_unate"),)),
+    "clkbuf_4": Driver("clkbuf_4", ("A",), (("X", "A"),), (Arc("A", "X", "positive_unate"),)),
+    "nand3_1": Driver("nand3_1", ("A", "B", "C"), (("Y", "(!A) | (!B) | (!C)"),), (
+        Arc("A", "Y", "negative_unate", (("B", 1), ("C", 1))),
+        Arc("B", "Y", "negative_unate", (("A", 1), ("C", 1))),
+        Arc("C", "Y", "negative_unate", (("A", 1), ("B", 1))),
+    )),
+    "mux2i_2": Driver("mux2i_2", ("A0", "A1", "S"), (("Y", "(!A0&!S) | (!A1&S)"),), (
+        Arc("A0", "Y", "negative_unate", (("A1", 0), ("S", 0))),
+        Arc("A1", "Y", "negative_unate", (("A0", 0), ("S", 1))),
+        Arc("S", "Y", "non_unate", (("A0", 1), ("A1", 0)), when="A0&!A1"),
+        Arc("S", "Y", "non_unate", (("A0", 0), ("A1", 1)), when="!A0&A1"),
+    )),
+    "ebufn_2": Driver("ebufn_2", ("A", "TE_B"), (("Z", "(A)"),), (
+        Arc("A", "Z", "positive_unate", (("TE_B", 0),)),
+        *_three_state_arcs("TE_B", "A", "Z"),
+    ), three_state=(("Z", "(TE_B)"),)),
 }
 
 

@@ -1,8 +1,10 @@
 """Timing tables."""
 
 import bisect
+import fcntl
 import json
 import math
+import os
 from pathlib import Path
 
 from ixlo.corners import LIBRARY, corner
@@ -66,6 +68,29 @@ def slope_2(index_1, index_2, values, x, y, name="table"):
 
 def char_path(cell, corner_name, root=BUILD):
     return Path(root) / "char" / cell / f"{corner_name}.json"
+
+
+def merge_char_file(path, update, error):
+    """Rewrite a characterisation file as update(previous document, or None) under a lock, atomically.
+
+    The stage tables and the timing tables of one cell and corner are written by separate runs that may overlap, so
+    each reads, changes and replaces the file while it holds the lock. A file that cannot be read raises error.
+    """
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    with open(path.with_suffix(".lock"), "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        previous = None
+        if path.exists():
+            try:
+                previous = json.loads(path.read_text(encoding="utf-8"))
+            except (OSError, UnicodeDecodeError, json.JSONDecodeError) as problem:
+                raise error(f"{path}: cannot read the characterisation file to merge into ({problem})") from None
+        document = update(previous)
+        temporary = path.with_suffix(f".{os.getpid()}.tmp")
+        temporary.write_text(json.dumps(document, indent=1) + "\n")
+        os.replace(temporary, path)
+    return path
 
 
 def _short_name(cell):

@@ -4,6 +4,7 @@ import hashlib
 import os
 import re
 import shlex
+import shutil
 from pathlib import Path
 
 from ixlo.paths import BUILD
@@ -112,17 +113,41 @@ def cache_key(deck_text, netlists, folder, version):
     return digest.hexdigest()
 
 
-def read(key):
+def output_path(key, name):
+    return cache_folder() / f"{key}.out.{name}"
+
+
+def read(key, outputs=()):
+    """The cached log, or None; a log whose output files are not all stored counts as absent."""
     path = cache_folder() / f"{key}.log"
-    if path.is_file():
-        return path.read_text()
-    return None
+    if not path.is_file():
+        return None
+    if not all(output_path(key, name).is_file() for name in outputs):
+        return None
+    return path.read_text()
 
 
-def write(key, log_text):
-    """Store a log; write to a private name first so parallel jobs never see half a file."""
+def restore(key, outputs, folder):
+    """Copy the stored output files of a cached run into its run folder."""
+    for name in outputs:
+        temporary = Path(folder) / f".{name}.{os.getpid()}.tmp"
+        shutil.copyfile(output_path(key, name), temporary)
+        os.replace(temporary, Path(folder) / name)
+
+
+def write(key, log_text, outputs=()):
+    """Store a log and the output files (paths) of its run.
+
+    Each file goes to a private name first so that parallel jobs never see half
+    a file, and the log goes last so that a stored log has its outputs beside it.
+    """
     folder = cache_folder()
     folder.mkdir(parents=True, exist_ok=True)
+    for source in outputs:
+        source = Path(source)
+        temporary = folder / f".{key}.{source.name}.{os.getpid()}.tmp"
+        shutil.copyfile(source, temporary)
+        os.replace(temporary, output_path(key, source.name))
     temporary = folder / f".{key}.{os.getpid()}.tmp"
     temporary.write_text(log_text)
     os.replace(temporary, folder / f"{key}.log")

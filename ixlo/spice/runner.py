@@ -83,24 +83,36 @@ def run_folder(name):
     return BUILD / "runs" / name
 
 
-def run(deck_text, name, netlists=(), use_cache=True):
-    """Run a deck with ngspice in build/runs/<name>/ and return the log text; use_cache=False always runs it."""
+def run(deck_text, name, netlists=(), use_cache=True, outputs=()):
+    """Run a deck with ngspice in build/runs/<name>/ and return the log text; use_cache=False always runs it.
+
+    outputs names the files that the deck writes in its run folder. They are
+    cached with the log and restored on a cache hit; one that the run did not
+    write is an error.
+    """
     folder = run_folder(name)
+    outputs = tuple(outputs)
+    for output in outputs:
+        if not RUN_NAME.match(output):
+            raise SpiceError(f"{folder}: output name {output!r} may hold only letters, digits and _ . + -")
     folder.mkdir(parents=True, exist_ok=True)
     version = ngspice_version()
     key = cache.cache_key(deck_text, netlists, folder, version)
 
-    # Write deck and settings
+    # Write deck and settings, and clear the outputs of an earlier run
     deck = folder / "deck.sp"
     deck.write_text(deck_text)
     (folder / ".spiceinit").write_text(SPICEINIT)
     log = folder / "deck.log"
+    for output in outputs:
+        (folder / output).unlink(missing_ok=True)
 
     # Reuse a cached log only when deck, netlists, models and version all match
-    cached = cache.read(key) if use_cache else None
+    cached = cache.read(key, outputs) if use_cache else None
     if cached is not None:
         scan_errors(cached, folder)
         log.write_text(cached)
+        cache.restore(key, outputs, folder)
         return cached
 
     # Run in batch mode
@@ -121,5 +133,8 @@ def run(deck_text, name, netlists=(), use_cache=True):
         scan_errors(log_text, folder)
         raise SpiceError(f"{folder}: ngspice exited with status {result.returncode}; see {log}")
     scan_errors(log_text, folder)
-    cache.write(key, log_text)
+    missing = [output for output in outputs if not (folder / output).is_file()]
+    if missing:
+        raise SpiceError(f"{folder}: the deck wrote no {', '.join(missing)}; see {log}")
+    cache.write(key, log_text, [folder / output for output in outputs])
     return log_text
