@@ -4,14 +4,17 @@ PYTHON ?= python3
 CORNERS := ss_n40C_1v60 ss_100C_1v60
 SAMPLE := inv_2 buf_8
 DRIVERS := inv_2 buf_8
+STAGE_CELLS := buf_8 clkbuf_4 inv_2 nand3_1 mux2i_2 ebufn_2
 JOBS ?= $(shell env -u OMP_NUM_THREADS nproc)
+SAMPLE_JOBS = $(words $(SAMPLE) $(SAMPLE))
+STAGE_JOBS = $(shell echo $$(( $(JOBS) > $(SAMPLE_JOBS) + 1 ? $(JOBS) - $(SAMPLE_JOBS) : 1 )))
 STAMP = @date '+== %H:%M:%S $(1)'
 
 # One thread for every numerical library; ngspice runs are spread over processes instead
 export OPENBLAS_NUM_THREADS := 1
 export OMP_NUM_THREADS := 1
 
-.PHONY: run test unit signoff lib sample extract bench clean
+.PHONY: run test unit signoff lib sample extract bench domain clean
 
 # Main job on the default design
 run:
@@ -34,10 +37,13 @@ extract:
 	$(call STAMP,extraction)
 	$(PYTHON) -m ixlo.cells.extract
 
-# CI sample, characterised afresh into build/
+# CI sample, characterised afresh into build/. The timing tables of the sample take one worker per cell and corner,
+# and the stage tables of every driver run beside them on the other cores; both merge into build/char under a lock.
 sample: extract
-	$(call STAMP,characterisation of $(SAMPLE))
-	$(PYTHON) -m ixlo.cells.characterize --cells $(SAMPLE) --corners $(CORNERS) --jobs $(JOBS)
+	$(call STAMP,stage tables of $(STAGE_CELLS) beside the characterisation of $(SAMPLE))
+	$(PYTHON) -m ixlo.cells.stages --cells $(STAGE_CELLS) --corners $(CORNERS) --jobs $(STAGE_JOBS) & stages=$$!; \
+	$(PYTHON) -m ixlo.cells.characterize --cells $(SAMPLE) --corners $(CORNERS) --jobs $(JOBS); status=$$?; \
+	wait $$stages || status=1; exit $$status
 	for corner in $(CORNERS); do \
 	  $(PYTHON) -m ixlo.cells.liberty --corner $$corner --cells $(SAMPLE) --out build/lib/ixlo_$$corner.lib || exit 1; \
 	done
@@ -45,6 +51,7 @@ sample: extract
 
 # Committed library of every driver
 lib: extract
+	$(PYTHON) -m ixlo.cells.stages --cells $(STAGE_CELLS) --corners $(CORNERS) --jobs $(JOBS)
 	$(PYTHON) -m ixlo.cells.characterize --cells $(DRIVERS) --corners $(CORNERS) --jobs $(JOBS)
 	for corner in $(CORNERS); do \
 	  $(PYTHON) -m ixlo.cells.liberty --corner $$corner --cells $(DRIVERS) --out lib/ixlo_$$corner.lib || exit 1; \
@@ -52,6 +59,12 @@ lib: extract
 
 bench:
 	$(PYTHON) benches/speed.py
+
+# Method domain of every characterised driver on the fit routes, outside CI; one job per driver and corner
+domain:
+	for cell in $(DRIVERS); do for corner in $(CORNERS); do echo "$$cell --corner $$corner"; done; done \
+	  | xargs -P $(JOBS) -L 1 $(PYTHON) benches/domain.py
+	$(PYTHON) benches/domain.py --collect
 
 clean:
 	rm -rf build

@@ -2,6 +2,7 @@
 """Analysis speed against direct ngspice runs."""
 
 import argparse
+import statistics
 import sys
 import time
 from pathlib import Path
@@ -10,42 +11,54 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from ixlo import benches  # noqa: E402
+from ixlo.cells.drivers import driver  # noqa: E402
+from ixlo.cells.table import load_char  # noqa: E402
 from ixlo.corners import corner as corner_named  # noqa: E402
-from ixlo.delay import direct  # noqa: E402
-from ixlo.delay.domain import analyze_routes, window_ns  # noqa: E402
+from ixlo.delay import csm, direct  # noqa: E402
+from ixlo.delay.domain import UNLIMITED, analyze_routes, window_ns  # noqa: E402
+
+SETS = ("unseen", "resistive")
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Time Ixlo's analysis of the unseen routes against direct ngspice runs.")
+    parser = argparse.ArgumentParser(description="Time the current-source model per net against a batched direct "
+                                                 "ngspice run of the same nets.")
     parser.add_argument("--cell", default="buf_8")
     parser.add_argument("--corner", default="ss_100C_1v60")
     args = parser.parse_args(argv)
     corner = corner_named(args.corner)
-    routes = benches.routes_for(args.cell, ("unseen",))
+    routes = benches.routes_for(args.cell, SETS)
     slews = benches.INPUT_SLEWS_NS
-    print(f"speed: {args.cell} at {corner.name}, {len(routes)} unseen routes, input transitions {slews} ns, both edges; "
-          "each ngspice run holds one route and loads the models itself; no cached result is used")
-    print("route, path, ixlo_s, ngspice_s, ratio")
+    print(f"speed: {args.cell} at {corner.name}, {len(routes)} routes of the unseen and resistive sets, input transitions "
+          f"{slews} ns, both edges; the direct run holds every net in one batch and loads the models once; no cached "
+          "result is used")
 
-    ratios = []
+    # Model, one net at a time with its anchor runs, on tables read once as in a run over many nets
+    arc = driver(args.cell).arcs[0]
+    char = load_char(args.cell, corner.name)
+    stages = csm.load_arc(args.cell, corner, arc.related_pin, arc.pin)
+    model_s, windows = {}, []
+    print("route, model_s")
     for route in routes:
-        # Time Ixlo on the cases that the direct run simulates, its own direct runs included
         start = time.perf_counter()
-        outcomes, models = analyze_routes(args.cell, corner, [route], slews, use_cache=False)
-        ixlo_s = time.perf_counter() - start
-        path = "+".join(sorted({outcome.path for outcome in outcomes.values()}))
+        _, models = analyze_routes(args.cell, corner, [route], slews, limit=UNLIMITED, char=char, stages=stages)
+        model_s[route.name] = time.perf_counter() - start
+        windows += [sum(result.far_end["far"]) for result in models.values()]
+        print(f"{route.name}, {model_s[route.name]:.3f}", flush=True)
 
-        # Time ngspice on the reference ladder
-        run = direct.own_setup(args.cell, corner, f"speed_{args.cell}_{corner.name}_{route.name}")
-        window = window_ns([sum(result.far_end["far"]) for result in models.values()])
-        start = time.perf_counter()
-        direct.run(args.cell, run, benches.reference_loads([route], corner), slews, window, "reference", use_cache=False)
-        spice_s = time.perf_counter() - start
+    # Direct runs of every net in one batch
+    run = direct.own_setup(args.cell, corner, f"speed_{args.cell}_{corner.name}")
+    start = time.perf_counter()
+    direct.run(args.cell, run, benches.reference_loads(routes, corner), slews, window_ns(windows), "reference",
+               use_cache=False)
+    batch_s = time.perf_counter() - start
+    per_net = batch_s / len(routes)
 
-        ratios.append(spice_s / ixlo_s)
-        print(f"{route.name}, {path}, {ixlo_s:.3f}, {spice_s:.2f}, {spice_s / ixlo_s:.1f}", flush=True)
-
-    print(f"speed: ngspice took {min(ratios):.1f} to {max(ratios):.1f} times as long as Ixlo per route")
+    mean = statistics.mean(model_s.values())
+    print(f"direct batch: {batch_s:.1f} s for {len(routes)} nets, {per_net:.2f} s per net")
+    print(f"model: {mean:.3f} s per net on average, {max(model_s.values()):.3f} s at most")
+    print(f"speed_ratio = {per_net / mean:.1f}")
+    print(f"speed_ratio_slowest_net = {per_net / max(model_s.values()):.1f}")
     return 0
 
 

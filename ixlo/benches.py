@@ -9,7 +9,7 @@ from ixlo import spice
 from ixlo.cells.drivers import driver
 from ixlo.corners import corner as corner_named
 from ixlo.delay import direct
-from ixlo.delay.domain import analyze_routes, window_ns
+from ixlo.delay.domain import UNLIMITED, analyze_routes, window_ns
 from ixlo.nets.ladder import build_ladder
 from ixlo.nets.reference import write_reference
 from ixlo.nets.routes import load_routes
@@ -117,8 +117,7 @@ def delay_bench(cell, corner_name=None):
     unsettled = [key for key, outcome in outcomes.items() if not outcome.converged]
     if unsettled:
         raise BenchError(f"Ceff did not converge for {len(unsettled)} cases, first {unsettled[0]}")
-    nets = {path: len({outcome.route for outcome in outcomes.values() if outcome.path == path}) for path in ("model", "direct")}
-    print(f"Ixlo: {nets['model']} nets on the reduced model, {nets['direct']} outside its domain and simulated directly")
+    share = print_paths(outcomes)
 
     # Run the reference ladders
     window = window_ns([sum(result.far_end["far"]) for result in models.values()])
@@ -140,7 +139,21 @@ def delay_bench(cell, corner_name=None):
     for quantity in QUANTITIES:
         figures |= worst(cases, quantity)
     print_figures(figures)
+    print(f"model_share_pct = {share:.4f}")
     return cases, figures
+
+
+def print_paths(outcomes):
+    """Print the cases and nets on each path, with the reason of every direct net; returns the model's share in percent."""
+    cases = {path: sum(1 for outcome in outcomes.values() if outcome.path == path) for path in ("model", "direct")}
+    nets = {path: sorted({outcome.route for outcome in outcomes.values() if outcome.path == path})
+            for path in ("model", "direct")}
+    print(f"Ixlo: {cases['model']} cases on {len(nets['model'])} nets on the current-source model, {cases['direct']} cases on "
+          f"{len(nets['direct'])} nets outside its domain and simulated directly")
+    for route in nets["direct"]:
+        reason = next(outcome.reason for outcome in outcomes.values() if outcome.route == route)
+        print(f"  direct: {route} ({reason})")
+    return 100 * cases["model"] / len(outcomes)
 
 
 def pi_cards(pi, prefix):
@@ -162,7 +175,7 @@ def playback_bench(cell, corner_name=None):
         loads[f"p{k}"] = ((lambda group, pi=pi, k=k: pi_cards(pi, f"p{k}g{group}")), f"p{k}g{{group}}_in", None)
 
     # Size the transient from the reduced model alone
-    _, models = analyze_routes(cell, run.corner, routes, INPUT_SLEWS_NS, limit=float("inf"))
+    _, models = analyze_routes(cell, run.corner, routes, INPUT_SLEWS_NS, limit=UNLIMITED)
     window = window_ns([sum(result.far_end["far"]) for result in models.values()])
     measured = direct.run(cell, run, loads, INPUT_SLEWS_NS, window, "playback")
 

@@ -21,14 +21,16 @@ def extract(args):
 
 
 def characterize(args):
-    from ixlo.cells import characterize as module
+    """Stage tables, then timing tables, of every driver at every corner."""
+    from ixlo.cells import characterize as timing, stages
 
     argv = ["--cells", *args.cells, "--corners", *args.corners]
     if args.jobs:
         argv += ["--jobs", str(args.jobs)]
-    status = module.main(argv)
-    if status:
-        raise SystemExit(status)
+    for module in (stages, timing):
+        status = module.main(argv)
+        if status:
+            raise SystemExit(status)
 
 
 def nets(args):
@@ -81,7 +83,9 @@ def analyze(args):
                 rows.append({"corner": corner.name, "extrapolated": corner.extrapolated, "driver": cell,
                              "route": route.name, "set": route.set, "layer": route.layer,
                              "length_um": route.length_um, "load_ff": route.load_ff, "input_ns": slew, "output_edge": edge,
-                             "path": outcome.path, "ratio": outcome.ratio, "ceff_pf": outcome.ceff_pf,
+                             "path": outcome.path, "reason": outcome.reason or "", "ratio": outcome.ratio,
+                             "ceff_pf": outcome.ceff_pf, "table_delay_ns": outcome.table_delay_ns,
+                             "table_slew_ns": outcome.table_slew_ns,
                              "driver_delay_ns": outcome.driver_delay_ns, "driver_slew_ns": outcome.driver_slew_ns,
                              "far_delay_ns": outcome.far_delay_ns, "far_slew_ns": outcome.far_slew_ns})
             print(f"analyze: {cell} at {corner.name} done", flush=True)

@@ -75,7 +75,8 @@ def test_delay_bench_on_withheld_table_runs_and_is_marked(tmp_path, monkeypatch,
     routes = benches.routes_for("inv_2", ("resistive", "unseen"))[:1]
     monkeypatch.setattr(benches, "routes_for", lambda cell, sets: routes)
     monkeypatch.setattr(benches, "setup", lambda cell, name, bench: direct.Setup(COLD, tmp_path / "h", tmp_path / "n", "t"))
-    outcome = domain.Outcome(routes[0].name, 0.06, "rise", "model", 0.01, 0.02, 0.100, 0.050, 0.120, 0.060)
+    outcome = domain.Outcome(routes[0].name, 0.06, "rise", "model", None, 0.01, 0.02, 0.099, 0.049, 0.100, 0.050, 0.120,
+                             0.060)
     outcomes = {(routes[0].name, slew, edge): outcome for slew in benches.INPUT_SLEWS_NS for edge in ("rise", "fall")}
     model = SimpleNamespace(far_end={"far": (0.12, 0.06)})
     monkeypatch.setattr(benches, "analyze_routes", lambda *args, **kwargs: (outcomes, {"x": model}))
@@ -86,6 +87,7 @@ def test_delay_bench_on_withheld_table_runs_and_is_marked(tmp_path, monkeypatch,
     out = capsys.readouterr().out
     assert "withheld from the committed Liberty" in out
     assert "driver_delay_pct = 0.9901" in out
+    assert "model_share_pct = 100.0000" in out
     assert len(cases) == 4 * 2 * len(benches.INPUT_SLEWS_NS)
 
 
@@ -100,12 +102,47 @@ def test_unknown_route_set_fails():
         benches.routes_for("inv_2", ("slices",))
 
 
-def test_domain_limit_just_past():
-    print("ratio at the limit is inside the domain, just past it is outside")
-    at = SimpleNamespace(pi=SimpleNamespace(r=domain.RATIO_LIMIT * 1000.0), thevenin=SimpleNamespace(rd_ohm=1000.0))
-    past = SimpleNamespace(pi=SimpleNamespace(r=domain.RATIO_LIMIT * 1000.0 * 1.001), thevenin=SimpleNamespace(rd_ohm=1000.0))
-    assert domain.in_domain(at)
-    assert not domain.in_domain(past)
+LIMIT = domain.Limit("inv_2", "ss_n40C_1v60", ratio=0.5, load_per_max_capacitance=3.0, lower_bound=True)
+
+
+def cases(*ratios):
+    return [SimpleNamespace(ratio=value) for value in ratios]
+
+
+def test_domain_ratio_just_past():
+    print("a net whose highest ratio is at the limit stays on the model, one just past it goes direct, in both orders")
+    assert domain.outside(cases(0.5, 0.1), 0.1, 0.1, LIMIT) is None
+    assert domain.outside(cases(0.1, 0.5), 0.1, 0.1, LIMIT) is None
+    assert domain.outside(cases(0.1, 0.5005), 0.1, 0.1, LIMIT) == domain.RATIO
+    assert domain.outside(cases(0.5005, 0.1), 0.1, 0.1, LIMIT) == domain.RATIO
+
+
+def test_domain_load_just_past():
+    print("a net at three times max_capacitance stays on the model, one just past it goes direct, with both reasons "
+          "where both apply")
+    assert domain.outside(cases(0.1), 0.3, 0.1, LIMIT) is None
+    assert domain.outside(cases(0.1), 0.3003, 0.1, LIMIT) == domain.MAX_CAPACITANCE
+    assert domain.outside(cases(0.6), 0.3003, 0.1, LIMIT) == "max_capacitance, ratio"
+
+
+def test_domain_limits_file(tmp_path):
+    print("the limits file: a good table is read, each fault is refused")
+    good = 'cell = "inv_2"\ncorner = "ss_n40C_1v60"\nratio = 0.5\nload_per_max_capacitance = 3.0\nlower_bound = true\n'
+    path = tmp_path / "limits.toml"
+    path.write_text("# comment\n[[limit]]\n" + good)
+    assert domain.limit_for("inv_2", "ss_n40C_1v60", path) == LIMIT
+    with pytest.raises(domain.DomainError, match="no limit for buf_8"):
+        domain.limit_for("buf_8", "ss_n40C_1v60", path)
+    for text, message in (("[[limit]]\n" + good.replace("0.5", "-0.5"), "ratio must be a positive number"),
+                          ("[[limit]]\n" + good.replace("true", '"yes"'), "lower_bound must be true or false"),
+                          ("[[limit]]\n" + good + "[[limit]]\n" + good, "a second limit"),
+                          ("[[limit]]\n" + good.replace("ratio = 0.5\n", ""), "missing key 'ratio'"),
+                          ("[[limit]\n" + good, "not valid TOML")):
+        path.write_text(text)
+        with pytest.raises(domain.DomainError, match=message):
+            domain.load_limits(path)
+    with pytest.raises(domain.DomainError, match="cannot read"):
+        domain.load_limits(tmp_path / "none.toml")
 
 
 def test_ladder_cards_keep_totals():
@@ -122,5 +159,6 @@ def test_ladder_cards_keep_totals():
 
 def test_window_has_a_floor_and_grows():
     assert domain.window_ns([0.1]) == 2.0
-    assert domain.window_ns([1.0, 0.5]) == pytest.approx(6.0)
-    assert domain.window_ns([0.5, 1.0]) == pytest.approx(6.0)
+    assert domain.window_ns([1.0, 0.5]) == 6.0
+    assert domain.window_ns([0.5, 1.0]) == 6.0
+    assert domain.window_ns([0.5, 1.01]) == 7.0

@@ -3,13 +3,16 @@
 import copy
 from pathlib import Path
 
+import numpy as np
 import pytest
 import scipy.integrate
 
+from ixlo.cells.stages import StageTable
 from ixlo.cells.table import OutsideTable, load_char, lookup
 from ixlo.corners import corner
 from ixlo.delay import ceff as ceff_module
-from ixlo.delay.ceff import MAX_ITERATIONS, DelayError, analyze, ceff_from_ramp, settled
+from ixlo.delay.ceff import MAX_ITERATIONS, DelayError, analyze as analyze_net, ceff_from_ramp, input_edge, settled
+from ixlo.delay.csm import Stages
 from ixlo.delay.edges import HeaderError
 from ixlo.kit import liberty_header
 from ixlo.nets.ladder import Ladder
@@ -28,6 +31,21 @@ def char():
 @pytest.fixture(scope="module")
 def header():
     return liberty_header(CORNER)
+
+
+def linear_stages(r_kohm=1.9, output_pf=0.01, rises=True):
+    """A buffer-like stage that pulls the output towards the input through r_kohm, near the drive of the test table."""
+    axis = -0.4 + 0.04 * np.arange(61)
+    vin, vout = np.meshgrid(axis, axis, indexing="ij")
+    table = StageTable(-0.4, 0.04, 61, (vin if rises else 1.6 - vin) / r_kohm - vout / r_kohm)
+    return Stages("one_stage", table, None, output_pf, 0.0, 0.0, 0.0, 0.0, rises, 1.6, (-0.4, 2.0), "linear buffer")
+
+
+STAGES = linear_stages()
+
+
+def analyze(ladder, char, arc_index, output_edge, slew, header, **options):
+    return analyze_net(ladder, char, STAGES, arc_index, output_edge, slew, header, **options)
 
 
 def line(count, total_ohm, wire_farad, load_farad=5 * FF):
@@ -50,12 +68,19 @@ def test_lumped_load(char, header, edge):
     assert result.converged and result.iterations == 1
     assert result.ceff_pf == pytest.approx(0.08, rel=1e-3)
 
-    # Read the driver at the load itself
+    # Read the driver at the load itself, where the anchor ties the model to the table exactly
     arc = char["arcs"][0]
-    delay_table = "cell_rise" if edge == "rise" else "cell_fall"
-    assert result.driver_delay_ns == lookup(arc["index_1"], arc["index_2"], arc[delay_table], 0.1, result.ceff_pf)
-    assert result.far_end["far"][0] == pytest.approx(result.driver_delay_ns, rel=1e-12)
-    assert result.far_end["far"][1] == pytest.approx(result.driver_slew_ns, rel=1e-9)
+    delay_table, slew_table = ("cell_rise", "rise_transition") if edge == "rise" else ("cell_fall", "fall_transition")
+    for anchor in ("total", "ceff"):
+        result = analyze(lumped_ladder(80 * FF), char, 0, edge, 0.1, header, anchor=anchor)
+        table_delay = lookup(arc["index_1"], arc["index_2"], arc[delay_table], 0.1, 0.08)
+        table_slew = lookup(arc["index_1"], arc["index_2"], arc[slew_table], 0.1, 0.08)
+        print(f"  anchor {anchor} at {result.anchor_pf:.6f} pF: delay {result.driver_delay_ns:.6f} ns "
+              f"(table {table_delay:.6f}), slew {result.driver_slew_ns:.6f} ns (table {table_slew:.6f})")
+        assert result.driver_delay_ns == pytest.approx(table_delay, rel=2e-3)
+        assert result.driver_slew_ns == pytest.approx(table_slew, rel=2e-3)
+        assert result.far_end["far"][0] == pytest.approx(result.driver_delay_ns, rel=1e-12)
+    assert result.table_delay_ns == lookup(arc["index_1"], arc["index_2"], arc[delay_table], 0.1, result.ceff_pf)
 
 
 def test_no_resistance_and_tiny_resistance(char, header):
@@ -137,7 +162,7 @@ def test_no_convergence_gives_no_delay(monkeypatch, char, header):
     print(f"converged {result.converged} after {result.iterations} iterations")
     assert not result.converged and result.iterations == MAX_ITERATIONS
     assert result.ceff_pf is None and result.driver_delay_ns is None and result.driver_slew_ns is None
-    assert result.far_end is None and result.thevenin is None
+    assert result.far_end is None and result.table_delay_ns is None
 
 
 # Edges and errors
@@ -147,27 +172,74 @@ def test_far_end_is_later_and_slower(char, header):
     delay, slew = result.far_end["far"]
     print(f"driver {result.driver_delay_ns:.4f} ns / {result.driver_slew_ns:.4f} ns, far end {delay:.4f} / {slew:.4f}")
     assert delay > result.driver_delay_ns and slew > result.driver_slew_ns
-    assert result.prima_order == 4
 
 
-def test_pi_ladder_drives_like_the_pi(char, header):
+def test_anchor_shifts_delays_and_scales_the_driver_slew_and_its_share_of_the_far_end(char, header):
+    print("the anchor's shift moves the driver and far-end delays alike; its scale touches the driver's share only")
+    result = analyze(line(100, 2000.0, 300 * FF), char, 0, "rise", 0.1, header)
+    driver_delay, driver_slew = result.unanchored["driver"]
+    far_delay, far_slew = result.unanchored["far"]
+    assert result.anchor == "total" and result.anchor_pf == pytest.approx(0.305, rel=1e-9)
+    assert result.driver_delay_ns == pytest.approx(driver_delay + result.shift_ns, rel=1e-12)
+    assert result.far_end["far"][0] == pytest.approx(far_delay + result.shift_ns, rel=1e-12)
+    assert result.driver_slew_ns == pytest.approx(driver_slew * result.scale, rel=1e-12)
+    expected = (far_slew**2 - driver_slew**2 + result.driver_slew_ns**2) ** 0.5
+    assert result.far_end["far"][1] == pytest.approx(expected, rel=1e-12)
+    assert result.scale != 1.0 and result.shift_ns != 0.0
+
+
+@pytest.mark.parametrize("far, driver, scale, expected", [
+    (5.0, 3.0, 2.0, 52**0.5),
+    (3.0, 3.0, 1.1, 3.3),
+    (100.0, 1.0, 1.5, (10000 + 1.25) ** 0.5),
+])
+def test_far_slew_hand_values(far, driver, scale, expected):
+    print(f"far {far}, driver {driver}, scale {scale}: {ceff_module.far_slew(far, driver, scale, 'x'):.9f}")
+    assert ceff_module.far_slew(far, driver, scale, "x") == pytest.approx(expected, rel=1e-12)
+
+
+def test_far_slew_with_no_wire_share_fails():
+    with pytest.raises(DelayError, match="leaves no wire share"):
+        ceff_module.far_slew(1.0, 2.0, 0.5, "x")
+
+
+def test_anchors_differ_on_a_resistive_net(char, header):
+    ladder = line(100, 2000.0, 300 * FF)
+    total = analyze(ladder, char, 0, "rise", 0.1, header, anchor="total")
+    at_ceff = analyze(ladder, char, 0, "rise", 0.1, header, anchor="ceff")
+    print(f"anchor at {total.anchor_pf:.4f} pF: {total.driver_delay_ns:.5f} ns; at Ceff {at_ceff.anchor_pf:.4f} pF: "
+          f"{at_ceff.driver_delay_ns:.5f} ns")
+    assert at_ceff.anchor_pf == pytest.approx(at_ceff.ceff_pf, rel=1e-12) and at_ceff.anchor_pf < total.anchor_pf
+    assert at_ceff.driver_delay_ns != total.driver_delay_ns
+    with pytest.raises(DelayError, match="anchor 'near' must be one of total, ceff"):
+        analyze(ladder, char, 0, "rise", 0.1, header, anchor="near")
+
+
+def test_pi_ladder_gives_the_same_ceff(char, header):
     ladder = line(100, 2000.0, 300 * FF)
     direct = analyze(ladder, char, 0, "fall", 0.1, header)
     again = analyze(pi_ladder(pi_model(ladder)), char, 0, "fall", 0.1, header)
     assert again.ceff_pf == pytest.approx(direct.ceff_pf, rel=1e-12)
-    assert again.driver_slew_ns == pytest.approx(direct.driver_slew_ns, rel=1e-9)
+    assert again.ratio == pytest.approx(direct.ratio, rel=1e-9)
 
 
-@pytest.mark.parametrize("sense, output_edge, input_edge", [
-    ("positive_unate", "rise", "rise"), ("positive_unate", "fall", "fall"),
-    ("negative_unate", "rise", "fall"), ("negative_unate", "fall", "rise"),
-    ("non_unate", "rise", None),
+@pytest.mark.parametrize("rises, output_edge, expected", [
+    (True, "rise", "rise"), (True, "fall", "fall"), (False, "rise", "fall"), (False, "fall", "rise"),
 ])
-def test_input_edge_follows_sense(char, header, sense, output_edge, input_edge):
-    changed = copy.deepcopy(char)
-    changed["arcs"][0]["timing_sense"] = sense
-    result = analyze(lumped_ladder(20 * FF), changed, 0, output_edge, 0.1, header)
-    assert result.input_edge == input_edge
+def test_input_edge_follows_the_stage(rises, output_edge, expected):
+    assert input_edge(rises, output_edge) == expected
+
+
+def test_ratio_is_pi_resistance_over_the_delay_secant(char, header):
+    print("the ratio's driver resistance is the secant of the delay table over 10% either side of Ceff")
+    ladder = line(100, 2000.0, 300 * FF)
+    result = analyze(ladder, char, 0, "rise", 0.1, header)
+    arc = char["arcs"][0]
+    low, high = (lookup(arc["index_1"], arc["index_2"], arc["cell_rise"], 0.1, result.ceff_pf * factor)
+                 for factor in (0.9, 1.1))
+    secant_ohm = (high - low) / (0.2 * result.ceff_pf) * 1000
+    assert result.rd_ohm == pytest.approx(secant_ohm, rel=1e-12)
+    assert result.ratio == pytest.approx(result.pi.r / secant_ohm, rel=1e-12)
 
 
 def test_errors(char, header):
@@ -193,12 +265,12 @@ def test_non_positive_transition_raises(char, header):
         analyze(line(20, 500.0, 50 * FF), changed, 0, "rise", 0.1, header)
 
 
-def test_no_thevenin_fit_raises(char, header):
-    print("a transition that grows faster than in proportion to load has no ramp source behind Rd")
+def test_delay_that_does_not_grow_with_load_raises(char, header):
+    print("a delay table that is flat in load gives no driver resistance")
     changed = copy.deepcopy(char)
     arc = changed["arcs"][0]
-    arc["fall_transition"] = [[2.0 * load - 0.0009 for load in arc["index_2"]] for _ in arc["index_1"]]
-    with pytest.raises(DelayError, match="Thevenin fit at .* needs it in \\(0, 1\\)"):
+    arc["cell_fall"] = [[0.1 for _ in arc["index_2"]] for _ in arc["index_1"]]
+    with pytest.raises(DelayError, match="cell_fall: delay does not grow with load"):
         analyze(line(20, 500.0, 50 * FF), changed, 0, "fall", 0.1, header)
 
 

@@ -2,10 +2,13 @@
 
 from dataclasses import replace
 
+import pytest
+import scipy.optimize
+
 from ixlo.cells.table import find_arc, load_char
 from ixlo.corners import corner
+from ixlo.delay import csm, domain
 from ixlo.delay.ceff import analyze
-from ixlo.delay.domain import in_domain, ratio, within_drive
 from ixlo.kit import liberty_header
 from ixlo.nets.ladder import build_ladder
 from ixlo.nets.routes import load_routes
@@ -13,37 +16,93 @@ from ixlo.nets.routes import load_routes
 COLD = corner("ss_n40C_1v60")
 
 
-def sweep(loads_ff, route_name="fit_m2_200_min", cell="inv_2", slew=0.4, edge="fall"):
+def setting(cell="inv_2"):
+    pin = "Y" if cell == "inv_2" else "X"
     char = load_char(cell, COLD.name)
-    index = find_arc(char, "A", "Y" if cell == "inv_2" else "X")
-    header = liberty_header(COLD.name)
+    return char, csm.load_arc(cell, COLD, "A", pin), find_arc(char, "A", pin), liberty_header(COLD.name)
+
+
+def result_at(load_ff, base, char, stages, index, header, slew=0.4, edge="fall"):
+    return analyze(build_ladder(replace(base, load_ff=load_ff), COLD), char, stages, index, edge, slew, header)
+
+
+@pytest.mark.parametrize("cell, route_name, heaviest", [("inv_2", "fit_m2_1000_min", 300.0),
+                                                      ("buf_8", "fit_m3_1000_min", 900.0)])
+def test_ratios_either_side_of_a_grid_line_agree(cell, route_name, heaviest):
+    char, stages, index, header = setting(cell)
     base = next(route for route in load_routes("nets/default.toml") if route.name == route_name)
-    for load in loads_ff:
-        ladder = build_ladder(replace(base, load_ff=load), COLD)
-        yield load, ladder, char, analyze(ladder, char, index, edge, slew, header)
+    grid = char["arcs"][index]["index_2"]
+
+    # Take the first load grid line that Ceff crosses as the sink load grows from 5 fF to the heaviest
+    low, high = result_at(5.0, base, char, stages, index, header), result_at(heaviest, base, char, stages, index, header)
+    line = next(point for point in grid if low.ceff_pf < point < high.ceff_pf)
+
+    def ceff_minus(target):
+        return lambda load: result_at(load, base, char, stages, index, header).ceff_pf - target
+
+    below = scipy.optimize.brentq(ceff_minus(line * 0.999), 5.0, heaviest, xtol=1e-6)
+    above = scipy.optimize.brentq(ceff_minus(line * 1.001), 5.0, heaviest, xtol=1e-6)
+    ratios = [result_at(load, base, char, stages, index, header).ratio for load in (below, above)]
+    print(f"{cell}: grid line {line * 1000:.3f} fF; Ceff 0.1% under it at a {below:.3f} fF sink gives ratio {ratios[0]:.5f}, "
+          f"0.1% over it at {above:.3f} fF gives {ratios[1]:.5f}")
+    assert abs(ratios[1] / ratios[0] - 1) < 0.02
 
 
-def test_ratio_has_no_jump_and_the_path_changes_once():
-    print("inv_2, 200 um of minimum met2, 0.4 ns input, falling output: loads 30 to 60 fF in 1 fF steps")
-    results = list(sweep(range(30, 61)))
-    ratios = [ratio(result) for *_, result in results]
-    slews = [result.far_end["far"][1] for *_, result in results]
-    paths = [in_domain(result) for *_, result in results]
-    for load, value in zip(range(30, 61), ratios):
-        print(f"  {load} fF: ratio {value:.5f}")
-    steps = [abs(later / earlier - 1) for earlier, later in zip(ratios, ratios[1:])]
-    assert max(steps) < 0.02, f"the ratio jumps by {100 * max(steps):.2f}% between loads 1 fF apart"
-    assert all(later >= earlier for earlier, later in zip(slews, slews[1:])), "far slew falls somewhere as load grows"
-    assert sum(first != second for first, second in zip(paths, paths[1:])) <= 1
+def test_far_slew_grows_with_load():
+    char, stages, index, header = setting()
+    base = next(route for route in load_routes("nets/default.toml") if route.name == "fit_m2_200_min")
+    slews = [result_at(load, base, char, stages, index, header).far_end["far"][1] for load in range(30, 61, 3)]
+    print("inv_2, 200 um of minimum met2, 0.4 ns input, falling output, far slew at 30 to 60 fF: "
+          + ", ".join(f"{1000 * slew:.1f}" for slew in slews) + " ps")
+    assert all(later > earlier for earlier, later in zip(slews, slews[1:]))
 
 
-def test_net_past_max_capacitance_leaves_the_domain():
-    print("a net just past inv_2's max_capacitance leaves the domain, one just inside stays")
-    char = load_char("inv_2", COLD.name)
-    limit_ff = char["pins"]["Y"]["max_capacitance"] * 1000
-    base = next(route for route in load_routes("nets/default.toml") if route.name == "fit_m3_50_min")
-    wire_ff = sum(build_ladder(replace(base, load_ff=0), COLD).grounded) * 1e15
-    inside = build_ladder(replace(base, load_ff=limit_ff - wire_ff - 0.01), COLD)
-    past = build_ladder(replace(base, load_ff=limit_ff - wire_ff + 0.01), COLD)
-    assert within_drive(inside, char, "Y")
-    assert not within_drive(past, char, "Y")
+@pytest.mark.parametrize("cell", ["inv_2", "buf_8"])
+@pytest.mark.parametrize("corner_name", ["ss_n40C_1v60", "ss_100C_1v60"])
+def test_every_input_transition_of_the_table_integrates(cell, corner_name):
+    print(f"{cell} at {corner_name}: fit_m4_50_min and fit_m2_3500_min_l5 at the first, a slow and the last input "
+          "transition, both edges, without error")
+    at = corner(corner_name)
+    pin = "Y" if cell == "inv_2" else "X"
+    char = load_char(cell, at.name)
+    stages, index, header = csm.load_arc(cell, at, "A", pin), find_arc(char, "A", pin), liberty_header(at.name)
+    slews = char["arcs"][index]["index_1"]
+    for name in ("fit_m4_50_min", "fit_m2_3500_min_l5"):
+        route = next(route for route in load_routes("nets/default.toml") if route.name == name)
+        ladder = build_ladder(route, at)
+        for slew in (slews[0], 1.5, slews[-1]):
+            for edge in ("rise", "fall"):
+                result = analyze(ladder, char, stages, index, edge, slew, header)
+                assert result.converged and result.driver_slew_ns > 0 and result.far_end["far"][1] > 0
+
+
+def test_net_past_the_table_goes_direct(monkeypatch):
+    print("inv_2 at ss_100C_1v60: 4 mm of minimum met2 lies past the table's load axis and goes direct by its load; "
+          "one just inside the axis and past the load limit runs the model and goes direct too")
+    hot = corner("ss_100C_1v60")
+    char = load_char("inv_2", hot.name)
+    last = char["arcs"][find_arc(char, "A", "Y")]["index_2"][-1]
+    base = next(route for route in load_routes("nets/default.toml") if route.name == "fit_m2_3500_min_l5")
+    heavy = replace(base, name="heavy", length_um=4000.0)
+    wire = sum(build_ladder(replace(base, load_ff=0.0), hot).grounded) * 1e12
+    inside = replace(base, name="inside", load_ff=(last - wire) * 1000 - 0.5)
+    limit = domain.Limit("inv_2", hot.name, ratio=10.0, load_per_max_capacitance=2.0, lower_bound=True)
+    calls = []
+
+    def fake_run(cell, setup, loads, slews, window, title, use_cache=True):
+        calls.append((sorted(loads), window))
+        return {(tag, group, edge): {"d_drv": 1.0, "s_drv": 1.0, "d_far": 2.0, "s_far": 2.0}
+                for tag in loads for group in range(len(slews)) for edge in ("rise", "fall")}
+
+    monkeypatch.setattr(domain.direct, "run", fake_run)
+    outcomes, models = domain.analyze_routes("inv_2", hot, [heavy, inside], (0.06,), limit=limit)
+    assert sum(build_ladder(heavy, hot).grounded) * 1e12 > last
+    for edge in ("rise", "fall"):
+        assert outcomes["heavy", 0.06, edge].path == "direct"
+        assert outcomes["heavy", 0.06, edge].reason == domain.MAX_CAPACITANCE
+        assert outcomes["heavy", 0.06, edge].ceff_pf is None
+        assert outcomes["inside", 0.06, edge].path == "direct"
+        assert outcomes["inside", 0.06, edge].reason.startswith(domain.MAX_CAPACITANCE)
+        assert outcomes["inside", 0.06, edge].ceff_pf is not None
+    assert not any(key[0] == "heavy" for key in models)
+    assert calls and calls[0][0] == ["n0", "n1"] and calls[0][1] >= 2.0

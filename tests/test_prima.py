@@ -1,4 +1,4 @@
-"""PRIMA far-end model."""
+"""PRIMA model of a current-driven ladder."""
 
 import math
 import re
@@ -6,25 +6,14 @@ import re
 import numpy as np
 import pytest
 import scipy.linalg
-import scipy.optimize
 
-from ixlo.corners import corner
-from ixlo.delay.farend import driver_edge, sink_edges
-from ixlo.delay.edges import Thresholds
-from ixlo.delay.thevenin import Thevenin
+from ixlo.delay.csm import mode_values
 from ixlo.nets.ladder import Ladder
 from ixlo.reduce.moments import LadderError
-from ixlo.reduce.pi import pi_model
-from ixlo.reduce.prima import ModalModel, ModelError, krylov_basis, mna, modal, ramp_lags, reduce
+from ixlo.reduce.prima import ModelError, krylov_basis, reduce, system
 from ixlo.spice import run
 
-LEVELS = (0.5, 0.2, 0.8)
-HEADER = {
-    "output_threshold_pct_rise": 50.0, "output_threshold_pct_fall": 50.0,
-    "slew_lower_threshold_pct_rise": 20.0, "slew_upper_threshold_pct_rise": 80.0,
-    "slew_lower_threshold_pct_fall": 20.0, "slew_upper_threshold_pct_fall": 80.0,
-    "slew_derate_from_library": 1.0,
-}
+FF = 1e-15
 
 
 def route(count=50, total_ohm=1800.0, wire_farad=0.3e-12, load_farad=5e-15):
@@ -40,120 +29,116 @@ def route(count=50, total_ohm=1800.0, wire_farad=0.3e-12, load_farad=5e-15):
 
 
 class Dense:
-    """Full ladder behind Rd, solved with matrix exponentials (kohm, pF, ns)."""
+    """Every mode of the full ladder, from its own matrices (kohm, pF, ns, mA)."""
 
-    def __init__(self, ladder, rd_ohm, start, ramp):
-        conductance, capacitance, source, _ = mna(ladder, rd_ohm)
-        self.size = len(capacitance)
-        self.a = -conductance.toarray() / capacitance[:, None]
-        self.b = source / capacitance
-        self.start, self.ramp = start, ramp
-        n = self.size
-        self.rising = np.zeros((n + 2, n + 2))
-        self.rising[:n, :n] = self.a
-        self.rising[:n, n] = self.b
-        self.rising[n, n + 1] = 1.0 / ramp
-        self.settling = np.zeros((n + 1, n + 1))
-        self.settling[:n, :n] = self.a
-        self.settling[:n, n] = self.b
-        self.at_end = self.state(start + ramp)
+    def __init__(self, ladder, node_pf=0.0):
+        count = len(ladder.nodes)
+        conductance = np.zeros((count, count))
+        for a, b, ohm in ladder.resistors:
+            g = 1 / (ohm * 1e-3)
+            conductance[a, a] += g
+            conductance[b, b] += g
+            conductance[a, b] -= g
+            conductance[b, a] -= g
+        capacitance = np.diag(np.asarray(ladder.grounded) * 1e12)
+        capacitance[0, 0] += node_pf
+        self.rates, self.vectors = scipy.linalg.eigh(conductance, capacitance)
+        self.rates[0] = 0.0
+        self.gains = self.vectors[0]
 
-    def state(self, t):
-        n = self.size
-        if t <= self.start:
-            return np.zeros(n)
-        if t <= self.start + self.ramp:
-            initial = np.zeros(n + 2)
-            initial[n + 1] = 1.0
-            return (scipy.linalg.expm(self.rising * (t - self.start)) @ initial)[:n]
-        initial = np.append(self.at_end, 1.0)
-        return (scipy.linalg.expm(self.settling * (t - self.start - self.ramp)) @ initial)[:n]
-
-    def sample(self, stop):
-        self.times = np.linspace(self.start, stop, 201)
-        self.samples = np.array([self.state(t) for t in self.times])
-
-    def crossing(self, node, level):
-        k = int(np.flatnonzero(self.samples[:, node] >= level)[0])
-        return scipy.optimize.brentq(lambda t: self.state(t)[node] - level, self.times[k - 1], self.times[k],
-                                     xtol=1e-13)
+    def voltage(self, node, times, current_ma, until_ns):
+        """Node voltage at the times under a constant current that stops at until_ns."""
+        values = []
+        for t in times:
+            on = min(t, until_ns)
+            total = 0.0
+            for rate, gain, row in zip(self.rates, self.gains, self.vectors[node]):
+                if rate == 0:
+                    mode = gain * current_ma * on
+                else:
+                    mode = gain * current_ma * -math.expm1(-rate * on) / rate * math.exp(-rate * (t - on))
+                total += row * mode
+            values.append(total)
+        return np.array(values)
 
 
-@pytest.mark.parametrize("rd_ohm", [2000.0, 150.0])
-def test_order_four_against_dense_solution(rd_ohm):
-    ladder = route()
-    start, ramp = 0.1, 0.2
-    model = reduce(ladder, rd_ohm, outputs={"driver": 0, "far": 50})
-    dense = Dense(ladder, rd_ohm, start, ramp)
-    assert model.order == 4
-    dense.sample(start + ramp + 5 * (rd_ohm + 1800.0) * 1e-3 * 0.305)
-    source_mid = start + ramp / 2
+def response(model, output, times, current_ma, until_ns):
+    """The model's output under the same current, stepped with the integrator's own update."""
+    q = [0.0] * model.order
+    values, t = [], 0.0
+    for time in times:
+        for end, level in ((min(time, until_ns), current_ma), (time, 0.0)):
+            if end > t:
+                q = mode_values(model, q, level, level, end - t, end - t)
+                t = end
+        values.append(sum(c * m for c, m in zip(model.coefficients[output], q)))
+    return np.array(values)
 
-    for output, node in (("far", 50), ("driver", 0)):
-        reduced = [model.crossing(output, level, start, ramp) for level in LEVELS]
-        full = [dense.crossing(node, level) for level in LEVELS]
-        delay_error = abs(reduced[0] - full[0]) / (full[0] - source_mid)
-        slew_error = abs((reduced[2] - reduced[1]) - (full[2] - full[1])) / (full[2] - full[1])
-        print(f"Rd {rd_ohm} ohm, {output}: 50% {reduced[0]:.6f} ns (dense {full[0]:.6f}), "
-              f"20-80 {reduced[2] - reduced[1]:.6f} ns (dense {full[2] - full[1]:.6f}), "
-              f"delay error {delay_error:.2e}, slew error {slew_error:.2e}")
-        assert delay_error < 0.005
-        assert slew_error < 0.005
+
+@pytest.mark.parametrize("total_ohm, node_pf", [(1800.0, 0.003), (150.0, 0.0)])
+def test_order_four_against_every_mode(total_ohm, node_pf):
+    print("a 1 mA current step for 0.2 ns; order 4 has five modes, the first carrying the total charge")
+    ladder = route(total_ohm=total_ohm)
+    model = reduce(ladder, node_pf=node_pf)
+    dense = Dense(ladder, node_pf)
+    times = np.linspace(0.0, 2.0, 401)
+    assert model.order == 5
+    for output, node in (("driver", 0), ("far", 50)):
+        reduced = response(model, output, times, 1.0, 0.2)
+        full = dense.voltage(node, times, 1.0, 0.2)
+        error = np.max(np.abs(reduced - full)) / full[-1]
+        print(f"{total_ohm} ohm, {output}: final {full[-1]:.6f} V, worst error {error:.2e} of it")
+        assert error < 0.005
 
 
 def test_full_order_is_exact():
     ladder = route(count=3)
-    start, ramp = 0.0, 0.05
-    model = reduce(ladder, 500.0, outputs={"far": 3}, order=10)
-    dense = Dense(ladder, 500.0, start, ramp)
+    model = reduce(ladder, outputs={"far": 3}, order=10)
+    dense = Dense(ladder)
     print(f"order {model.order} on {len(ladder.nodes)} nodes")
     assert model.order == 4
-    for t in (0.01, 0.05, 0.3, 1.0):
-        assert model.value("far", t, start, ramp)[0] == pytest.approx(dense.state(t)[3], rel=1e-9, abs=1e-12)
+    times = [0.001, 0.01, 0.05, 0.3, 1.0]
+    assert response(model, "far", times, 0.5, 0.03) == pytest.approx(dense.voltage(3, times, 0.5, 0.03), rel=1e-9)
 
 
-def test_krylov_basis_is_orthonormal():
-    conductance, capacitance, source, _ = mna(route(), 800.0)
-    basis = krylov_basis(conductance, capacitance, source, 4)
-    assert basis.shape == (51, 4)
-    assert basis.T @ basis == pytest.approx(np.eye(4), abs=1e-12)
+def test_total_charge_sets_the_final_level():
+    print("a 1 mA current for 0.1 ns into 0.305 pF plus 2 fF at the pin ends at 0.1 pC / 0.307 pF everywhere")
+    ladder = route()
+    model = reduce(ladder, node_pf=0.002)
+    assert model.total_pf == pytest.approx(sum(ladder.grounded) * 1e12 + 0.002, rel=1e-12)
+    for output in ("driver", "far"):
+        assert response(model, output, [50.0], 1.0, 0.1)[0] == pytest.approx(0.1 / model.total_pf, rel=1e-9)
 
 
-def test_closed_krylov_space_stops_early():
-    print("one node: the Krylov space closes after one vector")
-    ladder = Ladder(nodes=["in"], resistors=[], grounded=[20e-15], sinks={"far": 0}, segments=[], name="one")
-    model = reduce(ladder, 1000.0)
-    assert model.order == 1
-    assert model.time_constants == pytest.approx([0.02], rel=1e-12)
+def test_krylov_basis_is_orthonormal_and_holds_the_uniform_vector():
+    conductance, capacitance, _ = system(route())
+    basis = krylov_basis(conductance, capacitance, 4)
+    assert basis.shape == (51, 5)
+    assert basis.T @ basis == pytest.approx(np.eye(5), abs=1e-12)
+    uniform = np.ones(51) / math.sqrt(51)
+    assert np.linalg.norm(basis @ (basis.T @ uniform) - uniform) < 1e-12
 
 
-def test_ramp_lags():
-    delays = np.array([-0.1, 0.0, 0.05, 0.2, 0.7])
-    ramp, tau = 0.2, 0.1
-    lags = ramp_lags(delays, ramp, [tau, 0.0])
-
-    # Written out from the ramp response of v' = (u - v) / tau
-    expected = []
-    for s in delays:
-        def response(x):
-            return x - tau * (1 - math.exp(-x / tau)) if x > 0 else 0.0
-        expected.append((response(s) - response(s - ramp)) / ramp)
-    assert lags[:, 0] == pytest.approx(expected, rel=1e-12, abs=1e-15)
-    assert lags[:, 1] == pytest.approx(np.clip(delays / ramp, 0, 1), abs=1e-15)
-
-    step = ramp_lags(delays, 0.0, [tau])[:, 0]
-    assert step == pytest.approx([0.0, 0.0] + [1 - math.exp(-s / tau) for s in delays[2:]], rel=1e-12)
+@pytest.mark.parametrize("nodes, order", [(1, 1), (2, 2)])
+def test_closed_krylov_space_stops_early(nodes, order):
+    print(f"{nodes} nodes: the Krylov space closes after {order} vectors")
+    ladder = route(count=nodes - 1, total_ohm=100.0) if nodes > 1 else Ladder(
+        nodes=["in"], resistors=[], grounded=[20 * FF], sinks={"far": 0}, segments=[], name="one")
+    model = reduce(ladder, order=4)
+    assert model.order == order
+    assert model.rates[0] == 0.0
 
 
-@pytest.mark.parametrize("change, rd_ohm, message", [
-    (lambda ladder: None, 0.0, "source resistance 0.0 ohm must be positive"),
-    (lambda ladder: ladder.grounded.__setitem__(7, -1e-15), 100.0, "node n7 has negative capacitance"),
+@pytest.mark.parametrize("change, node_pf, message", [
+    (lambda ladder: None, -1e-6, "must not be negative"),
+    (lambda ladder: ladder.grounded.__setitem__(7, -1e-15), 0.0, "node n7 has negative capacitance"),
+    (lambda ladder: ladder.grounded.__init__([0.0] * 11), 0.0, "no capacitance"),
 ])
-def test_bad_model_raises(change, rd_ohm, message):
+def test_bad_model_raises(change, node_pf, message):
     ladder = route(count=10)
     change(ladder)
     with pytest.raises(ModelError, match=message):
-        reduce(ladder, rd_ohm)
+        reduce(ladder, node_pf=node_pf)
 
 
 def test_shorted_nodes_merge():
@@ -161,98 +146,63 @@ def test_shorted_nodes_merge():
     ladder = route(count=10)
     ladder.resistors[4] = (4, 5, 0.0)
     ladder.resistors[5] = (5, 6, 0.0)
-    _, capacitance, _, node_map = mna(ladder, 100.0)
+    _, capacitance, node_map = system(ladder)
     assert node_map == [0, 1, 2, 3, 4, 4, 4, 5, 6, 7, 8]
     assert capacitance[4] == pytest.approx(sum(ladder.grounded[4:7]) * 1e12, rel=1e-12)
-    model = reduce(ladder, 100.0, outputs={"four": 4, "six": 6}, order=10)
+    model = reduce(ladder, outputs={"four": 4, "six": 6}, order=10)
     assert model.order == 9
-    assert model.residues["four"] == pytest.approx(model.residues["six"], rel=1e-12)
-
-
-@pytest.mark.parametrize("excess, fits", [(0.9e-6, True), (1.1e-6, False), (-1.1e-6, False)])
-def test_settling_limit(excess, fits):
-    print(f"output gain off by {excess:+.1e}")
-    one = np.eye(1)
-    if fits:
-        assert modal(one, one, np.ones(1), {"out": np.array([1.0 + excess])}).order == 1
-    else:
-        with pytest.raises(ModelError, match="settles at .* of the source, not 1"):
-            modal(one, one, np.ones(1), {"out": np.array([1.0 + excess])})
-
-
-def test_output_that_never_crosses_raises():
-    model = ModalModel(time_constants=np.array([0.1]), residues={"out": np.array([0.4])}, name="weak")
-    assert model.crossing("out", 0.3, 0.0, 0.1) > 0
-    with pytest.raises(ModelError, match="weak: output out never reaches 0.5"):
-        model.crossing("out", 0.5, 0.0, 0.1)
+    assert model.coefficients["four"] == pytest.approx(model.coefficients["six"], rel=1e-12)
 
 
 def test_bad_output_raises():
     with pytest.raises(LadderError, match="output far names node 99"):
-        reduce(route(count=10), 100.0, outputs={"far": 99})
-    model = reduce(route(count=10), 100.0)
-    with pytest.raises(ModelError, match="fraction 1.0"):
-        model.crossing("far", 1.0, 0.0, 0.1)
-    with pytest.raises(ModelError, match="no output 'near'"):
-        model.crossing("near", 0.5, 0.0, 0.1)
+        reduce(route(count=10), outputs={"far": 99})
+    with pytest.raises(ModelError, match="no outputs"):
+        reduce(route(count=10), outputs={})
 
 
 # Second simulation
 
-def deck(ladder, rd_ohm, start, ramp, vdd):
+def deck(ladder, current_ma, until_ns, level):
     far = ladder.sinks["far"]
     lines = [
-        "* far-end response of a ladder behind a ramp source and Rd",
-        f"vsrc src 0 pwl(0 0 {start * 1e-9:.12g} 0 {(start + ramp) * 1e-9:.12g} {vdd:.12g})",
-        f"rd src n0 {rd_ohm:.12g}",
+        "* far end of a ladder charged by a current pulse at its driving node",
+        f"isrc 0 n0 pwl(0 0 1f {current_ma * 1e-3:.12g} {until_ns * 1e-9:.12g} {current_ma * 1e-3:.12g} "
+        f"{until_ns * 1e-9 + 1e-15:.12g} 0)",
     ]
     lines += [f"r{k} n{a} n{b} {ohm:.12g}" for k, (a, b, ohm) in enumerate(ladder.resistors)]
     lines += [f"c{k} n{k} 0 {farad:.12g}" for k, farad in enumerate(ladder.grounded) if farad > 0]
     lines += [
         ".options reltol=1e-6 abstol=1e-15 vntol=1e-9",
-        ".tran 0.05p 4n 0 0.05p",
-        f".meas tran pin_mid when v(n0)={0.5 * vdd:.12g} rise=1",
-        f".meas tran far_mid when v(n{far})={0.5 * vdd:.12g} rise=1",
-        f".meas tran far_early when v(n{far})={0.2 * vdd:.12g} rise=1",
-        f".meas tran far_late when v(n{far})={0.8 * vdd:.12g} rise=1",
+        ".tran 0.05p 2n 0 0.05p uic",
+        f".meas tran pin_mid when v(n0)={level:.12g} rise=1",
+        f".meas tran far_mid when v(n{far})={level:.12g} rise=1",
         ".end",
     ]
     return "\n".join(lines) + "\n"
 
 
-def measured(log_text, names=("pin_mid", "far_mid", "far_early", "far_late")):
+def measured(log_text, names=("pin_mid", "far_mid")):
     """The value of each named measure, found on exactly one line of the log."""
     values = {}
     for name in names:
         lines = [line for line in log_text.splitlines() if re.match(rf"^\s*{name}\s*=", line)]
         assert len(lines) == 1, f"ngspice log holds {len(lines)} lines for measure {name}"
-        match = re.match(rf"^\s*{name}\s*=\s*(\S+)", lines[0])
-        values[name] = float(match.group(1))
-        assert math.isfinite(values[name]), f"measure {name}: {lines[0].strip()}"
+        values[name] = float(re.match(rf"^\s*{name}\s*=\s*(\S+)", lines[0]).group(1))
     return values
 
 
 def test_far_end_against_ngspice():
     ladder = route()
-    vdd = corner("ss_100C_1v60").vdd
-    driver = Thevenin(rd_ohm=1500.0, ramp_ns=0.25, start_ns=0.1, load_pf=0.2, elasticity=0.5)
-    thresholds = Thresholds.from_header(HEADER, "rise")
-    print(f"ngspice: {ladder.name} behind {driver.rd_ohm} ohm, {driver.ramp_ns} ns ramp")
-
-    values = measured(run(deck(ladder, driver.rd_ohm, driver.start_ns, driver.ramp_ns, vdd), "test_prima_far_end"))
-    spice_delay = (values["far_mid"] - values["pin_mid"]) * 1e9
-    spice_slew = (values["far_late"] - values["far_early"]) * 1e9
-
-    # Reduced model of the far end, with the pin from the whole ladder and from the pi
-    sinks, order = sink_edges(ladder, driver, thresholds)
-    far = sinks["far"]
-    pin_ladder = reduce(ladder, driver.rd_ohm, outputs={"in": 0}).crossing("in", 0.5, driver.start_ns, driver.ramp_ns)
-    pin_pi = driver_edge(pi_model(ladder), driver, thresholds).mid
-    for label, pin in (("ladder pin", pin_ladder), ("pi pin", pin_pi)):
-        delay = far.mid - pin
-        print(f"{label}: far-end delay {delay:.6f} ns (ngspice {spice_delay:.6f}), "
-              f"error {abs(delay - spice_delay) / spice_delay:.2e}")
-        assert delay == pytest.approx(spice_delay, rel=0.01)
-    slew = far.late - far.early
-    print(f"far-end slew {slew:.6f} ns (ngspice {spice_slew:.6f}), error {abs(slew - spice_slew) / spice_slew:.2e}")
-    assert slew == pytest.approx(spice_slew, rel=0.01)
+    current, until, level = 2.0, 0.2, 0.8
+    print(f"ngspice: {ladder.name} charged by {current} mA for {until} ns; times of {level} V at the pin and far end")
+    values = measured(run(deck(ladder, current, until, level), "test_prima_current"))
+    model = reduce(ladder)
+    times = np.linspace(0.0, 2.0, 20001)
+    for output, name in (("driver", "pin_mid"), ("far", "far_mid")):
+        voltage = response(model, output, times, current, until)
+        k = int(np.flatnonzero(voltage >= level)[0])
+        crossing = times[k - 1] + (level - voltage[k - 1]) / (voltage[k] - voltage[k - 1]) * (times[k] - times[k - 1])
+        spice = values[name] * 1e9
+        print(f"{output}: {crossing:.6f} ns, ngspice {spice:.6f} ns")
+        assert crossing == pytest.approx(spice, rel=0.01)

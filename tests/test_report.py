@@ -7,18 +7,19 @@ import pytest
 from ixlo.report import summary
 
 FIELDS = ["corner", "extrapolated", "driver", "route", "set", "layer", "length_um", "load_ff", "input_ns", "output_edge",
-          "path", "ratio", "ceff_pf", "driver_delay_ns", "driver_slew_ns", "far_delay_ns", "far_slew_ns"]
+          "path", "reason", "ratio", "ceff_pf", "table_delay_ns", "table_slew_ns", "driver_delay_ns", "driver_slew_ns",
+          "far_delay_ns", "far_slew_ns"]
 
 
-def row(path, extrapolated=False, corner="ss_n40C_1v60"):
+def row(path, extrapolated=False, corner="ss_n40C_1v60", reason=""):
     values = {"corner": corner, "extrapolated": extrapolated, "driver": "inv_2", "route": f"r_{path.replace(' ', '_')}",
               "set": "fit", "layer": "met3", "length_um": 200, "load_ff": 10, "input_ns": 0.06, "output_edge": "rise",
-              "path": path, "ratio": 0.01, "ceff_pf": 0.02, "driver_delay_ns": 0.1, "driver_slew_ns": 0.05,
-              "far_delay_ns": 0.12, "far_slew_ns": 0.06}
+              "path": path, "reason": reason, "ratio": 0.01, "ceff_pf": 0.02, "table_delay_ns": 0.099,
+              "table_slew_ns": 0.049, "driver_delay_ns": 0.1, "driver_slew_ns": 0.05, "far_delay_ns": 0.12,
+              "far_slew_ns": 0.06}
     if path == "not converged":
-        values.update(ratio="", ceff_pf="", driver_delay_ns="", driver_slew_ns="", far_delay_ns="", far_slew_ns="")
-    if path == "direct":
-        values.update(ceff_pf="")
+        values.update(ratio="", ceff_pf="", table_delay_ns="", table_slew_ns="", driver_delay_ns="", driver_slew_ns="",
+                      far_delay_ns="", far_slew_ns="")
     return values
 
 
@@ -34,14 +35,24 @@ def write(tmp_path, rows):
 def test_counts_paths_and_marks(tmp_path, monkeypatch):
     print("the report counts each path and marks withheld and extrapolated results")
     monkeypatch.setattr(summary, "ROOT", tmp_path)
-    second_edge = dict(row("direct", True), output_edge="fall")
-    results = write(tmp_path, [row("model", True), row("direct", True), second_edge, row("not converged", True)])
+    second_edge = dict(row("direct", True, reason="ratio"), output_edge="fall")
+    results = write(tmp_path, [row("model", True), row("direct", True, reason="ratio"), second_edge,
+                               row("not converged", True)])
     text = summary.write_report(results, tmp_path / "report.md").read_text()
-    assert "1 nets used the reduced model and 1 lay outside its domain" in text
+    assert "1 nets used the current-source model and 1 lay outside its domain" in text
     assert "1 had a case that did not converge" in text
     assert "withheld" in text and "extrapolated" in text
     assert "| r_not_converged | fit | 0.06 | rise | not converged |" in text
-    assert "| r_model | fit | 0.06 | rise | model | 20.0 | 100.0 | 50.0 | 120.0 | 60.0 |" in text
+    assert "| r_model | fit | 0.06 | rise | model |  | 0.010 | 20.0 | 99.0 | 49.0 | 100.0 | 50.0 | 120.0 | 60.0 |" in text
+    assert "| r_direct | fit | 0.06 | fall | direct | ratio | 0.010 | 20.0 | 99.0 | 49.0 |" in text
+
+
+def test_direct_net_past_the_table_has_blank_model_figures(tmp_path, monkeypatch):
+    print("a net heavier than the table goes direct with its reason and no Ceff or ratio")
+    monkeypatch.setattr(summary, "ROOT", tmp_path)
+    heavy = dict(row("direct", reason="max_capacitance"), ratio="", ceff_pf="", table_delay_ns="", table_slew_ns="")
+    text = summary.write_report(write(tmp_path, [heavy]), tmp_path / "report.md").read_text()
+    assert "| r_direct | fit | 0.06 | rise | direct | max_capacitance |  |  |  |  | 100.0 | 50.0 | 120.0 | 60.0 |" in text
 
 
 def test_caution_is_stated(tmp_path):

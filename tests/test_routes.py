@@ -59,7 +59,7 @@ def test_default_routes_load():
     counts = {}
     for route in routes:
         counts[route.set] = counts.get(route.set, 0) + 1
-    assert counts == {"fit": 28, "unseen": 11, "asymmetric": 1, "resistive": 6}
+    assert counts == {"fit": 32, "unseen": 11, "asymmetric": 1, "resistive": 6}
     assert len({route.name for route in routes}) == len(routes)
 
 
@@ -78,8 +78,8 @@ def test_default_wide_routes_are_three_times_minimum():
 def test_fit_set_spans_lengths_layers_and_widths():
     fit = [route for route in load_routes("nets/default.toml") if route.set == "fit"]
     assert {route.layer for route in fit} == set(LAYERS)
-    assert {route.length_um for route in fit} == {50, 200, 1000, 3000}
-    assert {route.load_ff for route in fit} == {10, 60, 100}
+    assert {route.length_um for route in fit} == {50, 200, 1000, 3000, 3500}
+    assert {route.load_ff for route in fit} == {5, 10, 40, 60, 100, 400, 570}
     for layer in LAYERS:
         widths = {width(route) for route in fit if route.layer == layer}
         assert len(widths) == 2

@@ -103,10 +103,11 @@ def run(cell, setup, loads, slews_ns, window_ns, title, use_cache=True):
     vdd = corner.vdd
     level = levels(corner)
     edges = output_edges(cell)
-    sources, instances, cards, measures = [], [], [], []
+    sources, instances, cards, measures, saves = [], [], [], [], []
     for group, slew in enumerate(slews_ns):
         card, full = ramp(f"in{group}", slew, window_ns, vdd, level)
         sources.append(card)
+        saves.append(f"v(in{group})")
         settle_times = [START_NS + full + window_ns * 0.98, START_NS + 2 * full + window_ns * 1.98]
         for tag, (make_cards, driver_node, far_node) in loads.items():
             name = f"{tag}_g{group}"
@@ -114,9 +115,11 @@ def run(cell, setup, loads, slews_ns, window_ns, title, use_cache=True):
             cards.append(make_cards(group))
             instances.append(instance(cell, setup.netlist, name, f"in{group}", near))
             measures += crossing_measures(f"drv_{name}", f"in{group}", near, cell, vdd, level)
+            saves.append(f"v({near})")
             watched = near
             if far_node:
                 watched = far_node.format(group=group)
+                saves.append(f"v({watched})")
                 measures += crossing_measures(f"far_{name}", f"in{group}", watched, cell, vdd, level)
             measures += [f"meas tran v_{name}_{k} find v({watched}) at={time:.6g}n" for k, time in enumerate(settle_times)]
 
@@ -125,7 +128,8 @@ def run(cell, setup, loads, slews_ns, window_ns, title, use_cache=True):
     deck = spice.render("direct", cell=driver(cell).full_name, corner=corner.name, title=title, header=setup.header,
                         netlist=setup.netlist, vdd=f"{vdd:g}", sources="\n".join(sources), instances="\n".join(instances),
                         loads="\n".join(cards), step="1p", stop=f"{START_NS + 2 * longest + 2 * window_ns:.6g}n",
-                        max_step=f"{min(shortest / 20, 0.01) * 1000:.4g}p", measures="\n".join(measures))
+                        max_step=f"{min(shortest / 20, 0.01) * 1000:.4g}p", measures="\n".join(measures),
+                        saves=" ".join(saves))
     options = {} if use_cache and setup.cache else {"use_cache": False}
     values = spice.measures(spice.run(deck, f"{setup.name}_{title}", netlists=[setup.netlist], **options))
 

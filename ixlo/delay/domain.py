@@ -1,18 +1,73 @@
 """Method domain."""
 
+import math
+import tomllib
 from dataclasses import dataclass
 
 from ixlo.cells.drivers import driver
-from ixlo.cells.table import find_arc, load_char
-from ixlo.delay import direct
-from ixlo.delay.ceff import analyze
+from ixlo.cells.table import find_arc, load_char, lookup
+from ixlo.delay import csm, direct
+from ixlo.delay.ceff import ANCHOR, analyze
 from ixlo.kit import liberty_header
 from ixlo.nets.ladder import build_ladder
+from ixlo.reduce.moments import voltage_moments
+from ixlo.paths import ROOT
+from ixlo.tables import check_keys, read_tables
 
-# Largest ratio of pi resistance to the fitted Thevenin resistance at which the reduced model is used. Nets above it
-# are simulated directly in ngspice. The value was measured on the fit route set (doc/methods.rst).
-RATIO_LIMIT = 0.061
+LIMITS = ROOT / "reports" / "domain" / "limits.toml"
 NOT_CONVERGED = "not converged"
+RATIO = "ratio"
+MAX_CAPACITANCE = "max_capacitance"
+
+
+class DomainError(ValueError):
+    """A domain limit that is missing or cannot be read."""
+
+
+@dataclass(frozen=True)
+class Limit:
+    """Largest ratio of pi resistance to driver resistance, and largest total net capacitance as a multiple of the
+    driver's max_capacitance, at which the model is used; lower_bound is true where no fit case failed."""
+
+    cell: str
+    corner: str
+    ratio: float
+    load_per_max_capacitance: float
+    lower_bound: bool
+
+
+UNLIMITED = Limit("any", "any", math.inf, math.inf, True)
+
+
+def load_limits(path=LIMITS):
+    """Every limit of the file, keyed by (cell, corner)."""
+    text, tables = read_tables(path, "limit", DomainError)
+    lines = [number for number, line in enumerate(text.splitlines(), 1) if line.strip().startswith("[[limit]]")]
+    limits = {}
+    for table, line in zip(tables, lines):
+        where = f"{path}:{line}"
+        check_keys(table, ("cell", "corner", "ratio", "load_per_max_capacitance", "lower_bound"), (), where, DomainError)
+        for key in ("ratio", "load_per_max_capacitance"):
+            value = table[key]
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not (math.isfinite(value) and value > 0):
+                raise DomainError(f"{where}: {key} must be a positive number, not {value!r}")
+        if not isinstance(table["lower_bound"], bool):
+            raise DomainError(f"{where}: lower_bound must be true or false")
+        key = (table["cell"], table["corner"])
+        if key in limits:
+            raise DomainError(f"{where}: a second limit for {key[0]} at {key[1]}")
+        limits[key] = Limit(table["cell"], table["corner"], float(table["ratio"]),
+                            float(table["load_per_max_capacitance"]), table["lower_bound"])
+    return limits
+
+
+def limit_for(cell, corner_name, path=LIMITS):
+    """The measured limit of a driver at a corner; a driver whose domain was never measured is an error."""
+    limits = load_limits(path)
+    try:
+        return limits[cell, corner_name]
+    except KeyError:
+        raise DomainError(f"{path}: no limit for {cell} at {corner_name}; run `make domain`") from None
 
 
 @dataclass
@@ -21,8 +76,11 @@ class Outcome:
     input_ns: float
     output_edge: str
     path: str
+    reason: str | None
     ratio: float | None
     ceff_pf: float | None
+    table_delay_ns: float | None
+    table_slew_ns: float | None
     driver_delay_ns: float | None
     driver_slew_ns: float | None
     far_delay_ns: float | None
@@ -33,71 +91,108 @@ class Outcome:
         return self.path != NOT_CONVERGED
 
 
-def ratio(result):
-    """Pi resistance over the driver's fitted Thevenin resistance."""
-    return result.pi.r / result.thevenin.rd_ohm
+def past_load(total_pf, max_capacitance_pf, limit):
+    """True where a net's total capacitance exceeds the measured multiple of the driver's max_capacitance."""
+    return total_pf > limit.load_per_max_capacitance * max_capacitance_pf
 
 
-def in_domain(result, limit=None):
-    return ratio(result) <= (RATIO_LIMIT if limit is None else limit)
+def outside(results, total_pf, max_capacitance_pf, limit):
+    """Why a net leaves the domain (its load, or its highest ratio over every case, or both), or None inside it."""
+    reasons = []
+    if past_load(total_pf, max_capacitance_pf, limit):
+        reasons.append(MAX_CAPACITANCE)
+    if any(result.ratio > limit.ratio for result in results):
+        reasons.append(RATIO)
+    return ", ".join(reasons) or None
 
 
-def within_drive(ladder, char, pin):
-    """True where the net's total capacitance is at most the driver's max_capacitance."""
-    return sum(ladder.grounded) * 1e12 <= char["pins"][pin]["max_capacitance"]
+def settling_estimate(ladder, char, index, slew_ns):
+    """Far-end delay plus slew (ns) of a net too heavy for the table, bounded from above for a direct run's transient.
+
+    The driver is the table's slower transition at its heaviest load, and the wire adds the Elmore delay of the far
+    node, with the table's delay slope over its last load interval as the driver's resistance.
+    """
+    arc = char["arcs"][index]
+    index_1, loads = arc["index_1"], arc["index_2"]
+    transition = max(lookup(index_1, loads, arc[name], slew_ns, loads[-1]) for name in ("rise_transition", "fall_transition"))
+    slope = max((lookup(index_1, loads, arc[name], slew_ns, loads[-1]) - lookup(index_1, loads, arc[name], slew_ns, loads[-2]))
+                for name in ("cell_rise", "cell_fall")) / (loads[-1] - loads[-2])
+    elmore = -float(voltage_moments(ladder, 1)[1][ladder.sinks["far"]]) * 1e9
+    return slew_ns + transition + 2 * (slope * sum(ladder.grounded) * 1e12 + elmore)
 
 
 def window_ns(far_times):
-    """Half a transient: long enough for the slowest far end to settle."""
-    return max(2.0, 6.0 * max(far_times))
+    """Half a transient: long enough for the slowest far end to settle, rounded up to whole ns so that a small change
+    of the model's figures leaves the deck, and so its cached run, as it was."""
+    return max(2.0, float(math.ceil(6.0 * max(far_times))))
 
 
-def analyze_routes(cell, corner, routes, slews_ns, limit=None, char=None, use_cache=True):
-    """Outcomes for every route, input transition and output edge; nets outside the domain run in ngspice."""
+def analyze_routes(cell, corner, routes, slews_ns, limit=None, char=None, stages=None, use_cache=True, anchor=ANCHOR):
+    """Outcomes for every route, input transition and output edge; nets outside the domain run in ngspice.
+
+    limit defaults to the measured one of the driver and corner; UNLIMITED keeps every net on the model.
+    """
     char = char or load_char(cell, corner.name)
     arc = driver(cell).arcs[0]
     index = find_arc(char, arc.related_pin, arc.pin)
+    stages = stages or csm.load_arc(cell, corner, arc.related_pin, arc.pin)
     header = liberty_header(corner.name)
+    limit = limit or limit_for(cell, corner.name)
+    max_capacitance = char["pins"][arc.pin]["max_capacitance"]
 
-    # Reduced model first; a net takes one path for all its cases
-    outcomes, models, outside = {}, {}, []
+    # Model first; a net takes one path for all its cases
+    outcomes, models, leaving = {}, {}, []
+    last_load = char["arcs"][index]["index_2"][-1]
     for route in routes:
         ladder = build_ladder(route, corner)
+        total = sum(ladder.grounded) * 1e12
+
+        # Send a net heavier than the table straight to ngspice, since its Ceff iteration and anchor cannot read the table
+        if total > last_load and past_load(total, max_capacitance, limit):
+            for slew in slews_ns:
+                for edge in ("rise", "fall"):
+                    outcomes[route.name, slew, edge] = Outcome(route.name, slew, edge, "model", MAX_CAPACITANCE, None,
+                                                               None, None, None, None, None, None, None)
+            leaving.append((route, ladder))
+            continue
+
         cases = {}
         for slew in slews_ns:
             for edge in ("rise", "fall"):
-                result = analyze(ladder, char, index, edge, slew, header)
+                result = analyze(ladder, char, stages, index, edge, slew, header, anchor=anchor)
 
                 # Report a net whose Ceff did not settle, with no delay
                 if not result.converged:
-                    outcomes[route.name, slew, edge] = Outcome(route.name, slew, edge, NOT_CONVERGED, None, None,
-                                                               None, None, None, None)
+                    outcomes[route.name, slew, edge] = Outcome(route.name, slew, edge, NOT_CONVERGED, None, None, None,
+                                                               None, None, None, None, None, None)
                     continue
                 models[route.name, slew, edge] = cases[slew, edge] = result
-        inside = within_drive(ladder, char, arc.pin) and all(in_domain(result, limit) for result in cases.values())
-        if limit == float("inf") or inside:
-            for (slew, edge), result in cases.items():
-                delay, slew_far = result.far_end["far"]
-                outcomes[route.name, slew, edge] = Outcome(route.name, slew, edge, "model", ratio(result), result.ceff_pf,
-                                                           result.driver_delay_ns, result.driver_slew_ns, delay, slew_far)
-        elif cases:
-            outside.append((route, ladder))
+        reason = outside(cases.values(), total, max_capacitance, limit)
+        for (slew, edge), result in cases.items():
+            far_delay, far_slew = result.far_end["far"]
+            outcomes[route.name, slew, edge] = Outcome(
+                route.name, slew, edge, "model", reason, result.ratio, result.ceff_pf, result.table_delay_ns,
+                result.table_slew_ns, result.driver_delay_ns, result.driver_slew_ns, far_delay, far_slew)
+        if reason and cases:
+            leaving.append((route, ladder))
 
     # Direct runs of the driver on Ixlo's own ladder outside the domain
-    if outside:
+    if leaving:
         setup = direct.own_setup(cell, corner, f"direct_{cell}_{corner.name}")
         loads = {f"n{k}": ((lambda group, ladder=ladder, k=k: direct.ladder_cards(ladder, f"n{k}g{group}")),
-                           f"n{k}g{{group}}_in", f"n{k}g{{group}}_out") for k, (_, ladder) in enumerate(outside)}
-        window = window_ns([sum(models[key].far_end["far"]) for route, _ in outside
-                            for key in models if key[0] == route.name])
+                           f"n{k}g{{group}}_in", f"n{k}g{{group}}_out") for k, (_, ladder) in enumerate(leaving)}
+        window = window_ns([sum(models[key].far_end["far"]) for route, _ in leaving for key in models if key[0] == route.name]
+                           + [settling_estimate(ladder, char, index, max(slews_ns)) for route, ladder in leaving
+                              if not any(key[0] == route.name for key in models)])
         measured = direct.run(cell, setup, loads, slews_ns, window, "nets", use_cache=use_cache)
-        for k, (route, _) in enumerate(outside):
+        for k, (route, _) in enumerate(leaving):
             for group, slew in enumerate(slews_ns):
                 for edge in ("rise", "fall"):
-                    if (route.name, slew, edge) in outcomes:
+                    outcome = outcomes[route.name, slew, edge]
+                    if not outcome.converged:
                         continue
                     found = measured[f"n{k}", group, edge]
-                    model = models[route.name, slew, edge]
-                    outcomes[route.name, slew, edge] = Outcome(route.name, slew, edge, "direct", ratio(model), None,
-                                                               found["d_drv"], found["s_drv"], found["d_far"], found["s_far"])
+                    outcome.path = "direct"
+                    outcome.driver_delay_ns, outcome.driver_slew_ns = found["d_drv"], found["s_drv"]
+                    outcome.far_delay_ns, outcome.far_slew_ns = found["d_far"], found["s_far"]
     return outcomes, models

@@ -5,7 +5,6 @@ from dataclasses import dataclass
 
 import numpy as np
 import scipy.linalg
-import scipy.optimize
 import scipy.sparse
 import scipy.sparse.linalg
 
@@ -13,18 +12,15 @@ from ixlo.reduce.moments import LadderError, tree
 
 ORDER = 4
 DEFLATION = 1e-12
-SAMPLES = 2000
-DOUBLINGS = 80
-ROOT_ITERATIONS = 200
 SETTLE_TOLERANCE = 1e-6
 
-# Ladders are in ohm and F; the models work in kohm, pF and ns, so that kohm * pF = ns
+# Ladders are in ohm and F; the models work in kohm, pF and ns, so that kohm * pF = ns and V / kohm = mA
 KOHM_PER_OHM = 1e-3
 PF_PER_F = 1e12
 
 
 class ModelError(ValueError):
-    """A reduced model that cannot be built or does not give a crossing."""
+    """A reduced model that cannot be built."""
 
 
 def shorted_groups(ladder):
@@ -47,15 +43,15 @@ def shorted_groups(ladder):
     return [numbers.setdefault(find(node), len(numbers)) for node in range(len(ladder.nodes))]
 
 
-def mna(ladder, rd_ohm):
-    """Conductance matrix (1/kohm), node capacitances (pF), source vector and node map of the ladder behind Rd.
+def system(ladder, node_pf=0.0):
+    """Conductance matrix (1/kohm), node capacitances (pF) and node map of the ladder driven by a current at node 0.
 
-    The source drives node 0 through Rd; its voltage is the input u in C x' + G x = b u.
-    Nodes joined by zero-ohm resistors are merged, and the map gives each ladder node's model node.
+    The ladder floats, so the conductance matrix is singular: its null space is a uniform voltage on every node.
+    node_pf is added at node 0, and nodes joined by zero-ohm resistors are merged.
     """
     name = getattr(ladder, "name", "ladder")
-    if not (math.isfinite(rd_ohm) and rd_ohm > 0):
-        raise ModelError(f"{name}: source resistance {rd_ohm!r} ohm must be positive")
+    if not (math.isfinite(node_pf) and node_pf >= 0):
+        raise ModelError(f"{name}: capacitance {node_pf!r} pF at the driving node must not be negative")
     tree(ladder)
     grounded = np.asarray(ladder.grounded, dtype=float) * PF_PER_F
     if np.any(grounded < 0):
@@ -67,9 +63,10 @@ def mna(ladder, rd_ohm):
     count = max(node_map) + 1
     capacitance = np.zeros(count)
     np.add.at(capacitance, node_map, grounded)
+    capacitance[0] += node_pf
 
     # Stamp the branches
-    rows, columns, values = [0], [0], [1.0 / (rd_ohm * KOHM_PER_OHM)]
+    rows, columns, values = [], [], []
     for a, b, ohm in ladder.resistors:
         if ohm == 0:
             continue
@@ -79,149 +76,111 @@ def mna(ladder, rd_ohm):
         columns += [a, b, b, a]
         values += [conductance, conductance, -conductance, -conductance]
     conductance = scipy.sparse.csc_matrix((values, (rows, columns)), shape=(count, count))
-
-    source = np.zeros(count)
-    source[0] = 1.0 / (rd_ohm * KOHM_PER_OHM)
-    return conductance, capacitance, source, node_map
+    return conductance, capacitance, node_map
 
 
-def krylov_basis(conductance, capacitance, source, order):
-    """Orthonormal basis of the Krylov space of G^-1 C on G^-1 b, at most order columns."""
-    factor = scipy.sparse.linalg.splu(conductance)
-    start = factor.solve(source)
-    basis = [start / np.linalg.norm(start)]
-    while len(basis) < order:
-        vector = factor.solve(capacitance * basis[-1])
+def krylov_basis(conductance, capacitance, order):
+    """Orthonormal basis of the uniform vector and at most order moment vectors of the current-driven ladder.
+
+    The moments about s = 0 are m0 with G m0 = e0 - C 1 / Ctotal and m(k+1) with G m(k+1) = -C m(k), each made
+    C-orthogonal to the uniform vector so that the next right-hand side sums to zero. They are solved with node 0
+    held at zero, which the singular G allows for such a right-hand side.
+    """
+    count = len(capacitance)
+    total = float(capacitance.sum())
+    uniform = np.ones(count)
+    basis = [uniform / math.sqrt(count)]
+    if count == 1 or order < 1:
+        return np.column_stack(basis)
+    factor = scipy.sparse.linalg.splu(conductance[1:, 1:].tocsc())
+
+    def solve(right):
+        vector = np.zeros(count)
+        vector[1:] = factor.solve(right[1:])
+        return vector - (capacitance @ vector) / total * uniform
+
+    right = -capacitance / total
+    right[0] += 1.0
+    moment = solve(right)
+    while len(basis) < order + 1:
+        vector = moment.copy()
         size = np.linalg.norm(vector)
 
         # Orthogonalise twice to keep the basis orthonormal in floating point
         for _ in range(2):
             for column in basis:
                 vector -= (column @ vector) * column
-        if np.linalg.norm(vector) <= DEFLATION * size:
+        if size == 0 or np.linalg.norm(vector) <= DEFLATION * size:
             break
         basis.append(vector / np.linalg.norm(vector))
+        moment = solve(-capacitance * moment)
     return np.column_stack(basis)
 
 
 @dataclass
-class ModalModel:
-    """Outputs of C x' + G x = b u as sums of first-order lags, times in ns."""
+class CurrentModel:
+    """Modes of a ladder driven by a current i (mA) at node 0: q' = -rate q + gain i, v(output) = coefficient . q.
 
-    time_constants: np.ndarray
-    residues: dict
+    Times are in ns, rates in 1/ns and voltages in V; the first mode has rate zero and carries the total charge.
+    """
+
+    rates: np.ndarray
+    gains: np.ndarray
+    coefficients: dict
+    total_pf: float
+    node_pf: float = 0.0
     name: str = "model"
 
     @property
     def order(self):
-        return len(self.time_constants)
-
-    def value(self, output, times, start, ramp):
-        """Response at the times (ns) to a unit ramp that starts at start and lasts ramp ns."""
-        times = np.atleast_1d(np.asarray(times, dtype=float))
-        lags = ramp_lags(times - start, ramp, self.time_constants)
-        return lags @ self.residues[output]
-
-    def crossing(self, output, fraction, start, ramp):
-        """First time (ns) at which the output reaches fraction of the source's swing."""
-        if output not in self.residues:
-            raise ModelError(f"{self.name}: no output {output!r}")
-        if not 0 < fraction < 1:
-            raise ModelError(f"{self.name}: crossing fraction {fraction!r} lies outside (0, 1)")
-
-        # Reach past the crossing
-        span = ramp + float(np.max(self.time_constants, initial=0.0))
-        if span <= 0:
-            return start
-        for _ in range(DOUBLINGS):
-            if self.value(output, start + span, start, ramp)[0] >= fraction:
-                break
-            span *= 2
-        else:
-            raise ModelError(f"{self.name}: output {output} never reaches {fraction:.3g} of the swing")
-
-        # Find the first sample past the level, then the root inside that sample
-        times = start + span * np.linspace(0.0, 1.0, SAMPLES + 1)
-        above = np.flatnonzero(self.value(output, times, start, ramp) >= fraction)
-        k = int(above[0])
-        root, report = scipy.optimize.brentq(
-            lambda t: self.value(output, t, start, ramp)[0] - fraction,
-            times[k - 1], times[k], xtol=span * 1e-14, rtol=1e-14, maxiter=ROOT_ITERATIONS,
-            full_output=True, disp=False,
-        )
-        if not report.converged:
-            raise ModelError(f"{self.name}: crossing of {fraction:.3g} at {output} did not converge")
-        return root
+        return len(self.rates)
 
 
-def ramp_lags(delays, ramp, time_constants):
-    """Unit saturated ramp through first-order lags; rows are times, columns time constants."""
-    s = np.asarray(delays, dtype=float)[:, None]
-    tau = np.asarray(time_constants, dtype=float)[None, :]
-    lagging = tau > 0
-    safe = np.where(lagging, tau, 1.0)
+def reduce(ladder, outputs=None, order=ORDER, node_pf=0.0):
+    """Order-q PRIMA model of the ladder, with node_pf added at node 0, driven by a current into node 0.
 
-    # Step input
-    if ramp == 0:
-        step = np.where(lagging, -np.expm1(-np.maximum(s, 0.0) / safe), 1.0)
-        return np.where(s > 0, step, 0.0)
-
-    # Rising part, then the settling tail written to avoid cancellation
-    rising = np.where(lagging, s + safe * np.expm1(-np.maximum(s, 0.0) / safe), s) / ramp
-    after = np.maximum(s - ramp, 0.0)
-    tail = np.where(lagging, 1.0 + safe / ramp * np.exp(-after / safe) * np.expm1(-ramp / safe), 1.0)
-    return np.where(s <= 0, 0.0, np.where(s < ramp, rising, tail))
-
-
-def modal(conductance, capacitance, source, outputs, name="model"):
-    """Exact modal form of a small dense system C x' + G x = b u, observed at the rows in outputs."""
-    conductance = (conductance + conductance.T) / 2
-    capacitance = (capacitance + capacitance.T) / 2
-
-    # Solve C z = mu G z; mu are the time constants because G is positive definite
-    try:
-        constants, vectors = scipy.linalg.eigh(capacitance, conductance)
-    except np.linalg.LinAlgError as error:
-        raise ModelError(f"{name}: conductance matrix is not positive definite ({error})") from None
-    largest = float(np.max(np.abs(constants), initial=0.0))
-    if np.any(constants < -1e-9 * largest):
-        raise ModelError(f"{name}: negative time constant {float(np.min(constants)):.6g} ns")
-    constants = np.where(constants < 1e-12 * largest, 0.0, constants)
-
-    # Weight each mode by its gain from the source to every output
-    gains = vectors.T @ source
-    residues = {}
-    for output, row in outputs.items():
-        residues[output] = (row @ vectors) * gains
-        settled = float(residues[output].sum())
-        if abs(settled - 1.0) > SETTLE_TOLERANCE:
-            raise ModelError(f"{name}: output {output} settles at {settled:.9g} of the source, not 1")
-    return ModalModel(time_constants=constants, residues=residues, name=name)
-
-
-def reduce(ladder, rd_ohm, outputs=None, order=ORDER):
-    """Order-q PRIMA model of the ladder driven through Rd, observed at the output nodes.
-
-    outputs maps a name to a node index and defaults to the ladder's sinks; q is
-    the smaller of order and the node count after merging shorted nodes, and less
-    if the Krylov space closes.
+    The model matches q moments beyond the total charge, so it has q + 1 modes, the first at rate zero. outputs maps a
+    name to a ladder node and defaults to the driving node and the ladder's sinks; the mode count is at most the node
+    count after merging shorted nodes, and less if the Krylov space closes.
     """
     name = getattr(ladder, "name", "ladder")
     if outputs is None:
-        outputs = dict(ladder.sinks)
+        outputs = {"driver": 0} | dict(ladder.sinks)
     if not outputs:
         raise ModelError(f"{name}: no outputs to observe")
     for output, node in outputs.items():
         if not 0 <= node < len(ladder.nodes):
             raise LadderError(f"{name}: output {output} names node {node}, which the ladder lacks")
-    conductance, capacitance, source, node_map = mna(ladder, rd_ohm)
-    if not np.any(capacitance > 0):
+    conductance, capacitance, node_map = system(ladder, node_pf)
+    if not capacitance.sum() > 0:
         raise ModelError(f"{name}: no capacitance")
 
     # Project with the Krylov basis
-    basis = krylov_basis(conductance, capacitance, source, min(order, len(capacitance)))
+    basis = krylov_basis(conductance, capacitance, min(order, len(capacitance) - 1))
     reduced_conductance = basis.T @ (conductance @ basis)
     reduced_capacitance = basis.T @ (capacitance[:, None] * basis)
-    reduced_source = basis.T @ source
-    rows = {output: basis[node_map[node]] for output, node in outputs.items()}
-    return modal(reduced_conductance, reduced_capacitance, reduced_source, rows, name)
+    reduced_conductance = (reduced_conductance + reduced_conductance.T) / 2
+    reduced_capacitance = (reduced_capacitance + reduced_capacitance.T) / 2
+
+    # Solve G z = rate C z; C is positive definite, G positive semi-definite with the uniform mode at rate zero
+    try:
+        rates, vectors = scipy.linalg.eigh(reduced_conductance, reduced_capacitance)
+    except np.linalg.LinAlgError as error:
+        raise ModelError(f"{name}: reduced capacitance matrix is not positive definite ({error})") from None
+    largest = float(np.max(np.abs(rates), initial=0.0))
+    if np.any(rates < -1e-9 * max(largest, 1.0)):
+        raise ModelError(f"{name}: negative rate {float(np.min(rates)):.6g} 1/ns")
+    rates = np.where(rates < 1e-12 * largest, 0.0, rates)
+    if len(rates) > 1 and rates[1] == 0.0:
+        raise ModelError(f"{name}: more than one mode at rate zero; the ladder is not connected")
+
+    # Weight each mode by its gain from the current and its share in every output
+    gains = vectors.T @ basis[0]
+    total = float(capacitance.sum())
+    coefficients = {}
+    for output, node in outputs.items():
+        coefficients[output] = basis[node_map[node]] @ vectors
+        settled = float(coefficients[output][0] * gains[0] * total)
+        if abs(settled - 1.0) > SETTLE_TOLERANCE:
+            raise ModelError(f"{name}: output {output} charges at {settled:.9g} of i / Ctotal, not 1")
+    return CurrentModel(rates=rates, gains=gains, coefficients=coefficients, total_pf=total, node_pf=node_pf, name=name)

@@ -37,19 +37,24 @@ def write_report(results_path, out_path):
             nets = {path: len({row["route"] for row in chosen if row["path"] == path})
                     for path in ("model", "direct", "not converged")}
             lines += [f"## {cell} at {corner}" + (f" ({'; '.join(marks)})" if marks else ""), "",
-                      f"{nets['model']} nets used the reduced model and {nets['direct']} lay outside its domain and were "
-                      f"simulated directly in ngspice. {nets['not converged']} had a case that did not converge.", "",
-                      "| Route | Set | Input (ns) | Output | Path | Ceff (fF) | Driver delay (ps) | Driver slew (ps) | Far delay (ps) | Far slew (ps) |",
-                      "|---|---|---|---|---|---|---|---|---|---|"]
+                      f"{nets['model']} nets used the current-source model and {nets['direct']} lay outside its domain "
+                      f"and were simulated directly in ngspice. {nets['not converged']} had a case that did not converge. "
+                      "Ceff and the table's delay and slew at Ceff are what a table-based timer sees.", "",
+                      "| Route | Set | Input (ns) | Output | Path | Why direct | Ratio | Ceff (fF) | Table delay at Ceff (ps) "
+                      "| Table slew at Ceff (ps) | Driver delay (ps) | Driver slew (ps) | Far delay (ps) | Far slew (ps) |",
+                      "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
             for row in chosen:
                 if row["path"] == "not converged":
-                    lines.append(f"| {row['route']} | {row['set']} | {row['input_ns']} | {row['output_edge']} | not converged | | | | | |")
+                    lines.append(f"| {row['route']} | {row['set']} | {row['input_ns']} | {row['output_edge']} | not converged "
+                                 "| | | | | | | | | |")
                     continue
-                ceff = f"{float(row['ceff_pf']) * 1000:.1f}" if row["ceff_pf"] else ""
+                why = row["reason"] if row["path"] == "direct" else ""
+                ratio = f"{float(row['ratio']):.3f}" if row["ratio"] else ""
+                figures = [f"{float(row[key]) * 1000:.1f}" if row[key] else "" for key in (
+                    "ceff_pf", "table_delay_ns", "table_slew_ns", "driver_delay_ns", "driver_slew_ns", "far_delay_ns",
+                    "far_slew_ns")]
                 lines.append(f"| {row['route']} | {row['set']} | {row['input_ns']} | {row['output_edge']} | {row['path']} | "
-                             f"{ceff} | {float(row['driver_delay_ns']) * 1000:.1f} | "
-                             f"{float(row['driver_slew_ns']) * 1000:.1f} | {float(row['far_delay_ns']) * 1000:.1f} | "
-                             f"{float(row['far_slew_ns']) * 1000:.1f} |")
+                             f"{why} | {ratio} | " + " | ".join(figures) + " |")
             lines.append("")
     out_path.write_text("\n".join(lines))
     return out_path

@@ -18,6 +18,7 @@ ${loads}
 
 .control
 set num_threads=1
+save ${saves}
 tran ${step} ${stop} 0 ${max_step}
 ${measures}
 .endc

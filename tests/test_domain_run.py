@@ -1,0 +1,53 @@
+"""Domain measurement of benches/domain.py."""
+
+import importlib.util
+from pathlib import Path
+
+import pytest
+
+SCRIPT = Path(__file__).resolve().parent.parent / "benches" / "domain.py"
+spec = importlib.util.spec_from_file_location("domain_run", SCRIPT)
+domain_run = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(domain_run)
+
+
+def rows(*pairs):
+    return [{"ratio": ratio, "worst": worst} for ratio, worst in pairs]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_limit_stops_before_the_first_failing_case(order):
+    print("cases at ratios 0.1 to 0.4; the one at 0.3 is 0.01 points past the 4% margin; taken in both orders")
+    cases = rows((0.1, 3.9), (0.2, 4.0), (0.3, 4.01), (0.4, 1.0))[::order]
+    assert domain_run.limit_along(cases, "ratio") == (0.2, False)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_limit_with_no_failing_case_is_the_largest(order):
+    cases = rows((0.7, 2.0), (0.3, 4.0), (0.5, 0.1))[::order]
+    assert domain_run.limit_along(cases, "ratio") == (0.7, True)
+
+
+def test_limit_when_the_first_case_fails():
+    assert domain_run.limit_along(rows((0.1, 4.0001), (0.2, 1.0)), "ratio") == (0.0, False)
+
+
+def write_run(folder, cell, corner, text):
+    (folder / f"{cell}_{corner}.txt").write_text(text)
+
+
+def test_collect_writes_every_run(tmp_path, monkeypatch):
+    print("collect: two complete runs give two limits; a run without its limits fails")
+    monkeypatch.setattr(domain_run, "LIMITS", tmp_path / "limits.toml")
+    write_run(tmp_path, "inv_2", "ss_n40C_1v60", "domain_ratio_limit = 0.5\ndomain_load_limit = 2.5\n"
+              "domain limits are lower bounds: no fit case failed\n")
+    write_run(tmp_path, "buf_8", "ss_100C_1v60", "domain_ratio_limit = 1.4\ndomain_load_limit = 1.0\n"
+              "domain limits are measured: a fit case failed\n")
+    assert domain_run.collect() == 0
+    from ixlo.delay.domain import load_limits
+    limits = load_limits(tmp_path / "limits.toml")
+    assert limits["inv_2", "ss_n40C_1v60"].lower_bound and not limits["buf_8", "ss_100C_1v60"].lower_bound
+    assert limits["buf_8", "ss_100C_1v60"].ratio == 1.4
+    write_run(tmp_path, "buf_8", "ss_n40C_1v60", "domain_ratio_limit = 0.1156\n")
+    with pytest.raises(SystemExit, match="no complete domain run"):
+        domain_run.collect()
