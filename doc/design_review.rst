@@ -114,17 +114,17 @@ The Thevenin fit's third condition, the method domain and the bench figures were
      - The domain limit was measured on fit routes with 10 fF sinks at input transitions of 0.03 ns and 0.2 ns only. inv_2 at ss_n40C_1v60 on 178 um of minimum met2 with 250 fF and a 1.0 ns input had a ratio of 0.0563 and a driver slew 6.2% slow. That load lies past inv_2's max_capacitance (113 fF).
      - high
      - A net whose total capacitance exceeds the driver's max_capacitance is outside the domain. The fit set gained four routes with 60 fF and 100 fF, and the domain is measured at 0.03, 0.2 and 0.8 ns.
-     - ``tests/test_domain.py::test_net_past_max_capacitance_leaves_the_domain`` and the domain runs of doc/methods.rst.
+     - The Thevenin driver is gone. For the current-source model the load criterion is a measured multiple of max_capacitance (F3 below), and the domain is measured at 0.03, 0.2, 0.8 and 5 ns. ``tests/test_benches.py::test_domain_load_just_past`` and the domain runs of doc/methods.rst.
    * - D2
      - The delay bench could not tell a limit set too high. Its worst in-domain case sat at 4.44% up to a ratio of 0.113. 260 um of minimum met2 with 60 fF (ratio 0.075) gave a driver slew 5.4% slow on the reduced model.
      - medium
      - The unseen set gained two routes near the limit (met2, 260 um with 60 fF and 180 um with 90 fF), and a fault raises the limit.
-     - ``[[fault]]`` ``domain_widened`` in signoff/ixlo.toml, which must fail the delay bench of inv_2.
+     - The fault ``domain_widened`` caught this for the Thevenin driver. The current-source model's domain leaves no route of the delay bench outside it, so widening it changes no value, and the fault was replaced by ``anchor_sign`` (R13 below).
    * - D3
      - The third Thevenin condition took the slope of the bilinear interval above Ceff, so Rd jumped by up to 7.3% where Ceff crossed a grid line. The path and the reported far slew then moved back and forth with load (200 um of minimum met2, inv_2 at ss_n40C_1v60, 38 fF to 52 fF).
      - medium
      - The slope is a secant over 10% either side of Ceff, and a net takes one path for all its cases.
-     - ``tests/test_domain.py::test_ratio_has_no_jump_and_the_path_changes_once``.
+     - ``tests/test_domain.py::test_ratios_either_side_of_a_grid_line_agree`` (R15 below).
    * - D4
      - The report counted cases, not nets, and its count of unconverged cases could never be non-zero, because the analysis stopped at the first one.
      - low
@@ -132,3 +132,82 @@ The Thevenin fit's third condition, the method domain and the bench figures were
      - ``tests/test_report.py::test_counts_paths_and_marks``.
 
 The reviewer found no fault in the normalisation of short references to 40 ps, in the third condition's solvability on the eight characterised transition tables, or in a ladder-builder fault hiding behind the direct path.
+
+Second review: the current-source driver
+----------------------------------------
+
+The first build sent most long routes to direct ngspice runs, so the Thevenin driver was replaced by a nonlinear current-source driver. The change was reviewed before it was built by a reviewer who got only the requirement and the changed plan and who ran a prototype of the model on the delay bench's routes. The findings below are those of that review, with the test or run that covers each in this repository.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 24 22
+
+   * - Row
+     - Finding and failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R11
+     - Stage tables from 0 to VDD cannot hold the driver pin, which overshoots the rails by Miller coupling on nearly every net (inv_2's pin by 213 mV above VDD and 275 mV below 0 at 0.5 fF with a 5 ps input).
+     - high
+     - Every stage table axis runs from -0.4 V to VDD + 0.4 V in 40 mV steps. A lookup past an axis end stays an error.
+     - ``tests/test_stages.py`` (each axis edge of the 2-axis and 3-axis tables: the end point passes, 1e-9 V past it fails), ``tests/test_csm.py::test_pin_past_the_table_is_an_error``, and the delay benches, which stop on any lookup error.
+   * - R12
+     - mux2i_2's S to Y arc is not two stages in one of its two ``when`` states, because S gates the output stack directly and through its inverted net.
+     - high
+     - The structure of each arc and ``when`` state is found from the extracted netlist's devices. An input that gates the output stack directly and through an internal net gets a three-axis output stage. A second candidate internal net is an error for that arc.
+     - ``tests/test_structure.py`` (the expected structure of every arc and ``when`` state of the six drivers, a netlist with two candidate internal nets fails). mux2i_2's S arc has no delay bench yet (``plan:drivers:mux2i_2``).
+   * - R13
+     - The fit routes did not reach the bench's most resistive route in ratio, and with the far-end slew scaled by the driver's ratio and the anchor at Ceff, buf_8 lost 4.06% of driver slew on fit_m2_3000_min.
+     - medium-high
+     - The fit set holds two minimum met2 routes more resistive than any bench route. The far-end slew keeps only the driver's share anchored (C1 below). The anchor load is chosen on the fit routes.
+     - The domain runs under reports/domain/, which print the bench routes' highest ratio beside the fit set's, and the share row of each delay bench. The fault ``anchor_sign`` (the anchor's delay shift with the wrong sign) must fail the delay bench of buf_8.
+   * - R14
+     - A 10% bound on the model without its anchor is broken by the prototype at light loads, so only heavy loads would pass.
+     - medium
+     - No bound on the unanchored model. Its tables are checked at one off-grid bias point per table against an ngspice operating point (1%), a linear stage into a lumped capacitor against the hand value (0.1%), and the anchored model by the delay bench. The unanchored error is reported per driver.
+     - The operating points recorded by every stage run and checked in ``tests/test_stages.py``, ``tests/test_csm.py::test_linear_stage_into_capacitor_against_hand_value``, and the table of unanchored errors in doc/methods.rst.
+   * - R15
+     - The domain ratio from the local delay slope at Ceff jumps where Ceff crosses a grid line (buf_8's fall-delay slope steps by 1.39 times at 18.6 fF).
+     - medium
+     - The driver resistance of the ratio is the secant of the table's delay over 10% either side of Ceff.
+     - ``tests/test_domain.py::test_ratios_either_side_of_a_grid_line_agree`` (inv_2 and buf_8, Ceff 0.1% either side of a grid line, within 2%) and ``tests/test_ceff.py::test_ratio_is_pi_resistance_over_the_delay_secant``.
+
+Review of the changes made while building
+-----------------------------------------
+
+Building the model departed from the plan in seven places (C1 to C7): the far-end slew keeps the driver's anchored share (added in quadrature with the wire's), the anchor is the total net capacitance, a measured load limit takes the place of max_capacitance, the fit set gains 3.5 mm of minimum met2 with 5 fF and 3 mm with 40 fF in place of 4 mm and 5 mm routes (which lie past inv_2's load axis at ss_100C_1v60), the PRIMA model of the current-driven ladder keeps its mode at rate zero beside four moments, the 16 mV limit applies to the internal node too, and the capacitances come from a 9 by 9 grid. The changed plan was given, with the requirement only, to a reviewer who had no part in it. The reviewer ran the model against ngspice references of the extracted drivers on 5 um ladders for buf_8 at both corners and inv_2 at ss_100C_1v60, at input transitions from 0.03 ns to 5 ns, on the fit routes and on routes of its own (4 mm and 5 mm of minimum met2, met3 5 mm at three times minimum width with 50 fF, loads from 0.5 fF to 200 fF). The findings and their fixes follow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 24 22
+
+   * - Row
+     - Finding and failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - Slow inputs stopped the integration with no number. buf_8 at ss_n40C_1v60, falling output, failed at every input transition from 1.5 ns to 5 ns on every route tried ("a stage node left its table"), because the steps doubled while the nodes were quiet and a Newton iterate of the next, long step left the table where the solution did not.
+     - high
+     - A Newton iterate outside a stage table refuses the step, which is retried at a quarter of its length down to 1e-6 ns, where it becomes an error for the net. The domain is measured at 0.03, 0.2, 0.8 and 5 ns, the last point of the table's input axis.
+     - ``tests/test_domain.py::test_every_input_transition_of_the_table_integrates`` (inv_2 and buf_8 at both corners, the first, a 1.5 ns and the last input transition, both edges) and the domain runs under reports/domain/ at 5 ns.
+   * - F2
+     - A net heavier than the table's load axis stopped the whole analysis with a lookup error before its load was judged (inv_2 at ss_100C_1v60 on 4 mm of minimum met2 with 5 fF, 316.9 fF against an axis that ends at 303.9 fF).
+     - high
+     - The load limit is tested before any table lookup, and a net heavier than the table goes direct by its load, with no Ceff.
+     - ``tests/test_domain.py::test_net_past_the_table_goes_direct`` and ``tests/test_report.py::test_direct_net_past_the_table_has_blank_model_figures``.
+   * - F3
+     - The load limit followed the fit set's heaviest net (289 fF), which is 0.44 of buf_8's max_capacitance at ss_100C_1v60, so good buf_8 nets went direct (met3 5 mm at three times minimum width with 50 fF, 0.78 of max_capacitance, was within 0.68% on the model), and one whose ratio was also past the limit was reported by its load alone.
+     - medium
+     - The fit set gains two heavy routes for buf_8 alone (met3 1 mm at three times minimum width with 570 fF, and minimum met2 1 mm with 400 fF), which reach its max_capacitance. A driver's load axis reaches the heaviest route that it analyses, so the other drivers' grids do not move. Both reasons are reported where both apply.
+     - ``tests/test_benches.py::test_domain_load_just_past`` (both reasons), the domain runs of buf_8 under reports/domain/, and ``tests/test_routes.py``.
+   * - F4
+     - Holding the internal net at its static level put it at a rail at every point of the capacitance grid, so buf_8's output stage was never seen mid-switch. Most of the model's own error (up to +16.6% in falling driver slew at ss_n40C_1v60 on fit_m4_50_min) came from that grid. The anchored figures were not affected.
+     - medium
+     - Where an internal net drives the output, the grid spans the internal net and the output (9 by 9), once with the input at each rail. buf_8's unanchored falling slew error on the fit routes fell to at most 8.9% (ss_n40C_1v60) and 11.9% (ss_100C_1v60).
+     - ``tests/test_stages.py::test_capacitance_grid_spans_the_switching_nodes`` and the unanchored error table of doc/methods.rst. The model still uses constant capacitances, so its own slew error stays larger than its delay error.
+
+The reviewer raised two concerns that no case showed. The fit set's bracketing of the bench routes is unchecked for clkbuf_4, nand3_1, mux2i_2 and ebufn_2, which have no timing tables yet, and must be measured when they are characterised (``plan:drivers:*``). buf_8's driver slew error on res_m2_3000_min grows with input transition (+1.35%, +3.32% and +3.91% at 1.5, 3 and 5 ns), close to the 4% margin, so the domain is now measured at 5 ns.
+
+The reviewer found no fault in the quadrature rule of C1 (the model's far-end slew was never below its driver slew over 1673 cases, and the rule was within 1.39% of ngspice on every case run, against up to 20.9% unscaled and 2.02% scaled in full), in the anchor at the total capacitance (driver slew within 1.56% against up to 4.94% with the anchor at Ceff), in the five-mode PRIMA model (within 0.01% of the full ladder's 151 to 176 modes inside the same integration), in the trapezoidal internal node (no ringing above 1 mV), or in the 16 mV step limit (a 1 mV limit moved no anchored figure by more than 0.02%).

@@ -1,7 +1,7 @@
 User guide
 ==========
 
-Ixlo reduces each route to a pi model, finds the effective capacitance (Ceff) that the driver sees on the driver's own Liberty tables, and reports the driver and far-end delay and slew at ss_n40C_1v60 and ss_100C_1v60. Every table it uses comes from its own ngspice runs on Magic extractions of the kit's cells.
+Ixlo reduces each route to a pi model, finds the effective capacitance (Ceff) that the driver sees on the driver's own Liberty tables, and reports the driver and far-end delay and slew at ss_n40C_1v60 and ss_100C_1v60. The waveforms come from a current-source model of the driver that drives a reduced model of the whole route, tied to the driver's own table at the net's total capacitance. Every table it uses comes from its own ngspice runs on Magic extractions of the kit's cells.
 
 Corners
 -------
@@ -43,7 +43,10 @@ Running Ixlo
      - build/extract/sky130_fd_sc_hd__CELL.spice
    * - ``characterize``
      - extracted netlists, kit models and Liberty headers
-     - build/char/CELL/CORNER.json
+     - build/char/CELL/CORNER.json (timing tables)
+   * - ``python3 -m ixlo.cells.stages``
+     - extracted netlists and kit models
+     - the stage tables in build/char/CELL/CORNER.json
    * - ``nets``
      - nets/default.toml
      - build/nets/CORNER/routes.spef and routes.v
@@ -57,7 +60,7 @@ Running Ixlo
      - all of the above, and the Liberty of the run in build/lib/
      -
 
-``make lib`` characterises every driver at both corners and rewrites lib/ixlo_CORNER.lib, which is committed. Rerun it whenever the characteriser, a deck template or a grid changes. ``make test`` builds the CI sample, runs the unit tests and then ``signoff run signoff/ixlo.toml``.
+``make lib`` characterises every driver at both corners and rewrites lib/ixlo_CORNER.lib, which is committed. Rerun it whenever the characteriser, a deck template or a grid changes. ``make domain`` measures the model's domain on the fit routes and rewrites reports/domain/, which is committed too. Rerun it whenever the model, the stage tables or the fit routes change. ``make test`` builds the CI sample, runs the unit tests and then ``signoff run signoff/ixlo.toml``.
 
 Routes
 ------
@@ -82,7 +85,7 @@ Routes are described in nets/default.toml, one ``[[route]]`` table each.
    * - ``load_ff``
      - the far-end sink load in fF
    * - ``drivers``
-     - optional list of the drivers that analyse the route (default: all)
+     - optional list of the drivers that analyse the route (default: all). A driver's load axis reaches the heaviest route that it analyses
 
 Wire resistance is the sheet resistance of the Magic tech file's ngspice() style, scaled to the corner's temperature with the kit's tc1 and tc2 for that metal. The ground capacitance per um is the area capacitance times the width plus twice the fringe capacitance. The SPEF that Ixlo writes carries the scaled resistance, so decks and OpenSTA never scale it again.
 
@@ -103,6 +106,18 @@ Outputs
    * - build/report/results.csv, report.md
      - Ceff, driver and far-end delay and slew for every route, driver, input transition and edge
 
-Each result carries its path. ``model`` means the reduced model gave it. ``direct`` means the net lay outside the method's domain (the pi resistance exceeds 0.061 times the driver's fitted Thevenin resistance for one of its cases, or its capacitance exceeds the driver's max_capacitance, see doc/methods.rst) and was simulated in ngspice with the extracted driver on Ixlo's own ladder. The report gives the count of each.
+Each result carries its path. ``model`` means the current-source model gave it. ``direct`` means the net lay outside the model's measured domain and was simulated in ngspice with the extracted driver on Ixlo's own ladder. The report gives the count of each and, for every direct net, the reason.
 
-A net whose Ceff iteration does not converge in 30 iterations is an error for that net, with no delay. A lookup outside a driver's table is an error for that net, never an extrapolation.
+.. list-table::
+   :header-rows: 1
+
+   * - Reason
+     - Meaning
+   * - ``ratio``
+     - for one of the net's cases, the pi resistance over the driver resistance (the slope of the table's delay against load over 10% either side of Ceff) exceeds the measured limit of reports/domain/limits.toml
+   * - ``max_capacitance``
+     - the net's total capacitance exceeds the measured multiple of the driver's max_capacitance. A net heavier than the table's load axis goes direct with no Ceff
+
+Every row also gives Ceff and the table's delay and slew at Ceff, which are what a table-based timer sees.
+
+A net whose Ceff iteration does not converge in 30 iterations is reported as not converged, with no delay. A lookup outside a driver's table, a stage node outside its stage table, a Newton iteration that does not converge in 20 iterations and an integration that does not finish in 20,000 steps are each an error for that net, never an extrapolation or a default.

@@ -1,7 +1,7 @@
 Methods
 =======
 
-This page describes how Ixlo characterises its drivers, reduces a route and finds its delay, and gives the figures that were measured for each step. Every figure names the run that made it. The runs were made on 2026-12-19 on an 8-core machine, with ngspice 45 and the kit's combined device models (section ss).
+This page describes how Ixlo characterises its drivers, reduces a route and finds its delay, and gives the figures that were measured for each step. Every figure names the run that made it. The runs were made on 2026-12-19 and 2026-12-20 on an 8-core machine, with ngspice 45 and the kit's combined device models (section ss).
 
 Driver extraction
 -----------------
@@ -13,7 +13,7 @@ Characterisation
 
 ``python3 -m ixlo.cells.characterize`` runs one ngspice batch per cell and corner. Its control block loads the models once and loops over the grid with ``alter`` and ``tran``. One transient covers an input rise and an input fall. The input is a straight ramp whose 20% to 80% time equals the index transition. Delay runs from the input's 50% crossing to the output's 50% crossing, and transition is the output's 20% to 80% time, as the kit header defines them.
 
-The transition axis runs from 5 ps to 5 ns. The load axis runs from 0.5 fF to the larger of 3.5 times the cell's max_capacitance and the largest total net capacitance of the route sets (289 fF, fit_m3_3000_w3). Both axes start with 8 geometric points. max_capacitance is the load at which the slowest output transition reaches the kit header's default_max_transition (1.5 ns). The grid then gains a point wherever a run at the midpoint of an interval differs from the bilinear value by more than the larger of 2.5% and 1 ps, until no interval misses or an axis holds 15 points. Each interval's midpoint is run at every point of the other axis, so a miss is charged to that interval alone.
+The transition axis runs from 5 ps to 5 ns. The load axis runs from 0.5 fF to the larger of 3.5 times the cell's max_capacitance and the largest total net capacitance of the routes that the cell analyses (289 fF for inv_2, fit_m3_3000_w3, and 663 fF for buf_8, fit_m3_1000_w3_l570). Both axes start with 8 geometric points. max_capacitance is the load at which the slowest output transition reaches the kit header's default_max_transition (1.5 ns). The grid then gains a point wherever a run at the midpoint of an interval differs from the bilinear value by more than the larger of 2.5% and 1 ps, until no interval misses or an axis holds 15 points. Each interval's midpoint is run at every point of the other axis, so a miss is charged to that interval alone.
 
 Pin capacitance is the input charge over the swing during the input ramp. Leakage is the static supply current times VDD for each input state. Internal energy is the supply energy over the edge window, less leakage over the window and, where the output rises, the load's CV².
 
@@ -54,6 +54,95 @@ The table below comes from ``make sample`` (``python3 -m ixlo.cells.characterize
      - 273
 
 Every interval met the refinement threshold at the end, so no cell was left out of the Liberty.
+
+Stage tables
+------------
+
+The current-source model of a driver rests on stage tables, the DC current of each stage over its node voltages, which ``python3 -m ixlo.cells.stages`` measures for all six drivers at both corners. Each axis runs from -0.4 V to VDD + 0.4 V in 40 mV steps (61 points), because the driver pin overshoots the rails by Miller coupling. The structure of each arc and ``when`` state is found from the extracted netlist's devices. The sub-nodes that extresist joins by resistors are merged into nets, the nets that transistor channels join form channel-connected stages, and the stage that holds the output pin is followed back to the input.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Driver
+     - Arcs
+     - Structure
+     - Tables
+   * - inv_2, nand3_1, mux2i_2 (A0 and A1)
+     - A to Y; A, B and C to Y with the other two inputs high; A0 to Y with S low and A1 to Y with S high, the other data input low
+     - one stage
+     - I(Vin, Vout)
+   * - buf_8, clkbuf_4, ebufn_2 (A to Z with TE_B low)
+     - A to X or Z
+     - two stages through the inverted input
+     - I1(Vin, Vint), I2(Vint, Vout)
+   * - mux2i_2 (S), ebufn_2 (TE_B)
+     - S to Y when A0&!A1 and when !A0&A1; TE_B to Z with A high and with A low
+     - the input gates the output stack directly and through its inverted net
+     - I1(Vin, Vint), I2(Vin, Vint, Vout)
+
+One batch deck per cell and corner holds every table, as ``dc`` sweeps of two forced nodes with ``alter`` over the third axis. The internal net is forced through a copy of the subcircuit in which its sub-nodes are merged and brought out as a port. At DC no current flows in a gate, so the merge removes only the IR drop of stage 1's own current. The output and the input keep every extracted resistor. In a comparison run of buf_8's forced copy at ss_100C_1v60 with and without its resistors, at 15 bias points, removing them changed the output stage current by 1% to 65%. After the sweeps the same deck runs one operating point per table midway between grid points, and the table's interpolated value is recorded beside ngspice's. Over the 12 cells and corners the worst disagreement was 0.079% (ebufn_2 at ss_n40C_1v60) against a bound of 1% (``python3 -m ixlo.cells.stages --cells buf_8 clkbuf_4 inv_2 nand3_1 mux2i_2 ebufn_2 --corners ss_n40C_1v60 ss_100C_1v60 --jobs 6``, 2026-12-20).
+
+A second deck measures the capacitances from ``ac`` runs at 1 MHz, with each forced node excited in turn. A one-stage arc takes a 9 by 9 grid of its input and output from 0 to VDD. Where an internal net drives the output, the grid spans the internal net and the output, once with the input at each rail, because the output stage switches when the input has reached or nearly reached its new rail. The means are used and the spread is reported. The table below gives the means at ss_100C_1v60 from the same run. The means at ss_n40C_1v60 differ from them by less than 20%.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Arc
+     - Output (fF)
+     - Internal (fF)
+     - Input to output (fF)
+     - Input to internal (fF)
+     - Internal to output (fF)
+   * - inv_2 A to Y
+     - 2.97
+     -
+     - 1.62
+     -
+     -
+   * - buf_8 A to X
+     - 11.51
+     - 18.81
+     - -0.18
+     - 2.02
+     - 3.16
+   * - clkbuf_4 A to X
+     - 4.69
+     - 7.73
+     - 0.00
+     - 0.55
+     - 1.45
+   * - nand3_1 A, B, C to Y
+     - 4.26, 4.88, 5.36
+     -
+     - 0.63, 1.08, 1.28
+     -
+     -
+   * - mux2i_2 A0, A1 to Y
+     - 9.76, 9.78
+     -
+     - 1.07, 1.20
+     -
+     -
+   * - mux2i_2 S to Y, when A0&!A1 and !A0&A1
+     - 10.02, 9.87
+     - 5.76, 5.77
+     - -0.01, 0.93
+     - 0.90, 0.89
+     - 1.42, -0.05
+   * - ebufn_2 A to Z
+     - 3.11
+     - 5.05
+     - 0.00
+     - 0.40
+     - 0.69
+   * - ebufn_2 TE_B to Z, A high and A low
+     - 4.94, 4.59
+     - 3.56, 3.56
+     - 0.80, 0.05
+     - 0.45, 0.45
+     - 0.02, 0.84
+
+A Miller capacitance comes from the row of the node that it charges, so its two matrix entries need not agree. Some means are slightly negative and are used as measured.
 
 Kit medians
 -----------

@@ -1,6 +1,6 @@
 # Ixlo
 
-Ixlo judges long routes on sky130 blocks. It reduces each net to a pi model, finds the effective capacitance that the driver sees on the driver's own Liberty tables, and reports driver and far-end delay and slew at the two corners ss_n40C_1v60 and ss_100C_1v60. It writes Liberty and SPEF for OpenSTA. Every number comes from Ixlo's own ngspice runs on its own Magic extractions of the kit's cells.
+Ixlo judges long routes on sky130 blocks. It reduces each net to a pi model, finds the effective capacitance that the driver sees on the driver's own Liberty tables, and reports driver and far-end delay and slew at the two corners ss_n40C_1v60 and ss_100C_1v60. The waveforms come from a nonlinear current-source model of each driver, characterised from DC and AC runs of the extracted cell and tied to the driver's own table. It writes Liberty and SPEF for OpenSTA. Every number comes from Ixlo's own ngspice runs on its own Magic extractions of the kit's cells.
 
 ## Set-up and use
 
@@ -9,11 +9,11 @@ You need the sky130A kit under `$PDK_ROOT`, ngspice, Magic, OpenSTA (`sta`), Yos
 | Command | What it does |
 |---|---|
 | `make run` | extracts the drivers, characterises them, analyses the routes in nets/default.toml at both corners and writes build/report/ |
-| `make test` | builds the CI sample (inv_2 and buf_8 characterised afresh), runs every unit test, then `signoff run signoff/ixlo.toml` |
+| `make test` | builds the CI sample (timing tables of inv_2 and buf_8, stage tables of all six drivers, characterised afresh), runs every unit test, then `signoff run signoff/ixlo.toml` |
 
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed stands on signoff/pending, the list of what is not met or not built yet.
 
-Other targets are `make lib`, which characterises every driver at both corners and rewrites the committed lib/ixlo_CORNER.lib, and `make bench`, which times Ixlo's analysis of the unseen routes against direct ngspice runs of the same routes.
+Other targets are `make lib`, which characterises every driver at both corners and rewrites the committed lib/ixlo_CORNER.lib, `make domain`, which measures the current-source model's domain on the fit routes and rewrites reports/domain/, and `make bench`, which times the model per net against a batched direct ngspice run of the same nets.
 
 ## Documents
 
