@@ -149,8 +149,10 @@ def main(argv=None):
     # Unanchored error, signed, in percent of the reference
     for k, figure in enumerate(FIGURES):
         values = [row["unanchored"][k] for row in rows]
+        widest = max(rows, key=lambda row: abs(row["unanchored"][k]))
         say(f"unanchored_{figure}: median {statistics.median(values):+.2f}%, least {min(values):+.2f}%, "
-            f"greatest {max(values):+.2f}%")
+            f"greatest {max(values):+.2f}%; largest in size on {widest['route']}, input {widest['slew']:g} ns, "
+            f"output {widest['edge']}")
 
     # Limits of the chosen anchor: the ratio first, then the load over the cases within that ratio
     ratio, ratio_clean = limit_along(rows, "ratio")

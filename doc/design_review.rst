@@ -205,7 +205,7 @@ Building the model departed from the plan in seven places (C1 to C7): the far-en
    * - F4
      - Holding the internal net at its static level put it at a rail at every point of the capacitance grid, so buf_8's output stage was never seen mid-switch. Most of the model's own error (up to +16.6% in falling driver slew at ss_n40C_1v60 on fit_m4_50_min) came from that grid. The anchored figures were not affected.
      - medium
-     - Where an internal net drives the output, the grid spans the internal net and the output (9 by 9), once with the input at each rail. buf_8's unanchored falling slew error on the fit routes fell to at most 8.9% (ss_n40C_1v60) and 11.9% (ss_100C_1v60).
+     - Where an internal net drives the output, the grid spans the internal net and the output (9 by 9), once with the input at each rail. Against ngspice runs of the fit routes at 0.03, 0.2 and 0.8 ns made for this comparison, buf_8's largest unanchored driver slew error fell from 16.6% to 8.9% at ss_n40C_1v60 and from 14.5% to 11.9% at ss_100C_1v60. Over every fit case of ``make domain`` (2026-12-20), 5 ns inputs included, it is 15.0% and 15.2%.
      - ``tests/test_stages.py::test_capacitance_grid_spans_the_switching_nodes`` and the unanchored error table of doc/methods.rst. The model still uses constant capacitances, so its own slew error stays larger than its delay error.
 
 The reviewer raised two concerns that no case showed. The fit set's bracketing of the bench routes is unchecked for clkbuf_4, nand3_1, mux2i_2 and ebufn_2, which have no timing tables yet, and must be measured when they are characterised (``plan:drivers:*``). buf_8's driver slew error on res_m2_3000_min grows with input transition (+1.35%, +3.32% and +3.91% at 1.5, 3 and 5 ns), close to the 4% margin, so the domain is now measured at 5 ns.

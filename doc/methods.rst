@@ -144,6 +144,8 @@ A second deck measures the capacitances from ``ac`` runs at 1 MHz, with each for
 
 A Miller capacitance comes from the row of the node that it charges, so its two matrix entries need not agree. Some means are slightly negative and are used as measured.
 
+In the CI run of 2026-12-20 (``.ci/run`` on a clean clone, with the stage tables on four workers beside the timing tables of the sample), the stage tables took 16 s to 26 s per cell and corner for the one-stage and two-stage drivers, and 556 s to 870 s for ebufn_2 and mux2i_2, whose three-axis tables hold 61 by 61 by 61 DC points each. Characterisation as a whole took 14.5 min against the 7 min of the design's budget, which stands on signoff/pending.
+
 Kit medians
 -----------
 
@@ -172,16 +174,240 @@ Reduction and delay
 
 Each route is built as a ladder from the Magic tech file (``ixlo.nets.ladder``), with segments of at most 20 um and at least 10, each a pi section. Wire resistance is scaled to the corner temperature with the kit's tc1 and tc2 about their reference temperature (30 C).
 
-The admittance moments y1, y2 and y3 at the driving point give the pi model (C2 = y2²/y3, R = -y3²/y2³, C1 = y1 - C2). Ceff is iterated on the driver's own tables by matching the charge that a saturated ramp delivers into the pi model up to its 50% crossing, until Ceff moves by less than 0.1% or 30 iterations have been made. The driver delay is the table's delay at Ceff.
+The admittance moments y1, y2 and y3 at the driving point give the pi model (C2 = y2²/y3, R = -y3²/y2³, C1 = y1 - C2). Ceff is iterated on the driver's own tables by matching the charge that a saturated ramp delivers into the pi model up to its 50% crossing, until Ceff moves by less than 0.1% or 30 iterations have been made. Ceff and the table's delay and transition at Ceff are reported for every net, because they are what a table-based timer sees.
 
-The driver slew and the far end come from a Thevenin driver, a saturated ramp behind a resistance Rd. Delay and transition at Ceff leave one of the three source parameters free once its 50% point is anchored at the driver delay. Ixlo therefore also matches the slope of the table's transition against load, taken as a secant over 10% either side of Ceff so that Rd does not jump where Ceff crosses a grid line. The Thevenin source drives the pi model for the driver pin and an order-4 PRIMA model of the ladder for each sink.
+Current-source driver
+~~~~~~~~~~~~~~~~~~~~~
+
+The driver pin and the far end come from the driver's stage tables driving the whole ladder. The ladder, with the driver's output capacitance added at its driving node, is driven by a current at that node and reduced by PRIMA. The ladder floats, so the model keeps the mode at rate zero, which carries the total charge, beside four moments of the current-driven ladder (five modes in all). The input is a straight ramp whose 20% to 80% time is the input transition.
+
+Each step advances every mode exactly under a drive current held linear over the step. At the step's end, Newton solves the output (and, for two stages, the internal node) so that the stage currents and the Miller currents agree with the modes. The internal node is integrated with the trapezoidal rule, and the Miller currents are taken as constant over a step, so that the charge each moves is exact. A step is refused when a stage node moves by more than 16 mV or when a Newton iterate leaves a stage table, and it is retried shorter. Newton has 20 iterations, the integration 20,000 steps, and a step 1e-6 ns at the least, and past any of them the net is an error. The 50%, 20% and 80% crossings of the pin and of every sink are found by root search inside the step, on the step's exact response.
+
+The same model then drives a lumped anchor load. Every delay of the net is shifted by the table's delay at the anchor load minus the model's delay into it, and the driver slew is scaled by the table's transition there over the model's. The far-end slew is not scaled by that ratio. Its driver's share, taken to add in quadrature with the wire's share, is replaced by the anchored driver slew, so that the far-end slew is the square root of the model's far-end slew squared, less the model's driver slew squared, plus the anchored driver slew squared. A short net therefore takes the anchored driver slew, and a long resistive net keeps nearly the model's own far-end slew.
+
+Anchor load
+~~~~~~~~~~~
+
+The anchor load was chosen on the fit routes, with both candidates run in ``make domain`` (2026-12-20). The table gives the worst error over the fit cases of each driver at each corner (input transitions of 0.03, 0.2, 0.8 and 5 ns, both edges) against ngspice runs of the extracted driver on 5 um reference ladders.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Driver
+     - Corner
+     - Anchor
+     - Driver delay
+     - Driver slew
+     - Far-end delay
+     - Far-end slew
+   * - inv_2
+     - ss_n40C_1v60
+     - total capacitance
+     - 2.78%
+     - 2.60%
+     - 2.61%
+     - 2.58%
+   * - inv_2
+     - ss_n40C_1v60
+     - Ceff
+     - 2.62%
+     - 2.59%
+     - 2.61%
+     - 2.55%
+   * - inv_2
+     - ss_100C_1v60
+     - total capacitance
+     - 1.89%
+     - 1.48%
+     - 1.88%
+     - 1.48%
+   * - inv_2
+     - ss_100C_1v60
+     - Ceff
+     - 1.88%
+     - 1.42%
+     - 1.88%
+     - 1.42%
+   * - buf_8
+     - ss_n40C_1v60
+     - total capacitance
+     - 0.96%
+     - 3.80%
+     - 0.96%
+     - 2.29%
+   * - buf_8
+     - ss_n40C_1v60
+     - Ceff
+     - 0.96%
+     - 5.27%
+     - 0.96%
+     - 2.51%
+   * - buf_8
+     - ss_100C_1v60
+     - total capacitance
+     - 1.30%
+     - 5.20%
+     - 1.30%
+     - 2.68%
+   * - buf_8
+     - ss_100C_1v60
+     - Ceff
+     - 1.30%
+     - 6.11%
+     - 1.30%
+     - 2.68%
+
+The total net capacitance is the anchor. With it every fit case at 0.8 ns and below stays within 2.6% on all four figures. Its worst cases are buf_8's 5 ns inputs into the most resistive nets (5.20% of driver slew at ss_100C_1v60), which the domain below takes out of the model. The anchor at Ceff is as good for inv_2 but loses up to 6.11% of buf_8's driver slew (ss_100C_1v60, fit_m2_1000_min_l400 at 5 ns) and up to 3.54% at 0.8 ns on the resistive routes.
+
+Error of the model without its anchor
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The anchor removes the model's own offset, which comes from constant capacitances and from the cell's internal resistance. The same runs give the model's own error before the anchor, signed, in percent of the ngspice reference. It is reported without a bound.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Driver
+     - Corner
+     - Driver delay
+     - Driver slew
+     - Far-end delay
+     - Far-end slew
+   * - inv_2
+     - ss_n40C_1v60
+     - -0.16 (-0.81 to +1.41)
+     - +0.16 (-0.23 to +1.46)
+     - -0.15 (-0.76 to +1.41)
+     - +0.16 (-0.23 to +1.46)
+   * - inv_2
+     - ss_100C_1v60
+     - -0.15 (-0.73 to +1.11)
+     - +0.31 (-0.01 to +1.81)
+     - -0.13 (-0.73 to +1.11)
+     - +0.30 (+0.03 to +1.81)
+   * - buf_8
+     - ss_n40C_1v60
+     - +0.36 (-2.23 to +7.95)
+     - +0.55 (-1.66 to +15.02)
+     - +0.36 (-2.23 to +7.95)
+     - +0.52 (-0.66 to +15.02)
+   * - buf_8
+     - ss_100C_1v60
+     - -0.47 (-2.56 to +12.48)
+     - +0.55 (-0.87 to +15.17)
+     - -0.46 (-2.56 to +12.47)
+     - +0.55 (-0.20 to +15.17)
+
+Each entry gives the median over the fit cases and, in parentheses, the least and the greatest.
+
+buf_8's own error is largest on a light net with the slowest input (fit_m4_50_min at 5 ns, +12.5% in delay on a rising output and +15.2% in slew on a falling one at ss_100C_1v60). There its internal node's capacitance and the Miller capacitance to the output, which vary by a factor of two to four over the bias grid, are taken as constants.
 
 Method domain
 -------------
 
-On resistive routes a linear Thevenin source is too weak a model of the driver. Its slew comes out slow, and the error grows with the ratio of the pi resistance R to the fitted Rd. Ixlo therefore uses the reduced model for a net only where this ratio is at most 0.061 for every input transition and edge of the net, and where the net's total capacitance is at most the driver's max_capacitance. A net outside that domain is simulated directly in ngspice, with the extracted driver on Ixlo's own ladder, and the report says how many nets took that path.
+The model is used for a net only where two measured limits hold for every input transition and edge of the net. The ratio of the pi resistance R to the driver resistance must not exceed the ratio limit. The driver resistance is the slope of the table's delay against load, taken as a secant over 10% either side of Ceff, so that the ratio does not jump where Ceff crosses a grid line. The net's total capacitance must not exceed the load limit, a multiple of the driver's max_capacitance. A net outside either is simulated directly in ngspice, with the extracted driver on Ixlo's own ladder, and the report names the reason. A net heavier than the table's load axis goes direct with no Ceff.
 
-The limit was measured on the fit route set, which the accuracy benches do not use, with ``python3 benches/domain.py CELL --corner CORNER`` for both drivers at both corners (28 routes, input transitions of 0.03, 0.2 and 0.8 ns, both edges). Each run compares the reduced model with the extracted driver on the reference ladders and gives the largest ratio below which every case lies within 4% (one point inside the 5% bound) on all four figures. The outputs are committed under reports/domain/.
+``make domain`` measures both limits on the fit routes, which the accuracy benches do not use (``python3 benches/domain.py CELL --corner CORNER`` for each driver and corner, then ``python3 benches/domain.py --collect``). Each case is compared with ngspice on the reference ladders. The ratio limit is the largest ratio below which every case keeps all four figures within 4% (one point inside the 5% bound). The load limit is measured the same way over the cases within the ratio limit. Where no fit case fails, each limit is the largest value of the fit set and is a lower bound. The fit set holds two minimum met2 routes more resistive than any route of the delay bench (3.5 mm with 5 fF and 3 mm with 40 fF) and, for buf_8 alone, two heavy routes that reach its max_capacitance. Longer routes of 4 mm and 5 mm lie past inv_2's load axis at ss_100C_1v60, where the anchor could not read the table. The outputs are committed under reports/domain/, and the limits that Ixlo reads are in reports/domain/limits.toml.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Driver
+     - Corner
+     - Ratio limit
+     - Load limit (times max_capacitance)
+     - Kind
+     - Highest ratio of the delay bench
+   * - inv_2
+     - ss_n40C_1v60
+     - 0.5334
+     - 2.5680
+     - lower bound
+     - 0.4876 (res_m2_3000_min)
+   * - inv_2
+     - ss_100C_1v60
+     - 0.7060
+     - 3.3319
+     - lower bound
+     - 0.6444 (res_m2_3000_min)
+   * - buf_8
+     - ss_n40C_1v60
+     - 1.5835
+     - 1.3135
+     - lower bound
+     - 1.4463 (res_m2_3000_min)
+   * - buf_8
+     - ss_100C_1v60
+     - 1.4454
+     - 1.0069
+     - measured
+     - 1.9588 (res_m2_3000_min)
+
+Only buf_8 at ss_100C_1v60 has a measured limit. Three of its fit cases at a 5 ns input with a falling output, on the most resistive minimum met2 routes, lost 3.72% (fit_m2_3000_min), 5.04% (fit_m2_3000_min_l40) and 5.20% (fit_m2_3500_min_l5) of driver slew, while every case of the same routes at 0.8 ns and below stayed within 0.4%. The limit stops before the second of them, so res_m2_3000_min goes direct for buf_8 at that corner. Every other route of the delay bench lies inside the domain at every driver and corner.
+
+The domains of clkbuf_4, nand3_1, mux2i_2 and ebufn_2 are measured when their timing tables are built.
+
+Accuracy benches
+----------------
+
+The delay bench of each driver compares Ixlo's driver delay, driver slew, far-end delay and far-end slew with ngspice runs of the extracted driver on the reference ladders, which a separate writer builds straight from the route description with segments of at most 5 um. It covers the resistive and unseen route sets at input transitions of 0.06 ns and 0.4 ns, both edges. A case whose ngspice value is 40 ps or more is judged in percent (5%), a shorter one in picoseconds (2 ps). The share of its cases on the model must be at least 90%. The playback bench runs the extracted driver on the pi model and on the reference ladder in the same batch and compares the driver-output delays. The paths bench times inv_2, 1 mm of met3, buf_8 and 2 mm of met4 into 20 fF with OpenSTA, Ixlo's Liberty and Ixlo's SPEF, against one transistor-level ngspice run.
+
+The figures below come from ``signoff run signoff/ixlo.toml`` of 2026-12-20, run by ``.ci/run`` on a clean clone with the tables that its ``make sample`` had just characterised. Each is the worst over both corners, with the corner where it occurred.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Figure
+     - inv_2
+     - buf_8
+     - Bound
+   * - delay
+     - driver delay
+     - 1.37% (ss_100C_1v60)
+     - 2.06% (ss_n40C_1v60)
+     - 5%
+   * - delay
+     - driver slew
+     - 1.94% (ss_n40C_1v60)
+     - 0.88% (ss_100C_1v60)
+     - 5%
+   * - delay
+     - far-end delay
+     - 1.37% (ss_100C_1v60)
+     - 2.06% (ss_n40C_1v60)
+     - 5%
+   * - delay
+     - far-end slew
+     - 1.94% (ss_n40C_1v60)
+     - 0.63% (ss_n40C_1v60)
+     - 5%
+   * - delay
+     - share of cases on the model, least
+     - 100% (both corners)
+     - 94.1% (ss_100C_1v60)
+     - at least 90%
+   * - playback
+     - driver-output delay, resistive and unseen routes
+     - 0.44% (ss_100C_1v60)
+     - 2.34% (ss_100C_1v60)
+     - 5%
+   * - playback
+     - driver-output delay, asymmetric route
+     - 0.14% (ss_100C_1v60)
+     - 1.75% (ss_100C_1v60)
+     - 5%
+
+No reference of the delay bench lay under 40 ps, so every case was judged in percent of its own reference. Every case of the delay bench lay on the model but the four of res_m2_3000_min for buf_8 at ss_100C_1v60, whose ratio (1.96) is past that corner's measured limit. The worst model cases were short or mid-length nets (unseen_m3_120_w3 for inv_2, unseen_m4_120_min and unseen_m2_2000_min for buf_8), not the resistive ones.
+
+The paths bench gave 6.23% at ss_n40C_1v60 and 3.76% at ss_100C_1v60 against its bound of 10%. OpenSTA was low on the input rise at both corners.
+
+The faults of signoff/ixlo.toml were each caught. In the same run the swapped pi moved buf_8's playback figure on the asymmetric route to 36.9% and 74.5%, the doubled segment failed the ten-segment test, and the anchor's delay shift with the wrong sign moved buf_8's worst driver delay to 4.92% at ss_100C_1v60 and 5.39% at ss_n40C_1v60. The last is a narrow catch, because the shift that the anchor applies to the bench's nets is at most about 4% of their delay. The inverted slew scale of the anchor (``signoff run signoff/ixlo.toml --only faults``, 2026-12-20) moved buf_8's worst driver slew to 16.3% and 17.4%.
+
+The earlier Thevenin driver
+---------------------------
+
+The first build drove the pi model and the PRIMA model of the ladder with a Thevenin source, a saturated ramp behind a resistance Rd fitted to the table's delay, transition and transition slope at Ceff. Its driver slew came out slow on resistive nets, so its domain, measured in the same way on the fit routes of that build (28 routes, input transitions of 0.03, 0.2 and 0.8 ns), held only where R was at most 0.061 times the fitted Rd. These figures are from ``python3 benches/domain.py CELL --corner CORNER`` of 2026-12-19 on that build.
 
 .. list-table::
    :header-rows: 1
@@ -212,64 +438,12 @@ The limit was measured on the fit route set, which the accuracy benches do not u
      - 2.23%
      - 69.7%
 
-The limit is the smallest of the four, 0.061. It will have to be measured again for each new driver, since it was measured on inv_2 and buf_8 only.
-
-Accuracy benches
-----------------
-
-The delay bench of each driver compares Ixlo's driver delay, driver slew, far-end delay and far-end slew with ngspice runs of the extracted driver on the reference ladders, which a separate writer builds straight from the route description with segments of at most 5 um. It covers the resistive and unseen route sets at input transitions of 0.06 ns and 0.4 ns, both edges. A case whose ngspice value is 40 ps or more is judged in percent (5%), a shorter one in picoseconds (2 ps). The playback bench runs the extracted driver on the pi model and on the reference ladder in the same batch and compares the driver-output delays. The paths bench times inv_2, 1 mm of met3, buf_8 and 2 mm of met4 into 20 fF with OpenSTA, Ixlo's Liberty and Ixlo's SPEF, against one transistor-level ngspice run.
-
-The figures below come from ``signoff run signoff/ixlo.toml`` of 2026-12-19 on the tables of ``make sample``, which ended in SIGNOFF PASS. Each is the worst over both corners, with the corner where it occurred.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Bench
-     - Figure
-     - inv_2
-     - buf_8
-     - Bound
-   * - delay
-     - driver delay
-     - 1.37% (ss_100C_1v60)
-     - 2.06% (ss_n40C_1v60)
-     - 5%
-   * - delay
-     - driver slew
-     - 4.02% (ss_n40C_1v60)
-     - 1.14% (ss_100C_1v60)
-     - 5%
-   * - delay
-     - far-end delay
-     - 1.37% (ss_100C_1v60)
-     - 2.06% (ss_n40C_1v60)
-     - 5%
-   * - delay
-     - far-end slew
-     - 4.00% (ss_n40C_1v60)
-     - 1.14% (ss_100C_1v60)
-     - 5%
-   * - playback
-     - driver-output delay, resistive and unseen routes
-     - 0.44% (ss_100C_1v60)
-     - 2.34% (ss_100C_1v60)
-     - 5%
-   * - playback
-     - driver-output delay, asymmetric route
-     - 0.14% (ss_100C_1v60)
-     - 1.75% (ss_100C_1v60)
-     - 5%
-
-No reference of the delay bench lay under 40 ps, so every case was judged in percent of its own reference. Of the 17 routes of the delay bench, 7 took the reduced model for inv_2 at ss_n40C_1v60 and 6 at ss_100C_1v60, and 4 took it for buf_8 at both corners. The rest lay outside the domain and were simulated directly. Every direct case agreed with the reference to the 0.01 ps that the bench prints, because both runs simulate the same driver and differ only in the ladder's segment length (20 um against 5 um). These cases therefore test the builder and the direct path, and only the cases on the reduced model test the method. The worst figure of every delay-bench row above came from a net on the reduced model.
-
-The paths bench gave 6.23% at ss_n40C_1v60 and 3.76% at ss_100C_1v60 against its bound of 10%. OpenSTA was low on the input rise at both corners, and within 0.6% on the input fall.
-
-The faults of signoff/ixlo.toml were each caught in the same run. The swapped pi moved buf_8's playback figure on the asymmetric route to 36.9% and 74.5%. The doubled segment failed the ten-segment test. The widened domain failed the delay bench of inv_2.
+In ``signoff run signoff/ixlo.toml`` of 2026-12-19 on that build, 7 of the 17 routes of the delay bench took the Thevenin model for inv_2 at ss_n40C_1v60 and 6 at ss_100C_1v60, and 4 took it for buf_8 at both corners. The rest were simulated directly. The worst figures were 1.37% (inv_2) and 2.06% (buf_8) in driver delay, 4.02% and 1.14% in driver slew, 1.37% and 2.06% in far-end delay and 4.00% and 1.14% in far-end slew.
 
 Speed
 -----
 
-``make bench`` times Ixlo's analysis of each unseen route against a direct ngspice run of the extracted driver on the same route's reference ladder (buf_8 at ss_100C_1v60, input transitions of 0.06 ns and 0.4 ns, both edges, no cached result). Each ngspice run holds one route and loads the device models itself, which takes most of its 7 to 11 s. In the run of 2026-12-19, the 4 routes on the reduced model took 27 to 44 ms in Ixlo, 196 to 284 times less than ngspice. The 7 routes outside the domain took 0.9 to 1.2 times as long as ngspice, because Ixlo simulates them directly too. In ``ixlo analyze`` the direct nets of one driver and corner share one batch run, so their model loading is paid once.
+``make bench`` times the model per net against a batched direct ngspice run of the same nets (buf_8 at ss_100C_1v60, the 17 routes of the unseen and resistive sets, input transitions of 0.06 ns and 0.4 ns, both edges, no cached result). The model's time per net holds its four cases, each with its anchor run, on tables read once. The direct run holds every net in one batch and loads the models once. In the run of 2026-12-20 on an otherwise idle machine the direct batch took 227 s, or 13.35 s per net, and the model 0.155 s per net on average and 0.176 s at most, so the model was 86 times faster on average and 76 times on its slowest net. That falls short of the goal of 100 times, which stands on signoff/pending. Most of the model's time goes to the integrator's Python loop and its table lookups.
 
 Rules for parts not built yet
 -----------------------------
