@@ -4,7 +4,6 @@ import argparse
 import csv
 import os
 import sys
-from pathlib import Path
 
 from ixlo.corners import CORNERS, corner as corner_named
 from ixlo.paths import BUILD, ROOT

@@ -108,7 +108,6 @@ def test_two_stages_against_ode():
 
     def derivative(t, y):
         vin = VDD * min(t / ramp, 1.0)
-        slope = VDD / ramp if t < ramp else 0.0
         i1, i2 = (VDD - vin - y[0]) / r1, (VDD - y[0] - y[1]) / r2
         # [c_int + Cm, -Cm; -Cm, c_out + Cm] v' = [i1; i2]
         matrix = np.array([[c_int + miller, -miller], [-miller, c_out + miller]])

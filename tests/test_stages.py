@@ -10,7 +10,7 @@ import pytest
 
 import ixlo.spice.cache as cache
 import ixlo.spice.runner as runner
-from ixlo.cells import characterize, stages
+from ixlo.cells import characterize
 from ixlo.cells.drivers import DRIVERS, driver
 from ixlo.cells.stages import (
     CHECK_LIMIT,

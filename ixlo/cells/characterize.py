@@ -3,7 +3,6 @@
 import argparse
 import bisect
 import hashlib
-import json
 import multiprocessing
 import os
 import sys

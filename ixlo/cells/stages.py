@@ -2,7 +2,6 @@
 
 import argparse
 import hashlib
-import json
 import math
 import multiprocessing
 import os
@@ -15,8 +14,8 @@ import numpy as np
 
 from ixlo.cells.drivers import POWER_PINS, evaluate, driver as driver_named
 from ixlo.cells.structure import FORCED_PORT, STRUCTURES, CellNetlist, StructureError, find_structure, forced_subckt
-from ixlo.cells.table import CharError, OutsideTable, char_path, merge_char_file
-from ixlo.corners import LIBRARY, corner as corner_named
+from ixlo.cells.table import CharError, OutsideTable, char_path, merge_char_file, read_char_file
+from ixlo.corners import corner as corner_named
 from ixlo.paths import BUILD, ROOT
 from ixlo.spice import SpiceError, measures, model_lines, ngspice_version, render, run
 from ixlo.spice.runner import run_folder
@@ -709,7 +708,7 @@ def _check_arc(arc, count, path, where):
         _fail(path, f"{where}.structure", f"is {kind!r}, not one of {', '.join(STRUCTURES)}")
     one_stage = kind == "one_stage"
     if one_stage != (arc.get("internal") is None) or not (one_stage or isinstance(arc["internal"], str)):
-        _fail(path, f"{where}.internal", f"must be null exactly for a one_stage arc")
+        _fail(path, f"{where}.internal", "must be null exactly for a one_stage arc")
 
     # Tables
     if one_stage:
@@ -747,25 +746,7 @@ def _check_arc(arc, count, path, where):
 def load_stages(cell, corner_name, root=BUILD):
     """The stage tables of a cell (short name, as buf_8) at a corner, checked; tables come back as arrays."""
     vdd = corner_named(corner_name).vdd
-    cell = cell.removeprefix(f"{LIBRARY}__")
-    path = char_path(cell, corner_name, root)
-
-    # Read the file
-    try:
-        text = path.read_text(encoding="utf-8")
-    except (OSError, UnicodeDecodeError) as error:
-        raise CharError(f"{path}: cannot read characterisation file ({error})") from None
-    try:
-        document = json.loads(text)
-    except json.JSONDecodeError as error:
-        raise CharError(f"{path}, line {error.lineno}: not valid JSON ({error.msg})") from None
-
-    # Identity and header
-    if not isinstance(document, dict):
-        _fail(path, "top level", "is not an object")
-    if document.get("cell") != f"{LIBRARY}__{cell}" or document.get("corner") != corner_name:
-        _fail(path, "cell and corner", f"are {document.get('cell')!r} at {document.get('corner')!r}, expected "
-              f"{LIBRARY}__{cell} at {corner_name}")
+    document, path = read_char_file(cell, corner_name, root)
     stages = document.get("stages")
     if not isinstance(stages, dict):
         _fail(path, "stages", "is missing; run python3 -m ixlo.cells.stages" if stages is None else "is not an object")

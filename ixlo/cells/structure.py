@@ -44,6 +44,19 @@ class Structure:
 
 # Netlist reading
 
+def finder(parent):
+    """The root lookup of a union-find forest held in parent, which it fills as it meets new members."""
+
+    def root(member):
+        parent.setdefault(member, member)
+        while parent[member] != member:
+            parent[member] = parent[parent[member]]
+            member = parent[member]
+        return member
+
+    return root
+
+
 def logical_lines(text):
     """Lines with their "+" continuations joined, as (first line number, text)."""
     lines = []
@@ -111,16 +124,9 @@ class CellNetlist:
             raise StructureError(f"{self.path}: .subckt {self.cell} holds no transistor")
 
     def _merge(self):
-        """Join the sub-nodes of every resistor into nets (union-find)."""
+        """Join the sub-nodes of every resistor into nets."""
         parent = {}
-
-        def root(node):
-            parent.setdefault(node, node)
-            while parent[node] != node:
-                parent[node] = parent[parent[node]]
-                node = parent[node]
-            return node
-
+        root = finder(parent)
         nodes = set(self.ports)
         for device in self.transistors:
             nodes.update((device.drain, device.gate, device.source, device.bulk))
@@ -148,13 +154,7 @@ class CellNetlist:
     def _components(self):
         """Channel-connected components, with the supplies as boundaries."""
         parent = {}
-
-        def root(net):
-            parent.setdefault(net, net)
-            while parent[net] != net:
-                parent[net] = parent[parent[net]]
-                net = parent[net]
-            return net
+        root = finder(parent)
 
         for device in self.transistors:
             ends = [self.net_of[node] for node in (device.drain, device.source)]

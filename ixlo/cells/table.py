@@ -149,8 +149,8 @@ def _check_arc(arc, path, where):
         arc[table] = _check_values(arc[table], len(index_1), len(index_2), path, f"{where}.{table}")
 
 
-def load_char(cell, corner_name, root=BUILD):
-    """The characterisation of a cell (short name, as buf_8) at a corner, checked."""
+def read_char_file(cell, corner_name, root=BUILD):
+    """The characterisation file of a cell (short name, as buf_8) at a corner, read and checked for its identity."""
     corner(corner_name)
     cell = _short_name(cell)
     path = char_path(cell, corner_name, root)
@@ -172,6 +172,12 @@ def load_char(cell, corner_name, root=BUILD):
         raise CharError(f"{path}: cell is {char.get('cell')!r}, expected {LIBRARY}__{cell}")
     if char.get("corner") != corner_name:
         raise CharError(f"{path}: corner is {char.get('corner')!r}, expected {corner_name}")
+    return char, path
+
+
+def load_char(cell, corner_name, root=BUILD):
+    """The characterisation of a cell (short name, as buf_8) at a corner, checked."""
+    char, path = read_char_file(cell, corner_name, root)
 
     # Check pins and arcs
     if not isinstance(char.get("pins"), dict) or not char["pins"]:

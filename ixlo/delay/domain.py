@@ -1,7 +1,6 @@
 """Method domain."""
 
 import math
-import tomllib
 from dataclasses import dataclass
 
 from ixlo.cells.drivers import driver
