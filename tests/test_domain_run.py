@@ -51,3 +51,19 @@ def test_collect_writes_every_run(tmp_path, monkeypatch):
     write_run(tmp_path, "buf_8", "ss_n40C_1v60", "domain_ratio_limit = 0.1156\n")
     with pytest.raises(SystemExit, match="no complete domain run"):
         domain_run.collect()
+
+
+def test_limits_keep_every_digit(tmp_path, monkeypatch):
+    print("a load limit measured on a 289.339 fF net against 86.84 fF comes back from limits.toml exactly, "
+          "so that net stays inside it and one 1e-9 fF heavier does not")
+    monkeypatch.setattr(domain_run, "LIMITS", tmp_path / "limits.toml")
+    total, max_capacitance = 0.289339, 0.08684
+    measured = total / max_capacitance
+    write_run(tmp_path, "inv_2", "ss_100C_1v60", f"domain_ratio_limit = 0.70601234567\ndomain_load_limit = {measured!r}\n"
+              "domain limits are lower bounds: no fit case failed\n")
+    domain_run.collect()
+    from ixlo.delay.domain import load_limits, past_load
+    limit = load_limits(tmp_path / "limits.toml")["inv_2", "ss_100C_1v60"]
+    assert limit.ratio == 0.70601234567 and limit.load_per_max_capacitance == measured
+    assert not past_load(total, max_capacitance, limit)
+    assert past_load(total + 1e-12, max_capacitance, limit)

@@ -91,8 +91,11 @@ class Outcome:
 
 
 def past_load(total_pf, max_capacitance_pf, limit):
-    """True where a net's total capacitance exceeds the measured multiple of the driver's max_capacitance."""
-    return total_pf > limit.load_per_max_capacitance * max_capacitance_pf
+    """True where a net's total capacitance exceeds the measured multiple of the driver's max_capacitance.
+
+    The multiple is formed as the domain run forms it, so that the fit net that set the limit stays inside it.
+    """
+    return total_pf / max_capacitance_pf > limit.load_per_max_capacitance
 
 
 def outside(results, total_pf, max_capacitance_pf, limit):
