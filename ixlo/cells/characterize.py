@@ -3,7 +3,6 @@
 import argparse
 import bisect
 import hashlib
-import multiprocessing
 import os
 import sys
 import time
@@ -14,6 +13,7 @@ from ixlo.cells.table import merge_char_file
 from ixlo.corners import corner as corner_named
 from ixlo.kit import KitError, cell_area, liberty_header
 from ixlo.paths import BUILD, ROOT
+from ixlo.pool import run_jobs
 from ixlo.spice import SpiceError, measures, model_lines, ngspice_version, render, run, subckt_ports
 
 # Grid
@@ -738,15 +738,8 @@ def main(argv=None):
                 net = largest_net_capacitance(corner_name, driver_named(cell).name)
             jobs.append(Job(cell, corner_name, net))
 
-    # Start the largest netlists first so that a small pool does not end on one long job
-    jobs.sort(key=netlist_size, reverse=True)
-    workers = max(1, min(arguments.jobs, len(jobs)))
-    log(f"{len(jobs)} jobs on {workers} workers")
-    if workers == 1:
-        summaries = [characterize(job) for job in jobs]
-    else:
-        with multiprocessing.Pool(workers) as pool:
-            summaries = pool.map(characterize, jobs, chunksize=1)
+    log(f"{len(jobs)} jobs on {max(1, min(arguments.jobs, len(jobs)))} workers")
+    summaries = run_jobs(characterize, jobs, arguments.jobs, netlist_size)
     for summary in summaries:
         log(f"{summary['cell']} {summary['corner']}: {summary['seconds']:.0f} s, grid "
             f"{summary['grid']}, max_capacitance {summary['max_capacitance']:.5g} pF, "

@@ -3,7 +3,6 @@
 import argparse
 import hashlib
 import math
-import multiprocessing
 import os
 import sys
 import time
@@ -17,6 +16,7 @@ from ixlo.cells.structure import FORCED_PORT, STRUCTURES, CellNetlist, Structure
 from ixlo.cells.table import CharError, OutsideTable, char_path, merge_char_file, read_char_file
 from ixlo.corners import corner as corner_named
 from ixlo.paths import BUILD, ROOT
+from ixlo.pool import run_jobs
 from ixlo.spice import SpiceError, measures, model_lines, ngspice_version, render, run
 from ixlo.spice.runner import run_folder
 
@@ -827,15 +827,8 @@ def main(argv=None):
         corner_named(name)
     jobs = [Job(driver_named(cell).name, corner_name) for corner_name in arguments.corners for cell in arguments.cells]
 
-    # Start the longest jobs first so that a small pool does not end on one of them
-    jobs.sort(key=job_weight, reverse=True)
-    workers = max(1, min(arguments.jobs, len(jobs)))
-    log(f"{len(jobs)} jobs on {workers} workers")
-    if workers == 1:
-        summaries = [guarded(job) for job in jobs]
-    else:
-        with multiprocessing.Pool(workers) as pool:
-            summaries = pool.map(guarded, jobs, chunksize=1)
+    log(f"{len(jobs)} jobs on {max(1, min(arguments.jobs, len(jobs)))} workers")
+    summaries = run_jobs(guarded, jobs, arguments.jobs, job_weight)
 
     failed = 0
     for summary in summaries:
