@@ -14,14 +14,26 @@ STAMP = @date '+== %H:%M:%S $(1)'
 export OPENBLAS_NUM_THREADS := 1
 export OMP_NUM_THREADS := 1
 
-.PHONY: run test unit signoff lib sample extract bench domain clean
+# One install stamp per Python, so that a new virtual environment gets its own install
+PREFIX_KEY := $(shell $(PYTHON) -c 'import hashlib, sys; print(hashlib.sha256(sys.prefix.encode()).hexdigest()[:16])')
+INSTALLED := build/install/$(PREFIX_KEY)
+
+.PHONY: run test unit signoff lib sample extract bench domain clean install
 
 # Main job on the default design
-run:
+run: install
 	$(PYTHON) -m ixlo.cli run --jobs $(JOBS)
 
 # Sample build, unit tests, then sign-off on what was just built
-test: sample unit signoff
+test: install sample unit signoff
+
+# The package and its dependencies, into the Python that runs make
+install: $(INSTALLED)
+
+$(INSTALLED): pyproject.toml
+	$(call STAMP,install into $(shell $(PYTHON) -c 'import sys; print(sys.prefix)'))
+	$(PYTHON) -m pip install -q --disable-pip-version-check -e '.[test]'
+	mkdir -p $(dir $@) && touch $@
 
 unit:
 	$(call STAMP,unit tests)
@@ -33,7 +45,7 @@ signoff:
 	signoff run signoff/ixlo.toml
 	$(call STAMP,signoff done)
 
-extract:
+extract: install
 	$(call STAMP,extraction)
 	$(PYTHON) -m ixlo.cells.extract
 
@@ -50,18 +62,18 @@ sample: extract
 	$(call STAMP,characterisation done)
 
 # Committed library of every driver
-lib: extract
+lib: install extract
 	$(PYTHON) -m ixlo.cells.stages --cells $(STAGE_CELLS) --corners $(CORNERS) --jobs $(JOBS)
 	$(PYTHON) -m ixlo.cells.characterize --cells $(DRIVERS) --corners $(CORNERS) --jobs $(JOBS)
 	for corner in $(CORNERS); do \
 	  $(PYTHON) -m ixlo.cells.liberty --corner $$corner --cells $(DRIVERS) --out lib/ixlo_$$corner.lib || exit 1; \
 	done
 
-bench:
+bench: install
 	$(PYTHON) benches/speed.py
 
 # Method domain of every characterised driver on the fit routes, outside CI; one job per driver and corner
-domain:
+domain: install
 	for cell in $(DRIVERS); do for corner in $(CORNERS); do echo "$$cell --corner $$corner"; done; done \
 	  | xargs -P $(JOBS) -L 1 $(PYTHON) benches/domain.py
 	$(PYTHON) benches/domain.py --collect

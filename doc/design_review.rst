@@ -211,3 +211,54 @@ Building the model departed from the plan in seven places (C1 to C7): the far-en
 The reviewer raised two concerns that no case showed. The fit set's bracketing of the bench routes is unchecked for clkbuf_4, nand3_1, mux2i_2 and ebufn_2, which have no timing tables yet, and must be measured when they are characterised (``plan:drivers:*``). buf_8's driver slew error on res_m2_3000_min grows with input transition (+1.35%, +3.32% and +3.91% at 1.5, 3 and 5 ns), close to the 4% margin, so the domain is now measured at 5 ns.
 
 The reviewer found no fault in the quadrature rule of C1 (the model's far-end slew was never below its driver slew over 1673 cases, and the rule was within 1.39% of ngspice on every case run, against up to 20.9% unscaled and 2.02% scaled in full), in the anchor at the total capacitance (driver slew within 1.56% against up to 4.94% with the anchor at Ceff), in the five-mode PRIMA model (within 0.01% of the full ladder's 151 to 176 modes inside the same integration), in the trapezoidal internal node (no ringing above 1 mV), or in the 16 mV step limit (a 1 mV limit moved no anchored figure by more than 0.02%).
+
+Review of the repairs to nets, analysis and route files
+--------------------------------------------------------
+
+The repairs changed the design in six places: the nets written for OpenSTA (one instance of each analysed driver per route, the far end at an output port, the far-end load kept in the SPEF), one direct deck per net with its own window, the analysis spread over workers with progress lines, input transitions set by the route file or the command line, characterisation reading the same route file as the analysis, and route errors that name the line of the offending key. The requirement and the changed plan were given to a reviewer who had no part in them, after the changes were coded and before they were committed. The reviewer ran OpenSTA and the package on cases of its own. The findings and their fixes follow.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Finding and failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - N1
+     - Route names could meet the names written for another route. Routes ``a`` and ``far_a`` gave one name to route a's output port and route far_a's net, and route ``d_a`` gave one name to an instance and a net, so OpenSTA refused the design (147 "pin not found" warnings) although ``ixlo nets`` reported success.
+     - high
+     - Ports and instances are set apart by suffixes (``_in``, ``_far``, ``_drv``), which no driver's name ends in, and every written name is checked against all the others.
+     - ``tests/test_sta_nets.py::test_route_names_that_look_like_ports_or_instances_read_cleanly`` (routes a, far_a, in_a, d_a, a_far, a_in and a_drv through OpenSTA) and ``test_clashing_names_are_refused``.
+   * - N2
+     - A three-state driver's output pin has a Liberty capacitance, which OpenSTA adds to the net. With ebufn_2 and the kit's Liberty, every default route missed the 0.1% match, by 0.90% (fit_m3_3000_w3) to 18.9% (fit_m4_50_min).
+     - medium
+     - Not fixed, because ebufn_2 has no Liberty of Ixlo's own yet. The case stands on signoff/pending under ebufn_2, to be settled when its timing tables are written.
+     - ``plan:drivers:ebufn_2`` on signoff/pending.
+   * - N3
+     - A driver or corner given twice made two workers write the same direct run folder at once and doubled every row.
+     - medium
+     - The command refuses a repeated ``--cells`` or ``--corners`` entry, and the analysis refuses a repeated driver and corner pair.
+     - ``tests/test_cli.py::test_repeated_cell_or_corner_is_refused`` and ``tests/test_analysis.py::test_a_repeated_driver_or_corner_is_refused``.
+   * - N4
+     - Under ``run``, which characterises again, raising the load of inv_2's heaviest route at ss_100C_1v60 (fit_m3_3000_w3 from 10 fF to 25 fF) moves the top of its load axis past 3.5 times max_capacitance, so every interior load point and every model row of inv_2 at that corner moves.
+     - low
+     - Not changed. The load axis must reach the heaviest route that a driver analyses, and snapping its top to a coarse grid would change every committed table. The guide states the rule. ``analyze`` alone keeps the tables as they are, and its direct nets keep their results.
+     - doc/guide.rst (Running Ixlo).
+   * - N5
+     - An input transition past the characterised input axis (``run --input-transitions 6``) was refused only inside the analysis, after extraction and characterisation had run.
+     - medium
+     - The command refuses a transition outside 0.005 ns to 5 ns before any step runs. The analysis checks it again against each driver's own table.
+     - ``tests/test_cli.py::test_transition_past_the_characterised_axis_stops_run_before_extraction`` and ``tests/test_domain.py::test_input_transition_past_the_table_is_refused``.
+   * - N6
+     - The count of direct runs under way came from the pool's futures, which mark queued calls as running, so two workers could report four runs under way.
+     - low
+     - The workers count themselves in a shared counter.
+     - ``tests/test_analysis.py::test_direct_runs_under_way_never_exceed_the_workers``.
+   * - N7
+     - A quoted key (``"drivers" = ["nokit"]``) and a duplicate route name were reported on the table's header line, not on the key's own line.
+     - low
+     - Quoted keys are found, and a duplicate name is reported on the line of its ``name`` key, with the line of the first one.
+     - ``tests/test_routes.py::test_quoted_key_error_names_its_line`` and ``test_duplicate_name_in_one_file_is_refused``.
+
+The reviewer found no fault in the direct run's cache key (the window is in the deck text, and the model header and kit files are hashed through the includes), in the window rule (a 15 ns window against 16 ns gave identical measures on asym_m2_2000_min, and a window cut to 4 ns raised the unsettled-node error as it should), or in the wire delay that OpenSTA computes to the output port (0.395 ns on fit_m2_3000_min against the ladder's Elmore delay of 0.414 ns).

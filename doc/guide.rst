@@ -30,7 +30,7 @@ The parts run from -40 C to 125 C, but the kit ships no corner above 100 C. A re
 Running Ixlo
 ------------
 
-``make run`` runs every step on the default design. Each step reads and writes files under build/, so you can rerun one step alone with ``python3 -m ixlo.cli STEP``.
+``make run`` runs every step on the default design. It first installs the package and its dependencies (numpy, scipy, pandas, matplotlib and pytest) with pip into the Python that runs make, once for each Python, so you can run it from a fresh clone in an empty virtual environment. ``make test`` installs in the same way. Each step reads and writes files under build/, so you can rerun one step alone with ``python3 -m ixlo.cli STEP`` (or ``ixlo STEP`` once installed).
 
 .. list-table::
    :header-rows: 1
@@ -42,30 +42,60 @@ Running Ixlo
      - the kit's GDS
      - build/extract/sky130_fd_sc_hd__CELL.spice
    * - ``characterize``
-     - extracted netlists, kit models and Liberty headers
-     - build/char/CELL/CORNER.json (timing tables)
-   * - ``python3 -m ixlo.cells.stages``
-     - extracted netlists and kit models
-     - the stage tables in build/char/CELL/CORNER.json
+     - extracted netlists, kit models and Liberty headers, and the route file for each driver's load axis
+     - build/char/CELL/CORNER.json (stage and timing tables)
    * - ``nets``
-     - nets/default.toml
+     - the route file
      - build/nets/CORNER/routes.spef and routes.v
    * - ``analyze``
-     - routes, characterisation results
+     - the route file, build/char, reports/domain/limits.toml
      - build/report/results.csv
    * - ``report``
-     - results.csv
+     - build/report/results.csv
      - build/report/report.md
    * - ``run``
-     - all of the above, and the Liberty of the run in build/lib/
+     - the route file, then what each step above reads
+     - what each step above writes, and the Liberty of the run in build/lib/ixlo_CORNER.lib
+
+Every step takes the same options.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Option
+     - Meaning
+     - Default
+   * - ``--cells CELL ...``
+     - drivers to extract, characterise, write and analyse. An unknown name is refused with the list of known drivers
+     - inv_2 buf_8
+   * - ``--corners CORNER ...``
+     - corners
+     - ss_n40C_1v60 ss_100C_1v60
+   * - ``--routes FILE``
+     - route file, or a quoted glob of route files. Characterisation sizes each driver's load axis from the heaviest of these routes that the driver analyses, and ``nets`` and ``analyze`` read the same routes
+     - nets/default.toml
+   * - ``--jobs N``
+     - worker processes for characterisation and analysis; 0 takes every core
+     - 0 (``make run`` passes the core count)
+   * - ``--input-transitions NS ...``
+     - input transitions in ns at which every route is analysed
+     - the route file's ``[analysis]`` value, else 0.06 0.4
+   * - ``--debug``
+     - print the traceback of an error
      -
+
+``run`` reads and checks the route file before Magic starts, so a fault in a route stops the run at once. Every error is printed as one line that names the file, the line of the offending key and what was expected, and the command exits with status 1.
+
+``analyze`` runs the model for each driver and corner on its own worker, then gives every net that leaves the model's domain a direct ngspice run of its own on the next free worker. It prints a line as each job ends, with the nets done of the total and the direct runs under way. Each direct run holds one net, so its cached result depends on that net alone. When you change one route, only that route runs again, and every other row stays exactly as it was.
+
+Note that ``run`` characterises again before it analyses. Where the heaviest route of a driver lies past 3.5 times the driver's max_capacitance, it sets the top of that driver's load axis, so a change to that route's load moves every interior load point of the axis and with it every model row of the driver. ``analyze`` alone keeps the tables as they are.
 
 ``make lib`` characterises every driver at both corners and rewrites lib/ixlo_CORNER.lib, which is committed. Rerun it whenever the characteriser, a deck template or a grid changes. ``make domain`` measures the model's domain on the fit routes and rewrites reports/domain/, which is committed too. Rerun it whenever the model, the stage tables or the fit routes change. ``make test`` builds the CI sample, runs the unit tests and then ``signoff run signoff/ixlo.toml``.
 
 Routes
 ------
 
-Routes are described in nets/default.toml, one ``[[route]]`` table each.
+Routes are described in nets/default.toml, one ``[[route]]`` table each. An optional ``[analysis]`` table sets ``input_transitions_ns``, the list of input transitions in ns at which every route is analysed. Each must lie within every analysed driver's input axis. ``--input-transitions`` overrides it, and files read through one glob must agree on it.
 
 .. list-table::
    :header-rows: 1
@@ -85,7 +115,7 @@ Routes are described in nets/default.toml, one ``[[route]]`` table each.
    * - ``load_ff``
      - the far-end sink load in fF
    * - ``drivers``
-     - optional list of the drivers that analyse the route (default: all). A driver's load axis reaches the heaviest route that it analyses
+     - optional list of the drivers that analyse the route (default: all). A driver's load axis reaches the heaviest route that it analyses. A name that is not a known driver is refused, and so is a driver that the run does not analyse, so that no route drops out of the results unseen
 
 Wire resistance is the sheet resistance of the Magic tech file's ngspice() style, scaled to the corner's temperature with the kit's tc1 and tc2 for that metal. The ground capacitance per um is the area capacitance times the width plus twice the fringe capacitance. The SPEF that Ixlo writes carries the scaled resistance, so decks and OpenSTA never scale it again.
 
@@ -101,8 +131,8 @@ Outputs
      - the drivers' Liberty at one corner, committed
    * - build/lib/ixlo_CORNER.lib
      - the Liberty of the latest characterisation run
-   * - build/nets/CORNER/routes.spef
-     - every route's ladder, read by OpenSTA with routes.v
+   * - build/nets/CORNER/routes.spef, routes.v
+     - one net per route and analysed driver (``ROUTE__CELL``), driven by its own instance of that driver (``d_ROUTE__CELL``) and ending at an output port (``far_ROUTE__CELL``). The SPEF holds the whole ladder with its far-end load, so the net's total capacitance in OpenSTA is the ladder's
    * - build/report/results.csv, report.md
      - Ceff, driver and far-end delay and slew for every route, driver, input transition and edge
 

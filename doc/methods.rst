@@ -305,7 +305,7 @@ buf_8's own error is largest on a light net with the slowest input (fit_m4_50_mi
 Method domain
 -------------
 
-The model is used for a net only where two measured limits hold for every input transition and edge of the net. The ratio of the pi resistance R to the driver resistance must not exceed the ratio limit. The driver resistance is the slope of the table's delay against load, taken as a secant over 10% either side of Ceff, so that the ratio does not jump where Ceff crosses a grid line. The net's total capacitance must not exceed the load limit, a multiple of the driver's max_capacitance. A net outside either is simulated directly in ngspice, with the extracted driver on Ixlo's own ladder, and the report names the reason. A net heavier than the table's load axis goes direct with no Ceff.
+The model is used for a net only where two measured limits hold for every input transition and edge of the net. The ratio of the pi resistance R to the driver resistance must not exceed the ratio limit. The driver resistance is the slope of the table's delay against load, taken as a secant over 10% either side of Ceff, so that the ratio does not jump where Ceff crosses a grid line. The net's total capacitance must not exceed the load limit, a multiple of the driver's max_capacitance. A net outside either is simulated directly in ngspice, with the extracted driver on Ixlo's own ladder, and the report names the reason. A net heavier than the table's load axis goes direct with no Ceff. Each direct net runs in a deck of its own, with a window sized from that net's own model results (or, for a net past the load axis, from an upper bound of its settling time) and rounded up to whole nanoseconds. Its cached result therefore depends on that net, the driver, the corner and the input transitions alone, so a change to one route runs that route again and leaves every other row exactly as it was. The earlier build ran every direct net of a driver and corner in one batch, which loads the models once but ties every net's result to the others' through the shared window and deck. The tests of this rule run three short nets forced direct and change one load (tests/test_domain.py).
 
 ``make domain`` measures both limits on the fit routes, which the accuracy benches do not use (``python3 benches/domain.py CELL --corner CORNER`` for each driver and corner, then ``python3 benches/domain.py --collect``). Each case is compared with ngspice on the reference ladders. The ratio limit is the largest ratio below which every case keeps all four figures within 4% (one point inside the 5% bound). The load limit is measured the same way over the cases within the ratio limit. Where no fit case fails, each limit is the largest value of the fit set and is a lower bound. The fit set holds two minimum met2 routes more resistive than any route of the delay bench (3.5 mm with 5 fF and 3 mm with 40 fF) and, for buf_8 alone, two heavy routes that reach its max_capacitance. Longer routes of 4 mm and 5 mm lie past inv_2's load axis at ss_100C_1v60, where the anchor could not read the table. The outputs are committed under reports/domain/, and the limits that Ixlo reads are in reports/domain/limits.toml.
 

@@ -1,6 +1,7 @@
 """Method domain tests on the characterised tables."""
 
 from dataclasses import replace
+from pathlib import Path
 
 import pytest
 import scipy.optimize
@@ -12,6 +13,7 @@ from ixlo.delay.ceff import analyze
 from ixlo.kit import liberty_header
 from ixlo.nets.ladder import build_ladder
 from ixlo.nets.routes import load_routes
+from ixlo.spice import cache, runner
 
 COLD = corner("ss_n40C_1v60")
 
@@ -105,4 +107,48 @@ def test_net_past_the_table_goes_direct(monkeypatch):
         assert outcomes["inside", 0.06, edge].reason.startswith(domain.MAX_CAPACITANCE)
         assert outcomes["inside", 0.06, edge].ceff_pf is not None
     assert not any(key[0] == "heavy" for key in models)
-    assert calls and calls[0][0] == ["n0", "n1"] and calls[0][1] >= 2.0
+    assert [loads for loads, _ in calls] == [["n0"], ["n0"]] and all(window >= 2.0 for _, window in calls)
+
+
+def test_input_transition_past_the_table_is_refused():
+    print("an input transition just past the driver's input axis is refused before any net is analysed")
+    char, _, index, _ = setting()
+    last = char["arcs"][index]["index_1"][-1]
+    route = next(route for route in load_routes("nets/default.toml") if route.name == "fit_m2_50_min")
+    domain.check_transitions(char, index, (last,), "inv_2", COLD.name)
+    with pytest.raises(domain.DomainError, match="outside the input axis of inv_2"):
+        domain.model_outcomes("inv_2", COLD, [route], (0.06, last * 1.001))
+
+
+def test_one_changed_direct_net_runs_alone(tmp_path, monkeypatch):
+    print("three nets forced direct, each in its own deck; after one net's load changes, only that net runs again "
+          "and the other nets' rows are exactly as they were")
+    monkeypatch.setattr(cache, "cache_folder", lambda: tmp_path / "cache")
+    started = []
+    real_run = runner.subprocess.run
+
+    def counting_run(command, *args, **kwargs):
+        if command[:2] == ["ngspice", "-b"]:
+            started.append(Path(kwargs["cwd"]).name)
+        return real_run(command, *args, **kwargs)
+
+    monkeypatch.setattr(runner.subprocess, "run", counting_run)
+    names = ("fit_m2_50_min", "fit_m3_200_min", "fit_m4_50_min")
+    routes = [route for route in load_routes("nets/default.toml") if route.name in names]
+    assert len(routes) == 3
+    everything_direct = domain.Limit("inv_2", COLD.name, ratio=1e-9, load_per_max_capacitance=1e9, lower_bound=False)
+    before, _ = domain.analyze_routes("inv_2", COLD, routes, (0.06,), limit=everything_direct)
+    print(f"first analysis ran {started}")
+    assert len(started) == 3
+
+    started.clear()
+    changed = [replace(route, load_ff=route.load_ff + 5.0) if route.name == "fit_m3_200_min" else route for route in routes]
+    after, _ = domain.analyze_routes("inv_2", COLD, changed, (0.06,), limit=everything_direct)
+    print(f"second analysis ran {started}")
+    assert started == [domain.direct_run_name("inv_2", COLD, changed[1]) + "_net"]
+    for key, outcome in before.items():
+        assert outcome.path == "direct"
+        if key[0] == "fit_m3_200_min":
+            assert after[key].far_delay_ns > outcome.far_delay_ns
+        else:
+            assert after[key] == outcome

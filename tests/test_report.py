@@ -4,6 +4,7 @@ import csv
 
 import pytest
 
+from ixlo.corners import Corner
 from ixlo.report import summary
 
 FIELDS = ["corner", "extrapolated", "driver", "route", "set", "layer", "length_um", "load_ff", "input_ns", "output_edge",
@@ -55,9 +56,31 @@ def test_direct_net_past_the_table_has_blank_model_figures(tmp_path, monkeypatch
     assert "| r_direct | fit | 0.06 | rise | direct | max_capacitance |  |  |  |  | 100.0 | 50.0 | 120.0 | 60.0 |" in text
 
 
-def test_caution_is_stated(tmp_path):
-    text = summary.write_report(write(tmp_path, [row("model")]), tmp_path / "report.md").read_text()
-    assert "extrapolate the kit" in text
+def test_temperature_statement_for_the_shipped_corners(tmp_path):
+    print("a run at the two shipped corners says that nothing extrapolates and that 100 C to 125 C is not covered")
+    rows = [row("model"), dict(row("model"), corner="ss_100C_1v60")]
+    text = summary.write_report(write(tmp_path, rows), tmp_path / "report.md").read_text()
+    assert "hottest shipped corner is 100 C, while the parts run from -40 C to 125 C" in text
+    assert "ss_n40C_1v60 (-40 C), ss_100C_1v60 (100 C), all within the shipped corners" in text
+    assert "none extrapolates the kit. No result covers 100 C to 125 C." in text
+    assert "beyond the shipped corners" not in text
+
+
+def test_temperature_statement_names_corners_beyond_the_kit(monkeypatch):
+    print("corners just past 100 C and past 125 C are named as extrapolated, the second as outside the parts' range")
+    temps = {"ss_n40C_1v60": -40.0, "hot": 100.001, "hotter": 125.001, "cold": -40.001}
+    monkeypatch.setattr(summary, "corner_named", lambda name: Corner(name, "ss", 1.6, temps[name]))
+    text = summary.temperature_statement(["ss_n40C_1v60", "hot"])
+    assert "Results at hot (100.001 C) lie beyond the shipped corners" in text and "parts' range as well" not in text
+    text = summary.temperature_statement(["hotter", "cold"])
+    assert "Results at hotter (125.001 C), cold (-40.001 C) lie beyond the shipped corners" in text
+    assert "Results at hotter (125.001 C), cold (-40.001 C) lie outside the parts' range as well" in text
+    assert "none extrapolates" not in text
+
+
+def test_temperature_statement_refuses_an_unknown_corner():
+    with pytest.raises(ValueError, match="unknown corner 'nokit'"):
+        summary.temperature_statement(["nokit"])
 
 
 def test_missing_results_fail(tmp_path):

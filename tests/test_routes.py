@@ -6,7 +6,7 @@ import re
 import pytest
 
 from ixlo.kit import metal
-from ixlo.nets.routes import LAYERS, RouteError, load_routes, width
+from ixlo.nets.routes import LAYERS, RouteError, check_analysed, load_route_set, load_routes, width
 from ixlo.paths import ROOT
 
 FIRST = """\
@@ -158,8 +158,17 @@ def test_bad_names_are_refused(tmp_path):
 
 
 def test_duplicate_name_in_one_file_is_refused(tmp_path):
-    message = refused(write(tmp_path, name='"first"'), "duplicate name")
-    assert f"{tmp_path / 'routes.toml'}:1" in message
+    print("a duplicate name is reported on the line of its own name key, and the first on the line of its name")
+    path = write(tmp_path, name='"first"')
+    message = refused(path, "duplicate name")
+    assert f"{path}:10: route 'first': duplicate name, first defined at {path}:2" in message
+
+
+def test_quoted_key_error_names_its_line(tmp_path):
+    path = write(tmp_path)
+    path.write_text(path.read_text() + '"drivers" = ["nokit"]\n')
+    line = len(path.read_text().splitlines())
+    refused(path, f"{path}:{line}: route 'second': no driver 'nokit'")
 
 
 def test_duplicate_name_across_files_is_refused(tmp_path):
@@ -187,27 +196,113 @@ def test_unknown_top_level_key_is_refused(tmp_path):
     refused(path, "unknown top-level key 'corner'")
 
 
-def test_error_names_line_of_route(tmp_path):
+def test_error_names_line_of_bad_key(tmp_path):
+    print("a bad key's message gives the key's own line, not the table's header line")
     path = write(tmp_path, layer='"met1"')
-    header = FIRST.count("\n") + 2
-    assert path.read_text().splitlines()[header - 1] == "[[route]]"
+    lines = path.read_text().splitlines()
+    layer = lines.index('layer = "met1"') + 1
+    assert lines[layer - 4] == "[[route]]"
     message = refused(path)
-    assert f"{path}:{header}: route 'second'" in message
+    assert f"{path}:{layer}: route 'second'" in message
+
+
+def test_error_names_line_of_every_checked_key(tmp_path):
+    print("each checked key's error names its own line")
+    for key, value in (("name", '"2nd"'), ("set", '"fitted"'), ("width_um", "0"), ("length_um", "0"),
+                       ("load_ff", "-1"), ("drivers", "[]"), ("spacing_um", "0.3")):
+        path = write(tmp_path, **{key: value})
+        lines = path.read_text().splitlines()
+        line = lines.index(f"{key} = {value}") + 1
+        assert f"{path}:{line}:" in refused(path), key
+
+
+def test_missing_key_names_header_line(tmp_path):
+    path = write(tmp_path, load_ff=None)
+    header = FIRST.count("\n") + 2
+    assert f"{path}:{header}: route 'second': missing key 'load_ff'" in refused(path)
 
 
 # Drivers
 
 def test_drivers_are_read(tmp_path):
-    (first, second) = load_routes(write(tmp_path, drivers='["buf_4", "inv_8"]'))
+    (first, second) = load_routes(write(tmp_path, drivers='["buf_8", "nand3_1"]'))
     assert first.drivers is None
-    assert second.drivers == ("buf_4", "inv_8")
+    assert second.drivers == ("buf_8", "nand3_1")
+
+
+def test_unknown_driver_names_route_line_and_known_drivers(tmp_path):
+    print("a route naming a driver that does not exist fails on the line of its drivers key")
+    path = write(tmp_path, drivers='["inv_2", "nokit"]')
+    line = path.read_text().splitlines().index('drivers = ["inv_2", "nokit"]') + 1
+    message = refused(path, "no driver 'nokit'", "known drivers are", "inv_2", "ebufn_2")
+    assert f"{path}:{line}: route 'second'" in message
+
+
+def test_driver_outside_the_analysed_cells_is_refused(tmp_path):
+    print("a route naming a known driver that the run does not analyse fails rather than vanish")
+    path = write(tmp_path, drivers='["nand3_1"]')
+    routes = load_routes(path)
+    check_analysed(routes, ("nand3_1",))
+    with pytest.raises(RouteError) as caught:
+        check_analysed(routes, ("inv_2", "buf_8"))
+    line = path.read_text().splitlines().index('drivers = ["nand3_1"]') + 1
+    print(f"refused: {caught.value}")
+    assert f"{path}:{line}: route 'second': driver 'nand3_1' is not analysed" in str(caught.value)
 
 
 def test_bad_driver_lists_are_refused(tmp_path):
     refused(write(tmp_path, drivers="[]"), "drivers must be a non-empty list")
-    refused(write(tmp_path, drivers='"buf_4"'), "drivers must be a non-empty list")
-    refused(write(tmp_path, drivers='["buf_4", "buf_4"]'), "listed twice")
-    refused(write(tmp_path, drivers='["buf 4"]'), "not a cell name")
+    refused(write(tmp_path, drivers='"buf_8"'), "drivers must be a non-empty list")
+    refused(write(tmp_path, drivers='["buf_8", "buf_8"]'), "listed twice")
+    refused(write(tmp_path, drivers='["buf 8"]'), "not a cell name")
+
+
+# Input transitions
+
+def with_settings(tmp_path, text, file_name="routes.toml"):
+    path = write(tmp_path, file_name)
+    path.write_text(text + "\n" + path.read_text())
+    return path
+
+
+def test_input_transitions_are_read(tmp_path):
+    path = with_settings(tmp_path, "[analysis]\ninput_transitions_ns = [0.1, 0.8, 1.5]\n")
+    found = load_route_set(path)
+    print(f"input transitions {found.input_transitions_ns} set at {found.transitions_where}")
+    assert found.input_transitions_ns == (0.1, 0.8, 1.5)
+    assert f"{path}:2:" in found.transitions_where
+    assert len(found.routes) == 2
+
+
+def test_file_without_settings_sets_no_transitions(tmp_path):
+    assert load_route_set(write(tmp_path)).input_transitions_ns is None
+
+
+def test_default_file_sets_the_default_transitions():
+    assert load_route_set("nets/default.toml").input_transitions_ns == (0.06, 0.4)
+
+
+def test_bad_input_transitions_are_refused(tmp_path):
+    print("each bad input transition list names its line")
+    for value, words in (("[]", "non-empty list"), ("0.4", "non-empty list"), ("[0.06, 0]", "must be positive"),
+                         ("[-0.06]", "must be positive"), ("[0.06, 0.06]", "listed twice"),
+                         ('["0.06"]', "must be a number"), ("[nan]", "must be finite")):
+        path = with_settings(tmp_path, f"[analysis]\n# comment\ninput_transitions_ns = {value}\n")
+        refused(path, f"{path}:3:", *words.split(" or "))
+
+
+def test_unknown_analysis_key_is_refused(tmp_path):
+    path = with_settings(tmp_path, "[analysis]\ninput_transitions_ns = [0.06]\ncorner = 'x'\n")
+    refused(path, f"{path}:3:", "unknown key 'corner'")
+
+
+def test_files_that_disagree_on_transitions_are_refused(tmp_path):
+    with_settings(tmp_path, "[analysis]\ninput_transitions_ns = [0.06, 0.4]\n", "a.toml")
+    path = with_settings(tmp_path, "[analysis]\ninput_transitions_ns = [0.06, 0.5]\n", "b.toml")
+    path.write_text(path.read_text().replace('"first"', '"third"').replace('"second"', '"fourth"'))
+    with pytest.raises(RouteError, match="differ from") as caught:
+        load_route_set(tmp_path / "*.toml")
+    assert "a.toml:2" in str(caught.value) and "b.toml:2" in str(caught.value)
 
 
 # Files

@@ -2,7 +2,7 @@
 
 import pytest
 
-from ixlo.tables import check_keys, read_tables
+from ixlo.tables import check_keys, key_lines, read_tables, top_level_lines
 
 
 class Refused(ValueError):
@@ -43,3 +43,16 @@ def test_keys_checked():
         check_keys({"name": "a"}, ("name", "layer"), (), "here", Refused)
     with pytest.raises(Refused, match="here: unknown key 'colour'"):
         check_keys({"name": "a", "colour": "red"}, ("name",), (), "here", Refused)
+
+
+def test_key_lines_per_table():
+    print("each [[route]] table's keys are found on their own lines; other tables end it")
+    text = ('[analysis]\nname = "x"\n\n[[route]]\nname = "a"\ndrivers = [\n  "inv_2",\n]\nload_ff = 1\n'
+            '[[path]]\nname = "p"\n[[route]]\n  name = "b"\n')
+    assert key_lines(text, "route") == [(4, {"name": 5, "drivers": 6, "load_ff": 9}), (12, {"name": 13})]
+    assert top_level_lines(text, "analysis") == {None: 1, "name": 2}
+
+
+def test_quoted_keys_are_found():
+    text = '[[route]]\n"name" = "a"\n\'drivers\' = ["nokit"]\n'
+    assert key_lines(text, "route") == [(1, {"name": 2, "drivers": 3})]

@@ -27,6 +27,7 @@ MAX_CAPACITANCE_MARGIN = 3.5
 # Refinement limits
 RELATIVE_LIMIT = 0.025
 ABSOLUTE_LIMIT = 0.001
+DEFAULT_ROUTES = "nets/default.toml"
 
 # Maximum capacitance search
 SEARCH_LOADS = (0.01, 0.05)
@@ -698,8 +699,8 @@ def json_document(driver, bench, arcs, max_capacitance):
 
 # Command line
 
-def largest_net_capacitance(corner_name, cell):
-    """The largest total net capacitance (pF) over the routes of the route sets that the cell drives."""
+def largest_net_capacitance(corner_name, cell, routes_path=DEFAULT_ROUTES):
+    """The largest total net capacitance (pF) over the routes of the route file (or glob) that the cell drives."""
     try:
         from ixlo.nets.ladder import total_capacitance
         from ixlo.nets.routes import load_routes
@@ -707,9 +708,9 @@ def largest_net_capacitance(corner_name, cell):
         raise CharacterisationError(
             f"cannot read the route sets ({error}); give --net-capacitance in pF"
         ) from None
-    routes = [route for route in load_routes(str(ROOT / "nets" / "*.toml")) if not route.drivers or cell in route.drivers]
+    routes = [route for route in load_routes(routes_path) if not route.drivers or cell in route.drivers]
     if not routes:
-        raise CharacterisationError(f"nets/*.toml holds no route for {cell}; give --net-capacitance in pF")
+        raise CharacterisationError(f"{routes_path} holds no route for {cell}; give --net-capacitance in pF")
     return max(total_capacitance(route, corner_named(corner_name)) for route in routes) * 1e12
 
 
@@ -723,8 +724,10 @@ def main(argv=None):
     parser.add_argument("--cells", nargs="+", required=True)
     parser.add_argument("--corners", nargs="+", required=True)
     parser.add_argument("--jobs", type=int, default=os.cpu_count())
+    parser.add_argument("--routes", default=DEFAULT_ROUTES,
+                        help=f"route file, or quoted glob, whose heaviest net sets the load axis (default: {DEFAULT_ROUTES})")
     parser.add_argument("--net-capacitance", type=float, default=None,
-                        help="largest total net capacitance in pF (default: from nets/*.toml)")
+                        help="largest total net capacitance in pF (default: from the route file)")
     arguments = parser.parse_args(argv)
 
     for name in arguments.cells:
@@ -735,7 +738,7 @@ def main(argv=None):
         for cell in arguments.cells:
             net = arguments.net_capacitance
             if net is None:
-                net = largest_net_capacitance(corner_name, driver_named(cell).name)
+                net = largest_net_capacitance(corner_name, driver_named(cell).name, arguments.routes)
             jobs.append(Job(cell, corner_name, net))
 
     log(f"{len(jobs)} jobs on {max(1, min(arguments.jobs, len(jobs)))} workers")

@@ -1,5 +1,6 @@
 """Direct ngspice runs of a driver on its loads."""
 
+import os
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -29,7 +30,13 @@ def own_setup(cell, corner, name):
     """Ixlo's own models and the extracted netlist of the driver."""
     header = BUILD / "runs" / f"{name}.header.spice"
     header.parent.mkdir(parents=True, exist_ok=True)
-    header.write_text("\n".join(spice.model_lines(corner)) + "\n")
+    text = "\n".join(spice.model_lines(corner)) + "\n"
+
+    # Replace the header whole, because workers that run nets of the same driver and corner share it
+    if not header.is_file() or header.read_text() != text:
+        partial = header.with_name(f"{header.name}.{os.getpid()}")
+        partial.write_text(text)
+        os.replace(partial, header)
     return Setup(corner, header, driver(cell).netlist, name)
 
 

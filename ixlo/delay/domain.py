@@ -129,14 +129,32 @@ def window_ns(far_times):
     return max(2.0, float(math.ceil(6.0 * max(far_times))))
 
 
-def analyze_routes(cell, corner, routes, slews_ns, limit=None, char=None, stages=None, use_cache=True, anchor=ANCHOR):
-    """Outcomes for every route, input transition and output edge; nets outside the domain run in ngspice.
+def check_transitions(char, index, slews_ns, cell, corner_name):
+    """Refuse an input transition outside the driver's characterised input axis."""
+    axis = char["arcs"][index]["index_1"]
+    for slew in slews_ns:
+        if not axis[0] <= slew <= axis[-1]:
+            raise DomainError(f"input transition {slew:g} ns lies outside the input axis of {cell} at {corner_name} "
+                              f"({axis[0]:g} to {axis[-1]:g} ns)")
 
-    limit defaults to the measured one of the driver and corner; UNLIMITED keeps every net on the model.
-    """
+
+@dataclass
+class Leaving:
+    """A net that leaves the domain, with the model's far-end delay plus slew of each case (or the settling estimate of
+    a net too heavy for the table), which sizes its direct run's window."""
+
+    route: object
+    ladder: object
+    far_times: list
+
+
+def model_outcomes(cell, corner, routes, slews_ns, limit=None, char=None, stages=None, anchor=ANCHOR):
+    """Model outcomes for every route, input transition and output edge, the model results, and the nets that leave
+    the domain; limit defaults to the measured one of the driver and corner, and UNLIMITED keeps every net."""
     char = char or load_char(cell, corner.name)
     arc = driver(cell).arcs[0]
     index = find_arc(char, arc.related_pin, arc.pin)
+    check_transitions(char, index, slews_ns, cell, corner.name)
     stages = stages or csm.load_arc(cell, corner, arc.related_pin, arc.pin)
     header = liberty_header(corner.name)
     limit = limit or limit_for(cell, corner.name)
@@ -155,7 +173,7 @@ def analyze_routes(cell, corner, routes, slews_ns, limit=None, char=None, stages
                 for edge in ("rise", "fall"):
                     outcomes[route.name, slew, edge] = Outcome(route.name, slew, edge, "model", MAX_CAPACITANCE, None,
                                                                None, None, None, None, None, None, None)
-            leaving.append((route, ladder))
+            leaving.append(Leaving(route, ladder, [settling_estimate(ladder, char, index, max(slews_ns))]))
             continue
 
         cases = {}
@@ -176,25 +194,45 @@ def analyze_routes(cell, corner, routes, slews_ns, limit=None, char=None, stages
                 route.name, slew, edge, "model", reason, result.ratio, result.ceff_pf, result.table_delay_ns,
                 result.table_slew_ns, result.driver_delay_ns, result.driver_slew_ns, far_delay, far_slew)
         if reason and cases:
-            leaving.append((route, ladder))
+            leaving.append(Leaving(route, ladder, [sum(result.far_end["far"]) for result in cases.values()]))
+    return outcomes, models, leaving
 
-    # Direct runs of the driver on Ixlo's own ladder outside the domain
-    if leaving:
-        setup = direct.own_setup(cell, corner, f"direct_{cell}_{corner.name}")
-        loads = {f"n{k}": ((lambda group, ladder=ladder, k=k: direct.ladder_cards(ladder, f"n{k}g{group}")),
-                           f"n{k}g{{group}}_in", f"n{k}g{{group}}_out") for k, (_, ladder) in enumerate(leaving)}
-        window = window_ns([sum(models[key].far_end["far"]) for route, _ in leaving for key in models if key[0] == route.name]
-                           + [settling_estimate(ladder, char, index, max(slews_ns)) for route, ladder in leaving
-                              if not any(key[0] == route.name for key in models)])
-        measured = direct.run(cell, setup, loads, slews_ns, window, "nets", use_cache=use_cache)
-        for k, (route, _) in enumerate(leaving):
-            for group, slew in enumerate(slews_ns):
-                for edge in ("rise", "fall"):
-                    outcome = outcomes[route.name, slew, edge]
-                    if not outcome.converged:
-                        continue
-                    found = measured[f"n{k}", group, edge]
-                    outcome.path = "direct"
-                    outcome.driver_delay_ns, outcome.driver_slew_ns = found["d_drv"], found["s_drv"]
-                    outcome.far_delay_ns, outcome.far_slew_ns = found["d_far"], found["s_far"]
+
+def direct_run_name(cell, corner, route):
+    return f"direct_{cell}_{corner.name}_{route.name}"
+
+
+def direct_net(cell, corner, net, slews_ns, use_cache=True):
+    """One direct ngspice run of the driver on one net's own ladder: {(input transition, output edge): figures}.
+
+    The deck holds that net alone, with a window sized from that net alone, so that its cached result depends on
+    nothing but the net, the driver, the corner and the input transitions.
+    """
+    setup = direct.own_setup(cell, corner, f"direct_{cell}_{corner.name}")
+    setup.name = direct_run_name(cell, corner, net.route)
+    loads = {"n0": ((lambda group: direct.ladder_cards(net.ladder, f"n0g{group}")), "n0g{group}_in", "n0g{group}_out")}
+    measured = direct.run(cell, setup, loads, slews_ns, window_ns(net.far_times), "net", use_cache=use_cache)
+    return {(slew, edge): measured["n0", group, edge] for group, slew in enumerate(slews_ns) for edge in ("rise", "fall")}
+
+
+def apply_direct(outcomes, route, found):
+    """Put a direct run's figures on the net's outcomes; a case whose Ceff did not converge stays as it is."""
+    for (slew, edge), figures in found.items():
+        outcome = outcomes[route.name, slew, edge]
+        if not outcome.converged:
+            continue
+        outcome.path = "direct"
+        outcome.driver_delay_ns, outcome.driver_slew_ns = figures["d_drv"], figures["s_drv"]
+        outcome.far_delay_ns, outcome.far_slew_ns = figures["d_far"], figures["s_far"]
+
+
+def analyze_routes(cell, corner, routes, slews_ns, limit=None, char=None, stages=None, use_cache=True, anchor=ANCHOR):
+    """Outcomes for every route, input transition and output edge; nets outside the domain run in ngspice, one deck
+    each.
+
+    limit defaults to the measured one of the driver and corner; UNLIMITED keeps every net on the model.
+    """
+    outcomes, models, leaving = model_outcomes(cell, corner, routes, slews_ns, limit, char, stages, anchor)
+    for net in leaving:
+        apply_direct(outcomes, net.route, direct_net(cell, corner, net, slews_ns, use_cache=use_cache))
     return outcomes, models

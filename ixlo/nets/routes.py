@@ -3,17 +3,21 @@
 import glob
 import math
 import re
+import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
+from ixlo.cells.drivers import DRIVERS
 from ixlo.kit import metal
 from ixlo.paths import ROOT
-from ixlo.tables import check_keys, read_tables
+from ixlo.tables import key_lines, read_tables, top_level_lines
 
 SETS = ("fit", "unseen", "asymmetric", "resistive")
 LAYERS = ("met2", "met3", "met4")
 REQUIRED = ("name", "set", "layer", "width_um", "length_um", "load_ff")
 OPTIONAL = ("drivers",)
+SETTINGS = "analysis"
+SETTING_KEYS = ("input_transitions_ns",)
 NAME_PATTERN = re.compile(r"[A-Za-z_][A-Za-z0-9_]*\Z")
 MIN_WIDTH = "min"
 
@@ -37,10 +41,24 @@ class Route:
     drivers: tuple[str, ...] | None
     source: str
     line: int
+    lines: tuple = ()
 
     @property
     def where(self):
         return f"{self.source}:{self.line}: route {self.name!r}"
+
+    def where_key(self, key):
+        """File, line of the key (or of the table where the key is not written on a line of its own) and route."""
+        return f"{self.source}:{dict(self.lines).get(key, self.line)}: route {self.name!r}"
+
+
+@dataclass(frozen=True)
+class RouteSet:
+    """The routes of one or more files, and the input transitions that the files set (None where none does)."""
+
+    routes: list
+    input_transitions_ns: tuple | None
+    transitions_where: str | None
 
 
 def width(route):
@@ -52,17 +70,56 @@ def width(route):
 
 def load_routes(path_or_glob):
     """Every route in a file, or in the files a glob matches, in file order."""
+    return load_route_set(path_or_glob).routes
+
+
+def load_route_set(path_or_glob):
+    """The routes of a file, or of the files a glob matches, with the input transitions they set."""
     files = _files(path_or_glob)
 
     routes = []
     first_seen = {}
+    transitions, transitions_where = None, None
     for path in files:
-        for route in _read_file(path):
+        found, settings, where = _read_file(path)
+
+        # Take the input transitions of the first file that sets them; a second file must agree
+        if settings is not None:
+            if transitions is not None and settings != transitions:
+                raise RouteError(f"{where}: input_transitions_ns {list(settings)} differ from "
+                                 f"{list(transitions)} set at {transitions_where}")
+            transitions, transitions_where = settings, where
+
+        for route in found:
             if route.name in first_seen:
-                raise RouteError(f"{route.where}: duplicate name, first defined at {first_seen[route.name]}")
-            first_seen[route.name] = f"{route.source}:{route.line}"
+                raise RouteError(f"{route.where_key('name')}: duplicate name, first defined at {first_seen[route.name]}")
+            first_seen[route.name] = route.where_key("name").rpartition(": route")[0]
             routes.append(route)
-    return routes
+    return RouteSet(routes, transitions, transitions_where)
+
+
+def check_input_transitions(values, where):
+    """A tuple of input transitions in ns, checked: a non-empty list of distinct positive finite numbers."""
+    if not isinstance(values, (list, tuple)) or not values:
+        raise RouteError(f"{where}: input_transitions_ns must be a non-empty list of numbers in ns")
+    checked = []
+    for value in values:
+        number = _number(value, "input_transitions_ns", where)
+        if number <= 0:
+            raise RouteError(f"{where}: input_transitions_ns must be positive, got {number:g}")
+        if number in checked:
+            raise RouteError(f"{where}: input transition {number:g} ns is listed twice")
+        checked.append(number)
+    return tuple(checked)
+
+
+def check_analysed(routes, cells):
+    """Refuse a route that names a driver outside the analysed cells, so that none of its rows is dropped unseen."""
+    for route in routes:
+        for name in route.drivers or ():
+            if name not in cells:
+                raise RouteError(f"{route.where_key('drivers')}: driver {name!r} is not analysed in this run "
+                                 f"(cells {', '.join(cells)}); add it to --cells or drop it from the route")
 
 
 def _files(path_or_glob):
@@ -84,71 +141,106 @@ def _files(path_or_glob):
 
 
 def _read_file(path):
-    text, tables = read_tables(path, "route", RouteError)
+    """The routes of one file, its input transitions or None, and where they are set."""
+    text, tables = read_tables(path, "route", RouteError, extra=(SETTINGS,))
 
-    # Find the line of each [[route]] header
-    lines = [number for number, line in enumerate(text.splitlines(), 1)
-             if re.match(r"\s*\[\[\s*route\s*\]\]", line)]
+    # Find the line of each [[route]] header and of each key
+    lines = key_lines(text, "route")
     if len(lines) != len(tables):
         raise RouteError(f"{path}: found {len(tables)} route tables but {len(lines)} [[route]] header lines; "
                          "write each route as its own [[route]] table")
+    routes = [_route(table, path, line, keys) for table, (line, keys) in zip(tables, lines)]
 
-    return [_route(table, path, line) for table, line in zip(tables, lines)]
+    # Read the analysis settings
+    settings = tomllib.loads(text).get(SETTINGS)
+    if settings is None:
+        return routes, None, None
+    places = top_level_lines(text, SETTINGS)
+    where = f"{path}:{places.get(None, 1)}: [{SETTINGS}]"
+    if not isinstance(settings, dict):
+        raise RouteError(f"{where}: must be a table")
+    for key in settings:
+        if key not in SETTING_KEYS:
+            raise RouteError(f"{path}:{places.get(key, places.get(None, 1))}: [{SETTINGS}]: unknown key {key!r}; "
+                             f"expected {', '.join(SETTING_KEYS)}")
+    if "input_transitions_ns" not in settings:
+        return routes, None, None
+    where = f"{path}:{places.get('input_transitions_ns', places.get(None, 1))}: [{SETTINGS}]"
+    return routes, check_input_transitions(settings["input_transitions_ns"], where), where
 
 
-def _route(table, path, line):
+def _route(table, path, line, keys):
     label = table.get("name")
     where = f"{path}:{line}: route {label!r}" if isinstance(label, str) else f"{path}:{line}: route"
-    return route_from_table(table, where, path, line)
+
+    def key_where(key):
+        at = keys.get(key, line)
+        return f"{path}:{at}: route {label!r}" if isinstance(label, str) else f"{path}:{at}: route"
+
+    route = route_from_table(table, where, path, line, key_where=key_where)
+    return Route(**{**route.__dict__, "lines": tuple(sorted(keys.items()))})
 
 
-def route_from_table(table, where, source="", line=0, set_name=None):
-    """A checked Route from one TOML table; with set_name the table carries no set and no drivers."""
+def route_from_table(table, where, source="", line=0, set_name=None, key_where=None):
+    """A checked Route from one TOML table; with set_name the table carries no set and no drivers.
+
+    key_where(key) gives the place of a key for an error message; by default every error names where.
+    """
     required = REQUIRED if set_name is None else tuple(key for key in REQUIRED if key != "set")
     optional = OPTIONAL if set_name is None else ()
+    at = key_where or (lambda key: where)
 
-    check_keys(table, required, optional, where, RouteError)
+    # Check the keys
+    for key in required:
+        if key not in table:
+            raise RouteError(f"{where}: missing key {key!r}")
+    for key in table:
+        if key not in (*required, *optional):
+            raise RouteError(f"{at(key)}: unknown key {key!r}")
 
     # Check the name, set and layer
     name = table["name"]
     if not isinstance(name, str) or not NAME_PATTERN.match(name):
-        raise RouteError(f"{where}: name must be letters, digits and underscores, not starting with a digit")
+        raise RouteError(f"{at('name')}: name must be letters, digits and underscores, not starting with a digit")
     if set_name is None and table["set"] not in SETS:
-        raise RouteError(f"{where}: unknown set {table['set']!r}; expected one of {', '.join(SETS)}")
+        raise RouteError(f"{at('set')}: unknown set {table['set']!r}; expected one of {', '.join(SETS)}")
     layer = table["layer"]
     if layer not in LAYERS:
-        raise RouteError(f"{where}: unknown layer {layer!r}; expected one of {', '.join(LAYERS)}")
+        raise RouteError(f"{at('layer')}: unknown layer {layer!r}; expected one of {', '.join(LAYERS)}")
 
     # Check the numbers
-    length = _number(table["length_um"], "length_um", where)
+    length = _number(table["length_um"], "length_um", at("length_um"))
     if length <= 0:
-        raise RouteError(f"{where}: length_um must be positive, got {length}")
-    load = _number(table["load_ff"], "load_ff", where)
+        raise RouteError(f"{at('length_um')}: length_um must be positive, got {length}")
+    load = _number(table["load_ff"], "load_ff", at("load_ff"))
     if load < 0:
-        raise RouteError(f"{where}: load_ff must not be negative, got {load}")
+        raise RouteError(f"{at('load_ff')}: load_ff must not be negative, got {load}")
 
     # Check the width against the kit
     drawn = table["width_um"]
     if drawn != MIN_WIDTH:
         if isinstance(drawn, str):
-            raise RouteError(f"{where}: width_um must be a number or \"min\", got {drawn!r}")
-        drawn = _number(drawn, "width_um", where)
+            raise RouteError(f"{at('width_um')}: width_um must be a number or \"min\", got {drawn!r}")
+        drawn = _number(drawn, "width_um", at("width_um"))
         if drawn <= 0:
-            raise RouteError(f"{where}: width_um must be positive, got {drawn}")
+            raise RouteError(f"{at('width_um')}: width_um must be positive, got {drawn}")
         least = metal(layer).min_width
         if round(drawn, WIDTH_DIGITS) < round(least, WIDTH_DIGITS):
-            raise RouteError(f"{where}: width_um {drawn} is below the {layer} minimum width {least} um")
+            raise RouteError(f"{at('width_um')}: width_um {drawn} is below the {layer} minimum width {least} um")
 
     # Check the drivers
     drivers = table.get("drivers")
     if drivers is not None:
         if not isinstance(drivers, list) or not drivers:
-            raise RouteError(f"{where}: drivers must be a non-empty list of cell names")
+            raise RouteError(f"{at('drivers')}: drivers must be a non-empty list of cell names")
         for driver in drivers:
             if not isinstance(driver, str) or not NAME_PATTERN.match(driver):
-                raise RouteError(f"{where}: driver {driver!r} is not a cell name")
+                raise RouteError(f"{at('drivers')}: driver {driver!r} is not a cell name")
         if len(set(drivers)) != len(drivers):
-            raise RouteError(f"{where}: a driver is listed twice")
+            raise RouteError(f"{at('drivers')}: a driver is listed twice")
+        for driver in drivers:
+            if driver not in DRIVERS:
+                raise RouteError(f"{at('drivers')}: no driver {driver!r}; known drivers are {', '.join(DRIVERS)}")
         drivers = tuple(drivers)
 
     return Route(name=name, set=table["set"] if set_name is None else set_name, layer=layer, width_um=drawn,

@@ -1,0 +1,137 @@
+"""Route analysis over workers."""
+
+import multiprocessing
+import os
+from concurrent.futures import FIRST_COMPLETED, ProcessPoolExecutor, wait
+from dataclasses import dataclass
+
+from ixlo.corners import corner as corner_named
+
+FIELDS = ("corner", "extrapolated", "driver", "route", "set", "layer", "length_um", "load_ff", "input_ns", "output_edge",
+          "path", "reason", "ratio", "ceff_pf", "table_delay_ns", "table_slew_ns", "driver_delay_ns", "driver_slew_ns",
+          "far_delay_ns", "far_slew_ns")
+
+
+@dataclass(frozen=True)
+class ModelJob:
+    cell: str
+    corner: str
+    routes: tuple
+    slews_ns: tuple
+
+
+@dataclass(frozen=True)
+class DirectJob:
+    cell: str
+    corner: str
+    net: object
+    slews_ns: tuple
+
+
+def routes_of(cell, routes):
+    """The routes that a driver analyses, in file order."""
+    return tuple(route for route in routes if not route.drivers or cell in route.drivers)
+
+
+# Count of direct runs under way, shared with the workers; a queued call already counts as running in the pool's own
+# view, so the workers count themselves
+under_way = None
+
+
+def _share(counter):
+    global under_way
+    under_way = counter
+
+
+def run_model(job):
+    from ixlo.delay.domain import model_outcomes
+
+    outcomes, _, leaving = model_outcomes(job.cell, corner_named(job.corner), job.routes, job.slews_ns)
+    return outcomes, leaving
+
+
+def run_direct(job):
+    from ixlo.delay.domain import direct_net
+
+    with under_way.get_lock():
+        under_way.value += 1
+    try:
+        return direct_net(job.cell, corner_named(job.corner), job.net, job.slews_ns)
+    finally:
+        with under_way.get_lock():
+            under_way.value -= 1
+
+
+def analyze_all(routes, cells, corners, slews_ns, jobs=0, log=print):
+    """Result rows of every driver, corner, route, input transition and output edge, in corner, driver and file order.
+
+    The model runs of each driver and corner go to one worker; every net that leaves the domain then gets a direct
+    run of its own on the next free worker. Progress is logged as each job ends.
+    """
+    from ixlo.delay.domain import apply_direct
+
+    workers = jobs or os.cpu_count() or 1
+    pairs = [(cell, name) for name in corners for cell in cells]
+    if len(set(pairs)) != len(pairs):
+        raise ValueError("analyze: a driver or a corner is given twice")
+    model_jobs = [ModelJob(cell, name, routes_of(cell, routes), tuple(slews_ns)) for cell, name in pairs]
+    total = sum(len(job.routes) for job in model_jobs)
+    outcomes = {}
+    nets_done, direct_done, direct_total = 0, 0, 0
+
+    counter = multiprocessing.Value("i", 0)
+    pool = ProcessPoolExecutor(max_workers=max(1, workers), initializer=_share, initargs=(counter,))
+    try:
+        pending = {pool.submit(run_model, job): job for job in model_jobs}
+        log(f"analyze: {total} nets of {len(cells)} drivers at {len(corners)} corners on {workers} workers")
+        while pending:
+            finished, _ = wait(pending, return_when=FIRST_COMPLETED)
+            for future in finished:
+                job = pending.pop(future)
+                result = future.result()
+
+                # Queue a direct run for each net that leaves the domain
+                if isinstance(job, ModelJob):
+                    found, leaving = result
+                    outcomes[job.cell, job.corner] = found
+                    nets_done += len(job.routes) - len(leaving)
+                    direct_total += len(leaving)
+                    for net in leaving:
+                        pending[pool.submit(run_direct, DirectJob(job.cell, job.corner, net, job.slews_ns))] = \
+                            DirectJob(job.cell, job.corner, net, job.slews_ns)
+                    log(f"analyze: {job.cell} at {job.corner} on the model, {len(leaving)} of {len(job.routes)} nets "
+                        "go direct")
+                else:
+                    apply_direct(outcomes[job.cell, job.corner], job.net.route, result)
+                    nets_done += 1
+                    direct_done += 1
+            running = counter.value
+            log(f"analyze: {nets_done} of {total} nets done; direct runs {direct_done} of {direct_total} done, "
+                f"{running} under way")
+    except BaseException:
+        pool.shutdown(wait=False, cancel_futures=True)
+        raise
+    pool.shutdown()
+
+    return rows(routes, cells, corners, slews_ns, outcomes)
+
+
+def rows(routes, cells, corners, slews_ns, outcomes):
+    """One row per case in corner, driver, route, input transition and edge order."""
+    table = []
+    for name in corners:
+        corner = corner_named(name)
+        for cell in cells:
+            for route in routes_of(cell, routes):
+                for slew in slews_ns:
+                    for edge in ("rise", "fall"):
+                        outcome = outcomes[cell, name][route.name, slew, edge]
+                        table.append({
+                            "corner": name, "extrapolated": corner.extrapolated, "driver": cell, "route": route.name,
+                            "set": route.set, "layer": route.layer, "length_um": route.length_um,
+                            "load_ff": route.load_ff, "input_ns": slew, "output_edge": edge, "path": outcome.path,
+                            "reason": outcome.reason or "", "ratio": outcome.ratio, "ceff_pf": outcome.ceff_pf,
+                            "table_delay_ns": outcome.table_delay_ns, "table_slew_ns": outcome.table_slew_ns,
+                            "driver_delay_ns": outcome.driver_delay_ns, "driver_slew_ns": outcome.driver_slew_ns,
+                            "far_delay_ns": outcome.far_delay_ns, "far_slew_ns": outcome.far_slew_ns})
+    return table

@@ -1,0 +1,183 @@
+"""Command line tests."""
+
+import pytest
+
+from ixlo import analysis, cli
+
+ROUTE = """\
+[[route]]
+name = "short"
+set = "fit"
+layer = "met2"
+width_um = "min"
+length_um = 100
+load_ff = 10
+"""
+
+
+def forbid_steps(monkeypatch):
+    """Make every step fail loudly, so that a test shows which ran."""
+    def refuse(args):
+        raise AssertionError("a step ran although the arguments were refused")
+
+    for name in ("extract", "characterize", "nets", "analyze", "report"):
+        monkeypatch.setattr(cli, name, refuse)
+
+
+def one_error_line(capsys):
+    captured = capsys.readouterr()
+    lines = captured.err.strip().splitlines()
+    print(f"stderr: {captured.err.strip()}")
+    assert len(lines) == 1 and "Traceback" not in captured.err
+    return lines[0]
+
+
+def test_unknown_cell_names_the_known_drivers_before_magic(monkeypatch, capsys):
+    print("--cells nokit says that no such driver exists and lists the known drivers; Magic never runs")
+    forbid_steps(monkeypatch)
+    assert cli.main(["run", "--cells", "nokit"]) == 1
+    line = one_error_line(capsys)
+    assert "--cells: no driver 'nokit'; known drivers are inv_2, buf_8" in line
+    assert "magic" not in line.lower()
+
+
+def test_unknown_corner_is_refused(monkeypatch, capsys):
+    forbid_steps(monkeypatch)
+    assert cli.main(["extract", "--corners", "ss_125C_1v60"]) == 1
+    assert "--corners: no corner 'ss_125C_1v60'" in one_error_line(capsys)
+
+
+def test_negative_jobs_are_refused(monkeypatch, capsys):
+    forbid_steps(monkeypatch)
+    assert cli.main(["analyze", "--jobs", "-1"]) == 1
+    assert "--jobs must be 0" in one_error_line(capsys)
+
+
+def test_bad_route_file_fails_before_extraction(tmp_path, monkeypatch, capsys):
+    print("a route with a driver that does not exist stops `run` before extraction, naming the file and the key's line")
+    forbid_steps(monkeypatch)
+    path = tmp_path / "routes.toml"
+    path.write_text(ROUTE + 'drivers = ["nokit"]\n')
+    assert cli.main(["run", "--routes", str(path)]) == 1
+    line = one_error_line(capsys)
+    assert f"{path}:8: route 'short': no driver 'nokit'; known drivers are" in line
+
+
+def test_route_for_a_driver_not_analysed_fails(tmp_path, monkeypatch, capsys):
+    forbid_steps(monkeypatch)
+    path = tmp_path / "routes.toml"
+    path.write_text(ROUTE + 'drivers = ["nand3_1"]\n')
+    assert cli.main(["analyze", "--routes", str(path)]) == 1
+    assert f"{path}:8: route 'short': driver 'nand3_1' is not analysed in this run" in one_error_line(capsys)
+
+
+def test_missing_route_file_is_one_line(tmp_path, monkeypatch, capsys):
+    forbid_steps(monkeypatch)
+    assert cli.main(["nets", "--routes", str(tmp_path / "absent.toml")]) == 1
+    assert "absent.toml does not exist" in one_error_line(capsys)
+
+
+def test_debug_prints_the_traceback(tmp_path, monkeypatch):
+    forbid_steps(monkeypatch)
+    with pytest.raises(cli.CommandError, match="no driver .nokit."):
+        cli.main(["run", "--routes", str(tmp_path / "absent.toml"), "--cells", "nokit", "--debug"])
+
+
+def test_internal_error_is_named_as_such(monkeypatch, capsys):
+    def broken(args):
+        raise TypeError("unsupported operand")
+
+    monkeypatch.setattr(cli, "extract", broken)
+    assert cli.main(["extract"]) == 1
+    assert "ixlo extract: internal error (TypeError): unsupported operand (--debug prints the traceback)" == \
+        one_error_line(capsys)
+
+
+def test_multi_line_error_is_joined(monkeypatch, capsys):
+    def failing(args):
+        raise RuntimeError("OpenSTA read check failed:\n  Warning: one\n  Warning: two")
+
+    monkeypatch.setattr(cli, "extract", failing)
+    assert cli.main(["extract"]) == 1
+    assert "OpenSTA read check failed:; Warning: one; Warning: two" in one_error_line(capsys)
+
+
+# Input transitions
+
+def captured_transitions(monkeypatch, argv):
+    seen = {}
+
+    def fake_analyze_all(routes, cells, corners, slews, jobs=0, log=print):
+        seen.update(slews=tuple(slews), jobs=jobs, routes=[route.name for route in routes])
+        raise RuntimeError("stopped after the arguments were taken")
+
+    monkeypatch.setattr(analysis, "analyze_all", fake_analyze_all)
+    assert cli.main(argv) == 1
+    return seen
+
+
+def test_input_transitions_default_from_the_route_file(monkeypatch):
+    seen = captured_transitions(monkeypatch, ["analyze"])
+    assert seen["slews"] == (0.06, 0.4) and seen["jobs"] == 0
+
+
+def test_input_transitions_from_a_file_without_settings_take_the_default(tmp_path, monkeypatch):
+    path = tmp_path / "routes.toml"
+    path.write_text(ROUTE)
+    assert captured_transitions(monkeypatch, ["analyze", "--routes", str(path)])["slews"] == cli.DEFAULT_INPUT_TRANSITIONS_NS
+
+
+def test_input_transitions_from_the_route_file(tmp_path, monkeypatch):
+    path = tmp_path / "routes.toml"
+    path.write_text("[analysis]\ninput_transitions_ns = [0.1, 1.2]\n\n" + ROUTE)
+    assert captured_transitions(monkeypatch, ["analyze", "--routes", str(path)])["slews"] == (0.1, 1.2)
+
+
+def test_command_line_transitions_override_the_file(tmp_path, monkeypatch):
+    path = tmp_path / "routes.toml"
+    path.write_text("[analysis]\ninput_transitions_ns = [0.1, 1.2]\n\n" + ROUTE)
+    seen = captured_transitions(monkeypatch, ["analyze", "--routes", str(path), "--input-transitions", "0.2", "--jobs", "3"])
+    assert seen["slews"] == (0.2,) and seen["jobs"] == 3
+
+
+def test_bad_command_line_transition_is_refused(monkeypatch, capsys):
+    forbid_steps(monkeypatch)
+    assert cli.main(["analyze", "--input-transitions", "0.06", "0"]) == 1
+    assert "--input-transitions: input_transitions_ns must be positive" in one_error_line(capsys)
+
+
+# Help
+
+def test_every_option_has_help(capsys):
+    print("each step's --help explains --cells, --corners, --routes, --jobs and --input-transitions")
+    for step in ("extract", "characterize", "nets", "analyze", "report", "run"):
+        with pytest.raises(SystemExit):
+            cli.main([step, "--help"])
+        text = " ".join(capsys.readouterr().out.split())
+        for words in ("drivers to extract, characterise and analyse", "corners (default: ss_n40C_1v60 ss_100C_1v60)",
+                      "read by characterisation for its load axis and by nets and analyze",
+                      "worker processes", "input transitions in ns", "print the traceback"):
+            assert words in text, (step, words)
+
+
+def test_repeated_cell_or_corner_is_refused(monkeypatch, capsys):
+    forbid_steps(monkeypatch)
+    assert cli.main(["analyze", "--cells", "inv_2", "buf_8", "inv_2"]) == 1
+    assert "--cells: inv_2 given twice" in one_error_line(capsys)
+    assert cli.main(["analyze", "--corners", "ss_100C_1v60", "ss_100C_1v60"]) == 1
+    assert "--corners: ss_100C_1v60 given twice" in one_error_line(capsys)
+
+
+def test_transition_past_the_characterised_axis_stops_run_before_extraction(monkeypatch, capsys):
+    print("input transitions just past either end of the characterised axis stop `run` before Magic; the ends pass")
+    from ixlo.cells.characterize import SLEW_FIRST, SLEW_LAST
+    forbid_steps(monkeypatch)
+    for value in (SLEW_LAST * 1.0001, SLEW_FIRST * 0.9999):
+        assert cli.main(["run", "--input-transitions", "0.06", repr(value)]) == 1
+        assert "lies outside the characterised input axis" in one_error_line(capsys)
+
+
+def test_transitions_at_the_ends_of_the_axis_pass(monkeypatch):
+    from ixlo.cells.characterize import SLEW_FIRST, SLEW_LAST
+    seen = captured_transitions(monkeypatch, ["analyze", "--input-transitions", repr(SLEW_FIRST), repr(SLEW_LAST)])
+    assert seen["slews"] == (SLEW_FIRST, SLEW_LAST)

@@ -4,12 +4,14 @@ Ixlo judges long routes on sky130 blocks. It reduces each net to a pi model, fin
 
 ## Set-up and use
 
-You need the sky130A kit under `$PDK_ROOT`, ngspice, Magic, OpenSTA (`sta`), Yosys, Python 3.11 and the sign-off command `signoff`, which the project needs as its sign-off tool. Two commands do everything:
+You need the sky130A kit under `$PDK_ROOT`, ngspice, Magic, OpenSTA (`sta`), Yosys, GNU make, Python 3.11 with pip and the sign-off command `signoff`, which the project needs as its sign-off tool. Two commands do everything, from a fresh clone:
 
 | Command | What it does |
 |---|---|
-| `make run` | extracts the drivers, characterises them, analyses the routes in nets/default.toml at both corners and writes build/report/ |
-| `make test` | builds the CI sample (timing tables of inv_2 and buf_8, stage tables of all six drivers, characterised afresh), runs every unit test, then `signoff run signoff/ixlo.toml` |
+| `make run` | installs the package and its Python dependencies with pip, extracts the drivers, characterises them, analyses the routes in nets/default.toml at both corners and writes build/report/ |
+| `make test` | installs in the same way, builds the CI sample (timing tables of inv_2 and buf_8, stage tables of all six drivers, characterised afresh), runs every unit test, then `signoff run signoff/ixlo.toml` |
+
+Both install into the Python that make runs (`PYTHON=python3` by default), once for each Python, so an activated virtual environment gets its own install.
 
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed stands on signoff/pending, the list of what is not met or not built yet.
 
