@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CORNERS := ss_n40C_1v60 ss_100C_1v60
 SAMPLE := inv_2 buf_8
-DRIVERS := inv_2 buf_8
+DRIVERS := inv_2 buf_8 clkbuf_4 nand3_1 mux2i_2 ebufn_2
 STAGE_CELLS := buf_8 clkbuf_4 inv_2 nand3_1 mux2i_2 ebufn_2
 JOBS ?= $(shell env -u OMP_NUM_THREADS nproc)
 SAMPLE_JOBS = $(words $(SAMPLE) $(SAMPLE))
@@ -61,12 +61,13 @@ sample: extract
 	done
 	$(call STAMP,characterisation done)
 
-# Committed library of every driver
+# Committed library of every driver, and the CI sample's cells from the same run for the rebuilt check
 lib: install extract
 	$(PYTHON) -m ixlo.cells.stages --cells $(STAGE_CELLS) --corners $(CORNERS) --jobs $(JOBS)
 	$(PYTHON) -m ixlo.cells.characterize --cells $(DRIVERS) --corners $(CORNERS) --jobs $(JOBS)
 	for corner in $(CORNERS); do \
 	  $(PYTHON) -m ixlo.cells.liberty --corner $$corner --cells $(DRIVERS) --out lib/ixlo_$$corner.lib || exit 1; \
+	  $(PYTHON) -m ixlo.cells.liberty --corner $$corner --cells $(SAMPLE) --out lib/sample/ixlo_$$corner.lib || exit 1; \
 	done
 
 bench: install

@@ -262,3 +262,39 @@ The repairs changed the design in six places: the nets written for OpenSTA (one 
      - ``tests/test_routes.py::test_quoted_key_error_names_its_line`` and ``test_duplicate_name_in_one_file_is_refused``.
 
 The reviewer found no fault in the direct run's cache key (the window is in the deck text, and the model header and kit files are hashed through the includes), in the window rule (a 15 ns window against 16 ns gave identical measures on asym_m2_2000_min, and a window cut to 4 ns raised the unsettled-node error as it should), or in the wire delay that OpenSTA computes to the output port (0.395 ns on fit_m2_3000_min against the ladder's Elmore delay of 0.414 ns).
+
+Review of the four further drivers
+----------------------------------
+
+Characterising clkbuf_4, nand3_1, mux2i_2 and ebufn_2 changed the plan in four places. signoff's arcs check of the first build failed 12 of 265 items: mux2i_2's data arcs were characterised in one side state where the slower one is the other (up to 23% fast), and ebufn_2's enable tables, preset by ``.ic``, were 6% to 8% slow in delay against signoff's stimulus. The changed plan (each side state of an arc without ``when`` characterised and the slower one taken per entry, the enable run preceded by a disable and a pull, the disable and Z capacitance runs of the architecture, and the tristate bench) was given with the requirement to a reviewer who had no part in it, after it was coded and before it was committed. The reviewer ran the extracted ebufn_2 and mux2i_2 in ngspice, including signoff's own decks. The findings and their fixes follow.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Finding and failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - The enable delay depends on how long the output was disabled, because a node of the PMOS stack keeps discharging into Z. With the pull held 0.5 ns the rise delay of TE_B to Z at ss_100C_1v60, 5 ns and 0.5 fF was 620.6 ps, against 659.5 ps after 1.5 ns and 692.6 ps after 5 ns. On a deck that follows signoff's timeline the table was 5.3% fast in delay and 7.5% slow in transition there.
+     - high
+     - The pull is held at least 1.5 ns, which the reviewer found within about 1% of signoff's timeline at that point. The table still describes one history of the bus, and methods.rst says so.
+     - signoff's arcs check (297 of 297 items after the change, ``signoff run signoff/ixlo.toml --only liberty,logic,arcs,reference``, 2026-12-20).
+   * - D2
+     - ebufn_2 is weaker than the 10 kOhm pull of the disable run, so Z driven high holds 0.41 V and 0.57 V before the disable edge, below the output threshold, and cell_fall of the disable group is negative at slow ramps.
+     - medium
+     - Not fixed, because the pull is the design's. The disable tables follow its definition, and the case stands on signoff/pending.
+     - ``tests/test_tristate.py::test_disable_starts_from_a_logic_level`` (a listed miss, marked xfail) and ``plan:drivers:ebufn_2_disable_pull``.
+   * - D3
+     - The Z capacitance integrated the charge over a 0.5 ns ramp only, and missed the charge of inner nodes behind the cell's own resistance: 5.12 fF against a quasi-static 5.63 fF at ss_100C_1v60, 9% of the tristate bench's 10%.
+     - medium
+     - The charge is taken over the ramp and a 5 ns hold after it. The bench then agrees within 0.53% and 1.95%.
+     - ``benches/tristate.py`` (``z_capacitance_pct``).
+   * - D4
+     - The merged data arcs of mux2i_2 took their rise from A1 high and their fall from A1 low, up to 39% away from the state that the stage tables, the direct runs and the timed path run, so an anchored model of that state and the path bench saw a built-in error.
+     - high
+     - Each data arc is written once per side state with ``when``, as the S arcs are, so every table belongs to one state of the circuit.
+     - ``tests/test_select_arcs.py`` (OpenSTA takes the slower ``when``), ``tests/test_characterize.py::test_side_states_of_arcs_without_when`` and the paths_logic bench.
+
+The reviewer found the choice of the slower state uniform over every grid point of both data arcs, both edges and both corners, so the merged tables had no kink, and found the 1% preset check of the enable run met with 10.2 mV of its 16 mV.

@@ -90,7 +90,7 @@ Every step takes the same options.
 
 Note that ``run`` characterises again before it analyses. Where the heaviest route of a driver lies past 3.5 times the driver's max_capacitance, it sets the top of that driver's load axis, so a change to that route's load moves every interior load point of the axis and with it every model row of the driver. ``analyze`` alone keeps the tables as they are.
 
-``make lib`` characterises every driver at both corners and rewrites lib/ixlo_CORNER.lib, which is committed. Rerun it whenever the characteriser, a deck template or a grid changes. ``make domain`` measures the model's domain on the fit routes and rewrites reports/domain/, which is committed too. Rerun it whenever the model, the stage tables or the fit routes change. ``make test`` builds the CI sample, runs the unit tests and then ``signoff run signoff/ixlo.toml``.
+``make lib`` characterises all six drivers at both corners and rewrites lib/ixlo_CORNER.lib, which is committed, and lib/sample/ixlo_CORNER.lib, which holds inv_2 and buf_8 from the same run. CI characterises those two afresh and compares them with lib/sample. A driver whose timing tables were not characterised in the build at hand (the other four, in CI) is analysed on the tables of the committed Liberty, with its stage tables from the build. Rerun it whenever the characteriser, a deck template or a grid changes. ``make domain`` measures the model's domain on the fit routes and rewrites reports/domain/, which is committed too. Rerun it whenever the model, the stage tables or the fit routes change. ``make test`` builds the CI sample, runs the unit tests and then ``signoff run signoff/ixlo.toml``.
 
 Routes
 ------
@@ -128,11 +128,13 @@ Outputs
    * - File
      - Content
    * - lib/ixlo_CORNER.lib
-     - the drivers' Liberty at one corner, committed
+     - the Liberty of all six drivers at one corner, committed
+   * - lib/sample/ixlo_CORNER.lib
+     - inv_2 and buf_8 from the same run, committed, for CI's rebuilt check
    * - build/lib/ixlo_CORNER.lib
      - the Liberty of the latest characterisation run
    * - build/nets/CORNER/routes.spef, routes.v
-     - one net per route and analysed driver (``ROUTE__CELL``), driven by its own instance of that driver (``d_ROUTE__CELL``) and ending at an output port (``far_ROUTE__CELL``). The SPEF holds the whole ladder with its far-end load, so the net's total capacitance in OpenSTA is the ladder's
+     - one net per route and analysed driver (``ROUTE__CELL``), driven by its own instance of that driver (``ROUTE__CELL_drv``, input port ``ROUTE__CELL_in``, other inputs tied to the analysed arc's side levels) and ending at an output port (``ROUTE__CELL_far``). The SPEF holds the whole ladder with its far-end load, so the net's total capacitance in OpenSTA is the ladder's
    * - build/report/results.csv, report.md
      - Ceff, driver and far-end delay and slew for every route, driver, input transition and edge
 

@@ -15,7 +15,75 @@ Characterisation
 
 The transition axis runs from 5 ps to 5 ns. The load axis runs from 0.5 fF to the larger of 3.5 times the cell's max_capacitance and the largest total net capacitance of the routes that the cell analyses (289 fF for inv_2, fit_m3_3000_w3, and 663 fF for buf_8, fit_m3_1000_w3_l570). Both axes start with 8 geometric points. max_capacitance is the load at which the slowest output transition reaches the kit header's default_max_transition (1.5 ns). The grid then gains a point wherever a run at the midpoint of an interval differs from the bilinear value by more than the larger of 2.5% and 1 ps, until no interval misses or an axis holds 15 points. Each interval's midpoint is run at every point of the other axis, so a miss is charged to that interval alone.
 
+The four further drivers were characterised with ``python3 -m ixlo.cells.characterize --cells ebufn_2 mux2i_2 nand3_1 clkbuf_4 --corners ss_n40C_1v60 ss_100C_1v60 --jobs 8`` (2026-12-20). Every grid converged in two to four refinement rounds. Each row gives the grid of every arc in the order of the Liberty (nand3_1 A, B, C; mux2i_2 A0 and A1 in both states, then S in both states; ebufn_2 A, then the enable and disable groups).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Corner
+     - Grids (transition by load)
+     - max_capacitance (pF)
+   * - clkbuf_4
+     - ss_n40C_1v60
+     - 9 by 8
+     - 0.2511
+   * - clkbuf_4
+     - ss_100C_1v60
+     - 11 by 8
+     - 0.3281
+   * - nand3_1
+     - ss_n40C_1v60
+     - 12 by 8, 11 by 8, 11 by 8
+     - 0.0500
+   * - nand3_1
+     - ss_100C_1v60
+     - 12 by 8 (each)
+     - 0.0331
+   * - mux2i_2
+     - ss_n40C_1v60
+     - 12 by 8, 12 by 8, 12 by 8, 13 by 8, 9 by 8, 10 by 8
+     - 0.0322
+   * - mux2i_2
+     - ss_100C_1v60
+     - 12 by 8, 12 by 10, 12 by 8, 12 by 10, 9 by 8, 10 by 8
+     - 0.0255
+   * - ebufn_2
+     - ss_n40C_1v60
+     - 9 by 8, 8 by 8, 12 by 8
+     - 0.0558
+   * - ebufn_2
+     - ss_100C_1v60
+     - 11 by 8, 10 by 8, 15 by 14
+     - 0.0764
+
+The load axis of nand3_1, mux2i_2 and ebufn_2 ends at 289 fF, the heaviest route that they analyse (fit_m3_3000_w3), which is 3.8 to 11.4 times their max_capacitance, so every Ceff and total capacitance of the route sets lies on their tables. clkbuf_4's ends at 3.5 times its max_capacitance (879 fF and 1148 fF).
+
 Pin capacitance is the input charge over the swing during the input ramp. Leakage is the static supply current times VDD for each input state. Internal energy is the supply energy over the edge window, less leakage over the window and, where the output rises, the load's CV².
+
+An arc without ``when`` must give the delay of its slowest side state, so every side state that passes the input to the output is characterised on the same grid, and each table entry is taken from the state with the longer delay for that edge, with that state's transition and energy. mux2i_2's data arcs were first written that way. Their two side states differ by up to 41% in delay, and the slower state is A1 high for a rising Y and A1 low for a falling Y at every grid point of A0 to Y at both corners (A0 likewise for A1 to Y). A merged arc would take its rise from one state and its fall from the other, which no single state of the circuit shows and which a current-source model of one state cannot follow. Each data arc is therefore written once per side state with ``when`` (``!A1&!S`` and ``A1&!S`` for A0, ``!A0&S`` and ``A0&S`` for A1), as the S arcs are (``A0&!A1`` and ``!A0&A1``). A timer that does not know the other inputs takes the slower arc. None of the six drivers now has an arc that needs the merge.
+
+ebufn_2's three-state arcs need their own stimulus, because a disabled output only floats. Each of the four runs (enable and disable, A high and A low) times one output edge, and the Liberty writes one three_state_enable and one three_state_disable group of TE_B to Z, each with the rise edge from one run and the fall edge from the other.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Stimulus
+     - Measured
+   * - three_state_enable
+     - The run starts enabled with Z driven. A fast TE_B edge (50 ps) turns the driver off, a 1 kOhm conductance pulls Z to the opposite rail for at least 1.5 ns and is released, and TE_B moves back 100 ps later at the index transition. Z must lie within 1% of the opposite rail when the edge starts
+     - 50% to 50% delay, 20% to 80% transition and internal energy, as for a combinational arc
+   * - three_state_disable
+     - Z is pulled towards the opposite rail through 10 kOhm for the whole run, and TE_B rises at the index transition
+     - delay from TE_B's 50% crossing to Z leaving the level it held against the pull by 10% of the swing; the transitions are written as zero and there is no power table
+   * - Z capacitance
+     - TE_B high, A at each level, Z swept from rail to rail and back by a voltage source with 0.5 ns ramps
+     - the mean charge over the swing of the four ramps
+
+The enable run first presets Z with ``.ic``, as the design planned. signoff's arcs check reaches the same starting level through a disable and a pull, which leaves the cell's inner stack nodes as a real bus would, and it measured the ``.ic`` tables 6.0% to 7.9% slow in delay and 5.4% to 6.9% fast in transition at its check points of TE_B to Z rise (``signoff run signoff/ixlo.toml --only liberty,logic,arcs,reference``, 2026-12-20). The disable and pull sequence took its place. The delay then depends on how long Z was disabled, because a node of the PMOS stack keeps discharging into Z: at ss_100C_1v60, 5 ns and 0.5 fF the rise delay was 620.6 ps after a 0.5 ns pull, 659.5 ps after 1.5 ns and 692.6 ps after 5 ns (review row D1 of doc/design_review.rst). The 1.5 ns pull is the one that agrees with signoff's stimulus.
+
+ebufn_2 is weak against the 10 kOhm pull. Before the disable edge Z held only 0.41 V (ss_n40C_1v60) and 0.57 V (ss_100C_1v60) with A high, and 0.36 V and 0.46 V with A low, at the middle point of the disable tables (``python3 benches/tristate.py --corner CORNER``, 2026-12-20). The disable delay is taken from that held level. With a slow TE_B ramp the output leaves it before TE_B's own 50% crossing, so cell_fall of the disable group is negative at the slow end of the transition axis (down to -2.8 ns at 5 ns).
 
 The table below comes from ``make sample`` (``python3 -m ixlo.cells.characterize --cells inv_2 buf_8 --corners ss_n40C_1v60 ss_100C_1v60 --jobs 4``) with hrhc netlists.
 
@@ -168,6 +236,54 @@ The kit median is signoff's reference check: the median error of Ixlo's delay an
      - the same check on a configuration that differs only in its netlists and Liberty (hrhc extraction, characterised afresh)
 
 The hot median of the nominal style was above 9% and above the 10% bound, so the hrhc style was measured. It meets the bound at both corners and is the style Ixlo uses. The hot corner keeps only 0.11 points of margin. The largest contributions come from cell_rise of buf_8 and both delay tables of inv_2 at the hot corner.
+
+With all six drivers in the library the medians are 8.65% at ss_n40C_1v60 and 8.99% at ss_100C_1v60, over 3980 and 4604 entries that have a kit counterpart (``signoff run signoff/ixlo.toml --only liberty,logic,arcs,reference``, 2026-12-20, with the tables of ``make lib``'s characteriser). The medians of each cell below are taken from the same run's models/reference.CORNER.csv. The tables of ebufn_2's TE_B to Z enable arcs and of mux2i_2's ``when`` arcs are compared with the kit's arcs of the same pins.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - ss_n40C_1v60 entries
+     - ss_n40C_1v60 median
+     - ss_100C_1v60 entries
+     - ss_100C_1v60 median
+   * - inv_2
+     - 624
+     - 10.70%
+     - 784
+     - 11.60%
+   * - buf_8
+     - 288
+     - 6.47%
+     - 352
+     - 5.73%
+   * - clkbuf_4
+     - 224
+     - 3.44%
+     - 280
+     - 3.23%
+   * - nand3_1
+     - 868
+     - 9.22%
+     - 924
+     - 12.18%
+   * - mux2i_2
+     - 1736
+     - 9.19%
+     - 1884
+     - 8.40%
+   * - ebufn_2
+     - 240
+     - 7.11%
+     - 380
+     - 6.29%
+   * - all six
+     - 3980
+     - 8.65%
+     - 4604
+     - 8.99%
+
+The bound applies to the whole library at each corner. inv_2 and nand3_1 lie above 10% on their own at the hot corner.
 
 Reduction and delay
 -------------------

@@ -36,7 +36,7 @@ ROUTE_KEYS = ("name", "layer", "width_um", "length_um", "load_ff")
 
 # Transient
 RISE_START_NS = 1.0
-EDGE_SPACING_NS = 5.0
+EDGE_SPACING_NS = 10.0
 STEP_DIVISOR = 50.0
 SETTLE_FRACTION = 0.01
 
@@ -65,6 +65,7 @@ class Stage:
     input_pin: str
     output_pin: str
     route: Route
+    side_inputs: tuple = ()
 
 
 @dataclass(frozen=True)
@@ -170,13 +171,14 @@ def _stage(table, source, where):
         data = driver(cell)
     except ValueError as error:
         raise PathError(f"{where}: unknown cell: {error}") from None
-    if len(data.inputs) != 1 or len(data.outputs) != 1:
-        raise PathError(f"{where}: cell {cell} has {len(data.inputs)} inputs and {len(data.outputs)} outputs; "
-                        "a path stage needs one of each")
+    if len(data.outputs) != 1:
+        raise PathError(f"{where}: cell {cell} has {len(data.outputs)} outputs; a path stage needs one")
 
+    # Time the driver's first arc, with every other input held at that arc's side level
+    arc = data.arcs[0]
     route = _route(table["route"], source, f"{where} ({instance})", data.full_name)
-    return Stage(instance=instance, cell=data.full_name, input_pin=data.inputs[0], output_pin=data.outputs[0][0],
-                 route=route)
+    return Stage(instance=instance, cell=data.full_name, input_pin=arc.related_pin, output_pin=arc.pin, route=route,
+                 side_inputs=tuple(arc.side_inputs))
 
 
 def _route(table, source, where, cell):
@@ -255,8 +257,8 @@ def verilog_text(timed):
     lines.append("")
     node = timed.input
     for stage in timed.stages:
-        lines.append(f"  {stage.cell} {stage.instance} (.{stage.input_pin}({node}), "
-                     f".{stage.output_pin}({stage.route.name}));")
+        pins = [f".{stage.input_pin}({node})"] + [f".{pin}(1'b{level})" for pin, level in stage.side_inputs]
+        lines.append(f"  {stage.cell} {stage.instance} ({', '.join(pins)}, .{stage.output_pin}({stage.route.name}));")
         node = stage.route.name
     lines += ["", "endmodule", ""]
     return "\n".join(lines)
@@ -353,6 +355,7 @@ def stage_card(stage, netlist, input_node, output_node):
     nets = dict(SUPPLY_NODES)
     nets[stage.input_pin] = input_node
     nets[stage.output_pin] = output_node
+    nets |= {pin: "vpwr" if level else "0" for pin, level in stage.side_inputs}
     ports = spice.subckt_ports(netlist, stage.cell)
     missing = [port for port in ports if port not in nets]
     if missing:

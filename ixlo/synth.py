@@ -12,6 +12,7 @@ from ixlo.sta import run_logged
 
 SCRIPT = ROOT / "synth" / "map.tcl"
 CELLS_MAP = ROOT / "synth" / "cells_map.v"
+MUX_MAP = ROOT / "synth" / "mux_map.v"
 DESIGN = ROOT / "synth" / "chain.v"
 TOP = "chain"
 MARKER = "ixlo yosys map ok"
@@ -51,7 +52,8 @@ def map_design(lib, design=DESIGN, top=TOP, run_root=None):
     """Map a design onto a Liberty with Yosys; returns the count of each mapped cell by its Liberty name."""
     lib = Path(lib).resolve()
     design = Path(design).resolve()
-    for path, kind in ((lib, "Liberty"), (design, "Verilog"), (SCRIPT, "Yosys script"), (CELLS_MAP, "cell map")):
+    for path, kind in ((lib, "Liberty"), (design, "Verilog"), (SCRIPT, "Yosys script"), (CELLS_MAP, "cell map"),
+                       (MUX_MAP, "multiplexer map")):
         if not path.is_file():
             raise SynthError(f"{kind} file {path} not found")
     if shutil.which("yosys") is None:
@@ -65,7 +67,7 @@ def map_design(lib, design=DESIGN, top=TOP, run_root=None):
     stat_file = run_folder / "stat.json"
     environment = dict(os.environ)
     environment.update(
-        IXLO_LIBERTY=str(lib), IXLO_DESIGN=str(design), IXLO_TOP=top, IXLO_CELLS_MAP=str(CELLS_MAP),
+        IXLO_LIBERTY=str(lib), IXLO_DESIGN=str(design), IXLO_TOP=top, IXLO_CELLS_MAP=str(CELLS_MAP), IXLO_MUX_MAP=str(MUX_MAP),
         IXLO_STAT=str(stat_file), IXLO_NETLIST=str(run_folder / f"{top}.mapped.v"),
     )
 

@@ -23,3 +23,19 @@ module \$_BUF_ (
     );
 
 endmodule
+
+// The library's only NAND has three inputs, so a two-input NAND drives B and C from one net
+module \$_NAND_ (
+    input  wire A,
+    input  wire B,
+    output wire Y
+);
+
+    sky130_fd_sc_hd__nand3_1 _TECHMAP_REPLACE_ (
+        .A(A),
+        .B(B),
+        .C(B),
+        .Y(Y)
+    );
+
+endmodule

@@ -14,6 +14,7 @@ set liberty [ixlo_setting IXLO_LIBERTY]
 set design [ixlo_setting IXLO_DESIGN]
 set top [ixlo_setting IXLO_TOP]
 set cells_map [ixlo_setting IXLO_CELLS_MAP]
+set mux_map [ixlo_setting IXLO_MUX_MAP]
 set stat_file [ixlo_setting IXLO_STAT]
 set netlist [ixlo_setting IXLO_NETLIST]
 
@@ -22,10 +23,13 @@ read_liberty -lib $liberty
 read_verilog $design
 hierarchy -check -top $top
 
-# Map generic gates onto the library
-synth -flatten -top $top
-techmap -map $cells_map
+# Map multiplexers onto mux2i_2, the rest onto NAND and NOT gates, then every gate onto the library
+synth -flatten -top $top -noabc
+techmap -map $mux_map
+abc -g NAND
 opt_clean -purge
+techmap -map $cells_map
+opt -purge
 
 # Check the mapped netlist
 hierarchy -check -top $top

@@ -380,3 +380,180 @@ def test_inverter_deck_edges_and_ramp():
     assert float(pulse[8]) == pytest.approx(0.1e-9 / 0.6, rel=1e-8)
     instance = next(line for line in lines if line.startswith("Xdut")).split()
     assert instance[1:-1] == ["vdd", "0", "vdd", "0", "y", "a"]
+
+
+# Other arc kinds
+
+def test_non_unate_select_arcs_take_their_sense_from_the_side_state():
+    print("mux2i_2 S to Y: with A0 high and A1 low Y follows S; with A0 low and A1 high Y inverts S")
+    job = Job("mux2i_2", "ss_n40C_1v60", 0.1)
+    select = [arc for arc in driver("mux2i_2").arcs if arc.related_pin == "S"]
+    follows, inverts = (Bench(job, arc) for arc in select)
+    assert (follows.arc.when, follows.rises, follows.output_edge("rise")) == ("A0&!A1", True, "rise")
+    assert (inverts.arc.when, inverts.rises, inverts.output_edge("rise")) == ("!A0&A1", False, "fall")
+    assert follows.run_name("grid") != inverts.run_name("grid")
+    follows.estimate = Estimate([0.1], [0.05], [2.0])
+    lines = follows.deck([(0.1, 0.02)]).splitlines()
+    assert "Vin_a0 a0 0 dc 1.6" in lines and "Vin_a1 a1 0 dc 0" in lines
+    assert "meas tran p0_delay_rise trig v(s) val=0.8 rise=1 targ v(y) val=0.8 rise=1" in lines
+
+
+def three_state_benches():
+    job = Job("ebufn_2", "ss_n40C_1v60", 0.1)
+    benches = [characterize.bench_for(job, arc) for arc in driver("ebufn_2").arcs]
+    for bench in benches:
+        bench.estimate = Estimate([0.1], [0.05], [2.0])
+    return benches
+
+
+def test_three_state_benches_preset_pull_and_edges():
+    print("ebufn_2 TE_B to Z: every run starts enabled; an enable run turns Z off, pulls it to the far rail, releases "
+          "it and enables; a disable run pulls Z through 10 kOhm and raises TE_B")
+    driving, *three_state = three_state_benches()
+    assert not isinstance(driving, characterize.ThreeStateBench)
+    found = {(bench.arc.timing_type, bench.arc.when): bench for bench in three_state}
+    expected = {("three_state_enable", "A"): ("rise", "fall", "Bpull z 0 i=v(pull)*(v(z)-(0))"),
+                ("three_state_enable", "!A"): ("fall", "fall", "Bpull z 0 i=v(pull)*(v(z)-(1.6))"),
+                ("three_state_disable", "A"): ("fall", "rise", "Rpull z 0 10000"),
+                ("three_state_disable", "!A"): ("rise", "rise", "Rpull z vdd 10000")}
+    for key, (output_edge, input_edge, fixture) in expected.items():
+        bench = found[key]
+        assert (bench.edge, bench.input_edge) == (output_edge, input_edge), key
+        lines = bench.deck([(0.1, 0.02)]).splitlines()
+        assert fixture in lines and "Vin_te_b te_b 0 pwl(0 0 1 0)" in lines
+        pwl = [line for line in lines if line.startswith("alter @vin_te_b[pwl]")][-1].split()[4:-1]
+        levels = [float(value) for value in pwl[1::2]]
+        times = [float(value) for value in pwl[0::2]]
+        assert times == sorted(times)
+        if key[0] == "three_state_enable":
+            assert levels == [0, 0, 1.6, 1.6, 0, 0]
+            pull = next(line for line in lines if line.startswith("alter @vpull[pwl]")).split()[4:-1]
+            conductance = [float(value) for value in pull[1::2]]
+            pull_times = [float(value) for value in pull[0::2]]
+            assert conductance == [0, 0, 1e-3, 1e-3, 0, 0]
+            assert times[2] < pull_times[1] and pull_times[4] < times[3]
+        else:
+            assert levels == [0, 0, 1.6, 1.6]
+
+
+def test_enable_run_refuses_an_output_left_off_its_preset():
+    bench = next(bench for bench in three_state_benches()
+                 if bench.arc.timing_type == "three_state_enable" and bench.arc.when == "A")
+    bench.leakage = {when: 1.0 for when, _ in driver("ebufn_2").input_states()}
+    values = {"p0_preset": 0.0161, "p0_delay": 1e-10, "p0_transition": 1e-10, "p0_settled": 1.6, "p0_supply": -1e-14,
+              "p0_input": -1e-15}
+    with pytest.raises(CharacterisationError, match="not within 1% of 0 V, before the enable edge"):
+        bench.point_results([(0.1, 0.02)], values.__getitem__, "here")
+    values["p0_preset"] = 0.0159
+    assert bench.point_results([(0.1, 0.02)], values.__getitem__, "here")[(0.1, 0.02)].delay == {"rise": 0.1}
+
+
+WHEN_MUX = driver("mux2i_2")
+
+
+@pytest.fixture
+def plain_mux(monkeypatch):
+    """mux2i_2 with data arcs that carry no `when`, as a Liberty that merges their side states would have them."""
+    real = driver("mux2i_2")
+    arcs = (drivers.Arc("A0", "Y", "negative_unate", (("A1", 0), ("S", 0))),
+            drivers.Arc("A1", "Y", "negative_unate", (("A0", 0), ("S", 1)))) + real.arcs[4:]
+    plain = drivers.Driver(real.name, real.inputs, real.outputs, arcs)
+    monkeypatch.setitem(drivers.DRIVERS, "mux2i_2", plain)
+    return plain
+
+
+def test_side_states_of_arcs_without_when(plain_mux):
+    print("A0 to Y without `when` passes A0 with S low whatever A1 holds, so both A1 levels are characterised, its own "
+          "first; an arc with `when` keeps its state; ebufn_2 A to Z passes A only while TE_B is low")
+    mux, buffer = plain_mux, driver("ebufn_2")
+    assert characterize.side_states(mux, mux.arcs[0]) == [(("A1", 0), ("S", 0)), (("A1", 1), ("S", 0))]
+    assert characterize.side_states(mux, mux.arcs[2]) == [(("A0", 1), ("A1", 0))]
+    assert characterize.side_states(WHEN_MUX, WHEN_MUX.arcs[1]) == [(("A1", 1), ("S", 0))]
+    assert characterize.side_states(buffer, buffer.arcs[0]) == [(("TE_B", 0),)]
+    assert characterize.side_states(driver("nand3_1"), driver("nand3_1").arcs[1]) == [(("A", 1), ("C", 1))]
+
+
+def test_table_takes_the_slowest_side_state_at_each_point(plain_mux):
+    print("two side states whose slower one swaps between grid points, in both orders")
+    job = Job("mux2i_2", "ss_n40C_1v60", 0.1)
+    groups = characterize.arc_groups([bench for arc in plain_mux.arcs for bench in characterize.benches_for(job, arc)])
+    assert [len(group) for group in groups] == [2, 2, 1, 1]
+    grid = [(0.1, 0.01), (0.1, 0.02)]
+
+    def point(delay):
+        return PointResult({"rise": delay, "fall": 1.0}, {"rise": delay / 2, "fall": 0.5}, {"rise": 0.0, "fall": 0.0},
+                           {"rise": 0.002, "fall": 0.002})
+
+    first = {grid[0]: point(3.0), grid[1]: point(5.0)}
+    second = {grid[0]: point(4.0), grid[1]: point(2.0)}
+    groups[0][0].leakage = {when: 1.0 for when, _ in driver("mux2i_2").input_states()}
+    for results in ([first, second], [second, first]):
+        arcs = [characterize.ArcResult(group, [0.1], [0.01, 0.02], results[:len(group)], 1, True, {})
+                for group in groups]
+        document = characterize.json_document(plain_mux, groups[0][0], arcs, 0.03)
+        assert document["arcs"][0]["cell_rise"] == [[4.0, 5.0]]
+        assert document["arcs"][0]["rise_transition"] == [[2.0, 2.5]]
+
+
+def test_disable_run_times_a_tenth_of_the_swing_from_the_held_level():
+    bench = next(bench for bench in three_state_benches()
+                 if bench.arc.timing_type == "three_state_disable" and bench.arc.when == "A")
+    lines = bench.deck([(0.1, 0.02)]).splitlines()
+    assert "let p0_target = p0_level + -0.16" in lines
+    assert "meas tran p0_delay trig v(te_b) val=0.8 rise=1 targ v(z) val=$&p0_target fall=1" in lines
+    assert bench.tables == ("cell_fall",)
+
+
+def test_disable_level_just_past_the_pull_limit_fails():
+    print("a driven level 0.16 V from the pull's rail is refused; one just above it is kept")
+    bench = next(bench for bench in three_state_benches()
+                 if bench.arc.timing_type == "three_state_disable" and bench.arc.when == "A")
+    bench.leakage = {}
+    for level, accepted in ((0.1601, True), (0.16, False)):
+        values = {"p0_level": level, "p0_delay": 1e-11, "p0_input": -1e-15}
+        if accepted:
+            found = bench.point_results([(0.1, 0.02)], values.__getitem__, "here")
+            assert found[(0.1, 0.02)].delay == {"fall": pytest.approx(0.01)}
+        else:
+            with pytest.raises(CharacterisationError, match="within 10% of the swing"):
+                bench.point_results([(0.1, 0.02)], values.__getitem__, "here")
+
+
+def test_three_state_arcs_group_by_edge():
+    driving, *three_state = three_state_benches()
+    groups = characterize.arc_groups([driving, *three_state])
+    assert [len(group) for group in groups] == [1, 2, 2]
+    assert [group[0].arc.timing_type for group in groups] == ["combinational", "three_state_enable",
+                                                             "three_state_disable"]
+    with pytest.raises(CharacterisationError, match="needs one bench for each output edge"):
+        characterize.arc_groups([driving, three_state[0]])
+
+
+def test_json_merges_three_state_edges_and_keeps_select_whens():
+    print("the document holds one enable and one disable arc of ebufn_2, each edge from its own bench")
+    driving, *three_state = three_state_benches()
+    grid = [(0.1, 0.02)]
+
+    def point(bench, delay):
+        if isinstance(bench, characterize.ThreeStateBench):
+            transition = {bench.edge: delay / 2} if bench.enable else {}
+            energy = {bench.edge: delay / 3} if bench.enable else {}
+            return PointResult({bench.edge: delay}, transition, energy, {bench.input_edge: 0.004})
+        return PointResult({"rise": delay, "fall": delay}, {"rise": 1, "fall": 1}, {"rise": 1, "fall": 1},
+                           {"rise": 0.002, "fall": 0.002})
+
+    groups = characterize.arc_groups([driving, *three_state])
+    arcs = [characterize.ArcResult(group, [0.1], [0.02], [{grid[0]: point(bench, 1.0 + k + 10 * bench.arc.side_inputs[0][1])}
+                                                        for k, bench in enumerate(group)], 1, True, {})
+            for group in groups]
+    driving.leakage = {when: 1.0 for when, _ in driver("ebufn_2").input_states()}
+    document = characterize.json_document(driver("ebufn_2"), driving, arcs, 0.07, {"Z": 0.005})
+    enable, disable = document["arcs"][1:]
+    assert enable["timing_type"] == "three_state_enable" and enable["when"] is None
+    assert enable["cell_rise"] == [[11.0]] and enable["cell_fall"] == [[2.0]] and enable["rise_transition"] == [[5.5]]
+    assert disable["cell_fall"] == [[11.0]] and disable["cell_rise"] == [[2.0]]
+    assert "rise_transition" not in disable and "rise_power" not in disable
+    assert document["pins"]["Z"]["three_state"] == "(TE_B)" and document["pins"]["Z"]["capacitance"] == 0.005
+    assert document["pins"]["TE_B"]["rise_capacitance"] == 0.004 and document["pins"]["A"]["capacitance"] == 0.002
+    with pytest.raises(CharacterisationError, match="three-state output Z has no measured capacitance"):
+        characterize.json_document(driver("ebufn_2"), driving, arcs, 0.07)

@@ -58,8 +58,10 @@ EXPECTED_RISES = {
     ("nand3_1", "A", None, "combinational"): False,
     ("nand3_1", "B", None, "combinational"): False,
     ("nand3_1", "C", None, "combinational"): False,
-    ("mux2i_2", "A0", None, "combinational"): False,
-    ("mux2i_2", "A1", None, "combinational"): False,
+    ("mux2i_2", "A0", "!A1&!S", "combinational"): False,
+    ("mux2i_2", "A0", "A1&!S", "combinational"): False,
+    ("mux2i_2", "A1", "!A0&S", "combinational"): False,
+    ("mux2i_2", "A1", "A0&S", "combinational"): False,
     ("mux2i_2", "S", "A0&!A1", "combinational"): True,
     ("mux2i_2", "S", "!A0&A1", "combinational"): False,
     ("ebufn_2", "A", None, "combinational"): True,
@@ -110,4 +112,4 @@ def test_kept_methods():
     assert DRIVERS["buf_8"].arcs == (Arc("A", "X", "positive_unate"),)
     assert [when for when, _ in driver("nand3_1").input_states()][:2] == ["A&B&C", "A&B&!C"]
     with pytest.raises(ValueError, match="not unate"):
-        driver("mux2i_2").arcs[2].output_rises_with_input()
+        driver("mux2i_2").arcs[4].output_rises_with_input()

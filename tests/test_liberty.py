@@ -507,3 +507,18 @@ def test_header_voltage_map_without_well():
     header["voltage_map"] = {name: volts for name, volts in header["voltage_map"].items() if name != "VPB"}
     with pytest.raises(LibertyError, match="no voltage_map for VPB"):
         liberty_text(HOT, [header_record()], header)
+
+
+@pytest.mark.parametrize("corner_name", ["ss_n40C_1v60", "ss_100C_1v60"])
+def test_sample_library_holds_the_committed_cells_unchanged(corner_name):
+    print(f"lib/sample/ixlo_{corner_name}.lib holds inv_2 and buf_8 exactly as lib/ixlo_{corner_name}.lib does")
+    from ixlo.cells.liberty_reader import read_liberty
+    from ixlo.paths import ROOT
+
+    full = read_liberty(ROOT / "lib" / f"ixlo_{corner_name}.lib")
+    sample = read_liberty(ROOT / "lib" / "sample" / f"ixlo_{corner_name}.lib")
+    names = [group.arguments[0] for group in sample.find("cell")]
+    assert names == ["sky130_fd_sc_hd__inv_2", "sky130_fd_sc_hd__buf_8"]
+    for name in names:
+        assert sample.one("cell", name) == full.one("cell", name), name
+    assert len(full.find("cell")) == 6

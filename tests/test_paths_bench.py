@@ -55,7 +55,7 @@ def refused(error_type, call, *words):
 # Path file
 
 def test_design_file_loads():
-    (timed,) = paths_bench.load_paths()
+    timed, logic = paths_bench.load_paths()
     print(f"{timed.name}: {[(stage.instance, stage.cell, stage.route.layer) for stage in timed.stages]}")
     assert (timed.input, timed.output, timed.input_transition_ns) == ("in", "out", 0.1)
     assert [stage.cell for stage in timed.stages] == [INV, BUF]
@@ -64,6 +64,21 @@ def test_design_file_loads():
     assert timed.output_load_ff == 20
     assert timed.nets()[0][1:] == ("u1:Y", "u2:A")
     assert timed.nets()[1][1:] == ("u2:X", "out")
+    assert [(stage.input_pin, stage.side_inputs) for stage in logic.stages] == [
+        ("A", (("B", 1), ("C", 1))), ("A0", (("A1", 0), ("S", 0))), ("A", (("TE_B", 0),))]
+
+
+def test_side_inputs_are_tied_in_netlist_and_deck(tmp_path):
+    print("nand3_1, mux2i_2 and ebufn_2 stages: every other input tied to its side level in Verilog and in ngspice")
+    timed = paths_bench.choose(paths_bench.load_paths(), "nand_mux_ebuf")
+    verilog = paths_bench.verilog_text(timed)
+    assert "sky130_fd_sc_hd__nand3_1 u1 (.A(in), .B(1'b1), .C(1'b1), .Y(n1));" in verilog
+    assert "sky130_fd_sc_hd__mux2i_2 u2 (.A0(n1), .A1(1'b0), .S(1'b0), .Y(n2));" in verilog
+    assert "sky130_fd_sc_hd__ebufn_2 u3 (.A(n2), .TE_B(1'b0), .Z(out));" in verilog
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt sky130_fd_sc_hd__nand3_1 A B C Y VPWR VGND VPB VNB\n.ends\n")
+    card = paths_bench.stage_card(timed.stages[0], netlist, "in", "n1_in")
+    assert card == "Xu1 in vpwr vpwr n1_in vpwr 0 vpwr 0 sky130_fd_sc_hd__nand3_1"
 
 
 def test_small_file_loads(tmp_path):
@@ -115,7 +130,7 @@ def test_limits(tmp_path):
 
 
 def test_choose():
-    (timed,) = paths_bench.load_paths()
+    timed = paths_bench.choose(paths_bench.load_paths(), "inv_buf")
     assert paths_bench.choose([timed], None) is timed
     refused(PathError, lambda: paths_bench.choose([timed], "other"), "no path named")
     refused(PathError, lambda: paths_bench.choose([timed, timed], None), "--path")
@@ -183,7 +198,7 @@ def test_settle_limit():
 
 def test_delay_window():
     refused(BenchError, lambda: paths_bench.spice_delays(dict(SETTLED, delay_fall=-1e-12)), "window")
-    refused(BenchError, lambda: paths_bench.spice_delays(dict(SETTLED, delay_rise=5.01e-9)), "window")
+    refused(BenchError, lambda: paths_bench.spice_delays(dict(SETTLED, delay_rise=10.01e-9)), "window")
 
 
 def test_missing_measure_fails():
@@ -264,7 +279,7 @@ def liberty(tmp_path, lower_fall=20, second=True):
 
 
 def test_liberty_facts(tmp_path):
-    (timed,) = paths_bench.load_paths()
+    timed = paths_bench.choose(paths_bench.load_paths(), "inv_buf")
     levels = paths_bench.liberty_facts(liberty(tmp_path), corner("ss_n40C_1v60"), timed)
     print(levels)
     assert levels["input_threshold_pct"] == 0.5
@@ -272,7 +287,7 @@ def test_liberty_facts(tmp_path):
 
 
 def test_liberty_faults(tmp_path):
-    (timed,) = paths_bench.load_paths()
+    timed = paths_bench.choose(paths_bench.load_paths(), "inv_buf")
     cold = corner("ss_n40C_1v60")
     refused(BenchError, lambda: paths_bench.liberty_facts(liberty(tmp_path, lower_fall=10), cold, timed), "differ")
     refused(BenchError, lambda: paths_bench.liberty_facts(liberty(tmp_path, second=False), cold, timed), BUF)
@@ -291,14 +306,14 @@ def test_subcircuit_through_include(tmp_path):
     assert found == top
     refused(BenchError, lambda: paths_bench.subcircuit_file([top], BUF), BUF)
 
-    (timed,) = paths_bench.load_paths()
+    timed = paths_bench.choose(paths_bench.load_paths(), "inv_buf")
     card = paths_bench.stage_card(timed.stages[0], found, "in", "route_mid_in")
     print(card)
     assert card == f"Xu1 vpwr 0 vpwr 0 route_mid_in in {INV}"
 
 
 def test_deck(tmp_path):
-    (timed,) = paths_bench.load_paths()
+    timed = paths_bench.choose(paths_bench.load_paths(), "inv_buf")
     netlist = tmp_path / "cells.spice"
     netlist.write_text(f".subckt {INV} A Y VPWR VGND VPB VNB\n.ends\n.subckt {BUF} X A VGND VPWR VNB VPB\n.ends\n")
     header = tmp_path / "header.spice"
@@ -309,7 +324,7 @@ def test_deck(tmp_path):
     lines = deck.splitlines()
     print("\n".join(line for line in lines if not line.startswith(("R", "C"))))
     assert lines[0].startswith("* Ixlo timed path inv_buf")
-    assert "Vin in 0 PWL(0 0 1n 0 1.16666667n {vdd} 6n {vdd} 6.16666667n 0)" in lines
+    assert "Vin in 0 PWL(0 0 1n 0 1.16666667n {vdd} 11n {vdd} 11.1666667n 0)" in lines
     assert f"Xu1 in route_mid_in vpwr 0 vpwr 0 {INV}" in lines
     assert f"Xu2 route_out_in route_mid_out 0 vpwr 0 vpwr {BUF}" in lines
     assert any(line.startswith("Croute_out_load route_out_out 0 2e-14") for line in lines)
@@ -335,7 +350,7 @@ def test_setting_faults(tmp_path):
 # Whole path
 
 def test_whole_run_standalone(capsys):
-    status = paths_bench.main(["--corner", "ss_n40C_1v60"], environment={})
+    status = paths_bench.main(["--corner", "ss_n40C_1v60", "--path", "inv_buf"], environment={})
     output = capsys.readouterr()
     with capsys.disabled():
         print("\n" + output.out + output.err)

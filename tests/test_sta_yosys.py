@@ -10,6 +10,7 @@ from ixlo.sta import MARKER, StaError, output_problems, read_check
 from ixlo.synth import SynthError, liberty_cells, map_design
 
 CASES = Path(__file__).resolve().parent / "cases"
+ROOT = Path(__file__).resolve().parent.parent
 CELLS = ["inv_2", "buf_8", "ebufn_2"]
 HOT = "ss_100C_1v60"
 
@@ -181,7 +182,8 @@ def test_yosys_fails_on_missing_cell(tmp_path):
 def test_yosys_fails_on_unmapped_gate(libs, tmp_path):
     design = tmp_path / "gate.v"
     design.write_text("module gate (input a, input b, output y);\n    assign y = a & b;\nendmodule\n")
-    with pytest.raises(SynthError, match=r"not defined in .*\$_AND_"):
+    print("an AND gate maps onto nand3_1 and inv_2, and a library without nand3_1 fails the mapping")
+    with pytest.raises(SynthError, match=r"sky130_fd_sc_hd__nand3_1' referenced in module `\\gate' .* is not part of"):
         map_design(libs[HOT], design=design, top="gate", run_root=tmp_path)
 
 
@@ -198,3 +200,14 @@ def test_yosys_fails_on_missing_file(tmp_path):
 
 def test_liberty_cells(libs):
     assert liberty_cells(libs[HOT]) == {f"sky130_fd_sc_hd__{cell}" for cell in CELLS}
+
+
+@pytest.mark.parametrize("corner_name", sorted(CORNERS))
+def test_yosys_maps_the_four_bit_design_onto_each_committed_library(corner_name, tmp_path):
+    print(f"synth/alu4.v onto lib/ixlo_{corner_name}.lib: adder, XOR and comparator on nand3_1, mux2i_2 and inv_2, "
+          "outputs on ebufn_2 behind a clkbuf_4")
+    counts = map_design(ROOT / "lib" / f"ixlo_{corner_name}.lib", design=ROOT / "synth" / "alu4.v", top="alu4",
+                        run_root=tmp_path)
+    for cell in ("nand3_1", "mux2i_2", "inv_2"):
+        assert counts.get(f"sky130_fd_sc_hd__{cell}", 0) > 0, cell
+    assert counts["sky130_fd_sc_hd__ebufn_2"] == 4 and counts["sky130_fd_sc_hd__clkbuf_4"] == 1

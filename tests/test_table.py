@@ -195,3 +195,25 @@ def test_find_arc_missing_and_ambiguous():
     char["arcs"].append(copy.deepcopy(char["arcs"][0]))
     with pytest.raises(CharError, match="2 arcs A->X"):
         find_arc(char, "A", "X")
+
+
+def test_stage_only_file_takes_timing_from_the_committed_liberty(tmp_path):
+    print("a characterisation file with stage tables alone reads inv_2's pins and arcs from lib/ixlo_CORNER.lib")
+    from ixlo.cells.liberty_reader import read_liberty
+    from ixlo.paths import ROOT
+
+    corner_name = "ss_100C_1v60"
+    folder = tmp_path / "char" / "inv_2"
+    folder.mkdir(parents=True)
+    (folder / f"{corner_name}.json").write_text(json.dumps(
+        {"cell": "sky130_fd_sc_hd__inv_2", "corner": corner_name, "stages": {}}))
+    char = load_char("inv_2", corner_name, root=tmp_path)
+    timing = read_liberty(ROOT / "lib" / f"ixlo_{corner_name}.lib").one("cell", "sky130_fd_sc_hd__inv_2").one(
+        "pin", "Y").one("timing")
+    index_1, index_2, values = timing.one("cell_fall").table()
+    (arc,) = char["arcs"]
+    assert (arc["related_pin"], arc["pin"], arc["timing_sense"]) == ("A", "Y", "negative_unate")
+    assert arc["index_1"] == index_1 and arc["index_2"] == index_2 and arc["cell_fall"] == values
+    assert char["pins"]["Y"]["max_capacitance"] > 0 and "with the timing tables of" in char["path"]
+    with pytest.raises(CharError, match="nolib/ixlo_ss_100C_1v60.lib: .*cannot read the file"):
+        load_char("inv_2", corner_name, root=tmp_path, library_folder=tmp_path / "nolib")

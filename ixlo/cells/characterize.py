@@ -6,9 +6,10 @@ import hashlib
 import os
 import sys
 import time
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
+from itertools import product
 
-from ixlo.cells.drivers import POWER_PINS, driver as driver_named
+from ixlo.cells.drivers import POWER_PINS, driver as driver_named, evaluate
 from ixlo.cells.table import merge_char_file
 from ixlo.corners import corner as corner_named
 from ixlo.kit import KitError, cell_area, liberty_header
@@ -48,6 +49,20 @@ PROBE_SLOPE = 30.0
 
 TIMING_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 EDGES = ("rise", "fall")
+
+# Three-state stimulus: the pull that shows a disabled output leaving its level, and the share of the swing it must
+# move to count as released
+PULL_OHMS = 10e3
+DISABLE_FRACTION = 0.1
+
+# Enable stimulus: the driver is turned off by a fast edge and the output pulled to the opposite rail through a
+# temporary conductance, so that the cell's inner nodes hold what a disable left them, as on a shared bus
+OFF_EDGE_NS = 0.05
+PULL_GAP_NS = 0.1
+ENABLE_PULL_OHMS = 1e3
+PULL_CELL_PF = 0.01
+PULL_TIME_CONSTANTS = 8.0
+PULL_LEAST_NS = 1.5
 
 
 class CharacterisationError(RuntimeError):
@@ -222,8 +237,8 @@ def table_value(result, name):
     raise KeyError(name)
 
 
-def refinement_misses(results, index_1, index_2):
-    """Test every midpoint against the bilinear value of the grid.
+def refinement_misses(results, index_1, index_2, names=TIMING_TABLES):
+    """Test every midpoint against the bilinear value of the grid, for the named tables.
 
     A midpoint along one axis sits on a grid line of the other axis, where the
     bilinear value depends on that one axis alone, so each miss is charged to
@@ -231,9 +246,9 @@ def refinement_misses(results, index_1, index_2):
     """
     misses = {1: {}, 2: {}}
     worst = {}
-    tables = {name: table_of(results, index_1, index_2, name) for name in TIMING_TABLES}
+    tables = {name: table_of(results, index_1, index_2, name) for name in names}
     for x, y, axis, interval in midpoint_runs(index_1, index_2):
-        for name in TIMING_TABLES:
+        for name in names:
             simulated = table_value(results[(x, y)], name)
             interpolated = bilinear(index_1, index_2, tables[name], x, y)
             error, limit, missed = midpoint_error(simulated, interpolated)
@@ -313,6 +328,18 @@ class Bench:
             raise CharacterisationError(f"{self.netlist}: extracted netlist not found")
         self.ports = subckt_ports(self.netlist, self.driver.full_name)
         self.leakage = None
+        self.rises = self.driver.output_rises(self.arc)
+
+    @property
+    def tables(self):
+        """The timing tables that this bench measures."""
+        return TIMING_TABLES
+
+    def output_edge(self, input_edge):
+        return input_edge if self.rises else ("fall" if input_edge == "rise" else "rise")
+
+    def fixture(self):
+        return ""
 
     def input_source_lines(self):
         lines = []
@@ -357,14 +384,15 @@ class Bench:
         return {"ramp_rise": ramp_rise, "ramp_fall": ramp_fall, "first": first, "second": second,
                 "stop": stop, "step": step}
 
+    def nodes(self):
+        """The input source, input node and output node of the arc."""
+        return f"vin_{self.arc.related_pin.lower()}", self.arc.related_pin.lower(), self.arc.pin.lower()
+
     def point_steps(self, k, slew, load):
         edge_times = self.timing(slew, load)
         t = self.thresholds
         vdd = self.vdd
-        source = f"vin_{self.arc.related_pin.lower()}"
-        node_in = self.arc.related_pin.lower()
-        node_out = self.arc.pin.lower()
-        rises = self.arc.output_rises_with_input()
+        source, node_in, node_out = self.nodes()
         width = edge_times["second"] - edge_times["first"] - edge_times["ramp_rise"]
         steps = [
             f"alter cload {farads(load)}",
@@ -375,7 +403,7 @@ class Bench:
 
         # Delay and transition of each input edge
         for input_edge in EDGES:
-            output_edge = input_edge if rises else ("fall" if input_edge == "rise" else "rise")
+            output_edge = self.output_edge(input_edge)
             trigger = t.input_rise if input_edge == "rise" else t.input_fall
             target = t.output_rise if output_edge == "rise" else t.output_fall
             steps.append(
@@ -424,6 +452,7 @@ class Bench:
             inputs="\n".join(self.input_source_lines()),
             ports=ports,
             pin_node=self.arc.pin.lower(),
+            fixture=self.fixture(),
             steps="\n".join(steps),
         )
 
@@ -433,6 +462,10 @@ class Bench:
 
     def run_name(self, tag):
         arc = f"{self.arc.related_pin}{self.arc.pin}"
+        if self.arc.timing_type != "combinational":
+            arc += f"_{self.arc.timing_type}"
+        if self.arc.side_inputs:
+            arc += "_" + "".join(f"{pin}{level}" for pin, level in self.arc.side_inputs)
         return f"char_{self.driver.name}_{self.corner.name}_{arc}_{tag}"
 
     def simulate(self, points, tag):
@@ -456,8 +489,12 @@ class Bench:
             leakage[when] = value(f"leak{k}") * 1e9
         self.leakage = leakage
 
+        return self.point_results(points, value, folder)
+
+    def point_results(self, points, value, folder):
         results = {}
-        rises = self.arc.output_rises_with_input()
+        rises = self.rises
+        leakage = self.leakage
         for k, (slew, load) in enumerate(points):
             edge_times = self.timing(slew, load)
             windows = {"rise": edge_times["second"] - edge_times["first"],
@@ -474,7 +511,7 @@ class Bench:
             input_capacitance = {edge: abs(value(f"p{k}_input_{edge}")) / self.vdd * 1e12 for edge in EDGES}
             energy = {}
             for input_edge in EDGES:
-                output_edge = input_edge if rises else ("fall" if input_edge == "rise" else "rise")
+                output_edge = self.output_edge(input_edge)
                 supplied = -value(f"p{k}_supply_{input_edge}") * self.vdd * 1e12
                 before = leakage[self.state_when(0 if input_edge == "rise" else 1)]
                 after = leakage[self.state_when(1 if input_edge == "rise" else 0)]
@@ -490,6 +527,266 @@ class Bench:
             if state == levels:
                 return when
         raise CharacterisationError(f"{self.driver.full_name}: no input state {levels}")
+
+
+
+class ThreeStateBench(Bench):
+    """One edge of a three-state arc, with the data input held at the arc's level.
+
+    An enable run starts with the output driven, turns the driver off with a fast edge, pulls the output to the rail
+    opposite its driven level through a temporary conductance, releases it, and then times the enable edge at the
+    index transition with the usual 50% crossings. A disable run pulls the output towards the opposite rail through
+    PULL_OHMS and times its departure from the driven level by DISABLE_FRACTION of the swing; it has no transition
+    and no power.
+    """
+
+    def __init__(self, job, arc):
+        super().__init__(job, arc)
+        enable_function = dict(self.driver.three_state)[arc.pin]
+        side = dict(arc.side_inputs)
+        off = [level for level in (0, 1) if evaluate(enable_function, dict(side, **{arc.related_pin: level}))]
+        if len(off) != 1:
+            raise CharacterisationError(f"{self.label}: the enable pin does not switch the output off at one level")
+        self.off_level = off[0]
+        self.on_level = 1 - self.off_level
+        self.driven = evaluate(self.driver.functions()[arc.pin], dict(side, **{arc.related_pin: self.on_level}))
+        self.enable = arc.timing_type == "three_state_enable"
+        self.levels = []
+        self.start_level = self.on_level
+        measured_start = self.off_level if self.enable else self.on_level
+        self.input_edge = "rise" if measured_start == 0 else "fall"
+        if self.enable:
+            self.edge = "rise" if self.driven else "fall"
+        else:
+            self.edge = "fall" if self.driven else "rise"
+
+    @property
+    def tables(self):
+        if self.enable:
+            return (f"cell_{self.edge}", f"{self.edge}_transition")
+        return (f"cell_{self.edge}",)
+
+    def fixture(self):
+        node = self.arc.pin.lower()
+        opposite = 0.0 if self.driven else self.vdd
+        if self.enable:
+            return (f"Vpull pull 0 pwl(0 0 1 0)\n"
+                    f"Bpull {node} 0 i=v(pull)*(v({node})-({opposite:g}))")
+        return f"Rpull {node} {'0' if self.driven else 'vdd'} {PULL_OHMS:g}"
+
+    def input_source_lines(self):
+        lines = []
+        side = dict(self.arc.side_inputs)
+        for pin in self.driver.inputs:
+            level = self.start_level if pin == self.arc.related_pin else side[pin]
+            lines.append(f"Vin_{pin.lower()} {pin.lower()} 0 pwl(0 {level * self.vdd:g} 1 {level * self.vdd:g})")
+        return lines
+
+    def leakage_steps(self):
+        steps = []
+        for k, (_, levels) in enumerate(self.driver.input_states()):
+            steps += [f"alter @vin_{pin.lower()}[pwl] = [ 0 {level * self.vdd:g} 1 {level * self.vdd:g} ]"
+                      for pin, level in levels.items()]
+            steps += ["op", f"let leak{k} = -i(vvdd)*{self.vdd:g}", f"print leak{k}"]
+        side = dict(self.arc.side_inputs)
+        for pin in self.driver.inputs:
+            level = self.start_level if pin == self.arc.related_pin else side[pin]
+            steps.append(f"alter @vin_{pin.lower()}[pwl] = [ 0 {level * self.vdd:g} 1 {level * self.vdd:g} ]")
+        return steps
+
+    def timing(self, slew, load):
+        ramp = self.thresholds.ramp(slew, self.input_edge)
+        transition = self.estimate.transition(slew, load)
+        settle = SETTLE_FACTOR * transition
+        times = {"ramp": ramp, "step": transition / STEP_DIVISOR}
+        if self.enable:
+            # Turn the driver off, pull the output over, release it, then enable
+            times["off"] = EDGE_START
+            times["pull_on"] = EDGE_START + OFF_EDGE_NS + PULL_GAP_NS
+            times["pull_off"] = times["pull_on"] + max(PULL_TIME_CONSTANTS * ENABLE_PULL_OHMS * (load + PULL_CELL_PF)
+                                                       * 1e-3, PULL_LEAST_NS)
+            times["first"] = times["pull_off"] + PULL_GAP_NS
+        else:
+            settle = max(settle, PULL_OHMS * load * 1e-3)
+            times["first"] = EDGE_START
+        times["stop"] = times["first"] + ramp + settle + EDGE_MARGIN
+        return times
+
+    def point_steps(self, k, slew, load):
+        times = self.timing(slew, load)
+        t = self.thresholds
+        vdd = self.vdd
+        source, node_in, node_out = self.nodes()
+        on, off = self.on_level * vdd, self.off_level * vdd
+        late = 4 * times["stop"]
+        if self.enable:
+            points = [0, on, times["off"], on, times["off"] + OFF_EDGE_NS, off, times["first"], off,
+                      times["first"] + times["ramp"], on, late, on]
+            conductance = 1 / ENABLE_PULL_OHMS
+            pull = [0, 0, times["pull_on"], 0, times["pull_on"] + OFF_EDGE_NS, conductance, times["pull_off"],
+                    conductance, times["pull_off"] + OFF_EDGE_NS, 0, late, 0]
+        else:
+            points = [0, on, times["first"], on, times["first"] + times["ramp"], off, late, off]
+        steps = [f"alter cload {farads(load)}",
+                 f"alter @{source}[pwl] = [ {self._pwl(points)} ]"]
+        if self.enable:
+            steps.append(f"alter @vpull[pwl] = [ {self._pwl(pull, values_in_volts=False)} ]")
+        steps.append(f"tran {seconds(times['step'])} {seconds(times['stop'])} 0 {seconds(times['step'])}")
+
+        trigger = (t.input_rise if self.input_edge == "rise" else t.input_fall) * vdd
+        if self.enable:
+            target = (t.output_rise if self.edge == "rise" else t.output_fall) * vdd
+            low, high = ((t.lower_rise, t.upper_rise) if self.edge == "rise" else (t.upper_fall, t.lower_fall))
+            steps += [
+                f"meas tran p{k}_preset find v({node_out}) at={seconds(times['first'])}",
+                f"meas tran p{k}_delay trig v({node_in}) val={trigger:.9g} {self.input_edge}=1"
+                f" targ v({node_out}) val={target:.9g} {self.edge}=1",
+                f"meas tran p{k}_transition trig v({node_out}) val={low * vdd:.9g} {self.edge}=1"
+                f" targ v({node_out}) val={high * vdd:.9g} {self.edge}=1",
+                f"meas tran p{k}_settled find v({node_out}) at={seconds(times['stop'] - times['step'])}",
+                f"meas tran p{k}_supply integ i(vvdd) from={seconds(times['first'])} to={seconds(times['stop'])}",
+            ]
+        else:
+            # Time the departure from the level that the driver held against the pull
+            sign = -1 if self.driven else 1
+            steps += [
+                f"meas tran p{k}_level find v({node_out}) at={seconds(times['first'])}",
+                f"let p{k}_target = p{k}_level + {sign * DISABLE_FRACTION * vdd:.9g}",
+                f"meas tran p{k}_delay trig v({node_in}) val={trigger:.9g} {self.input_edge}=1"
+                f" targ v({node_out}) val=$&p{k}_target {self.edge}=1",
+            ]
+        steps.append(f"meas tran p{k}_input integ i({source}) from={seconds(times['first'])}"
+                     f" to={seconds(times['first'] + times['ramp'])}")
+        return steps
+
+    @staticmethod
+    def _pwl(values, values_in_volts=True):
+        pairs = zip(values[0::2], values[1::2])
+        return " ".join(f"{seconds(time)} {value:g}" if values_in_volts else f"{seconds(time)} {value:.9g}"
+                        for time, value in pairs)
+
+    def point_results(self, points, value, folder):
+        results = {}
+        for k, (slew, load) in enumerate(points):
+            where = f"{folder}, point {k} (slew {slew:.6g} ns, load {load:.6g} pF)"
+            delay = {self.edge: value(f"p{k}_delay") * 1e9}
+            input_capacitance = {self.input_edge: abs(value(f"p{k}_input")) / self.vdd * 1e12}
+            transition, energy = {}, {}
+            if self.enable:
+                opposite = 0.0 if self.driven else self.vdd
+                if abs(value(f"p{k}_preset") - opposite) > SETTLE_FRACTION * self.vdd:
+                    raise CharacterisationError(f"{where}: the pull left the output at {value(f'p{k}_preset'):.4g} V, "
+                                                f"not within 1% of {opposite:g} V, before the enable edge")
+                check_settled(value(f"p{k}_settled"), self.vdd if self.driven else 0.0, self.vdd, where)
+                transition[self.edge] = value(f"p{k}_transition") * 1e9
+                times = self.timing(slew, load)
+                supplied = -value(f"p{k}_supply") * self.vdd * 1e12
+                before = self.leakage[self.state_when(self.off_level)]
+                after = self.leakage[self.state_when(self.on_level)]
+                energy[self.edge] = internal_energy(supplied, before, after, times["stop"] - times["first"], load,
+                                                    self.vdd, self.edge)
+            else:
+                # Refuse a level too near the pull's rail for the departure to be reached
+                level = value(f"p{k}_level")
+                pulled_to = 0.0 if self.driven else self.vdd
+                if abs(level - pulled_to) <= DISABLE_FRACTION * self.vdd:
+                    raise CharacterisationError(f"{where}: the driven output sat at {level:.4g} V, within "
+                                                f"{DISABLE_FRACTION:.0%} of the swing of the pull's rail")
+                self.levels.append(level)
+            results[(slew, load)] = PointResult(delay, transition, energy, input_capacitance)
+        return results
+
+
+# Three-state output capacitance
+
+OFF_RAMP_NS = 0.5
+OFF_HOLD_NS = 5.0
+
+
+def off_capacitance(bench, pin):
+    """Capacitance (pF) of a three-state output with its driver off: the charge that a rail-to-rail sweep of the pin
+    draws over the swing, for each level of the data inputs, rising and falling, averaged.
+
+    Each charge is taken over the ramp and the hold after it, because inner nodes behind the cell's own resistance
+    keep charging after the ramp ends; a 0.5 ns ramp alone missed 8% of it on ebufn_2.
+    """
+    driver = bench.driver
+    enable_function = dict(driver.three_state)[pin]
+    data_pins = [name for name in driver.inputs if name not in enable_function]
+    enable_pins = [name for name in driver.inputs if name in enable_function]
+    states = [levels for _, levels in driver.input_states() if evaluate(enable_function, levels)]
+    if not states:
+        raise CharacterisationError(f"{driver.full_name}: no input state turns {pin} off")
+
+    # One transient per off state
+    start, top = 0.1, 0.1 + OFF_RAMP_NS
+    hold, stop = top + OFF_HOLD_NS, top + OFF_HOLD_NS + OFF_RAMP_NS
+    steps = []
+    for k, levels in enumerate(states):
+        steps += [f"alter vin_{name.lower()} dc={levels[name] * bench.vdd:g}" for name in driver.inputs]
+        steps += [f"tran 2p {seconds(stop + OFF_HOLD_NS)}",
+                  f"meas tran q{k}_rise integ i(vpin) from={seconds(start)} to={seconds(hold)}",
+                  f"meas tran q{k}_fall integ i(vpin) from={seconds(hold)} to={seconds(stop + OFF_HOLD_NS)}"]
+    first = states[0]
+    inputs = [f"Vin_{name.lower()} {name.lower()} 0 dc {first[name] * bench.vdd:g}" for name in driver.inputs]
+    ports = connections(bench.ports, driver, bench.netlist)
+    deck = render("off_capacitance", cell=driver.full_name, corner=bench.corner.name, pin=pin,
+                  models="\n".join(model_lines(bench.corner)), netlist=str(bench.netlist), options=OPTIONS,
+                  inputs="\n".join(inputs), ports=" ".join(ports), pin_node=pin.lower(), vdd=f"{bench.vdd:g}",
+                  start=seconds(start), top=seconds(top), hold=seconds(hold), stop=seconds(stop),
+                  steps="\n".join(steps))
+    name = f"char_{driver.name}_{bench.corner.name}_{pin}_off"
+    values = measures(run(deck, name, netlists=[bench.netlist]), source=f"{BUILD / 'runs' / name}/deck.log")
+    charges = []
+    for k in range(len(states)):
+        for edge in EDGES:
+            key = f"q{k}_{edge}"
+            if key not in values:
+                raise CharacterisationError(f"{BUILD / 'runs' / name}/deck.log: no value for {key}")
+            charges.append(abs(values[key]))
+    capacitance = sum(charges) / len(charges) / bench.vdd * 1e12
+    log(f"{driver.name} {bench.corner.name}: {pin} capacitance with the driver off {capacitance:.5g} pF over "
+        f"{len(states)} states of {', '.join(data_pins + enable_pins)}")
+    return capacitance
+
+
+def bench_for(job, arc):
+    """The bench of one arc: its own stimulus for a three-state arc."""
+    if arc.timing_type in ("three_state_enable", "three_state_disable"):
+        return ThreeStateBench(job, arc)
+    return Bench(job, arc)
+
+
+def side_states(driver, arc):
+    """Every level of the other inputs under which the output follows the arc's input, the arc's own state first.
+
+    A combinational arc without `when` must give the delay of its slowest side state, so each is characterised. An
+    arc with `when`, or a three-state arc, keeps its one state.
+    """
+    if arc.when is not None or arc.timing_type != "combinational":
+        return [tuple(arc.side_inputs)]
+    others = [pin for pin in driver.inputs if pin != arc.related_pin]
+    function = driver.functions()[arc.pin]
+    disabled = dict(driver.three_state).get(arc.pin)
+    states = []
+    for levels in product((1, 0), repeat=len(others)):
+        side = dict(zip(others, levels))
+        low, high = dict(side, **{arc.related_pin: 0}), dict(side, **{arc.related_pin: 1})
+        if disabled is not None and (evaluate(disabled, low) or evaluate(disabled, high)):
+            continue
+        if evaluate(function, low) != evaluate(function, high):
+            states.append(tuple((pin, side[pin]) for pin in others))
+    own = tuple(sorted(arc.side_inputs))
+    if own not in [tuple(sorted(state)) for state in states]:
+        raise CharacterisationError(f"{driver.full_name} {arc.related_pin}->{arc.pin}: the side state {dict(own)} "
+                                    "does not pass the input to the output")
+    return sorted(states, key=lambda state: tuple(sorted(state)) != own)
+
+
+def benches_for(job, arc):
+    """The benches of one arc: one per side state of a combinational arc without `when`."""
+    driver = driver_named(job.cell)
+    return [bench_for(job, replace(arc, side_inputs=state)) for state in side_states(driver, arc)]
 
 
 # Maximum capacitance
@@ -547,42 +844,74 @@ def find_max_capacitance(bench, slews):
 
 @dataclass
 class ArcResult:
-    bench: object
+    """The benches of one Liberty arc on their common grid; a three-state arc has one bench per output edge."""
+
+    benches: list
     slews: list
     loads: list
-    results: dict
+    results: list
     rounds: int
     converged: bool
     worst: dict
 
+    @property
+    def bench(self):
+        return self.benches[0]
 
-def characterize_arc(bench, slews, loads):
-    """Main grid and refinement rounds of one arc."""
-    name = bench.label
+
+def characterize_arc(benches, slews, loads):
+    """Main grid and refinement rounds of the benches of one arc, which share one grid."""
+    name = benches[0].label if len(benches) == 1 else f"{benches[0].label} ({len(benches)} benches)"
 
     # Main grid with leakage
-    results = bench.simulate([(s, c) for s in slews for c in loads], "grid")
+    results = [bench.simulate([(s, c) for s in slews for c in loads], "grid") for bench in benches]
     log(f"{name}: main grid {len(slews)}x{len(loads)} done")
 
     # Refinement rounds
     round_number = 0
     while True:
         round_number += 1
-        needed = [(s, c) for s in slews for c in loads if (s, c) not in results]
-        needed += [(x, y) for x, y, _, _ in midpoint_runs(slews, loads) if (x, y) not in results]
-        results.update(bench.simulate(list(dict.fromkeys(needed)), f"refine{round_number}"))
-        misses, worst = refinement_misses(results, slews, loads)
+        needed = [(s, c) for s in slews for c in loads if (s, c) not in results[0]]
+        needed += [(x, y) for x, y, _, _ in midpoint_runs(slews, loads) if (x, y) not in results[0]]
+        needed = list(dict.fromkeys(needed))
+        misses, worst = {1: {}, 2: {}}, {}
+        for bench, found in zip(benches, results):
+            found.update(bench.simulate(needed, f"refine{round_number}"))
+            bench_misses, bench_worst = refinement_misses(found, slews, loads, bench.tables)
+            for axis in (1, 2):
+                for interval, error in bench_misses[axis].items():
+                    misses[axis][interval] = max(misses[axis].get(interval, 0.0), error)
+            for name, entry in bench_worst.items():
+                if name not in worst or entry["error"] / entry["limit"] > worst[name]["error"] / worst[name]["limit"]:
+                    worst[name] = entry
         log(f"{name}: refinement round {round_number}, grid {len(slews)}x{len(loads)}, "
             f"{len(needed)} runs, {len(misses[1])} slew and {len(misses[2])} load intervals miss")
         if not misses[1] and not misses[2]:
-            return ArcResult(bench, slews, loads, results, round_number, True, worst)
+            return ArcResult(benches, slews, loads, results, round_number, True, worst)
 
         # Stop when neither axis has room for the missed intervals
         new_slews, _ = split_axis(slews, misses[1])
         new_loads, _ = split_axis(loads, misses[2])
         if new_slews == slews and new_loads == loads:
-            return ArcResult(bench, slews, loads, results, round_number, False, worst)
+            return ArcResult(benches, slews, loads, results, round_number, False, worst)
         slews, loads = new_slews, new_loads
+
+
+def arc_groups(benches):
+    """The benches of each Liberty arc: a combinational arc's side states together, a three-state arc's two edges
+    together."""
+    groups = {}
+    for bench in benches:
+        if isinstance(bench, ThreeStateBench):
+            key = (bench.arc.related_pin, bench.arc.pin, bench.arc.timing_type)
+        else:
+            key = (bench.arc.related_pin, bench.arc.pin, bench.arc.timing_type, bench.arc.when)
+        groups.setdefault(key, []).append(bench)
+    for key, group in groups.items():
+        if isinstance(group[0], ThreeStateBench) and sorted(bench.edge for bench in group) != ["fall", "rise"]:
+            raise CharacterisationError(f"{group[0].driver.full_name} {key[0]}->{key[1]} {key[2]}: needs one bench "
+                                        "for each output edge")
+    return list(groups.values())
 
 
 def characterize(job):
@@ -590,17 +919,24 @@ def characterize(job):
     started = time.time()
     log(f"start {job.cell} {job.corner}")
     driver = driver_named(job.cell)
-    benches = [Bench(job, arc) for arc in driver.arcs]
+    benches = [bench for arc in driver.arcs for bench in benches_for(job, arc)]
+    driving = [bench for bench in benches if not isinstance(bench, ThreeStateBench)]
     slews = geometric_axis(SLEW_FIRST, SLEW_LAST, AXIS_POINTS)
 
-    # Maximum capacitance over every arc, and the load axis
-    max_capacitance = min(find_max_capacitance(bench, slews) for bench in benches)
+    # Maximum capacitance over every driving arc, and the load axis
+    max_capacitance = min(find_max_capacitance(bench, slews) for bench in driving)
     load_last = max(MAX_CAPACITANCE_MARGIN * max_capacitance, job.net_capacitance)
     loads = geometric_axis(LOAD_FIRST, load_last, AXIS_POINTS)
     log(f"{job.cell} {job.corner}: max_capacitance {max_capacitance:.5g} pF, load axis to {load_last:.5g} pF")
 
-    arcs = [characterize_arc(bench, slews, loads) for bench in benches]
-    document = json_document(driver, benches[0], arcs, max_capacitance)
+    # Size the three-state windows from the driving arc's transition estimate
+    for bench in benches:
+        if isinstance(bench, ThreeStateBench):
+            bench.estimate = driving[0].estimate
+
+    arcs = [characterize_arc(group, slews, loads) for group in arc_groups(benches)]
+    output_capacitance = {pin: off_capacitance(driving[0], pin) for pin, _ in driver.three_state}
+    document = json_document(driver, driving[0], arcs, max_capacitance, output_capacitance)
     path = BUILD / "char" / driver.name / f"{benches[0].corner.name}.json"
     write_document(path, document)
 
@@ -624,54 +960,73 @@ def write_document(path, document):
     merge_char_file(path, update, CharacterisationError)
 
 
-def json_document(driver, bench, arcs, max_capacitance):
-    """The characterisation document of one cell at one corner."""
+def json_document(driver, bench, arcs, max_capacitance, output_capacitance=None):
+    """The characterisation document of one cell at one corner.
 
-    # Input pins from the final grids of their arcs
+    output_capacitance gives the capacitance (pF) of each three-state output with the driver off.
+    """
+
+    # Input pins from the final grids of their arcs, each edge from the runs that move the pin that way
     pins = {}
     for pin in driver.inputs:
-        grid = [arc.results[(s, c)] for arc in arcs if arc.bench.arc.related_pin == pin
-                for s in arc.slews for c in arc.loads]
-        if not grid:
-            raise CharacterisationError(f"{driver.full_name}: input {pin} has no characterised arc")
-        capacitance = {edge: sum(r.input_capacitance[edge] for r in grid) / len(grid) for edge in EDGES}
+        capacitance = {}
+        for edge in EDGES:
+            grid = [found[(s, c)].input_capacitance[edge] for arc in arcs for bench, found in zip(arc.benches, arc.results)
+                    if bench.arc.related_pin == pin for s in arc.slews for c in arc.loads
+                    if edge in found[(s, c)].input_capacitance]
+            if not grid:
+                raise CharacterisationError(f"{driver.full_name}: input {pin} has no characterised {edge} edge")
+            capacitance[edge] = sum(grid) / len(grid)
         pins[pin] = {
             "direction": "input",
             "capacitance": (capacitance["rise"] + capacitance["fall"]) / 2,
             "rise_capacitance": capacitance["rise"],
             "fall_capacitance": capacitance["fall"],
         }
+    three_state = dict(driver.three_state)
     for pin, function in driver.outputs:
         pins[pin] = {"direction": "output", "function": function, "max_capacitance": max_capacitance}
+        if pin in three_state:
+            if output_capacitance is None or pin not in output_capacitance:
+                raise CharacterisationError(f"{driver.full_name}: three-state output {pin} has no measured capacitance")
+            pins[pin]["three_state"] = three_state[pin]
+            pins[pin]["capacitance"] = output_capacitance[pin]
 
-    # Timing and power tables
+    # Timing and power tables, a three-state arc's edges from their own benches
     tables = []
     for arc in arcs:
         def table(kind, edge):
-            return [[getattr(arc.results[(s, c)], kind)[edge] for c in arc.loads] for s in arc.slews]
+            """Each entry from the bench that times this edge, or from the slowest side state where several do."""
+            timing = [found for found in arc.results if edge in found[(arc.slews[0], arc.loads[0])].delay]
+            if not timing or edge not in getattr(timing[0][(arc.slews[0], arc.loads[0])], kind):
+                return None
+            return [[getattr(max(timing, key=lambda found: found[(s, c)].delay[edge])[(s, c)], kind)[edge]
+                     for c in arc.loads] for s in arc.slews]
 
         timing = arc.bench.arc
-        tables.append({
+        entry = {
             "related_pin": timing.related_pin,
             "pin": timing.pin,
             "timing_sense": timing.timing_sense,
             "timing_type": timing.timing_type,
-            "when": timing.when,
+            "when": None if isinstance(arc.bench, ThreeStateBench) else timing.when,
             "index_1": arc.slews,
             "index_2": arc.loads,
-            "cell_rise": table("delay", "rise"),
-            "cell_fall": table("delay", "fall"),
-            "rise_transition": table("transition", "rise"),
-            "fall_transition": table("transition", "fall"),
-            "rise_power": table("energy", "rise"),
-            "fall_power": table("energy", "fall"),
-        })
+        }
+        for key, kind, edge in (("cell_rise", "delay", "rise"), ("cell_fall", "delay", "fall"),
+                                ("rise_transition", "transition", "rise"), ("fall_transition", "transition", "fall"),
+                                ("rise_power", "energy", "rise"), ("fall_power", "energy", "fall")):
+            values = table(kind, edge)
+            if values is not None:
+                entry[key] = values
+        tables.append(entry)
 
     # Worst midpoint error of each table over the arcs
     worst = {}
     for arc in arcs:
         for name, entry in arc.worst.items():
-            entry = dict(entry, related_pin=arc.bench.arc.related_pin, pin=arc.bench.arc.pin)
+            entry = dict(entry, related_pin=arc.bench.arc.related_pin, pin=arc.bench.arc.pin,
+                         timing_type=arc.bench.arc.timing_type, when=arc.bench.arc.when)
             if name not in worst or entry["error"] / entry["limit"] > worst[name]["error"] / worst[name]["limit"]:
                 worst[name] = entry
 

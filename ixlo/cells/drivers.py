@@ -188,8 +188,10 @@ DRIVERS = {
         Arc("C", "Y", "negative_unate", (("A", 1), ("B", 1))),
     )),
     "mux2i_2": Driver("mux2i_2", ("A0", "A1", "S"), (("Y", "(!A0&!S) | (!A1&S)"),), (
-        Arc("A0", "Y", "negative_unate", (("A1", 0), ("S", 0))),
-        Arc("A1", "Y", "negative_unate", (("A0", 0), ("S", 1))),
+        Arc("A0", "Y", "negative_unate", (("A1", 0), ("S", 0)), when="!A1&!S"),
+        Arc("A0", "Y", "negative_unate", (("A1", 1), ("S", 0)), when="A1&!S"),
+        Arc("A1", "Y", "negative_unate", (("A0", 0), ("S", 1)), when="!A0&S"),
+        Arc("A1", "Y", "negative_unate", (("A0", 1), ("S", 1)), when="A0&S"),
         Arc("S", "Y", "non_unate", (("A0", 1), ("A1", 0)), when="A0&!A1"),
         Arc("S", "Y", "non_unate", (("A0", 0), ("A1", 1)), when="!A0&A1"),
     )),

@@ -141,9 +141,12 @@ def _check_arc(arc, path, where):
     index_1 = _check_index(arc.get("index_1"), path, f"{where}.index_1")
     index_2 = _check_index(arc.get("index_2"), path, f"{where}.index_2")
     arc["index_1"], arc["index_2"] = index_1, index_2
+
+    # A disable arc ends in high impedance, so it has delays and no transitions
+    required = TIMING_TABLES[:2] if arc.get("timing_type") == "three_state_disable" else TIMING_TABLES
     for table in TIMING_TABLES + POWER_TABLES:
         if table not in arc:
-            if table in TIMING_TABLES:
+            if table in required:
                 raise CharError(f"{path}: {where} has no {table} table")
             continue
         arc[table] = _check_values(arc[table], len(index_1), len(index_2), path, f"{where}.{table}")
@@ -175,9 +178,46 @@ def read_char_file(cell, corner_name, root=BUILD):
     return char, path
 
 
-def load_char(cell, corner_name, root=BUILD):
-    """The characterisation of a cell (short name, as buf_8) at a corner, checked."""
+def timing_from_liberty(cell, corner_name, library_folder):
+    """The pins and arcs of a cell as the committed Liberty of the corner holds them, in the characterisation layout."""
+    from ixlo.cells.liberty_reader import LibertyReadError, read_liberty
+
+    path = Path(library_folder) / f"ixlo_{corner_name}.lib"
+    try:
+        record = read_liberty(path).one("cell", f"{LIBRARY}__{_short_name(cell)}")
+        pins, arcs = {}, []
+        for pin in record.find("pin"):
+            name = pin.arguments[0]
+            pins[name] = {"direction": pin.simple.get("direction")}
+            for key in ("capacitance", "max_capacitance"):
+                if key in pin.simple:
+                    pins[name][key] = pin.number(key)
+            for timing in pin.find("timing"):
+                arc = {"related_pin": timing.simple.get("related_pin"), "pin": name,
+                       "timing_sense": timing.simple.get("timing_sense"),
+                       "timing_type": timing.simple.get("timing_type", "combinational"), "when": timing.simple.get("when")}
+                for table in TIMING_TABLES:
+                    found = timing.find(table)
+                    if found and found[0].arguments != ["scalar"]:
+                        arc["index_1"], arc["index_2"], arc[table] = found[0].table()
+                arcs.append(arc)
+    except LibertyReadError as problem:
+        raise CharError(f"{path}: {problem}") from None
+    return pins, arcs, path
+
+
+def load_char(cell, corner_name, root=BUILD, library_folder=None):
+    """The characterisation of a cell (short name, as buf_8) at a corner, checked.
+
+    A file that holds stage tables and no timing tables, as CI's build does for a driver outside its sample, takes its
+    pins and arcs from the committed Liberty of the corner in library_folder (lib/ by default).
+    """
     char, path = read_char_file(cell, corner_name, root)
+    if "arcs" not in char and "pins" not in char:
+        from ixlo.paths import ROOT
+
+        char["pins"], char["arcs"], source = timing_from_liberty(cell, corner_name, library_folder or ROOT / "lib")
+        path = f"{path} with the timing tables of {source}"
 
     # Check pins and arcs
     if not isinstance(char.get("pins"), dict) or not char["pins"]:

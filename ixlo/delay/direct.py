@@ -67,6 +67,9 @@ def instance(cell, netlist, name, input_node, output_node):
     ports = spice.subckt_ports(netlist, data.full_name)
     arc = data.arcs[0]
     nets = {"VPWR": "vpwr", "VPB": "vpwr", "VGND": "0", "VNB": "0", arc.related_pin: input_node, arc.pin: output_node}
+
+    # Hold every other input at the analysed arc's side level
+    nets |= {pin: "vpwr" if level else "0" for pin, level in arc.side_inputs}
     missing = [port for port in ports if port not in nets]
     if missing:
         raise DirectError(f"{netlist}: ports {missing} of {data.full_name} have no connection")

@@ -153,9 +153,9 @@ def model_outcomes(cell, corner, routes, slews_ns, limit=None, char=None, stages
     the domain; limit defaults to the measured one of the driver and corner, and UNLIMITED keeps every net."""
     char = char or load_char(cell, corner.name)
     arc = driver(cell).arcs[0]
-    index = find_arc(char, arc.related_pin, arc.pin)
+    index = find_arc(char, arc.related_pin, arc.pin, arc.when)
     check_transitions(char, index, slews_ns, cell, corner.name)
-    stages = stages or csm.load_arc(cell, corner, arc.related_pin, arc.pin)
+    stages = stages or csm.load_arc(cell, corner, arc.related_pin, arc.pin, arc.when)
     header = liberty_header(corner.name)
     limit = limit or limit_for(cell, corner.name)
     max_capacitance = char["pins"][arc.pin]["max_capacitance"]

@@ -12,6 +12,7 @@ ${inputs}
 * Cell and load
 Xdut ${ports} ${cell}
 Cload ${pin_node} 0 1e-15
+${fixture}
 
 .control
 set num_threads=1

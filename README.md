@@ -15,7 +15,7 @@ Both install into the Python that make runs (`PYTHON=python3` by default), once 
 
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed stands on signoff/pending, the list of what is not met or not built yet.
 
-Other targets are `make lib`, which characterises every driver at both corners and rewrites the committed lib/ixlo_CORNER.lib, `make domain`, which measures the current-source model's domain on the fit routes and rewrites reports/domain/, and `make bench`, which times the model per net against a batched direct ngspice run of the same nets.
+Other targets are `make lib`, which characterises all six drivers at both corners and rewrites the committed lib/ixlo_CORNER.lib and lib/sample/ixlo_CORNER.lib (the CI sample's cells from the same run, which CI's rebuilt check compares), `make domain`, which measures the current-source model's domain on the fit routes and rewrites reports/domain/, and `make bench`, which times the model per net against a batched direct ngspice run of the same nets.
 
 ## Documents
 
