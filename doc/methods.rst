@@ -458,15 +458,39 @@ The model is used for a net only where two measured limits hold for every input 
      - 1.0069
      - measured
      - 1.9588 (res_m2_3000_min)
+   * - clkbuf_4
+     - ss_n40C_1v60
+     - 0.5859
+     - 1.1523
+     - lower bound
+     - 0.5349 (res_m2_3000_min)
+   * - clkbuf_4
+     - ss_100C_1v60
+     - 0.7739
+     - 0.8818
+     - lower bound
+     - 0.7058 (res_m2_3000_min)
+   * - nand3_1
+     - ss_n40C_1v60
+     - 0.1088
+     - 5.7907
+     - lower bound
+     - 0.0993 (res_m2_3000_min)
+   * - nand3_1
+     - ss_100C_1v60
+     - 0.1652
+     - 8.7350
+     - lower bound
+     - 0.1508 (res_m2_3000_min)
 
 Only buf_8 at ss_100C_1v60 has a measured limit. Three of its fit cases at a 5 ns input with a falling output, on the most resistive minimum met2 routes, lost 3.72% (fit_m2_3000_min), 5.04% (fit_m2_3000_min_l40) and 5.20% (fit_m2_3500_min_l5) of driver slew, while every case of the same routes at 0.8 ns and below stayed within 0.4%. The limit stops before the second of them, so res_m2_3000_min goes direct for buf_8 at that corner. Every other route of the delay bench lies inside the domain at every driver and corner.
 
-The domains of clkbuf_4, nand3_1, mux2i_2 and ebufn_2 are measured when their timing tables are built.
+No fit case of clkbuf_4 or nand3_1 lost more than 2.56% on any figure (``python3 benches/domain.py CELL --corner CORNER``, 2026-12-20). nand3_1's ratios are small because its own resistance is large against any route's, and its load limit lies at 5.8 and 8.7 times its max_capacitance because the fit routes are that heavy for it. The domain runs of mux2i_2 and ebufn_2 were still running when this page was written, and their rows stand on signoff/pending.
 
 Accuracy benches
 ----------------
 
-The delay bench of each driver compares Ixlo's driver delay, driver slew, far-end delay and far-end slew with ngspice runs of the extracted driver on the reference ladders, which a separate writer builds straight from the route description with segments of at most 5 um. It covers the resistive and unseen route sets at input transitions of 0.06 ns and 0.4 ns, both edges. A case whose ngspice value is 40 ps or more is judged in percent (5%), a shorter one in picoseconds (2 ps). The share of its cases on the model must be at least 90%. The playback bench runs the extracted driver on the pi model and on the reference ladder in the same batch and compares the driver-output delays. The paths bench times inv_2, 1 mm of met3, buf_8 and 2 mm of met4 into 20 fF with OpenSTA, Ixlo's Liberty and Ixlo's SPEF, against one transistor-level ngspice run.
+The delay bench of each driver compares Ixlo's driver delay, driver slew, far-end delay and far-end slew with ngspice runs of the extracted driver on the reference ladders, which a separate writer builds straight from the route description with segments of at most 5 um. It covers the resistive and unseen route sets at input transitions of 0.06 ns and 0.4 ns, both edges. A case whose ngspice value is 40 ps or more is judged in percent (5%), a shorter one in picoseconds (2 ps). The share of its cases on the model must be at least 90%. The playback figures compare the driver-output delay of the extracted driver on each route's pi model with that on its reference ladder, over the same sets and the asymmetric route. Both sit in the delay bench's one batch, beside the reference ladders, so the ladders are simulated once (``python3 benches/playback.py CELL`` runs the playback batch alone). The paths bench times inv_2, 1 mm of met3, buf_8 and 2 mm of met4 into 20 fF, and nand3_1, 300 um of met2, mux2i_2, 400 um of met3, ebufn_2 and 500 um of met3 into 10 fF, with OpenSTA, Ixlo's Liberty and Ixlo's SPEF, against one transistor-level ngspice run of each path. Each stage times its driver's first arc with the other inputs tied to that arc's side levels (nand3_1 B and C high, mux2i_2 A1 and S low, ebufn_2 TE_B low). The tristate bench compares ebufn_2's Z capacitance in the Liberty with the mean of small-signal AC runs of the same netlist from rail to rail with the driver off (10%), and the middle point of each disable table with a plain deck of its own (5% or 2 ps).
 
 The figures below come from ``signoff run signoff/ixlo.toml`` of 2026-12-20, run by ``.ci/run`` on a clean clone with the tables that its ``make sample`` had just characterised. Each is the worst over both corners, with the corner where it occurred.
 

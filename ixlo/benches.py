@@ -107,9 +107,11 @@ def announce(bench, cell, corner, routes):
 
 
 def delay_bench(cell, corner_name=None):
-    """Ixlo's driver and far-end delay and slew against the extracted driver on reference ladders."""
+    """Ixlo's driver and far-end delay and slew against the extracted driver on reference ladders, and, from the same
+    batch, the pi model's driver-output delay against those ladders (the playback figures)."""
     run = setup(cell, corner_name, "delay")
     routes = routes_for(cell, ("resistive", "unseen"))
+    played = routes + routes_for(cell, ("asymmetric",))
     announce("delay", cell, run.corner, routes)
 
     # Analyse with Ixlo, direct runs included
@@ -119,9 +121,10 @@ def delay_bench(cell, corner_name=None):
         raise BenchError(f"Ceff did not converge for {len(unsettled)} cases, first {unsettled[0]}")
     share = print_paths(outcomes)
 
-    # Run the reference ladders
-    window = window_ns([sum(result.far_end["far"]) for result in models.values()])
-    measured = direct.run(cell, run, reference_loads(routes, run.corner), INPUT_SLEWS_NS, window, "reference")
+    # Run the reference ladders and the pi models in one batch, sized from the reduced models alone
+    _, extra = analyze_routes(cell, run.corner, played[len(routes):], INPUT_SLEWS_NS, limit=UNLIMITED)
+    window = window_ns([sum(result.far_end["far"]) for result in (*models.values(), *extra.values())])
+    measured = direct.run(cell, run, playback_loads(played, run.corner), INPUT_SLEWS_NS, window, "reference")
 
     # Compare
     cases = []
@@ -140,6 +143,13 @@ def delay_bench(cell, corner_name=None):
         figures |= worst(cases, quantity)
     print_figures(figures)
     print(f"model_share_pct = {share:.4f}")
+
+    # Playback figures of the same batch
+    played_cases = playback_cases(played, measured)
+    print("playback cases of the same batch")
+    print_cases(played_cases)
+    played_figures = worst(played_cases, "delay") | worst(played_cases, "asymmetric_delay")
+    print_figures({f"playback_{name}": case for name, case in played_figures.items()})
     return cases, figures
 
 
@@ -162,24 +172,17 @@ def pi_cards(pi, prefix):
                       f"C{prefix}_far {prefix}_far 0 {pi.c2:.12g}"]) + "\n"
 
 
-def playback_bench(cell, corner_name=None):
-    """The pi model's driver-output delay against the full reference ladder, same driver, same run."""
-    run = setup(cell, corner_name, "playback")
-    routes = routes_for(cell, ("resistive", "unseen", "asymmetric"))
-    announce("playback", cell, run.corner, routes)
-
-    # Pi and full ladder side by side
-    loads = reference_loads(routes, run.corner)
+def playback_loads(routes, corner):
+    """Reference ladders (r0, r1, ...) and pi models (p0, p1, ...) of the routes, for one batch."""
+    loads = reference_loads(routes, corner)
     for k, route in enumerate(routes):
-        pi = pi_model(build_ladder(route, run.corner))
+        pi = pi_model(build_ladder(route, corner))
         loads[f"p{k}"] = ((lambda group, pi=pi, k=k: pi_cards(pi, f"p{k}g{group}")), f"p{k}g{{group}}_in", None)
+    return loads
 
-    # Size the transient from the reduced model alone
-    _, models = analyze_routes(cell, run.corner, routes, INPUT_SLEWS_NS, limit=UNLIMITED)
-    window = window_ns([sum(result.far_end["far"]) for result in models.values()])
-    measured = direct.run(cell, run, loads, INPUT_SLEWS_NS, window, "playback")
 
-    # Compare driver-output delays
+def playback_cases(routes, measured):
+    """Driver-output delay of each pi model against its reference ladder; the asymmetric set counted apart."""
     cases = []
     for k, route in enumerate(routes):
         quantity = "asymmetric_delay" if route.set == "asymmetric" else "delay"
@@ -187,6 +190,21 @@ def playback_bench(cell, corner_name=None):
             for edge in ("rise", "fall"):
                 cases.append(error_case(quantity, route.name, slew, edge, measured[f"p{k}", group, edge]["d_drv"],
                                         measured[f"r{k}", group, edge]["d_drv"], "pi"))
+    return cases
+
+
+def playback_bench(cell, corner_name=None):
+    """The pi model's driver-output delay against the full reference ladder, same driver, same run."""
+    run = setup(cell, corner_name, "playback")
+    routes = routes_for(cell, ("resistive", "unseen", "asymmetric"))
+    announce("playback", cell, run.corner, routes)
+
+    # Size the transient from the reduced model alone
+    _, models = analyze_routes(cell, run.corner, routes, INPUT_SLEWS_NS, limit=UNLIMITED)
+    window = window_ns([sum(result.far_end["far"]) for result in models.values()])
+    measured = direct.run(cell, run, playback_loads(routes, run.corner), INPUT_SLEWS_NS, window, "playback")
+
+    cases = playback_cases(routes, measured)
     print_cases(cases)
     figures = worst(cases, "delay") | worst(cases, "asymmetric_delay")
     print_figures(figures)

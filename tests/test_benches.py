@@ -73,15 +73,18 @@ def test_delay_bench_on_withheld_table_runs_and_is_marked(tmp_path, monkeypatch,
     print("the delay bench of a withheld cell still runs and marks its output")
     monkeypatch.setattr(benches, "ROOT", tmp_path)
     routes = benches.routes_for("inv_2", ("resistive", "unseen"))[:1]
-    monkeypatch.setattr(benches, "routes_for", lambda cell, sets: routes)
+    asymmetric = benches.routes_for("inv_2", ("asymmetric",))
+    monkeypatch.setattr(benches, "routes_for", lambda cell, sets: asymmetric if sets == ("asymmetric",) else routes)
     monkeypatch.setattr(benches, "setup", lambda cell, name, bench: direct.Setup(COLD, tmp_path / "h", tmp_path / "n", "t"))
     outcome = domain.Outcome(routes[0].name, 0.06, "rise", "model", None, 0.01, 0.02, 0.099, 0.049, 0.100, 0.050, 0.120,
                              0.060)
     outcomes = {(routes[0].name, slew, edge): outcome for slew in benches.INPUT_SLEWS_NS for edge in ("rise", "fall")}
     model = SimpleNamespace(far_end={"far": (0.12, 0.06)})
     monkeypatch.setattr(benches, "analyze_routes", lambda *args, **kwargs: (outcomes, {"x": model}))
-    measured = {("r0", group, edge): {"d_drv": 0.101, "s_drv": 0.051, "d_far": 0.121, "s_far": 0.061}
-                for group in range(len(benches.INPUT_SLEWS_NS)) for edge in ("rise", "fall")}
+    measured = {(tag, group, edge): {"d_drv": 0.101, "s_drv": 0.051, "d_far": 0.121, "s_far": 0.061}
+                for tag in ("r0", "r1") for group in range(len(benches.INPUT_SLEWS_NS)) for edge in ("rise", "fall")}
+    measured |= {(tag, group, edge): {"d_drv": value} for tag, value in (("p0", 0.102), ("p1", 0.0995))
+                 for group in range(len(benches.INPUT_SLEWS_NS)) for edge in ("rise", "fall")}
     monkeypatch.setattr(direct, "run", lambda *args, **kwargs: measured)
     cases, figures = benches.delay_bench("inv_2", "ss_n40C_1v60")
     out = capsys.readouterr().out
@@ -89,6 +92,8 @@ def test_delay_bench_on_withheld_table_runs_and_is_marked(tmp_path, monkeypatch,
     assert "driver_delay_pct = 0.9901" in out
     assert "model_share_pct = 100.0000" in out
     assert len(cases) == 4 * 2 * len(benches.INPUT_SLEWS_NS)
+    print("the same batch gives the playback figures: 0.102 ns against 0.101 ns, and 0.0995 ns on the asymmetric route")
+    assert "playback_delay_pct = 0.9901" in out and "playback_asymmetric_delay_pct = 1.4851" in out
 
 
 def test_bench_without_corner_fails(monkeypatch):
