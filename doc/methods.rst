@@ -482,10 +482,24 @@ The model is used for a net only where two measured limits hold for every input 
      - 8.7350
      - lower bound
      - 0.1508 (res_m2_3000_min)
+   * - mux2i_2
+     - ss_n40C_1v60
+     - 0.2487
+     - 8.9926
+     - lower bound
+     - 0.2268 (res_m2_3000_min)
+   * - mux2i_2
+     - ss_100C_1v60
+     - 0.3305
+     - 11.3684
+     - lower bound
+     - 0.3016 (res_m2_3000_min)
 
 Only buf_8 at ss_100C_1v60 has a measured limit. Three of its fit cases at a 5 ns input with a falling output, on the most resistive minimum met2 routes, lost 3.72% (fit_m2_3000_min), 5.04% (fit_m2_3000_min_l40) and 5.20% (fit_m2_3500_min_l5) of driver slew, while every case of the same routes at 0.8 ns and below stayed within 0.4%. The limit stops before the second of them, so res_m2_3000_min goes direct for buf_8 at that corner. Every other route of the delay bench lies inside the domain at every driver and corner.
 
-No fit case of clkbuf_4 or nand3_1 lost more than 2.56% on any figure (``python3 benches/domain.py CELL --corner CORNER``, 2026-12-20). nand3_1's ratios are small because its own resistance is large against any route's, and its load limit lies at 5.8 and 8.7 times its max_capacitance because the fit routes are that heavy for it. The domain runs of mux2i_2 and ebufn_2 were still running when this page was written, and their rows stand on signoff/pending.
+No fit case of clkbuf_4, nand3_1 or mux2i_2 lost more than 2.56% on any figure (``python3 benches/domain.py CELL --corner CORNER``, 2026-12-20). The ratios of nand3_1 and mux2i_2 are small because their own resistance is large against any route's, and their load limits lie at 5.8 to 11.4 times their max_capacitance because the fit routes are that heavy for them. mux2i_2 analyses its A0 arc with A1 and S low (``when`` ``!A1&!S``). The domain runs of ebufn_2 were still running when this page was written, and its rows stand on signoff/pending.
+
+The first domain run of ebufn_2 at ss_100C_1v60 stopped because the output of the lightest fit route (fit_m2_50_min) left 0 V about 35 ns after its falling edge and swung between 0 V and 0.23 V until the end of the run, with A and TE_B held. A single instance on that route reproduced it with the trapezoidal rule and not with Gear integration, which held the output at 16 nV. Every direct deck (delay bench references, domain references and the analysis's direct runs) now integrates with Gear. The domain runs of inv_2, buf_8, clkbuf_4 and nand3_1 above were made before that change, with the trapezoidal rule, and were not run again. The runs of mux2i_2 were under way when it was made, so their reference batches used the trapezoidal rule except the last (5 ns) batch at ss_n40C_1v60, which used Gear.
 
 Accuracy benches
 ----------------

@@ -14,7 +14,8 @@ ${instances}
 * Loads
 ${loads}
 
-.options klu
+* Gear integration, because the trapezoidal rule rang on ebufn_2's output long after its edge
+.options klu method=gear
 
 .control
 set num_threads=1

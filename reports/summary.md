@@ -4,19 +4,26 @@ This summary names the run that made each figure. The methods and the full table
 
 | Figure | Value | Run |
 |---|---|---|
-| Kit median, ss_n40C_1v60 (hrhc extraction) | 9.21% (bound 10%) | `signoff run signoff/ixlo.toml`, 2026-12-19 |
-| Kit median, ss_100C_1v60 (hrhc extraction) | 9.89% (bound 10%) | the same run |
+| Kit median, ss_n40C_1v60, all six drivers | 8.65% (bound 10%) | `signoff run signoff/ixlo.toml` by `.ci/run` on a clean clone of 244cfb2, 2026-12-20 |
+| Kit median, ss_100C_1v60, all six drivers | 8.99% (bound 10%) | the same run |
+| Kit median of inv_2 and buf_8 alone (hrhc extraction) | 9.21% and 9.89% | `signoff run signoff/ixlo.toml`, 2026-12-19 |
 | Kit median with nominal extraction | 8.74% and 10.25% | `signoff run signoff/ixlo.toml --only reference,arcs,liberty,logic` on the nominal extraction, 2026-12-19 |
-| Arcs of inv_2 and buf_8 | 52 of 52 within 5% or 2 ps | `signoff run signoff/ixlo.toml` by `.ci/run` on a clean clone, 2026-12-20 |
-| Delay bench, worst of inv_2 | 1.94% (driver and far-end slew, ss_n40C_1v60) | the same run |
-| Delay bench, worst of buf_8 | 2.06% (driver and far-end delay, ss_n40C_1v60) | the same run |
-| Delay bench, least share of cases on the current-source model | 100% (inv_2), 94.1% (buf_8, ss_100C_1v60; bound 90%) | the same run |
-| Playback, worst | 2.34% (buf_8, ss_100C_1v60) | the same run |
-| Playback, asymmetric route | 1.75% (buf_8, ss_100C_1v60) | the same run |
-| Timed path, OpenSTA against ngspice | 6.23% (ss_n40C_1v60) | the same run |
-| Faults caught | 3 of 3 (pi_swapped, segment_doubled, anchor_sign at 5.39%) | the same run |
+| Arcs of all six drivers | 297 of 297 within 5% or 2 ps | `.ci/run` on a clean clone of 244cfb2, 2026-12-20 |
+| Tristate bench, ebufn_2 Z capacitance against small-signal AC | 0.53% and 1.95% (bound 10%) | `python3 benches/tristate.py --corner CORNER`, 2026-12-20; 1.95% in the CI run of 244cfb2 |
+| Tristate bench, disable points against a direct run | 0.06% and 0.32% (ss_n40C_1v60), 0.04% and 0.01% (ss_100C_1v60) (bound 5%) | the same runs |
+| Second timed path (nand3_1, mux2i_2, ebufn_2), OpenSTA against ngspice | 4.33% (ss_n40C_1v60), 3.68% (ss_100C_1v60) (bound 10%) | the CI run of 244cfb2 and `python3 benches/paths.py --path nand_mux_ebuf --corner CORNER` |
+| Delay bench, worst of clkbuf_4 | 1.61% (driver delay, ss_n40C_1v60) | `python3 benches/delay.py clkbuf_4 --corner CORNER`, 2026-12-20 |
+| Delay bench, worst of nand3_1 | 1.96% (driver slew, ss_100C_1v60) | `python3 benches/delay.py nand3_1 --corner CORNER`, 2026-12-20 |
+| Playback, worst of clkbuf_4 and nand3_1 | 0.56% (clkbuf_4, ss_100C_1v60) | `python3 benches/playback.py CELL --corner CORNER`, 2026-12-20 |
+| Delay bench, worst of inv_2 | 1.94% (driver and far-end slew, ss_n40C_1v60) | the CI run of 244cfb2 |
+| Delay bench, worst of buf_8 | 2.06% (driver and far-end delay, ss_n40C_1v60) | the CI run of 244cfb2 |
+| Delay bench, least share of cases on the current-source model | 100% (inv_2), 94.1% (buf_8, ss_100C_1v60; bound 90%) | the CI run of 244cfb2 |
+| Playback, worst | 2.34% (buf_8, ss_100C_1v60) | the CI run of 244cfb2 |
+| Playback, asymmetric route | 1.75% (buf_8, ss_100C_1v60) | the CI run of 244cfb2 |
+| Timed path, OpenSTA against ngspice | 6.23% (ss_n40C_1v60) | the CI run of 244cfb2 |
+| Faults caught | 4 of 4 (pi_swapped, segment_doubled, anchor_sign, anchor_scale) | the CI run of 244cfb2 |
 | Fault anchor_scale | caught at 17.4% | `signoff run signoff/ixlo.toml --only faults`, 2026-12-20 |
-| Domain ratio limits (pi resistance over driver resistance) | inv_2 0.533 and 0.706, buf_8 1.584 and 1.445 (ss_n40C_1v60 and ss_100C_1v60) | `make domain`, 2026-12-20, outputs in reports/domain/ |
+| Domain ratio limits (pi resistance over driver resistance) | inv_2 0.533 and 0.706, buf_8 1.584 and 1.445, clkbuf_4 0.586 and 0.774, nand3_1 0.109 and 0.165 (ss_n40C_1v60 and ss_100C_1v60) | `python3 benches/domain.py CELL --corner CORNER`, 2026-12-20, outputs in reports/domain/ |
 | Stage table operating point checks | worst 0.079% (bound 1%) | `python3 -m ixlo.cells.stages` for all six drivers at both corners, 2026-12-20 |
 | Speed of the model against batched direct ngspice runs | 86 times faster per net (goal 100) | `make bench`, 2026-12-20 |
-| CI time | 33 min, of which characterisation 14.5 min | `.ci/run` on a clean clone, 2026-12-20 |
+| CI time | 31 min, of which characterisation 12.6 min and signoff 15.4 min (244cfb2); 43 min, of which characterisation 16.7 min and signoff 23.4 min, with four drivers' delay benches and domain runs loading the same machine (2fdec00) | `.ci/run` on clean clones, 2026-12-20 |
