@@ -494,12 +494,26 @@ The model is used for a net only where two measured limits hold for every input 
      - 11.3684
      - lower bound
      - 0.3016 (res_m2_3000_min)
+   * - ebufn_2
+     - ss_n40C_1v60
+     - 0.2734
+     - 5.1877
+     - lower bound
+     - 0.2489 (res_m2_3000_min)
+   * - ebufn_2
+     - ss_100C_1v60
+     - 0.3547
+     - 3.7866
+     - lower bound
+     - 0.3232 (res_m2_3000_min)
 
 Only buf_8 at ss_100C_1v60 has a measured limit. Three of its fit cases at a 5 ns input with a falling output, on the most resistive minimum met2 routes, lost 3.72% (fit_m2_3000_min), 5.04% (fit_m2_3000_min_l40) and 5.20% (fit_m2_3500_min_l5) of driver slew, while every case of the same routes at 0.8 ns and below stayed within 0.4%. The limit stops before the second of them, so res_m2_3000_min goes direct for buf_8 at that corner. Every other route of the delay bench lies inside the domain at every driver and corner.
 
-No fit case of clkbuf_4, nand3_1 or mux2i_2 lost more than 2.56% on any figure (``python3 benches/domain.py CELL --corner CORNER``, 2026-12-20). The ratios of nand3_1 and mux2i_2 are small because their own resistance is large against any route's, and their load limits lie at 5.8 to 11.4 times their max_capacitance because the fit routes are that heavy for them. mux2i_2 analyses its A0 arc with A1 and S low (``when`` ``!A1&!S``). The domain runs of ebufn_2 were still running when this page was written, and its rows stand on signoff/pending.
+No fit case of clkbuf_4, nand3_1, mux2i_2 or ebufn_2 lost more than 2.56% on any figure (``python3 benches/domain.py CELL --corner CORNER``, 2026-12-20). The ratios of nand3_1 and mux2i_2 are small because their own resistance is large against any route's, and their load limits lie at 5.8 to 11.4 times their max_capacitance because the fit routes are that heavy for them. mux2i_2 analyses its A0 arc with A1 and S low (``when`` ``!A1&!S``). ebufn_2 analyses its A arc with TE_B low. The domain runs of ebufn_2 were made with Gear integration throughout (see below).
 
 The first domain run of ebufn_2 at ss_100C_1v60 stopped because the output of the lightest fit route (fit_m2_50_min) left 0 V about 35 ns after its falling edge and swung between 0 V and 0.23 V until the end of the run, with A and TE_B held. A single instance on that route reproduced it with the trapezoidal rule and not with Gear integration, which held the output at 16 nV. Every direct deck (delay bench references, domain references and the analysis's direct runs) now integrates with Gear. The domain runs of inv_2, buf_8, clkbuf_4 and nand3_1 above were made before that change, with the trapezoidal rule, and were not run again. The runs of mux2i_2 were under way when it was made, so their reference batches used the trapezoidal rule except the last (5 ns) batch at ss_n40C_1v60, which used Gear.
+
+mux2i_2's delay bench was run alone at both corners (``python3 benches/delay.py mux2i_2 --corner CORNER``, 2026-12-20): worst 1.36% driver delay, 1.51% driver slew and far-end slew at ss_100C_1v60, and 1.46% driver delay and far-end delay at ss_n40C_1v60, every case on the model, playback figures within 0.014%. Each run took 29 min and 37 min on a machine shared with other runs, which CI cannot hold within its 60 min, so the bench is not in signoff/ixlo.toml and stands on signoff/pending with ebufn_2's, which was not run.
 
 Accuracy benches
 ----------------

@@ -23,7 +23,7 @@ This summary names the run that made each figure. The methods and the full table
 | Timed path, OpenSTA against ngspice | 6.23% (ss_n40C_1v60) | the CI run of 244cfb2 |
 | Faults caught | 4 of 4 (pi_swapped, segment_doubled, anchor_sign, anchor_scale) | the CI run of 244cfb2 |
 | Fault anchor_scale | caught at 17.4% | `signoff run signoff/ixlo.toml --only faults`, 2026-12-20 |
-| Domain ratio limits (pi resistance over driver resistance) | inv_2 0.533 and 0.706, buf_8 1.584 and 1.445, clkbuf_4 0.586 and 0.774, nand3_1 0.109 and 0.165 (ss_n40C_1v60 and ss_100C_1v60) | `python3 benches/domain.py CELL --corner CORNER`, 2026-12-20, outputs in reports/domain/ |
+| Domain ratio limits (pi resistance over driver resistance) | inv_2 0.533 and 0.706, buf_8 1.584 and 1.445, clkbuf_4 0.586 and 0.774, nand3_1 0.109 and 0.165, mux2i_2 0.249 and 0.331, ebufn_2 0.273 and 0.355 (ss_n40C_1v60 and ss_100C_1v60) | `python3 benches/domain.py CELL --corner CORNER`, 2026-12-20, outputs in reports/domain/ |
 | Stage table operating point checks | worst 0.079% (bound 1%) | `python3 -m ixlo.cells.stages` for all six drivers at both corners, 2026-12-20 |
 | Speed of the model against batched direct ngspice runs | 86 times faster per net (goal 100) | `make bench`, 2026-12-20 |
-| CI time | 31 min, of which characterisation 12.6 min and signoff 15.4 min (244cfb2); 43 min, of which characterisation 16.7 min and signoff 23.4 min, with four drivers' delay benches and domain runs loading the same machine (2fdec00) | `.ci/run` on clean clones, 2026-12-20 |
+| CI time | 31 min, of which characterisation 12.6 min and signoff 15.4 min (244cfb2, two drivers' benches); 43 min (2fdec00) and 36 min (a546a8b), with four drivers' delay benches, while domain runs and benches loaded the same machine | `.ci/run` on clean clones, 2026-12-20 |
