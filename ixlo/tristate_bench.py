@@ -6,7 +6,7 @@ import sys
 from pathlib import Path
 
 from ixlo import spice
-from ixlo.benches import BenchError, setup
+from ixlo.benches import SPLIT_NS, BenchError, setup
 from ixlo.cells.characterize import DISABLE_FRACTION, PULL_OHMS
 from ixlo.cells.drivers import POWER_PINS, driver, evaluate
 from ixlo.cells.liberty_reader import LibertyReadError, read_liberty
@@ -16,7 +16,6 @@ from ixlo.paths import ROOT
 CELL = "ebufn_2"
 AC_FREQUENCY = 1e6
 AC_BIASES = 9
-SPLIT_NS = 0.040
 
 
 def liberty_figures(cell, corner_name, library_folder=None):

@@ -46,7 +46,7 @@ def arrivals(liberty, folder):
 
 @pytest.mark.parametrize("corner_name", ["ss_n40C_1v60", "ss_100C_1v60"])
 def test_select_delay_is_that_of_the_slower_when(corner_name, tmp_path):
-    print(f"{corner_name}: OpenSTA's S to Y arrival equals the slower of the two `when` arcs, looked up by hand")
+    print(f"{corner_name}: OpenSTA's S to Y arrival equals the slower of the two `when` arcs by Ixlo's own bilinear lookup")
     liberty = ROOT / "lib" / f"ixlo_{corner_name}.lib"
     pin = read_liberty(liberty).one("cell", "sky130_fd_sc_hd__mux2i_2").one("pin", "Y")
     arcs = [timing for timing in pin.find("timing") if timing.simple["related_pin"] == "S"]
