@@ -233,8 +233,8 @@ The repairs changed the design in six places: the nets written for OpenSTA (one 
    * - N2
      - A three-state driver's output pin has a Liberty capacitance, which OpenSTA adds to the net. With ebufn_2 and the kit's Liberty, every default route missed the 0.1% match, by 0.90% (fit_m3_3000_w3) to 18.9% (fit_m4_50_min).
      - medium
-     - Not fixed, because ebufn_2 has no Liberty of Ixlo's own yet. The case stands on signoff/pending under ebufn_2, to be settled when its timing tables are written.
-     - ``plan:drivers:ebufn_2`` on signoff/pending.
+     - Settled with ebufn_2 in Ixlo's Liberty. The SPEF's wire capacitance, which OpenSTA reports apart from the pins, is checked against the ladder (0.1%), and the pin capacitance against the Liberty's capacitance of the driver's output pin (Z's 4.9 fF and 5.5 fF, none for the other five drivers). OpenSTA therefore times ebufn_2 into the route plus its own Z capacitance, which Ixlo's tables already hold inside the extracted netlist; doc/methods.rst states this pessimism.
+     - ``tests/test_sta_nets.py::test_opensta_wire_matches_ladder_at_both_corners`` (every default route, all six drivers, both corners) and ``test_output_pin_capacitance_reads_the_three_state_pin``.
    * - N3
      - A driver or corner given twice made two workers write the same direct run folder at once and doubled every row.
      - medium

@@ -85,6 +85,8 @@ The enable run first presets Z with ``.ic``, as the design planned. signoff's ar
 
 ebufn_2 is weak against the 10 kOhm pull. Before the disable edge Z held only 0.41 V (ss_n40C_1v60) and 0.57 V (ss_100C_1v60) with A high, and 0.36 V and 0.46 V with A low, at the middle point of the disable tables (``python3 benches/tristate.py --corner CORNER``, 2026-12-20). The disable delay is taken from that held level. With a slow TE_B ramp the output leaves it before TE_B's own 50% crossing, so cell_fall of the disable group is negative at the slow end of the transition axis (down to -2.8 ns at 5 ns).
 
+Z carries its capacitance with the driver off (4.9 fF at ss_n40C_1v60 and 5.5 fF at ss_100C_1v60), as a three-state pin must. OpenSTA counts every pin capacitance of a net in its load, the driver's own Z included, although Ixlo's A to Z tables already hold that capacitance inside the extracted netlist. OpenSTA therefore times ebufn_2 into its route plus 4.9 fF or 5.5 fF, a pessimism of the table's slope times that capacitance; Ixlo's own analysis takes the route alone. ``tests/test_sta_nets.py`` checks both parts of OpenSTA's load for every default route and driver: the wire against the ladder (0.1%) and the pins against the Liberty's output pin.
+
 The table below comes from ``make sample`` (``python3 -m ixlo.cells.characterize --cells inv_2 buf_8 --corners ss_n40C_1v60 ss_100C_1v60 --jobs 4``) with hrhc netlists.
 
 .. list-table::
@@ -623,8 +625,6 @@ These parts stand on signoff/pending. Their rules were settled from cases put to
 
    * - Part
      - Rule
-   * - Benches of clkbuf_4, nand3_1, mux2i_2 and ebufn_2
-     - ``make lib`` also commits compact characterisation tables of every driver, withheld ones included. The benches read those tables, and CI compares its fresh inv_2 and buf_8 tables with them, because CI characterises only its sample and a bench with no table can't run.
    * - Drawn routes
      - Each wire resistance of a Magic route extraction is scaled to the corner with its layer's tc1 and tc2 when the route is split into segments. Totals are kept exactly before the scaling. A test checks one drawn route's total resistance at both corners.
    * - Coupling glitch, adding aggressors

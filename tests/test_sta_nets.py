@@ -6,10 +6,12 @@ from dataclasses import replace
 
 import pytest
 
+from ixlo.cells.drivers import DRIVERS, driver
+from ixlo.cells.liberty_reader import read_liberty
 from ixlo.corners import CORNERS
 from ixlo.nets.ladder import build_ladder
 from ixlo.nets.routes import Route, load_routes
-from ixlo.nets.sta_nets import (MARKER, StaNet, StaNetsError, net_capacitances, parse_net_capacitances,
+from ixlo.nets.sta_nets import (MARKER, NetLoad, StaNet, StaNetsError, net_capacitances, parse_net_capacitances,
                                 write_sta_nets)
 from ixlo.paths import ROOT
 from ixlo.sta import StaError
@@ -60,25 +62,51 @@ def spef_nets(path):
 
 # OpenSTA against the ladders
 
-def test_opensta_total_matches_ladder_at_both_corners(tmp_path):
+def output_pin_capacitance(library, cell):
+    """The Liberty capacitance of a driver's output pin in pF, 0 where the pin has none."""
+    group = library.one("cell", driver(cell).full_name)
+    (pin, _), = driver(cell).outputs
+    simple = group.one("pin", pin).simple
+    return float(simple["capacitance"]) if "capacitance" in simple else 0.0
+
+
+def test_opensta_wire_matches_ladder_at_both_corners(tmp_path):
+    """The SPEF's wire capacitance equals the ladder; OpenSTA adds the Liberty pins of the net, which for a three-state
+    driver hold its own output pin (ebufn_2's Z), so the total is the ladder plus that pin."""
     routes = load_routes("nets/default.toml")
+    cells = tuple(DRIVERS)
     for corner in CORNERS.values():
-        print(f"checking OpenSTA total capacitance of {len(routes)} routes at {corner.name} "
-              f"for {', '.join(CELLS)} against the ladders")
-        written = write_sta_nets(routes, CELLS, corner, tmp_path / corner.name)
+        print(f"checking OpenSTA wire and pin capacitance of {len(routes)} routes at {corner.name} "
+              f"for {', '.join(cells)} against the ladders and the Liberty's output pins")
+        liberty = ROOT / "lib" / f"ixlo_{corner.name}.lib"
+        library = read_liberty(liberty)
+        pins = {cell: output_pin_capacitance(library, cell) for cell in cells}
+        written = write_sta_nets(routes, cells, corner, tmp_path / corner.name)
         ladders = {route.name: build_ladder(route, corner) for route in routes}
-        expected = sum(1 for route in routes for cell in CELLS if route.drivers is None or cell in route.drivers)
+        expected = sum(1 for route in routes for cell in cells if route.drivers is None or cell in route.drivers)
         assert len(written.nets) == expected
 
-        totals = net_capacitances(ROOT / "lib" / f"ixlo_{corner.name}.lib", written, run_root=tmp_path / "runs")
-        assert set(totals) == {net.net for net in written.nets}
+        found = net_capacitances(liberty, written, run_root=tmp_path / "runs")
+        assert set(found) == {net.net for net in written.nets}
         for net in written.nets:
             ladder_pf = sum(ladders[net.route].grounded) * 1e12
+            load = found[net.net]
             assert math.isclose(net.total_pf, ladder_pf, rel_tol=1e-12), net
-            assert math.isclose(totals[net.net], ladder_pf, rel_tol=1e-3), \
-                f"{net.net}: OpenSTA {totals[net.net]} pF, ladder {ladder_pf} pF"
-        worst = max(abs(totals[net.net] / net.total_pf - 1) for net in written.nets)
-        print(f"  {len(totals)} nets agree, worst relative difference {worst:.2e}")
+            assert math.isclose(load.wire_pf, ladder_pf, rel_tol=1e-3), \
+                f"{net.net}: OpenSTA wire {load.wire_pf} pF, ladder {ladder_pf} pF"
+            assert math.isclose(load.pin_pf, pins[net.cell], rel_tol=1e-6, abs_tol=1e-9), \
+                f"{net.net}: OpenSTA pins {load.pin_pf} pF, Liberty output pin of {net.cell} {pins[net.cell]} pF"
+            assert math.isclose(load.total_pf, ladder_pf + pins[net.cell], rel_tol=1e-3), net.net
+        worst = max(abs(found[net.net].wire_pf / net.total_pf - 1) for net in written.nets)
+        print(f"  {len(found)} nets agree, worst relative wire difference {worst:.2e}; output pins "
+              + ", ".join(f"{cell} {value * 1000:.3f} fF" for cell, value in pins.items()))
+
+
+def test_output_pin_capacitance_reads_the_three_state_pin():
+    print("checking that ebufn_2's Z carries its capacitance and inv_2's Y none, in the committed Liberty")
+    library = read_liberty(ROOT / "lib" / f"ixlo_{HOT.name}.lib")
+    assert output_pin_capacitance(library, "inv_2") == 0.0
+    assert 0.001 < output_pin_capacitance(library, "ebufn_2") < 0.02
 
 
 # Netlist and SPEF
@@ -147,7 +175,7 @@ def test_route_names_that_look_like_ports_or_instances_read_cleanly(tmp_path):
     found = net_capacitances(ROOT / "lib" / f"ixlo_{HOT.name}.lib", written, run_root=tmp_path / "runs")
     assert len(found) == len(names) * len(CELLS)
     for net in written.nets:
-        assert found[net.net] == pytest.approx(net.total_pf, rel=1e-3), net.net
+        assert found[net.net].total_pf == pytest.approx(net.total_pf, rel=1e-3), net.net
     with pytest.raises(StaNetsError, match="no route is analysed"):
         write_sta_nets([route("a", drivers=("buf_8",))], ("inv_2",), HOT, tmp_path)
 
@@ -158,7 +186,7 @@ def test_missing_net_fails(tmp_path):
     print("checking that a net missing from the output or from the design fails")
     output = "\n".join(["ixlo sta liberty read", "ixlo sta linked ixlo_routes", "ixlo sta spef read",
                         "ixlo net a__inv_2 pin_pf 0 wire_pf 0.02 total_pf 0.02", MARKER])
-    assert parse_net_capacitances(output, ["a__inv_2"]) == {"a__inv_2": 0.02}
+    assert parse_net_capacitances(output, ["a__inv_2"]) == {"a__inv_2": NetLoad(0.0, 0.02, 0.02)}
     with pytest.raises(StaError, match="no capacitance for 1 nets: b__inv_2"):
         parse_net_capacitances(output, ["a__inv_2", "b__inv_2"])
 

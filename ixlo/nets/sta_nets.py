@@ -27,6 +27,15 @@ class StaNetsError(ValueError):
     """Routes and drivers that cannot be written as OpenSTA nets."""
 
 
+class NetLoad(NamedTuple):
+    """A net's capacitance as OpenSTA holds it, in pF: the Liberty pins on the net, the SPEF's wire, and their sum.
+    The pins include the driver's own output pin where the Liberty gives it a capacitance (ebufn_2's three-state Z)."""
+
+    pin_pf: float
+    wire_pf: float
+    total_pf: float
+
+
 # Names of a route's copy for one driver. Suffixes, never prefixes, set the ports and the instance apart, because a
 # route name such as far_a would otherwise meet the port of route a; no driver's name ends in _in, _far or _drv.
 
@@ -138,7 +147,7 @@ def _verilog(names, instances):
 
 
 def net_capacitances(liberty, nets, run_root=None):
-    """{net: total capacitance in pF} as OpenSTA holds it after read_spef, from sta/net_caps.tcl."""
+    """{net: NetLoad} as OpenSTA holds it after read_spef, from sta/net_caps.tcl."""
     files = {"Liberty": Path(liberty).resolve(), "Verilog": nets.verilog.resolve(), "SPEF": nets.spef.resolve()}
     for kind, path in files.items():
         if not path.is_file():
@@ -169,7 +178,7 @@ def net_capacitances(liberty, nets, run_root=None):
 
 
 def parse_net_capacitances(output, names, source="OpenSTA output"):
-    """{net: total pF} from the script's output; every named net exactly once and no other line."""
+    """{net: NetLoad} from the script's output; every named net exactly once and no other line."""
     asked = set(names)
     totals = {}
     for number, line in enumerate(output.splitlines(), 1):
@@ -190,7 +199,7 @@ def parse_net_capacitances(output, names, source="OpenSTA output"):
             raise StaError(f"{source}:{number}: net {net!r} was not asked for")
         if net in totals:
             raise StaError(f"{source}:{number}: net {net!r} reported twice")
-        totals[net] = total
+        totals[net] = NetLoad(pin, wire, total)
 
     missing = [name for name in names if name not in totals]
     if missing:
