@@ -12,10 +12,12 @@ from ixlo.kit import metal
 from ixlo.paths import ROOT
 from ixlo.tables import key_lines, read_tables, top_level_lines
 
-SETS = ("fit", "unseen", "asymmetric", "resistive")
+SETS = ("fit", "unseen", "asymmetric", "resistive", "drawn")
+DRAWN = "drawn"
 LAYERS = ("met2", "met3", "met4")
 REQUIRED = ("name", "set", "layer", "width_um", "length_um", "load_ff")
-OPTIONAL = ("drivers",)
+OPTIONAL = ("drivers", "turn_at_um", "via_at_um", "via_layer")
+DRAWN_KEYS = ("turn_at_um", "via_at_um", "via_layer")
 SETTINGS = "analysis"
 SETTING_KEYS = ("input_transitions_ns",)
 NAME_PATTERN = re.compile(r"[A-Za-z_][A-Za-z0-9_]*\Z")
@@ -42,6 +44,23 @@ class Route:
     source: str
     line: int
     lines: tuple = ()
+    turn_at_um: float | None = None
+    via_at_um: float | None = None
+    via_layer: str | None = None
+
+    @property
+    def legs(self):
+        """The straight runs from the driver: (layer, length in um, direction), where direction 0 runs along x and 1
+        along y. A drawn route turns by 90 degrees at turn_at_um and changes layer through a via at via_at_um."""
+        cuts = sorted({at for at in (self.turn_at_um, self.via_at_um) if at is not None})
+        runs, start = [], 0.0
+        for end in (*cuts, self.length_um):
+            middle = (start + end) / 2
+            layer = self.via_layer if self.via_at_um is not None and middle > self.via_at_um else self.layer
+            direction = 1 if self.turn_at_um is not None and middle > self.turn_at_um else 0
+            runs.append((layer, end - start, direction))
+            start = end
+        return tuple(runs)
 
     @property
     def where(self):
@@ -61,10 +80,11 @@ class RouteSet:
     transitions_where: str | None
 
 
-def width(route):
-    """The drawn width in um, with "min" taken from the kit's minimum width."""
+def width(route, layer=None):
+    """The drawn width in um on the route's layer (or on another layer of a drawn route), with "min" taken from the
+    kit's minimum width of that layer."""
     if route.width_um == MIN_WIDTH:
-        return metal(route.layer).min_width
+        return metal(layer or route.layer).min_width
     return float(route.width_um)
 
 
@@ -243,8 +263,33 @@ def route_from_table(table, where, source="", line=0, set_name=None, key_where=N
                 raise RouteError(f"{at('drivers')}: no driver {driver!r}; known drivers are {', '.join(DRIVERS)}")
         drivers = tuple(drivers)
 
-    return Route(name=name, set=table["set"] if set_name is None else set_name, layer=layer, width_um=drawn,
-                 length_um=length, load_ff=load, drivers=drivers, source=str(source), line=line)
+    # Check the turn and the change of layer of a drawn route
+    route_set = table["set"] if set_name is None else set_name
+    shape = {}
+    for key in DRAWN_KEYS:
+        if key not in table:
+            continue
+        if route_set != DRAWN:
+            raise RouteError(f"{at(key)}: {key} is only for routes of the set {DRAWN!r}")
+        if key == "via_layer":
+            if table[key] not in LAYERS or table[key] == layer:
+                raise RouteError(f"{at(key)}: via_layer must be another of {', '.join(LAYERS)}, got {table[key]!r}")
+            shape[key] = table[key]
+            continue
+        shape[key] = _number(table[key], key, at(key))
+        if not 0 < shape[key] < length:
+            raise RouteError(f"{at(key)}: {key} must lie inside the route (0 to {length:g} um), got {shape[key]:g}")
+    if ("via_at_um" in shape) != ("via_layer" in shape):
+        missing = "via_layer" if "via_at_um" in shape else "via_at_um"
+        raise RouteError(f"{where}: a change of layer needs both via_at_um and via_layer; {missing} is missing")
+    if "via_layer" in shape and drawn != MIN_WIDTH:
+        least = metal(shape["via_layer"]).min_width
+        if round(drawn, WIDTH_DIGITS) < round(least, WIDTH_DIGITS):
+            raise RouteError(f"{at('width_um')}: width_um {drawn} is below the {shape['via_layer']} minimum width "
+                             f"{least} um")
+
+    return Route(name=name, set=route_set, layer=layer, width_um=drawn, length_um=length, load_ff=load,
+                 drivers=drivers, source=str(source), line=line, **shape)
 
 
 def _number(value, key, where):
