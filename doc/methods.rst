@@ -515,14 +515,14 @@ No fit case of clkbuf_4, nand3_1, mux2i_2 or ebufn_2 lost more than 2.56% on any
 
 The first domain run of ebufn_2 at ss_100C_1v60 stopped because the output of the lightest fit route (fit_m2_50_min) left 0 V about 35 ns after its falling edge and swung between 0 V and 0.23 V until the end of the run, with A and TE_B held. A single instance on that route reproduced it with the trapezoidal rule and not with Gear integration, which held the output at 16 nV. Every direct deck (delay bench references, domain references and the analysis's direct runs) now integrates with Gear. The domain runs of inv_2, buf_8, clkbuf_4 and nand3_1 above were made before that change, with the trapezoidal rule, and were not run again. The runs of mux2i_2 were under way when it was made, so their reference batches used the trapezoidal rule except the last (5 ns) batch at ss_n40C_1v60, which used Gear.
 
-mux2i_2's delay bench was run alone at both corners (``python3 benches/delay.py mux2i_2 --corner CORNER``, 2026-12-20): worst 1.36% driver delay, 1.51% driver slew and far-end slew at ss_100C_1v60, and 1.46% driver delay and far-end delay at ss_n40C_1v60, every case on the model, playback figures within 0.014%. Each run took 29 min and 37 min on a machine shared with other runs, which CI cannot hold within its 60 min, so the bench is not in signoff/ixlo.toml and stands on signoff/pending with ebufn_2's, which was not run.
+The delay benches of mux2i_2 and ebufn_2 are the longest runs of sign-off, because their reference batches hold 72 extracted drivers on ladders that settle for up to 62 ns at 5 ps steps. In the sign-off run of commit 5f0e72e (figures under Accuracy benches) they took 18 to 36 min at one corner while other checks shared the machine, and they started only after the first four delay benches, because signoff runs the benches in the order of the rows that use them. Their rows now come first in signoff/ixlo.toml.
 
 Accuracy benches
 ----------------
 
 The delay bench of each driver compares Ixlo's driver delay, driver slew, far-end delay and far-end slew with ngspice runs of the extracted driver on the reference ladders, which a separate writer builds straight from the route description with segments of at most 5 um. It covers the resistive and unseen route sets at input transitions of 0.06 ns and 0.4 ns, both edges. A case whose ngspice value is 40 ps or more is judged in percent (5%), a shorter one in picoseconds (2 ps). The share of its cases on the model must be at least 90%. The playback figures compare the driver-output delay of the extracted driver on each route's pi model with that on its reference ladder, over the same sets and the asymmetric route. Both sit in the delay bench's one batch, beside the reference ladders, so the ladders are simulated once (``python3 benches/playback.py CELL`` runs the playback batch alone). The paths bench times inv_2, 1 mm of met3, buf_8 and 2 mm of met4 into 20 fF, and nand3_1, 300 um of met2, mux2i_2, 400 um of met3, ebufn_2 and 500 um of met3 into 10 fF, with OpenSTA, Ixlo's Liberty and Ixlo's SPEF, against one transistor-level ngspice run of each path. Each stage times its driver's first arc with the other inputs tied to that arc's side levels (nand3_1 B and C high, mux2i_2 A1 and S low, ebufn_2 TE_B low). The tristate bench compares ebufn_2's Z capacitance in the Liberty with the mean of small-signal AC runs of the same netlist from rail to rail with the driver off (10%), and the middle point of each disable table with a plain deck of its own (5% or 2 ps).
 
-The figures below come from ``signoff run signoff/ixlo.toml`` of 2026-12-20, run by ``.ci/run`` on a clean clone with the tables that its ``make sample`` had just characterised. Each is the worst over both corners, with the corner where it occurred.
+The figures below come from ``signoff run signoff/ixlo.toml`` of 2026-12-20, run by ``.ci/run`` on a clean clone of commit 5f0e72e, with the inv_2 and buf_8 tables that its ``make sample`` had just characterised and the committed tables of the other four drivers. Each is the worst over both corners, with the corner where it occurred.
 
 .. list-table::
    :header-rows: 1
@@ -531,48 +531,80 @@ The figures below come from ``signoff run signoff/ixlo.toml`` of 2026-12-20, run
      - Figure
      - inv_2
      - buf_8
+     - clkbuf_4
+     - nand3_1
+     - mux2i_2
+     - ebufn_2
      - Bound
    * - delay
      - driver delay
-     - 1.37% (ss_100C_1v60)
-     - 2.06% (ss_n40C_1v60)
+     - 1.36% (ss_100C_1v60)
+     - 2.08% (ss_n40C_1v60)
+     - 1.62% (ss_n40C_1v60)
+     - 0.66% (ss_n40C_1v60)
+     - 1.46% (ss_n40C_1v60)
+     - 1.03% (ss_n40C_1v60)
      - 5%
    * - delay
      - driver slew
-     - 1.94% (ss_n40C_1v60)
-     - 0.88% (ss_100C_1v60)
+     - 1.92% (ss_n40C_1v60)
+     - 1.09% (ss_100C_1v60)
+     - 0.77% (ss_n40C_1v60)
+     - 1.95% (ss_100C_1v60)
+     - 1.51% (ss_100C_1v60)
+     - 0.43% (ss_n40C_1v60)
      - 5%
    * - delay
      - far-end delay
-     - 1.37% (ss_100C_1v60)
-     - 2.06% (ss_n40C_1v60)
+     - 1.36% (ss_100C_1v60)
+     - 2.08% (ss_n40C_1v60)
+     - 1.62% (ss_n40C_1v60)
+     - 0.66% (ss_n40C_1v60)
+     - 1.46% (ss_n40C_1v60)
+     - 1.03% (ss_n40C_1v60)
      - 5%
    * - delay
      - far-end slew
-     - 1.94% (ss_n40C_1v60)
-     - 0.63% (ss_n40C_1v60)
+     - 1.92% (ss_n40C_1v60)
+     - 1.05% (ss_100C_1v60)
+     - 0.77% (ss_n40C_1v60)
+     - 1.95% (ss_100C_1v60)
+     - 1.51% (ss_100C_1v60)
+     - 0.43% (ss_n40C_1v60)
      - 5%
    * - delay
      - share of cases on the model, least
      - 100% (both corners)
      - 94.1% (ss_100C_1v60)
+     - 100% (both corners)
+     - 100% (both corners)
+     - 100% (both corners)
+     - 100% (both corners)
      - at least 90%
    * - playback
      - driver-output delay, resistive and unseen routes
      - 0.44% (ss_100C_1v60)
-     - 2.34% (ss_100C_1v60)
+     - 2.35% (ss_100C_1v60)
+     - 0.56% (ss_100C_1v60)
+     - 0.000% (ss_100C_1v60)
+     - 0.010% (ss_100C_1v60)
+     - 0.020% (ss_100C_1v60)
      - 5%
    * - playback
      - driver-output delay, asymmetric route
      - 0.14% (ss_100C_1v60)
-     - 1.75% (ss_100C_1v60)
+     - 1.76% (ss_100C_1v60)
+     - 0.20% (ss_100C_1v60)
+     - 0.000% (ss_100C_1v60)
+     - 0.010% (ss_100C_1v60)
+     - 0.010% (ss_100C_1v60)
      - 5%
 
-No reference of the delay bench lay under 40 ps, so every case was judged in percent of its own reference. Every case of the delay bench lay on the model but the four of res_m2_3000_min for buf_8 at ss_100C_1v60, whose ratio (1.96) is past that corner's measured limit. The worst model cases were short or mid-length nets (unseen_m3_120_w3 for inv_2, unseen_m4_120_min and unseen_m2_2000_min for buf_8), not the resistive ones.
+No reference of the delay bench lay under 40 ps for any driver, so every case was judged in percent of its own reference. Every case of the delay benches lay on the model but the four of res_m2_3000_min for buf_8 at ss_100C_1v60, whose ratio (1.96) is past that corner's measured limit. The worst model cases were short or mid-length nets (unseen_m3_120_w3 for inv_2, unseen_m4_120_min and unseen_m2_2000_min for buf_8), not the resistive ones.
 
-The paths bench gave 6.23% at ss_n40C_1v60 and 3.76% at ss_100C_1v60 against its bound of 10%. OpenSTA was low on the input rise at both corners.
+The paths bench gave 6.23% at ss_n40C_1v60 and 3.76% at ss_100C_1v60 against its bound of 10% for inv_2 and buf_8, with OpenSTA low on the input rise at both corners, and 4.33% and 3.68% for the path through nand3_1, mux2i_2 and ebufn_2.
 
-The faults of signoff/ixlo.toml were each caught. In the same run the swapped pi moved buf_8's playback figure on the asymmetric route to 36.9% and 74.5%, the doubled segment failed the ten-segment test, and the anchor's delay shift with the wrong sign moved buf_8's worst driver delay to 4.92% at ss_100C_1v60 and 5.39% at ss_n40C_1v60. The last is a narrow catch, because the shift that the anchor applies to the bench's nets is at most about 4% of their delay. The inverted slew scale of the anchor (``signoff run signoff/ixlo.toml --only faults``, 2026-12-20) moved buf_8's worst driver slew to 16.3% and 17.4%.
+The faults of signoff/ixlo.toml were each caught in the same run. The swapped pi moved buf_8's playback figure on the asymmetric route to 36.9% and 74.6%, the doubled segment failed the ten-segment test, the anchor's delay shift with the wrong sign moved buf_8's worst driver delay to 4.88% at ss_100C_1v60 and 5.37% at ss_n40C_1v60, and the inverted slew scale of the anchor moved buf_8's worst driver slew to 15.95% and 16.97%. The sign fault is a narrow catch, because the shift that the anchor applies to the bench's nets is at most about 4% of their delay.
 
 The earlier Thevenin driver
 ---------------------------
