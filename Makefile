@@ -48,6 +48,7 @@ signoff:
 extract: install
 	$(call STAMP,extraction)
 	$(PYTHON) -m ixlo.cells.extract
+	$(PYTHON) -m ixlo.nets.drawn
 
 # CI sample, characterised afresh into build/. The timing tables of the sample take one worker per cell and corner,
 # and the stage tables of every driver run beside them on the other cores; both merge into build/char under a lock.

@@ -89,8 +89,8 @@ These cases were found by reading the design. Each is entered with the result of
      - Not built yet (``plan:screens:glitch``).
    * - C3
      - A drawn route keeps Magic's nominal resistance at both corners, because only the tech-file ladder builder scales resistance. A 400 Ohm met3 route should be about 496 Ohm at 100 C and 304 Ohm at -40 C.
-     - Holds for the design. The rule for drawn routes is that each extracted wire resistance is scaled with its layer's tc1 and tc2 when the route is split, with totals kept before scaling. One drawn route's total resistance is to be tested at both corners.
-     - Not built yet (``plan:nets:drawn_routes``).
+     - Holds for the design. The rule for drawn routes is that each extracted wire resistance is scaled with its layer's tc1 and tc2 when the route is split, with totals kept before scaling. With tc2 the kit's figures for that route are 494.36 Ohm at 100 C and 302.61 Ohm at -40 C.
+     - ``tests/test_split.py::test_review_route_resistance_at_both_corners`` (that 400 Ohm met3 route at both corners) and ``test_drawn_route_resistance_by_layer_at_both_corners``.
    * - C4
      - The glitch row's class figure has no ceiling and is not fixed before the confirming runs, so a screen that reads 30 mV low could pass a net whose real peak breaks the 64 mV budget.
      - Holds for the design. The rule is that each class figure is set before the confirming runs, as a stated fraction of the 64 mV budget, and is added to the screened peak before it is compared with the budget.
@@ -298,3 +298,120 @@ Characterising clkbuf_4, nand3_1, mux2i_2 and ebufn_2 changed the plan in four p
      - ``tests/test_select_arcs.py`` (OpenSTA takes the slower ``when``), ``tests/test_characterize.py::test_side_states_of_arcs_without_when`` and the paths_logic bench.
 
 The reviewer found the choice of the slower state uniform over every grid point of both data arcs, both edges and both corners, so the merged tables had no kink, and found the 1% preset check of the enable run met with 10.2 mV of its 16 mV.
+
+Review of the drawn routes
+--------------------------
+
+The drawn routes changed the plan in one place. Magic's netlist lumps nearly all of a route's capacitance on the driver pin node, so ngspice on that netlist unsplit, which the requirement named as the delay bench's reference, disagreed with Ixlo by up to 13.2% in driver delay. The changed plan (a reference written separately from the split, from Magic's resistors in sections of at most 5 um with the net's capacitance spread by the tech-file shares, scaled by ngspice) was given with the requirement to a reviewer who had no part in it, before the reference was built. The reviewer ran the extracted drivers in ngspice on the reference and on deliberately faulty splits of the drawn routes. The findings and their fixes follow.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Finding and failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The split and the 5 um reference agreed to under 0.1 ps on every drawn route, so the delay bench at its 5% bound would judge Ixlo's model again, not the split. Dropping the temperature scaling moved the worst figure by only 0.41% to 6.63%, so it was missed in 9 of 11 driver, corner and route cases, and a dropped cut (0.25% to 1.28%) was never caught.
+     - high
+     - The split is judged by exact tests rather than by the bench: the resistance at every run boundary and the Elmore delay to the far end against the reference writer's at both corners, and the reference's end-to-end resistance in an ngspice operating point against the hand value. The delay bench keeps the drawn set for the model's error on drawn geometry, and doc/methods.rst says what each part judges.
+     - ``tests/test_split.py::test_split_and_reference_agree_exactly`` and ``test_magic_reference_resistance_scaled_by_ngspice``, and the deliberate faults ``split_unscaled``, ``split_reversed`` and ``split_cut_dropped`` under tests/faults/, each of which fails the first test in a patched copy (``tests/test_split_faults.py``).
+   * - R2
+     - The plan changes the requirement, which named Magic's netlist unsplit as the reference. Magic's wire capacitance per um equals the tech-file estimate, so the 115.4 fF that extresist leaves on node near is an extraction artefact. Lumped against spread capacitance differed by up to 15.6% in driver delay (inv_2) and 21.8% in far-end slew (buf_8) on drawn_m2_m4_1500_min.
+     - medium
+     - The change stands, with the measured disagreement of the unsplit netlist stated in doc/methods.rst.
+     - doc/methods.rst, Reference of a drawn route.
+   * - R3
+     - The reader grounded every node hanging from near, inv_2's own output net and its couplings to inv_2's rails and input among them, so inv_2 got its output capacitance twice and the other five drivers got inv_2's. On all eight routes the capacitance that is not wire came to 1.0 fF to 1.4 fF, and removing it moved inv_2's slew on drawn_m2_500_min by 3.7% at ss_n40C_1v60.
+     - medium
+     - The capacitance that inv_2's own extraction gives its output net (1.16 fF) is taken off node near. The receiver's input net (about 0.3 fF) stays with the route, beside the far-end load.
+     - ``tests/test_drawn.py::test_reader_takes_off_the_drivers_own_output_capacitance`` and ``test_driver_output_capacitance_of_inv_2``.
+   * - R4
+     - 0.78 fF to 0.90 fF of coupling was counted twice: extresist spreads the net's coupling over its resistor nodes as capacitors to the substrate, and ext2spice also keeps the original coupling cards. The reader's 117.003 fF on drawn_m2_m4_1500_min was 0.800 fF above the .ext file's 116.203 fF.
+     - low
+     - The reader leaves out the substrate capacitors of every route node but near, and the net's capacitance then equals the .ext file's to within 5 aF on every drawn route.
+     - ``tests/test_drawn.py::test_reader_keeps_magic_net_capacitance_once`` (the committed case against its .ext total).
+   * - R5
+     - The separate reference writer took the cut coefficients from the split's module, so a wrong coefficient there would not show.
+     - low
+     - The cut coefficients are read by the kit module (``ixlo.kit.models.cut_tc``) for both, as the metal coefficients are, and a test pins them to the kit's values.
+     - ``tests/test_split.py::test_kit_coefficients_are_the_written_ones``.
+   * - R6
+     - The 5 um reference costs more than the unsplit netlist: one buf_8 batch at ss_100C_1v60 over the eight drawn routes took 113.9 s against 93.8 s, about 4 min of CI over six drivers and two corners.
+     - low
+     - The drawn reference keeps the split's section length (at most 20 um, at least 10 to a run), which R1 found within 0.1 ps of 5 um sections, and the drawn set was cut to seven routes. The delay benches run one reference batch for each input transition (rows T1 to T10).
+     - The stage times that ``.ci/run`` prints.
+
+The reviewer found that ngspice 45 scales a resistor's ``r=`` exactly with ``tc1``, ``tc2`` and ``tnom`` in its ``.model`` (121.77 Ohm at 100 C and 77.52 Ohm at -40 C from 100 Ohm), that replacing the tech-file share of the capacitance by a share by length moves results by at most 0.15% on this set, and that a via pad adds about 0.06 fF to 0.08 fF. The reviewer did not check Ixlo's own analysis on the faulty ladders, nand3_1, mux2i_2 or ebufn_2.
+
+Review of the reference batches per input transition
+----------------------------------------------------
+
+With the drawn routes in every delay bench, the reference batch of mux2i_2 alone would take longer than CI's budget, and the CI run of commit 5f0e72e already took 66 min against 60. The changed plan (the delay bench runs one reference batch for each input transition, side by side, each with the window of its own nets, where the architecture holds all runs of one driver and corner in one batch) was given with the requirement to a reviewer who had no part in it, before it was built. The reviewer read the code and worked the cases by calculation, without running ngspice. The findings and their fixes follow.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Finding and failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - The plan was sized on the batch without the drawn routes, which make mux2i_2's batch about 40% costlier per step with 5 um references (88 drivers and 14,296 resistors against 72 and 9,076). A model of the pool gave a spec stage of 36 to 41 min with the split and 51 min without it.
+     - high
+     - The drawn references keep the split's 20 um sections (row R6), the drawn set has seven routes, and the split is kept.
+     - The stage times that ``.ci/run`` prints.
+   * - T2
+     - A batch of the 0.4 ns transition alone would get a 10 ps maximum step, because the step follows the batch's fastest transition, as in the domain bench's batches. The probe of 20 ps moved delays by about 0.14 ps per ps of step.
+     - high
+     - Every batch of a delay bench takes the step of the bench's fastest transition (5 ps).
+     - ``tests/test_benches.py::test_reference_batches_keep_each_transition_apart``.
+   * - T3
+     - The references change even at 5 ps, because each batch loses the other transition's breakpoints and time steps, and the figures in the docs come from single batches.
+     - medium
+     - The figures of the delay benches in doc/methods.rst are taken again from the CI run of the commit that makes the change.
+     - doc/methods.rst, Accuracy benches.
+   * - T4
+     - signoff gives each bench one core, so up to 16 ngspice runs share 8 cores, and the split gains wall time only once the other work has drained.
+     - medium
+     - Accepted, because the long batches are the last to finish. The rows of the two weakest drivers come first, so their batches start first.
+     - The stage times that ``.ci/run`` prints.
+   * - T5
+     - The CI run of 5f0e72e did not start the long benches first, because signoff runs benches in the order of the rows that use them.
+     - medium
+     - The rows of mux2i_2 and ebufn_2 come first in signoff/ixlo.toml (commit 4d5b176).
+     - signoff/ixlo.toml.
+   * - T6
+     - Two batches with one title would share a run folder, with wrong results and a spoiled cache.
+     - medium
+     - The batches are named reference0 and reference1.
+     - ``tests/test_benches.py::test_reference_batches_keep_each_transition_apart``.
+   * - T7
+     - The two transitions could be swapped when the results are put back together, and the bench's test returned the same values for both.
+     - low
+     - Each batch's results are filed under its own transition's place, and the test's values differ by transition.
+     - ``tests/test_benches.py::test_reference_batches_keep_each_transition_apart``.
+   * - T8
+     - Each transition's own window saves almost nothing, because both batches hold the same nets.
+     - low
+     - Accepted; the gain is the side-by-side run.
+     - None needed.
+   * - T9
+     - The new rule contradicts other parts: direct runs of nets outside the domain, the separate playback command and ``make bench`` still run both transitions in one batch.
+     - low
+     - The rule is stated for the delay benches only, in doc/methods.rst.
+     - doc/methods.rst, Accuracy benches.
+   * - T10
+     - A batch that fails does not stop the other, which keeps its slot until it ends.
+     - low
+     - Accepted. The bench fails once both have ended.
+     - ``tests/test_benches.py::test_a_failed_reference_batch_fails_the_bench``.
+   * - W1
+     - Beyond the plan, three more ``[[fault]]`` entries would have given each of seven faults one core, so the three faults that rerun buf_8's benches would run its two corners one after the other, about 16 min in place of 8.
+     - high
+     - The splitter's faults are applied by a unit test to a copy of the tree, so signoff keeps four faults with two cores each.
+     - ``tests/test_split_faults.py``.
+
+The reviewer found no fault in memory (at most about 16 ngspice runs of 0.4 GB against 23 GB), in the settling check, in the faults that rest on one batch (none do), or in the time-outs.

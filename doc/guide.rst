@@ -105,7 +105,7 @@ Routes are described in nets/default.toml, one ``[[route]]`` table each. An opti
    * - ``name``
      - an identifier, unique over all route files
    * - ``set``
-     - fit, unseen, asymmetric or resistive
+     - fit, unseen, asymmetric, resistive or drawn
    * - ``layer``
      - met2, met3 or met4
    * - ``width_um``
@@ -116,6 +116,20 @@ Routes are described in nets/default.toml, one ``[[route]]`` table each. An opti
      - the far-end sink load in fF
    * - ``drivers``
      - optional list of the drivers that analyse the route (default: all). A driver's load axis reaches the heaviest route that it analyses. A name that is not a known driver is refused, and so is a driver that the run does not analyse, so that no route drops out of the results unseen
+
+A route of the set ``drawn`` (nets/drawn.toml) may also turn and change layer:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Key
+     - Meaning
+   * - ``turn_at_um``
+     - the distance from the driver at which the route turns by 90 degrees
+   * - ``via_at_um``, ``via_layer``
+     - the distance at which the route climbs or drops through a via stack, and the layer it continues on
+
+Ixlo draws a drawn route with KLayout, extracts it with Magic and analyses the extraction split into segments, where every other route is analysed on the tech-file ladder of its description. ``make extract`` and the ``run`` step draw and extract the drawn routes into build/drawn/; ``python3 -m ixlo.nets.drawn --compare`` prints Magic's totals against the tech file. Lengths, turns and via points must fall on the kit's 5 nm grid.
 
 Wire resistance is the sheet resistance of the Magic tech file's ngspice() style, scaled to the corner's temperature with the kit's tc1 and tc2 for that metal. The ground capacitance per um is the area capacitance times the width plus twice the fringe capacitance. The SPEF that Ixlo writes carries the scaled resistance, so decks and OpenSTA never scale it again.
 

@@ -420,6 +420,167 @@ Each entry gives the median over the fit cases and, in parentheses, the least an
 
 buf_8's own error is largest on a light net with the slowest input (fit_m4_50_min at 5 ns, +12.5% in delay on a rising output and +15.2% in slew on a falling one at ss_100C_1v60). There its internal node's capacitance and the Miller capacitance to the output, which vary by a factor of two to four over the bias grid, are taken as constants.
 
+Drawn routes
+------------
+
+The drawn set (nets/drawn.toml) holds seven met2, met3 and met4 routes from 0.5 mm to 3 mm at minimum and three times minimum width, with far-end loads from 10 fF to 100 fF. Two of them turn by 90 degrees and one climbs from met2 to met4 through a via stack. Every route's capacitance with its load stays below 289 fF, where the load axes of nand3_1, mux2i_2 and ebufn_2 end. ``python3 -m ixlo.nets.drawn`` (also run by ``make extract``) draws, checks and extracts every route into build/drawn/, which is never committed.
+
+KLayout's Python module (``klayout.db``, the ``klayout`` package from PyPI, which is also the module of the kit's own Python) places inv_2 as the driver and inv_1 as the receiver from the kit's GDS, and draws each leg on its layer with via stacks from inv_2's Y pin up to the route and down to inv_1's A pin. GDS layer numbers, cut sizes and pad sizes are read from the Magic tech file (its gdsii output style and its drc(full) rules). A label on every metal of every via stack and joint gives Magic a node there. Before extraction, KLayout's region operations check that each leg lies on its named layer and that the merged shapes and cuts join the two pins. One layout serves every driver, because the route's runs start at the mcon on the driver's pin and the driver's own parasitics come from its own extraction.
+
+Magic reads the GDS, flattens it and extracts it in the ngspice() style with ``extresist`` and ``ext2spice extresist on``. ngspice() gives nominal resistance and capacitance, the values from which the tech-file ladders read their sheet resistance and capacitances, so Magic's totals compare directly with the ladders and are scaled to the corner by the same coefficients. ext2spice takes every label of a net as a name of one node and would merge the labelled nodes, so the script removes the route net's ``equiv`` lines from the .ext file before ext2spice runs.
+
+Ixlo reads Magic's netlist as one path of resistors from the driver pin to the receiver pin. A resistor between two metals of one via stack is that cut, and a resistor between two places on one metal is that leg's run. A netlist with no resistor on the route, an open path (a missing via) or an unreadable line is refused with its file and line. Magic writes the net's whole capacitance to the substrate on the driver pin node and each coupling to the cells' nets on its own card. extresist writes that coupling a second time, spread over its resistor nodes, so those copies are left out, and the net's capacitance then equals the .ext file's to within 5 aF on every drawn route. inv_2's own output net (1.16 fF in its own extraction) is taken off the driver pin node, because every driver's extraction holds its own.
+
+The split cuts each metal run into segments of at most 20 um and at least 10, spreads the run's resistance by length and the net's capacitance over the runs by each run's share of the tech-file capacitance, and keeps each cut as one resistor. It checks that its totals equal Magic's to a relative 1e-9 before it scales each run with its layer's tc1 and tc2 and each cut with the kit's model of that cut (mrcl1, mrcvia, mrcvia2 and mrcvia3, whose nominal values are Magic's contact resistances). The result is a ladder like the tech-file one, so the pi model, the current-source analysis and the SPEF take it unchanged, and OpenSTA reads the SPEF of every drawn route with no warning (``tests/test_sta_nets.py``).
+
+The table compares Magic's totals, scaled to each corner as the split scales them, with the tech-file ladder of the same description (``python3 -m ixlo.nets.drawn --compare``, 2026-12-20). The resistance ratio comes from the cuts, which the tech-file ladder does not hold. Without them Magic's metal runs are within 0.1% of the sheet resistance times length over width. Magic's capacitance lies within 0.22 fF of the tech-file estimate (0.14 fF below to 0.22 fF above), from the via pads, the wire ends and the receiver's input net. Neither total includes the far-end load.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Route
+     - Corner
+     - R Magic (ohm)
+     - R tech file (ohm)
+     - Ratio
+     - Of which cuts (ohm)
+     - C Magic (fF)
+     - C tech file (fF)
+     - Ratio
+   * - drawn_m2_500_min
+     - ss_n40C_1v60
+     - 370.94
+     - 346.06
+     - 1.072
+     - 25.04
+     - 38.85
+     - 38.99
+     - 0.996
+   * - drawn_m2_500_min
+     - ss_100C_1v60
+     - 572.55
+     - 543.62
+     - 1.053
+     - 29.18
+     - 38.85
+     - 38.99
+     - 0.996
+   * - drawn_m2_2000_w3_turn
+     - ss_n40C_1v60
+     - 486.40
+     - 461.41
+     - 1.054
+     - 25.04
+     - 165.70
+     - 165.74
+     - 1.000
+   * - drawn_m2_2000_w3_turn
+     - ss_100C_1v60
+     - 753.93
+     - 724.83
+     - 1.040
+     - 29.18
+     - 165.70
+     - 165.74
+     - 1.000
+   * - drawn_m3_1500_w3
+     - ss_n40C_1v60
+     - 89.65
+     - 59.26
+     - 1.513
+     - 30.39
+     - 139.78
+     - 139.67
+     - 1.001
+   * - drawn_m3_1500_w3
+     - ss_100C_1v60
+     - 133.60
+     - 96.81
+     - 1.380
+     - 36.79
+     - 139.78
+     - 139.67
+     - 1.001
+   * - drawn_m3_3000_min
+     - ss_n40C_1v60
+     - 385.93
+     - 355.57
+     - 1.085
+     - 30.39
+     - 257.08
+     - 257.07
+     - 1.000
+   * - drawn_m3_3000_min
+     - ss_100C_1v60
+     - 617.62
+     - 580.87
+     - 1.063
+     - 36.79
+     - 257.08
+     - 257.07
+     - 1.000
+   * - drawn_m4_800_min_turn
+     - ss_n40C_1v60
+     - 130.49
+     - 94.82
+     - 1.376
+     - 35.74
+     - 60.88
+     - 60.71
+     - 1.003
+   * - drawn_m4_800_min_turn
+     - ss_100C_1v60
+     - 199.19
+     - 154.90
+     - 1.286
+     - 44.39
+     - 60.88
+     - 60.71
+     - 1.003
+   * - drawn_m4_2500_w3
+     - ss_n40C_1v60
+     - 134.50
+     - 98.77
+     - 1.362
+     - 35.74
+     - 202.57
+     - 202.35
+     - 1.001
+   * - drawn_m4_2500_w3
+     - ss_100C_1v60
+     - 205.75
+     - 161.35
+     - 1.275
+     - 44.39
+     - 202.57
+     - 202.35
+     - 1.001
+   * - drawn_m2_m4_1500_min
+     - ss_n40C_1v60
+     - 500.13
+     - 464.58
+     - 1.077
+     - 35.74
+     - 115.04
+     - 114.87
+     - 1.001
+   * - drawn_m2_m4_1500_min
+     - ss_100C_1v60
+     - 781.35
+     - 737.24
+     - 1.060
+     - 44.39
+     - 115.04
+     - 114.87
+     - 1.001
+
+Reference of a drawn route
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Magic's netlist itself can't serve as the delay bench's reference, because it lumps nearly all of the net's capacitance on the driver pin node (115.4 of 117.0 fF on drawn_m2_m4_1500_min), which no wire has. On that netlist unsplit, ngspice disagreed with Ixlo by up to 13.2% in driver delay for inv_2 at ss_100C_1v60, and the review of this plan measured up to 15.6% in driver delay and 21.8% in far-end slew between lumped and spread capacitance (review row R1 of doc/design_review.rst). The reference is therefore written by the reference writer, separately from the split, from Magic's resistors in sections of at most 20 um (at least 10 to a run) with the net's capacitance spread by the same tech-file shares. Sections of 5 um agreed with these to under 0.1 ps on every drawn route and would have added about a third to the ladder nodes of each delay bench. Each resistor is written at Magic's nominal value in a resistor ``.model`` with its layer's or cut's tc1 and tc2 and ``tnom`` at the kit's 30 C, so that ngspice, not Ixlo, scales it to the corner (ngspice ignores the kit's ``tref`` on a resistor model and would scale about 27 C).
+
+The split and the reference agree closely enough that the delay bench judges Ixlo's model on drawn routes, not the split. The split is judged by exact tests instead. They compare the resistance at every run boundary and the Elmore delay to the far end of the split with the reference writer's at both corners, and compare the reference's resistance from end to end in an ngspice operating point with the hand value of each corner. Three deliberate faults (no temperature scaling, runs in reverse order, cuts dropped) are patches under tests/faults/, and ``tests/test_split_faults.py`` applies each to a copy of the tree and checks that the first of those tests fails there.
+
 Method domain
 -------------
 
@@ -520,7 +681,7 @@ The delay benches of mux2i_2 and ebufn_2 are the longest runs of sign-off, becau
 Accuracy benches
 ----------------
 
-The delay bench of each driver compares Ixlo's driver delay, driver slew, far-end delay and far-end slew with ngspice runs of the extracted driver on the reference ladders, which a separate writer builds straight from the route description with segments of at most 5 um. It covers the resistive and unseen route sets at input transitions of 0.06 ns and 0.4 ns, both edges. A case whose ngspice value is 40 ps or more is judged in percent (5%), a shorter one in picoseconds (2 ps). The share of its cases on the model must be at least 90%. The playback figures compare the driver-output delay of the extracted driver on each route's pi model with that on its reference ladder, over the same sets and the asymmetric route. Both sit in the delay bench's one batch, beside the reference ladders, so the ladders are simulated once (``python3 benches/playback.py CELL`` runs the playback batch alone). The paths bench times inv_2, 1 mm of met3, buf_8 and 2 mm of met4 into 20 fF, and nand3_1, 300 um of met2, mux2i_2, 400 um of met3, ebufn_2 and 500 um of met3 into 10 fF, with OpenSTA, Ixlo's Liberty and Ixlo's SPEF, against one transistor-level ngspice run of each path. Each stage times its driver's first arc with the other inputs tied to that arc's side levels (nand3_1 B and C high, mux2i_2 A1 and S low, ebufn_2 TE_B low). The tristate bench compares ebufn_2's Z capacitance in the Liberty with the mean of small-signal AC runs of the same netlist from rail to rail with the driver off (10%), and the middle point of each disable table with a plain deck of its own (5% or 2 ps).
+The delay bench of each driver compares Ixlo's driver delay, driver slew, far-end delay and far-end slew with ngspice runs of the extracted driver on the reference ladders, which a separate writer builds straight from the route description with segments of at most 5 um. It covers the resistive, unseen and drawn route sets at input transitions of 0.06 ns and 0.4 ns, both edges. A case whose ngspice value is 40 ps or more is judged in percent (5%), a shorter one in picoseconds (2 ps). The share of its cases on the model must be at least 90%. The playback figures compare the driver-output delay of the extracted driver on each route's pi model with that on its reference ladder, over the same sets and the asymmetric route. Both sit in the delay bench's batches beside the reference ladders, so the ladders are simulated once (``python3 benches/playback.py CELL`` runs the playback batch alone). The delay bench runs one batch for each input transition, side by side, each at the 5 ps maximum step of the fastest transition. Direct runs of nets outside the domain, the playback command and ``make bench`` keep both transitions in one batch. The delay bench also covers the drawn set, on references written from Magic's netlists (Drawn routes, above), with no pi model of its own in the batch. The paths bench times inv_2, 1 mm of met3, buf_8 and 2 mm of met4 into 20 fF, and nand3_1, 300 um of met2, mux2i_2, 400 um of met3, ebufn_2 and 500 um of met3 into 10 fF, with OpenSTA, Ixlo's Liberty and Ixlo's SPEF, against one transistor-level ngspice run of each path. Each stage times its driver's first arc with the other inputs tied to that arc's side levels (nand3_1 B and C high, mux2i_2 A1 and S low, ebufn_2 TE_B low). The tristate bench compares ebufn_2's Z capacitance in the Liberty with the mean of small-signal AC runs of the same netlist from rail to rail with the driver off (10%), and the middle point of each disable table with a plain deck of its own (5% or 2 ps).
 
 The figures below come from ``signoff run signoff/ixlo.toml`` of 2026-12-20, run by ``.ci/run`` on a clean clone of commit 5f0e72e, with the inv_2 and buf_8 tables that its ``make sample`` had just characterised and the committed tables of the other four drivers. Each is the worst over both corners, with the corner where it occurred.
 
@@ -657,8 +818,6 @@ These parts stand on signoff/pending. Their rules were settled from cases put to
 
    * - Part
      - Rule
-   * - Drawn routes
-     - Each wire resistance of a Magic route extraction is scaled to the corner with its layer's tc1 and tc2 when the route is split into segments. Totals are kept exactly before the scaling. A test checks one drawn route's total resistance at both corners.
    * - Coupling glitch, adding aggressors
      - Capacitive glitches of several aggressors add in the linear model at the worst times that their switching windows allow. The 390 ps exclusivity rule applies to inductive coupling only. One two-aggressor case is confirmed by a direct ngspice run.
    * - Coupling glitch, class figure

@@ -3,6 +3,7 @@
 import argparse
 import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from ixlo import spice
@@ -10,13 +11,14 @@ from ixlo.cells.drivers import driver
 from ixlo.corners import corner as corner_named
 from ixlo.delay import direct
 from ixlo.delay.domain import UNLIMITED, analyze_routes, window_ns
-from ixlo.nets.ladder import build_ladder
-from ixlo.nets.reference import write_reference
-from ixlo.nets.routes import load_routes
+from ixlo.nets.drawn import DrawnError, magic_route_for
+from ixlo.nets.ladder import route_ladder
+from ixlo.nets.reference import write_magic_reference, write_reference
+from ixlo.nets.routes import DRAWN, load_routes
 from ixlo.paths import ROOT
 from ixlo.reduce.pi import pi_model
 
-ROUTES = "nets/default.toml"
+ROUTES = ("nets/default.toml", "nets/drawn.toml")
 INPUT_SLEWS_NS = (0.06, 0.4)
 SPLIT_NS = 0.040
 QUANTITIES = ("driver_delay", "driver_slew", "far_delay", "far_slew")
@@ -47,15 +49,24 @@ def withheld(cell, corner, library_folder=None):
     return not path.is_file() or f'cell ("{driver(cell).full_name}")' not in path.read_text()
 
 
-def routes_for(cell, sets, path=ROUTES):
-    chosen = [route for route in load_routes(path) if route.set in sets and (not route.drivers or cell in route.drivers)]
+def routes_for(cell, sets, paths=ROUTES):
+    routes = [route for path in paths for route in load_routes(path)]
+    chosen = [route for route in routes if route.set in sets and (not route.drivers or cell in route.drivers)]
     if not chosen:
         raise BenchError(f"no route of the sets {', '.join(sets)} is driven by {cell}")
     return chosen
 
 
+def reference_cards(route, corner, prefix):
+    """The reference of a route: Magic's own netlist, unsplit and scaled by ngspice, for a drawn route, and the 5 um
+    ladder of the separate writer for every other route."""
+    if route.set == DRAWN:
+        return write_magic_reference(magic_route_for(route), route, corner, prefix)
+    return write_reference(route, corner, prefix)
+
+
 def reference_loads(routes, corner, prefix="r"):
-    return {f"{prefix}{k}": ((lambda group, route=route, k=k: write_reference(route, corner, f"{prefix}{k}g{group}")),
+    return {f"{prefix}{k}": ((lambda group, route=route, k=k: reference_cards(route, corner, f"{prefix}{k}g{group}")),
                              f"{prefix}{k}g{{group}}_in", f"{prefix}{k}g{{group}}_out") for k, route in enumerate(routes)}
 
 
@@ -110,7 +121,7 @@ def delay_bench(cell, corner_name=None):
     """Ixlo's driver and far-end delay and slew against the extracted driver on reference ladders, and, from the same
     batch, the pi model's driver-output delay against those ladders (the playback figures)."""
     run = setup(cell, corner_name, "delay")
-    routes = routes_for(cell, ("resistive", "unseen"))
+    routes = routes_for(cell, ("resistive", "unseen", DRAWN))
     played = routes + routes_for(cell, ("asymmetric",))
     announce("delay", cell, run.corner, routes)
 
@@ -121,10 +132,9 @@ def delay_bench(cell, corner_name=None):
         raise BenchError(f"Ceff did not converge for {len(unsettled)} cases, first {unsettled[0]}")
     share = print_paths(outcomes)
 
-    # Run the reference ladders and the pi models in one batch, sized from the reduced models alone
+    # Run the reference ladders and the pi models, one batch for each input transition
     _, extra = analyze_routes(cell, run.corner, played[len(routes):], INPUT_SLEWS_NS, limit=UNLIMITED)
-    window = window_ns([sum(result.far_end["far"]) for result in (*models.values(), *extra.values())])
-    measured = direct.run(cell, run, playback_loads(played, run.corner), INPUT_SLEWS_NS, window, "reference")
+    measured = reference_batches(cell, run, playback_loads(played, run.corner), {**models, **extra})
 
     # Compare
     cases = []
@@ -146,11 +156,33 @@ def delay_bench(cell, corner_name=None):
 
     # Playback figures of the same batch
     played_cases = playback_cases(played, measured)
-    print("playback cases of the same batch")
+    print("playback cases of the same batches")
     print_cases(played_cases)
     played_figures = worst(played_cases, "delay") | worst(played_cases, "asymmetric_delay")
     print_figures({f"playback_{name}": case for name, case in played_figures.items()})
     return cases, figures
+
+
+def reference_batches(cell, run, loads, models, slews_ns=INPUT_SLEWS_NS):
+    """The references of every load, one batch for each input transition, run side by side; each batch's window is
+    sized from the reduced models of its own transition, and every batch keeps the maximum step of the fastest
+    transition. Returns {(tag, group, output edge): values} with group the transition's place in slews_ns."""
+    level = direct.levels(run.corner)
+    max_step_ns = min(min(slews_ns) / (level["high_rise"] - level["low_rise"]) / 20, 0.01)
+
+    def batch(group):
+        slew = slews_ns[group]
+        window = window_ns([sum(result.far_end["far"]) for key, result in models.items() if key[1] == slew])
+        found = direct.run(cell, run, loads, (slew,), window, f"reference{group}", max_step_ns=max_step_ns)
+        return {(tag, group, edge): values for (tag, _, edge), values in found.items()}
+
+    # Start both batches, then wait for both; a failure of either fails the bench
+    with ThreadPoolExecutor(len(slews_ns)) as pool:
+        parts = [pool.submit(batch, group) for group in range(len(slews_ns))]
+    measured = {}
+    for part in parts:
+        measured |= part.result()
+    return measured
 
 
 def print_paths(outcomes):
@@ -173,10 +205,12 @@ def pi_cards(pi, prefix):
 
 
 def playback_loads(routes, corner):
-    """Reference ladders (r0, r1, ...) and pi models (p0, p1, ...) of the routes, for one batch."""
+    """References (r0, r1, ...) of the routes and pi models (p0, p1, ...) of all but the drawn ones, for one batch."""
     loads = reference_loads(routes, corner)
     for k, route in enumerate(routes):
-        pi = pi_model(build_ladder(route, corner))
+        if route.set == DRAWN:
+            continue
+        pi = pi_model(route_ladder(route, corner))
         loads[f"p{k}"] = ((lambda group, pi=pi, k=k: pi_cards(pi, f"p{k}g{group}")), f"p{k}g{{group}}_in", None)
     return loads
 
@@ -185,6 +219,8 @@ def playback_cases(routes, measured):
     """Driver-output delay of each pi model against its reference ladder; the asymmetric set counted apart."""
     cases = []
     for k, route in enumerate(routes):
+        if route.set == DRAWN:
+            continue
         quantity = "asymmetric_delay" if route.set == "asymmetric" else "delay"
         for group, slew in enumerate(INPUT_SLEWS_NS):
             for edge in ("rise", "fall"):
@@ -218,7 +254,7 @@ def main(bench, argv=None):
     args = parser.parse_args(argv)
     try:
         {"delay": delay_bench, "playback": playback_bench}[bench](args.cell, args.corner)
-    except (BenchError, direct.DirectError, spice.SpiceError, ValueError, KeyError) as problem:
+    except (BenchError, direct.DirectError, spice.SpiceError, DrawnError, ValueError, KeyError) as problem:
         print(f"{bench} bench failed: {type(problem).__name__}: {problem}")
         return 1
     return 0

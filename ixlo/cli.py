@@ -19,9 +19,15 @@ class CommandError(Exception):
 
 
 def extract(args):
+    """The drivers, and the drawn routes of the route file, each extracted with Magic."""
     from ixlo.cells.extract import extract as run_extract
 
     run_extract(args.cells)
+    route_set = getattr(args, "route_set", None)
+    if route_set is not None:
+        from ixlo.nets.drawn import draw_and_extract
+
+        draw_and_extract(route_set.routes)
 
 
 def characterize(args):

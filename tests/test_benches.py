@@ -1,5 +1,6 @@
 """Bench logic tests."""
 
+import math
 from types import SimpleNamespace
 
 import pytest
@@ -80,11 +81,12 @@ def test_delay_bench_on_withheld_table_runs_and_is_marked(tmp_path, monkeypatch,
                              0.060)
     outcomes = {(routes[0].name, slew, edge): outcome for slew in benches.INPUT_SLEWS_NS for edge in ("rise", "fall")}
     model = SimpleNamespace(far_end={"far": (0.12, 0.06)})
-    monkeypatch.setattr(benches, "analyze_routes", lambda *args, **kwargs: (outcomes, {"x": model}))
-    measured = {(tag, group, edge): {"d_drv": 0.101, "s_drv": 0.051, "d_far": 0.121, "s_far": 0.061}
-                for tag in ("r0", "r1") for group in range(len(benches.INPUT_SLEWS_NS)) for edge in ("rise", "fall")}
-    measured |= {(tag, group, edge): {"d_drv": value} for tag, value in (("p0", 0.102), ("p1", 0.0995))
-                 for group in range(len(benches.INPUT_SLEWS_NS)) for edge in ("rise", "fall")}
+    models = {(routes[0].name, slew, "rise"): model for slew in benches.INPUT_SLEWS_NS}
+    monkeypatch.setattr(benches, "analyze_routes", lambda *args, **kwargs: (outcomes, models))
+    measured = {(tag, 0, edge): {"d_drv": 0.101, "s_drv": 0.051, "d_far": 0.121, "s_far": 0.061}
+                for tag in ("r0", "r1") for edge in ("rise", "fall")}
+    measured |= {(tag, 0, edge): {"d_drv": value} for tag, value in (("p0", 0.102), ("p1", 0.0995))
+                 for edge in ("rise", "fall")}
     monkeypatch.setattr(direct, "run", lambda *args, **kwargs: measured)
     cases, figures = benches.delay_bench("inv_2", "ss_n40C_1v60")
     out = capsys.readouterr().out
@@ -94,6 +96,45 @@ def test_delay_bench_on_withheld_table_runs_and_is_marked(tmp_path, monkeypatch,
     assert len(cases) == 4 * 2 * len(benches.INPUT_SLEWS_NS)
     print("the same batch gives the playback figures: 0.102 ns against 0.101 ns, and 0.0995 ns on the asymmetric route")
     assert "playback_delay_pct = 0.9901" in out and "playback_asymmetric_delay_pct = 1.4851" in out
+
+
+def test_reference_batches_keep_each_transition_apart(monkeypatch):
+    """One batch for each input transition, each with the 5 ps step of the fastest transition and its own window and
+    run folder; the results go back under their own transition whichever batch ends first."""
+    calls = []
+
+    def fake_run(cell, setup, loads, slews_ns, window_ns, title, use_cache=True, max_step_ns=None):
+        calls.append((slews_ns, window_ns, title, max_step_ns))
+        (slew,) = slews_ns
+        return {("r0", 0, edge): {"d_drv": slew * 10 + (edge == "rise")} for edge in ("rise", "fall")}
+
+    monkeypatch.setattr(direct, "run", fake_run)
+    run = direct.Setup(COLD, "h", "n", "t")
+    models = {("a", 0.06, "rise"): SimpleNamespace(far_end={"far": (0.5, 0.2)}),
+              ("a", 0.4, "rise"): SimpleNamespace(far_end={"far": (1.2, 0.4)})}
+    measured = benches.reference_batches("inv_2", run, {}, models, (0.06, 0.4))
+    for slews, window, title, step in sorted(calls, key=lambda call: call[0]):
+        print(f"batch {title}: transition {slews[0]} ns, window {window} ns, maximum step {step * 1000:g} ps")
+    assert sorted((call[0], call[1], call[2]) for call in calls) == [((0.06,), 5.0, "reference0"),
+                                                                     ((0.4,), 10.0, "reference1")]
+    assert all(math.isclose(call[3], 0.005) for call in calls)
+    assert measured[("r0", 0, "fall")]["d_drv"] == pytest.approx(0.6)
+    assert measured[("r0", 1, "fall")]["d_drv"] == pytest.approx(4.0)
+    assert measured[("r0", 1, "rise")]["d_drv"] == pytest.approx(5.0)
+
+
+def test_a_failed_reference_batch_fails_the_bench(monkeypatch):
+    print("a reference batch that fails fails the whole bench")
+
+    def fake_run(cell, setup, loads, slews_ns, *args, **kwargs):
+        if slews_ns == (0.4,):
+            raise direct.DirectError("reference1: node sat at 0.8 V")
+        return {}
+
+    monkeypatch.setattr(direct, "run", fake_run)
+    models = {("a", slew, "rise"): SimpleNamespace(far_end={"far": (0.5, 0.2)}) for slew in (0.06, 0.4)}
+    with pytest.raises(direct.DirectError, match="reference1"):
+        benches.reference_batches("inv_2", direct.Setup(COLD, "h", "n", "t"), {}, models, (0.06, 0.4))
 
 
 def test_bench_without_corner_fails(monkeypatch):

@@ -4,8 +4,8 @@ import math
 
 from ixlo.corners import CORNERS
 from ixlo.kit import metal, resistance_scale
-from ixlo.nets.ladder import build_ladder
-from ixlo.nets.routes import load_routes
+from ixlo.nets.ladder import build_ladder, total_capacitance, total_resistance
+from ixlo.nets.routes import load_routes, route_from_table
 
 ROUTE = """\
 [[route]]
@@ -45,3 +45,27 @@ def test_ten_segment_route_matches_hand_formula(tmp_path):
         total_c = sum(ladder.grounded)
         assert math.isclose(total_c, capacitance, rel_tol=1e-6), f"total C {total_c} F differs from the hand formula"
         assert ladder.sinks == {"far": 10}
+
+
+def test_two_layer_drawn_route_matches_hand_formula():
+    print("met3 100 um then met4 200 um through a via, with a turn: tech-file ladder against the hand formula")
+    route = route_from_table(dict(name="hand_m3_m4", set="drawn", layer="met3", width_um="min", length_um=300,
+                                  load_ff=20, turn_at_um=50, via_at_um=100, via_layer="met4"), "hand")
+    assert route.legs == (("met3", 50.0, 0), ("met3", 50.0, 1), ("met4", 200.0, 1))
+    for corner in CORNERS.values():
+        ladder = build_ladder(route, corner)
+
+        # Each run gets its own ten or more segments
+        assert len(ladder.segments) == 10 + 10 + 10
+        assert ladder.sinks == {"far": 30}
+
+        # Add up the hand values per layer
+        met3, met4 = metal("met3"), metal("met4")
+        resistance = (met3.sheet_res * resistance_scale("met3", corner.temp) * 100 / met3.min_width
+                      + met4.sheet_res * resistance_scale("met4", corner.temp) * 200 / met4.min_width)
+        capacitance = ((met3.area_cap * met3.min_width + 2 * met3.fringe_cap) * 100
+                       + (met4.area_cap * met4.min_width + 2 * met4.fringe_cap) * 200 + 20e-15)
+        assert math.isclose(sum(r for _, _, r in ladder.resistors), resistance, rel_tol=1e-12)
+        assert math.isclose(sum(ladder.grounded), capacitance, rel_tol=1e-12)
+        assert math.isclose(total_resistance(route, corner), resistance, rel_tol=1e-12)
+        assert math.isclose(total_capacitance(route, corner), capacitance, rel_tol=1e-12)

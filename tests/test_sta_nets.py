@@ -209,3 +209,20 @@ def test_unparsed_and_repeated_lines_fail():
     for words, lines in cases.items():
         with pytest.raises(StaError, match=words):
             parse_net_capacitances("\n".join(lines), ["a__inv_2"])
+
+
+def test_drawn_routes_read_cleanly_at_both_corners(tmp_path):
+    """OpenSTA reads the SPEF of every drawn route with no warning, and its wire capacitance is Magic's split ladder."""
+    from ixlo.nets.ladder import route_ladder
+
+    routes = load_routes("nets/drawn.toml")
+    cells = tuple(DRIVERS)
+    for corner in CORNERS.values():
+        print(f"checking OpenSTA on the SPEF of {len(routes)} drawn routes at {corner.name} for {', '.join(cells)}")
+        liberty = ROOT / "lib" / f"ixlo_{corner.name}.lib"
+        written = write_sta_nets(routes, cells, corner, tmp_path / corner.name)
+        found = net_capacitances(liberty, written, run_root=tmp_path / "runs")
+        for net in written.nets:
+            ladder_pf = sum(route_ladder(next(r for r in routes if r.name == net.route), corner).grounded) * 1e12
+            assert math.isclose(found[net.net].wire_pf, ladder_pf, rel_tol=1e-3), net.net
+        print(f"  {len(found)} nets read with no warning")

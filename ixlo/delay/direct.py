@@ -103,7 +103,7 @@ def crossing_measures(tag, trigger, node, cell, vdd, level):
     return lines
 
 
-def run(cell, setup, loads, slews_ns, window_ns, title, use_cache=True):
+def run(cell, setup, loads, slews_ns, window_ns, title, use_cache=True, max_step_ns=None):
     """One batch run of the driver on every load at every input transition.
 
     loads maps a tag to (cards(group) -> SPICE text, driver node pattern, far node pattern or None); node patterns
@@ -135,10 +135,12 @@ def run(cell, setup, loads, slews_ns, window_ns, title, use_cache=True):
 
     longest = max(slews_ns) / (level["high_rise"] - level["low_rise"])
     shortest = min(slews_ns) / (level["high_rise"] - level["low_rise"])
+    if max_step_ns is None:
+        max_step_ns = min(shortest / 20, 0.01)
     deck = spice.render("direct", cell=driver(cell).full_name, corner=corner.name, title=title, header=setup.header,
                         netlist=setup.netlist, vdd=f"{vdd:g}", sources="\n".join(sources), instances="\n".join(instances),
                         loads="\n".join(cards), step="1p", stop=f"{START_NS + 2 * longest + 2 * window_ns:.6g}n",
-                        max_step=f"{min(shortest / 20, 0.01) * 1000:.4g}p", measures="\n".join(measures),
+                        max_step=f"{max_step_ns * 1000:.4g}p", measures="\n".join(measures),
                         saves=" ".join(saves))
     options = {} if use_cache and setup.cache else {"use_cache": False}
     values = spice.measures(spice.run(deck, f"{setup.name}_{title}", netlists=[setup.netlist], **options))

@@ -8,7 +8,7 @@ from ixlo.cells.table import find_arc, load_char, lookup
 from ixlo.delay import csm, direct
 from ixlo.delay.ceff import ANCHOR, analyze
 from ixlo.kit import liberty_header
-from ixlo.nets.ladder import build_ladder
+from ixlo.nets.ladder import route_ladder
 from ixlo.reduce.moments import voltage_moments
 from ixlo.paths import ROOT
 from ixlo.tables import check_keys, read_tables
@@ -164,7 +164,7 @@ def model_outcomes(cell, corner, routes, slews_ns, limit=None, char=None, stages
     outcomes, models, leaving = {}, {}, []
     last_load = char["arcs"][index]["index_2"][-1]
     for route in routes:
-        ladder = build_ladder(route, corner)
+        ladder = route_ladder(route, corner)
         total = sum(ladder.grounded) * 1e12
 
         # Send a net heavier than the table straight to ngspice, since its Ceff iteration and anchor cannot read the table

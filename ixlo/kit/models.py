@@ -92,3 +92,47 @@ def resistance_scale(layer, temp, path=None):
     tc1, tc2, tref = metal_tc(layer, path)
     delta = temp - tref
     return 1.0 + tc1 * delta + tc2 * delta * delta
+
+
+# Kit resistor model of each cut. Magic's contact resistances (mcon 9.3, via 4.5, via2 3.41, via3 3.41 ohm) are the
+# nominal values of these models, so each cut is scaled to the corner with its model's tc1 and tc2, as a metal run is.
+CUT_MODELS = {"mcon": "mrcl1", "via": "mrcvia", "via2": "mrcvia2", "via3": "mrcvia3"}
+
+
+def cut_tc(cut, path=None):
+    """(tc1, tc2, tref) of the kit's resistor model of a contact or via."""
+    if cut not in CUT_MODELS:
+        raise KitError(f"unknown cut {cut!r}; Ixlo reads {', '.join(CUT_MODELS)}")
+    path = models_file() if path is None else path
+    model = CUT_MODELS[cut]
+
+    cards = []
+    for line, text in spice_statements(path):
+        tokens = text.split()
+        if len(tokens) >= 3 and tokens[0].lower() == ".model" and tokens[1] == model:
+            cards.append((line, text))
+    if len(cards) != 1:
+        raise KitError(f"{path}: {len(cards)} .model {model} cards, expected one")
+    line, text = cards[0]
+    fields = dict(ASSIGNMENT.findall(text))
+
+    # Resolve each coefficient, either a number or one {parameter}
+    values = []
+    for key in ("tc1", "tc2", "tref"):
+        if key not in fields:
+            raise KitError(f"{path}:{line}: .model {model} has no {key}")
+        reference = PARAMETER.fullmatch(fields[key])
+        if reference:
+            values.append(parameter(path, reference.group(1)))
+        elif fields[key].startswith("{"):
+            raise KitError(f"{path}:{line}: {key} = {fields[key]} is an expression Ixlo does not evaluate")
+        else:
+            values.append(number(fields[key], path, line))
+    return tuple(values)
+
+
+def cut_scale(cut, temp, path=None):
+    """Resistance of a cut at temp (C) over its resistance at the model's tref."""
+    tc1, tc2, tref = cut_tc(cut, path)
+    delta = temp - tref
+    return 1.0 + tc1 * delta + tc2 * delta * delta

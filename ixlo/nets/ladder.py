@@ -4,7 +4,7 @@ import math
 from dataclasses import dataclass, field
 
 from ixlo.kit import metal, resistance_scale
-from ixlo.nets.routes import width
+from ixlo.nets.routes import DRAWN, width
 
 MAX_SEGMENT_UM = 20.0
 MIN_SEGMENTS = 10
@@ -23,47 +23,63 @@ class Ladder:
     corner: str | None = None
 
 
-def wire_per_um(route, corner):
-    """Resistance (ohm/um) at the corner temperature and ground capacitance (F/um)."""
-    layer = metal(route.layer)
-    drawn = width(route)
-    resistance = layer.sheet_res * resistance_scale(route.layer, corner.temp) / drawn
-    capacitance = layer.area_cap * drawn + 2 * layer.fringe_cap
+def wire_per_um(route, corner, layer=None):
+    """Resistance (ohm/um) at the corner temperature and ground capacitance (F/um) on the route's layer, or on another
+    layer of a drawn route."""
+    name = layer or route.layer
+    metal_layer = metal(name)
+    drawn = width(route, name)
+    resistance = metal_layer.sheet_res * resistance_scale(name, corner.temp) / drawn
+    capacitance = metal_layer.area_cap * drawn + 2 * metal_layer.fringe_cap
     return resistance, capacitance
 
 
 def total_resistance(route, corner):
-    """Wire resistance end to end in ohm at the corner temperature."""
-    resistance, _ = wire_per_um(route, corner)
-    return resistance * route.length_um
+    """Wire resistance end to end in ohm at the corner temperature, from the tech file."""
+    return sum(wire_per_um(route, corner, layer)[0] * length for layer, length, _ in route.legs)
 
 
 def total_capacitance(route, corner):
-    """Wire capacitance plus the far-end load in F."""
-    _, capacitance = wire_per_um(route, corner)
-    return capacitance * route.length_um + route.load_ff * 1e-15
+    """Wire capacitance from the tech file plus the far-end load in F."""
+    return sum(wire_per_um(route, corner, layer)[1] * length for layer, length, _ in route.legs) + route.load_ff * 1e-15
 
 
 def build_ladder(route, corner):
-    """The route as a chain of pi sections, node 0 at the driver and the load at the far node."""
-    resistance, capacitance = wire_per_um(route, corner)
+    """The tech-file ladder of a route: each straight run as a chain of pi sections, node 0 at the driver and the load
+    at the far node."""
+    nodes, resistors, grounded, segments = ["in"], [], [0.0], []
+    for layer, length_um, _ in route.legs:
+        resistance, capacitance = wire_per_um(route, corner, layer)
 
-    # Cut the route into equal segments
-    count = max(MIN_SEGMENTS, math.ceil(route.length_um / MAX_SEGMENT_UM))
-    segments = [route.length_um / count] * count
+        # Cut the run into equal segments
+        count = max(MIN_SEGMENTS, math.ceil(length_um / MAX_SEGMENT_UM))
+        pieces = [length_um / count] * count
 
-    # Place a pi section on each segment
-    nodes = ["in"] + [f"n{k}" for k in range(1, count)] + [FAR]
-    grounded = [0.0] * (count + 1)
-    resistors = []
-    for k, length in enumerate(segments):
-        resistors.append((k, k + 1, resistance * length))
-        grounded[k] += capacitance * length / 2
-        grounded[k + 1] += capacitance * length / 2
+        # Place a pi section on each segment
+        for length in pieces:
+            start = len(nodes) - 1
+            nodes.append(f"n{start + 1}")
+            grounded.append(0.0)
+            resistors.append((start, start + 1, resistance * length))
+            grounded[start] += capacitance * length / 2
+            grounded[start + 1] += capacitance * length / 2
+            segments.append(length)
+    nodes[-1] = FAR
+    last = len(nodes) - 1
 
     # Add the sink load
     load = route.load_ff * 1e-15
-    grounded[count] += load
+    grounded[last] += load
 
-    return Ladder(nodes=nodes, resistors=resistors, grounded=grounded, sinks={FAR: count},
+    return Ladder(nodes=nodes, resistors=resistors, grounded=grounded, sinks={FAR: last},
                   segments=segments, name=route.name, loads={FAR: load}, corner=corner.name)
+
+
+def route_ladder(route, corner):
+    """The ladder that Ixlo analyses: Magic's extraction split into segments for a drawn route, the tech-file ladder
+    for every other route."""
+    if route.set == DRAWN:
+        from ixlo.nets.drawn import magic_route_for
+        from ixlo.nets.split import split_route
+        return split_route(magic_route_for(route), route, corner)
+    return build_ladder(route, corner)

@@ -10,7 +10,7 @@ from pathlib import Path
 from typing import NamedTuple
 
 from ixlo.cells.drivers import driver
-from ixlo.nets.ladder import build_ladder
+from ixlo.nets.ladder import route_ladder
 from ixlo.nets.spef import SpefNet, write_spef
 from ixlo.paths import BUILD, ROOT
 from ixlo.sta import StaError, run_logged, sta_command
@@ -87,7 +87,7 @@ def write_sta_nets(routes, cells, corner, folder):
     # Pair every route with each driver that analyses it
     written, spef_nets, instances = [], [], []
     for route in routes:
-        ladder = build_ladder(route, corner)
+        ladder = route_ladder(route, corner)
         for data in drivers:
             if not analyses(route, data.name):
                 continue

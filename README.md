@@ -4,7 +4,7 @@ Ixlo judges long routes on sky130 blocks. It reduces each net to a pi model, fin
 
 ## Set-up and use
 
-You need the sky130A kit under `$PDK_ROOT`, ngspice, Magic, OpenSTA (`sta`), Yosys, GNU make, Python 3.11 with pip and the sign-off command `signoff`, which the project needs as its sign-off tool. Two commands do everything, from a fresh clone:
+You need the sky130A kit under `$PDK_ROOT`, ngspice, Magic, OpenSTA (`sta`), Yosys, GNU make, Python 3.11 with pip and the sign-off command `signoff`, which the project needs as its sign-off tool. Drawn routes are drawn with KLayout's Python module (`klayout.db`), which pip installs as the `klayout` package where the Python does not have it already. Two commands do everything, from a fresh clone:
 
 | Command | What it does |
 |---|---|
