@@ -314,3 +314,29 @@ def test_command_refuses_an_unknown_route(capsys):
     print(f"refused: {message}")
     assert "no drawn route nokit_route" in message
 
+
+
+def test_committed_route_resistance_at_both_corners(case_route):
+    """Magic's totals per layer of the committed case, scaled by hand with the kit's tc1 and tc2 about 30 C, against
+    the split ladder's total at each corner."""
+    from ixlo.corners import corner
+    from ixlo.nets.split import split_route
+
+    magic = read_magic_route(CASE, case_route, driver_farads=0.0)
+    by_layer = {}
+    for run in magic.runs:
+        by_layer[run.layer] = by_layer.get(run.layer, 0.0) + run.ohms
+    assert by_layer == pytest.approx({"met3": 62.5847, "met2": 178.367, "mcon": 18.601, "via": 9.001, "via2": 6.821})
+
+    # Scales 1 + tc1*dT + tc2*dT^2 with dT = +70 and -70
+    scales = {"ss_100C_1v60": {"met3": 1.23588789, "met2": 1.21770672, "mcon": 1.0486024, "via": 1.07473753,
+                               "via2": 1.115395},
+              "ss_n40C_1v60": {"met3": 0.75652789, "met2": 0.77516672, "mcon": 0.8992224, "via": 0.92339753,
+                               "via2": 0.784155}}
+    for name, scale in scales.items():
+        hand = sum(ohms * scale[layer] for layer, ohms in by_layer.items())
+        ladder = split_route(magic, case_route, corner(name))
+        total = sum(ohms for *_, ohms in ladder.resistors)
+        print(f"{case_route.name} at {name}: split {total:.4f} ohm, hand {hand:.4f} ohm, Magic at 30 C "
+              f"{magic.total_ohms:.4f} ohm")
+        assert math.isclose(total, hand, rel_tol=1e-7)
