@@ -52,13 +52,9 @@ def parameter(path, name):
     return first_value
 
 
-def metal_tc(layer, path=None):
-    """(tc1, tc2, tref) of the generic resistor model of a routing layer."""
-    if layer not in RESISTOR_MODELS:
-        raise KitError(f"unknown metal layer {layer!r}; Ixlo reads {', '.join(RESISTOR_MODELS)}")
+def model_tc(model, path=None):
+    """(tc1, tc2, tref) of one resistor .model of the kit."""
     path = models_file() if path is None else path
-    model = RESISTOR_MODELS[layer]
-
     cards = []
     for line, text in spice_statements(path):
         tokens = text.split()
@@ -87,6 +83,13 @@ def metal_tc(layer, path=None):
     return tuple(values)
 
 
+def metal_tc(layer, path=None):
+    """(tc1, tc2, tref) of the generic resistor model of a routing layer."""
+    if layer not in RESISTOR_MODELS:
+        raise KitError(f"unknown metal layer {layer!r}; Ixlo reads {', '.join(RESISTOR_MODELS)}")
+    return model_tc(RESISTOR_MODELS[layer], path)
+
+
 def resistance_scale(layer, temp, path=None):
     """Resistance at temp (C) over resistance at the model's tref."""
     tc1, tc2, tref = metal_tc(layer, path)
@@ -103,32 +106,7 @@ def cut_tc(cut, path=None):
     """(tc1, tc2, tref) of the kit's resistor model of a contact or via."""
     if cut not in CUT_MODELS:
         raise KitError(f"unknown cut {cut!r}; Ixlo reads {', '.join(CUT_MODELS)}")
-    path = models_file() if path is None else path
-    model = CUT_MODELS[cut]
-
-    cards = []
-    for line, text in spice_statements(path):
-        tokens = text.split()
-        if len(tokens) >= 3 and tokens[0].lower() == ".model" and tokens[1] == model:
-            cards.append((line, text))
-    if len(cards) != 1:
-        raise KitError(f"{path}: {len(cards)} .model {model} cards, expected one")
-    line, text = cards[0]
-    fields = dict(ASSIGNMENT.findall(text))
-
-    # Resolve each coefficient, either a number or one {parameter}
-    values = []
-    for key in ("tc1", "tc2", "tref"):
-        if key not in fields:
-            raise KitError(f"{path}:{line}: .model {model} has no {key}")
-        reference = PARAMETER.fullmatch(fields[key])
-        if reference:
-            values.append(parameter(path, reference.group(1)))
-        elif fields[key].startswith("{"):
-            raise KitError(f"{path}:{line}: {key} = {fields[key]} is an expression Ixlo does not evaluate")
-        else:
-            values.append(number(fields[key], path, line))
-    return tuple(values)
+    return model_tc(CUT_MODELS[cut], path)
 
 
 def cut_scale(cut, temp, path=None):
