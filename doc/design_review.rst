@@ -341,7 +341,7 @@ The drawn routes changed the plan in one place. Magic's netlist lumps nearly all
      - The 5 um reference costs more than the unsplit netlist: one buf_8 batch at ss_100C_1v60 over the eight drawn routes took 113.9 s against 93.8 s, about 4 min of CI over six drivers and two corners.
      - low
      - The drawn reference keeps the split's section length (at most 20 um, at least 10 to a run), which R1 found within 0.1 ps of 5 um sections, and the drawn set was cut to seven routes. The delay benches run one reference batch for each input transition (rows T1 to T10).
-     - The stage times that ``.ci/run`` prints.
+     - The stage times of ``.ci/run`` on a clean clone of 2e0c544: 54 min in all, characterisation 14.2 min, the spec check 25.8 min, mux2i_2's delay bench 21.4 min and 25.8 min.
 
 The reviewer found that ngspice 45 scales a resistor's ``r=`` exactly with ``tc1``, ``tc2`` and ``tnom`` in its ``.model`` (121.77 Ohm at 100 C and 77.52 Ohm at -40 C from 100 Ohm), that replacing the tech-file share of the capacitance by a share by length moves results by at most 0.15% on this set, and that a via pad adds about 0.06 fF to 0.08 fF. The reviewer did not check Ixlo's own analysis on the faulty ladders, nand3_1, mux2i_2 or ebufn_2.
 
@@ -362,7 +362,7 @@ With the drawn routes in every delay bench, the reference batch of mux2i_2 alone
      - The plan was sized on the batch without the drawn routes, which make mux2i_2's batch about 40% costlier per step with 5 um references (88 drivers and 14,296 resistors against 72 and 9,076). A model of the pool gave a spec stage of 36 to 41 min with the split and 51 min without it.
      - high
      - The drawn references keep the split's 20 um sections (row R6), the drawn set has seven routes, and the split is kept.
-     - The stage times that ``.ci/run`` prints.
+     - The stage times of ``.ci/run`` on a clean clone of 2e0c544: 54 min in all, characterisation 14.2 min, the spec check 25.8 min, mux2i_2's delay bench 21.4 min and 25.8 min.
    * - T2
      - A batch of the 0.4 ns transition alone would get a 10 ps maximum step, because the step follows the batch's fastest transition, as in the domain bench's batches. The probe of 20 ps moved delays by about 0.14 ps per ps of step.
      - high
@@ -377,7 +377,7 @@ With the drawn routes in every delay bench, the reference batch of mux2i_2 alone
      - signoff gives each bench one core, so up to 16 ngspice runs share 8 cores, and the split gains wall time only once the other work has drained.
      - medium
      - Accepted, because the long batches are the last to finish. The rows of the two weakest drivers come first, so their batches start first.
-     - The stage times that ``.ci/run`` prints.
+     - The stage times of ``.ci/run`` on a clean clone of 2e0c544: 54 min in all, characterisation 14.2 min, the spec check 25.8 min, mux2i_2's delay bench 21.4 min and 25.8 min.
    * - T5
      - The CI run of 5f0e72e did not start the long benches first, because signoff runs benches in the order of the rows that use them.
      - medium

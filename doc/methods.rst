@@ -676,14 +676,14 @@ No fit case of clkbuf_4, nand3_1, mux2i_2 or ebufn_2 lost more than 2.56% on any
 
 The first domain run of ebufn_2 at ss_100C_1v60 stopped because the output of the lightest fit route (fit_m2_50_min) left 0 V about 35 ns after its falling edge and swung between 0 V and 0.23 V until the end of the run, with A and TE_B held. A single instance on that route reproduced it with the trapezoidal rule and not with Gear integration, which held the output at 16 nV. Every direct deck (delay bench references, domain references and the analysis's direct runs) now integrates with Gear. The domain runs of inv_2, buf_8, clkbuf_4 and nand3_1 above were made before that change, with the trapezoidal rule, and were not run again. The runs of mux2i_2 were under way when it was made, so their reference batches used the trapezoidal rule except the last (5 ns) batch at ss_n40C_1v60, which used Gear.
 
-The delay benches of mux2i_2 and ebufn_2 are the longest runs of sign-off, because their reference batches hold 72 extracted drivers on ladders that settle for up to 62 ns at 5 ps steps. In the sign-off run of commit 5f0e72e (figures under Accuracy benches) they took 18 to 36 min at one corner while other checks shared the machine, and they started only after the first four delay benches, because signoff runs the benches in the order of the rows that use them. Their rows now come first in signoff/ixlo.toml.
+The delay benches of mux2i_2 and ebufn_2 are the longest runs of sign-off, because their reference batches hold 72 extracted drivers on ladders that settle for up to 62 ns at 5 ps steps. In the sign-off run of commit 5f0e72e (figures under Accuracy benches) they took 18 to 36 min at one corner while other checks shared the machine, and they started only after the first four delay benches, because signoff runs the benches in the order of the rows that use them. Their rows now come first in signoff/ixlo.toml, and each delay bench runs one reference batch for each input transition, side by side. In the sign-off run of commit 2e0c544, with the drawn set added, mux2i_2 took 21.4 min and 25.8 min and ebufn_2 17.1 min and 20.4 min (ss_100C_1v60 and ss_n40C_1v60), the spec check 25.8 min and the whole of ``.ci/run`` 54 min.
 
 Accuracy benches
 ----------------
 
 The delay bench of each driver compares Ixlo's driver delay, driver slew, far-end delay and far-end slew with ngspice runs of the extracted driver on the reference ladders, which a separate writer builds straight from the route description with segments of at most 5 um. It covers the resistive, unseen and drawn route sets at input transitions of 0.06 ns and 0.4 ns, both edges. A case whose ngspice value is 40 ps or more is judged in percent (5%), a shorter one in picoseconds (2 ps). The share of its cases on the model must be at least 90%. The playback figures compare the driver-output delay of the extracted driver on each route's pi model with that on its reference ladder, over the same sets and the asymmetric route. Both sit in the delay bench's batches beside the reference ladders, so the ladders are simulated once (``python3 benches/playback.py CELL`` runs the playback batch alone). The delay bench runs one batch for each input transition, side by side, each at the 5 ps maximum step of the fastest transition. Direct runs of nets outside the domain, the playback command and ``make bench`` keep both transitions in one batch. The delay bench also covers the drawn set, on references written from Magic's netlists (Drawn routes, above), with no pi model of its own in the batch. The paths bench times inv_2, 1 mm of met3, buf_8 and 2 mm of met4 into 20 fF, and nand3_1, 300 um of met2, mux2i_2, 400 um of met3, ebufn_2 and 500 um of met3 into 10 fF, with OpenSTA, Ixlo's Liberty and Ixlo's SPEF, against one transistor-level ngspice run of each path. Each stage times its driver's first arc with the other inputs tied to that arc's side levels (nand3_1 B and C high, mux2i_2 A1 and S low, ebufn_2 TE_B low). The tristate bench compares ebufn_2's Z capacitance in the Liberty with the mean of small-signal AC runs of the same netlist from rail to rail with the driver off (10%), and the middle point of each disable table with a plain deck of its own (5% or 2 ps).
 
-The figures below come from ``signoff run signoff/ixlo.toml`` of 2026-12-20, run by ``.ci/run`` on a clean clone of commit 5f0e72e, with the inv_2 and buf_8 tables that its ``make sample`` had just characterised and the committed tables of the other four drivers. Each is the worst over both corners, with the corner where it occurred.
+The figures below come from ``signoff run signoff/ixlo.toml`` of 2026-12-20, run by ``.ci/run`` on a clean clone of commit 2e0c544, with the inv_2 and buf_8 tables that its ``make sample`` had just characterised and the committed tables of the other four drivers. The delay benches cover the resistive, unseen and drawn sets. Each figure is the worst over both corners, with the corner where it occurred.
 
 .. list-table::
    :header-rows: 1
@@ -712,7 +712,7 @@ The figures below come from ``signoff run signoff/ixlo.toml`` of 2026-12-20, run
      - 1.09% (ss_100C_1v60)
      - 0.77% (ss_n40C_1v60)
      - 1.95% (ss_100C_1v60)
-     - 1.51% (ss_100C_1v60)
+     - 1.50% (ss_100C_1v60)
      - 0.43% (ss_n40C_1v60)
      - 5%
    * - delay
@@ -730,13 +730,13 @@ The figures below come from ``signoff run signoff/ixlo.toml`` of 2026-12-20, run
      - 1.05% (ss_100C_1v60)
      - 0.77% (ss_n40C_1v60)
      - 1.95% (ss_100C_1v60)
-     - 1.51% (ss_100C_1v60)
+     - 1.50% (ss_100C_1v60)
      - 0.43% (ss_n40C_1v60)
      - 5%
    * - delay
      - share of cases on the model, least
      - 100% (both corners)
-     - 94.1% (ss_100C_1v60)
+     - 95.8% (ss_100C_1v60)
      - 100% (both corners)
      - 100% (both corners)
      - 100% (both corners)
@@ -747,19 +747,60 @@ The figures below come from ``signoff run signoff/ixlo.toml`` of 2026-12-20, run
      - 0.44% (ss_100C_1v60)
      - 2.35% (ss_100C_1v60)
      - 0.56% (ss_100C_1v60)
-     - 0.000% (ss_100C_1v60)
-     - 0.010% (ss_100C_1v60)
-     - 0.020% (ss_100C_1v60)
+     - 0.005% (ss_100C_1v60)
+     - 0.013% (ss_100C_1v60)
+     - 0.016% (ss_100C_1v60)
      - 5%
    * - playback
      - driver-output delay, asymmetric route
      - 0.14% (ss_100C_1v60)
      - 1.76% (ss_100C_1v60)
-     - 0.20% (ss_100C_1v60)
-     - 0.000% (ss_100C_1v60)
-     - 0.010% (ss_100C_1v60)
-     - 0.010% (ss_100C_1v60)
+     - 0.21% (ss_100C_1v60)
+     - 0.004% (ss_100C_1v60)
+     - 0.011% (ss_100C_1v60)
+     - 0.012% (ss_100C_1v60)
      - 5%
+
+The drawn set alone gave these worst figures in the same run, every case on the model:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Driver
+     - Driver delay
+     - Driver slew
+     - Far-end delay
+     - Far-end slew
+   * - inv_2
+     - 0.98% (drawn_m2_500_min, ss_n40C_1v60)
+     - 1.88% (drawn_m4_800_min_turn, ss_n40C_1v60)
+     - 0.95% (drawn_m2_500_min, ss_n40C_1v60)
+     - 1.88% (drawn_m4_800_min_turn, ss_n40C_1v60)
+   * - buf_8
+     - 1.69% (drawn_m2_500_min, ss_n40C_1v60)
+     - 0.92% (drawn_m2_500_min, ss_100C_1v60)
+     - 1.64% (drawn_m2_500_min, ss_n40C_1v60)
+     - 0.76% (drawn_m2_500_min, ss_100C_1v60)
+   * - clkbuf_4
+     - 1.13% (drawn_m2_500_min, ss_n40C_1v60)
+     - 0.55% (drawn_m4_800_min_turn, ss_100C_1v60)
+     - 1.11% (drawn_m2_500_min, ss_n40C_1v60)
+     - 0.56% (drawn_m4_800_min_turn, ss_100C_1v60)
+   * - nand3_1
+     - 0.49% (drawn_m4_800_min_turn, ss_n40C_1v60)
+     - 0.02% (drawn_m3_3000_min, ss_n40C_1v60)
+     - 0.49% (drawn_m4_800_min_turn, ss_n40C_1v60)
+     - 0.02% (drawn_m3_3000_min, ss_n40C_1v60)
+   * - mux2i_2
+     - 0.60% (drawn_m2_2000_w3_turn, ss_100C_1v60)
+     - 1.00% (drawn_m2_500_min, ss_n40C_1v60)
+     - 0.57% (drawn_m2_2000_w3_turn, ss_100C_1v60)
+     - 1.01% (drawn_m2_500_min, ss_n40C_1v60)
+   * - ebufn_2
+     - 0.46% (drawn_m2_500_min, ss_n40C_1v60)
+     - 0.41% (drawn_m4_800_min_turn, ss_n40C_1v60)
+     - 0.46% (drawn_m2_500_min, ss_n40C_1v60)
+     - 0.41% (drawn_m4_800_min_turn, ss_n40C_1v60)
 
 No reference of the delay bench lay under 40 ps for any driver, so every case was judged in percent of its own reference. Every case of the delay benches lay on the model but the four of res_m2_3000_min for buf_8 at ss_100C_1v60, whose ratio (1.96) is past that corner's measured limit. The worst model cases were short or mid-length nets (unseen_m3_120_w3 for inv_2, unseen_m4_120_min and unseen_m2_2000_min for buf_8), not the resistive ones.
 

@@ -18,6 +18,8 @@ This summary names the run that made each figure. The methods and the full table
 | Delay bench, worst of mux2i_2 | 1.51% (driver and far-end slew, ss_100C_1v60) | `signoff run signoff/ixlo.toml` by `.ci/run` on a clean clone of 5f0e72e, 2026-12-20 |
 | Delay bench, worst of ebufn_2 | 1.03% (driver and far-end delay, ss_n40C_1v60) | the CI run of 5f0e72e |
 | Playback, worst of mux2i_2 and ebufn_2 | 0.016% (ebufn_2, ss_100C_1v60) | the CI run of 5f0e72e |
+| Delay bench, drawn set alone, worst of all six drivers | 1.88% (inv_2, driver and far-end slew, drawn_m4_800_min_turn, ss_n40C_1v60), every case on the model | `signoff run signoff/ixlo.toml` by `.ci/run` on a clean clone of 2e0c544, 2026-12-20 |
+| Drawn routes, Magic against the tech-file ladder | resistance 1.04 to 1.51 times the ladder's (the cuts), capacitance within 0.22 fF | `python3 -m ixlo.nets.drawn --compare`, 2026-12-20 |
 | Delay bench, worst of inv_2 | 1.94% (driver and far-end slew, ss_n40C_1v60) | the CI run of 244cfb2 |
 | Delay bench, worst of buf_8 | 2.06% (driver and far-end delay, ss_n40C_1v60) | the CI run of 244cfb2 |
 | Delay bench, least share of cases on the current-source model | 100% (inv_2), 94.1% (buf_8, ss_100C_1v60; bound 90%) | the CI run of 244cfb2 |
@@ -29,4 +31,4 @@ This summary names the run that made each figure. The methods and the full table
 | Domain ratio limits (pi resistance over driver resistance) | inv_2 0.533 and 0.706, buf_8 1.584 and 1.445, clkbuf_4 0.586 and 0.774, nand3_1 0.109 and 0.165, mux2i_2 0.249 and 0.331, ebufn_2 0.273 and 0.355 (ss_n40C_1v60 and ss_100C_1v60) | `python3 benches/domain.py CELL --corner CORNER`, 2026-12-20, outputs in reports/domain/ |
 | Stage table operating point checks | worst 0.079% (bound 1%) | `python3 -m ixlo.cells.stages` for all six drivers at both corners, 2026-12-20 |
 | Speed of the model against batched direct ngspice runs | 86 times faster per net (goal 100) | `make bench`, 2026-12-20 |
-| CI time | 31 min, of which characterisation 12.6 min and signoff 15.4 min (244cfb2, two drivers' benches); 43 min (2fdec00) and 36 min (a546a8b), with four drivers' delay benches, while domain runs and benches loaded the same machine; 66 min (5f0e72e, six drivers' delay benches, the two longest started last, on a machine that probe runs loaded), of which characterisation 12.8 min and the benches 40 min | `.ci/run` on clean clones, 2026-12-20 |
+| CI time | 31 min, of which characterisation 12.6 min and signoff 15.4 min (244cfb2, two drivers' benches); 43 min (2fdec00) and 36 min (a546a8b), with four drivers' delay benches, while domain runs and benches loaded the same machine; 66 min (5f0e72e, six drivers' delay benches, the two longest started last, on a machine that probe runs loaded), of which characterisation 12.8 min and the benches 40 min; 54 min (2e0c544, with the drawn set and one reference batch per input transition), of which characterisation 14.2 min, unit tests 2.8 min and signoff 35.9 min | `.ci/run` on clean clones, 2026-12-20 |
