@@ -58,8 +58,8 @@ def routes_for(cell, sets, paths=ROUTES):
 
 
 def reference_cards(route, corner, prefix):
-    """The reference of a route: Magic's own netlist, unsplit and scaled by ngspice, for a drawn route, and the 5 um
-    ladder of the separate writer for every other route."""
+    """The reference of a route: Magic's resistors and capacitance in sections, scaled by ngspice, for a drawn route,
+    and the 5 um ladder of the separate writer for every other route."""
     if route.set == DRAWN:
         return write_magic_reference(magic_route_for(route), route, corner, prefix)
     return write_reference(route, corner, prefix)
@@ -167,8 +167,7 @@ def reference_batches(cell, run, loads, models, slews_ns=INPUT_SLEWS_NS):
     """The references of every load, one batch for each input transition, run side by side; each batch's window is
     sized from the reduced models of its own transition, and every batch keeps the maximum step of the fastest
     transition. Returns {(tag, group, output edge): values} with group the transition's place in slews_ns."""
-    level = direct.levels(run.corner)
-    max_step_ns = min(min(slews_ns) / (level["high_rise"] - level["low_rise"]) / 20, 0.01)
+    max_step_ns = direct.max_step(slews_ns, run.corner)
 
     def batch(group):
         slew = slews_ns[group]

@@ -317,8 +317,8 @@ def test_command_refuses_an_unknown_route(capsys):
 
 
 def test_committed_route_resistance_at_both_corners(case_route):
-    """Magic's totals per layer of the committed case, scaled by hand with the kit's tc1 and tc2 about 30 C, against
-    the split ladder's total at each corner."""
+    """Magic's totals per layer of the committed case, times the scales written out below from the kit's tc1 and tc2
+    about 30 C, against the split ladder's total at each corner."""
     from ixlo.corners import corner
     from ixlo.nets.split import split_route
 

@@ -292,7 +292,8 @@ def elmore(ladder):
 
 
 def reference_ladder(cards, corner):
-    """The reference cards as a chain, with each resistor scaled by its model's tc1, tc2 and tnom by hand."""
+    """The reference cards as a chain, with each resistor scaled here from its .model card's tc1, tc2 and tnom, apart
+    from ngspice and from the splitter."""
     models, resistors, capacitors = parse(cards, "m")
     coefficients = {}
     for name, line in models.items():

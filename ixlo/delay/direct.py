@@ -103,6 +103,12 @@ def crossing_measures(tag, trigger, node, cell, vdd, level):
     return lines
 
 
+def max_step(slews_ns, corner):
+    """Maximum transient step in ns: a twentieth of the fastest input ramp, and never more than 10 ps."""
+    level = levels(corner)
+    return min(min(slews_ns) / (level["high_rise"] - level["low_rise"]) / 20, 0.01)
+
+
 def run(cell, setup, loads, slews_ns, window_ns, title, use_cache=True, max_step_ns=None):
     """One batch run of the driver on every load at every input transition.
 
@@ -134,9 +140,8 @@ def run(cell, setup, loads, slews_ns, window_ns, title, use_cache=True, max_step
             measures += [f"meas tran v_{name}_{k} find v({watched}) at={time:.6g}n" for k, time in enumerate(settle_times)]
 
     longest = max(slews_ns) / (level["high_rise"] - level["low_rise"])
-    shortest = min(slews_ns) / (level["high_rise"] - level["low_rise"])
     if max_step_ns is None:
-        max_step_ns = min(shortest / 20, 0.01)
+        max_step_ns = max_step(slews_ns, corner)
     deck = spice.render("direct", cell=driver(cell).full_name, corner=corner.name, title=title, header=setup.header,
                         netlist=setup.netlist, vdd=f"{vdd:g}", sources="\n".join(sources), instances="\n".join(instances),
                         loads="\n".join(cards), step="1p", stop=f"{START_NS + 2 * longest + 2 * window_ns:.6g}n",

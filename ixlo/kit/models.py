@@ -90,11 +90,16 @@ def metal_tc(layer, path=None):
     return model_tc(RESISTOR_MODELS[layer], path)
 
 
-def resistance_scale(layer, temp, path=None):
-    """Resistance at temp (C) over resistance at the model's tref."""
-    tc1, tc2, tref = metal_tc(layer, path)
+def scale_at(coefficients, temp):
+    """Resistance at temp (C) over resistance at tref, from (tc1, tc2, tref)."""
+    tc1, tc2, tref = coefficients
     delta = temp - tref
     return 1.0 + tc1 * delta + tc2 * delta * delta
+
+
+def resistance_scale(layer, temp, path=None):
+    """Resistance at temp (C) over resistance at the model's tref."""
+    return scale_at(metal_tc(layer, path), temp)
 
 
 # Kit resistor model of each cut. Magic's contact resistances (mcon 9.3, via 4.5, via2 3.41, via3 3.41 ohm) are the
@@ -111,6 +116,4 @@ def cut_tc(cut, path=None):
 
 def cut_scale(cut, temp, path=None):
     """Resistance of a cut at temp (C) over its resistance at the model's tref."""
-    tc1, tc2, tref = cut_tc(cut, path)
-    delta = temp - tref
-    return 1.0 + tc1 * delta + tc2 * delta * delta
+    return scale_at(cut_tc(cut, path), temp)
