@@ -24,8 +24,17 @@ INSTALLED := build/install/$(PREFIX_KEY)
 run: install
 	$(PYTHON) -m ixlo.cli run --jobs $(JOBS)
 
-# Sample build, unit tests, then sign-off on what was just built
-test: install sample unit signoff
+# Sample build, then the unit tests beside sign-off on what was just built. The unit tests take one core for a few
+# minutes while signoff keeps the others busy, so they run in the background and their log follows signoff's.
+test: install sample
+	$(call STAMP,unit tests beside signoff run)
+	@mkdir -p build; rm -f build/unit.log
+	$(PYTHON) -m pytest -q > build/unit.log 2>&1 & unit=$$!; \
+	signoff run signoff/ixlo.toml; status=$$?; \
+	wait $$unit; unit_status=$$?; \
+	echo "== unit tests (exit status $$unit_status)"; cat build/unit.log; \
+	[ $$unit_status -eq 0 ] && exit $$status || exit 1
+	$(call STAMP,unit tests and signoff done)
 
 # The package and its dependencies, into the Python that runs make
 install: $(INSTALLED)

@@ -156,7 +156,7 @@ The first build sent most long routes to direct ngspice runs, so the Thevenin dr
      - mux2i_2's S to Y arc is not two stages in one of its two ``when`` states, because S gates the output stack directly and through its inverted net.
      - high
      - The structure of each arc and ``when`` state is found from the extracted netlist's devices. An input that gates the output stack directly and through an internal net gets a three-axis output stage. A second candidate internal net is an error for that arc.
-     - ``tests/test_structure.py`` (the expected structure of every arc and ``when`` state of the six drivers, a netlist with two candidate internal nets fails). mux2i_2's S arc has no delay bench yet (``plan:drivers:mux2i_2``).
+     - ``tests/test_structure.py`` (the expected structure of every arc and ``when`` state of the six drivers, a netlist with two candidate internal nets fails). The delay bench of mux2i_2 runs the S arc in both ``when`` states on the resistive set at both corners (the cases named ``(S->Y when A0&!A1)`` and ``(S->Y when !A0&A1)``), under the same rows as its first arc, and ``tests/test_route_arcs.py::test_select_arc_model_matches_a_direct_run`` compares each state with a direct run on unseen_m3_600_min.
    * - R13
      - The fit routes did not reach the bench's most resistive route in ratio, and with the far-end slew scaled by the driver's ratio and the anchor at Ceff, buf_8 lost 4.06% of driver slew on fit_m2_3000_min.
      - medium-high
@@ -415,3 +415,82 @@ With the drawn routes in every delay bench, the reference batch of mux2i_2 alone
      - ``tests/test_split_faults.py``.
 
 The reviewer found no fault in memory (at most about 16 ngspice runs of 0.4 GB against 23 GB), in the settling check, in the faults that rest on one batch (none do), or in the time-outs.
+
+Review of the room in CI, the arcs on a route and the domain reach
+------------------------------------------------------------------
+
+Four changes were given with the requirement to a reviewer who had no part in them, before they were built: three-axis output-stage tables on an 80 mV grid with more operating-point checks, every arc of a driver on a route (with ebufn_2's enable starting from the driver-off state), longer fit routes with the load axes that they set, and reference sections and steps from a convergence run. The reviewer ran the model on tables thinned to 80 mV, direct runs of the new arcs, probes of the domain on the new routes and the convergence script. The findings and their fixes follow.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Finding and failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - Longer fit routes cannot give buf_8 a domain 25% past its bench routes, because one limit for all input transitions is set by its 5 ns cases alone: fit_m2_3000_min_l40 at 5 ns, ratio 1.6136, driver slew 5.04% at ss_100C_1v60, and the new 4.5 mm route 4.60% at ratio 1.4588 at ss_n40C_1v60, which would lower the cold limit from 1.5835 to 1.3897, below the bench's 1.4463. The same routes hold within 0.93% at 0.03, 0.2 and 0.8 ns up to ratio 3.23.
+     - high
+     - The domain is measured for each fit input transition, and a case is judged by the limits of its own transition (rows H4 and H5 below).
+     - The domain reports under reports/domain/, which print each transition's limits and the reach at the bench's transitions, and ``tests/test_benches.py::test_limits_of_each_input_transition``.
+   * - G2
+     - A load axis that ends at the heaviest route's total crashes on that route, because the analysis sums the ladder's sections in another order: 0.39485000000000053 pF against an axis end of 0.39485 pF raised OutsideTable on the 5 mm fit route.
+     - medium
+     - A load axis set by a route ends at the first number of the Liberty's ten digits that lies at least 1e-9 past the route's total.
+     - ``tests/test_characterize.py::test_load_axis_end_covers_the_heaviest_route_in_the_liberty_digits`` and the domain runs, which analyse the heaviest fit route of every driver.
+   * - G3
+     - The 0.1 ps rule forces a finer step: halving the 5 ps step moved driver delays by 0.22 ps to 0.28 ps, so the step must be 2.5 ps, which doubles a batch's time, and coarser sections do not pay it back for buf_8 (157.8 s at 20 um and 2.5 ps against 118.9 s at 5 um and 5 ps).
+     - medium
+     - 2.5 ps and 50 um sections from the convergence run, windows of 3.5 times the slowest far end in place of 6, and batches cut by window (rows H1 to H3).
+     - The stage times of the clean-clone ``.ci/run`` in doc/methods.rst, Runs and budgets.
+   * - G4
+     - A check in the last interval of every axis cannot be judged on ebufn_2 TE_B to Z when A: over the last TE_B interval the pull-up is off and the pull-down is held off, so the current is at most 2.2e-4 mA, below the 0.01 mA floor, and characterisation would stop.
+     - medium
+     - Each three-axis table is checked in the end interval of each axis on the side of its first check point, where the stage conducts.
+     - ``tests/test_stages.py::test_op_checks_of_characterised_driver``, which finds three off-grid and three end-interval checks on every three-axis table, each within 1%.
+
+The reviewer found no fault in the 80 mV tables (at the 59,660 skipped points between 0 and VDD the worst error was 0.0014 mA, and anchored results on the resistive set moved by at most 0.017%), in the enable arc started from the driver-off state against direct runs preset with ``.ic`` (worst 1.30% on the resistive set at both corners), or in mux2i_2's S arcs (worst 0.60%). The reviewer did not run a CI run, check leakage drift on a preset net, or check how OpenSTA times the non_unate S arcs.
+
+The domain run of ebufn_2 then took the enable arcs over the light fit routes, which the review had not, and the ``.ic`` preset missed by 4.1% to 5.1% of driver delay there at inputs of 0.8 ns and 5 ns. ``.ic`` leaves the cell's inner nodes as an unlimited disable would, while the Liberty's enable table, to which the model is anchored, was characterised after a disable and a 1.5 ns pull. The reference of an enable case therefore follows the characteriser's sequence, with the pull lengthened by the wire's Elmore delay (doc/methods.rst, Accuracy benches), which brought the same case on fit_m2_50_min to 1.79%. ``tests/test_route_arcs.py::test_enable_stimulus_turns_off_pulls_and_enables`` and ``test_enable_pull_time_against_hand_values`` cover the stimulus.
+
+Review of the domain per input transition and the batches by window
+--------------------------------------------------------------------
+
+Two further changes were given with the requirement to a second reviewer, before they were built: limits of the domain for each fit input transition, and reference batches formed by each load's own window. The reviewer recomputed the limits from the domain reports and timed short decks at both steps. The findings and their fixes follow.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Finding and failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - H1
+     - Batches by window alone do not meet the CI limit. Most loads of mux2i_2 have long windows (at 0.06 ns, 20 of 55 loads in the 128 ns class at ss_n40C_1v60), so the slowest batch costs 0.71 to 0.89 times today's, and the 2.5 ps step doubles a transient's time. mux2i_2's slowest batch alone would take about 30 to 46 min.
+     - high
+     - Windows are 3.5 times the slowest far end of their own loads, not 6. A probe of the model over the fit, unseen, resistive and drawn sets found every far end at 99% of its swing within 1.96 times its delay plus slew after the input ramp, and the settling check of every run stays as the guard.
+     - ``tests/test_benches.py::test_window_has_a_floor_and_grows`` and the stage times of the clean-clone ``.ci/run``.
+   * - H2
+     - Windows rounded up to powers of two make the slowest loads run longer than today (mux2i_2 at ss_n40C_1v60, 85 ns to 128 ns).
+     - medium
+     - The loads of one input transition are sorted by window and cut into at most three batches where the costliest batch (loads times window) comes out cheapest, each with the longest window of its own loads.
+     - ``tests/test_benches.py::test_loads_are_batched_by_their_own_window`` (in both orders of the tags).
+   * - H3
+     - Up to ten batches for each of twelve bench runs would start at once on eight cores.
+     - medium
+     - A bench runs at most four ngspice processes at a time, the costliest batches first.
+     - ``ixlo/benches.py`` (``BATCH_PROCESSES``) and the stage times of the clean-clone ``.ci/run``.
+   * - H4
+     - The bracketing rule was not defined at its ends. A case at a fit transition has two bracketing pairs, and the 0.03 ns limits would cover 0.005 ns to 0.03 ns, where no fit case lies.
+     - low
+     - A case at a fit transition takes that transition's limits. A case below the fastest fit transition, or past the slowest, has none and its net goes direct (reason ``input_transition``).
+     - ``tests/test_benches.py::test_limits_of_each_input_transition`` and ``test_input_transition_below_the_fit_set_goes_direct``.
+   * - H5
+     - The domain was measured on each driver's first arc and applied to the further arcs of the bench. mux2i_2's S to Y when !A0&A1 has the highest bench ratio (0.2345 at ss_n40C_1v60, above A0 to Y's 0.2269).
+     - low
+     - The domain run takes the fit set through every arc that the delay bench runs, and each transition's limit holds over all of them.
+     - The domain reports of mux2i_2 and ebufn_2 under reports/domain/.
+
+The reviewer also noted that a net heavier than the table has no model figure to size its window from. No bench net is, and a load without one now fails the bench by name (``tests/test_benches.py::test_load_without_a_model_time_fails_the_bench``). The reviewer found no fault in buf_8's limits per transition computed from the earlier reports (every limit at 0.03, 0.2 and 0.8 ns a lower bound) or in the windows' settling margin in the decks it ran.

@@ -80,6 +80,9 @@ Every step takes the same options.
    * - ``--input-transitions NS ...``
      - input transitions in ns at which every route is analysed
      - the route file's ``[analysis]`` value, else 0.06 0.4
+   * - ``--arc CELL:PIN[:WHEN]``
+     - the arc through which a driver drives every route that names no arc of its own (for example ``'mux2i_2:S:A0&!A1'``, quoted for the shell). Repeat it for each driver
+     - each driver's first arc
    * - ``--debug``
      - print the traceback of an error
      -
@@ -90,7 +93,7 @@ Every step takes the same options.
 
 Note that ``run`` characterises again before it analyses. Where the heaviest route of a driver lies past 3.5 times the driver's max_capacitance, it sets the top of that driver's load axis, so a change to that route's load moves every interior load point of the axis and with it every model row of the driver. ``analyze`` alone keeps the tables as they are.
 
-``make lib`` characterises all six drivers at both corners and rewrites lib/ixlo_CORNER.lib, which is committed, and lib/sample/ixlo_CORNER.lib, which holds inv_2 and buf_8 from the same run. CI characterises those two afresh and compares them with lib/sample. A driver whose timing tables were not characterised in the build at hand (the other four, in CI) is analysed on the tables of the committed Liberty, with its stage tables from the build. Rerun it whenever the characteriser, a deck template or a grid changes. ``make domain`` measures the model's domain on the fit routes and rewrites reports/domain/, which is committed too. Rerun it whenever the model, the stage tables or the fit routes change. ``make test`` builds the CI sample, runs the unit tests and then ``signoff run signoff/ixlo.toml``.
+``make lib`` characterises all six drivers at both corners and rewrites lib/ixlo_CORNER.lib, which is committed, and lib/sample/ixlo_CORNER.lib, which holds inv_2 and buf_8 from the same run. CI characterises those two afresh and compares them with lib/sample. A driver whose timing tables were not characterised in the build at hand (the other four, in CI) is analysed on the tables of the committed Liberty, with its stage tables from the build. Rerun it whenever the characteriser, a deck template or a grid changes. ``make domain`` measures the model's domain on the fit routes and rewrites reports/domain/, which is committed too. Rerun it whenever the model, the stage tables or the fit routes change. ``make test`` builds the CI sample, then runs the unit tests in the background beside ``signoff run signoff/ixlo.toml`` and prints their log after signoff's. It fails when either fails.
 
 Routes
 ------
@@ -115,7 +118,11 @@ Routes are described in nets/default.toml, one ``[[route]]`` table each. An opti
    * - ``load_ff``
      - the far-end sink load in fF
    * - ``drivers``
-     - optional list of the drivers that analyse the route (default: all). A driver's load axis reaches the heaviest route that it analyses. A name that is not a known driver is refused, and so is a driver that the run does not analyse, so that no route drops out of the results unseen
+     - optional list of the drivers that analyse the route (default: all). A driver's load axis reaches the heaviest route that it analyses. A name that is not a known driver is refused, and so is a route none of whose drivers the run analyses, so that no route drops out of the results unseen
+   * - ``input_pin``
+     - optional input pin of the arc that drives the route, for every driver in ``drivers``, which must then be given. Without it the route takes the arc chosen with ``--arc``, else the driver's first arc
+   * - ``when``
+     - the Liberty condition of the arc, needed where the pin has arcs under several side states (mux2i_2's A0, A1 and S, ebufn_2's TE_B)
 
 A route of the set ``drawn`` (nets/drawn.toml) may also turn and change layer:
 
@@ -128,6 +135,8 @@ A route of the set ``drawn`` (nets/drawn.toml) may also turn and change layer:
      - the distance from the driver at which the route turns by 90 degrees
    * - ``via_at_um``, ``via_layer``
      - the distance at which the route climbs or drops through a via stack, and the layer it continues on
+
+Every arc of the six drivers can drive a route. Each driver's first arc is its data arc (A to Y or X for inv_2, buf_8, clkbuf_4 and nand3_1, A0 to Y when ``!A1&!S`` for mux2i_2, A to Z for ebufn_2). Side inputs are held at the levels of the arc's ``when`` (nand3_1's other inputs high). A pin that the driver does not have, a ``when`` that it does not have and a ``when`` left out where the pin has several are refused on the line of the key. ebufn_2's TE_B names its three_state_enable arc, because a disable arc leaves the route floating and has no delay to time. An enable arc times the edge on which Z leaves its driven-off state, so its route gives one output edge for each input transition (Z rises for ``when = "A"`` and falls for ``when = "!A"``). Z and the whole route start at the opposite rail. In the model they start there with the driver off, and a direct ngspice run turns the driver off, pulls the route over through 1 kOhm and lets go before the enabling edge, as the characterisation of the enable tables does. results.csv and report.md name the arc of every row.
 
 Ixlo draws a drawn route with KLayout, extracts it with Magic and analyses the extraction split into segments, where every other route is analysed on the tech-file ladder of its description. ``make extract`` and the ``run`` step draw and extract the drawn routes into build/drawn/; ``python3 -m ixlo.nets.drawn --compare`` prints Magic's totals against the tech file. Lengths, turns and via points must fall on the kit's 5 nm grid.
 
@@ -160,9 +169,13 @@ Each result carries its path. ``model`` means the current-source model gave it. 
    * - Reason
      - Meaning
    * - ``ratio``
-     - for one of the net's cases, the pi resistance over the driver resistance (the slope of the table's delay against load over 10% either side of Ceff) exceeds the measured limit of reports/domain/limits.toml
+     - for one of the net's cases, the pi resistance over the driver resistance (the slope of the table's delay against load over 10% either side of Ceff) exceeds the measured limit of reports/domain/limits.toml at the case's input transition
+   * - ``input_transition``
+     - one of the net's input transitions lies below the fastest, or past the slowest, fit transition of the domain measurement (0.03 ns and 5 ns), where the domain has no limit
    * - ``max_capacitance``
-     - the net's total capacitance exceeds the measured multiple of the driver's max_capacitance. A net heavier than the table's load axis goes direct with no Ceff
+     - the net's total capacitance exceeds the measured multiple of the driver's max_capacitance at one of its input transitions. A net heavier than the table's load axis goes direct with no Ceff
+
+The limits are measured at fit input transitions of 0.03, 0.2, 0.8 and 5 ns. A case at one of them takes its limits, and a case between two takes the smaller limits of the two.
 
 Every row also gives Ceff and the table's delay and slew at Ceff, which are what a table-based timer sees.
 

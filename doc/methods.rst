@@ -128,7 +128,7 @@ Every interval met the refinement threshold at the end, so no cell was left out 
 Stage tables
 ------------
 
-The current-source model of a driver rests on stage tables, the DC current of each stage over its node voltages, which ``python3 -m ixlo.cells.stages`` measures for all six drivers at both corners. Each axis runs from -0.4 V to VDD + 0.4 V in 40 mV steps (61 points), because the driver pin overshoots the rails by Miller coupling. The structure of each arc and ``when`` state is found from the extracted netlist's devices. The sub-nodes that extresist joins by resistors are merged into nets, the nets that transistor channels join form channel-connected stages, and the stage that holds the output pin is followed back to the input.
+The current-source model of a driver rests on stage tables, the DC current of each stage over its node voltages, which ``python3 -m ixlo.cells.stages`` measures for all six drivers at both corners. Each axis runs from -0.4 V to VDD + 0.4 V, because the driver pin overshoots the rails by Miller coupling. Two-axis tables take 40 mV steps (61 points a side). The three-axis output stages take 80 mV steps (31 points a side, every other point of the finer grid), because a 61 by 61 by 61 cube cost about 225 s of one ngspice run per table and set the time of characterisation. The structure of each arc and ``when`` state is found from the extracted netlist's devices. The sub-nodes that extresist joins by resistors are merged into nets, the nets that transistor channels join form channel-connected stages, and the stage that holds the output pin is followed back to the input.
 
 .. list-table::
    :header-rows: 1
@@ -150,7 +150,7 @@ The current-source model of a driver rests on stage tables, the DC current of ea
      - the input gates the output stack directly and through its inverted net
      - I1(Vin, Vint), I2(Vin, Vint, Vout)
 
-One batch deck per cell and corner holds every table, as ``dc`` sweeps of two forced nodes with ``alter`` over the third axis. The internal net is forced through a copy of the subcircuit in which its sub-nodes are merged and brought out as a port. At DC no current flows in a gate, so the merge removes only the IR drop of stage 1's own current. The output and the input keep every extracted resistor. In a comparison run of buf_8's forced copy at ss_100C_1v60 with and without its resistors, at 15 bias points, removing them changed the output stage current by 1% to 65%. After the sweeps the same deck runs one operating point per table midway between grid points, and the table's interpolated value is recorded beside ngspice's. Over the 12 cells and corners the worst disagreement was 0.079% (ebufn_2 at ss_n40C_1v60) against a bound of 1% (``python3 -m ixlo.cells.stages --cells buf_8 clkbuf_4 inv_2 nand3_1 mux2i_2 ebufn_2 --corners ss_n40C_1v60 ss_100C_1v60 --jobs 6``, 2026-12-20).
+One batch deck per cell and corner holds every table, as ``dc`` sweeps of two forced nodes with ``alter`` over the third axis. The internal net is forced through a copy of the subcircuit in which its sub-nodes are merged and brought out as a port. At DC no current flows in a gate, so the merge removes only the IR drop of stage 1's own current. The output and the input keep every extracted resistor. In a comparison run of buf_8's forced copy at ss_100C_1v60 with and without its resistors, at 15 bias points, removing them changed the output stage current by 1% to 65%. After the sweeps the same deck runs one operating point per table midway between grid points on every axis, and the table's interpolated value is recorded beside ngspice's. A three-axis table is checked at six more points: off the grid on one axis at a time with the other two on grid points, and in the end interval of each axis on the side of the first point. The stage conducts there, while at the other end of the input and internal axes it is off (ebufn_2's TE_B to Z when A carries at most 2.2e-4 mA over the last TE_B interval), too little to judge against the floor of 0.01 mA. The bound is 1%. With 40 mV three-axis tables the worst disagreement over the 12 cells and corners was 0.079% (ebufn_2 at ss_n40C_1v60, ``python3 -m ixlo.cells.stages --cells buf_8 clkbuf_4 inv_2 nand3_1 mux2i_2 ebufn_2 --corners ss_n40C_1v60 ss_100C_1v60 --jobs 6``, 2026-12-20). With 80 mV three-axis tables it was 0.357% (ebufn_2 at ss_n40C_1v60, over its seven checks of each TE_B table) and 0.282% for mux2i_2 (``python3 -m ixlo.cells.stages --cells mux2i_2 ebufn_2 --corners ss_n40C_1v60 ss_100C_1v60 --jobs 4``, 2026-12-20), while the two-axis tables kept their figures.
 
 A second deck measures the capacitances from ``ac`` runs at 1 MHz, with each forced node excited in turn. A one-stage arc takes a 9 by 9 grid of its input and output from 0 to VDD. Where an internal net drives the output, the grid spans the internal net and the output, once with the input at each rail, because the output stage switches when the input has reached or nearly reached its new rail. The means are used and the spread is reported. The table below gives the means at ss_100C_1v60 from the same run. The means at ss_n40C_1v60 differ from them by less than 20%.
 
@@ -586,102 +586,104 @@ Method domain
 
 The model is used for a net only where two measured limits hold for every input transition and edge of the net. The ratio of the pi resistance R to the driver resistance must not exceed the ratio limit. The driver resistance is the slope of the table's delay against load, taken as a secant over 10% either side of Ceff, so that the ratio does not jump where Ceff crosses a grid line. The net's total capacitance must not exceed the load limit, a multiple of the driver's max_capacitance. A net outside either is simulated directly in ngspice, with the extracted driver on Ixlo's own ladder, and the report names the reason. A net heavier than the table's load axis goes direct with no Ceff. Each direct net runs in a deck of its own, with a window sized from that net's own model results (or, for a net past the load axis, from an upper bound of its settling time) and rounded up to whole nanoseconds. Its cached result therefore depends on that net, the driver, the corner and the input transitions alone, so a change to one route runs that route again and leaves every other row exactly as it was. The earlier build ran every direct net of a driver and corner in one batch, which loads the models once but ties every net's result to the others' through the shared window and deck. The tests of this rule run three short nets forced direct and change one load (tests/test_domain.py).
 
-``make domain`` measures both limits on the fit routes, which the accuracy benches do not use (``python3 benches/domain.py CELL --corner CORNER`` for each driver and corner, then ``python3 benches/domain.py --collect``). Each case is compared with ngspice on the reference ladders. The ratio limit is the largest ratio below which every case keeps all four figures within 4% (one point inside the 5% bound). The load limit is measured the same way over the cases within the ratio limit. Where no fit case fails, each limit is the largest value of the fit set and is a lower bound. The fit set holds two minimum met2 routes more resistive than any route of the delay bench (3.5 mm with 5 fF and 3 mm with 40 fF) and, for buf_8 alone, two heavy routes that reach its max_capacitance. Longer routes of 4 mm and 5 mm lie past inv_2's load axis at ss_100C_1v60, where the anchor could not read the table. The outputs are committed under reports/domain/, and the limits that Ixlo reads are in reports/domain/limits.toml.
+``make domain`` measures both limits on the fit routes, which the accuracy benches do not use (``python3 benches/domain.py CELL --corner CORNER`` for each driver and corner, then ``python3 benches/domain.py --collect``). Each case is compared with ngspice on the reference ladders, through every arc that the driver's delay bench runs (mux2i_2's S arc in both ``when`` states and ebufn_2's enable arcs beside each first arc). The limits are measured for each fit input transition (0.03, 0.2, 0.8 and 5 ns), because the model's error depends on it: buf_8 loses up to 5% of driver slew at 5 ns on the most resistive routes, while the same routes hold within 1% at 0.8 ns and below. At each transition the ratio limit is the largest ratio below which every case keeps all four figures within 4% (one point inside the 5% bound), and the load limit is measured the same way over the cases within the ratio limit. Where no fit case at a transition fails, each limit is the largest value of the fit set there and is a lower bound. A case at a fit transition takes that transition's limits, a case between two takes the smaller limits of the two, and a case outside the fit transitions has none and its net goes direct. The domain must reach at least 25% past the highest ratio of any case of the delay bench. The fit set therefore holds minimum met2 routes longer and more resistive than any bench route (3.5 mm, 4.5 mm and 5 mm with 5 fF, and 3 mm with 40 fF) and, for buf_8 alone, two heavy routes that reach its max_capacitance. The 4.5 mm and 5 mm routes set the load axes of inv_2, nand3_1 and mux2i_2 at 394.85 fF. ebufn_2 does not take them, because its three_state_disable tables at ss_100C_1v60 did not converge in 15 load points on an axis stretched to them (``python3 -m ixlo.cells.characterize --cells ebufn_2``, 2026-12-20), a consequence of the 10 kOhm disable pull that signoff/pending names. The outputs are committed under reports/domain/, and the limits that Ixlo reads are in reports/domain/limits.toml.
+
+The table comes from the domain runs of 2026-12-20 (``python3 benches/domain.py CELL --corner CORNER``, references in 50 um sections at 2.5 ps steps, batched by window as in the delay bench). A ratio limit marked (m) is measured, where a fit case at that transition failed; the others are lower bounds. The load limit is the same at every transition. The reach is the least, over the bench's two input transitions, of the limit that governs that transition over the highest ratio of any bench case there.
 
 .. list-table::
    :header-rows: 1
 
    * - Driver
      - Corner
-     - Ratio limit
-     - Load limit (times max_capacitance)
-     - Kind
+     - Ratio limit at 0.03 / 0.2 / 0.8 / 5 ns
+     - Load limit at 0.03 ns (times max_capacitance)
      - Highest ratio of the delay bench
+     - Reach at the bench's transitions
    * - inv_2
      - ss_n40C_1v60
-     - 0.5334
-     - 2.5680
-     - lower bound
-     - 0.4876 (res_m2_3000_min)
+     - 0.757 / 0.758 / 0.757 / 0.406
+     - 3.504
+     - 0.4876 (res_m2_3000_min, A->Y)
+     - 1.553
    * - inv_2
      - ss_100C_1v60
-     - 0.7060
-     - 3.3319
-     - lower bound
-     - 0.6444 (res_m2_3000_min)
+     - 1.002 / 1.003 / 0.965 / 0.493
+     - 4.547
+     - 0.6442 (res_m2_3000_min, A->Y)
+     - 1.498
    * - buf_8
      - ss_n40C_1v60
-     - 1.5835
-     - 1.3135
-     - lower bound
-     - 1.4463 (res_m2_3000_min)
+     - 2.250 / 2.250 / 2.227 / 1.139 (m)
+     - 1.313
+     - 1.4463 (res_m2_3000_min, A->X)
+     - 1.544
    * - buf_8
      - ss_100C_1v60
-     - 1.4454
-     - 1.0069
-     - measured
-     - 1.9588 (res_m2_3000_min)
+     - 3.234 / 3.230 / 3.135 / 1.465 (m)
+     - 1.007
+     - 1.9588 (res_m2_3000_min, A->X)
+     - 1.602
    * - clkbuf_4
      - ss_n40C_1v60
-     - 0.5859
-     - 1.1523
-     - lower bound
-     - 0.5349 (res_m2_3000_min)
+     - 0.832 / 0.833 / 0.832 / 0.828
+     - 1.572
+     - 0.5349 (res_m2_3000_min, A->X)
+     - 1.555
    * - clkbuf_4
      - ss_100C_1v60
-     - 0.7739
-     - 0.8818
-     - lower bound
-     - 0.7058 (res_m2_3000_min)
+     - 1.106 / 1.106 / 1.102 / 1.072
+     - 1.203
+     - 0.7058 (res_m2_3000_min, A->X)
+     - 1.565
    * - nand3_1
      - ss_n40C_1v60
-     - 0.1088
-     - 5.7907
-     - lower bound
-     - 0.0993 (res_m2_3000_min)
+     - 0.155 / 0.155 / 0.155 / 0.154
+     - 7.902
+     - 0.0993 (res_m2_3000_min, A->Y)
+     - 1.557
    * - nand3_1
      - ss_100C_1v60
-     - 0.1652
-     - 8.7350
-     - lower bound
-     - 0.1508 (res_m2_3000_min)
+     - 0.235 / 0.235 / 0.235 / 0.235
+     - 11.920
+     - 0.1508 (res_m2_3000_min, A->Y)
+     - 1.556
    * - mux2i_2
      - ss_n40C_1v60
-     - 0.2487
-     - 8.9926
-     - lower bound
-     - 0.2268 (res_m2_3000_min)
+     - 0.365 / 0.365 / 0.365 / 0.354
+     - 12.272
+     - 0.2345 (res_m2_3000_min, S->Y when !A0&A1)
+     - 1.556
    * - mux2i_2
      - ss_100C_1v60
-     - 0.3305
-     - 11.3684
-     - lower bound
-     - 0.3016 (res_m2_3000_min)
+     - 0.482 / 0.482 / 0.481 / 0.469
+     - 15.514
+     - 0.3095 (res_m2_3000_min, S->Y when !A0&A1)
+     - 1.556
    * - ebufn_2
      - ss_n40C_1v60
-     - 0.2734
-     - 5.1877
-     - lower bound
-     - 0.2489 (res_m2_3000_min)
+     - 0.273 / 0.273 / 0.273 / 0.273
+     - 5.188
+     - 0.2490 (res_m2_3000_min, TE_B->Z when !A)
+     - 1.095
    * - ebufn_2
      - ss_100C_1v60
-     - 0.3547
-     - 3.7866
-     - lower bound
-     - 0.3232 (res_m2_3000_min)
+     - 0.354 / 0.354 / 0.354 / 0.355
+     - 3.787
+     - 0.3234 (res_m2_3000_min, TE_B->Z when !A)
+     - 1.095
 
-Only buf_8 at ss_100C_1v60 has a measured limit. Three of its fit cases at a 5 ns input with a falling output, on the most resistive minimum met2 routes, lost 3.72% (fit_m2_3000_min), 5.04% (fit_m2_3000_min_l40) and 5.20% (fit_m2_3500_min_l5) of driver slew, while every case of the same routes at 0.8 ns and below stayed within 0.4%. The limit stops before the second of them, so res_m2_3000_min goes direct for buf_8 at that corner. Every other route of the delay bench lies inside the domain at every driver and corner.
+Every driver reaches more than 25% past its bench routes except ebufn_2, at 1.095 and 1.096 (ss_100C_1v60 and ss_n40C_1v60), which stands on signoff/pending. Its bench cases still lie inside its domain. buf_8's only failing fit cases are at 5 ns, on the most resistive minimum met2 routes, where its limit is 1.139 (ss_n40C_1v60) and 1.465 (ss_100C_1v60). No bench case at 0.06 ns or 0.4 ns is judged by the 5 ns limit, so res_m2_3000_min now stays on the model for buf_8 at both corners.
 
-No fit case of clkbuf_4, nand3_1, mux2i_2 or ebufn_2 lost more than 2.56% on any figure (``python3 benches/domain.py CELL --corner CORNER``, 2026-12-20). The ratios of nand3_1 and mux2i_2 are small because their own resistance is large against any route's, and their load limits lie at 5.8 to 11.4 times their max_capacitance because the fit routes are that heavy for them. mux2i_2 analyses its A0 arc with A1 and S low (``when`` ``!A1&!S``). ebufn_2 analyses its A arc with TE_B low. The domain runs of ebufn_2 were made with Gear integration throughout (see below).
-
-The first domain run of ebufn_2 at ss_100C_1v60 stopped because the output of the lightest fit route (fit_m2_50_min) left 0 V about 35 ns after its falling edge and swung between 0 V and 0.23 V until the end of the run, with A and TE_B held. A single instance on that route reproduced it with the trapezoidal rule and not with Gear integration, which held the output at 16 nV. Every direct deck (delay bench references, domain references and the analysis's direct runs) now integrates with Gear. The domain runs of inv_2, buf_8, clkbuf_4 and nand3_1 above were made before that change, with the trapezoidal rule, and were not run again. The runs of mux2i_2 were under way when it was made, so their reference batches used the trapezoidal rule except the last (5 ns) batch at ss_n40C_1v60, which used Gear.
+The first domain run of ebufn_2 at ss_100C_1v60 stopped because the output of the lightest fit route (fit_m2_50_min) left 0 V about 35 ns after its falling edge and swung between 0 V and 0.23 V until the end of the run, with A and TE_B held. A single instance on that route reproduced it with the trapezoidal rule and not with Gear integration, which held the output at 16 nV. Every direct deck (delay bench references, domain references and the analysis's direct runs) now integrates with Gear, and the domain runs above were all made with it.
 
 The delay benches of mux2i_2 and ebufn_2 are the longest runs of sign-off, because their reference batches hold 72 extracted drivers on ladders that settle for up to 62 ns at 5 ps steps. In the sign-off run of commit 5f0e72e (figures under Accuracy benches) they took 18 to 36 min at one corner while other checks shared the machine, and they started only after the first four delay benches, because signoff runs the benches in the order of the rows that use them. Their rows now come first in signoff/ixlo.toml, and each delay bench runs one reference batch for each input transition, side by side. In the sign-off run of commit 2e0c544, with the drawn set added, mux2i_2 took 21.4 min and 25.8 min and ebufn_2 17.1 min and 20.4 min (ss_100C_1v60 and ss_n40C_1v60), the spec check 25.8 min and the whole of ``.ci/run`` 54 min.
 
 Accuracy benches
 ----------------
 
-The delay bench of each driver compares Ixlo's driver delay, driver slew, far-end delay and far-end slew with ngspice runs of the extracted driver on the reference ladders, which a separate writer builds straight from the route description with segments of at most 5 um. It covers the resistive, unseen and drawn route sets at input transitions of 0.06 ns and 0.4 ns, both edges. A case whose ngspice value is 40 ps or more is judged in percent (5%), a shorter one in picoseconds (2 ps). The share of its cases on the model must be at least 90%. The playback figures compare the driver-output delay of the extracted driver on each route's pi model with that on its reference ladder, over the same sets and the asymmetric route. Both sit in the delay bench's batches beside the reference ladders, so the ladders are simulated once (``python3 benches/playback.py CELL`` runs the playback batch alone). The delay bench runs one batch for each input transition, side by side, each at the 5 ps maximum step of the fastest transition. Direct runs of nets outside the domain, the playback command and ``make bench`` keep both transitions in one batch. The delay bench also covers the drawn set, on references written from Magic's netlists (Drawn routes, above), with no pi model of its own in the batch. The paths bench times inv_2, 1 mm of met3, buf_8 and 2 mm of met4 into 20 fF, and nand3_1, 300 um of met2, mux2i_2, 400 um of met3, ebufn_2 and 500 um of met3 into 10 fF, with OpenSTA, Ixlo's Liberty and Ixlo's SPEF, against one transistor-level ngspice run of each path. Each stage times its driver's first arc with the other inputs tied to that arc's side levels (nand3_1 B and C high, mux2i_2 A1 and S low, ebufn_2 TE_B low). The tristate bench compares ebufn_2's Z capacitance in the Liberty with the mean of small-signal AC runs of the same netlist from rail to rail with the driver off (10%), and the middle point of each disable table with a plain deck of its own (5% or 2 ps).
+The delay bench of each driver compares Ixlo's driver delay, driver slew, far-end delay and far-end slew with ngspice runs of the extracted driver on the reference ladders, which a separate writer builds straight from the route description in sections of at most 50 um. It covers the resistive, unseen and drawn route sets at input transitions of 0.06 ns and 0.4 ns, both edges. A case whose ngspice value is 40 ps or more is judged in percent (5%), a shorter one in picoseconds (2 ps). The share of its cases on the model must be at least 90%. The playback figures compare the driver-output delay of the extracted driver on each route's pi model with that on its reference ladder, over the same sets and the asymmetric route. Both sit in the delay bench's batches beside the reference ladders, so the ladders are simulated once (``python3 benches/playback.py CELL`` runs the playback batch alone). The delay bench and the domain runs batch their references by input transition and by each load's own window, which is 3.5 times the largest far-end delay plus slew of its reduced models at that transition. The loads of a transition are sorted by window and cut into at most three batches where the costliest batch (loads times window) comes out cheapest, each batch with the longest window of its own loads. A bench runs at most four ngspice processes at a time, the costliest batches first, each at a maximum step of 2.5 ps (Reference sections and time step, below). Direct runs of nets outside the domain, the playback command and ``make bench`` keep both transitions in one batch. The delay bench also covers the drawn set, on references written from Magic's netlists (Drawn routes, above), with no pi model of its own in the batch. The paths bench times inv_2, 1 mm of met3, buf_8 and 2 mm of met4 into 20 fF, and nand3_1, 300 um of met2, mux2i_2, 400 um of met3, ebufn_2 and 500 um of met3 into 10 fF, with OpenSTA, Ixlo's Liberty and Ixlo's SPEF, against one transistor-level ngspice run of each path. Each stage times its driver's first arc with the other inputs tied to that arc's side levels (nand3_1 B and C high, mux2i_2 A1 and S low, ebufn_2 TE_B low). The tristate bench compares ebufn_2's Z capacitance in the Liberty with the mean of small-signal AC runs of the same netlist from rail to rail with the driver off (10%), and the middle point of each disable table with a plain deck of its own (5% or 2 ps).
+
+The delay benches of mux2i_2 and ebufn_2 also run further arcs on the resistive set at both corners: mux2i_2's S to Y in both ``when`` states, and ebufn_2's TE_B to Z enable in both ``when`` states, which times the one edge on which Z leaves its driven-off state. These cases sit in the same batches as the first arc's, each driver instance wired for its own arc, and count under the same rows and in the share. The reference run of an enable case follows the characteriser's enable stimulus. TE_B starts low with Z driven, turns the driver off with a 50 ps edge, and a 1 kOhm pull then holds the driver pin at the opposite rail for the characteriser's time (8 time constants of 1 kOhm over the load plus 10 fF, and at least 1.5 ns), lengthened by 8 times the wire's Elmore delay so that the far end reaches the rail too. The pull lets go, and TE_B turns the driver on with its ramp 0.1 ns later. Each run checks that the far end lies within 1% of the opposite rail before that ramp. The model starts its output and its load at the same rail, with its internal node at rest for TE_B high, and is anchored to the Liberty's three_state_enable table, which was characterised after the same sequence. A first version preset the pin with ``.ic`` in the operating point, which leaves the cell's inner nodes as a disable of unlimited length would. Against it, the model missed by 4.1% to 5.1% of driver delay on the lightest fit routes at inputs of 0.8 ns and 5 ns (ebufn_2 at ss_100C_1v60), and with the sequence above by 1.30% and 1.79% on fit_m2_50_min (``python3 benches/domain.py ebufn_2`` and a direct run of that route, 2026-12-20), because a node of the PMOS stack keeps discharging into Z for as long as the driver is off.
 
 The figures below come from ``signoff run signoff/ixlo.toml`` of 2026-12-20, run by ``.ci/run`` on a clean clone of commit 2e0c544, with the inv_2 and buf_8 tables that its ``make sample`` had just characterised and the committed tables of the other four drivers. The delay benches cover the resistive, unseen and drawn sets. Each figure is the worst over both corners, with the corner where it occurred.
 
@@ -807,6 +809,137 @@ No reference of the delay bench lay under 40 ps for any driver, so every case wa
 The paths bench gave 6.23% at ss_n40C_1v60 and 3.76% at ss_100C_1v60 against its bound of 10% for inv_2 and buf_8, with OpenSTA low on the input rise at both corners, and 4.33% and 3.68% for the path through nand3_1, mux2i_2 and ebufn_2.
 
 The faults of signoff/ixlo.toml were each caught in the same run. The swapped pi moved buf_8's playback figure on the asymmetric route to 36.9% and 74.6%, the doubled segment failed the ten-segment test, the anchor's delay shift with the wrong sign moved buf_8's worst driver delay to 4.88% at ss_100C_1v60 and 5.37% at ss_n40C_1v60, and the inverted slew scale of the anchor moved buf_8's worst driver slew to 15.95% and 16.97%. The sign fault is a narrow catch, because the shift that the anchor applies to the bench's nets is at most about 4% of their delay.
+
+Reference sections and time step
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The reference writer cuts a tech-file route into pi sections of at most 50 um (``MAX_SEGMENT_UM`` in ixlo/nets/reference.py). A drawn route keeps the split's own sections, at most 20 um and at least 10 to a metal run. Every direct run takes its maximum transient step from ``direct.max_step``, which is a twentieth of the fastest 0-100% input ramp and never more than 2.5 ps. Both transitions of the delay bench (0.06 ns and 0.4 ns) therefore run at 2.5 ps. The cap is reached at a 0.03 ns input.
+
+Both values were chosen with ``python3 benches/convergence.py CELL --corner CORNER --section-um L --max-step-ps S``. For one driver and corner, the script runs the references of every route of the delay bench (the unseen, resistive, drawn and asymmetric sets) three times: at L and S, with the sections halved, and with the step halved. Halving the sections halves the drawn sections too and doubles their floor. Each setting runs in one batch per input transition, with each batch's window sized from Ixlo's models as the delay bench sizes it. For every route, the script prints the largest move of driver delay, driver slew, far-end delay and far-end slew over both transitions and both output edges. It ends with the worst move of each halving and the wall time of each batch. A setting holds when neither halving moves any measure by more than 0.1 ps. ``--max-step-ps`` takes one value for both batches, or one for each transition. ``--drawn-section-um`` sets the drawn section length.
+
+The step decides the setting. Halving the old 5 ps step moved the measures by up to 0.32 ps. The 0.4 ns batch moved about as much as the 0.06 ns batch, and for that reason both batches keep one step. At 2.5 ps the worst move was 0.093 ps. The section length matters much less. Halving 50 um sections moved no measure by more than 0.025 ps. Halving 100 um sections moved buf_8's driver slew on asym_m2_2000_min by 0.099 ps at ss_100C_1v60, too close to the bound to be taken, and the 50 um run at the same corner and windows took no longer. Halving the 20 um drawn sections moved no measure by more than 0.003 ps, and halving 40 um ones by 0.005 ps. The drawn rule could be coarser, but it stays the split's, which tests/test_split.py checks.
+
+Every row below is one run of the script on 2026-12-20, with the driver, corner, L and S of the row. Where two steps are given, ``--max-step-ps`` took both. The 40 um row also passed ``--drawn-section-um 40``. The other rows kept the drawn sections at 20 um. Each worst move names the route and the measure that set it. A wall time is that of one batch of the 25 references alone, without the pi models and further arcs that the delay bench adds to its batches. The machine was shared with characterisation and domain runs of other work (up to 16 other ngspice processes), and the wall times carry that load. The first seven rows sized windows at six times the slowest far-end delay plus slew, and the last six at 3.5 times, the delay bench's present rule. Compare wall times only between rows with the same windows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Driver
+     - Corner
+     - L (um)
+     - S (ps), 0.06 ns and 0.4 ns
+     - Windows (ns)
+     - Worst move, L halved (ps)
+     - Worst move, S halved (ps)
+     - Wall times at L and S (s)
+   * - buf_8
+     - ss_n40C_1v60
+     - 20
+     - 10 and 40
+     - 11 and 12
+     - 0.003 (asym_m2_2000_min, driver slew)
+     - 7.51 (unseen_m2_260_min, far-end slew, 0.4 ns)
+     - 42.8 and 20.6
+   * - buf_8
+     - ss_n40C_1v60
+     - 20
+     - 5 and 10
+     - 11 and 12
+     - 0.003 (asym_m2_2000_min, driver slew)
+     - 0.80 (drawn_m2_500_min, driver slew, 0.4 ns)
+     - 98.5 and 65.4
+   * - buf_8
+     - ss_n40C_1v60
+     - 40 (drawn 40)
+     - 2.5
+     - 11 and 12
+     - 0.010 (asym_m2_2000_min, driver slew)
+     - 0.088 (unseen_m2_120_min, far-end delay, 0.06 ns)
+     - 203.3 and 215.7
+   * - buf_8
+     - ss_n40C_1v60
+     - 100
+     - 2.5
+     - 11 and 12
+     - 0.064 (asym_m2_2000_min, driver slew)
+     - 0.088 (unseen_m2_120_min, far-end delay, 0.06 ns)
+     - 126.2 and 121.3
+   * - buf_8
+     - ss_100C_1v60
+     - 100
+     - 2.5
+     - 11 and 11
+     - 0.099 (asym_m2_2000_min, driver slew)
+     - 0.093 (unseen_m2_120_min, far-end slew, 0.4 ns)
+     - 200.8 and 207.4
+   * - buf_8
+     - ss_100C_1v60
+     - 50
+     - 2.5
+     - 11 and 11
+     - 0.025 (asym_m2_2000_min, driver slew)
+     - 0.093 (unseen_m2_120_min, far-end slew, 0.4 ns)
+     - 153.8 and 152.5
+   * - mux2i_2
+     - ss_n40C_1v60
+     - 50
+     - 2.5
+     - 83 and 84
+     - 0.008 (res_m2_3000_min, far-end delay)
+     - 0.074 (unseen_m4_120_min, far-end slew, 0.06 ns)
+     - 719.9 and 661.4
+   * - buf_8
+     - ss_n40C_1v60
+     - 50
+     - 2.5
+     - 6 and 7
+     - 0.016 (asym_m2_2000_min, driver slew)
+     - 0.088 (unseen_m2_120_min, far-end delay, 0.06 ns)
+     - 86.8 and 105.4
+   * - buf_8
+     - ss_n40C_1v60
+     - 5 (old)
+     - 5 (old)
+     - 6 and 7
+     - 0.001 (drawn_m2_m4_1500_min, driver slew)
+     - 0.276 (unseen_m2_120_min, far-end slew, 0.4 ns)
+     - 72.6 and 88.0
+   * - buf_8
+     - ss_100C_1v60
+     - 5 (old)
+     - 5 (old)
+     - 6 and 7
+     - 0.003 (drawn_m2_m4_1500_min, driver slew)
+     - 0.323 (unseen_m2_120_min, driver slew, 0.06 ns)
+     - 79.5 and 87.9
+   * - mux2i_2
+     - ss_n40C_1v60
+     - 5 (old)
+     - 5 (old)
+     - 49 and 49
+     - 0.001 (drawn_m3_3000_min, driver delay)
+     - 0.204 (unseen_m3_2000_w3, far-end delay, 0.06 ns)
+     - 348.1 and 353.1
+   * - buf_8
+     - ss_100C_1v60
+     - 50
+     - 2.5
+     - 6 and 7
+     - 0.025 (asym_m2_2000_min, driver slew)
+     - 0.093 (unseen_m2_120_min, far-end slew, 0.4 ns)
+     - 97.0 and 109.7
+   * - mux2i_2
+     - ss_n40C_1v60
+     - 50
+     - 2.5
+     - 49 and 49
+     - 0.008 (res_m2_3000_min, far-end delay)
+     - 0.070 (unseen_m4_120_min, far-end slew, 0.06 ns)
+     - 372.1 and 340.4
+
+With the same windows, the chosen setting cost mux2i_2 about what the old one did (372.1 s and 340.4 s against 348.1 s and 353.1 s), and it cost buf_8 about a fifth more (86.8 s and 105.4 s against 72.6 s and 88.0 s at ss_n40C_1v60, 97.0 s and 109.7 s against 79.5 s and 87.9 s at ss_100C_1v60). The finer step costs about what the longer sections save, and this change alone does not shorten CI. mux2i_2 was not run at ss_100C_1v60, and the other four drivers were not run.
+
+The new step applies to every direct run, because ``direct.run`` takes ``direct.max_step`` unless a caller passes a step of its own. It applies to the delay bench's reference batches, the domain bench's reference batches (``benches/domain.py``, which ran its slower transitions at 10 ps before), the direct runs of nets outside the domain (``ixlo/delay/domain.py``), the playback command and ``make bench``. The last three keep both transitions in one deck and take the step of the faster one. The convergence runs covered only the routes of the delay bench. The sign-off figures above were made with 5 um sections and 5 ps steps and were not run again for this change.
 
 The earlier Thevenin driver
 ---------------------------

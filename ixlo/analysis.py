@@ -7,7 +7,7 @@ from dataclasses import dataclass
 
 from ixlo.corners import corner as corner_named
 
-FIELDS = ("corner", "extrapolated", "driver", "route", "set", "layer", "length_um", "load_ff", "input_ns", "output_edge",
+FIELDS = ("corner", "extrapolated", "driver", "arc", "route", "set", "layer", "length_um", "load_ff", "input_ns", "output_edge",
           "path", "reason", "ratio", "ceff_pf", "table_delay_ns", "table_slew_ns", "driver_delay_ns", "driver_slew_ns",
           "far_delay_ns", "far_slew_ns")
 
@@ -18,6 +18,7 @@ class ModelJob:
     corner: str
     routes: tuple
     slews_ns: tuple
+    arc: object = None
 
 
 @dataclass(frozen=True)
@@ -33,6 +34,16 @@ def routes_of(cell, routes):
     return tuple(route for route in routes if not route.drivers or cell in route.drivers)
 
 
+def arc_groups(cell, routes, chosen=None):
+    """The routes of a driver grouped by the arc that drives them, each group in file order."""
+    from ixlo.nets.routes import arc_of
+
+    groups = {}
+    for route in routes_of(cell, routes):
+        groups.setdefault(arc_of(route, cell, chosen), []).append(route)
+    return [(arc, tuple(group)) for arc, group in groups.items()]
+
+
 # Count of direct runs under way, shared with the workers; a queued call already counts as running in the pool's own
 # view, so the workers count themselves
 under_way = None
@@ -46,7 +57,7 @@ def _share(counter):
 def run_model(job):
     from ixlo.delay.domain import model_outcomes
 
-    outcomes, _, leaving = model_outcomes(job.cell, corner_named(job.corner), job.routes, job.slews_ns)
+    outcomes, _, leaving = model_outcomes(job.cell, corner_named(job.corner), job.routes, job.slews_ns, arc=job.arc)
     return outcomes, leaving
 
 
@@ -62,19 +73,22 @@ def run_direct(job):
             under_way.value -= 1
 
 
-def analyze_all(routes, cells, corners, slews_ns, jobs=0, log=print):
+def analyze_all(routes, cells, corners, slews_ns, jobs=0, log=print, chosen=None):
     """Result rows of every driver, corner, route, input transition and output edge, in corner, driver and file order.
 
-    The model runs of each driver and corner go to one worker; every net that leaves the domain then gets a direct
-    run of its own on the next free worker. Progress is logged as each job ends.
+    Each route takes its own arc, else the arc chosen for its driver ({cell: (input pin, when)}), else the driver's
+    first. The model runs of each driver, corner and arc go to one worker; every net that leaves the domain then gets a
+    direct run of its own on the next free worker. Progress is logged as each job ends.
     """
+    from ixlo.cells.drivers import arc_label
     from ixlo.delay.domain import apply_direct
 
     workers = jobs or os.cpu_count() or 1
     pairs = [(cell, name) for name in corners for cell in cells]
     if len(set(pairs)) != len(pairs):
         raise ValueError("analyze: a driver or a corner is given twice")
-    model_jobs = [ModelJob(cell, name, routes_of(cell, routes), tuple(slews_ns)) for cell, name in pairs]
+    model_jobs = [ModelJob(cell, name, group, tuple(slews_ns), arc) for cell, name in pairs
+                  for arc, group in arc_groups(cell, routes, chosen)]
     total = sum(len(job.routes) for job in model_jobs)
     outcomes = {}
     nets_done, direct_done, direct_total = 0, 0, 0
@@ -93,14 +107,14 @@ def analyze_all(routes, cells, corners, slews_ns, jobs=0, log=print):
                 # Queue a direct run for each net that leaves the domain
                 if isinstance(job, ModelJob):
                     found, leaving = result
-                    outcomes[job.cell, job.corner] = found
+                    outcomes.setdefault((job.cell, job.corner), {}).update(found)
                     nets_done += len(job.routes) - len(leaving)
                     direct_total += len(leaving)
                     for net in leaving:
                         pending[pool.submit(run_direct, DirectJob(job.cell, job.corner, net, job.slews_ns))] = \
                             DirectJob(job.cell, job.corner, net, job.slews_ns)
-                    log(f"analyze: {job.cell} at {job.corner} on the model, {len(leaving)} of {len(job.routes)} nets "
-                        "go direct")
+                    log(f"analyze: {job.cell} {arc_label(job.arc)} at {job.corner} on the model, {len(leaving)} of "
+                        f"{len(job.routes)} nets go direct")
                 else:
                     apply_direct(outcomes[job.cell, job.corner], job.net.route, result)
                     nets_done += 1
@@ -113,21 +127,26 @@ def analyze_all(routes, cells, corners, slews_ns, jobs=0, log=print):
         raise
     pool.shutdown()
 
-    return rows(routes, cells, corners, slews_ns, outcomes)
+    return rows(routes, cells, corners, slews_ns, outcomes, chosen)
 
 
-def rows(routes, cells, corners, slews_ns, outcomes):
-    """One row per case in corner, driver, route, input transition and edge order."""
+def rows(routes, cells, corners, slews_ns, outcomes, chosen=None):
+    """One row per case in corner, driver, route, input transition and edge order; an enable arc times one edge."""
+    from ixlo.cells.drivers import arc_label, driver
+    from ixlo.nets.routes import arc_of
+
     table = []
     for name in corners:
         corner = corner_named(name)
         for cell in cells:
             for route in routes_of(cell, routes):
+                arc = arc_of(route, cell, chosen)
                 for slew in slews_ns:
-                    for edge in ("rise", "fall"):
+                    for edge in driver(cell).output_edges(arc):
                         outcome = outcomes[cell, name][route.name, slew, edge]
                         table.append({
-                            "corner": name, "extrapolated": corner.extrapolated, "driver": cell, "route": route.name,
+                            "corner": name, "extrapolated": corner.extrapolated, "driver": cell,
+                            "arc": arc_label(arc), "route": route.name,
                             "set": route.set, "layer": route.layer, "length_um": route.length_um,
                             "load_ff": route.load_ff, "input_ns": slew, "output_edge": edge, "path": outcome.path,
                             "reason": outcome.reason or "", "ratio": outcome.ratio, "ceff_pf": outcome.ceff_pf,

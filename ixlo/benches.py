@@ -4,10 +4,11 @@ import argparse
 import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
+from dataclasses import replace
 from pathlib import Path
 
 from ixlo import spice
-from ixlo.cells.drivers import driver
+from ixlo.cells.drivers import arc_label, driver, route_arc
 from ixlo.corners import corner as corner_named
 from ixlo.delay import direct
 from ixlo.delay.domain import UNLIMITED, analyze_routes, window_ns
@@ -21,6 +22,13 @@ from ixlo.reduce.pi import pi_model
 ROUTES = ("nets/default.toml", "nets/drawn.toml")
 INPUT_SLEWS_NS = (0.06, 0.4)
 SPLIT_NS = 0.040
+
+# Reference batches of one input transition, and ngspice runs of one bench at a time
+BATCH_PARTS = 3
+BATCH_PROCESSES = 4
+
+# Arcs beyond each driver's first that the delay bench runs on the resistive set, by input pin and when
+FURTHER_ARCS = {"mux2i_2": (("S", "A0&!A1"), ("S", "!A0&A1")), "ebufn_2": (("TE_B", "A"), ("TE_B", "!A"))}
 QUANTITIES = ("driver_delay", "driver_slew", "far_delay", "far_slew")
 
 
@@ -59,7 +67,7 @@ def routes_for(cell, sets, paths=ROUTES):
 
 def reference_cards(route, corner, prefix):
     """The reference of a route: Magic's resistors and capacitance in sections, scaled by ngspice, for a drawn route,
-    and the 5 um ladder of the separate writer for every other route."""
+    and the separate writer's ladder in sections of at most MAX_SEGMENT_UM (50 um) for every other route."""
     if route.set == DRAWN:
         return write_magic_reference(magic_route_for(route), route, corner, prefix)
     return write_reference(route, corner, prefix)
@@ -117,36 +125,73 @@ def announce(bench, cell, corner, routes):
         print(f"note: {cell} at {corner.name} is withheld from the committed Liberty; these results rest on a withheld table")
 
 
+def bench_arcs(cell):
+    """The driver's arcs that the delay bench runs: the first on every bench route, and further arcs on the resistive
+    set as (arc, tag, routes)."""
+    extra = [(route_arc(cell, pin, when), f"a{j}", routes_for(cell, ("resistive",)))
+             for j, (pin, when) in enumerate(FURTHER_ARCS.get(cell, ()))]
+    return [(driver(cell).arcs[0], "", routes_for(cell, ("resistive", "unseen", DRAWN)))] + extra
+
+
+def labelled(outcomes, arc, tag):
+    """Outcomes and models of a further arc under route names that carry the arc, so that they stand apart from the
+    first arc's."""
+    if not tag:
+        return outcomes
+    return {(f"{route} ({arc_label(arc)})", *key): replace(outcome, route=f"{outcome.route} ({arc_label(arc)})")
+            if hasattr(outcome, "route") else outcome for (route, *key), outcome in outcomes.items()}
+
+
 def delay_bench(cell, corner_name=None):
     """Ixlo's driver and far-end delay and slew against the extracted driver on reference ladders, and, from the same
     batch, the pi model's driver-output delay against those ladders (the playback figures)."""
     run = setup(cell, corner_name, "delay")
-    routes = routes_for(cell, ("resistive", "unseen", DRAWN))
+    arcs = bench_arcs(cell)
+    routes = arcs[0][2]
     played = routes + routes_for(cell, ("asymmetric",))
     announce("delay", cell, run.corner, routes)
+    for arc, _, further in arcs[1:]:
+        print(f"delay bench: {arc_label(arc)} on {len(further)} resistive routes")
 
-    # Analyse with Ixlo, direct runs included
-    outcomes, models = analyze_routes(cell, run.corner, routes, INPUT_SLEWS_NS)
+    # Analyse with Ixlo through every arc, direct runs included
+    outcomes, models, found = {}, {}, []
+    for arc, tag, chosen in arcs:
+        arc_outcomes, arc_models = analyze_routes(cell, run.corner, chosen, INPUT_SLEWS_NS, arc=arc)
+        found.append(arc_outcomes)
+        outcomes |= labelled(arc_outcomes, arc, tag)
+        models |= labelled(arc_models, arc, tag)
     unsettled = [key for key, outcome in outcomes.items() if not outcome.converged]
     if unsettled:
         raise BenchError(f"Ceff did not converge for {len(unsettled)} cases, first {unsettled[0]}")
     share = print_paths(outcomes)
 
-    # Run the reference ladders and the pi models, one batch for each input transition
+    # Run the reference ladders and the pi models in batches by input transition and window, every arc alike
     _, extra = analyze_routes(cell, run.corner, played[len(routes):], INPUT_SLEWS_NS, limit=UNLIMITED)
-    measured = reference_batches(cell, run, playback_loads(played, run.corner), {**models, **extra})
+    models |= extra
+    loads = playback_loads(played, run.corner)
+    far = {}
+    for k, route in enumerate(played):
+        far[f"r{k}"] = far[f"p{k}"] = far_times(models, route.name)
+    for arc, tag, chosen in arcs[1:]:
+        pulls = [direct.enable_pull_ns(route_ladder(route, run.corner)) for route in chosen]
+        loads |= {name: (*load, arc, pull) for (name, load), pull in zip(reference_loads(chosen, run.corner, f"{tag}r").items(),
+                                                                      pulls)}
+        far |= {f"{tag}r{k}": far_times(models, f"{route.name} ({arc_label(arc)})") for k, route in enumerate(chosen)}
+    measured = reference_batches(cell, run, loads, far)
 
     # Compare
     cases = []
-    for k, route in enumerate(routes):
-        for group, slew in enumerate(INPUT_SLEWS_NS):
-            for edge in ("rise", "fall"):
-                got, ref = outcomes[route.name, slew, edge], measured[f"r{k}", group, edge]
-                for quantity, mine, theirs in (("driver_delay", got.driver_delay_ns, ref["d_drv"]),
-                                               ("driver_slew", got.driver_slew_ns, ref["s_drv"]),
-                                               ("far_delay", got.far_delay_ns, ref["d_far"]),
-                                               ("far_slew", got.far_slew_ns, ref["s_far"])):
-                    cases.append(error_case(quantity, route.name, slew, edge, mine, theirs, got.path))
+    for (arc, tag, chosen), arc_outcomes in zip(arcs, found):
+        for k, route in enumerate(chosen):
+            name = route.name if not tag else f"{route.name} ({arc_label(arc)})"
+            for group, slew in enumerate(INPUT_SLEWS_NS):
+                for edge in driver(cell).output_edges(arc):
+                    got, ref = arc_outcomes[route.name, slew, edge], measured[f"{tag}r{k}", group, edge]
+                    for quantity, mine, theirs in (("driver_delay", got.driver_delay_ns, ref["d_drv"]),
+                                                   ("driver_slew", got.driver_slew_ns, ref["s_drv"]),
+                                                   ("far_delay", got.far_delay_ns, ref["d_far"]),
+                                                   ("far_slew", got.far_slew_ns, ref["s_far"])):
+                        cases.append(error_case(quantity, name, slew, edge, mine, theirs, got.path))
     print_cases(cases)
     figures = {}
     for quantity in QUANTITIES:
@@ -163,21 +208,72 @@ def delay_bench(cell, corner_name=None):
     return cases, figures
 
 
-def reference_batches(cell, run, loads, models, slews_ns=INPUT_SLEWS_NS):
-    """The references of every load, one batch for each input transition, run side by side; each batch's window is
-    sized from the reduced models of its own transition, and every batch keeps the maximum step of the fastest
-    transition. Returns {(tag, group, output edge): values} with group the transition's place in slews_ns."""
-    max_step_ns = direct.max_step(slews_ns, run.corner)
+def far_times(models, name):
+    """{input transition: the largest far-end delay plus slew over a route's cases} from its reduced models."""
+    found = {}
+    for (route, slew, _), model in models.items():
+        if route == name:
+            found[slew] = max(found.get(slew, 0.0), sum(model.far_end["far"]))
+    return found
 
-    def batch(group):
-        slew = slews_ns[group]
-        window = window_ns([sum(result.far_end["far"]) for key, result in models.items() if key[1] == slew])
-        found = direct.run(cell, run, loads, (slew,), window, f"reference{group}", max_step_ns=max_step_ns)
+
+def split_by_window(windows, parts=BATCH_PARTS):
+    """Tags cut into at most parts batches, each with the longest window of its own loads.
+
+    windows maps a tag to its own window (ns). A batch costs its load count times its window, so the loads are taken in
+    order of window and cut where the costliest batch comes out cheapest.
+    """
+    ordered = sorted(windows, key=lambda tag: (windows[tag], tag))
+    count = len(ordered)
+
+    def cost(start, end):
+        return (end - start) * windows[ordered[end - 1]]
+
+    # Find the cheapest cuts of the first end loads into k batches
+    best = {(0, 0): (0.0, None)}
+    for k in range(1, parts + 1):
+        for end in range(1, count + 1):
+            choices = [(max(best[k - 1, start][0], cost(start, end)), start) for start in range(end)
+                       if (k - 1, start) in best]
+            if choices:
+                best[k, end] = min(choices)
+    _, k = min((best[k, count][0], k) for k in range(1, parts + 1) if (k, count) in best)
+
+    # Walk the cuts back
+    batches, end = [], count
+    while k:
+        start = best[k, end][1]
+        batches.append((ordered[start:end], windows[ordered[end - 1]]))
+        end, k = start, k - 1
+    return batches[::-1]
+
+
+def reference_batches(cell, run, loads, far, slews_ns=INPUT_SLEWS_NS):
+    """The references of every load, in batches by input transition and window, run side by side.
+
+    far maps each load's tag to {input transition: the far-end delay plus slew of its reduced models}, which size its
+    own window. Every batch keeps the maximum step of the fastest transition. Returns
+    {(tag, group, output edge): values} with group the transition's place in slews_ns.
+    """
+    max_step_ns = direct.max_step(slews_ns, run.corner)
+    missing = sorted(tag for tag in loads if any(slew not in far.get(tag, {}) for slew in slews_ns))
+    if missing:
+        raise BenchError(f"no model far-end time to size the window of {', '.join(missing)}")
+    jobs = []
+    for group, slew in enumerate(slews_ns):
+        windows = {tag: window_ns([far[tag][slew]]) for tag in loads}
+        for part, (tags, window) in enumerate(split_by_window(windows)):
+            jobs.append((group, {tag: loads[tag] for tag in tags}, window, f"reference{group}_{part}"))
+
+    def batch(job):
+        group, chosen, window, title = job
+        found = direct.run(cell, run, chosen, (slews_ns[group],), window, title, max_step_ns=max_step_ns)
         return {(tag, group, edge): values for (tag, _, edge), values in found.items()}
 
-    # Start both batches, then wait for both; a failure of either fails the bench
-    with ThreadPoolExecutor(len(slews_ns)) as pool:
-        parts = [pool.submit(batch, group) for group in range(len(slews_ns))]
+    # Start the longest batches first, then wait for all; a failure of any fails the bench
+    jobs.sort(key=lambda job: -len(job[1]) * job[2])
+    with ThreadPoolExecutor(min(len(jobs), BATCH_PROCESSES)) as pool:
+        parts = [pool.submit(batch, job) for job in jobs]
     measured = {}
     for part in parts:
         measured |= part.result()

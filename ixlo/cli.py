@@ -48,7 +48,7 @@ def nets(args):
 
     for name in args.corners:
         folder = BUILD / "nets" / name
-        written = write_sta_nets(args.route_set.routes, args.cells, corner_named(name), folder)
+        written = write_sta_nets(args.route_set.routes, args.cells, corner_named(name), folder, args.chosen_arcs)
         print(f"nets: {len(written.nets)} nets of {len(args.route_set.routes)} routes at {name} written to {folder}")
 
 
@@ -57,7 +57,7 @@ def analyze(args):
     from ixlo.analysis import FIELDS, analyze_all
 
     rows = analyze_all(args.route_set.routes, args.cells, args.corners, args.input_transitions, args.jobs,
-                       log=lambda message: print(message, flush=True))
+                       log=lambda message: print(message, flush=True), chosen=args.chosen_arcs)
     folder = BUILD / "report"
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / "results.csv"
@@ -119,6 +119,7 @@ def check_arguments(args):
             raise CommandError(f"{option}: {', '.join(repeated)} given twice")
     if args.jobs < 0:
         raise CommandError(f"--jobs must be 0 (every core) or a positive count, not {args.jobs}")
+    args.chosen_arcs = chosen_arcs(args.arc, args.cells)
     if args.command in ROUTE_STEPS:
         args.route_set = load_route_set(args.routes)
         check_analysed(args.route_set.routes, args.cells)
@@ -131,6 +132,28 @@ def check_arguments(args):
                                    f"({SLEW_FIRST:g} to {SLEW_LAST:g} ns)")
         print(f"ixlo {args.command}: {len(args.route_set.routes)} routes from {args.routes}, input transitions "
               f"{', '.join(f'{value:g}' for value in args.input_transitions)} ns from {where}")
+
+
+def chosen_arcs(values, cells):
+    """{cell: (input pin, when)} from --arc CELL:PIN[:WHEN], each checked against the driver's arcs."""
+    from ixlo.cells.drivers import route_arc
+
+    chosen = {}
+    for value in values or ():
+        cell, _, rest = value.partition(":")
+        pin, _, when = rest.partition(":")
+        if not cell or not pin:
+            raise CommandError(f"--arc {value!r}: write CELL:PIN or CELL:PIN:WHEN (for example mux2i_2:S:A0&!A1)")
+        if cell not in cells:
+            raise CommandError(f"--arc {value!r}: {cell} is not among the analysed cells ({', '.join(cells)})")
+        if cell in chosen:
+            raise CommandError(f"--arc: {cell} is given twice")
+        try:
+            route_arc(cell, pin, when or None)
+        except ValueError as error:
+            raise CommandError(f"--arc {value!r}: {error}") from None
+        chosen[cell] = (pin, when or None)
+    return chosen
 
 
 def one_line(error):
@@ -163,6 +186,10 @@ def main(argv=None):
                          help="input transitions in ns at which routes are analysed (default: the route file's "
                               "[analysis] input_transitions_ns, else "
                               f"{' '.join(f'{value:g}' for value in DEFAULT_INPUT_TRANSITIONS_NS)})")
+        sub.add_argument("--arc", action="append", metavar="CELL:PIN[:WHEN]",
+                         help="the arc through which a driver drives every route that names no arc of its own: its "
+                              "input pin and, where the pin has several side states, the when (for example "
+                              "mux2i_2:S:A0&!A1); repeat for each driver (default: each driver's first arc)")
         sub.add_argument("--debug", action="store_true", help="print the traceback of an error")
         sub.set_defaults(function=function)
     args = parser.parse_args(argv)

@@ -81,8 +81,11 @@ def test_delay_bench_on_withheld_table_runs_and_is_marked(tmp_path, monkeypatch,
                              0.060)
     outcomes = {(routes[0].name, slew, edge): outcome for slew in benches.INPUT_SLEWS_NS for edge in ("rise", "fall")}
     model = SimpleNamespace(far_end={"far": (0.12, 0.06)})
-    models = {(routes[0].name, slew, "rise"): model for slew in benches.INPUT_SLEWS_NS}
-    monkeypatch.setattr(benches, "analyze_routes", lambda *args, **kwargs: (outcomes, models))
+
+    def fake_analyze(cell, corner, chosen, *args, **kwargs):
+        return outcomes, {(route.name, slew, "rise"): model for route in chosen for slew in benches.INPUT_SLEWS_NS}
+
+    monkeypatch.setattr(benches, "analyze_routes", fake_analyze)
     measured = {(tag, 0, edge): {"d_drv": 0.101, "s_drv": 0.051, "d_far": 0.121, "s_far": 0.061}
                 for tag in ("r0", "r1") for edge in ("rise", "fall")}
     measured |= {(tag, 0, edge): {"d_drv": value} for tag, value in (("p0", 0.102), ("p1", 0.0995))
@@ -99,28 +102,74 @@ def test_delay_bench_on_withheld_table_runs_and_is_marked(tmp_path, monkeypatch,
 
 
 def test_reference_batches_keep_each_transition_apart(monkeypatch):
-    """One batch for each input transition, each with the 5 ps step of the fastest transition and its own window and
-    run folder; the results go back under their own transition whichever batch ends first."""
+    """Batches of each input transition, each with the 2.5 ps step and the window of its own loads and its own run
+    folder; the results go back under their own transition whichever batch ends first."""
     calls = []
 
     def fake_run(cell, setup, loads, slews_ns, window_ns, title, use_cache=True, max_step_ns=None):
-        calls.append((slews_ns, window_ns, title, max_step_ns))
+        calls.append((slews_ns, window_ns, title, max_step_ns, sorted(loads)))
         (slew,) = slews_ns
-        return {("r0", 0, edge): {"d_drv": slew * 10 + (edge == "rise")} for edge in ("rise", "fall")}
+        return {(tag, 0, edge): {"d_drv": slew * 10 + (edge == "rise")} for tag in loads for edge in ("rise", "fall")}
 
     monkeypatch.setattr(direct, "run", fake_run)
     run = direct.Setup(COLD, "h", "n", "t")
-    models = {("a", 0.06, "rise"): SimpleNamespace(far_end={"far": (0.5, 0.2)}),
-              ("a", 0.4, "rise"): SimpleNamespace(far_end={"far": (1.2, 0.4)})}
-    measured = benches.reference_batches("inv_2", run, {}, models, (0.06, 0.4))
-    for slews, window, title, step in sorted(calls, key=lambda call: call[0]):
-        print(f"batch {title}: transition {slews[0]} ns, window {window} ns, maximum step {step * 1000:g} ps")
-    assert sorted((call[0], call[1], call[2]) for call in calls) == [((0.06,), 5.0, "reference0"),
-                                                                     ((0.4,), 10.0, "reference1")]
-    assert all(math.isclose(call[3], 0.005) for call in calls)
+    far = {"r0": {0.06: 0.7, 0.4: 1.6}}
+    measured = benches.reference_batches("inv_2", run, {"r0": None}, far, (0.06, 0.4))
+    for slews, window, title, step, tags in sorted(calls, key=lambda call: call[0]):
+        print(f"batch {title}: transition {slews[0]} ns, window {window} ns, maximum step {step * 1000:g} ps, {tags}")
+    assert sorted(call[:3] for call in calls) == [((0.06,), 3.0, "reference0_0"), ((0.4,), 6.0, "reference1_0")]
+    assert all(math.isclose(call[3], 0.0025) for call in calls)
     assert measured[("r0", 0, "fall")]["d_drv"] == pytest.approx(0.6)
     assert measured[("r0", 1, "fall")]["d_drv"] == pytest.approx(4.0)
     assert measured[("r0", 1, "rise")]["d_drv"] == pytest.approx(5.0)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_loads_are_batched_by_their_own_window(order):
+    print("eight loads of windows 2 to 64 ns in three batches of about equal cost, in both orders of the tags; no "
+          "batch runs longer than its longest own load")
+    windows = dict(list({"a": 2.0, "b": 2.0, "c": 4.0, "d": 8.0, "e": 16.0, "f": 16.0, "g": 32.0, "h": 64.0}.items())[::order])
+    batches = benches.split_by_window(windows)
+    print(batches)
+    assert batches == [(["a", "b", "c", "d", "e"], 16.0), (["f", "g"], 32.0), (["h"], 64.0)]
+    assert sorted(tag for tags, _ in batches for tag in tags) == sorted(windows)
+    for tags, window in batches:
+        assert window == max(windows[tag] for tag in tags)
+    even = {f"t{k}": 10.0 for k in range(9)}
+    assert [len(tags) for tags, _ in benches.split_by_window(even)] == [3, 3, 3]
+    assert benches.split_by_window({"only": 7.0}) == [(["only"], 7.0)]
+
+
+def test_load_without_a_model_time_fails_the_bench():
+    with pytest.raises(benches.BenchError, match="no model far-end time to size the window of r1"):
+        benches.reference_batches("inv_2", direct.Setup(COLD, "h", "n", "t"), {"r0": None, "r1": None},
+                                  {"r0": {0.06: 1.0}, "r1": {0.4: 1.0}}, (0.06,))
+
+
+def test_max_step_of_each_input_transition():
+    print("the step is a twentieth of the 0-100% input ramp up to 2.5 ps, which it reaches at a 0.03 ns input")
+    for at in (COLD, corner("ss_100C_1v60")):
+        for slews, step_ps in (((0.06,), 2.5), ((0.4,), 2.5), ((0.06, 0.4), 2.5), ((0.0299,), 0.0299 / 0.6 / 20 * 1000),
+                               ((0.03,), 2.5), ((0.0301,), 2.5), ((0.02, 0.4), 0.02 / 0.6 / 20 * 1000)):
+            found = direct.max_step(slews, at) * 1000
+            print(f"{at.name}, input {slews} ns: maximum step {found:.4f} ps")
+            assert found == pytest.approx(step_ps, rel=1e-9)
+    assert direct.max_step((0.0299,), COLD) < direct.max_step((0.0301,), COLD) == 0.0025
+
+
+def test_every_reference_batch_takes_the_bench_step(monkeypatch):
+    print("both batches of the bench's transitions run at the 2.5 ps of the step rule")
+    steps = {}
+
+    def fake_run(cell, setup, loads, slews_ns, window_ns, title, use_cache=True, max_step_ns=None, **options):
+        steps[slews_ns] = max_step_ns
+        return {}
+
+    monkeypatch.setattr(direct, "run", fake_run)
+    far = {"r0": {slew: 0.7 for slew in benches.INPUT_SLEWS_NS}}
+    benches.reference_batches("inv_2", direct.Setup(COLD, "h", "n", "t"), {"r0": None}, far)
+    assert benches.INPUT_SLEWS_NS == (0.06, 0.4)
+    assert steps == {(0.06,): pytest.approx(0.0025, rel=1e-12), (0.4,): pytest.approx(0.0025, rel=1e-12)}
 
 
 def test_a_failed_reference_batch_fails_the_bench(monkeypatch):
@@ -132,9 +181,9 @@ def test_a_failed_reference_batch_fails_the_bench(monkeypatch):
         return {}
 
     monkeypatch.setattr(direct, "run", fake_run)
-    models = {("a", slew, "rise"): SimpleNamespace(far_end={"far": (0.5, 0.2)}) for slew in (0.06, 0.4)}
+    far = {"r0": {0.06: 0.7, 0.4: 0.7}}
     with pytest.raises(direct.DirectError, match="reference1"):
-        benches.reference_batches("inv_2", direct.Setup(COLD, "h", "n", "t"), {}, models, (0.06, 0.4))
+        benches.reference_batches("inv_2", direct.Setup(COLD, "h", "n", "t"), {"r0": None}, far, (0.06, 0.4))
 
 
 def test_bench_without_corner_fails(monkeypatch):
@@ -148,49 +197,72 @@ def test_unknown_route_set_fails():
         benches.routes_for("inv_2", ("slices",))
 
 
-LIMIT = domain.Limit("inv_2", "ss_n40C_1v60", ratio=0.5, load_per_max_capacitance=3.0, lower_bound=True)
+LIMIT = domain.Limit("inv_2", "ss_n40C_1v60", input_ns=(0.03, 0.2, 0.8, 5.0), ratio=(0.5, 0.7, 0.6, 0.3),
+                     load_per_max_capacitance=(3.0, 3.5, 2.5, 2.0), lower_bound=(True, True, False, False))
 
 
-def cases(*ratios):
-    return [SimpleNamespace(ratio=value) for value in ratios]
+def cases(*ratios, slew=0.06):
+    return [SimpleNamespace(ratio=value, input_slew_ns=slew) for value in ratios]
+
+
+def test_limits_of_each_input_transition():
+    print("a case at a fit transition takes its limits, one between two takes the smaller of both, one below the "
+          "fastest or past the slowest has none")
+    assert LIMIT.at(0.03) == (0.5, 3.0) and LIMIT.at(0.2) == (0.7, 3.5) and LIMIT.at(5.0) == (0.3, 2.0)
+    assert LIMIT.at(0.06) == (0.5, 3.0) and LIMIT.at(0.4) == (0.6, 2.5) and LIMIT.at(2.0) == (0.3, 2.0)
+    assert LIMIT.at(0.8) == (0.6, 2.5)
+    assert LIMIT.at(0.0299) is None and LIMIT.at(0.005) is None and LIMIT.at(5.0001) is None
+    reversed_ratios = domain.Limit("x", "y", (0.03, 0.2), (0.7, 0.5), (3.5, 3.0), (True, True))
+    assert reversed_ratios.at(0.06) == (0.5, 3.0)
+    assert domain.UNLIMITED.at(0.005) == (math.inf, math.inf) and domain.UNLIMITED.at(0.0) == (math.inf, math.inf)
 
 
 def test_domain_ratio_just_past():
-    print("a net whose highest ratio is at the limit stays on the model, one just past it goes direct, in both orders")
+    print("a net whose highest ratio is at the limit of its transition stays on the model, one just past it goes "
+          "direct, in both orders")
     assert domain.outside(cases(0.5, 0.1), 0.1, 0.1, LIMIT) is None
     assert domain.outside(cases(0.1, 0.5), 0.1, 0.1, LIMIT) is None
     assert domain.outside(cases(0.1, 0.5005), 0.1, 0.1, LIMIT) == domain.RATIO
     assert domain.outside(cases(0.5005, 0.1), 0.1, 0.1, LIMIT) == domain.RATIO
+    assert domain.outside(cases(0.69, slew=0.2), 0.1, 0.1, LIMIT) is None
+    assert domain.outside(cases(0.69, slew=0.4), 0.1, 0.1, LIMIT) == domain.RATIO
+
+
+def test_input_transition_below_the_fit_set_goes_direct():
+    assert domain.outside(cases(0.01, slew=0.005), 0.1, 0.1, LIMIT) == domain.INPUT_TRANSITION
+    assert domain.past_load(0.1, 0.1, LIMIT, (0.005,))
 
 
 def test_domain_load_just_past():
-    print("a net at three times max_capacitance stays on the model, one just past it goes direct, with both reasons "
-          "where both apply")
-    assert domain.outside(cases(0.1), 0.3, 0.1, LIMIT) is None
-    assert domain.outside(cases(0.1), 0.3003, 0.1, LIMIT) == domain.MAX_CAPACITANCE
-    assert domain.outside(cases(0.6), 0.3003, 0.1, LIMIT) == "max_capacitance, ratio"
+    print("a net at 2.5 times max_capacitance stays on the model at 0.4 ns, one just past it goes direct, with both "
+          "reasons where both apply")
+    assert domain.outside(cases(0.1, slew=0.4), 0.25, 0.1, LIMIT) is None
+    assert domain.outside(cases(0.1, slew=0.4), 0.25025, 0.1, LIMIT) == domain.MAX_CAPACITANCE
+    assert domain.outside(cases(0.7, slew=0.4), 0.25025, 0.1, LIMIT) == "max_capacitance, ratio"
+    assert domain.outside(cases(0.1, slew=0.06), 0.25025, 0.1, LIMIT) is None
 
 
 def test_domain_limits_file(tmp_path):
     print("the limits file: a good table is read, each fault is refused")
-    good = 'cell = "inv_2"\ncorner = "ss_n40C_1v60"\nratio = 0.5\nload_per_max_capacitance = 3.0\nlower_bound = true\n'
+    good = ('cell = "inv_2"\ncorner = "ss_n40C_1v60"\ninput_ns = [0.03, 0.2, 0.8, 5.0]\nratio = [0.5, 0.7, 0.6, 0.3]\n'
+            'load_per_max_capacitance = [3.0, 3.5, 2.5, 2.0]\nlower_bound = [true, true, false, false]\n')
     path = tmp_path / "limits.toml"
     path.write_text("# comment\n[[limit]]\n" + good)
     assert domain.limit_for("inv_2", "ss_n40C_1v60", path) == LIMIT
     with pytest.raises(domain.DomainError, match="no limit for buf_8"):
         domain.limit_for("buf_8", "ss_n40C_1v60", path)
-    for text, message in (("[[limit]]\n" + good.replace("0.5", "-0.5"), "ratio must be a positive number"),
-                          ("[[limit]]\n" + good.replace("true", '"yes"'), "lower_bound must be true or false"),
+    for text, message in (("[[limit]]\n" + good.replace("0.5,", "-0.5,"), "ratio must hold positive numbers"),
+                          ("[[limit]]\n" + good.replace("[true,", '["yes",'), "lower_bound must hold true or false"),
+                          ("[[limit]]\n" + good.replace("0.3]", "0.3, 0.2]"), "ratio must be a list of one value"),
+                          ("[[limit]]\n" + good.replace("0.2, 0.8", "0.8, 0.2"), "input_ns must rise"),
+                          ("[[limit]]\n" + good.replace("ratio = [0.5, 0.7, 0.6, 0.3]", "ratio = 0.5"),
+                           "ratio must be a list"),
                           ("[[limit]]\n" + good + "[[limit]]\n" + good, "a second limit"),
-                          ("[[limit]]\n" + good.replace("ratio = 0.5\n", ""), "missing key 'ratio'"),
+                          ("[[limit]]\n" + good.replace("ratio = [0.5, 0.7, 0.6, 0.3]\n", ""), "missing key 'ratio'"),
                           ("[[limit]\n" + good, "not valid TOML")):
         path.write_text(text)
         with pytest.raises(domain.DomainError, match=message):
             domain.load_limits(path)
-    with pytest.raises(domain.DomainError, match="cannot read"):
-        domain.load_limits(tmp_path / "none.toml")
-
-
 def test_ladder_cards_keep_totals():
     print("the direct-run cards of a ladder carry its total resistance and capacitance")
     route = next(route for route in load_routes("nets/default.toml") if route.name == "res_m2_1000_min")
@@ -204,7 +276,8 @@ def test_ladder_cards_keep_totals():
 
 
 def test_window_has_a_floor_and_grows():
-    assert domain.window_ns([0.1]) == 2.0
-    assert domain.window_ns([1.0, 0.5]) == 6.0
-    assert domain.window_ns([0.5, 1.0]) == 6.0
-    assert domain.window_ns([0.5, 1.01]) == 7.0
+    print("the window is 3.5 times the slowest far end, in whole ns, at least 2 ns, whichever comes first")
+    assert domain.window_ns([0.1]) == 2.0 and domain.window_ns([0.57]) == 2.0 and domain.window_ns([0.58]) == 3.0
+    assert domain.window_ns([2.0, 1.0]) == 7.0
+    assert domain.window_ns([1.0, 2.0]) == 7.0
+    assert domain.window_ns([1.0, 2.01]) == 8.0

@@ -1,5 +1,7 @@
 """Characterisation tests."""
 
+import math
+
 import pytest
 
 import ixlo.cells.characterize as characterize
@@ -557,3 +559,22 @@ def test_json_merges_three_state_edges_and_keeps_select_whens():
     assert document["pins"]["TE_B"]["rise_capacitance"] == 0.004 and document["pins"]["A"]["capacitance"] == 0.002
     with pytest.raises(CharacterisationError, match="three-state output Z has no measured capacitance"):
         characterize.json_document(driver("ebufn_2"), driving, arcs, 0.07)
+
+
+def test_load_axis_end_covers_the_heaviest_route_in_the_liberty_digits():
+    print("a route of 0.39485 pF gets an axis end of 0.3948500004 pF, past its ladder's total (a few units in the "
+          "last place higher); every axis end lies past its route by 1e-9 to 1e-9 plus one unit of the 10th digit, and "
+          "the Liberty prints it as it is")
+    from ixlo.cells.characterize import covering
+    from ixlo.cells.liberty import _number
+
+    for value in (0.39485000000000053, math.nextafter(0.39485, 0.0), 0.39485, 2.304975801, 5.0e-4):
+        end = covering(value)
+        printed = float(_number(end))
+        print(f"  {value!r} pF: axis end {end!r}, printed {_number(end)}")
+        assert printed == end and 1e-9 * value <= end - value <= 1e-9 * value + 1e-9 * end
+    assert covering(0.39485) == covering(0.39485000000000053) == 0.3948500004
+    assert covering(2.5) == 2.500000003
+    for bad in (0.0, -0.1, math.inf, math.nan):
+        with pytest.raises(ValueError, match="cannot end"):
+            covering(bad)

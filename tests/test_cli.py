@@ -107,8 +107,8 @@ def test_multi_line_error_is_joined(monkeypatch, capsys):
 def captured_transitions(monkeypatch, argv):
     seen = {}
 
-    def fake_analyze_all(routes, cells, corners, slews, jobs=0, log=print):
-        seen.update(slews=tuple(slews), jobs=jobs, routes=[route.name for route in routes])
+    def fake_analyze_all(routes, cells, corners, slews, jobs=0, log=print, chosen=None):
+        seen.update(slews=tuple(slews), jobs=jobs, routes=[route.name for route in routes], chosen=chosen)
         raise RuntimeError("stopped after the arguments were taken")
 
     monkeypatch.setattr(analysis, "analyze_all", fake_analyze_all)
@@ -181,3 +181,31 @@ def test_transitions_at_the_ends_of_the_axis_pass(monkeypatch):
     from ixlo.cells.characterize import SLEW_FIRST, SLEW_LAST
     seen = captured_transitions(monkeypatch, ["analyze", "--input-transitions", repr(SLEW_FIRST), repr(SLEW_LAST)])
     assert seen["slews"] == (SLEW_FIRST, SLEW_LAST)
+
+
+# Arc chosen on the command line
+
+def test_arc_option_reaches_the_analysis(monkeypatch):
+    seen = captured_transitions(monkeypatch, ["analyze", "--cells", "buf_8", "mux2i_2", "ebufn_2", "--arc", "mux2i_2:S:A0&!A1",
+                                              "--arc", "ebufn_2:TE_B:!A"])
+    assert seen["chosen"] == {"mux2i_2": ("S", "A0&!A1"), "ebufn_2": ("TE_B", "!A")}
+
+
+@pytest.mark.parametrize("arc, message", [
+    ("mux2i_2:Q", "mux2i_2 has no input pin 'Q'"),
+    ("mux2i_2:TE_B", "TE_B is an input of ebufn_2"),
+    ("mux2i_2:S:A0&A1", "no arc when 'A0&A1'"),
+    ("mux2i_2:S", "name one with when"),
+    ("inv_2:A", "inv_2 is not among the analysed cells"),
+    ("mux2i_2", "write CELL:PIN or CELL:PIN:WHEN"),
+])
+def test_bad_arc_options_are_refused(capsys, arc, message):
+    assert cli.main(["analyze", "--cells", "mux2i_2", "--arc", arc]) == 1
+    error = capsys.readouterr().err
+    print(error)
+    assert f"--arc {arc!r}: " in error and message in error
+
+
+def test_arc_option_given_twice_for_a_cell_is_refused(capsys):
+    assert cli.main(["analyze", "--cells", "mux2i_2", "--arc", "mux2i_2:A1:A0&S", "--arc", "mux2i_2:A0:A1&!S"]) == 1
+    assert "--arc: mux2i_2 is given twice" in capsys.readouterr().err

@@ -250,3 +250,26 @@ def test_load_without_the_output_capacitance_is_an_error():
 def test_unknown_output_is_an_error():
     with pytest.raises(IntegrationError, match="no output 'far'"):
         simulate(linear_stage(2.0), lumped(50 * FF), True, 0.05, {"far": [0.5 * VDD]})
+
+
+def test_enable_from_the_driver_off_state_against_ode():
+    print("a three-state stage whose conductance grows as its enable input falls: the output starts at 0 V with the "
+          "driver off and rises; 50% crossing against scipy's integrator")
+    r_kohm, c_pf, ramp = 2.0, 0.05, 0.2
+    current = table(lambda vin, vout: (VDD - vout) / r_kohm * np.clip(1 - vin / VDD, 0.0, 1.0))
+    stages = Stages("one_stage", current, None, 0.0, 0.0, 0.0, 0.0, 0.0, False, VDD, (FIRST, AXIS[-1]), "enable",
+                    starts_disabled=True)
+    trace = []
+    times, _ = simulate(stages, lumped(c_pf * 1e-12), False, ramp, {"driver": [0.5 * VDD]}, trace)
+    assert trace[0][3] == 0.0
+
+    def derivative(t, y):
+        vin = VDD * max(1 - t / ramp, 0.0)
+        return [(VDD - y[0]) / r_kohm * (1 - vin / VDD) / c_pf]
+
+    expected = ode_crossing(derivative, [0.0], 0.5 * VDD, 0, 10.0)
+    print(f"50% at {times['driver'][0]:.6f} ns, scipy {expected:.6f} ns")
+    assert times["driver"][0] == pytest.approx(expected, rel=1e-3)
+
+    # Without the preset the driver-off output has no level of its own
+    assert rest_levels(stages, VDD)[1] != 0.0

@@ -79,19 +79,20 @@ def test_every_input_transition_of_the_table_integrates(cell, corner_name):
 
 
 def test_net_past_the_table_goes_direct(monkeypatch):
-    print("inv_2 at ss_100C_1v60: 4 mm of minimum met2 lies past the table's load axis and goes direct by its load; "
+    print("inv_2 at ss_100C_1v60: 5.5 mm of minimum met2 lies past the table's load axis and goes direct by its load; "
           "one just inside the axis and past the load limit runs the model and goes direct too")
     hot = corner("ss_100C_1v60")
     char = load_char("inv_2", hot.name)
     last = char["arcs"][find_arc(char, "A", "Y")]["index_2"][-1]
     base = next(route for route in load_routes("nets/default.toml") if route.name == "fit_m2_3500_min_l5")
-    heavy = replace(base, name="heavy", length_um=4000.0)
+    heavy = replace(base, name="heavy", length_um=5500.0)
     wire = sum(build_ladder(replace(base, load_ff=0.0), hot).grounded) * 1e12
     inside = replace(base, name="inside", load_ff=(last - wire) * 1000 - 0.5)
-    limit = domain.Limit("inv_2", hot.name, ratio=10.0, load_per_max_capacitance=2.0, lower_bound=True)
+    limit = domain.Limit("inv_2", hot.name, input_ns=(0.03, 0.2), ratio=(10.0, 10.0), load_per_max_capacitance=(2.0, 2.0),
+                         lower_bound=(True, True))
     calls = []
 
-    def fake_run(cell, setup, loads, slews, window, title, use_cache=True):
+    def fake_run(cell, setup, loads, slews, window, title, use_cache=True, arc=None):
         calls.append((sorted(loads), window))
         return {(tag, group, edge): {"d_drv": 1.0, "s_drv": 1.0, "d_far": 2.0, "s_far": 2.0}
                 for tag in loads for group in range(len(slews)) for edge in ("rise", "fall")}
@@ -136,7 +137,8 @@ def test_one_changed_direct_net_runs_alone(tmp_path, monkeypatch):
     names = ("fit_m2_50_min", "fit_m3_200_min", "fit_m4_50_min")
     routes = [route for route in load_routes("nets/default.toml") if route.name in names]
     assert len(routes) == 3
-    everything_direct = domain.Limit("inv_2", COLD.name, ratio=1e-9, load_per_max_capacitance=1e9, lower_bound=False)
+    everything_direct = domain.Limit("inv_2", COLD.name, input_ns=(0.03, 0.2), ratio=(1e-9, 1e-9),
+                                     load_per_max_capacitance=(1e9, 1e9), lower_bound=(False, False))
     before, _ = domain.analyze_routes("inv_2", COLD, routes, (0.06,), limit=everything_direct)
     print(f"first analysis ran {started}")
     assert len(started) == 3

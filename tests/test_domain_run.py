@@ -36,19 +36,30 @@ def write_run(folder, cell, corner, text):
     (folder / f"{cell}_{corner}.txt").write_text(text)
 
 
+def report(ratios, loads, failed=()):
+    """The limit lines of a domain report, one set for each fit input transition."""
+    lines = []
+    for slew, ratio, load in zip(domain_run.SLEWS_NS, ratios, loads):
+        lines += [f"domain_ratio_limit_at_{slew:g}_ns = {ratio!r}", f"domain_load_limit_at_{slew:g}_ns = {load!r}",
+                  f"domain limits at {slew:g} ns are " + ("measured: a fit case failed" if slew in failed
+                                                          else "lower bounds: no fit case failed")]
+    return "\n".join(lines) + "\n"
+
+
 def test_collect_writes_every_run(tmp_path, monkeypatch):
-    print("collect: two complete runs give two limits; a run without its limits fails")
+    print("collect: two complete runs give two limits with one value for each fit transition; a run without all its "
+          "limits fails")
     monkeypatch.setattr(domain_run, "LIMITS", tmp_path / "limits.toml")
-    write_run(tmp_path, "inv_2", "ss_n40C_1v60", "domain_ratio_limit = 0.5\ndomain_load_limit = 2.5\n"
-              "domain limits are lower bounds: no fit case failed\n")
-    write_run(tmp_path, "buf_8", "ss_100C_1v60", "domain_ratio_limit = 1.4\ndomain_load_limit = 1.0\n"
-              "domain limits are measured: a fit case failed\n")
+    write_run(tmp_path, "inv_2", "ss_n40C_1v60", report((0.5, 0.6, 0.7, 0.8), (2.5, 2.5, 2.5, 2.5)))
+    write_run(tmp_path, "buf_8", "ss_100C_1v60", report((2.2, 2.3, 2.2, 1.4), (1.0, 1.0, 1.0, 0.9), failed=(5.0,)))
     assert domain_run.collect() == 0
     from ixlo.delay.domain import load_limits
     limits = load_limits(tmp_path / "limits.toml")
-    assert limits["inv_2", "ss_n40C_1v60"].lower_bound and not limits["buf_8", "ss_100C_1v60"].lower_bound
-    assert limits["buf_8", "ss_100C_1v60"].ratio == 1.4
-    write_run(tmp_path, "buf_8", "ss_n40C_1v60", "domain_ratio_limit = 0.1156\n")
+    assert all(limits["inv_2", "ss_n40C_1v60"].lower_bound)
+    assert limits["buf_8", "ss_100C_1v60"].lower_bound == (True, True, True, False)
+    assert limits["buf_8", "ss_100C_1v60"].ratio == (2.2, 2.3, 2.2, 1.4)
+    assert limits["buf_8", "ss_100C_1v60"].input_ns == domain_run.SLEWS_NS
+    write_run(tmp_path, "buf_8", "ss_n40C_1v60", report((0.1, 0.2, 0.3), (1.0, 1.0, 1.0)))
     with pytest.raises(SystemExit, match="no complete domain run"):
         domain_run.collect()
 
@@ -59,11 +70,10 @@ def test_limits_keep_every_digit(tmp_path, monkeypatch):
     monkeypatch.setattr(domain_run, "LIMITS", tmp_path / "limits.toml")
     total, max_capacitance = 0.289339, 0.08684
     measured = total / max_capacitance
-    write_run(tmp_path, "inv_2", "ss_100C_1v60", f"domain_ratio_limit = 0.70601234567\ndomain_load_limit = {measured!r}\n"
-              "domain limits are lower bounds: no fit case failed\n")
+    write_run(tmp_path, "inv_2", "ss_100C_1v60", report((0.70601234567,) * 4, (measured,) * 4))
     domain_run.collect()
     from ixlo.delay.domain import load_limits, past_load
     limit = load_limits(tmp_path / "limits.toml")["inv_2", "ss_100C_1v60"]
-    assert limit.ratio == 0.70601234567 and limit.load_per_max_capacitance == measured
-    assert not past_load(total, max_capacitance, limit)
-    assert past_load(total + 1e-12, max_capacitance, limit)
+    assert limit.ratio[0] == 0.70601234567 and limit.load_per_max_capacitance[0] == measured
+    assert not past_load(total, max_capacitance, limit, (0.06,))
+    assert past_load(total + 1e-12, max_capacitance, limit, (0.06,))

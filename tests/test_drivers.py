@@ -2,7 +2,7 @@
 
 import pytest
 
-from ixlo.cells.drivers import DRIVERS, Arc, driver, evaluate
+from ixlo.cells.drivers import DRIVERS, Arc, driver, evaluate, route_arc
 
 
 # Liberty functions
@@ -113,3 +113,46 @@ def test_kept_methods():
     assert [when for when, _ in driver("nand3_1").input_states()][:2] == ["A&B&C", "A&B&!C"]
     with pytest.raises(ValueError, match="not unate"):
         driver("mux2i_2").arcs[4].output_rises_with_input()
+
+
+# Arcs of a route
+
+def test_route_arc_defaults_to_the_first_arc():
+    for name, data in DRIVERS.items():
+        assert route_arc(name) == data.arcs[0]
+
+
+def test_route_arc_picks_each_state_of_mux2i_2_select():
+    print("mux2i_2's S arc: Y follows S when A0&!A1 and inverts it when !A0&A1")
+    mux = driver("mux2i_2")
+    follows, inverts = route_arc("mux2i_2", "S", "A0&!A1"), route_arc("mux2i_2", "S", "!A0 & A1")
+    assert (follows.when, inverts.when) == ("A0&!A1", "!A0&A1")
+    assert mux.output_rises(follows) and not mux.output_rises(inverts)
+    assert mux.output_edges(follows) == mux.output_edges(inverts) == ("rise", "fall")
+
+
+def test_enable_arc_times_the_driven_edge_alone():
+    print("ebufn_2 TE_B to Z: enabling with A high drives Z up, with A low down; a data arc is never off")
+    buffer = driver("ebufn_2")
+    high, low = route_arc("ebufn_2", "TE_B", "A"), route_arc("ebufn_2", "TE_B", "!A")
+    assert high.timing_type == low.timing_type == "three_state_enable"
+    assert buffer.starts_disabled(high) and buffer.starts_disabled(low)
+    assert buffer.output_edges(high) == ("rise",) and buffer.output_edges(low) == ("fall",)
+    assert not buffer.starts_disabled(buffer.arcs[0])
+    assert buffer.output_edges(buffer.arcs[0]) == ("rise", "fall")
+
+
+@pytest.mark.parametrize("cell, pin, when, message", [
+    ("mux2i_2", "Q", None, "mux2i_2 has no input pin 'Q'"),
+    ("mux2i_2", "TE_B", None, "TE_B is an input of ebufn_2"),
+    ("inv_2", "S", None, "S is an input of mux2i_2"),
+    ("mux2i_2", "S", None, "name one with when"),
+    ("mux2i_2", "S", "A0&A1", "no arc when 'A0&A1'"),
+    ("nand3_1", "B", "A&C", "has no when states"),
+    ("inv_2", None, "A", "without an input pin"),
+])
+def test_route_arc_refuses_what_the_cell_does_not_have(cell, pin, when, message):
+    with pytest.raises(ValueError) as caught:
+        route_arc(cell, pin, when)
+    print(f"refused: {caught.value}")
+    assert message in str(caught.value)

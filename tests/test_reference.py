@@ -11,7 +11,9 @@ import pytest
 from ixlo.corners import CORNERS, corner
 from ixlo.kit import KitError, metal, resistance_scale
 from ixlo.nets.ladder import build_ladder, total_capacitance, total_resistance
-from ixlo.nets.reference import write_reference
+from ixlo.nets.magic_route import MagicRoute, Run
+from ixlo.nets.reference import (DRAWN_MIN_SECTIONS, DRAWN_SECTION_UM, MAX_SEGMENT_UM, write_magic_reference,
+                                 write_reference)
 from ixlo.nets.routes import Route, load_routes, width
 from ixlo.paths import BUILD
 
@@ -62,8 +64,8 @@ def parse(cards, prefix):
 def test_reference_totals_match_hand_formula():
     probe = route(200.0, load_ff=7.0)
     for at in CORNERS.values():
-        print(f"reference met3 200 um at {at.name}")
-        resistors, capacitors, load = parse(write_reference(probe, at, "w1"), "w1")
+        print(f"reference met3 200 um at {at.name} in 5 um sections")
+        resistors, capacitors, load = parse(write_reference(probe, at, "w1", section_um=5.0), "w1")
         resistance, capacitance = hand_totals(probe, at)
         assert len(resistors) == 40
         assert math.isclose(sum(ohm for *_, ohm in resistors), resistance, rel_tol=1e-6)
@@ -72,20 +74,83 @@ def test_reference_totals_match_hand_formula():
 
 
 def test_reference_chain_runs_from_in_to_out():
-    resistors, capacitors, _ = parse(write_reference(route(12.0), corner("ss_100C_1v60"), "q"), "q")
+    resistors, capacitors, _ = parse(write_reference(route(12.0), corner("ss_100C_1v60"), "q", section_um=5.0), "q")
     assert [(a, b) for a, b, _ in resistors] == [("q_in", "q_n1"), ("q_n1", "q_n2"), ("q_n2", "q_out")]
     assert set(capacitors) == {"q_in", "q_n1", "q_n2", "q_out"}
     assert math.isclose(capacitors["q_in"] * 2, capacitors["q_n1"], rel_tol=1e-9)
     assert math.isclose(capacitors["q_out"] * 2, capacitors["q_n2"], rel_tol=1e-9)
 
 
-def test_reference_sections_are_at_most_five_um():
+def test_reference_section_length_is_the_converged_one():
+    print(f"tech-file references in sections of at most {MAX_SEGMENT_UM:g} um, drawn ones of at most "
+          f"{DRAWN_SECTION_UM:g} um and at least {DRAWN_MIN_SECTIONS} to a run")
+    assert (MAX_SEGMENT_UM, DRAWN_SECTION_UM, DRAWN_MIN_SECTIONS) == (50.0, 20.0, 10)
+
+
+def test_reference_gains_a_section_just_past_each_multiple():
     at = corner("ss_n40C_1v60")
-    for length, count in ((4.9, 1), (5.0, 1), (5.1, 2), (200.0, 40), (201.0, 41)):
+    for length, count in ((49.999, 1), (50.0, 1), (50.001, 2), (2000.0, 40), (2000.001, 41), (3000.0, 60),
+                          (3000.001, 61)):
         resistors, _, _ = parse(write_reference(route(length), at, "s"), "s")
-        print(f"{length} um: {len(resistors)} sections")
+        print(f"{length} um: {len(resistors)} sections at the default length")
         assert len(resistors) == count
-        assert length / count <= 5.0
+        assert length / count <= MAX_SEGMENT_UM
+        assert math.isclose(sum(ohm for *_, ohm in resistors), hand_totals(route(length), at)[0], rel_tol=1e-9)
+
+
+def test_reference_takes_a_section_length():
+    at = corner("ss_n40C_1v60")
+    for length, section, count in ((4.9, 5.0, 1), (5.0, 5.0, 1), (5.1, 5.0, 2), (200.0, 5.0, 40), (201.0, 5.0, 41),
+                                   (200.0, 50.0, 4), (200.001, 50.0, 5), (10.0, 2.5, 4)):
+        resistors, _, _ = parse(write_reference(route(length), at, "s", section_um=section), "s")
+        print(f"{length} um in sections of at most {section:g} um: {len(resistors)}")
+        assert len(resistors) == count
+        assert length / count <= section
+
+
+def one_run(length_um):
+    """A drawn met3 route of one run of 0.2 ohm/um between two via2 cuts, with its Magic record."""
+    drawn = Route(name="probe", set="drawn", layer="met3", width_um="min", length_um=length_um, load_ff=10.0,
+                  drivers=None, source="test", line=1)
+    runs = (Run("R0", "drv", "a1", 4.0, "via2", 0.0), Run("R1", "a1", "a2", 0.2 * length_um, "met3", length_um),
+            Run("R2", "a2", "rcv", 4.0, "via2", 0.0))
+    magic = MagicRoute(route="probe", source="test.spice", near="drv", far="rcv", runs=runs,
+                       grounded={"drv": 20e-15, "rcv": 1e-15})
+    return drawn, magic
+
+
+def drawn_sections(length_um, **sections):
+    """Resistors of the drawn reference's metal run."""
+    drawn, magic = one_run(length_um)
+    cards = write_magic_reference(magic, drawn, corner("ss_100C_1v60"), "m", **sections)
+    return [line for line in cards.splitlines() if line.startswith("R") and " m_met3 " in line]
+
+
+def test_drawn_reference_gains_a_section_just_past_each_multiple():
+    for length, count in ((199.999, 10), (200.0, 10), (200.001, 11), (400.0, 20), (400.001, 21)):
+        found = drawn_sections(length)
+        print(f"drawn met3 run of {length} um: {len(found)} sections at the default rule")
+        assert len(found) == count
+    for length, section, floor, count in ((100.0, 10.0, 20, 20), (400.0, 10.0, 20, 40), (400.001, 10.0, 20, 41),
+                                          (400.0, 100.0, 1, 4), (400.001, 100.0, 1, 5)):
+        found = drawn_sections(length, section_um=section, min_sections=floor)
+        print(f"drawn met3 run of {length} um in sections of at most {section:g} um, at least {floor}: {len(found)}")
+        assert len(found) == count
+
+
+def test_bad_section_length_fails():
+    at = corner("ss_100C_1v60")
+    drawn, magic = one_run(400.0)
+    for section in (0, 0.0, -5.0, -100.0, math.nan, math.inf, "100", True):
+        print(f"section length {section!r} refused by both writers")
+        with pytest.raises(ValueError, match="section length .* um must be a positive number"):
+            write_reference(route(10.0), at, "w", section_um=section)
+        with pytest.raises(ValueError, match="section length .* um must be a positive number"):
+            write_magic_reference(magic, drawn, at, "m", section_um=section)
+    for floor in (0, -1, 2.5, True):
+        print(f"floor of {floor!r} sections refused")
+        with pytest.raises(ValueError, match="section floor .* must be a whole number of at least 1"):
+            write_magic_reference(magic, drawn, at, "m", min_sections=floor)
 
 
 def test_reference_refuses_bad_prefix():

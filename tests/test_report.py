@@ -7,13 +7,13 @@ import pytest
 from ixlo.corners import Corner
 from ixlo.report import summary
 
-FIELDS = ["corner", "extrapolated", "driver", "route", "set", "layer", "length_um", "load_ff", "input_ns", "output_edge",
+FIELDS = ["corner", "extrapolated", "driver", "arc", "route", "set", "layer", "length_um", "load_ff", "input_ns", "output_edge",
           "path", "reason", "ratio", "ceff_pf", "table_delay_ns", "table_slew_ns", "driver_delay_ns", "driver_slew_ns",
           "far_delay_ns", "far_slew_ns"]
 
 
 def row(path, extrapolated=False, corner="ss_n40C_1v60", reason=""):
-    values = {"corner": corner, "extrapolated": extrapolated, "driver": "inv_2", "route": f"r_{path.replace(' ', '_')}",
+    values = {"corner": corner, "extrapolated": extrapolated, "driver": "inv_2", "arc": "A->Y", "route": f"r_{path.replace(' ', '_')}",
               "set": "fit", "layer": "met3", "length_um": 200, "load_ff": 10, "input_ns": 0.06, "output_edge": "rise",
               "path": path, "reason": reason, "ratio": 0.01, "ceff_pf": 0.02, "table_delay_ns": 0.099,
               "table_slew_ns": 0.049, "driver_delay_ns": 0.1, "driver_slew_ns": 0.05, "far_delay_ns": 0.12,
@@ -43,9 +43,9 @@ def test_counts_paths_and_marks(tmp_path, monkeypatch):
     assert "1 nets used the current-source model and 1 lay outside its domain" in text
     assert "1 had a case that did not converge" in text
     assert "withheld" in text and "extrapolated" in text
-    assert "| r_not_converged | fit | 0.06 | rise | not converged |" in text
-    assert "| r_model | fit | 0.06 | rise | model |  | 0.010 | 20.0 | 99.0 | 49.0 | 100.0 | 50.0 | 120.0 | 60.0 |" in text
-    assert "| r_direct | fit | 0.06 | fall | direct | ratio | 0.010 | 20.0 | 99.0 | 49.0 |" in text
+    assert "| r_not_converged | A->Y | fit | 0.06 | rise | not converged |" in text
+    assert "| r_model | A->Y | fit | 0.06 | rise | model |  | 0.010 | 20.0 | 99.0 | 49.0 | 100.0 | 50.0 | 120.0 | 60.0 |" in text
+    assert "| r_direct | A->Y | fit | 0.06 | fall | direct | ratio | 0.010 | 20.0 | 99.0 | 49.0 |" in text
 
 
 def test_direct_net_past_the_table_has_blank_model_figures(tmp_path, monkeypatch):
@@ -53,7 +53,7 @@ def test_direct_net_past_the_table_has_blank_model_figures(tmp_path, monkeypatch
     monkeypatch.setattr(summary, "ROOT", tmp_path)
     heavy = dict(row("direct", reason="max_capacitance"), ratio="", ceff_pf="", table_delay_ns="", table_slew_ns="")
     text = summary.write_report(write(tmp_path, [heavy]), tmp_path / "report.md").read_text()
-    assert "| r_direct | fit | 0.06 | rise | direct | max_capacitance |  |  |  |  | 100.0 | 50.0 | 120.0 | 60.0 |" in text
+    assert "| r_direct | A->Y | fit | 0.06 | rise | direct | max_capacitance |  |  |  |  | 100.0 | 50.0 | 120.0 | 60.0 |" in text
 
 
 def test_temperature_statement_for_the_shipped_corners(tmp_path):
@@ -91,3 +91,15 @@ def test_missing_results_fail(tmp_path):
 def test_empty_results_fail(tmp_path):
     with pytest.raises(ValueError):
         summary.write_report(write(tmp_path, []), tmp_path / "report.md")
+
+
+def test_results_without_a_column_are_refused(tmp_path):
+    print("a results file that lacks the arc column is refused with the column named")
+    rows = [row("model")]
+    path = tmp_path / "results.csv"
+    with open(path, "w", newline="") as stream:
+        writer = csv.DictWriter(stream, fieldnames=[name for name in FIELDS if name != "arc"])
+        writer.writeheader()
+        writer.writerows([{key: value for key, value in found.items() if key != "arc"} for found in rows])
+    with pytest.raises(ValueError, match="lacks the columns arc"):
+        summary.write_report(path, tmp_path / "report.md")

@@ -59,7 +59,7 @@ def test_default_routes_load():
     counts = {}
     for route in routes:
         counts[route.set] = counts.get(route.set, 0) + 1
-    assert counts == {"fit": 32, "unseen": 11, "asymmetric": 1, "resistive": 6}
+    assert counts == {"fit": 34, "unseen": 11, "asymmetric": 1, "resistive": 6}
     assert len({route.name for route in routes}) == len(routes)
 
 
@@ -78,7 +78,7 @@ def test_default_wide_routes_are_three_times_minimum():
 def test_fit_set_spans_lengths_layers_and_widths():
     fit = [route for route in load_routes("nets/default.toml") if route.set == "fit"]
     assert {route.layer for route in fit} == set(LAYERS)
-    assert {route.length_um for route in fit} == {50, 200, 1000, 3000, 3500}
+    assert {route.length_um for route in fit} == {50, 200, 1000, 3000, 3500, 4500, 5000}
     assert {route.load_ff for route in fit} == {5, 10, 40, 60, 100, 400, 570}
     for layer in LAYERS:
         widths = {width(route) for route in fit if route.layer == layer}
@@ -250,11 +250,76 @@ def test_driver_outside_the_analysed_cells_is_refused(tmp_path):
     assert f"{path}:{line}: route 'second': driver 'nand3_1' is not analysed" in str(caught.value)
 
 
+def test_route_with_one_analysed_driver_among_others_is_taken(tmp_path):
+    print("a route listing inv_2 beside nand3_1 is analysed by a run of inv_2 alone; one listing neither is refused")
+    routes = load_routes(write(tmp_path, drivers='["nand3_1", "inv_2"]'))
+    check_analysed(routes, ("inv_2",))
+    with pytest.raises(RouteError, match="drivers 'nand3_1', 'inv_2' are not analysed"):
+        check_analysed(routes, ("buf_8", "mux2i_2"))
+
+
 def test_bad_driver_lists_are_refused(tmp_path):
     refused(write(tmp_path, drivers="[]"), "drivers must be a non-empty list")
     refused(write(tmp_path, drivers='"buf_8"'), "drivers must be a non-empty list")
     refused(write(tmp_path, drivers='["buf_8", "buf_8"]'), "listed twice")
     refused(write(tmp_path, drivers='["buf 8"]'), "not a cell name")
+
+
+# Arc of a route
+
+def test_route_arc_is_read_and_resolved(tmp_path):
+    print("a route names mux2i_2's S arc in one when state; a route without an arc takes the driver's first")
+    from ixlo.nets.routes import arc_of
+
+    (first, second) = load_routes(write(tmp_path, drivers='["mux2i_2"]', input_pin='"S"', when='"!A0&A1"'))
+    assert (second.input_pin, second.when) == ("S", "!A0&A1")
+    arc = arc_of(second, "mux2i_2")
+    assert (arc.related_pin, arc.when, arc.side_inputs) == ("S", "!A0&A1", (("A0", 0), ("A1", 1)))
+    assert arc_of(first, "mux2i_2").related_pin == "A0"
+    assert arc_of(first, "mux2i_2", {"mux2i_2": ("S", "A0&!A1")}).when == "A0&!A1"
+    assert arc_of(second, "mux2i_2", {"mux2i_2": ("S", "A0&!A1")}).when == "!A0&A1"
+
+
+def test_enable_pin_names_the_enable_arc(tmp_path):
+    (_, second) = load_routes(write(tmp_path, drivers='["ebufn_2"]', input_pin='"TE_B"', when='"A"'))
+    from ixlo.nets.routes import arc_of
+
+    assert arc_of(second, "ebufn_2").timing_type == "three_state_enable"
+
+
+def test_unknown_pin_is_refused_on_its_line(tmp_path):
+    print("an input pin that the driver lacks fails on the line of input_pin")
+    path = write(tmp_path, drivers='["mux2i_2"]', input_pin='"Q"')
+    line = path.read_text().splitlines().index('input_pin = "Q"') + 1
+    message = refused(path, "mux2i_2 has no input pin 'Q'", "its inputs are A0, A1, S")
+    assert f"{path}:{line}: route 'second'" in message
+
+
+def test_pin_of_another_cell_is_refused(tmp_path):
+    print("ebufn_2's TE_B named on a mux2i_2 route fails and says whose pin it is")
+    refused(write(tmp_path, drivers='["mux2i_2"]', input_pin='"TE_B"'), "mux2i_2 has no input pin 'TE_B'",
+            "TE_B is an input of ebufn_2")
+    refused(write(tmp_path, drivers='["inv_2", "mux2i_2"]', input_pin='"S"', when='"A0&!A1"'), "inv_2 has no input pin 'S'",
+            "S is an input of mux2i_2")
+
+
+def test_when_the_cell_does_not_have_is_refused_on_its_line(tmp_path):
+    path = write(tmp_path, drivers='["mux2i_2"]', input_pin='"S"', when='"A0&A1"')
+    line = path.read_text().splitlines().index('when = "A0&A1"') + 1
+    message = refused(path, "no arc when 'A0&A1'", "A0&!A1", "!A0&A1")
+    assert f"{path}:{line}: route 'second'" in message
+    refused(write(tmp_path, drivers='["nand3_1"]', input_pin='"B"', when='"A&C"'), "has no when states")
+
+
+def test_pin_with_several_states_needs_when(tmp_path):
+    refused(write(tmp_path, drivers='["mux2i_2"]', input_pin='"S"'), "name one with when")
+
+
+def test_arc_keys_need_drivers_and_a_pin(tmp_path):
+    refused(write(tmp_path, input_pin='"A"'), "must name its drivers")
+    refused(write(tmp_path, drivers='["mux2i_2"]', when='"A0&!A1"'), "when needs the input_pin")
+    refused(write(tmp_path, drivers='["mux2i_2"]', input_pin="3"), "input_pin must be a pin name")
+    refused(write(tmp_path, drivers='["mux2i_2"]', input_pin='"S"', when='""'), "when must be")
 
 
 # Input transitions

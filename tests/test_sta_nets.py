@@ -147,6 +147,22 @@ def test_side_inputs_are_tied_to_the_arc_state(tmp_path):
     assert found["tied__ebufn_2_drv"][1] == {"A": "tied__ebufn_2_in", "TE_B": "1'b0", "Z": "tied__ebufn_2"}
 
 
+def test_instances_follow_the_routes_arc(tmp_path):
+    print("a route through mux2i_2's S arc and one through ebufn_2's enable are wired for those arcs; a route without "
+          "an arc takes the arc chosen for its driver")
+    from dataclasses import replace
+
+    select = replace(route("select", drivers=("mux2i_2",)), input_pin="S", when="!A0&A1")
+    enable = replace(route("enable", drivers=("ebufn_2",)), input_pin="TE_B", when="!A")
+    plain = route("plain", drivers=("nand3_1",))
+    written = write_sta_nets([select, enable, plain], ("nand3_1", "mux2i_2", "ebufn_2"), HOT, tmp_path,
+                             {"nand3_1": ("C", None)})
+    found = instances(written.verilog)
+    assert found["select__mux2i_2_drv"][1] == {"A0": "1'b0", "A1": "1'b1", "S": "select__mux2i_2_in", "Y": "select__mux2i_2"}
+    assert found["enable__ebufn_2_drv"][1] == {"A": "1'b0", "TE_B": "enable__ebufn_2_in", "Z": "enable__ebufn_2"}
+    assert found["plain__nand3_1_drv"][1] == {"A": "1'b1", "B": "1'b1", "C": "plain__nand3_1_in", "Y": "plain__nand3_1"}
+
+
 def test_far_end_load_is_in_the_spef(tmp_path):
     print("checking that each SPEF net's total and far-end node keep the route's load")
     probe = route("loaded", load_ff=90.0)

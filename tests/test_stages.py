@@ -26,6 +26,7 @@ from ixlo.cells.stages import (
     load_stages,
     run_decks,
     stage_table,
+    table_axis,
     write_stages,
 )
 from ixlo.cells.structure import FORCED_PORT, Net, Structure
@@ -146,8 +147,10 @@ def test_check_limit_just_inside_and_just_past():
 
 
 def test_axis_and_check_points():
-    print("axis_for and between_points at 1.6 V")
+    print("axis_for and between_points at 1.6 V; the three-axis tables take 80 mV steps, 31 points")
     assert axis_for(1.6) == (-0.4, 0.04, 61)
+    assert table_axis(1.6, 2) == (-0.4, 0.04, 61)
+    assert table_axis(1.6, 3) == (-0.4, 0.08, 31)
     assert [between_points(volts, FIRST, STEP) for volts in (0.02, 0.8, 1.58)] == [0.02, 0.82, 1.58]
     with pytest.raises(StageError, match="whole number"):
         axis_for(1.61)
@@ -172,18 +175,36 @@ def test_op_checks_of_characterised_driver(name, corner_name):
     assert found == expected_entries(name)
     for arc in data["arcs"]:
         tables = ["output_stage"] + (["stage_1"] if arc["stage_1"] is not None else [])
-        assert sorted(check["table"] for check in arc["checks"]) == sorted(tables)
+        three = arc["structure"] == "three_axis"
+        expected = sorted(tables + ["output_stage"] * (6 if three else 0))
+        assert sorted(check["table"] for check in arc["checks"]) == expected
         for check in arc["checks"]:
             table = stage_table(data, arc, check["table"])
             miss = check_miss(check["ngspice"], check["table_value"])
-            print(f"  {arc['related_pin']}->{arc['pin']} when {arc['when']} {check['table']} at {check['bias']} V: "
-                  f"ngspice {check['ngspice']:.6g} mA, table {check['table_value']:.6g} mA, miss {miss:.4%}")
+            print(f"  {arc['related_pin']}->{arc['pin']} when {arc['when']} {check['table']} {check['point']} at "
+                  f"{check['bias']} V: ngspice {check['ngspice']:.6g} mA, table {check['table_value']:.6g} mA, "
+                  f"miss {miss:.4%}")
             assert check_passes(check["ngspice"], check["table_value"])
             assert table.value(*check["bias"]) == pytest.approx(check["table_value"], rel=1e-8)
 
-            # Off the grid on every axis
-            for volts in check["bias"]:
-                assert ((volts - FIRST) / STEP) % 1 == pytest.approx(0.5)
+            # Count the axes on which the point lies off the grid, and those in an end interval
+            places = [((volts - table.first) / table.step) % 1 for volts in check["bias"]]
+            off = [place == pytest.approx(0.5) for place in places]
+            ends = [volts == pytest.approx(table.first + table.step / 2) or volts == pytest.approx(table.last - table.step / 2)
+                    for volts in check["bias"]]
+            if check["point"] == "midway" or "interval" in check["point"]:
+                assert all(off)
+            else:
+                assert sum(off) == 1 and all(place == pytest.approx(0.0) or place == pytest.approx(1.0) or o
+                                             for place, o in zip(places, off))
+            if "interval" in check["point"]:
+                assert any(ends)
+
+        # Check a three-axis table off the grid on each axis and in an end interval of each
+        if three:
+            points = sorted(check["point"] for check in arc["checks"] if check["table"] == "output_stage")
+            assert sum(point.startswith("off the grid on") for point in points) == 3
+            assert sum("interval of" in point for point in points) == 3
 
 
 @pytest.mark.parametrize("corner_name", CORNERS)
@@ -222,7 +243,8 @@ def synthetic_stages():
            "structure": "one_stage", "internal": None, "stage_1": None, "output_stage": table,
            "capacitance": capacitance, "capacitance_spread": spread, "checks": []}
     return {"generator": "test", "netlist_sha256": "0" * 64, "units": {"voltage": "V", "current": "mA",
-            "capacitance": "pF"}, "axis": {"first": FIRST, "step": STEP, "count": COUNT}, "arcs": [one]}
+            "capacitance": "pF"}, "axis": {"first": FIRST, "step": STEP, "count": COUNT},
+            "axis_three": {"first": FIRST, "step": 0.08, "count": 31}, "arcs": [one]}
 
 
 def write_file(root, document):
@@ -253,6 +275,10 @@ def garble(kind, document):
         arc["output_stage"][3][4] = float("nan")
     elif kind == "axis":
         document["stages"]["axis"]["step"] = 0.05
+    elif kind == "three-axis grid":
+        document["stages"]["axis_three"]["count"] = 61
+    elif kind == "no three-axis grid":
+        del document["stages"]["axis_three"]
     elif kind == "stage_1 on one_stage":
         arc["stage_1"] = arc["output_stage"]
     return document
@@ -264,6 +290,8 @@ def garble(kind, document):
     ("short row", r"output_stage\[7\] has 60 values"),
     ("not finite", r"output_stage\[3\]\[4\] is not a finite number"),
     ("axis", "stages.axis is"),
+    ("three-axis grid", "stages.axis_three is"),
+    ("no three-axis grid", "stages.axis_three is None"),
     ("stage_1 on one_stage", r"stage_1 must be null"),
 ])
 def test_load_stages_refuses_bad_part(tmp_path, kind, message):

@@ -2,7 +2,9 @@
 
 import argparse
 import bisect
+import decimal
 import hashlib
+import math
 import os
 import sys
 import time
@@ -24,6 +26,11 @@ LOAD_FIRST = 0.0005
 AXIS_POINTS = 8
 AXIS_LIMIT = 15
 MAX_CAPACITANCE_MARGIN = 3.5
+
+# Significant digits of the Liberty's numbers; a load axis set by a route ends on this grid, past the route by a margin
+# far above the rounding of a capacitance summed in another order
+LIBERTY_DIGITS = 10
+AXIS_END_MARGIN = 1e-9
 
 # Refinement limits
 RELATIVE_LIMIT = 0.025
@@ -185,6 +192,20 @@ def geometric_axis(first, last, count):
     points = [first * ratio**k for k in range(count)]
     points[-1] = last
     return points
+
+
+def covering(value, digits=LIBERTY_DIGITS):
+    """The least number of that many significant digits that is not below value times (1 + AXIS_END_MARGIN).
+
+    The heaviest route sets the load axis, and the model looks the table up at the total of that route's ladder, which
+    sums its sections in another order than the route's formula and can come out a few units in the last place higher.
+    The axis must end past it in the Liberty's digits too.
+    """
+    if not (math.isfinite(value) and value > 0):
+        raise ValueError(f"a load axis cannot end at {value!r} pF")
+    wanted = decimal.Decimal(value) * (1 + decimal.Decimal(AXIS_END_MARGIN))
+    quantum = decimal.Decimal(1).scaleb(math.floor(math.log10(value)) - (digits - 1))
+    return float(wanted.quantize(quantum, rounding=decimal.ROUND_CEILING))
 
 
 def midpoint(low, high):
@@ -925,7 +946,7 @@ def characterize(job):
 
     # Maximum capacitance over every driving arc, and the load axis
     max_capacitance = min(find_max_capacitance(bench, slews) for bench in driving)
-    load_last = max(MAX_CAPACITANCE_MARGIN * max_capacitance, job.net_capacitance)
+    load_last = max(MAX_CAPACITANCE_MARGIN * max_capacitance, covering(job.net_capacitance))
     loads = geometric_axis(LOAD_FIRST, load_last, AXIS_POINTS)
     log(f"{job.cell} {job.corner}: max_capacitance {max_capacitance:.5g} pF, load axis to {load_last:.5g} pF")
 

@@ -7,6 +7,7 @@ from itertools import product
 from ixlo.paths import BUILD
 
 LIBRARY = "sky130_fd_sc_hd"
+ROUTE_TIMING_TYPES = ("combinational", "three_state_enable")
 POWER_PINS = {"VPWR": "vdd", "VPB": "vdd", "VGND": "0", "VNB": "0"}
 
 
@@ -53,6 +54,25 @@ class Driver:
             when = "&".join(pin if level else f"!{pin}" for pin, level in zip(self.inputs, levels))
             states.append((when, dict(zip(self.inputs, levels))))
         return states
+
+    def starts_disabled(self, arc):
+        """True for an arc whose input turns a three-state output on, so that the output leaves its driven-off state."""
+        enable = dict(self.three_state).get(arc.pin)
+        if enable is None:
+            return False
+        levels = dict(arc.side_inputs)
+        return evaluate(enable, dict(levels, **{arc.related_pin: 0})) != evaluate(enable, dict(levels, **{arc.related_pin: 1}))
+
+    def output_edges(self, arc):
+        """The output edges that an arc times on a route: both, or the driven edge alone for an enable arc."""
+        if not self.starts_disabled(arc):
+            return ("rise", "fall")
+
+        # Find the input level that turns the driver on, and the level it then drives
+        disabled, levels = dict(self.three_state)[arc.pin], dict(arc.side_inputs)
+        on = next(level for level in (0, 1) if not evaluate(disabled, dict(levels, **{arc.related_pin: level})))
+        driven = evaluate(self.functions()[arc.pin], dict(levels, **{arc.related_pin: on}))
+        return ("rise",) if driven else ("fall",)
 
     def output_rises(self, arc):
         """Whether the output of the arc moves up when its input rises under the arc's side state.
@@ -200,6 +220,43 @@ DRIVERS = {
         *_three_state_arcs("TE_B", "A", "Z"),
     ), three_state=(("Z", "(TE_B)"),)),
 }
+
+
+def arc_label(arc):
+    return f"{arc.related_pin}->{arc.pin}" + (f" when {arc.when}" if arc.when else "")
+
+
+def route_arc(cell, input_pin=None, when=None):
+    """The arc of a driver that a route names by its input pin and, where the pin has several side states, its when;
+    the driver's first arc where the route names neither.
+
+    Combinational and three_state_enable arcs can drive a route. A disable arc cannot, because a disabled driver leaves
+    the route floating, so an input pin with both is taken to name its enable arc.
+    """
+    data = driver(cell)
+    if input_pin is None:
+        if when is not None:
+            raise ValueError(f"{data.name}: when {when!r} is given without an input pin")
+        return data.arcs[0]
+    if input_pin not in data.inputs:
+        owners = [other.name for other in DRIVERS.values() if input_pin in other.inputs]
+        elsewhere = f"; {input_pin} is an input of {', '.join(owners)}" if owners else ""
+        raise ValueError(f"{data.name} has no input pin {input_pin!r} (its inputs are {', '.join(data.inputs)}){elsewhere}")
+    arcs = [arc for arc in data.arcs if arc.related_pin == input_pin and arc.timing_type in ROUTE_TIMING_TYPES]
+    states = [arc.when for arc in arcs]
+
+    # Take the one arc of a pin without side states
+    if when is None:
+        if len(arcs) > 1:
+            raise ValueError(f"{data.name} input {input_pin} has arcs when {' and when '.join(states)}; name one with when")
+        return arcs[0]
+    wanted = "".join(when.split())
+    if all(state is None for state in states):
+        raise ValueError(f"{data.name} input {input_pin} has no when states, so when {when!r} names no arc")
+    for arc in arcs:
+        if arc.when == wanted:
+            return arc
+    raise ValueError(f"{data.name} input {input_pin} has no arc when {when!r}; its arcs run when {' and when '.join(states)}")
 
 
 def driver(name):

@@ -20,9 +20,11 @@ from ixlo.pool import run_jobs
 from ixlo.spice import SpiceError, measures, model_lines, ngspice_version, render, run
 from ixlo.spice.runner import run_folder
 
-# Voltage axis of every table
+# Voltage axis of every table; the three-axis output stages take a coarser step, since a 40 mV cube of 61 planes cost
+# about 225 s of one ngspice run a table and set characterisation's time
 AXIS_MARGIN = 0.4
 AXIS_STEP = 0.04
+THREE_AXIS_STEP = 0.08
 AXIS_TOLERANCE = 1e-9
 EDGE_TOLERANCE = 1e-12
 
@@ -154,17 +156,27 @@ class StageTable:
         return low + u * (high - low), ((high - low) * scale, slope_2, slope_3)
 
 
-def axis_for(vdd):
+def axis_for(vdd, step=AXIS_STEP):
     """First point, step and count of the voltage axis at a supply of vdd."""
-    count = round((vdd + 2 * AXIS_MARGIN) / AXIS_STEP) + 1
-    last = -AXIS_MARGIN + AXIS_STEP * (count - 1)
+    count = round((vdd + 2 * AXIS_MARGIN) / step) + 1
+    last = -AXIS_MARGIN + step * (count - 1)
     if abs(last - (vdd + AXIS_MARGIN)) > AXIS_TOLERANCE:
-        raise StageError(f"a supply of {vdd} V is not a whole number of {AXIS_STEP} V steps")
-    return -AXIS_MARGIN, AXIS_STEP, count
+        raise StageError(f"a supply of {vdd} V is not a whole number of {step} V steps")
+    return -AXIS_MARGIN, step, count
+
+
+def table_axis(vdd, dimensions):
+    """The axis of a table of two or three axes."""
+    return axis_for(vdd, THREE_AXIS_STEP if dimensions == 3 else AXIS_STEP)
 
 
 def axis_values(first, step, count):
     return [round(first + k * step, 12) for k in range(count)]
+
+
+def check_key(index, name, point):
+    """The deck's name of one operating-point check; the first point of a table keeps the plain name."""
+    return f"check{index}_{name}" + (f"_{point}" if point else "")
 
 
 def between_points(volts, first, step):
@@ -254,6 +266,9 @@ class StageDecks:
         self.entries = list(entries)
         self.axis = axis_for(vdd)
 
+    def axis_of(self, axes):
+        return table_axis(self.vdd, len(axes))
+
     # Circuit text
 
     def node(self, port):
@@ -332,7 +347,7 @@ class StageDecks:
         the complement (a CMOS stage inverts) and the node whose current the
         table holds near mid-supply.
         """
-        first, step, _ = self.axis
+        first, step, _ = self.axis_of(axes)
         low = between_points(CHECK_LOW, first, step)
         high = between_points(self.vdd - CHECK_LOW, first, step)
         levels = {entry.related_pin.lower(): high if entry.enabled_level else low,
@@ -340,10 +355,30 @@ class StageDecks:
         levels[current] = between_points(self.vdd / 2, first, step)
         return [levels[node] for node in axes]
 
-    def dc_steps(self):
-        first, step, count = self.axis
+    def check_points(self, entry, axes, current):
+        """Labelled bias points at which a table is checked against an operating point.
+
+        Every table is checked midway between grid points on all its axes. A three-axis table, on its coarser grid, is
+        also checked off the grid on one axis at a time with the others on grid points, and in the end interval of each
+        axis on the side of the first point, where the stage still conducts: at the other end of the input and internal
+        axes the stage is off and its current is too small to judge.
+        """
+        base = self.check_bias(entry, axes, current)
+        points = [("midway", base)]
+        if len(axes) < 3:
+            return points
+        first, step, count = self.axis_of(axes)
         last = first + step * (count - 1)
-        sweep = f"{first:.4f} {last:.4f} {step:.4f}"
+        on_grid = [round(volts - step / 2, 12) for volts in base]
+        for k, node in enumerate(axes):
+            points.append((f"off the grid on {node}", [base[k] if j == k else on_grid[j] for j in range(len(axes))]))
+        for k, node in enumerate(axes):
+            end = round(last - step / 2, 12) if base[k] >= self.vdd / 2 else round(first + step / 2, 12)
+            side = "last" if base[k] >= self.vdd / 2 else "first"
+            points.append((f"{side} interval of {node}", [end if j == k else base[j] for j in range(len(axes))]))
+        return points
+
+    def dc_steps(self):
         middle = f"{self.vdd / 2:g}"
         steps = {circuit.number: [self.saves(circuit)] for circuit in self.circuits}
         for index, entry in enumerate(self.entries):
@@ -352,6 +387,8 @@ class StageDecks:
 
             # Sweep each table; forced nodes off its axes wait at mid-supply
             for name, axes, current in entry.tables():
+                first, step, count = self.axis_of(axes)
+                sweep = f"{first:.4f} {first + step * (count - 1):.4f} {step:.4f}"
                 output = self.table_file(index, name)
                 lines += [f"alter v_{node} dc={middle}" for node in entry.forced if node not in axes]
                 written = " ".join(f"v({node})" for node in axes) + f" i(v_{current})"
@@ -362,12 +399,13 @@ class StageDecks:
                     lines += [f"alter v_{axes[0]} dc={volts:.4f}", f"dc v_{axes[2]} {sweep} v_{axes[1]} {sweep}",
                               f"wrdata {output} {written}", "destroy all"]
 
-            # Check each table at one operating point after the sweeps
+            # Check each table at its operating points after the sweeps
             for name, axes, current in entry.tables():
-                bias = self.check_bias(entry, axes, current)
-                lines += [f"alter v_{node} dc={volts:g}" for node, volts in zip(axes, bias)]
-                lines += [f"alter v_{node} dc={middle}" for node in entry.forced if node not in axes]
-                lines += ["op", f"let check{index}_{name} = i(v_{current})", f"print check{index}_{name}", "destroy all"]
+                for point, (_, bias) in enumerate(self.check_points(entry, axes, current)):
+                    key = check_key(index, name, point)
+                    lines += [f"alter v_{node} dc={volts:g}" for node, volts in zip(axes, bias)]
+                    lines += [f"alter v_{node} dc={middle}" for node in entry.forced if node not in axes]
+                    lines += ["op", f"let {key} = i(v_{current})", f"print {key}", "destroy all"]
         return steps
 
     def dc_outputs(self):
@@ -375,7 +413,7 @@ class StageDecks:
 
     def read_table(self, folder, index, name, axes):
         """A swept table in mA from its wrdata file, with every axis checked."""
-        first, step, count = self.axis
+        first, step, count = self.axis_of(axes)
         path = Path(folder) / self.table_file(index, name)
         where = f"{path} ({self.cell} {self.entries[index].label} {name})"
         try:
@@ -578,6 +616,7 @@ def characterize_stages(job):
     decks = StageDecks(driver.full_name, corner.name, "\n".join(model_lines(corner)), corner.vdd,
                        driver.inputs, tuple(driver.functions()), circuits, entries)
     first, step, count = decks.axis
+    three = table_axis(corner.vdd, 3)
     for entry in entries:
         internal = f", internal net {entry.structure.internal.label}" if entry.structure.internal else ""
         log(f"{label} {entry.label}: {entry.kind}{internal}, circuit {entry.circuit}")
@@ -590,17 +629,17 @@ def characterize_stages(job):
         found, recorded = {}, []
         for name, axes, current in entry.tables():
             where = f"{label} {entry.label} {name}"
-            found[name] = StageTable(first, step, count, decks.read_table(folder, index, name, axes), where)
-            key = f"check{index}_{name}"
-            if key not in values:
-                raise StageError(f"{folder}/deck.log: no value for {key} ({where})")
-            bias = decks.check_bias(entry, axes, current)
-            ngspice = values[key] * 1e3
-            if abs(ngspice) < CHECK_FLOOR:
-                raise StageError(f"{where}: check current {ngspice:.4g} mA at {bias} V is below {CHECK_FLOOR} mA, "
-                                 f"too near zero to judge the table")
-            recorded.append({"table": name, "bias": bias, "ngspice": significant(ngspice),
-                             "table_value": significant(found[name].value(*bias))})
+            found[name] = StageTable(*decks.axis_of(axes), decks.read_table(folder, index, name, axes), where)
+            for point, (place, bias) in enumerate(decks.check_points(entry, axes, current)):
+                key = check_key(index, name, point)
+                if key not in values:
+                    raise StageError(f"{folder}/deck.log: no value for {key} ({where}, {place})")
+                ngspice = values[key] * 1e3
+                if abs(ngspice) < CHECK_FLOOR:
+                    raise StageError(f"{where}: check current {ngspice:.4g} mA {place} at {bias} V is below "
+                                     f"{CHECK_FLOOR} mA, too near zero to judge the table")
+                recorded.append({"table": name, "point": place, "bias": bias, "ngspice": significant(ngspice),
+                                 "table_value": significant(found[name].value(*bias))})
         tables.append(found)
         checks.append(recorded)
     log(f"{label}: DC deck done, {sum(len(found) for found in tables)} tables, {time.time() - started:.0f} s")
@@ -636,6 +675,7 @@ def characterize_stages(job):
         "netlist_sha256": hashlib.sha256(driver.netlist.read_bytes()).hexdigest(),
         "units": dict(UNITS),
         "axis": {"first": first, "step": step, "count": count},
+        "axis_three": {"first": three[0], "step": three[1], "count": three[2]},
         "arcs": arcs,
     }
     path = write_stages(driver, corner.name, stages)
@@ -690,7 +730,7 @@ def _grid(value, dimensions, count, path, where):
     return [_grid(row, dimensions - 1, count, path, f"{where}[{k}]") for k, row in enumerate(value)]
 
 
-def _check_arc(arc, count, path, where):
+def _check_arc(arc, count, path, where, count_three=None):
     if not isinstance(arc, dict):
         _fail(path, where, "is not an object")
     for key in ("related_pin", "pin"):
@@ -717,7 +757,8 @@ def _check_arc(arc, count, path, where):
     else:
         arc["stage_1"] = np.array(_grid(arc.get("stage_1"), 2, count, path, f"{where}.stage_1"), dtype=float)
     dimensions = 3 if kind == "three_axis" else 2
-    arc["output_stage"] = np.array(_grid(arc.get("output_stage"), dimensions, count, path, f"{where}.output_stage"),
+    points = count_three if dimensions == 3 else count
+    arc["output_stage"] = np.array(_grid(arc.get("output_stage"), dimensions, points, path, f"{where}.output_stage"),
                                    dtype=float)
 
     # Capacitances
@@ -752,19 +793,22 @@ def load_stages(cell, corner_name, root=BUILD):
         _fail(path, "stages", "is missing; run python3 -m ixlo.cells.stages" if stages is None else "is not an object")
     if stages.get("units") != UNITS:
         _fail(path, "stages.units", f"are {stages.get('units')!r}, expected {UNITS}")
-    first, step, count = axis_for(vdd)
-    axis = stages.get("axis")
-    if not isinstance(axis, dict) or not isinstance(axis.get("count"), int) or axis["count"] != count \
-            or abs(_number(axis.get("first"), path, "stages.axis.first") - first) > AXIS_TOLERANCE \
-            or abs(_number(axis.get("step"), path, "stages.axis.step") - step) > AXIS_TOLERANCE:
-        _fail(path, "stages.axis", f"is {axis!r}, expected first {first}, step {step}, count {count}")
+    counts = {}
+    for key, dimensions in (("axis", 2), ("axis_three", 3)):
+        first, step, count = table_axis(vdd, dimensions)
+        axis = stages.get(key)
+        if not isinstance(axis, dict) or not isinstance(axis.get("count"), int) or axis["count"] != count \
+                or abs(_number(axis.get("first"), path, f"stages.{key}.first") - first) > AXIS_TOLERANCE \
+                or abs(_number(axis.get("step"), path, f"stages.{key}.step") - step) > AXIS_TOLERANCE:
+            _fail(path, f"stages.{key}", f"is {axis!r}, expected first {first}, step {step}, count {count}")
+        counts[dimensions] = count
 
     # Arcs
     arcs = stages.get("arcs")
     if not isinstance(arcs, list) or not arcs:
         _fail(path, "stages.arcs", "is missing or empty")
     for k, arc in enumerate(arcs):
-        _check_arc(arc, count, path, f"stages.arcs[{k}]")
+        _check_arc(arc, counts[2], path, f"stages.arcs[{k}]", counts[3])
     stages["path"] = str(path)
     stages["vdd"] = vdd
     return stages
@@ -772,7 +816,7 @@ def load_stages(cell, corner_name, root=BUILD):
 
 def stage_table(stages, arc, name):
     """A StageTable of one table (stage_1 or output_stage) of an arc returned by load_stages."""
-    axis = stages["axis"]
+    axis = stages["axis_three" if np.ndim(arc[name]) == 3 else "axis"]
     label = f"{stages.get('path', 'stages')} {arc['related_pin']}->{arc['pin']} when {arc.get('when')} {name}"
     return StageTable(axis["first"], axis["step"], axis["count"], arc[name], label)
 
@@ -800,7 +844,7 @@ def guarded(job):
 
 
 def job_weight(job):
-    """A rough cost: transistors times the number of swept planes."""
+    """A rough cost: transistors times the number of swept DC points."""
     driver = driver_named(job.cell)
 
     # Order a job that cannot be planned first; it fails at once with its own message
@@ -809,9 +853,9 @@ def job_weight(job):
         entries, _ = plan(driver, netlist)
     except (StructureError, StageError):
         return math.inf
-    count = axis_for(corner_named(job.corner).vdd)[2]
-    planes = sum(len(entry.tables()) + (count if entry.kind == "three_axis" else 0) for entry in entries)
-    return len(netlist.transistors) * planes
+    vdd = corner_named(job.corner).vdd
+    points = sum(table_axis(vdd, len(axes))[2] ** len(axes) for entry in entries for _, axes, _ in entry.tables())
+    return len(netlist.transistors) * points
 
 
 def main(argv=None):

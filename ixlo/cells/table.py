@@ -232,11 +232,13 @@ def load_char(cell, corner_name, root=BUILD, library_folder=None):
     return char
 
 
-def find_arc(char, related_pin, pin, when=None):
-    """Index of the one arc from related_pin to pin under the condition when."""
+def find_arc(char, related_pin, pin, when=None, timing_type=None):
+    """Index of the one arc from related_pin to pin under the condition when, of the timing type where one is given
+    (an enable and a disable arc share their pins and when)."""
     matches = [
         k for k, arc in enumerate(char["arcs"])
         if arc["related_pin"] == related_pin and arc["pin"] == pin and arc.get("when") == when
+        and timing_type in (None, arc.get("timing_type", "combinational"))
     ]
     source = char.get("path", char.get("cell", "characterisation"))
     if not matches:

@@ -6,6 +6,7 @@ from operator import mul
 
 import scipy.optimize
 
+from ixlo.cells.drivers import driver
 from ixlo.cells.stages import find_stage_arc, load_stages, stage_table
 from ixlo.cells.table import OutsideTable
 
@@ -45,6 +46,7 @@ class Stages:
     vdd: float
     axis_ends: tuple
     label: str
+    starts_disabled: bool = False
 
     def __post_init__(self):
         if self.structure not in STRUCTURES:
@@ -78,10 +80,15 @@ def load_arc(cell, corner, related_pin, pin, when=None, root=None):
     first = stage_table(stages, arc, "stage_1") if arc["stage_1"] is not None else None
     capacitance = arc["capacitance"]
     label = f"{cell} {corner.name} {related_pin}->{pin}" + (f" when {when}" if when else "")
+
+    # Start a three-state output that the input turns on from its driven-off state
+    data = driver(cell)
+    starts_disabled = any(data.starts_disabled(known) for known in data.arcs
+                          if (known.related_pin, known.pin, known.when) == (related_pin, pin, when))
     return Stages(arc["structure"], output, first, capacitance["output"], capacitance["internal"] or 0.0,
                   capacitance["input_output"], capacitance["input_internal"] or 0.0,
                   capacitance["internal_output"] or 0.0, arc["output_rises"], stages["vdd"], (output.first, output.last),
-                  label)
+                  label, starts_disabled)
 
 
 def zero_of(function, low, high, where):
@@ -97,12 +104,15 @@ def zero_of(function, low, high, where):
     return scipy.optimize.brentq(function, low, high, xtol=1e-12, maxiter=ROOT_ITERATIONS)
 
 
-def rest_levels(stages, vin):
-    """Internal and output levels at which the cell draws no current with the input at vin."""
+def rest_levels(stages, vin, output_preset=None):
+    """Internal and output levels at which the cell draws no current with the input at vin; a driver-off output takes
+    output_preset instead, because it draws no current anywhere and has no rest level of its own."""
     low, high = stages.axis_ends
     vint = 0.0
     if stages.stage_1 is not None:
         vint = zero_of(lambda v: stages.internal_current(vin, v)[0], low, high, f"{stages.label}, internal node")
+    if output_preset is not None:
+        return vint, output_preset
     vout = zero_of(lambda v: stages.output_current(vin, vint, v)[0], low, high, f"{stages.label}, output")
     return vint, vout
 
@@ -152,7 +162,8 @@ def quantised(h):
 
 
 def simulate(stages, load, input_rises, ramp_ns, levels, trace=None):
-    """Integrate the driver into a current-driven load model from rest.
+    """Integrate the driver into a current-driven load model from rest, or, for an input that turns a three-state
+    output on, from the driver-off state with the output and the whole load at the rail opposite the driven level.
 
     The input ramps from one rail to the other over ramp_ns from time 0. levels maps each output of the load model
     to the voltages whose first crossing in the output's direction is wanted. Returns the crossing times in ns, in
@@ -165,7 +176,7 @@ def simulate(stages, load, input_rises, ramp_ns, levels, trace=None):
     vdd = stages.vdd
     rising = stages.output_rises == input_rises
     vin_start, vin_end = (0.0, vdd) if input_rises else (vdd, 0.0)
-    vint, vout = rest_levels(stages, vin_start)
+    vint, vout = rest_levels(stages, vin_start, (0.0 if rising else vdd) if stages.starts_disabled else None)
     initial = vout
     slope_in = (vin_end - vin_start) / ramp_ns
     rates, gains = list(load.rates), list(load.gains)

@@ -8,19 +8,32 @@ from ixlo.kit.models import CUT_MODELS, cut_tc
 from ixlo.nets.magic_route import MagicRouteError
 from ixlo.nets.routes import width
 
-MAX_SEGMENT_UM = 5.0
+# Sections of a tech-file route's reference. Halving 50 um sections moved no measure of the delay bench by more than
+# 0.025 ps, while halving 100 um ones moved buf_8's driver slew by 0.099 ps, against a bound of 0.1 ps.
+MAX_SEGMENT_UM = 50.0
 
-# Sections of a drawn route's reference. Sections of 5 um agreed with these to under 0.1 ps on every drawn route and
-# cost each delay bench about a third more ladder nodes, so the drawn reference keeps the split's length.
+# Sections of a drawn route's reference, the split's own length. Halving them moved no measure of the delay bench by
+# more than 0.003 ps.
 DRAWN_SECTION_UM = 20.0
 DRAWN_MIN_SECTIONS = 10
 PREFIX_PATTERN = re.compile(r"[A-Za-z][A-Za-z0-9_]*\Z")
 
 
-def write_reference(route, corner, prefix):
-    """R and C cards of the route in pi sections of at most 5 um, from {prefix}_in to {prefix}_out."""
+def check_sections(section_um, min_sections=1):
+    """Refuse a section length that is not a positive number of um, or a section floor that is not a positive count."""
+    if isinstance(section_um, bool) or not isinstance(section_um, (int, float)) \
+            or not (math.isfinite(section_um) and section_um > 0):
+        raise ValueError(f"reference section length {section_um!r} um must be a positive number")
+    if isinstance(min_sections, bool) or not isinstance(min_sections, int) or min_sections < 1:
+        raise ValueError(f"reference section floor {min_sections!r} must be a whole number of at least 1")
+
+
+def write_reference(route, corner, prefix, section_um=MAX_SEGMENT_UM):
+    """R and C cards of the route in pi sections of at most section_um (MAX_SEGMENT_UM unless given), from
+    {prefix}_in to {prefix}_out."""
     if not PREFIX_PATTERN.match(prefix):
         raise ValueError(f"reference prefix {prefix!r} must be letters, digits and underscores, starting with a letter")
+    check_sections(section_um)
 
     # Read the wire from the kit
     layer = metal(route.layer)
@@ -29,7 +42,7 @@ def write_reference(route, corner, prefix):
     farad_per_um = layer.area_cap * drawn + 2 * layer.fringe_cap
 
     # Size the sections
-    count = max(1, math.ceil(route.length_um / MAX_SEGMENT_UM))
+    count = max(1, math.ceil(route.length_um / section_um))
     step = route.length_um / count
     section_r = ohm_per_um * step
     section_c = farad_per_um * step
@@ -54,10 +67,11 @@ def write_reference(route, corner, prefix):
     return "\n".join(cards) + "\n"
 
 
-def write_magic_reference(magic_route, route, corner, prefix):
-    """R and C cards of Magic's netlist of a drawn route in sections of at most 20 um, at least 10 to a run, from
-    {prefix}_in to
-    {prefix}_out, with the route's load at {prefix}_out.
+def write_magic_reference(magic_route, route, corner, prefix, section_um=DRAWN_SECTION_UM,
+                          min_sections=DRAWN_MIN_SECTIONS):
+    """R and C cards of Magic's netlist of a drawn route in sections of at most section_um, at least min_sections to a
+    metal run (DRAWN_SECTION_UM and DRAWN_MIN_SECTIONS unless given), from {prefix}_in to {prefix}_out, with the
+    route's load at {prefix}_out.
 
     Magic gives one resistor for each straight run and each cut, and lumps the net's capacitance on the driver pin
     node, which no wire has. Each run is therefore cut into sections with its resistance spread by length, and the
@@ -68,6 +82,7 @@ def write_magic_reference(magic_route, route, corner, prefix):
     """
     if not PREFIX_PATTERN.match(prefix):
         raise ValueError(f"reference prefix {prefix!r} must be letters, digits and underscores, starting with a letter")
+    check_sections(section_um, min_sections)
     where = f"route {route.name!r} ({magic_route.source})"
     if magic_route.route != route.name:
         raise MagicRouteError(f"{where}: Magic's netlist is of route {magic_route.route!r}")
@@ -102,7 +117,7 @@ def write_magic_reference(magic_route, route, corner, prefix):
     total_weight = sum(weights)
 
     cards = [f"* Magic reference {route.name} at {corner.name} from {magic_route.source}: {len(runs)} resistors in "
-             f"sections of at most {DRAWN_SECTION_UM:g} um, scaled by ngspice to .temp {corner.temp:g}"]
+             f"sections of at most {section_um:g} um, scaled by ngspice to .temp {corner.temp:g}"]
 
     # Write one resistor model per layer. ngspice takes a resistor .model's tnom, not the kit's tref, as the
     # temperature of the nominal value.
@@ -119,7 +134,7 @@ def write_magic_reference(magic_route, route, corner, prefix):
     for k, (run, weight) in enumerate(zip(runs, weights)):
         pieces = 1
         if run.layer in METAL_LAYERS:
-            pieces = max(DRAWN_MIN_SECTIONS, math.ceil(run.length_um / DRAWN_SECTION_UM))
+            pieces = max(min_sections, math.ceil(run.length_um / section_um))
         section_farads = farads * weight / total_weight / pieces
         for piece in range(pieces):
             last = k == len(runs) - 1 and piece == pieces - 1

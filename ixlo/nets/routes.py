@@ -7,7 +7,7 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from ixlo.cells.drivers import DRIVERS
+from ixlo.cells.drivers import DRIVERS, route_arc
 from ixlo.kit import metal
 from ixlo.paths import ROOT
 from ixlo.tables import key_lines, read_tables, top_level_lines
@@ -16,7 +16,7 @@ SETS = ("fit", "unseen", "asymmetric", "resistive", "drawn")
 DRAWN = "drawn"
 LAYERS = ("met2", "met3", "met4")
 REQUIRED = ("name", "set", "layer", "width_um", "length_um", "load_ff")
-OPTIONAL = ("drivers", "turn_at_um", "via_at_um", "via_layer")
+OPTIONAL = ("drivers", "input_pin", "when", "turn_at_um", "via_at_um", "via_layer")
 DRAWN_KEYS = ("turn_at_um", "via_at_um", "via_layer")
 SETTINGS = "analysis"
 SETTING_KEYS = ("input_transitions_ns",)
@@ -47,6 +47,8 @@ class Route:
     turn_at_um: float | None = None
     via_at_um: float | None = None
     via_layer: str | None = None
+    input_pin: str | None = None
+    when: str | None = None
 
     @property
     def legs(self):
@@ -134,12 +136,18 @@ def check_input_transitions(values, where):
 
 
 def check_analysed(routes, cells):
-    """Refuse a route that names a driver outside the analysed cells, so that none of its rows is dropped unseen."""
+    """Refuse a route none of whose drivers the run analyses, so that no route drops out of the results unseen.
+
+    A route whose list holds an analysed driver beside others is analysed by the drivers of the run, as a route with no
+    list is; the fit set's longest routes list every driver but ebufn_2, and a run of inv_2 alone must still take them.
+    """
     for route in routes:
-        for name in route.drivers or ():
-            if name not in cells:
-                raise RouteError(f"{route.where_key('drivers')}: driver {name!r} is not analysed in this run "
-                                 f"(cells {', '.join(cells)}); add it to --cells or drop it from the route")
+        if route.drivers and not any(name in cells for name in route.drivers):
+            names = ", ".join(repr(name) for name in route.drivers)
+            many = len(route.drivers) > 1
+            raise RouteError(f"{route.where_key('drivers')}: driver{'s' if many else ''} {names} "
+                             f"{'are' if many else 'is'} not analysed in this run (cells {', '.join(cells)}); add "
+                             f"{'one' if many else 'it'} to --cells or drop the route")
 
 
 def _files(path_or_glob):
@@ -263,6 +271,23 @@ def route_from_table(table, where, source="", line=0, set_name=None, key_where=N
                 raise RouteError(f"{at('drivers')}: no driver {driver!r}; known drivers are {', '.join(DRIVERS)}")
         drivers = tuple(drivers)
 
+    # Check the arc against every driver of the route
+    arc_keys = {key: table[key] for key in ("input_pin", "when") if key in table}
+    for key, value in arc_keys.items():
+        if not isinstance(value, str) or not value.strip():
+            raise RouteError(f"{at(key)}: {key} must be a pin name or a Liberty when condition, got {value!r}")
+    if arc_keys:
+        if "input_pin" not in arc_keys:
+            raise RouteError(f"{at('when')}: when needs the input_pin of the arc")
+        if drivers is None:
+            raise RouteError(f"{at('input_pin')}: a route that names an arc must name its drivers")
+        for cell in drivers:
+            known_pin = arc_keys["input_pin"] in DRIVERS[cell].inputs
+            try:
+                route_arc(cell, arc_keys["input_pin"], arc_keys.get("when"))
+            except ValueError as error:
+                raise RouteError(f"{at('when' if known_pin and 'when' in arc_keys else 'input_pin')}: {error}") from None
+
     # Check the turn and the change of layer of a drawn route
     route_set = table["set"] if set_name is None else set_name
     shape = {}
@@ -289,7 +314,16 @@ def route_from_table(table, where, source="", line=0, set_name=None, key_where=N
                              f"{least} um")
 
     return Route(name=name, set=route_set, layer=layer, width_um=drawn, length_um=length, load_ff=load,
-                 drivers=drivers, source=str(source), line=line, **shape)
+                 drivers=drivers, source=str(source), line=line, input_pin=arc_keys.get("input_pin"),
+                 when=arc_keys.get("when"), **shape)
+
+
+def arc_of(route, cell, chosen=None):
+    """The arc through which a driver drives a route: the route's own, else the one chosen for the driver on the command
+    line ({cell: (input pin, when)}), else the driver's first arc."""
+    if route.input_pin is not None:
+        return route_arc(cell, route.input_pin, route.when)
+    return route_arc(cell, *(chosen or {}).get(cell, (None, None)))
 
 
 def _number(value, key, where):

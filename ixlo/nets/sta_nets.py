@@ -11,6 +11,7 @@ from typing import NamedTuple
 
 from ixlo.cells.drivers import driver
 from ixlo.nets.ladder import route_ladder
+from ixlo.nets.routes import arc_of
 from ixlo.nets.spef import SpefNet, write_spef
 from ixlo.paths import BUILD, ROOT
 from ixlo.sta import StaError, run_logged, sta_command
@@ -70,8 +71,9 @@ def analyses(route, cell):
     return route.drivers is None or cell in route.drivers
 
 
-def write_sta_nets(routes, cells, corner, folder):
-    """Write folder/routes.spef and folder/routes.v, one driver instance per route and analysed cell.
+def write_sta_nets(routes, cells, corner, folder, chosen=None):
+    """Write folder/routes.spef and folder/routes.v, one driver instance per route and analysed cell, wired for the
+    route's arc (the route's own, else the one chosen for the cell, else the cell's first).
 
     Each driver's output net runs to an output port, and the SPEF keeps the
     whole ladder with its far-end load. OpenSTA's total net capacitance is then
@@ -92,11 +94,12 @@ def write_sta_nets(routes, cells, corner, folder):
             if not analyses(route, data.name):
                 continue
             name = f"{route.name}__{data.name}"
-            output = data.arcs[0].pin
+            arc = arc_of(route, data.name, chosen)
+            output = arc.pin
             spef_nets.append(SpefNet(ladder, f"{instance_name(name)}:{output}", far_port(name), drop_load=False,
                                      name=name))
             written.append(StaNet(name, route.name, data.name, sum(ladder.grounded) * PICO))
-            instances.append(_instance(name, data))
+            instances.append(_instance(name, data, arc))
 
     # Refuse an empty set and clashing names
     if not written:
@@ -117,8 +120,8 @@ def write_sta_nets(routes, cells, corner, folder):
     return StaNets(spef=spef, verilog=verilog, nets=tuple(written))
 
 
-def _instance(name, data):
-    arc = data.arcs[0]
+def _instance(name, data, arc=None):
+    arc = arc or data.arcs[0]
     where = f"{data.name} arc {arc.related_pin}->{arc.pin}"
 
     # Tie every side input to its level under the arc

@@ -3,6 +3,7 @@
 import csv
 from pathlib import Path
 
+from ixlo.analysis import FIELDS
 from ixlo.corners import corner as corner_named
 from ixlo.paths import ROOT
 
@@ -42,7 +43,11 @@ def write_report(results_path, out_path):
     if not results_path.is_file():
         raise FileNotFoundError(f"{results_path} is missing; run `ixlo analyze` first")
     with open(results_path, newline="") as stream:
-        rows = list(csv.DictReader(stream))
+        reader = csv.DictReader(stream)
+        rows = list(reader)
+        missing = [name for name in FIELDS if name not in (reader.fieldnames or ())]
+    if missing:
+        raise ValueError(f"{results_path} lacks the columns {', '.join(missing)}; run `ixlo analyze` again")
     if not rows:
         raise ValueError(f"{results_path} holds no result")
 
@@ -64,21 +69,21 @@ def write_report(results_path, out_path):
                       f"{nets['model']} nets used the current-source model and {nets['direct']} lay outside its domain "
                       f"and were simulated directly in ngspice. {nets['not converged']} had a case that did not converge. "
                       "Ceff and the table's delay and slew at Ceff are what a table-based timer sees.", "",
-                      "| Route | Set | Input (ns) | Output | Path | Why direct | Ratio | Ceff (fF) | Table delay at Ceff (ps) "
-                      "| Table slew at Ceff (ps) | Driver delay (ps) | Driver slew (ps) | Far delay (ps) | Far slew (ps) |",
-                      "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
+                      "| Route | Arc | Set | Input (ns) | Output | Path | Why direct | Ratio | Ceff (fF) | Table delay at Ceff "
+                      "(ps) | Table slew at Ceff (ps) | Driver delay (ps) | Driver slew (ps) | Far delay (ps) | Far slew (ps) |",
+                      "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
             for row in chosen:
                 if row["path"] == "not converged":
-                    lines.append(f"| {row['route']} | {row['set']} | {row['input_ns']} | {row['output_edge']} | not converged "
-                                 "| | | | | | | | | |")
+                    lines.append(f"| {row['route']} | {row['arc']} | {row['set']} | {row['input_ns']} | {row['output_edge']} | "
+                                 "not converged | | | | | | | | | |")
                     continue
                 why = row["reason"] if row["path"] == "direct" else ""
                 ratio = f"{float(row['ratio']):.3f}" if row["ratio"] else ""
                 figures = [f"{float(row[key]) * 1000:.1f}" if row[key] else "" for key in (
                     "ceff_pf", "table_delay_ns", "table_slew_ns", "driver_delay_ns", "driver_slew_ns", "far_delay_ns",
                     "far_slew_ns")]
-                lines.append(f"| {row['route']} | {row['set']} | {row['input_ns']} | {row['output_edge']} | {row['path']} | "
-                             f"{why} | {ratio} | " + " | ".join(figures) + " |")
+                lines.append(f"| {row['route']} | {row['arc']} | {row['set']} | {row['input_ns']} | {row['output_edge']} | "
+                             f"{row['path']} | {why} | {ratio} | " + " | ".join(figures) + " |")
             lines.append("")
     out_path.write_text("\n".join(lines))
     return out_path

@@ -9,7 +9,7 @@ You need the sky130A kit under `$PDK_ROOT`, ngspice, Magic, OpenSTA (`sta`), Yos
 | Command | What it does |
 |---|---|
 | `make run` | installs the package and its Python dependencies with pip, extracts the drivers, characterises them, analyses the routes in nets/default.toml at both corners and writes build/report/ |
-| `make test` | installs in the same way, builds the CI sample (timing tables of inv_2 and buf_8, stage tables of all six drivers, characterised afresh), runs every unit test, then `signoff run signoff/ixlo.toml` |
+| `make test` | installs in the same way, builds the CI sample (timing tables of inv_2 and buf_8, stage tables of all six drivers, characterised afresh), then runs every unit test beside `signoff run signoff/ixlo.toml`, printing the tests' log after signoff's |
 
 Both install into the Python that make runs (`PYTHON=python3` by default), once for each Python, so an activated virtual environment gets its own install.
 
