@@ -443,7 +443,7 @@ Four changes were given with the requirement to a reviewer who had no part in th
      - The 0.1 ps rule forces a finer step: halving the 5 ps step moved driver delays by 0.22 ps to 0.28 ps, so the step must be 2.5 ps, which doubles a batch's time, and coarser sections do not pay it back for buf_8 (157.8 s at 20 um and 2.5 ps against 118.9 s at 5 um and 5 ps).
      - medium
      - 2.5 ps and 50 um sections from the convergence run, windows of 3.5 times the slowest far end in place of 6, and batches cut by window (rows H1 to H3).
-     - The stage times of the clean-clone ``.ci/run`` in doc/methods.rst, Runs and budgets.
+     - The stage times of the clean-clone ``.ci/run`` of afc83e2 in doc/methods.rst, Method domain: 18.2 min in all, the spec check 632 s.
    * - G4
      - A check in the last interval of every axis cannot be judged on ebufn_2 TE_B to Z when A: over the last TE_B interval the pull-up is off and the pull-down is held off, so the current is at most 2.2e-4 mA, below the 0.01 mA floor, and characterisation would stop.
      - medium
@@ -471,7 +471,7 @@ Two further changes were given with the requirement to a second reviewer, before
      - Batches by window alone do not meet the CI limit. Most loads of mux2i_2 have long windows (at 0.06 ns, 20 of 55 loads in the 128 ns class at ss_n40C_1v60), so the slowest batch costs 0.71 to 0.89 times today's, and the 2.5 ps step doubles a transient's time. mux2i_2's slowest batch alone would take about 30 to 46 min.
      - high
      - Windows are 3.5 times the slowest far end of their own loads, not 6. A probe of the model over the fit, unseen, resistive and drawn sets found every far end at 99% of its swing within 1.96 times its delay plus slew after the input ramp, and the settling check of every run stays as the guard.
-     - ``tests/test_benches.py::test_window_has_a_floor_and_grows`` and the stage times of the clean-clone ``.ci/run``.
+     - ``tests/test_benches.py::test_window_has_a_floor_and_grows`` and the clean-clone ``.ci/run`` of afc83e2 (mux2i_2's delay bench 10.5 min and 9.2 min, every settling check met).
    * - H2
      - Windows rounded up to powers of two make the slowest loads run longer than today (mux2i_2 at ss_n40C_1v60, 85 ns to 128 ns).
      - medium
@@ -481,7 +481,7 @@ Two further changes were given with the requirement to a second reviewer, before
      - Up to ten batches for each of twelve bench runs would start at once on eight cores.
      - medium
      - A bench runs at most four ngspice processes at a time, the costliest batches first.
-     - ``ixlo/benches.py`` (``BATCH_PROCESSES``) and the stage times of the clean-clone ``.ci/run``.
+     - ``ixlo/benches.py`` (``BATCH_PROCESSES``) and the clean-clone ``.ci/run`` of afc83e2.
    * - H4
      - The bracketing rule was not defined at its ends. A case at a fit transition has two bracketing pairs, and the 0.03 ns limits would cover 0.005 ns to 0.03 ns, where no fit case lies.
      - low

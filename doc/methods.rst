@@ -214,7 +214,7 @@ A second deck measures the capacitances from ``ac`` runs at 1 MHz, with each for
 
 A Miller capacitance comes from the row of the node that it charges, so its two matrix entries need not agree. Some means are slightly negative and are used as measured.
 
-In the CI run of 2026-12-20 (``.ci/run`` on a clean clone, with the stage tables on four workers beside the timing tables of the sample), the stage tables took 16 s to 26 s per cell and corner for the one-stage and two-stage drivers, and 556 s to 870 s for ebufn_2 and mux2i_2, whose three-axis tables hold 61 by 61 by 61 DC points each. Characterisation as a whole took 14.5 min against the 7 min of the design's budget, which stands on signoff/pending.
+In the CI run of 2026-12-20 (``.ci/run`` on a clean clone of b0bd372, with the stage tables on four workers beside the timing tables of the sample), the stage tables took 16 s to 26 s per cell and corner for the one-stage and two-stage drivers, and 556 s to 870 s for ebufn_2 and mux2i_2, whose three-axis tables held 61 by 61 by 61 DC points each, and characterisation as a whole took 14.0 min. With the three-axis tables on the 80 mV grid (``.ci/run`` on a clean clone of afc83e2, 2026-12-21), ebufn_2 took 94 s and 95 s and mux2i_2 127 s and 133 s, and characterisation as a whole took 4.5 min, which the timing tables of buf_8 (244 s and 265 s) now set, against the 7 min of the design's budget.
 
 Kit medians
 -----------
@@ -678,6 +678,39 @@ The first domain run of ebufn_2 at ss_100C_1v60 stopped because the output of th
 
 The delay benches of mux2i_2 and ebufn_2 are the longest runs of sign-off, because their reference batches hold 72 extracted drivers on ladders that settle for up to 62 ns at 5 ps steps. In the sign-off run of commit 5f0e72e (figures under Accuracy benches) they took 18 to 36 min at one corner while other checks shared the machine, and they started only after the first four delay benches, because signoff runs the benches in the order of the rows that use them. Their rows now come first in signoff/ixlo.toml, and each delay bench runs one reference batch for each input transition, side by side. In the sign-off run of commit 2e0c544, with the drawn set added, mux2i_2 took 21.4 min and 25.8 min and ebufn_2 17.1 min and 20.4 min (ss_100C_1v60 and ss_n40C_1v60), the spec check 25.8 min and the whole of ``.ci/run`` 54 min.
 
+With windows of 3.5 times the slowest far end of each load and the batches cut by window (Accuracy benches, below), the 2.5 ps step and the further arcs of mux2i_2 and ebufn_2 added, the clean-clone ``.ci/run`` of commit afc83e2 (2026-12-21, on this 8-core machine with nothing else running) took 18.2 min in all. The table gives its stages and the benches' wall times, each from the start of its command to its last output.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stage
+     - Time
+     - Design's budget
+   * - install and pending list
+     - 9 s
+     - 3 min with the unit tests
+   * - extraction of six drivers and the drawn routes
+     - 24 s
+     - 1 min
+   * - characterisation of the sample, with every driver's stage tables
+     - 4.5 min
+     - 7 min
+   * - signoff run, with the unit tests beside it (7.2 min of one core)
+     - 13.1 min
+     - 28 min
+   * - of which logic, arcs, spec and faults
+     - 88 s, 246 s, 632 s and 153 s, partly side by side
+     -
+   * - delay benches, mux2i_2 and ebufn_2 (ss_n40C_1v60, ss_100C_1v60)
+     - 10.5 and 9.2 min, 8.4 and 8.0 min
+     -
+   * - delay benches, buf_8, nand3_1, clkbuf_4 and inv_2
+     - 4.2 and 4.1 min, 3.0 and 2.8 min, 2.8 and 2.4 min, 1.1 and 0.7 min
+     -
+   * - whole ``.ci/run``
+     - 18.2 min
+     - 45 min
+
 Accuracy benches
 ----------------
 
@@ -685,7 +718,7 @@ The delay bench of each driver compares Ixlo's driver delay, driver slew, far-en
 
 The delay benches of mux2i_2 and ebufn_2 also run further arcs on the resistive set at both corners: mux2i_2's S to Y in both ``when`` states, and ebufn_2's TE_B to Z enable in both ``when`` states, which times the one edge on which Z leaves its driven-off state. These cases sit in the same batches as the first arc's, each driver instance wired for its own arc, and count under the same rows and in the share. The reference run of an enable case follows the characteriser's enable stimulus. TE_B starts low with Z driven, turns the driver off with a 50 ps edge, and a 1 kOhm pull then holds the driver pin at the opposite rail for the characteriser's time (8 time constants of 1 kOhm over the load plus 10 fF, and at least 1.5 ns), lengthened by 8 times the wire's Elmore delay so that the far end reaches the rail too. The pull lets go, and TE_B turns the driver on with its ramp 0.1 ns later. Each run checks that the far end lies within 1% of the opposite rail before that ramp. The model starts its output and its load at the same rail, with its internal node at rest for TE_B high, and is anchored to the Liberty's three_state_enable table, which was characterised after the same sequence. A first version preset the pin with ``.ic`` in the operating point, which leaves the cell's inner nodes as a disable of unlimited length would. Against it, the model missed by 4.1% to 5.1% of driver delay on the lightest fit routes at inputs of 0.8 ns and 5 ns (ebufn_2 at ss_100C_1v60), and with the sequence above by 1.30% and 1.79% on fit_m2_50_min (``python3 benches/domain.py ebufn_2`` and a direct run of that route, 2026-12-20), because a node of the PMOS stack keeps discharging into Z for as long as the driver is off.
 
-The figures below come from ``signoff run signoff/ixlo.toml`` of 2026-12-20, run by ``.ci/run`` on a clean clone of commit 2e0c544, with the inv_2 and buf_8 tables that its ``make sample`` had just characterised and the committed tables of the other four drivers. The delay benches cover the resistive, unseen and drawn sets. Each figure is the worst over both corners, with the corner where it occurred.
+The figures below come from ``signoff run signoff/ixlo.toml`` of 2026-12-21, run by ``.ci/run`` on a clean clone of commit afc83e2, with the inv_2 and buf_8 tables that its ``make sample`` had just characterised and the committed tables of the other four drivers. The delay benches cover the resistive, unseen and drawn sets through each driver's first arc, and the resistive set through the further arcs of mux2i_2 and ebufn_2. Each figure is the worst over both corners, with the corner where it occurred. The drawn set's figures below the table come from the earlier run of commit 2e0c544.
 
 .. list-table::
    :header-rows: 1
@@ -701,44 +734,44 @@ The figures below come from ``signoff run signoff/ixlo.toml`` of 2026-12-20, run
      - Bound
    * - delay
      - driver delay
-     - 1.36% (ss_100C_1v60)
-     - 2.08% (ss_n40C_1v60)
-     - 1.62% (ss_n40C_1v60)
+     - 1.54% (ss_100C_1v60)
+     - 2.06% (ss_n40C_1v60)
+     - 1.61% (ss_n40C_1v60)
      - 0.66% (ss_n40C_1v60)
-     - 1.46% (ss_n40C_1v60)
+     - 1.62% (ss_n40C_1v60)
      - 1.03% (ss_n40C_1v60)
      - 5%
    * - delay
      - driver slew
-     - 1.92% (ss_n40C_1v60)
-     - 1.09% (ss_100C_1v60)
-     - 0.77% (ss_n40C_1v60)
-     - 1.95% (ss_100C_1v60)
-     - 1.50% (ss_100C_1v60)
-     - 0.43% (ss_n40C_1v60)
+     - 1.95% (ss_n40C_1v60)
+     - 0.86% (ss_100C_1v60)
+     - 0.81% (ss_n40C_1v60)
+     - 2.19% (ss_100C_1v60)
+     - 1.60% (ss_n40C_1v60)
+     - 0.44% (ss_n40C_1v60)
      - 5%
    * - delay
      - far-end delay
-     - 1.36% (ss_100C_1v60)
-     - 2.08% (ss_n40C_1v60)
-     - 1.62% (ss_n40C_1v60)
+     - 1.54% (ss_100C_1v60)
+     - 2.06% (ss_n40C_1v60)
+     - 1.61% (ss_n40C_1v60)
      - 0.66% (ss_n40C_1v60)
-     - 1.46% (ss_n40C_1v60)
+     - 1.62% (ss_n40C_1v60)
      - 1.03% (ss_n40C_1v60)
      - 5%
    * - delay
      - far-end slew
-     - 1.92% (ss_n40C_1v60)
-     - 1.05% (ss_100C_1v60)
-     - 0.77% (ss_n40C_1v60)
-     - 1.95% (ss_100C_1v60)
-     - 1.50% (ss_100C_1v60)
-     - 0.43% (ss_n40C_1v60)
+     - 1.94% (ss_n40C_1v60)
+     - 0.66% (ss_n40C_1v60)
+     - 0.81% (ss_n40C_1v60)
+     - 2.19% (ss_100C_1v60)
+     - 1.60% (ss_n40C_1v60)
+     - 0.44% (ss_n40C_1v60)
      - 5%
    * - delay
      - share of cases on the model, least
      - 100% (both corners)
-     - 95.8% (ss_100C_1v60)
+     - 100% (both corners)
      - 100% (both corners)
      - 100% (both corners)
      - 100% (both corners)
@@ -749,9 +782,9 @@ The figures below come from ``signoff run signoff/ixlo.toml`` of 2026-12-20, run
      - 0.44% (ss_100C_1v60)
      - 2.35% (ss_100C_1v60)
      - 0.56% (ss_100C_1v60)
-     - 0.005% (ss_100C_1v60)
+     - 0.004% (ss_100C_1v60)
      - 0.013% (ss_100C_1v60)
-     - 0.016% (ss_100C_1v60)
+     - 0.015% (ss_100C_1v60)
      - 5%
    * - playback
      - driver-output delay, asymmetric route
@@ -759,11 +792,13 @@ The figures below come from ``signoff run signoff/ixlo.toml`` of 2026-12-20, run
      - 1.76% (ss_100C_1v60)
      - 0.21% (ss_100C_1v60)
      - 0.004% (ss_100C_1v60)
-     - 0.011% (ss_100C_1v60)
+     - 0.010% (ss_100C_1v60)
      - 0.012% (ss_100C_1v60)
      - 5%
 
-The drawn set alone gave these worst figures in the same run, every case on the model:
+The further arcs of the same run stayed far inside the bounds. mux2i_2's S to Y cases were worst at 0.53% of driver delay (when A0&!A1, res_m3_1000_min, 0.4 ns, ss_100C_1v60) and at 0.33% of driver slew (when !A0&A1, res_m2_3000_min, ss_n40C_1v60). ebufn_2's enable cases were worst at 0.58% of driver delay (when !A, res_m4_1000_min, 0.4 ns, ss_100C_1v60) and at 0.17% of driver slew. Every case of both lay on the model. With the domain measured for each input transition, buf_8's res_m2_3000_min stays on the model at ss_100C_1v60, where the earlier single limit had sent it direct, so every driver now has all its cases on the model.
+
+The drawn set alone gave these worst figures in the run of 2e0c544, every case on the model:
 
 .. list-table::
    :header-rows: 1

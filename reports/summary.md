@@ -28,7 +28,10 @@ This summary names the run that made each figure. The methods and the full table
 | Timed path, OpenSTA against ngspice | 6.23% (ss_n40C_1v60) | the CI run of 244cfb2 |
 | Faults caught | 4 of 4 (pi_swapped, segment_doubled, anchor_sign, anchor_scale) | the CI run of 244cfb2 |
 | Fault anchor_scale | caught at 17.4% | `signoff run signoff/ixlo.toml --only faults`, 2026-12-20 |
-| Domain ratio limits (pi resistance over driver resistance) | inv_2 0.533 and 0.706, buf_8 1.584 and 1.445, clkbuf_4 0.586 and 0.774, nand3_1 0.109 and 0.165, mux2i_2 0.249 and 0.331, ebufn_2 0.273 and 0.355 (ss_n40C_1v60 and ss_100C_1v60) | `python3 benches/domain.py CELL --corner CORNER`, 2026-12-20, outputs in reports/domain/ |
-| Stage table operating point checks | worst 0.079% (bound 1%) | `python3 -m ixlo.cells.stages` for all six drivers at both corners, 2026-12-20 |
+| Domain ratio limits at the 0.2 ns fit transition (pi resistance over driver resistance), measured for each fit transition through every arc of the delay bench | inv_2 0.758 and 1.003, buf_8 2.250 and 3.230, clkbuf_4 0.833 and 1.106, nand3_1 0.155 and 0.235, mux2i_2 0.365 and 0.482, ebufn_2 0.273 and 0.354 (ss_n40C_1v60 and ss_100C_1v60) | `python3 benches/domain.py CELL --corner CORNER`, 2026-12-20, outputs in reports/domain/ |
+| Domain reach, the governing limit over the highest ratio of the delay bench | 1.498 to 1.649 for five drivers at both corners; ebufn_2 1.095 and 1.096 (wanted 1.25, on signoff/pending) | the same runs |
+| Stage table operating point checks | worst 0.079% with 40 mV three-axis tables; with 80 mV three-axis tables and six more checks on each, 0.357% (ebufn_2, ss_n40C_1v60) and 0.282% (mux2i_2) (bound 1%) | `python3 -m ixlo.cells.stages` for all six drivers at both corners, and for mux2i_2 and ebufn_2 on the 80 mV grid, 2026-12-20 |
 | Speed of the model against batched direct ngspice runs | 86 times faster per net (goal 100) | `make bench`, 2026-12-20 |
-| CI time | 31 min, of which characterisation 12.6 min and signoff 15.4 min (244cfb2, two drivers' benches); 43 min (2fdec00) and 36 min (a546a8b), with four drivers' delay benches, while domain runs and benches loaded the same machine; 66 min (5f0e72e, six drivers' delay benches, the two longest started last, on a machine that probe runs loaded), of which characterisation 12.8 min and the benches 40 min; 54 min (2e0c544, with the drawn set and one reference batch per input transition), of which characterisation 14.2 min, unit tests 2.8 min and signoff 35.9 min | `.ci/run` on clean clones, 2026-12-20 |
+| CI time | 31 min, of which characterisation 12.6 min and signoff 15.4 min (244cfb2, two drivers' benches); 43 min (2fdec00) and 36 min (a546a8b), with four drivers' delay benches, while domain runs and benches loaded the same machine; 66 min (5f0e72e, six drivers' delay benches, the two longest started last, on a machine that probe runs loaded), of which characterisation 12.8 min and the benches 40 min; 54 min (2e0c544, with the drawn set and one reference batch per input transition), of which characterisation 14.2 min, unit tests 2.8 min and signoff 35.9 min; 18.2 min (afc83e2, 80 mV three-axis stage tables, references batched by window at 2.5 ps, mux2i_2's S arcs and ebufn_2's enable arcs added, unit tests beside signoff), of which characterisation 4.5 min and signoff with the unit tests 13.1 min | `.ci/run` on clean clones, 2026-12-20 and 2026-12-21 |
+| Delay benches of the further arcs (mux2i_2 S to Y in both states, ebufn_2 TE_B to Z enable in both states, resistive set) | worst 0.53% (mux2i_2) and 0.58% (ebufn_2), every case on the model | the CI run of afc83e2 |
+| Delay bench, least share of cases on the model, after the domain per input transition | 100% for all six drivers at both corners | the CI run of afc83e2 |
