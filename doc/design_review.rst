@@ -284,8 +284,8 @@ Characterising clkbuf_4, nand3_1, mux2i_2 and ebufn_2 changed the plan in four p
    * - D2
      - ebufn_2 is weaker than the 10 kOhm pull of the disable run, so Z driven high holds 0.41 V and 0.57 V before the disable edge, below the output threshold, and cell_fall of the disable group is negative at slow ramps.
      - medium
-     - Not fixed, because the pull is the design's. The disable tables follow its definition, and the case stands on signoff/pending.
-     - ``tests/test_tristate.py::test_disable_starts_from_a_logic_level`` (a listed miss, marked xfail) and ``plan:drivers:ebufn_2_disable_pull``.
+     - First left, because the pull was the design's. The disable pull is now the strongest that the driver holds within 10% of the swing at every corner, found from its own operating points (100 kOhm; doc/methods.rst, Characterisation).
+     - ``tests/test_tristate.py::test_disable_starts_from_a_logic_level`` (Z held at 1.473 V and 1.480 V high, 0.038 V and 0.050 V low) and ``tests/test_pull.py``.
    * - D3
      - The Z capacitance integrated the charge over a 0.5 ns ramp only, and missed the charge of inner nodes behind the cell's own resistance: 5.12 fF against a quasi-static 5.63 fF at ss_100C_1v60, 9% of the tristate bench's 10%.
      - medium

@@ -118,7 +118,7 @@ Routes are described in nets/default.toml, one ``[[route]]`` table each. An opti
    * - ``load_ff``
      - the far-end sink load in fF
    * - ``drivers``
-     - optional list of the drivers that analyse the route (default: all). A driver's load axis reaches the heaviest route that it analyses. A name that is not a known driver is refused, and so is a route none of whose drivers the run analyses, so that no route drops out of the results unseen
+     - optional list of the drivers that analyse the route (default: all). A driver's load axis reaches the heaviest route that it analyses. A name that is not a known driver is refused, and so is a driver that the run does not analyse, so that no route drops out of the results unseen
    * - ``input_pin``
      - optional input pin of the arc that drives the route, for every driver in ``drivers``, which must then be given. Without it the route takes the arc chosen with ``--arc``, else the driver's first arc
    * - ``when``

@@ -13,7 +13,7 @@ Characterisation
 
 ``python3 -m ixlo.cells.characterize`` runs one ngspice batch per cell and corner. Its control block loads the models once and loops over the grid with ``alter`` and ``tran``. One transient covers an input rise and an input fall. The input is a straight ramp whose 20% to 80% time equals the index transition. Delay runs from the input's 50% crossing to the output's 50% crossing, and transition is the output's 20% to 80% time, as the kit header defines them.
 
-The transition axis runs from 5 ps to 5 ns. The load axis runs from 0.5 fF to the larger of 3.5 times the cell's max_capacitance and the largest total net capacitance of the routes that the cell analyses (289 fF for inv_2, fit_m3_3000_w3, and 663 fF for buf_8, fit_m3_1000_w3_l570). Both axes start with 8 geometric points. max_capacitance is the load at which the slowest output transition reaches the kit header's default_max_transition (1.5 ns). The grid then gains a point wherever a run at the midpoint of an interval differs from the bilinear value by more than the larger of 2.5% and 1 ps, until no interval misses or an axis holds 15 points. Each interval's midpoint is run at every point of the other axis, so a miss is charged to that interval alone.
+The transition axis runs from 5 ps to 5 ns. The load axis runs from 0.5 fF to the larger of 3.5 times the cell's max_capacitance and the largest total net capacitance of the routes that the cell analyses (394.85 fF for inv_2, fit_m2_5000_min_l5, and 663 fF for buf_8, fit_m3_1000_w3_l570). A load axis that a route sets ends at the first number of the Liberty's ten significant digits that lies at least 1e-9 past the route's total (0.3948500004 pF), because the analysis sums the route's ladder in another order and can land a few units in the last place above the route's formula. Both axes start with 8 geometric points. max_capacitance is the load at which the slowest output transition reaches the kit header's default_max_transition (1.5 ns). The grid then gains a point wherever a run at the midpoint of an interval differs from the bilinear value by more than the larger of 2.5% and 1 ps, until no interval misses or an axis holds 15 points. Each interval's midpoint is run at every point of the other axis, so a miss is charged to that interval alone.
 
 The four further drivers were characterised with ``python3 -m ixlo.cells.characterize --cells ebufn_2 mux2i_2 nand3_1 clkbuf_4 --corners ss_n40C_1v60 ss_100C_1v60 --jobs 8`` (2026-12-20). Every grid converged in two to four refinement rounds. Each row gives the grid of every arc in the order of the Liberty (nand3_1 A, B, C; mux2i_2 A0 and A1 in both states, then S in both states; ebufn_2 A, then the enable and disable groups).
 
@@ -38,7 +38,7 @@ The four further drivers were characterised with ``python3 -m ixlo.cells.charact
      - 0.0500
    * - nand3_1
      - ss_100C_1v60
-     - 12 by 8 (each)
+     - 12 by 10, 12 by 8, 12 by 8
      - 0.0331
    * - mux2i_2
      - ss_n40C_1v60
@@ -46,7 +46,7 @@ The four further drivers were characterised with ``python3 -m ixlo.cells.charact
      - 0.0322
    * - mux2i_2
      - ss_100C_1v60
-     - 12 by 8, 12 by 10, 12 by 8, 12 by 10, 9 by 8, 10 by 8
+     - 12 by 10, 12 by 11, 12 by 10, 12 by 11, 9 by 8, 10 by 8
      - 0.0255
    * - ebufn_2
      - ss_n40C_1v60
@@ -54,10 +54,10 @@ The four further drivers were characterised with ``python3 -m ixlo.cells.charact
      - 0.0558
    * - ebufn_2
      - ss_100C_1v60
-     - 11 by 8, 10 by 8, 15 by 14
+     - 11 by 8, 10 by 8, 12 by 13
      - 0.0764
 
-The load axis of nand3_1, mux2i_2 and ebufn_2 ends at 289 fF, the heaviest route that they analyse (fit_m3_3000_w3), which is 3.8 to 11.4 times their max_capacitance, so every Ceff and total capacitance of the route sets lies on their tables. clkbuf_4's ends at 3.5 times its max_capacitance (879 fF and 1148 fF).
+The load axis of inv_2, nand3_1, mux2i_2 and ebufn_2 ends at 394.85 fF, the heaviest route that they analyse (fit_m2_5000_min_l5), which is 3.5 to 15.5 times their max_capacitance, so every Ceff and total capacitance of the route sets lies on their tables. The grids above come from ``python3 -m ixlo.cells.characterize --cells inv_2 buf_8 clkbuf_4 nand3_1 mux2i_2 ebufn_2 --corners ss_n40C_1v60 ss_100C_1v60`` of 2026-12-20 and, for ebufn_2 with its 100 kOhm disable pull, of 2026-12-21. clkbuf_4's ends at 3.5 times its max_capacitance (879 fF and 1148 fF).
 
 Pin capacitance is the input charge over the swing during the input ramp. Leakage is the static supply current times VDD for each input state. Internal energy is the supply energy over the edge window, less leakage over the window and, where the output rises, the load's CV².
 
@@ -75,7 +75,7 @@ ebufn_2's three-state arcs need their own stimulus, because a disabled output on
      - The run starts enabled with Z driven. A fast TE_B edge (50 ps) turns the driver off, a 1 kOhm conductance pulls Z to the opposite rail for at least 1.5 ns and is released, and TE_B moves back 100 ps later at the index transition. Z must lie within 1% of the opposite rail when the edge starts
      - 50% to 50% delay, 20% to 80% transition and internal energy, as for a combinational arc
    * - three_state_disable
-     - Z is pulled towards the opposite rail through 10 kOhm for the whole run, and TE_B rises at the index transition
+     - Z is pulled towards the opposite rail through the disable pull (100 kOhm, below) for the whole run, and TE_B rises at the index transition
      - delay from TE_B's 50% crossing to Z leaving the level it held against the pull by 10% of the swing; the transitions are written as zero and there is no power table
    * - Z capacitance
      - TE_B high, A at each level, Z swept from rail to rail and back by a voltage source with 0.5 ns ramps
@@ -83,7 +83,37 @@ ebufn_2's three-state arcs need their own stimulus, because a disabled output on
 
 The enable run first presets Z with ``.ic``, as the design planned. signoff's arcs check reaches the same starting level through a disable and a pull, which leaves the cell's inner stack nodes as a real bus would, and it measured the ``.ic`` tables 6.0% to 7.9% slow in delay and 5.4% to 6.9% fast in transition at its check points of TE_B to Z rise (``signoff run signoff/ixlo.toml --only liberty,logic,arcs,reference``, 2026-12-20). The disable and pull sequence took its place. The delay then depends on how long Z was disabled, because a node of the PMOS stack keeps discharging into Z: at ss_100C_1v60, 5 ns and 0.5 fF the rise delay was 620.6 ps after a 0.5 ns pull, 659.5 ps after 1.5 ns and 692.6 ps after 5 ns (review row D1 of doc/design_review.rst). The 1.5 ns pull is the one that agrees with signoff's stimulus.
 
-ebufn_2 is weak against the 10 kOhm pull. Before the disable edge Z held only 0.41 V (ss_n40C_1v60) and 0.57 V (ss_100C_1v60) with A high, and 0.36 V and 0.46 V with A low, at the middle point of the disable tables (``python3 benches/tristate.py --corner CORNER``, 2026-12-20). The disable delay is taken from that held level. With a slow TE_B ramp the output leaves it before TE_B's own 50% crossing, so cell_fall of the disable group is negative at the slow end of the transition axis (down to -2.8 ns at 5 ns).
+The disable pull must be one that the enabled driver holds within 10% of the swing at every corner, so that the disable delay is timed from a logic level. ``python3 -m ixlo.cells.pull`` finds it from operating points of the extracted cell with TE_B low, Z driven to each rail against a resistor to the other, over the candidates 10, 20, 50, 100, 200 and 500 kOhm, and takes the strongest that holds at both corners. The characteriser and the tristate bench run the same search. The design first named 10 kOhm, which ebufn_2 cannot hold at ss: Z then sat at 0.41 V and 0.57 V with A high, below the output threshold, and cell_fall of the disable group was negative at slow ramps (down to -2.8 ns at 5 ns). The held levels (``python3 -m ixlo.cells.pull``, 2026-12-21) are these.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pull
+     - Z high, ss_n40C_1v60
+     - Z low, ss_n40C_1v60
+     - Z high, ss_100C_1v60
+     - Z low, ss_100C_1v60
+     - Held within 0.16 V
+   * - 10 kOhm
+     - 0.405 V
+     - 0.358 V
+     - 0.569 V
+     - 0.465 V
+     - no
+   * - 50 kOhm
+     - 1.335 V
+     - 0.075 V
+     - 1.362 V
+     - 0.099 V
+     - no
+   * - 100 kOhm
+     - 1.473 V
+     - 0.038 V
+     - 1.480 V
+     - 0.050 V
+     - yes, the disable pull
+
+With 100 kOhm the disable delay runs from a level within 0.13 V of its rail.
 
 Z carries its capacitance with the driver off (4.9 fF at ss_n40C_1v60 and 5.5 fF at ss_100C_1v60), as a three-state pin must. OpenSTA counts every pin capacitance of a net in its load, the driver's own Z included, although Ixlo's A to Z tables already hold that capacitance inside the extracted netlist. OpenSTA therefore times ebufn_2 into its route plus 4.9 fF or 5.5 fF, a pessimism of the table's slope times that capacitance; Ixlo's own analysis takes the route alone. ``tests/test_sta_nets.py`` checks both parts of OpenSTA's load for every default route and driver: the wire against the ladder (0.1%) and the pins against the Liberty's output pin.
 
@@ -586,9 +616,9 @@ Method domain
 
 The model is used for a net only where two measured limits hold for every input transition and edge of the net. The ratio of the pi resistance R to the driver resistance must not exceed the ratio limit. The driver resistance is the slope of the table's delay against load, taken as a secant over 10% either side of Ceff, so that the ratio does not jump where Ceff crosses a grid line. The net's total capacitance must not exceed the load limit, a multiple of the driver's max_capacitance. A net outside either is simulated directly in ngspice, with the extracted driver on Ixlo's own ladder, and the report names the reason. A net heavier than the table's load axis goes direct with no Ceff. Each direct net runs in a deck of its own, with a window sized from that net's own model results (or, for a net past the load axis, from an upper bound of its settling time) and rounded up to whole nanoseconds. Its cached result therefore depends on that net, the driver, the corner and the input transitions alone, so a change to one route runs that route again and leaves every other row exactly as it was. The earlier build ran every direct net of a driver and corner in one batch, which loads the models once but ties every net's result to the others' through the shared window and deck. The tests of this rule run three short nets forced direct and change one load (tests/test_domain.py).
 
-``make domain`` measures both limits on the fit routes, which the accuracy benches do not use (``python3 benches/domain.py CELL --corner CORNER`` for each driver and corner, then ``python3 benches/domain.py --collect``). Each case is compared with ngspice on the reference ladders, through every arc that the driver's delay bench runs (mux2i_2's S arc in both ``when`` states and ebufn_2's enable arcs beside each first arc). The limits are measured for each fit input transition (0.03, 0.2, 0.8 and 5 ns), because the model's error depends on it: buf_8 loses up to 5% of driver slew at 5 ns on the most resistive routes, while the same routes hold within 1% at 0.8 ns and below. At each transition the ratio limit is the largest ratio below which every case keeps all four figures within 4% (one point inside the 5% bound), and the load limit is measured the same way over the cases within the ratio limit. Where no fit case at a transition fails, each limit is the largest value of the fit set there and is a lower bound. A case at a fit transition takes that transition's limits, a case between two takes the smaller limits of the two, and a case outside the fit transitions has none and its net goes direct. The domain must reach at least 25% past the highest ratio of any case of the delay bench. The fit set therefore holds minimum met2 routes longer and more resistive than any bench route (3.5 mm, 4.5 mm and 5 mm with 5 fF, and 3 mm with 40 fF) and, for buf_8 alone, two heavy routes that reach its max_capacitance. The 4.5 mm and 5 mm routes set the load axes of inv_2, nand3_1 and mux2i_2 at 394.85 fF. ebufn_2 does not take them, because its three_state_disable tables at ss_100C_1v60 did not converge in 15 load points on an axis stretched to them (``python3 -m ixlo.cells.characterize --cells ebufn_2``, 2026-12-20), a consequence of the 10 kOhm disable pull that signoff/pending names. The outputs are committed under reports/domain/, and the limits that Ixlo reads are in reports/domain/limits.toml.
+``make domain`` measures both limits on the fit routes, which the accuracy benches do not use (``python3 benches/domain.py CELL --corner CORNER`` for each driver and corner, then ``python3 benches/domain.py --collect``). Each case is compared with ngspice on the reference ladders, through every arc that the driver's delay bench runs (mux2i_2's S arc in both ``when`` states and ebufn_2's enable arcs beside each first arc). The limits are measured for each fit input transition (0.03, 0.2, 0.8 and 5 ns), because the model's error depends on it: buf_8 loses up to 5% of driver slew at 5 ns on the most resistive routes, while the same routes hold within 1% at 0.8 ns and below. At each transition the ratio limit is the largest ratio below which every case keeps all four figures within 4% (one point inside the 5% bound), and the load limit is measured the same way over the cases within the ratio limit. Where no fit case at a transition fails, each limit is the largest value of the fit set there and is a lower bound. A case at a fit transition takes that transition's limits, a case between two takes the smaller limits of the two, and a case outside the fit transitions has none and its net goes direct. The domain must reach at least 25% past the highest ratio of any case of the delay bench. The fit set therefore holds minimum met2 routes longer and more resistive than any bench route (3.5 mm, 4.5 mm and 5 mm with 5 fF, and 3 mm with 40 fF) and, for buf_8 alone, two heavy routes that reach its max_capacitance. The 4.5 mm and 5 mm routes set the load axes of inv_2, nand3_1, mux2i_2 and ebufn_2 at 394.85 fF. ebufn_2 first left them out, because with the 10 kOhm disable pull its three_state_disable tables at ss_100C_1v60 did not converge in 15 load points on an axis stretched to them (``python3 -m ixlo.cells.characterize --cells ebufn_2``, 2026-12-20). The outputs are committed under reports/domain/, and the limits that Ixlo reads are in reports/domain/limits.toml.
 
-The table comes from the domain runs of 2026-12-20 (``python3 benches/domain.py CELL --corner CORNER``, references in 50 um sections at 2.5 ps steps, batched by window as in the delay bench). A ratio limit marked (m) is measured, where a fit case at that transition failed; the others are lower bounds. The load limit is the same at every transition. The reach is the least, over the bench's two input transitions, of the limit that governs that transition over the highest ratio of any bench case there.
+The table comes from the domain runs of 2026-12-20, and of 2026-12-21 for ebufn_2 (``python3 benches/domain.py CELL --corner CORNER``, references in 50 um sections at 2.5 ps steps, batched by window as in the delay bench). A ratio limit marked (m) is measured, where a fit case at that transition failed; the others are lower bounds. The load limit is the same at every transition. The reach is the least, over the bench's two input transitions, of the limit that governs that transition over the highest ratio of any bench case there.
 
 .. list-table::
    :header-rows: 1
@@ -661,18 +691,18 @@ The table comes from the domain runs of 2026-12-20 (``python3 benches/domain.py 
      - 1.556
    * - ebufn_2
      - ss_n40C_1v60
-     - 0.273 / 0.273 / 0.273 / 0.273
-     - 5.188
+     - 0.388 / 0.388 / 0.387 / 0.389
+     - 7.080
      - 0.2490 (res_m2_3000_min, TE_B->Z when !A)
-     - 1.095
+     - 1.556
    * - ebufn_2
      - ss_100C_1v60
-     - 0.354 / 0.354 / 0.354 / 0.355
-     - 3.787
-     - 0.3234 (res_m2_3000_min, TE_B->Z when !A)
-     - 1.095
+     - 0.503 / 0.503 / 0.503 / 0.504
+     - 5.167
+     - 0.3233 (res_m2_3000_min, TE_B->Z when !A)
+     - 1.556
 
-Every driver reaches more than 25% past its bench routes except ebufn_2, at 1.095 and 1.096 (ss_100C_1v60 and ss_n40C_1v60), which stands on signoff/pending. Its bench cases still lie inside its domain. buf_8's only failing fit cases are at 5 ns, on the most resistive minimum met2 routes, where its limit is 1.139 (ss_n40C_1v60) and 1.465 (ss_100C_1v60). No bench case at 0.06 ns or 0.4 ns is judged by the 5 ns limit, so res_m2_3000_min now stays on the model for buf_8 at both corners.
+Every driver reaches more than 25% past its bench routes. ebufn_2 reached only 1.095 and 1.096 (ss_100C_1v60 and ss_n40C_1v60) while it was left out of the longest fit routes, and 1.556 once its 100 kOhm disable pull let its load axis take them (the domain runs of ebufn_2 of 2026-12-21). buf_8's only failing fit cases are at 5 ns, on the most resistive minimum met2 routes, where its limit is 1.139 (ss_n40C_1v60) and 1.465 (ss_100C_1v60). No bench case at 0.06 ns or 0.4 ns is judged by the 5 ns limit, so res_m2_3000_min now stays on the model for buf_8 at both corners.
 
 The first domain run of ebufn_2 at ss_100C_1v60 stopped because the output of the lightest fit route (fit_m2_50_min) left 0 V about 35 ns after its falling edge and swung between 0 V and 0.23 V until the end of the run, with A and TE_B held. A single instance on that route reproduced it with the trapezoidal rule and not with Gear integration, which held the output at 16 nV. Every direct deck (delay bench references, domain references and the analysis's direct runs) now integrates with Gear, and the domain runs above were all made with it.
 

@@ -7,7 +7,8 @@ from pathlib import Path
 
 from ixlo import spice
 from ixlo.benches import SPLIT_NS, BenchError, setup
-from ixlo.cells.characterize import DISABLE_FRACTION, PULL_OHMS
+from ixlo.cells.characterize import DISABLE_FRACTION
+from ixlo.cells.pull import disable_pull_ohms
 from ixlo.cells.drivers import POWER_PINS, driver, evaluate
 from ixlo.cells.liberty_reader import LibertyReadError, read_liberty
 from ixlo.delay import direct
@@ -85,14 +86,15 @@ def disable_delay(data, run, pin, related_pin, edge, slew, load):
     side = [name for name in data.inputs if name != related_pin]
     inputs = [f"V{name.lower()} {name.lower()} 0 dc {driven * vdd:g}" for name in side]
     start = 0.1
-    stop = start + full + max(8 * full, 10 * PULL_OHMS * load * 1e-3, 2.0)
+    pull_ohms = disable_pull_ohms(data.name)
+    stop = start + full + max(8 * full, 10 * pull_ohms * load * 1e-3, 2.0)
     nodes = {name: name.lower() for name in data.inputs} | {pin: pin.lower()}
     deck = spice.render(
         "tristate_disable", cell=data.full_name, related_pin=related_pin, pin=pin, corner=run.corner.name, edge=edge,
         header=run.header, netlist=run.netlist, vdd=f"{vdd:g}", inputs="\n".join(inputs),
         related_node=related_pin.lower(), start=f"{start:g}n", end=f"{start + full:.9g}n",
         ports=ports_line(data, run.netlist, nodes), pin_node=pin.lower(), load=f"{load:.9g}p",
-        pull_node="0" if driven else "vpwr", pull_ohms=f"{PULL_OHMS:g}",
+        pull_node="0" if driven else "vpwr", pull_ohms=f"{pull_ohms:g}",
         offset=f"{(-1 if driven else 1) * DISABLE_FRACTION * vdd:.9g}",
         trigger=f"{level['input_rise'] * vdd:.9g}", step=f"{min(full / 100, 0.002):.6g}n", stop=f"{stop:.6g}n")
     values = spice.measures(spice.run(deck, f"{run.name}_disable_{edge}", netlists=[run.netlist], use_cache=run.cache))

@@ -410,14 +410,14 @@ def three_state_benches():
 
 def test_three_state_benches_preset_pull_and_edges():
     print("ebufn_2 TE_B to Z: every run starts enabled; an enable run turns Z off, pulls it to the far rail, releases "
-          "it and enables; a disable run pulls Z through 10 kOhm and raises TE_B")
+          "it and enables; a disable run pulls Z through the 100 kOhm disable pull and raises TE_B")
     driving, *three_state = three_state_benches()
     assert not isinstance(driving, characterize.ThreeStateBench)
     found = {(bench.arc.timing_type, bench.arc.when): bench for bench in three_state}
     expected = {("three_state_enable", "A"): ("rise", "fall", "Bpull z 0 i=v(pull)*(v(z)-(0))"),
                 ("three_state_enable", "!A"): ("fall", "fall", "Bpull z 0 i=v(pull)*(v(z)-(1.6))"),
-                ("three_state_disable", "A"): ("fall", "rise", "Rpull z 0 10000"),
-                ("three_state_disable", "!A"): ("rise", "rise", "Rpull z vdd 10000")}
+                ("three_state_disable", "A"): ("fall", "rise", "Rpull z 0 100000"),
+                ("three_state_disable", "!A"): ("rise", "rise", "Rpull z vdd 100000")}
     for key, (output_edge, input_edge, fixture) in expected.items():
         bench = found[key]
         assert (bench.edge, bench.input_edge) == (output_edge, input_edge), key

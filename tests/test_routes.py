@@ -250,13 +250,6 @@ def test_driver_outside_the_analysed_cells_is_refused(tmp_path):
     assert f"{path}:{line}: route 'second': driver 'nand3_1' is not analysed" in str(caught.value)
 
 
-def test_route_with_one_analysed_driver_among_others_is_taken(tmp_path):
-    print("a route listing inv_2 beside nand3_1 is analysed by a run of inv_2 alone; one listing neither is refused")
-    routes = load_routes(write(tmp_path, drivers='["nand3_1", "inv_2"]'))
-    check_analysed(routes, ("inv_2",))
-    with pytest.raises(RouteError, match="drivers 'nand3_1', 'inv_2' are not analysed"):
-        check_analysed(routes, ("buf_8", "mux2i_2"))
-
 
 def test_bad_driver_lists_are_refused(tmp_path):
     refused(write(tmp_path, drivers="[]"), "drivers must be a non-empty list")

@@ -57,8 +57,6 @@ def test_judged_error_floor_of_forty_picoseconds():
     assert tristate_bench.judged_pct(0.0081, 0.010) < 5 < tristate_bench.judged_pct(0.0079, 0.010)
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss plan:drivers:ebufn_2_disable_pull: against the 10 kOhm pull "
-                                       "ebufn_2 holds Z on the wrong side of the 50% threshold before the disable edge")
 @pytest.mark.parametrize("corner_name", ["ss_n40C_1v60", "ss_100C_1v60"])
 def test_disable_starts_from_a_logic_level(corner_name):
     print(f"{corner_name}: before TE_B rises, the driven Z must lie on its own side of the output threshold")

@@ -12,6 +12,7 @@ from dataclasses import dataclass, field, replace
 from itertools import product
 
 from ixlo.cells.drivers import POWER_PINS, driver as driver_named, evaluate
+from ixlo.cells.pull import disable_pull_ohms
 from ixlo.cells.table import merge_char_file
 from ixlo.corners import corner as corner_named
 from ixlo.kit import KitError, cell_area, liberty_header
@@ -57,9 +58,8 @@ PROBE_SLOPE = 30.0
 TIMING_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 EDGES = ("rise", "fall")
 
-# Three-state stimulus: the pull that shows a disabled output leaving its level, and the share of the swing it must
-# move to count as released
-PULL_OHMS = 10e3
+# Three-state stimulus: the share of the swing that a disabled output must move to count as released. The pull that
+# moves it is the strongest that the driver holds within a tenth of the swing when on (ixlo.cells.pull).
 DISABLE_FRACTION = 0.1
 
 # Enable stimulus: the driver is turned off by a fast edge and the output pulled to the opposite rail through a
@@ -557,8 +557,8 @@ class ThreeStateBench(Bench):
     An enable run starts with the output driven, turns the driver off with a fast edge, pulls the output to the rail
     opposite its driven level through a temporary conductance, releases it, and then times the enable edge at the
     index transition with the usual 50% crossings. A disable run pulls the output towards the opposite rail through
-    PULL_OHMS and times its departure from the driven level by DISABLE_FRACTION of the swing; it has no transition
-    and no power.
+    the driver's disable pull and times its departure from the driven level by DISABLE_FRACTION of the swing; it has
+    no transition and no power.
     """
 
     def __init__(self, job, arc):
@@ -572,6 +572,7 @@ class ThreeStateBench(Bench):
         self.on_level = 1 - self.off_level
         self.driven = evaluate(self.driver.functions()[arc.pin], dict(side, **{arc.related_pin: self.on_level}))
         self.enable = arc.timing_type == "three_state_enable"
+        self.pull_ohms = None if self.enable else disable_pull_ohms(self.driver.name)
         self.levels = []
         self.start_level = self.on_level
         measured_start = self.off_level if self.enable else self.on_level
@@ -593,7 +594,7 @@ class ThreeStateBench(Bench):
         if self.enable:
             return (f"Vpull pull 0 pwl(0 0 1 0)\n"
                     f"Bpull {node} 0 i=v(pull)*(v({node})-({opposite:g}))")
-        return f"Rpull {node} {'0' if self.driven else 'vdd'} {PULL_OHMS:g}"
+        return f"Rpull {node} {'0' if self.driven else 'vdd'} {self.pull_ohms:g}"
 
     def input_source_lines(self):
         lines = []
@@ -628,7 +629,7 @@ class ThreeStateBench(Bench):
                                                        * 1e-3, PULL_LEAST_NS)
             times["first"] = times["pull_off"] + PULL_GAP_NS
         else:
-            settle = max(settle, PULL_OHMS * load * 1e-3)
+            settle = max(settle, self.pull_ohms * load * 1e-3)
             times["first"] = EDGE_START
         times["stop"] = times["first"] + ramp + settle + EDGE_MARGIN
         return times

@@ -136,18 +136,12 @@ def check_input_transitions(values, where):
 
 
 def check_analysed(routes, cells):
-    """Refuse a route none of whose drivers the run analyses, so that no route drops out of the results unseen.
-
-    A route whose list holds an analysed driver beside others is analysed by the drivers of the run, as a route with no
-    list is; the fit set's longest routes list every driver but ebufn_2, and a run of inv_2 alone must still take them.
-    """
+    """Refuse a route that names a driver outside the analysed cells, so that none of its rows is dropped unseen."""
     for route in routes:
-        if route.drivers and not any(name in cells for name in route.drivers):
-            names = ", ".join(repr(name) for name in route.drivers)
-            many = len(route.drivers) > 1
-            raise RouteError(f"{route.where_key('drivers')}: driver{'s' if many else ''} {names} "
-                             f"{'are' if many else 'is'} not analysed in this run (cells {', '.join(cells)}); add "
-                             f"{'one' if many else 'it'} to --cells or drop the route")
+        for name in route.drivers or ():
+            if name not in cells:
+                raise RouteError(f"{route.where_key('drivers')}: driver {name!r} is not analysed in this run "
+                                 f"(cells {', '.join(cells)}); add it to --cells or drop it from the route")
 
 
 def _files(path_or_glob):
