@@ -269,7 +269,7 @@ The kit median is signoff's reference check: the median error of Ixlo's delay an
 
 The hot median of the nominal style was above 9% and above the 10% bound, so the hrhc style was measured. It meets the bound at both corners and is the style Ixlo uses. The hot corner keeps only 0.11 points of margin. The largest contributions come from cell_rise of buf_8 and both delay tables of inv_2 at the hot corner.
 
-With all six drivers in the library the medians are 8.65% at ss_n40C_1v60 and 8.99% at ss_100C_1v60, over 3980 and 4604 entries that have a kit counterpart (``signoff run signoff/ixlo.toml --only liberty,logic,arcs,reference``, 2026-12-20, with the tables of ``make lib``'s characteriser). The medians of each cell below are taken from the same run's models/reference.CORNER.csv. The tables of ebufn_2's TE_B to Z enable arcs and of mux2i_2's ``when`` arcs are compared with the kit's arcs of the same pins.
+With the load axes stretched to 394.85 fF and ebufn_2's disable tables made with its 100 kOhm pull, the medians of all six drivers were 8.61% at ss_n40C_1v60 and 8.75% at ss_100C_1v60 (``.ci/run`` on a clean clone of b748cec, 2026-12-21). Before those changes, with all six drivers in the library, the medians were 8.65% at ss_n40C_1v60 and 8.99% at ss_100C_1v60, over 3980 and 4604 entries that have a kit counterpart (``signoff run signoff/ixlo.toml --only liberty,logic,arcs,reference``, 2026-12-20, with the tables of ``make lib``'s characteriser). The medians of each cell below are taken from the same run's models/reference.CORNER.csv. The tables of ebufn_2's TE_B to Z enable arcs and of mux2i_2's ``when`` arcs are compared with the kit's arcs of the same pins.
 
 .. list-table::
    :header-rows: 1

@@ -6,6 +6,7 @@ This summary names the run that made each figure. The methods and the full table
 |---|---|---|
 | Kit median, ss_n40C_1v60, all six drivers | 8.65% (bound 10%) | `signoff run signoff/ixlo.toml` by `.ci/run` on a clean clone of 244cfb2, 2026-12-20 |
 | Kit median, ss_100C_1v60, all six drivers | 8.99% (bound 10%) | the same run |
+| Kit median of all six drivers with the load axes to 394.85 fF and ebufn_2's 100 kOhm disable pull | 8.61% (ss_n40C_1v60) and 8.75% (ss_100C_1v60) (bound 10%) | `signoff run signoff/ixlo.toml` by `.ci/run` on a clean clone of b748cec, 2026-12-21 |
 | Kit median of inv_2 and buf_8 alone (hrhc extraction) | 9.21% and 9.89% | `signoff run signoff/ixlo.toml`, 2026-12-19 |
 | Kit median with nominal extraction | 8.74% and 10.25% | `signoff run signoff/ixlo.toml --only reference,arcs,liberty,logic` on the nominal extraction, 2026-12-19 |
 | Arcs of all six drivers | 297 of 297 within 5% or 2 ps | `.ci/run` on a clean clone of 244cfb2, 2026-12-20 |
