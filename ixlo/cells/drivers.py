@@ -63,14 +63,23 @@ class Driver:
         levels = dict(arc.side_inputs)
         return evaluate(enable, dict(levels, **{arc.related_pin: 0})) != evaluate(enable, dict(levels, **{arc.related_pin: 1}))
 
+    def enabled_level(self, related_pin, pin, side):
+        """The level of related_pin at which a three-state output is driven, with the other inputs at side; 0 for an
+        output that is never off."""
+        disabled = dict(self.three_state).get(pin)
+        if disabled is None:
+            return 0
+        for level in (0, 1):
+            if not evaluate(disabled, dict(side, **{related_pin: level})):
+                return level
+        raise ValueError(f"{self.name}: output {pin} is disabled at both levels of {related_pin}")
+
     def output_edges(self, arc):
         """The output edges that an arc times on a route: both, or the driven edge alone for an enable arc."""
         if not self.starts_disabled(arc):
             return ("rise", "fall")
-
-        # Find the input level that turns the driver on, and the level it then drives
-        disabled, levels = dict(self.three_state)[arc.pin], dict(arc.side_inputs)
-        on = next(level for level in (0, 1) if not evaluate(disabled, dict(levels, **{arc.related_pin: level})))
+        levels = dict(arc.side_inputs)
+        on = self.enabled_level(arc.related_pin, arc.pin, levels)
         driven = evaluate(self.functions()[arc.pin], dict(levels, **{arc.related_pin: on}))
         return ("rise",) if driven else ("fall",)
 

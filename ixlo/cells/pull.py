@@ -3,7 +3,7 @@
 import argparse
 import sys
 
-from ixlo.cells.drivers import POWER_PINS, driver as driver_named, evaluate
+from ixlo.cells.drivers import driver as driver_named
 from ixlo.corners import CORNERS, corner as corner_named
 from ixlo.spice import SpiceError, measures, model_lines, render, run, subckt_ports
 
@@ -62,14 +62,11 @@ def held_levels(cell, corner_name, candidates=CANDIDATE_OHMS, netlist=None):
         raise PullError(f"{data.name}: expected one data input, found {data_pins}")
 
     # Hold the enable pins at the levels that turn the driver on
-    on = {}
-    for name in enable_pins:
-        for level in (0, 1):
-            if not evaluate(disabled, {**{other: 0 for other in data.inputs}, name: level}):
-                on[name] = level
-    if sorted(on) != sorted(enable_pins):
-        raise PullError(f"{data.name}: no level of {', '.join(enable_pins)} turns {pin} on")
-    nets = dict(POWER_PINS) | {"VPWR": "vpwr", "VPB": "vpwr"} | {data_pins[0]: "data", pin: pin.lower()}
+    try:
+        on = {name: data.enabled_level(name, pin, {other: 0 for other in data.inputs}) for name in enable_pins}
+    except ValueError as error:
+        raise PullError(str(error)) from None
+    nets = {"VPWR": "vpwr", "VPB": "vpwr", "VGND": "0", "VNB": "0", data_pins[0]: "data", pin: pin.lower()}
     nets |= {name: "vpwr" if level else "0" for name, level in on.items()}
     ports = subckt_ports(netlist, data.full_name)
     missing = [port for port in ports if port not in nets]

@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from ixlo.cells.drivers import POWER_PINS, evaluate, driver as driver_named
+from ixlo.cells.drivers import POWER_PINS, driver as driver_named
 from ixlo.cells.structure import FORCED_PORT, STRUCTURES, CellNetlist, StructureError, find_structure, forced_subckt
 from ixlo.cells.table import CharError, OutsideTable, char_path, merge_char_file, read_char_file
 from ixlo.corners import corner as corner_named
@@ -532,13 +532,10 @@ class StageDecks:
 
 def enabled_level(driver, related_pin, pin, side):
     """The input level at which a three-state output is driven; 0 for other outputs."""
-    enable = dict(driver.three_state).get(pin)
-    if enable is None:
-        return 0
-    for level in (0, 1):
-        if not evaluate(enable, dict(side, **{related_pin: level})):
-            return level
-    raise StageError(f"{driver.name}: output {pin} is disabled at both levels of {related_pin}")
+    try:
+        return driver.enabled_level(related_pin, pin, side)
+    except ValueError as error:
+        raise StageError(str(error)) from None
 
 
 def plan(driver, netlist):
