@@ -6,8 +6,9 @@ from concurrent.futures import FIRST_COMPLETED, ProcessPoolExecutor, wait
 from dataclasses import dataclass
 
 from ixlo.corners import corner as corner_named
+from ixlo.progress import PERIOD_S
 
-FIELDS = ("corner", "extrapolated", "driver", "arc", "route", "set", "layer", "length_um", "load_ff", "input_ns", "output_edge",
+FIELDS = ("corner", "extrapolated", "driver", "arc", "tables", "route", "set", "layer", "length_um", "load_ff", "input_ns", "output_edge",
           "path", "reason", "ratio", "ceff_pf", "table_delay_ns", "table_slew_ns", "driver_delay_ns", "driver_slew_ns",
           "far_delay_ns", "far_slew_ns")
 
@@ -19,6 +20,7 @@ class ModelJob:
     routes: tuple
     slews_ns: tuple
     arc: object = None
+    committed: bool = False
 
 
 @dataclass(frozen=True)
@@ -55,10 +57,13 @@ def _share(counter):
 
 
 def run_model(job):
+    from ixlo.cells.table import load_char
     from ixlo.delay.domain import model_outcomes
 
-    outcomes, _, leaving = model_outcomes(job.cell, corner_named(job.corner), job.routes, job.slews_ns, arc=job.arc)
-    return outcomes, leaving
+    char = load_char(job.cell, job.corner, committed=job.committed)
+    outcomes, _, leaving = model_outcomes(job.cell, corner_named(job.corner), job.routes, job.slews_ns, char=char,
+                                          arc=job.arc)
+    return outcomes, leaving, char["tables"]
 
 
 def run_direct(job):
@@ -73,11 +78,11 @@ def run_direct(job):
             under_way.value -= 1
 
 
-def analyze_all(routes, cells, corners, slews_ns, jobs=0, log=print, chosen=None):
+def analyze_all(routes, cells, corners, slews_ns, jobs=0, log=print, chosen=None, committed=()):
     """Result rows of every driver, corner, route, input transition and output edge, in corner, driver and file order.
 
     Each route takes its own arc, else the arc chosen for its driver ({cell: (input pin, when)}), else the driver's
-    first. The model runs of each driver, corner and arc go to one worker; every net that leaves the domain then gets a
+    first. The drivers in committed take their timing tables from the committed Liberty. The model runs of each driver, corner and arc go to one worker; every net that leaves the domain then gets a
     direct run of its own on the next free worker. Progress is logged as each job ends.
     """
     from ixlo.cells.drivers import arc_label
@@ -87,10 +92,10 @@ def analyze_all(routes, cells, corners, slews_ns, jobs=0, log=print, chosen=None
     pairs = [(cell, name) for name in corners for cell in cells]
     if len(set(pairs)) != len(pairs):
         raise ValueError("analyze: a driver or a corner is given twice")
-    model_jobs = [ModelJob(cell, name, group, tuple(slews_ns), arc) for cell, name in pairs
+    model_jobs = [ModelJob(cell, name, group, tuple(slews_ns), arc, cell in committed) for cell, name in pairs
                   for arc, group in arc_groups(cell, routes, chosen)]
     total = sum(len(job.routes) for job in model_jobs)
-    outcomes = {}
+    outcomes, tables = {}, {}
     nets_done, direct_done, direct_total = 0, 0, 0
 
     counter = multiprocessing.Value("i", 0)
@@ -99,14 +104,20 @@ def analyze_all(routes, cells, corners, slews_ns, jobs=0, log=print, chosen=None
         pending = {pool.submit(run_model, job): job for job in model_jobs}
         log(f"analyze: {total} nets of {len(cells)} drivers at {len(corners)} corners on {workers} workers")
         while pending:
-            finished, _ = wait(pending, return_when=FIRST_COMPLETED)
+            finished, _ = wait(pending, timeout=PERIOD_S, return_when=FIRST_COMPLETED)
+
+            # Print the progress line again when no job has ended for a while
+            if not finished:
+                log(f"analyze: still running, {nets_done} of {total} nets done; direct runs {direct_done} of "
+                    f"{direct_total} done, {counter.value} under way")
+                continue
             for future in finished:
                 job = pending.pop(future)
                 result = future.result()
 
                 # Queue a direct run for each net that leaves the domain
                 if isinstance(job, ModelJob):
-                    found, leaving = result
+                    found, leaving, tables[job.cell, job.corner] = result
                     outcomes.setdefault((job.cell, job.corner), {}).update(found)
                     nets_done += len(job.routes) - len(leaving)
                     direct_total += len(leaving)
@@ -127,11 +138,12 @@ def analyze_all(routes, cells, corners, slews_ns, jobs=0, log=print, chosen=None
         raise
     pool.shutdown()
 
-    return rows(routes, cells, corners, slews_ns, outcomes, chosen)
+    return rows(routes, cells, corners, slews_ns, outcomes, chosen, tables)
 
 
-def rows(routes, cells, corners, slews_ns, outcomes, chosen=None):
-    """One row per case in corner, driver, route, input transition and edge order; an enable arc times one edge."""
+def rows(routes, cells, corners, slews_ns, outcomes, chosen=None, tables=None):
+    """One row per case in corner, driver, route, input transition and edge order; an enable arc times one edge.
+    tables names the source of each driver's timing tables at each corner."""
     from ixlo.cells.drivers import arc_label, driver
     from ixlo.nets.routes import arc_of
 
@@ -146,7 +158,8 @@ def rows(routes, cells, corners, slews_ns, outcomes, chosen=None):
                         outcome = outcomes[cell, name][route.name, slew, edge]
                         table.append({
                             "corner": name, "extrapolated": corner.extrapolated, "driver": cell,
-                            "arc": arc_label(arc), "route": route.name,
+                            "arc": arc_label(arc), "tables": (tables or {}).get((cell, name), ""),
+                            "route": route.name,
                             "set": route.set, "layer": route.layer, "length_um": route.length_um,
                             "load_ff": route.load_ff, "input_ns": slew, "output_edge": edge, "path": outcome.path,
                             "reason": outcome.reason or "", "ratio": outcome.ratio, "ceff_pf": outcome.ceff_pf,

@@ -9,6 +9,7 @@ from pathlib import Path
 
 from ixlo import spice
 from ixlo.cells.drivers import arc_label, driver, route_arc
+from ixlo.cells.table import load_char
 from ixlo.corners import corner as corner_named
 from ixlo.delay import direct
 from ixlo.delay.domain import UNLIMITED, analyze_routes, window_ns
@@ -120,7 +121,8 @@ def print_figures(figures):
 
 
 def announce(bench, cell, corner, routes):
-    print(f"{bench} bench: {cell} at {corner.name}, {len(routes)} routes, input transitions {INPUT_SLEWS_NS} ns")
+    print(f"{bench} bench: {cell} at {corner.name}, {len(routes)} routes, input transitions {INPUT_SLEWS_NS} ns, "
+          f"timing tables from {load_char(cell, corner.name)['tables']}")
     if withheld(cell, corner):
         print(f"note: {cell} at {corner.name} is withheld from the committed Liberty; these results rest on a withheld table")
 

@@ -3,13 +3,15 @@
 import argparse
 import csv
 import os
+import subprocess
 import sys
 
 from ixlo.corners import CORNERS, corner as corner_named
 from ixlo.paths import BUILD, ROOT
 
 DEFAULT_ROUTES = "nets/default.toml"
-DEFAULT_DRIVERS = ("inv_2", "buf_8")
+DEFAULT_DRIVERS = ("inv_2", "buf_8", "clkbuf_4", "nand3_1", "mux2i_2", "ebufn_2")
+SAMPLE = ("inv_2", "buf_8")
 DEFAULT_INPUT_TRANSITIONS_NS = (0.06, 0.4)
 ROUTE_STEPS = ("characterize", "nets", "analyze", "run")
 
@@ -31,15 +33,51 @@ def extract(args):
 
 
 def characterize(args):
-    """Stage tables, then timing tables, of every driver at every corner; the load axis reaches the heaviest route."""
-    from ixlo.cells import characterize as timing, stages
+    """Stage tables of every driver at every corner, then fresh timing tables of the drivers in --characterize, whose
+    load axis reaches the heaviest route; each of those must have converged."""
+    from ixlo.cells import characterize as timing
 
-    argv = ["--cells", *args.cells, "--corners", *args.corners]
-    if args.jobs:
-        argv += ["--jobs", str(args.jobs)]
-    status = stages.main(argv) or timing.main(argv + ["--routes", args.routes])
-    if status:
-        raise CommandError(f"characterisation of {', '.join(args.cells)} failed; see the messages above")
+    committed = [cell for cell in args.cells if cell not in args.characterize]
+    if committed:
+        print(f"characterize: stage tables only for {', '.join(committed)}, whose timing tables come from "
+              "lib/ixlo_CORNER.lib (--characterize CELL characterises them afresh)", flush=True)
+
+    # Run the stage tables in a process of their own beside the timing tables, sharing the cores
+    workers = args.jobs or os.cpu_count() or 1
+    timing_workers = min(len(args.characterize) * len(args.corners), max(1, workers - 1))
+    stage_workers = max(1, workers - timing_workers) if args.characterize else workers
+    stage_command = [sys.executable, "-m", "ixlo.cells.stages", "--cells", *args.cells, "--corners", *args.corners,
+                     "--jobs", str(stage_workers)]
+    stage_run = subprocess.Popen(stage_command, cwd=ROOT)
+    try:
+        failed = []
+        if args.characterize:
+            argv = ["--cells", *args.characterize, "--corners", *args.corners, "--routes", args.routes,
+                    "--jobs", str(timing_workers)]
+            if timing.main(argv):
+                failed.append(f"the timing tables of {', '.join(args.characterize)}")
+        if stage_run.wait():
+            failed.append(f"the stage tables of {', '.join(args.cells)}")
+    finally:
+        if stage_run.poll() is None:
+            stage_run.terminate()
+            stage_run.wait()
+    if failed:
+        raise CommandError(f"characterisation failed ({' and '.join(failed)}); see the messages above")
+    check_tables(args)
+
+
+def check_tables(args):
+    """Stop on a driver whose timing tables cannot be used: a fresh table that did not converge, a file that cannot
+    be read, or a committed Liberty without the driver."""
+    from ixlo.cells.table import CharError, load_char
+
+    for name in args.corners:
+        for cell in args.cells:
+            try:
+                load_char(cell, name, committed=cell not in args.characterize)
+            except CharError as error:
+                raise CommandError(str(error)) from None
 
 
 def nets(args):
@@ -56,8 +94,10 @@ def analyze(args):
     """Ixlo's delay and slew for every route, driver, corner and edge; nets outside the domain run in ngspice."""
     from ixlo.analysis import FIELDS, analyze_all
 
+    check_tables(args)
+    committed = tuple(cell for cell in args.cells if cell not in args.characterize)
     rows = analyze_all(args.route_set.routes, args.cells, args.corners, args.input_transitions, args.jobs,
-                       log=lambda message: print(message, flush=True), chosen=args.chosen_arcs)
+                       log=lambda message: print(message, flush=True), chosen=args.chosen_arcs, committed=committed)
     folder = BUILD / "report"
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / "results.csv"
@@ -82,9 +122,17 @@ def run(args):
     from ixlo.cells.liberty import write_liberty
 
     for name in args.corners:
-        written, left_out = write_liberty(name, args.cells, BUILD / "lib" / f"ixlo_{name}.lib")
+        path = BUILD / "lib" / f"ixlo_{name}.lib"
+
+        # Remove an earlier run's Liberty rather than leave it looking like this run's
+        if not args.characterize:
+            if path.exists():
+                path.unlink()
+                print(f"run: no driver was characterised afresh, so the earlier {path} was removed")
+            continue
+        written, left_out = write_liberty(name, args.characterize, path)
         for cell, reason in left_out:
-            print(f"run: {cell} left out of build/lib/ixlo_{name}.lib: {reason}")
+            print(f"run: {cell} left out of {path}: {reason}")
     nets(args)
     analyze(args)
     report(args)
@@ -113,13 +161,28 @@ def check_arguments(args):
     for name in args.corners:
         if name not in CORNERS:
             raise CommandError(f"--corners: no corner {name!r}; known corners are {', '.join(CORNERS)}")
-    for option, values in (("--cells", args.cells), ("--corners", args.corners)):
+    if args.characterize is None:
+        args.characterize = [cell for cell in SAMPLE if cell in args.cells]
+    for cell in args.characterize:
+        if cell not in args.cells:
+            raise CommandError(f"--characterize: {cell} is not among the analysed cells ({', '.join(args.cells)})")
+    for option, values in (("--cells", args.cells), ("--corners", args.corners), ("--characterize", args.characterize)):
         repeated = sorted({value for value in values if values.count(value) > 1})
         if repeated:
             raise CommandError(f"{option}: {', '.join(repeated)} given twice")
     if args.jobs < 0:
         raise CommandError(f"--jobs must be 0 (every core) or a positive count, not {args.jobs}")
     args.chosen_arcs = chosen_arcs(args.arc, args.cells)
+
+    # Refuse a driver that has no timing tables to read, before any step runs
+    if args.command in ("characterize", "analyze", "run"):
+        from ixlo.cells.table import committed_liberty, in_committed_liberty
+
+        for name in args.corners:
+            for cell in args.cells:
+                if cell not in args.characterize and not in_committed_liberty(cell, name):
+                    raise CommandError(f"{cell} is not in the committed {committed_liberty(name)} at {name}; give "
+                                       f"--characterize {cell} to characterise its timing tables afresh")
     if args.command in ROUTE_STEPS:
         args.route_set = load_route_set(args.routes)
         check_analysed(args.route_set.routes, args.cells)
@@ -169,12 +232,16 @@ def main(argv=None):
         "nets": (nets, "write each route as SPEF and Verilog for OpenSTA"),
         "analyze": (analyze, "find Ceff, driver and far-end delay and slew of every route"),
         "report": (report, "write build/report/report.md from the results"),
-        "run": (run, "every step above, then the Liberty of the run in build/lib/"),
+        "run": (run, "every step above, with the Liberty of the drivers characterised afresh in build/lib/"),
     }
     for name, (function, text) in steps.items():
         sub = commands.add_parser(name, help=text, description=text)
         sub.add_argument("--cells", nargs="+", default=list(DEFAULT_DRIVERS), metavar="CELL",
                          help=f"drivers to extract, characterise and analyse (default: {' '.join(DEFAULT_DRIVERS)})")
+        sub.add_argument("--characterize", nargs="*", default=None, metavar="CELL",
+                         help="drivers among --cells whose timing tables are characterised afresh with the route "
+                              "file's load axis; every other driver is analysed on the timing tables of the committed "
+                              f"lib/ixlo_CORNER.lib (default: those of {' '.join(SAMPLE)} among --cells)")
         sub.add_argument("--corners", nargs="+", default=list(CORNERS), metavar="CORNER",
                          help=f"corners (default: {' '.join(CORNERS)})")
         sub.add_argument("--routes", default=DEFAULT_ROUTES, metavar="FILE",

@@ -67,7 +67,7 @@ def test_route_for_a_driver_not_analysed_fails(tmp_path, monkeypatch, capsys):
     forbid_steps(monkeypatch)
     path = tmp_path / "routes.toml"
     path.write_text(ROUTE + 'drivers = ["nand3_1"]\n')
-    assert cli.main(["analyze", "--routes", str(path)]) == 1
+    assert cli.main(["analyze", "--routes", str(path), "--cells", "inv_2", "buf_8"]) == 1
     assert f"{path}:8: route 'short': driver 'nand3_1' is not analysed in this run" in one_error_line(capsys)
 
 
@@ -107,11 +107,13 @@ def test_multi_line_error_is_joined(monkeypatch, capsys):
 def captured_transitions(monkeypatch, argv):
     seen = {}
 
-    def fake_analyze_all(routes, cells, corners, slews, jobs=0, log=print, chosen=None):
-        seen.update(slews=tuple(slews), jobs=jobs, routes=[route.name for route in routes], chosen=chosen)
+    def fake_analyze_all(routes, cells, corners, slews, jobs=0, log=print, chosen=None, committed=()):
+        seen.update(slews=tuple(slews), jobs=jobs, routes=[route.name for route in routes], chosen=chosen,
+                    cells=tuple(cells), committed=tuple(committed))
         raise RuntimeError("stopped after the arguments were taken")
 
     monkeypatch.setattr(analysis, "analyze_all", fake_analyze_all)
+    monkeypatch.setattr(cli, "check_tables", lambda args: None)
     assert cli.main(argv) == 1
     return seen
 
@@ -209,3 +211,67 @@ def test_bad_arc_options_are_refused(capsys, arc, message):
 def test_arc_option_given_twice_for_a_cell_is_refused(capsys):
     assert cli.main(["analyze", "--cells", "mux2i_2", "--arc", "mux2i_2:A1:A0&S", "--arc", "mux2i_2:A0:A1&!S"]) == 1
     assert "--arc: mux2i_2 is given twice" in capsys.readouterr().err
+
+
+# Drivers and their timing tables
+
+def test_default_analyses_six_drivers_and_characterises_the_sample(monkeypatch):
+    print("by default all six drivers are analysed, inv_2 and buf_8 on fresh tables and the others on lib/")
+    seen = captured_transitions(monkeypatch, ["analyze"])
+    assert seen["cells"] == ("inv_2", "buf_8", "clkbuf_4", "nand3_1", "mux2i_2", "ebufn_2")
+    assert seen["committed"] == ("clkbuf_4", "nand3_1", "mux2i_2", "ebufn_2")
+
+
+def test_characterize_option_chooses_the_fresh_tables(monkeypatch):
+    seen = captured_transitions(monkeypatch, ["analyze", "--cells", "buf_8", "nand3_1", "--characterize", "nand3_1"])
+    assert seen["cells"] == ("buf_8", "nand3_1") and seen["committed"] == ("buf_8",)
+    seen = captured_transitions(monkeypatch, ["analyze", "--cells", "nand3_1", "buf_8", "--characterize"])
+    assert seen["committed"] == ("nand3_1", "buf_8")
+
+
+def test_characterize_of_a_driver_not_analysed_is_refused(monkeypatch, capsys):
+    forbid_steps(monkeypatch)
+    assert cli.main(["run", "--cells", "inv_2", "--characterize", "buf_8"]) == 1
+    assert "--characterize: buf_8 is not among the analysed cells (inv_2)" in one_error_line(capsys)
+
+
+def test_driver_missing_from_the_committed_liberty_is_refused_before_any_step(monkeypatch, capsys):
+    print("nand3_1 missing from the committed Liberty at the hot corner stops `run` before extraction")
+    from ixlo.cells import table
+
+    forbid_steps(monkeypatch)
+    present = table.in_committed_liberty
+    monkeypatch.setattr(table, "in_committed_liberty",
+                        lambda cell, name, folder=None: present(cell, name, folder) and (cell, name) != ("nand3_1", "ss_100C_1v60"))
+    assert cli.main(["run"]) == 1
+    line = one_error_line(capsys)
+    assert "nand3_1 is not in the committed" in line and "ixlo_ss_100C_1v60.lib at ss_100C_1v60" in line
+    assert "give --characterize nand3_1" in line
+
+
+def test_table_that_did_not_converge_stops_analyze(tmp_path, monkeypatch, capsys):
+    print("a fresh inv_2 table with converged false stops `analyze` before any route is analysed, naming the arc")
+    import json
+    from functools import partial
+    from pathlib import Path
+
+    from ixlo.cells import table
+
+    case = Path(__file__).resolve().parent / "cases" / "delay" / "char" / "buf_8" / "ss_n40C_1v60.json"
+    document = json.loads(case.read_text())
+    document["arcs"][0]["converged"] = False
+    folder = tmp_path / "char" / "buf_8"
+    folder.mkdir(parents=True)
+    (folder / "ss_n40C_1v60.json").write_text(json.dumps(document))
+    monkeypatch.setattr(table, "load_char", partial(table.load_char, root=tmp_path))
+
+    def refuse(*args, **kwargs):
+        raise AssertionError("analysis ran on a table that did not converge")
+
+    monkeypatch.setattr(analysis, "analyze_all", refuse)
+    route = tmp_path / "routes.toml"
+    route.write_text(ROUTE)
+    assert cli.main(["analyze", "--cells", "buf_8", "--corners", "ss_n40C_1v60", "--routes", str(route)]) == 1
+    line = one_error_line(capsys)
+    assert "ixlo analyze: error: buf_8 at ss_n40C_1v60: the refinement of arc A->X did not converge" in line
+    assert "its tables are not used" in line and "leaving it out of --characterize" in line

@@ -111,6 +111,27 @@ def test_net_past_the_table_goes_direct(monkeypatch):
     assert [loads for loads, _ in calls] == [["n0"], ["n0"]] and all(window >= 2.0 for _, window in calls)
 
 
+def test_net_past_a_table_lighter_than_the_limit_goes_direct(monkeypatch):
+    print("inv_2 at ss_100C_1v60 with a limit that allows ten times the table's last load: a net just past the last "
+          "load goes direct by its load, and one just inside stays on the model")
+    hot = corner("ss_100C_1v60")
+    char = load_char("inv_2", hot.name)
+    last = char["arcs"][find_arc(char, "A", "Y")]["index_2"][-1]
+    max_capacitance = char["pins"]["Y"]["max_capacitance"]
+    base = next(route for route in load_routes("nets/default.toml") if route.name == "fit_m2_50_min")
+    wire = sum(build_ladder(replace(base, load_ff=0.0), hot).grounded) * 1e12
+    past = replace(base, name="past", load_ff=(last - wire) * 1000 + 0.5)
+    inside = replace(base, name="inside", load_ff=(last - wire) * 1000 - 0.5)
+    multiple = 10 * last / max_capacitance
+    limit = domain.Limit("inv_2", hot.name, input_ns=(0.03, 0.2), ratio=(10.0, 10.0),
+                         load_per_max_capacitance=(multiple, multiple), lower_bound=(True, True))
+    outcomes, models, leaving = domain.model_outcomes("inv_2", hot, [past, inside], (0.06,), limit=limit, char=char)
+    assert [net.route.name for net in leaving] == ["past"]
+    for edge in ("rise", "fall"):
+        assert outcomes["past", 0.06, edge].reason == domain.MAX_CAPACITANCE and outcomes["past", 0.06, edge].ceff_pf is None
+        assert outcomes["inside", 0.06, edge].reason is None and ("inside", 0.06, edge) in models
+
+
 def test_input_transition_past_the_table_is_refused():
     print("an input transition just past the driver's input axis is refused before any net is analysed")
     char, _, index, _ = setting()

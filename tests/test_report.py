@@ -7,13 +7,14 @@ import pytest
 from ixlo.corners import Corner
 from ixlo.report import summary
 
-FIELDS = ["corner", "extrapolated", "driver", "arc", "route", "set", "layer", "length_um", "load_ff", "input_ns", "output_edge",
+FIELDS = ["corner", "extrapolated", "driver", "arc", "tables", "route", "set", "layer", "length_um", "load_ff", "input_ns", "output_edge",
           "path", "reason", "ratio", "ceff_pf", "table_delay_ns", "table_slew_ns", "driver_delay_ns", "driver_slew_ns",
           "far_delay_ns", "far_slew_ns"]
 
 
 def row(path, extrapolated=False, corner="ss_n40C_1v60", reason=""):
-    values = {"corner": corner, "extrapolated": extrapolated, "driver": "inv_2", "arc": "A->Y", "route": f"r_{path.replace(' ', '_')}",
+    values = {"corner": corner, "extrapolated": extrapolated, "driver": "inv_2", "arc": "A->Y",
+              "tables": "build/char/inv_2/ss_n40C_1v60.json", "route": f"r_{path.replace(' ', '_')}",
               "set": "fit", "layer": "met3", "length_um": 200, "load_ff": 10, "input_ns": 0.06, "output_edge": "rise",
               "path": path, "reason": reason, "ratio": 0.01, "ceff_pf": 0.02, "table_delay_ns": 0.099,
               "table_slew_ns": 0.049, "driver_delay_ns": 0.1, "driver_slew_ns": 0.05, "far_delay_ns": 0.12,
@@ -35,11 +36,10 @@ def write(tmp_path, rows):
 
 def test_counts_paths_and_marks(tmp_path, monkeypatch):
     print("the report counts each path and marks withheld and extrapolated results")
-    monkeypatch.setattr(summary, "ROOT", tmp_path)
     second_edge = dict(row("direct", True, reason="ratio"), output_edge="fall")
     results = write(tmp_path, [row("model", True), row("direct", True, reason="ratio"), second_edge,
                                row("not converged", True)])
-    text = summary.write_report(results, tmp_path / "report.md").read_text()
+    text = summary.write_report(results, tmp_path / "report.md", tmp_path).read_text()
     assert "1 nets used the current-source model and 1 lay outside its domain" in text
     assert "1 had a case that did not converge" in text
     assert "withheld" in text and "extrapolated" in text
@@ -50,9 +50,8 @@ def test_counts_paths_and_marks(tmp_path, monkeypatch):
 
 def test_direct_net_past_the_table_has_blank_model_figures(tmp_path, monkeypatch):
     print("a net heavier than the table goes direct with its reason and no Ceff or ratio")
-    monkeypatch.setattr(summary, "ROOT", tmp_path)
     heavy = dict(row("direct", reason="max_capacitance"), ratio="", ceff_pf="", table_delay_ns="", table_slew_ns="")
-    text = summary.write_report(write(tmp_path, [heavy]), tmp_path / "report.md").read_text()
+    text = summary.write_report(write(tmp_path, [heavy]), tmp_path / "report.md", tmp_path).read_text()
     assert "| r_direct | A->Y | fit | 0.06 | rise | direct | max_capacitance |  |  |  |  | 100.0 | 50.0 | 120.0 | 60.0 |" in text
 
 
@@ -103,3 +102,20 @@ def test_results_without_a_column_are_refused(tmp_path):
         writer.writerows([{key: value for key, value in found.items() if key != "arc"} for found in rows])
     with pytest.raises(ValueError, match="lacks the columns arc"):
         summary.write_report(path, tmp_path / "report.md")
+
+
+def test_report_names_the_source_of_the_timing_tables(tmp_path):
+    print("each driver and corner says where its timing tables came from")
+    rows = [dict(row("model"), tables="lib/ixlo_ss_n40C_1v60.lib")]
+    text = summary.write_report(write(tmp_path, rows), tmp_path / "report.md", tmp_path).read_text()
+    assert "Timing tables from lib/ixlo_ss_n40C_1v60.lib." in text
+
+
+@pytest.mark.parametrize("sources", [("build/char/inv_2/ss_n40C_1v60.json", ""),
+                                     ("build/char/inv_2/ss_n40C_1v60.json", "lib/ixlo_ss_n40C_1v60.lib"),
+                                     ("lib/ixlo_ss_n40C_1v60.lib", "build/char/inv_2/ss_n40C_1v60.json")])
+def test_rows_without_one_source_of_tables_are_refused(tmp_path, sources):
+    print(f"rows of one driver and corner with sources {sources} are refused")
+    rows = [dict(row("model"), tables=sources[0]), dict(row("direct", reason="ratio"), tables=sources[1])]
+    with pytest.raises(ValueError, match="do not name one source of timing tables"):
+        summary.write_report(write(tmp_path, rows), tmp_path / "report.md", tmp_path)

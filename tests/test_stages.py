@@ -306,7 +306,7 @@ def test_load_stages_refuses_bad_part(tmp_path, kind, message):
 def test_load_stages_missing_and_garbled_file(tmp_path):
     print("load_stages: missing file and garbled JSON")
     path = tmp_path / "char" / "inv_2" / "ss_n40C_1v60.json"
-    with pytest.raises(CharError, match=f"{path}: cannot read"):
+    with pytest.raises(CharError, match=f"{path}: no characterisation file; rebuild it with `ixlo characterize"):
         load_stages("inv_2", "ss_n40C_1v60", root=tmp_path)
     path.parent.mkdir(parents=True)
     path.write_text('{"cell": "sky130_fd_sc_hd__inv_2", "stages": {')
@@ -329,8 +329,9 @@ def test_stage_writer_creates_and_merges(tmp_path):
     assert json.loads(path.read_text()) == {"generator": "nldm", "cell": "sky130_fd_sc_hd__inv_2",
                                             "corner": "ss_n40C_1v60", "arcs": [1], "stages": {"generator": "second"}}
     path.write_text("{")
-    with pytest.raises(StageError, match="cannot read the characterisation file"):
-        write_stages(inv, "ss_n40C_1v60", {}, root=tmp_path)
+    write_stages(inv, "ss_n40C_1v60", {"generator": "third"}, root=tmp_path)
+    assert json.loads(path.read_text())["stages"] == {"generator": "third"}
+    assert path.with_name("ss_n40C_1v60.json.unreadable").read_text() == "{"
 
 
 def test_characterisation_writer_keeps_stages(tmp_path):
@@ -342,8 +343,9 @@ def test_characterisation_writer_keeps_stages(tmp_path):
     characterize.write_document(path, {"cell": "new"})
     assert json.loads(path.read_text()) == {"cell": "new", "stages": {"arcs": [7]}}
     path.write_text("{")
-    with pytest.raises(characterize.CharacterisationError, match="cannot read the characterisation file"):
-        characterize.write_document(path, {"cell": "new"})
+    characterize.write_document(path, {"cell": "newer"})
+    assert json.loads(path.read_text()) == {"cell": "newer"}
+    assert path.with_name("ss_n40C_1v60.json.unreadable").read_text() == "{"
 
 
 def test_overlapping_writers_keep_both_parts(tmp_path):

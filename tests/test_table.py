@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from ixlo.cells.table import CharError, OutsideTable, find_arc, load_char, lookup, slope_2
+from ixlo.cells.table import CharError, OutsideTable, find_arc, load_char, lookup, merge_char_file, slope_2
 
 CASES = Path(__file__).resolve().parent / "cases" / "delay"
 CORNER = "ss_100C_1v60"
@@ -217,3 +217,109 @@ def test_stage_only_file_takes_timing_from_the_committed_liberty(tmp_path):
     assert char["pins"]["Y"]["max_capacitance"] > 0 and "with the timing tables of" in char["path"]
     with pytest.raises(CharError, match="nolib/ixlo_ss_100C_1v60.lib: .*cannot read the file"):
         load_char("inv_2", corner_name, root=tmp_path, library_folder=tmp_path / "nolib")
+
+
+# Refinement verdicts
+
+def test_unconverged_arc_is_refused_with_driver_corner_and_arc(tmp_path):
+    print("an arc whose own refinement did not converge stops the read, naming buf_8, the corner and A->X")
+    path = copy_case(tmp_path, lambda document: document["arcs"][0].update(converged=False))
+    with pytest.raises(CharError, match=rf"buf_8 at {CORNER}: the refinement of arc A->X did not converge \({path}\)"):
+        load_char("buf_8", CORNER, root=tmp_path)
+
+
+def test_converged_arc_in_a_file_that_did_not_converge_is_read(tmp_path):
+    print("an arc's own verdict outranks the file's")
+    copy_case(tmp_path, lambda document: (document["arcs"][0].update(converged=True),
+                                          document["refinement"].update(converged=False)))
+    assert load_char("buf_8", CORNER, root=tmp_path)["arcs"][0]["converged"] is True
+
+
+def test_older_file_is_judged_by_its_overall_verdict(tmp_path):
+    print("a file without verdicts per arc and with converged false names every arc")
+    copy_case(tmp_path, lambda document: document["refinement"].update(converged=False))
+    with pytest.raises(CharError, match="arc A->X did not converge"):
+        load_char("buf_8", CORNER, root=tmp_path)
+
+
+@pytest.mark.parametrize("verdict", [None, "yes", 1])
+def test_garbled_verdict_is_refused(tmp_path, verdict):
+    print(f"a verdict of {verdict!r} is neither true nor false")
+    copy_case(tmp_path, lambda document: (document["arcs"][0].update(converged=verdict), document.pop("refinement")))
+    with pytest.raises(CharError, match="has no refinement verdict"):
+        load_char("buf_8", CORNER, root=tmp_path)
+
+
+def test_committed_tables_replace_the_file_s_own(tmp_path):
+    print("committed=True reads inv_2's tables from lib/ even where the file holds unconverged tables of its own")
+    from ixlo.paths import ROOT
+
+    document = json.loads((CASES / "char" / "buf_8" / f"{CORNER}.json").read_text())
+    document.update(cell="sky130_fd_sc_hd__inv_2", refinement={"converged": False})
+    folder = tmp_path / "char" / "inv_2"
+    folder.mkdir(parents=True)
+    (folder / f"{CORNER}.json").write_text(json.dumps(document))
+    with pytest.raises(CharError, match="did not converge"):
+        load_char("inv_2", CORNER, root=tmp_path)
+    char = load_char("inv_2", CORNER, root=tmp_path, committed=True)
+    assert char["tables"] == f"lib/ixlo_{CORNER}.lib" and (ROOT / char["tables"]).is_file()
+    assert [arc["pin"] for arc in char["arcs"]] == ["Y"]
+
+
+# Unreadable files
+
+@pytest.mark.parametrize("text", ['{"cell": "sky130_fd_sc_hd__buf_8", "corn', "[1, 2]"])
+def test_unreadable_file_is_moved_aside_and_begun_anew(tmp_path, text):
+    print(f"merging into {text!r} moves it to .unreadable, says so, and writes the update")
+    path = tmp_path / "char" / "buf_8" / f"{CORNER}.json"
+    path.parent.mkdir(parents=True)
+    path.write_text(text)
+    lines = []
+    merge_char_file(path, lambda previous: {"previous": previous}, CharError, lines.append)
+    assert json.loads(path.read_text()) == {"previous": None}
+    assert (path.parent / f"{CORNER}.json.unreadable").read_text() == text
+    assert len(lines) == 1 and str(path) in lines[0] and f"{CORNER}.json.unreadable" in lines[0]
+
+
+def test_readable_file_is_merged_in_place(tmp_path):
+    path = tmp_path / "char.json"
+    path.write_text('{"stages": 1}')
+    lines = []
+    merge_char_file(path, lambda previous: dict(previous, arcs=2), CharError, lines.append)
+    assert json.loads(path.read_text()) == {"stages": 1, "arcs": 2} and not lines
+    assert not (tmp_path / "char.json.unreadable").exists()
+
+
+def test_reading_a_truncated_file_says_how_to_rebuild_it(tmp_path):
+    path = copy_case(tmp_path, lambda document: None)
+    path.write_text(path.read_text()[:200])
+    with pytest.raises(CharError, match=rf"not valid JSON .*rebuild it with `ixlo characterize --cells buf_8 --corners "
+                                        rf"{CORNER}`, adding --characterize buf_8 where .* an unreadable file is moved aside"):
+        load_char("buf_8", CORNER, root=tmp_path)
+
+
+def test_driver_outside_the_sample_takes_the_committed_tables_by_default(tmp_path):
+    print("clkbuf_4's own tables, left by an earlier run, give way to lib/ unless they are asked for")
+    document = json.loads((CASES / "char" / "buf_8" / f"{CORNER}.json").read_text())
+    document["cell"] = "sky130_fd_sc_hd__clkbuf_4"
+    folder = tmp_path / "char" / "clkbuf_4"
+    folder.mkdir(parents=True)
+    (folder / f"{CORNER}.json").write_text(json.dumps(document))
+    assert load_char("clkbuf_4", CORNER, root=tmp_path)["tables"] == f"lib/ixlo_{CORNER}.lib"
+    assert load_char("clkbuf_4", CORNER, root=tmp_path, committed=False)["tables"].endswith(f"clkbuf_4/{CORNER}.json")
+
+
+def test_fresh_tables_asked_of_a_stage_only_file_are_refused(tmp_path):
+    folder = tmp_path / "char" / "inv_2"
+    folder.mkdir(parents=True)
+    (folder / f"{CORNER}.json").write_text(json.dumps({"cell": "sky130_fd_sc_hd__inv_2", "corner": CORNER, "stages": {}}))
+    with pytest.raises(CharError, match="holds no timing tables of inv_2; characterise them with .*--characterize inv_2"):
+        load_char("inv_2", CORNER, root=tmp_path, committed=False)
+
+
+def test_unconverged_driver_missing_from_the_committed_liberty_gets_its_own_advice(tmp_path):
+    print("buf_8 withheld from the committed Liberty is not told to fall back on it")
+    copy_case(tmp_path, lambda document: document["arcs"][0].update(converged=False))
+    (tmp_path / "lib").mkdir()
+    with pytest.raises(CharError, match=f"not in the committed Liberty at {CORNER} either"):
+        load_char("buf_8", CORNER, root=tmp_path, library_folder=tmp_path / "lib")

@@ -14,6 +14,7 @@ from itertools import product
 from ixlo.cells.drivers import POWER_PINS, driver as driver_named, evaluate
 from ixlo.cells.pull import disable_pull_ohms
 from ixlo.cells.table import merge_char_file
+from ixlo import progress
 from ixlo.corners import corner as corner_named
 from ixlo.kit import KitError, cell_area, liberty_header
 from ixlo.paths import BUILD, ROOT
@@ -130,6 +131,7 @@ class Job:
 
 def log(message):
     print(f"[characterize {time.strftime('%H:%M:%S')}] {message}", flush=True)
+    progress.note(message)
 
 
 def unit_text(unit):
@@ -903,9 +905,9 @@ def characterize_arc(benches, slews, loads):
             for axis in (1, 2):
                 for interval, error in bench_misses[axis].items():
                     misses[axis][interval] = max(misses[axis].get(interval, 0.0), error)
-            for name, entry in bench_worst.items():
-                if name not in worst or entry["error"] / entry["limit"] > worst[name]["error"] / worst[name]["limit"]:
-                    worst[name] = entry
+            for table, entry in bench_worst.items():
+                if table not in worst or entry["error"] / entry["limit"] > worst[table]["error"] / worst[table]["limit"]:
+                    worst[table] = entry
         log(f"{name}: refinement round {round_number}, grid {len(slews)}x{len(loads)}, "
             f"{len(needed)} runs, {len(misses[1])} slew and {len(misses[2])} load intervals miss")
         if not misses[1] and not misses[2]:
@@ -938,6 +940,11 @@ def arc_groups(benches):
 
 def characterize(job):
     """Characterise one cell at one corner and write build/char/CELL/CORNER.json."""
+    with progress.Heartbeat(f"{job.cell} {job.corner}", log):
+        return characterize_job(job)
+
+
+def characterize_job(job):
     started = time.time()
     log(f"start {job.cell} {job.corner}")
     driver = driver_named(job.cell)
@@ -979,7 +986,7 @@ def write_document(path, document):
             return dict(document, stages=previous["stages"])
         return document
 
-    merge_char_file(path, update, CharacterisationError)
+    merge_char_file(path, update, CharacterisationError, log)
 
 
 def json_document(driver, bench, arcs, max_capacitance, output_capacitance=None):
@@ -1034,6 +1041,7 @@ def json_document(driver, bench, arcs, max_capacitance, output_capacitance=None)
             "when": None if isinstance(arc.bench, ThreeStateBench) else timing.when,
             "index_1": arc.slews,
             "index_2": arc.loads,
+            "converged": arc.converged,
         }
         for key, kind, edge in (("cell_rise", "delay", "rise"), ("cell_fall", "delay", "fall"),
                                 ("rise_transition", "transition", "rise"), ("fall_transition", "transition", "fall"),
@@ -1118,7 +1126,8 @@ def main(argv=None):
                 net = largest_net_capacitance(corner_name, driver_named(cell).name, arguments.routes)
             jobs.append(Job(cell, corner_name, net))
 
-    log(f"{len(jobs)} jobs on {max(1, min(arguments.jobs, len(jobs)))} workers")
+    log(f"{len(jobs)} jobs ({', '.join(arguments.cells)} at {', '.join(arguments.corners)}) on "
+        f"{max(1, min(arguments.jobs, len(jobs)))} workers")
     summaries = run_jobs(characterize, jobs, arguments.jobs, netlist_size)
     for summary in summaries:
         log(f"{summary['cell']} {summary['corner']}: {summary['seconds']:.0f} s, grid "

@@ -207,6 +207,9 @@ def _three_state_arcs(enable, data, output):
     return tuple(arcs)
 
 
+# Drivers whose timing tables CI characterises afresh; every other driver is timed on the committed Liberty
+SAMPLE = ("inv_2", "buf_8")
+
 DRIVERS = {
     "inv_2": Driver("inv_2", ("A",), (("Y", "!A"),), (Arc("A", "Y", "negative_unate"),)),
     "buf_8": Driver("buf_8", ("A",), (("X", "A"),), (Arc("A", "X", "positive_unate"),)),

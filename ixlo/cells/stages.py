@@ -14,6 +14,7 @@ import numpy as np
 from ixlo.cells.drivers import POWER_PINS, driver as driver_named
 from ixlo.cells.structure import FORCED_PORT, STRUCTURES, CellNetlist, StructureError, find_structure, forced_subckt
 from ixlo.cells.table import CharError, OutsideTable, char_path, merge_char_file, read_char_file
+from ixlo import progress
 from ixlo.corners import corner as corner_named
 from ixlo.paths import BUILD, ROOT
 from ixlo.pool import run_jobs
@@ -50,6 +51,7 @@ class StageError(RuntimeError):
 
 def log(message):
     print(f"[stages {time.strftime('%H:%M:%S')}] {message}", flush=True)
+    progress.note(message)
 
 
 # Tables
@@ -694,7 +696,7 @@ def write_stages(driver, corner_name, stages, root=BUILD):
             raise StageError(f"{path}: not the characterisation of {driver.full_name} at {corner_name}")
         return dict(document, stages=stages)
 
-    return merge_char_file(path, update, StageError)
+    return merge_char_file(path, update, StageError, log)
 
 
 # Reader
@@ -834,7 +836,8 @@ def find_stage_arc(stages, related_pin, pin, when=None):
 def guarded(job):
     """Run one job; an error comes back as text so that the other jobs go on."""
     try:
-        return characterize_stages(job)
+        with progress.Heartbeat(f"{job.cell} {job.corner}", log):
+            return characterize_stages(job)
     except (StageError, StructureError, SpiceError, CharError, ValueError, OSError) as error:
         log(f"failed {job.cell} {job.corner}: {error}")
         return {"cell": job.cell, "corner": job.corner, "error": str(error)}
@@ -868,7 +871,8 @@ def main(argv=None):
         corner_named(name)
     jobs = [Job(driver_named(cell).name, corner_name) for corner_name in arguments.corners for cell in arguments.cells]
 
-    log(f"{len(jobs)} jobs on {max(1, min(arguments.jobs, len(jobs)))} workers")
+    log(f"{len(jobs)} jobs ({', '.join(arguments.cells)} at {', '.join(arguments.corners)}) on "
+        f"{max(1, min(arguments.jobs, len(jobs)))} workers")
     summaries = run_jobs(guarded, jobs, arguments.jobs, job_weight)
 
     failed = 0
@@ -884,7 +888,8 @@ def main(argv=None):
                     for arc in summary["arcs"] for check in arc["checks"])
         log(f"{name}: {summary['seconds']:.0f} s, {structures}; worst op check miss {worst:.3%}")
     if failed:
-        log(f"{failed} of {len(summaries)} jobs failed")
+        log(f"{failed} of {len(summaries)} jobs failed: " + ", ".join(
+            f"{summary['cell']} {summary['corner']}" for summary in summaries if "error" in summary))
         return 1
     return 0
 

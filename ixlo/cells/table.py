@@ -8,7 +8,7 @@ import os
 from pathlib import Path
 
 from ixlo.corners import LIBRARY, corner
-from ixlo.paths import BUILD
+from ixlo.paths import BUILD, ROOT
 
 TIMING_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 POWER_TABLES = ("rise_power", "fall_power")
@@ -70,11 +70,17 @@ def char_path(cell, corner_name, root=BUILD):
     return Path(root) / "char" / cell / f"{corner_name}.json"
 
 
-def merge_char_file(path, update, error):
+def unreadable_path(path):
+    return Path(path).with_name(Path(path).name + ".unreadable")
+
+
+def merge_char_file(path, update, error, log=print):
     """Rewrite a characterisation file as update(previous document, or None) under a lock, atomically.
 
     The stage tables and the timing tables of one cell and corner are written by separate runs that may overlap, so
-    each reads, changes and replaces the file while it holds the lock. A file that cannot be read raises error.
+    each reads, changes and replaces the file while it holds the lock. A file that is not a JSON object, such as a
+    truncated copy, is moved aside to NAME.unreadable with a line through log, and a new file is begun. A file that
+    cannot be opened raises error.
     """
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
@@ -84,13 +90,26 @@ def merge_char_file(path, update, error):
         if path.exists():
             try:
                 previous = json.loads(path.read_text(encoding="utf-8"))
-            except (OSError, UnicodeDecodeError, json.JSONDecodeError) as problem:
+            except OSError as problem:
                 raise error(f"{path}: cannot read the characterisation file to merge into ({problem})") from None
+            except (UnicodeDecodeError, json.JSONDecodeError) as problem:
+                previous = problem
+            if not isinstance(previous, dict):
+                aside = unreadable_path(path)
+                os.replace(path, aside)
+                reason = previous if isinstance(previous, Exception) else "the top level is not an object"
+                log(f"{path}: not a readable characterisation file ({reason}); moved aside to {aside} and begun anew")
+                previous = None
         document = update(previous)
         temporary = path.with_suffix(f".{os.getpid()}.tmp")
         temporary.write_text(json.dumps(document, indent=1) + "\n")
         os.replace(temporary, path)
     return path
+
+
+def _shown(path):
+    path = Path(path).resolve()
+    return str(path.relative_to(ROOT)) if path.is_relative_to(ROOT) else str(path)
 
 
 def _short_name(cell):
@@ -159,18 +178,23 @@ def read_char_file(cell, corner_name, root=BUILD):
     path = char_path(cell, corner_name, root)
 
     # Read the file
+    rebuild = (f"; rebuild it with `ixlo characterize --cells {cell} --corners {corner_name}`, adding "
+               f"--characterize {cell} where its timing tables are characterised afresh; an unreadable file is moved "
+               "aside")
     try:
         text = path.read_text(encoding="utf-8")
+    except FileNotFoundError:
+        raise CharError(f"{path}: no characterisation file{rebuild}") from None
     except (OSError, UnicodeDecodeError) as error:
-        raise CharError(f"{path}: cannot read characterisation file ({error})") from None
+        raise CharError(f"{path}: cannot read characterisation file ({error}){rebuild}") from None
     try:
         char = json.loads(text)
     except json.JSONDecodeError as error:
-        raise CharError(f"{path}, line {error.lineno}: not valid JSON ({error.msg})") from None
+        raise CharError(f"{path}, line {error.lineno}: not valid JSON ({error.msg}){rebuild}") from None
 
     # Check identity
     if not isinstance(char, dict):
-        raise CharError(f"{path}: top level is not an object")
+        raise CharError(f"{path}: top level is not an object{rebuild}")
     if char.get("cell") != f"{LIBRARY}__{cell}":
         raise CharError(f"{path}: cell is {char.get('cell')!r}, expected {LIBRARY}__{cell}")
     if char.get("corner") != corner_name:
@@ -182,7 +206,7 @@ def timing_from_liberty(cell, corner_name, library_folder):
     """The pins and arcs of a cell as the committed Liberty of the corner holds them, in the characterisation layout."""
     from ixlo.cells.liberty_reader import LibertyReadError, read_liberty
 
-    path = Path(library_folder) / f"ixlo_{corner_name}.lib"
+    path = committed_liberty(corner_name, library_folder)
     try:
         record = read_liberty(path).one("cell", f"{LIBRARY}__{_short_name(cell)}")
         pins, arcs = {}, []
@@ -206,18 +230,57 @@ def timing_from_liberty(cell, corner_name, library_folder):
     return pins, arcs, path
 
 
-def load_char(cell, corner_name, root=BUILD, library_folder=None):
+def committed_liberty(corner_name, library_folder=None):
+    """The committed Liberty of a corner (lib/ixlo_CORNER.lib unless library_folder is given)."""
+    return Path(library_folder or ROOT / "lib") / f"ixlo_{corner_name}.lib"
+
+
+def in_committed_liberty(cell, corner_name, library_folder=None):
+    """True where the committed Liberty of the corner holds the cell; a missing file holds none."""
+    path = committed_liberty(corner_name, library_folder)
+    return path.is_file() and f'cell ("{LIBRARY}__{_short_name(cell)}")' in path.read_text()
+
+
+def unconverged(char, path):
+    """The arcs of a characterisation whose grid refinement did not converge, each as text. A file written before the
+    arcs carried their own verdict is judged by its overall one, which then names every arc."""
+    refinement = char.get("refinement")
+    overall = refinement.get("converged") if isinstance(refinement, dict) else None
+    found = []
+    for arc in char["arcs"]:
+        verdict = arc.get("converged", overall)
+        if not isinstance(verdict, bool):
+            raise CharError(f"{path}: arc {arc.get('related_pin')}->{arc.get('pin')} has no refinement verdict "
+                            "(converged true or false)")
+        if not verdict:
+            when = f" when {arc['when']}" if arc.get("when") else ""
+            kind = f" ({arc['timing_type']})" if arc.get("timing_type", "combinational") != "combinational" else ""
+            found.append(f"{arc['related_pin']}->{arc['pin']}{when}{kind}")
+    return found
+
+
+def load_char(cell, corner_name, root=BUILD, library_folder=None, committed=None):
     """The characterisation of a cell (short name, as buf_8) at a corner, checked.
 
-    A file that holds stage tables and no timing tables, as CI's build does for a driver outside its sample, takes its
-    pins and arcs from the committed Liberty of the corner in library_folder (lib/ by default).
+    The pins and timing tables come from the committed Liberty of the corner in library_folder (lib/ by default) where
+    committed is true, and from the file itself where it is false. Where committed is None, a driver of the CI sample
+    takes the file's own tables if it holds any, and every other driver the committed ones, whatever an earlier run
+    left in its file. Timing tables from the file itself must have converged in their refinement.
     """
-    char, path = read_char_file(cell, corner_name, root)
-    if "arcs" not in char and "pins" not in char:
-        from ixlo.paths import ROOT
+    from ixlo.cells.drivers import SAMPLE
 
-        char["pins"], char["arcs"], source = timing_from_liberty(cell, corner_name, library_folder or ROOT / "lib")
+    char, path = read_char_file(cell, corner_name, root)
+    short = _short_name(cell)
+    holds = "arcs" in char or "pins" in char
+    if committed is False and not holds:
+        raise CharError(f"{path}: holds no timing tables of {short}; characterise them with `ixlo characterize --cells "
+                        f"{short} --corners {corner_name} --characterize {short}`")
+    fresh = holds and (committed is False or (committed is None and short in SAMPLE))
+    source = path
+    if not fresh:
+        char["pins"], char["arcs"], source = timing_from_liberty(cell, corner_name, library_folder)
         path = f"{path} with the timing tables of {source}"
+    char["tables"] = _shown(source)
 
     # Check pins and arcs
     if not isinstance(char.get("pins"), dict) or not char["pins"]:
@@ -227,6 +290,21 @@ def load_char(cell, corner_name, root=BUILD, library_folder=None):
         raise CharError(f"{path}: no arcs")
     for k, arc in enumerate(arcs):
         _check_arc(arc, path, f"arcs[{k}]")
+
+    # Refuse a table whose refinement did not converge
+    if fresh:
+        missed = unconverged(char, path)
+        if missed:
+            if in_committed_liberty(short, corner_name, library_folder):
+                advice = (f"analyse {short} on the committed Liberty's tables by leaving it out of --characterize, or "
+                          f"characterise it against lighter routes with `ixlo characterize --routes FILE` and then "
+                          f"`ixlo analyze` your routes (those heavier than the table go direct)")
+            else:
+                advice = (f"{short} is not in the committed Liberty at {corner_name} either, so characterise it "
+                          f"against lighter routes with `ixlo characterize --routes FILE` and then `ixlo analyze` your "
+                          f"routes (those heavier than the table go direct)")
+            raise CharError(f"{short} at {corner_name}: the refinement of arc {', '.join(missed)} did not converge "
+                            f"({path}), so its tables are not used; {advice}")
 
     char["path"] = str(path)
     return char

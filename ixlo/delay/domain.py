@@ -223,8 +223,9 @@ def model_outcomes(cell, corner, routes, slews_ns, limit=None, char=None, stages
         ladder = route_ladder(route, corner)
         total = sum(ladder.grounded) * 1e12
 
-        # Send a net heavier than the table straight to ngspice, since its Ceff iteration and anchor cannot read the table
-        if total > last_load and past_load(total, max_capacitance, limit, slews_ns):
+        # Send a net heavier than the table straight to ngspice, since its Ceff iteration and anchor cannot read the
+        # table; a table made for lighter routes than the domain's limit allows ends below that limit
+        if total > last_load:
             for slew in slews_ns:
                 for edge in edges:
                     outcomes[route.name, slew, edge] = Outcome(route.name, slew, edge, "model", MAX_CAPACITANCE, None,
