@@ -48,14 +48,14 @@ Running Ixlo
      - the route file
      - build/nets/CORNER/routes.spef and routes.v
    * - ``analyze``
-     - the route file, build/char, reports/domain/limits.toml
+     - the route file, build/char, lib/ixlo_CORNER.lib for drivers not characterised afresh, reports/domain/limits.toml
      - build/report/results.csv
    * - ``report``
      - build/report/results.csv
      - build/report/report.md
    * - ``run``
      - the route file, then what each step above reads
-     - what each step above writes, and the Liberty of the run in build/lib/ixlo_CORNER.lib
+     - what each step above writes, and the Liberty of the drivers characterised afresh in build/lib/ixlo_CORNER.lib
 
 Every step takes the same options.
 
@@ -66,7 +66,10 @@ Every step takes the same options.
      - Meaning
      - Default
    * - ``--cells CELL ...``
-     - drivers to extract, characterise, write and analyse. An unknown name is refused with the list of known drivers
+     - drivers to extract, characterise and analyse. An unknown name is refused with the list of known drivers
+     - all six
+   * - ``--characterize CELL ...``
+     - drivers among ``--cells`` whose timing tables are characterised afresh, with a load axis that reaches the route file's heaviest net. Every other driver gets its stage tables only and is timed on the committed lib/ixlo_CORNER.lib. Give the option with no name to time every driver on the committed Liberty
      - inv_2 buf_8
    * - ``--corners CORNER ...``
      - corners
@@ -91,7 +94,13 @@ Every step takes the same options.
 
 ``analyze`` runs the model for each driver and corner on its own worker, then gives every net that leaves the model's domain a direct ngspice run of its own on the next free worker. It prints a line as each job ends, with the nets done of the total and the direct runs under way. Each direct run holds one net, so its cached result depends on that net alone. When you change one route, only that route runs again, and every other row stays exactly as it was.
 
-Note that ``run`` characterises again before it analyses. Where the heaviest route of a driver lies past 3.5 times the driver's max_capacitance, it sets the top of that driver's load axis, so a change to that route's load moves every interior load point of the axis and with it every model row of the driver. ``analyze`` alone keeps the tables as they are.
+``make run`` analyses all six drivers at both corners on nets/default.toml. It characterises the timing tables of inv_2 and buf_8 afresh, as CI does, and times clkbuf_4, nand3_1, mux2i_2 and ebufn_2 on the committed Liberty, with the stage tables of all six built in the run. A driver that is not characterised afresh must be in the committed Liberty at every corner of the run, or the run stops before Magic starts. results.csv names the source of every row's timing tables in its ``tables`` column, and report.md says it once for each driver and corner. Characterisation prints the driver and corner on every line, and a job that has printed nothing for 50 s prints the step it is at. ``analyze`` prints its progress line as each job ends and again whenever 50 s pass without one.
+
+A timing table whose grid refinement did not converge is never used. ``characterize``, ``analyze`` and ``run`` stop with status 1 and a message that names the driver, the corner, the arc and the file, before any route is analysed. The run stops rather than mark the rows, because a table that missed its refinement limit can be wrong anywhere on its grid and a marked report is still read. To go on, either leave the driver out of ``--characterize`` so that it is timed on the committed Liberty, or characterise it against a lighter route file with ``ixlo characterize --routes FILE`` and then run ``ixlo analyze`` on your routes, where a net heavier than the table's load axis goes direct.
+
+Characterisation merges its stage and timing tables into build/char/CELL/CORNER.json. A file there that is not a JSON object, such as a truncated copy, is moved aside to CORNER.json.unreadable with a line that names both files, and a new file is begun, so that the next ``characterize`` rebuilds it. ``analyze`` on such a file stops with the file named and the ``ixlo characterize`` command that rebuilds it.
+
+Note that ``run`` characterises the timing tables of ``--characterize`` again before it analyses. Where the heaviest route of a driver lies past 3.5 times the driver's max_capacitance, it sets the top of that driver's load axis, so a change to that route's load moves every interior load point of the axis and with it every model row of the driver. ``analyze`` alone keeps the tables as they are.
 
 ``make lib`` characterises all six drivers at both corners and rewrites lib/ixlo_CORNER.lib, which is committed, and lib/sample/ixlo_CORNER.lib, which holds inv_2 and buf_8 from the same run. CI characterises those two afresh and compares them with lib/sample. A driver whose timing tables were not characterised in the build at hand (the other four, in CI) is analysed on the tables of the committed Liberty, with its stage tables from the build. Rerun it whenever the characteriser, a deck template or a grid changes. ``make domain`` measures the model's domain on the fit routes and rewrites reports/domain/, which is committed too. Rerun it whenever the model, the stage tables or the fit routes change. ``make test`` builds the CI sample, then runs the unit tests in the background beside ``signoff run signoff/ixlo.toml`` and prints their log after signoff's. It fails when either fails.
 
@@ -155,7 +164,7 @@ Outputs
    * - lib/sample/ixlo_CORNER.lib
      - inv_2 and buf_8 from the same run, committed, for CI's rebuilt check
    * - build/lib/ixlo_CORNER.lib
-     - the Liberty of the latest characterisation run
+     - the Liberty of the drivers characterised afresh in the latest run. A run that characterises no driver afresh removes it
    * - build/nets/CORNER/routes.spef, routes.v
      - one net per route and analysed driver (``ROUTE__CELL``), driven by its own instance of that driver (``ROUTE__CELL_drv``, input port ``ROUTE__CELL_in``, other inputs tied to the analysed arc's side levels) and ending at an output port (``ROUTE__CELL_far``). The SPEF holds the whole ladder with its far-end load, so the net's total capacitance in OpenSTA is the ladder's
    * - build/report/results.csv, report.md
