@@ -81,13 +81,13 @@ lib: install extract
 	done
 
 bench: install
-	$(PYTHON) benches/speed.py
+	$(PYTHON) -m ixlo.bench.speed
 
 # Method domain of every characterised driver on the fit routes, outside CI; one job per driver and corner
 domain: install
 	for cell in $(DRIVERS); do for corner in $(CORNERS); do echo "$$cell --corner $$corner"; done; done \
-	  | xargs -P $(JOBS) -L 1 $(PYTHON) benches/domain.py
-	$(PYTHON) benches/domain.py --collect
+	  | xargs -P $(JOBS) -L 1 $(PYTHON) -m ixlo.bench.domain
+	$(PYTHON) -m ixlo.bench.domain --collect
 
 clean:
 	rm -rf build

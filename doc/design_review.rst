@@ -290,7 +290,7 @@ Characterising clkbuf_4, nand3_1, mux2i_2 and ebufn_2 changed the plan in four p
      - The Z capacitance integrated the charge over a 0.5 ns ramp only, and missed the charge of inner nodes behind the cell's own resistance: 5.12 fF against a quasi-static 5.63 fF at ss_100C_1v60, 9% of the tristate bench's 10%.
      - medium
      - The charge is taken over the ramp and a 5 ns hold after it. The bench then agrees within 0.53% and 1.95%.
-     - ``benches/tristate.py`` (``z_capacitance_pct``).
+     - ``ixlo/bench/tristate.py`` (``z_capacitance_pct``).
    * - D4
      - The merged data arcs of mux2i_2 took their rise from A1 high and their fall from A1 low, up to 39% away from the state that the stage tables, the direct runs and the timed path run, so an anchored model of that state and the path bench saw a built-in error.
      - high
@@ -481,7 +481,7 @@ Two further changes were given with the requirement to a second reviewer, before
      - Up to ten batches for each of twelve bench runs would start at once on eight cores.
      - medium
      - A bench runs at most four ngspice processes at a time, the costliest batches first.
-     - ``ixlo/benches.py`` (``BATCH_PROCESSES``) and the clean-clone ``.ci/run`` of afc83e2.
+     - ``ixlo/bench/common.py`` (``BATCH_PROCESSES``) and the clean-clone ``.ci/run`` of afc83e2.
    * - H4
      - The bracketing rule was not defined at its ends. A case at a fit transition has two bracketing pairs, and the 0.03 ns limits would cover 0.005 ns to 0.03 ns, where no fit case lies.
      - low

@@ -616,7 +616,7 @@ Method domain
 
 The model is used for a net only where two measured limits hold for every input transition and edge of the net. The ratio of the pi resistance R to the driver resistance must not exceed the ratio limit. The driver resistance is the slope of the table's delay against load, taken as a secant over 10% either side of Ceff, so that the ratio does not jump where Ceff crosses a grid line. The net's total capacitance must not exceed the load limit, a multiple of the driver's max_capacitance. A net outside either is simulated directly in ngspice, with the extracted driver on Ixlo's own ladder, and the report names the reason. A net heavier than the table's load axis goes direct with no Ceff. Each direct net runs in a deck of its own, with a window sized from that net's own model results (or, for a net past the load axis, from an upper bound of its settling time) and rounded up to whole nanoseconds. Its cached result therefore depends on that net, the driver, the corner and the input transitions alone, so a change to one route runs that route again and leaves every other row exactly as it was. The earlier build ran every direct net of a driver and corner in one batch, which loads the models once but ties every net's result to the others' through the shared window and deck. The tests of this rule run three short nets forced direct and change one load (tests/test_domain.py).
 
-``make domain`` measures both limits on the fit routes, which the accuracy benches do not use (``python3 benches/domain.py CELL --corner CORNER`` for each driver and corner, then ``python3 benches/domain.py --collect``). Each case is compared with ngspice on the reference ladders, through every arc that the driver's delay bench runs (mux2i_2's S arc in both ``when`` states and ebufn_2's enable arcs beside each first arc). The limits are measured for each fit input transition (0.03, 0.2, 0.8 and 5 ns), because the model's error depends on it: buf_8 loses up to 5% of driver slew at 5 ns on the most resistive routes, while the same routes hold within 1% at 0.8 ns and below. At each transition the ratio limit is the largest ratio below which every case keeps all four figures within 4% (one point inside the 5% bound), and the load limit is measured the same way over the cases within the ratio limit. Where no fit case at a transition fails, each limit is the largest value of the fit set there and is a lower bound. A case at a fit transition takes that transition's limits, a case between two takes the smaller limits of the two, and a case outside the fit transitions has none and its net goes direct. The domain must reach at least 25% past the highest ratio of any case of the delay bench. The fit set therefore holds minimum met2 routes longer and more resistive than any bench route (3.5 mm, 4.5 mm and 5 mm with 5 fF, and 3 mm with 40 fF) and, for buf_8 alone, two heavy routes that reach its max_capacitance. The 4.5 mm and 5 mm routes set the load axes of inv_2, nand3_1, mux2i_2 and ebufn_2 at 394.85 fF. ebufn_2 first left them out, because with the 10 kOhm disable pull its three_state_disable tables at ss_100C_1v60 did not converge in 15 load points on an axis stretched to them (``python3 -m ixlo.cells.characterize --cells ebufn_2``, 2026-12-20). The outputs are committed under reports/domain/, and the limits that Ixlo reads are in reports/domain/limits.toml.
+``make domain`` measures both limits on the fit routes, which the accuracy benches do not use (``python3 -m ixlo.bench.domain CELL --corner CORNER`` for each driver and corner, then ``python3 -m ixlo.bench.domain --collect``). Each case is compared with ngspice on the reference ladders, through every arc that the driver's delay bench runs (mux2i_2's S arc in both ``when`` states and ebufn_2's enable arcs beside each first arc). The limits are measured for each fit input transition (0.03, 0.2, 0.8 and 5 ns), because the model's error depends on it: buf_8 loses up to 5% of driver slew at 5 ns on the most resistive routes, while the same routes hold within 1% at 0.8 ns and below. At each transition the ratio limit is the largest ratio below which every case keeps all four figures within 4% (one point inside the 5% bound), and the load limit is measured the same way over the cases within the ratio limit. Where no fit case at a transition fails, each limit is the largest value of the fit set there and is a lower bound. A case at a fit transition takes that transition's limits, a case between two takes the smaller limits of the two, and a case outside the fit transitions has none and its net goes direct. The domain must reach at least 25% past the highest ratio of any case of the delay bench. The fit set therefore holds minimum met2 routes longer and more resistive than any bench route (3.5 mm, 4.5 mm and 5 mm with 5 fF, and 3 mm with 40 fF) and, for buf_8 alone, two heavy routes that reach its max_capacitance. The 4.5 mm and 5 mm routes set the load axes of inv_2, nand3_1, mux2i_2 and ebufn_2 at 394.85 fF. ebufn_2 first left them out, because with the 10 kOhm disable pull its three_state_disable tables at ss_100C_1v60 did not converge in 15 load points on an axis stretched to them (``python3 -m ixlo.cells.characterize --cells ebufn_2``, 2026-12-20). The outputs are committed under reports/domain/, and the limits that Ixlo reads are in reports/domain/limits.toml.
 
 The table comes from the domain runs of 2026-12-20, and of 2026-12-21 for ebufn_2 (``python3 benches/domain.py CELL --corner CORNER``, references in 50 um sections at 2.5 ps steps, batched by window as in the delay bench). A ratio limit marked (m) is measured, where a fit case at that transition failed; the others are lower bounds. The load limit is the same at every transition. The reach is the least, over the bench's two input transitions, of the limit that governs that transition over the highest ratio of any bench case there.
 
@@ -744,7 +744,7 @@ With windows of 3.5 times the slowest far end of each load and the batches cut b
 Accuracy benches
 ----------------
 
-The delay bench of each driver compares Ixlo's driver delay, driver slew, far-end delay and far-end slew with ngspice runs of the extracted driver on the reference ladders, which a separate writer builds straight from the route description in sections of at most 50 um. It covers the resistive, unseen and drawn route sets at input transitions of 0.06 ns and 0.4 ns, both edges. A case whose ngspice value is 40 ps or more is judged in percent (5%), a shorter one in picoseconds (2 ps). The share of its cases on the model must be at least 90%. The playback figures compare the driver-output delay of the extracted driver on each route's pi model with that on its reference ladder, over the same sets and the asymmetric route. Both sit in the delay bench's batches beside the reference ladders, so the ladders are simulated once (``python3 benches/playback.py CELL`` runs the playback batch alone). The delay bench and the domain runs batch their references by input transition and by each load's own window, which is 3.5 times the largest far-end delay plus slew of its reduced models at that transition. The loads of a transition are sorted by window and cut into at most three batches where the costliest batch (loads times window) comes out cheapest, each batch with the longest window of its own loads. A bench runs at most four ngspice processes at a time, the costliest batches first, each at a maximum step of 2.5 ps (Reference sections and time step, below). Direct runs of nets outside the domain, the playback command and ``make bench`` keep both transitions in one batch. The delay bench also covers the drawn set, on references written from Magic's netlists (Drawn routes, above), with no pi model of its own in the batch. The paths bench times inv_2, 1 mm of met3, buf_8 and 2 mm of met4 into 20 fF, and nand3_1, 300 um of met2, mux2i_2, 400 um of met3, ebufn_2 and 500 um of met3 into 10 fF, with OpenSTA, Ixlo's Liberty and Ixlo's SPEF, against one transistor-level ngspice run of each path. Each stage times its driver's first arc with the other inputs tied to that arc's side levels (nand3_1 B and C high, mux2i_2 A1 and S low, ebufn_2 TE_B low). The tristate bench compares ebufn_2's Z capacitance in the Liberty with the mean of small-signal AC runs of the same netlist from rail to rail with the driver off (10%), and the middle point of each disable table with a plain deck of its own (5% or 2 ps).
+The delay bench of each driver compares Ixlo's driver delay, driver slew, far-end delay and far-end slew with ngspice runs of the extracted driver on the reference ladders, which a separate writer builds straight from the route description in sections of at most 50 um. It covers the resistive, unseen and drawn route sets at input transitions of 0.06 ns and 0.4 ns, both edges. A case whose ngspice value is 40 ps or more is judged in percent (5%), a shorter one in picoseconds (2 ps). The share of its cases on the model must be at least 90%. The playback figures compare the driver-output delay of the extracted driver on each route's pi model with that on its reference ladder, over the same sets and the asymmetric route. Both sit in the delay bench's batches beside the reference ladders, so the ladders are simulated once (``python3 -m ixlo.bench.playback CELL`` runs the playback batch alone). The delay bench and the domain runs batch their references by input transition and by each load's own window, which is 3.5 times the largest far-end delay plus slew of its reduced models at that transition. The loads of a transition are sorted by window and cut into at most three batches where the costliest batch (loads times window) comes out cheapest, each batch with the longest window of its own loads. A bench runs at most four ngspice processes at a time, the costliest batches first, each at a maximum step of 2.5 ps (Reference sections and time step, below). Direct runs of nets outside the domain, the playback command and ``make bench`` keep both transitions in one batch. The delay bench also covers the drawn set, on references written from Magic's netlists (Drawn routes, above), with no pi model of its own in the batch. The paths bench times inv_2, 1 mm of met3, buf_8 and 2 mm of met4 into 20 fF, and nand3_1, 300 um of met2, mux2i_2, 400 um of met3, ebufn_2 and 500 um of met3 into 10 fF, with OpenSTA, Ixlo's Liberty and Ixlo's SPEF, against one transistor-level ngspice run of each path. Each stage times its driver's first arc with the other inputs tied to that arc's side levels (nand3_1 B and C high, mux2i_2 A1 and S low, ebufn_2 TE_B low). The tristate bench compares ebufn_2's Z capacitance in the Liberty with the mean of small-signal AC runs of the same netlist from rail to rail with the driver off (10%), and the middle point of each disable table with a plain deck of its own (5% or 2 ps).
 
 The delay benches of mux2i_2 and ebufn_2 also run further arcs on the resistive set at both corners: mux2i_2's S to Y in both ``when`` states, and ebufn_2's TE_B to Z enable in both ``when`` states, which times the one edge on which Z leaves its driven-off state. These cases sit in the same batches as the first arc's, each driver instance wired for its own arc, and count under the same rows and in the share. The reference run of an enable case follows the characteriser's enable stimulus. TE_B starts low with Z driven, turns the driver off with a 50 ps edge, and a 1 kOhm pull then holds the driver pin at the opposite rail for the characteriser's time (8 time constants of 1 kOhm over the load plus 10 fF, and at least 1.5 ns), lengthened by 8 times the wire's Elmore delay so that the far end reaches the rail too. The pull lets go, and TE_B turns the driver on with its ramp 0.1 ns later. Each run checks that the far end lies within 1% of the opposite rail before that ramp. The model starts its output and its load at the same rail, with its internal node at rest for TE_B high, and is anchored to the Liberty's three_state_enable table, which was characterised after the same sequence. A first version preset the pin with ``.ic`` in the operating point, which leaves the cell's inner nodes as a disable of unlimited length would. Against it, the model missed by 4.1% to 5.1% of driver delay on the lightest fit routes at inputs of 0.8 ns and 5 ns (ebufn_2 at ss_100C_1v60), and with the sequence above by 1.30% and 1.79% on fit_m2_50_min (``python3 benches/domain.py ebufn_2`` and a direct run of that route, 2026-12-20), because a node of the PMOS stack keeps discharging into Z for as long as the driver is off.
 
@@ -880,7 +880,7 @@ Reference sections and time step
 
 The reference writer cuts a tech-file route into pi sections of at most 50 um (``MAX_SEGMENT_UM`` in ixlo/nets/reference.py). A drawn route keeps the split's own sections, at most 20 um and at least 10 to a metal run. Every direct run takes its maximum transient step from ``direct.max_step``, which is a twentieth of the fastest 0-100% input ramp and never more than 2.5 ps. Both transitions of the delay bench (0.06 ns and 0.4 ns) therefore run at 2.5 ps. The cap is reached at a 0.03 ns input.
 
-Both values were chosen with ``python3 benches/convergence.py CELL --corner CORNER --section-um L --max-step-ps S``. For one driver and corner, the script runs the references of every route of the delay bench (the unseen, resistive, drawn and asymmetric sets) three times: at L and S, with the sections halved, and with the step halved. Halving the sections halves the drawn sections too and doubles their floor. Each setting runs in one batch per input transition, with each batch's window sized from Ixlo's models as the delay bench sizes it. For every route, the script prints the largest move of driver delay, driver slew, far-end delay and far-end slew over both transitions and both output edges. It ends with the worst move of each halving and the wall time of each batch. A setting holds when neither halving moves any measure by more than 0.1 ps. ``--max-step-ps`` takes one value for both batches, or one for each transition. ``--drawn-section-um`` sets the drawn section length.
+Both values were chosen with ``python3 -m ixlo.bench.convergence CELL --corner CORNER --section-um L --max-step-ps S``. For one driver and corner, the script runs the references of every route of the delay bench (the unseen, resistive, drawn and asymmetric sets) three times: at L and S, with the sections halved, and with the step halved. Halving the sections halves the drawn sections too and doubles their floor. Each setting runs in one batch per input transition, with each batch's window sized from Ixlo's models as the delay bench sizes it. For every route, the script prints the largest move of driver delay, driver slew, far-end delay and far-end slew over both transitions and both output edges. It ends with the worst move of each halving and the wall time of each batch. A setting holds when neither halving moves any measure by more than 0.1 ps. ``--max-step-ps`` takes one value for both batches, or one for each transition. ``--drawn-section-um`` sets the drawn section length.
 
 The step decides the setting. Halving the old 5 ps step moved the measures by up to 0.32 ps. The 0.4 ns batch moved about as much as the 0.06 ns batch, and for that reason both batches keep one step. At 2.5 ps the worst move was 0.093 ps. The section length matters much less. Halving 50 um sections moved no measure by more than 0.025 ps. Halving 100 um sections moved buf_8's driver slew on asym_m2_2000_min by 0.099 ps at ss_100C_1v60, too close to the bound to be taken, and the 50 um run at the same corner and windows took no longer. Halving the 20 um drawn sections moved no measure by more than 0.003 ps, and halving 40 um ones by 0.005 ps. The drawn rule could be coarser, but it stays the split's, which tests/test_split.py checks.
 
@@ -1004,7 +1004,7 @@ Every row below is one run of the script on 2026-12-20, with the driver, corner,
 
 With the same windows, the chosen setting cost mux2i_2 about what the old one did (372.1 s and 340.4 s against 348.1 s and 353.1 s), and it cost buf_8 about a fifth more (86.8 s and 105.4 s against 72.6 s and 88.0 s at ss_n40C_1v60, 97.0 s and 109.7 s against 79.5 s and 87.9 s at ss_100C_1v60). The finer step costs about what the longer sections save, and this change alone does not shorten CI. mux2i_2 was not run at ss_100C_1v60, and the other four drivers were not run.
 
-The new step applies to every direct run, because ``direct.run`` takes ``direct.max_step`` unless a caller passes a step of its own. It applies to the delay bench's reference batches, the domain bench's reference batches (``benches/domain.py``, which ran its slower transitions at 10 ps before), the direct runs of nets outside the domain (``ixlo/delay/domain.py``), the playback command and ``make bench``. The last three keep both transitions in one deck and take the step of the faster one. The convergence runs covered only the routes of the delay bench. The sign-off figures above were made with 5 um sections and 5 ps steps and were not run again for this change.
+The new step applies to every direct run, because ``direct.run`` takes ``direct.max_step`` unless a caller passes a step of its own. It applies to the delay bench's reference batches, the domain bench's reference batches (``ixlo.bench.domain``, which ran its slower transitions at 10 ps before), the direct runs of nets outside the domain (``ixlo/delay/domain.py``), the playback command and ``make bench``. The last three keep both transitions in one deck and take the step of the faster one. The convergence runs covered only the routes of the delay bench. The sign-off figures above were made with 5 um sections and 5 ps steps and were not run again for this change.
 
 The earlier Thevenin driver
 ---------------------------

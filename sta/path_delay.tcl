@@ -1,6 +1,6 @@
 # OpenSTA path delay
 
-# Every setting comes from the environment, as ixlo.paths_bench sets it
+# Every setting comes from the environment, as ixlo.bench.paths sets it
 proc ixlo_setting {name} {
     if {![info exists ::env($name)] || [string trim $::env($name)] eq ""} {
         error "path_delay: $name is not set"

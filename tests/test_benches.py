@@ -5,7 +5,7 @@ from types import SimpleNamespace
 
 import pytest
 
-from ixlo import benches
+from ixlo.bench import common, delay
 from ixlo.corners import corner
 from ixlo.delay import direct, domain
 from ixlo.nets.ladder import build_ladder
@@ -15,14 +15,14 @@ COLD = corner("ss_n40C_1v60")
 
 
 def case(quantity, spice_ps, ixlo_ps):
-    return benches.error_case(quantity, "r", 0.06, "rise", ixlo_ps / 1000, spice_ps / 1000)
+    return common.error_case(quantity, "r", 0.06, "rise", ixlo_ps / 1000, spice_ps / 1000)
 
 
 def test_worst_percent_picks_largest_either_order():
     print("worst percent error in both orders")
     small, large = case("far_delay", 100, 101), case("far_delay", 100, 96)
     for cases in ([small, large], [large, small]):
-        figures = benches.worst(cases, "far_delay")
+        figures = common.worst(cases, "far_delay")
         assert figures["far_delay_pct"] is large
         assert "far_delay_ps" not in figures
 
@@ -31,14 +31,14 @@ def test_worst_picosecond_picks_largest_either_order():
     print("worst picosecond error in both orders")
     small, large = case("driver_slew", 30, 31), case("driver_slew", 20, 17.5)
     for cases in ([small, large], [large, small]):
-        assert benches.worst(cases, "driver_slew")["driver_slew_ps"] is large
+        assert common.worst(cases, "driver_slew")["driver_slew_ps"] is large
 
 
 def test_split_at_forty_picoseconds():
     print("a reference of 40 ps is judged in percent of itself, one just under against 40 ps")
     at, under = case("driver_delay", 40.0, 42.0), case("driver_delay", 39.99, 41.99)
-    assert set(benches.worst([at], "driver_delay")) == {"driver_delay_pct"}
-    assert set(benches.worst([under], "driver_delay")) == {"driver_delay_pct", "driver_delay_ps"}
+    assert set(common.worst([at], "driver_delay")) == {"driver_delay_pct"}
+    assert set(common.worst([under], "driver_delay")) == {"driver_delay_pct", "driver_delay_ps"}
     assert at["judged_pct"] == pytest.approx(5.0)
     assert under["judged_pct"] == pytest.approx(5.0)
 
@@ -53,7 +53,7 @@ def test_percent_figure_covers_short_and_long_cases_in_both_orders():
     print("a short case with 3 ps outranks a long case with 6%, whichever comes first")
     short, long = case("driver_slew", 30, 33), case("driver_slew", 100, 106)
     for cases in ([short, long], [long, short]):
-        assert benches.worst(cases, "driver_slew")["driver_slew_pct"] is short
+        assert common.worst(cases, "driver_slew")["driver_slew_pct"] is short
 
 
 def test_error_sign_and_size():
@@ -65,38 +65,38 @@ def test_error_sign_and_size():
 def test_withheld_marks_missing_cell(tmp_path):
     print("a cell absent from the committed Liberty is withheld")
     (tmp_path / "ixlo_ss_n40C_1v60.lib").write_text('library (x) {\n  cell ("sky130_fd_sc_hd__inv_2") {\n  }\n}\n')
-    assert benches.withheld("buf_8", COLD, tmp_path)
-    assert not benches.withheld("inv_2", COLD, tmp_path)
-    assert benches.withheld("inv_2", corner("ss_100C_1v60"), tmp_path)
+    assert common.withheld("buf_8", COLD, tmp_path)
+    assert not common.withheld("inv_2", COLD, tmp_path)
+    assert common.withheld("inv_2", corner("ss_100C_1v60"), tmp_path)
 
 
 def test_delay_bench_on_withheld_table_runs_and_is_marked(tmp_path, monkeypatch, capsys):
     print("the delay bench of a withheld cell still runs and marks its output")
-    monkeypatch.setattr(benches, "ROOT", tmp_path)
-    routes = benches.routes_for("inv_2", ("resistive", "unseen"))[:1]
-    asymmetric = benches.routes_for("inv_2", ("asymmetric",))
-    monkeypatch.setattr(benches, "routes_for", lambda cell, sets: asymmetric if sets == ("asymmetric",) else routes)
-    monkeypatch.setattr(benches, "setup", lambda cell, name, bench: direct.Setup(COLD, tmp_path / "h", tmp_path / "n", "t"))
+    monkeypatch.setattr(common, "ROOT", tmp_path)
+    routes = common.routes_for("inv_2", ("resistive", "unseen"))[:1]
+    asymmetric = common.routes_for("inv_2", ("asymmetric",))
+    monkeypatch.setattr(delay, "routes_for", lambda cell, sets: asymmetric if sets == ("asymmetric",) else routes)
+    monkeypatch.setattr(delay, "setup", lambda cell, name, bench: direct.Setup(COLD, tmp_path / "h", tmp_path / "n", "t"))
     outcome = domain.Outcome(routes[0].name, 0.06, "rise", "model", None, 0.01, 0.02, 0.099, 0.049, 0.100, 0.050, 0.120,
                              0.060)
-    outcomes = {(routes[0].name, slew, edge): outcome for slew in benches.INPUT_SLEWS_NS for edge in ("rise", "fall")}
+    outcomes = {(routes[0].name, slew, edge): outcome for slew in common.INPUT_SLEWS_NS for edge in ("rise", "fall")}
     model = SimpleNamespace(far_end={"far": (0.12, 0.06)})
 
     def fake_analyze(cell, corner, chosen, *args, **kwargs):
-        return outcomes, {(route.name, slew, "rise"): model for route in chosen for slew in benches.INPUT_SLEWS_NS}
+        return outcomes, {(route.name, slew, "rise"): model for route in chosen for slew in common.INPUT_SLEWS_NS}
 
-    monkeypatch.setattr(benches, "analyze_routes", fake_analyze)
+    monkeypatch.setattr(delay, "analyze_routes", fake_analyze)
     measured = {(tag, 0, edge): {"d_drv": 0.101, "s_drv": 0.051, "d_far": 0.121, "s_far": 0.061}
                 for tag in ("r0", "r1") for edge in ("rise", "fall")}
     measured |= {(tag, 0, edge): {"d_drv": value} for tag, value in (("p0", 0.102), ("p1", 0.0995))
                  for edge in ("rise", "fall")}
     monkeypatch.setattr(direct, "run", lambda *args, **kwargs: measured)
-    cases, figures = benches.delay_bench("inv_2", "ss_n40C_1v60")
+    cases, figures = delay.delay_bench("inv_2", "ss_n40C_1v60")
     out = capsys.readouterr().out
     assert "withheld from the committed Liberty" in out
     assert "driver_delay_pct = 0.9901" in out
     assert "model_share_pct = 100.0000" in out
-    assert len(cases) == 4 * 2 * len(benches.INPUT_SLEWS_NS)
+    assert len(cases) == 4 * 2 * len(common.INPUT_SLEWS_NS)
     print("the same batch gives the playback figures: 0.102 ns against 0.101 ns, and 0.0995 ns on the asymmetric route")
     assert "playback_delay_pct = 0.9901" in out and "playback_asymmetric_delay_pct = 1.4851" in out
 
@@ -114,7 +114,7 @@ def test_reference_batches_keep_each_transition_apart(monkeypatch):
     monkeypatch.setattr(direct, "run", fake_run)
     run = direct.Setup(COLD, "h", "n", "t")
     far = {"r0": {0.06: 0.7, 0.4: 1.6}}
-    measured = benches.reference_batches("inv_2", run, {"r0": None}, far, (0.06, 0.4))
+    measured = common.reference_batches("inv_2", run, {"r0": None}, far, (0.06, 0.4))
     for slews, window, title, step, tags in sorted(calls, key=lambda call: call[0]):
         print(f"batch {title}: transition {slews[0]} ns, window {window} ns, maximum step {step * 1000:g} ps, {tags}")
     assert sorted(call[:3] for call in calls) == [((0.06,), 3.0, "reference0_0"), ((0.4,), 6.0, "reference1_0")]
@@ -129,20 +129,20 @@ def test_loads_are_batched_by_their_own_window(order):
     print("eight loads of windows 2 to 64 ns in three batches of about equal cost, in both orders of the tags; no "
           "batch runs longer than its longest own load")
     windows = dict(list({"a": 2.0, "b": 2.0, "c": 4.0, "d": 8.0, "e": 16.0, "f": 16.0, "g": 32.0, "h": 64.0}.items())[::order])
-    batches = benches.split_by_window(windows)
+    batches = common.split_by_window(windows)
     print(batches)
     assert batches == [(["a", "b", "c", "d", "e"], 16.0), (["f", "g"], 32.0), (["h"], 64.0)]
     assert sorted(tag for tags, _ in batches for tag in tags) == sorted(windows)
     for tags, window in batches:
         assert window == max(windows[tag] for tag in tags)
     even = {f"t{k}": 10.0 for k in range(9)}
-    assert [len(tags) for tags, _ in benches.split_by_window(even)] == [3, 3, 3]
-    assert benches.split_by_window({"only": 7.0}) == [(["only"], 7.0)]
+    assert [len(tags) for tags, _ in common.split_by_window(even)] == [3, 3, 3]
+    assert common.split_by_window({"only": 7.0}) == [(["only"], 7.0)]
 
 
 def test_load_without_a_model_time_fails_the_bench():
-    with pytest.raises(benches.BenchError, match="no model far-end time to size the window of r1"):
-        benches.reference_batches("inv_2", direct.Setup(COLD, "h", "n", "t"), {"r0": None, "r1": None},
+    with pytest.raises(common.BenchError, match="no model far-end time to size the window of r1"):
+        common.reference_batches("inv_2", direct.Setup(COLD, "h", "n", "t"), {"r0": None, "r1": None},
                                   {"r0": {0.06: 1.0}, "r1": {0.4: 1.0}}, (0.06,))
 
 
@@ -166,9 +166,9 @@ def test_every_reference_batch_takes_the_bench_step(monkeypatch):
         return {}
 
     monkeypatch.setattr(direct, "run", fake_run)
-    far = {"r0": {slew: 0.7 for slew in benches.INPUT_SLEWS_NS}}
-    benches.reference_batches("inv_2", direct.Setup(COLD, "h", "n", "t"), {"r0": None}, far)
-    assert benches.INPUT_SLEWS_NS == (0.06, 0.4)
+    far = {"r0": {slew: 0.7 for slew in common.INPUT_SLEWS_NS}}
+    common.reference_batches("inv_2", direct.Setup(COLD, "h", "n", "t"), {"r0": None}, far)
+    assert common.INPUT_SLEWS_NS == (0.06, 0.4)
     assert steps == {(0.06,): pytest.approx(0.0025, rel=1e-12), (0.4,): pytest.approx(0.0025, rel=1e-12)}
 
 
@@ -183,18 +183,18 @@ def test_a_failed_reference_batch_fails_the_bench(monkeypatch):
     monkeypatch.setattr(direct, "run", fake_run)
     far = {"r0": {0.06: 0.7, 0.4: 0.7}}
     with pytest.raises(direct.DirectError, match="reference1"):
-        benches.reference_batches("inv_2", direct.Setup(COLD, "h", "n", "t"), {"r0": None}, far, (0.06, 0.4))
+        common.reference_batches("inv_2", direct.Setup(COLD, "h", "n", "t"), {"r0": None}, far, (0.06, 0.4))
 
 
 def test_bench_without_corner_fails(monkeypatch):
     monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
-    with pytest.raises(benches.BenchError, match="no corner"):
-        benches.setup("inv_2", None, "delay")
+    with pytest.raises(common.BenchError, match="no corner"):
+        common.setup("inv_2", None, "delay")
 
 
 def test_unknown_route_set_fails():
-    with pytest.raises(benches.BenchError):
-        benches.routes_for("inv_2", ("slices",))
+    with pytest.raises(common.BenchError):
+        common.routes_for("inv_2", ("slices",))
 
 
 LIMIT = domain.Limit("inv_2", "ss_n40C_1v60", input_ns=(0.03, 0.2, 0.8, 5.0), ratio=(0.5, 0.7, 0.6, 0.3),

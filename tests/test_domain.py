@@ -180,11 +180,11 @@ def test_one_changed_direct_net_runs_alone(tmp_path, monkeypatch):
 def test_direct_run_holds_a_three_state_output_at_its_rail():
     print("ebufn_2 at ss_100C_1v60 on fit_m2_50_min, 0.03 ns input, 59 ns window: the output stays at 0 V after its "
           "fall to the end of the run (the trapezoidal rule swung it up to 0.23 V)")
-    from ixlo import benches
+    from ixlo.bench.common import reference_loads
     from ixlo.delay import direct
 
     hot = corner("ss_100C_1v60")
     route = [route for route in load_routes("nets/default.toml") if route.name == "fit_m2_50_min"]
     run = direct.own_setup("ebufn_2", hot, "ringing_ebufn_2")
-    found = direct.run("ebufn_2", run, benches.reference_loads(route, hot), (0.03,), 59.0, "probe")
+    found = direct.run("ebufn_2", run, reference_loads(route, hot), (0.03,), 59.0, "probe")
     assert found["r0", 0, "fall"]["d_drv"] > 0

@@ -1,14 +1,8 @@
-"""Domain measurement of benches/domain.py."""
-
-import importlib.util
-from pathlib import Path
+"""Domain measurement of the domain bench."""
 
 import pytest
 
-SCRIPT = Path(__file__).resolve().parent.parent / "benches" / "domain.py"
-spec = importlib.util.spec_from_file_location("domain_run", SCRIPT)
-domain_run = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(domain_run)
+from ixlo.bench import domain as domain_run
 
 
 def rows(*pairs):

@@ -10,6 +10,7 @@ from dataclasses import dataclass, replace
 from pathlib import Path
 
 from ixlo import spice
+from ixlo.bench.common import BenchError
 from ixlo.cells.characterize import OPTIONS
 from ixlo.cells.drivers import driver
 from ixlo.cells.extract import netlist_path
@@ -52,10 +53,6 @@ ENDPOINT_EDGE = r"^\s*(?:[-+]?\d\S*\s+)+([\^v])\s+{port}\s+\({port}\)\s*$"
 
 class PathError(ValueError):
     """A path file that cannot be read, or a path the bench cannot time."""
-
-
-class BenchError(RuntimeError):
-    """A run of the bench that produced no usable figure."""
 
 
 @dataclass(frozen=True)
@@ -250,7 +247,7 @@ def full_ramp_ns(transition_ns, levels):
 def verilog_text(timed):
     """A structural Verilog netlist of the path."""
     inner = [stage.route.name for stage in timed.stages[:-1]]
-    lines = [f"// Timed path {timed.name}, written by ixlo.paths_bench", "",
+    lines = [f"// Timed path {timed.name}, written by ixlo.bench.paths", "",
              f"module {timed.name} ({timed.input}, {timed.output});",
              f"  input {timed.input};", f"  output {timed.output};"]
     lines += [f"  wire {name};" for name in inner]
@@ -608,3 +605,7 @@ def main(argv=None, environment=None):
     for name, value in values.items():
         print(f"{name} = {value:.6g}", flush=True)
     return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

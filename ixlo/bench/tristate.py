@@ -6,7 +6,7 @@ import sys
 from pathlib import Path
 
 from ixlo import spice
-from ixlo.benches import SPLIT_NS, BenchError, setup
+from ixlo.bench.common import SPLIT_NS, BenchError, setup
 from ixlo.cells.characterize import DISABLE_FRACTION
 from ixlo.cells.pull import disable_pull_ohms
 from ixlo.cells.drivers import POWER_PINS, driver, evaluate
@@ -106,7 +106,7 @@ def judged_pct(found, reference):
     return 100 * abs(found - reference) / max(abs(reference), SPLIT_NS)
 
 
-def tristate_bench(corner_name=None, library_folder=None):
+def three_state_bench(corner_name=None, library_folder=None):
     data = driver(CELL)
     run = setup(CELL, corner_name, "tristate")
     capacitance, related_pin, tables = liberty_figures(CELL, run.corner.name, library_folder)
@@ -139,7 +139,7 @@ def main(argv=None):
     parser.add_argument("--corner")
     args = parser.parse_args(argv)
     try:
-        tristate_bench(args.corner)
+        three_state_bench(args.corner)
     except (BenchError, LibertyReadError, spice.SpiceError, ValueError, KeyError) as problem:
         print(f"tristate bench failed: {type(problem).__name__}: {problem}")
         return 1

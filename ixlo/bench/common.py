@@ -1,24 +1,20 @@
-"""Delay and playback benches."""
+"""Bench setup and figures."""
 
 import argparse
 import os
-import sys
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import replace
 from pathlib import Path
 
 from ixlo import spice
-from ixlo.cells.drivers import arc_label, driver, route_arc
+from ixlo.cells.drivers import driver
 from ixlo.cells.table import load_char
 from ixlo.corners import corner as corner_named
 from ixlo.delay import direct
-from ixlo.delay.domain import UNLIMITED, analyze_routes, window_ns
+from ixlo.delay.domain import window_ns
 from ixlo.nets.drawn import DrawnError, magic_route_for
-from ixlo.nets.ladder import route_ladder
 from ixlo.nets.reference import write_magic_reference, write_reference
 from ixlo.nets.routes import DRAWN, load_routes
 from ixlo.paths import ROOT
-from ixlo.reduce.pi import pi_model
 
 ROUTES = ("nets/default.toml", "nets/drawn.toml")
 INPUT_SLEWS_NS = (0.06, 0.4)
@@ -27,10 +23,6 @@ SPLIT_NS = 0.040
 # Reference batches of one input transition, and ngspice runs of one bench at a time
 BATCH_PARTS = 3
 BATCH_PROCESSES = 4
-
-# Arcs beyond each driver's first that the delay bench runs on the resistive set, by input pin and when
-FURTHER_ARCS = {"mux2i_2": (("S", "A0&!A1"), ("S", "!A0&A1")), "ebufn_2": (("TE_B", "A"), ("TE_B", "!A"))}
-QUANTITIES = ("driver_delay", "driver_slew", "far_delay", "far_slew")
 
 
 class BenchError(RuntimeError):
@@ -127,89 +119,6 @@ def announce(bench, cell, corner, routes):
         print(f"note: {cell} at {corner.name} is withheld from the committed Liberty; these results rest on a withheld table")
 
 
-def bench_arcs(cell):
-    """The driver's arcs that the delay bench runs: the first on every bench route, and further arcs on the resistive
-    set as (arc, tag, routes)."""
-    extra = [(route_arc(cell, pin, when), f"a{j}", routes_for(cell, ("resistive",)))
-             for j, (pin, when) in enumerate(FURTHER_ARCS.get(cell, ()))]
-    return [(driver(cell).arcs[0], "", routes_for(cell, ("resistive", "unseen", DRAWN)))] + extra
-
-
-def labelled(outcomes, arc, tag):
-    """Outcomes and models of a further arc under route names that carry the arc, so that they stand apart from the
-    first arc's."""
-    if not tag:
-        return outcomes
-    return {(f"{route} ({arc_label(arc)})", *key): replace(outcome, route=f"{outcome.route} ({arc_label(arc)})")
-            if hasattr(outcome, "route") else outcome for (route, *key), outcome in outcomes.items()}
-
-
-def delay_bench(cell, corner_name=None):
-    """Ixlo's driver and far-end delay and slew against the extracted driver on reference ladders, and, from the same
-    batch, the pi model's driver-output delay against those ladders (the playback figures)."""
-    run = setup(cell, corner_name, "delay")
-    arcs = bench_arcs(cell)
-    routes = arcs[0][2]
-    played = routes + routes_for(cell, ("asymmetric",))
-    announce("delay", cell, run.corner, routes)
-    for arc, _, further in arcs[1:]:
-        print(f"delay bench: {arc_label(arc)} on {len(further)} resistive routes")
-
-    # Analyse with Ixlo through every arc, direct runs included
-    outcomes, models, found = {}, {}, []
-    for arc, tag, chosen in arcs:
-        arc_outcomes, arc_models = analyze_routes(cell, run.corner, chosen, INPUT_SLEWS_NS, arc=arc)
-        found.append(arc_outcomes)
-        outcomes |= labelled(arc_outcomes, arc, tag)
-        models |= labelled(arc_models, arc, tag)
-    unsettled = [key for key, outcome in outcomes.items() if not outcome.converged]
-    if unsettled:
-        raise BenchError(f"Ceff did not converge for {len(unsettled)} cases, first {unsettled[0]}")
-    share = print_paths(outcomes)
-
-    # Run the reference ladders and the pi models in batches by input transition and window, every arc alike
-    _, extra = analyze_routes(cell, run.corner, played[len(routes):], INPUT_SLEWS_NS, limit=UNLIMITED)
-    models |= extra
-    loads = playback_loads(played, run.corner)
-    far = {}
-    for k, route in enumerate(played):
-        far[f"r{k}"] = far[f"p{k}"] = far_times(models, route.name)
-    for arc, tag, chosen in arcs[1:]:
-        pulls = [direct.enable_pull_ns(route_ladder(route, run.corner)) for route in chosen]
-        loads |= {name: (*load, arc, pull) for (name, load), pull in zip(reference_loads(chosen, run.corner, f"{tag}r").items(),
-                                                                      pulls)}
-        far |= {f"{tag}r{k}": far_times(models, f"{route.name} ({arc_label(arc)})") for k, route in enumerate(chosen)}
-    measured = reference_batches(cell, run, loads, far)
-
-    # Compare
-    cases = []
-    for (arc, tag, chosen), arc_outcomes in zip(arcs, found):
-        for k, route in enumerate(chosen):
-            name = route.name if not tag else f"{route.name} ({arc_label(arc)})"
-            for group, slew in enumerate(INPUT_SLEWS_NS):
-                for edge in driver(cell).output_edges(arc):
-                    got, ref = arc_outcomes[route.name, slew, edge], measured[f"{tag}r{k}", group, edge]
-                    for quantity, mine, theirs in (("driver_delay", got.driver_delay_ns, ref["d_drv"]),
-                                                   ("driver_slew", got.driver_slew_ns, ref["s_drv"]),
-                                                   ("far_delay", got.far_delay_ns, ref["d_far"]),
-                                                   ("far_slew", got.far_slew_ns, ref["s_far"])):
-                        cases.append(error_case(quantity, name, slew, edge, mine, theirs, got.path))
-    print_cases(cases)
-    figures = {}
-    for quantity in QUANTITIES:
-        figures |= worst(cases, quantity)
-    print_figures(figures)
-    print(f"model_share_pct = {share:.4f}")
-
-    # Playback figures of the same batch
-    played_cases = playback_cases(played, measured)
-    print("playback cases of the same batches")
-    print_cases(played_cases)
-    played_figures = worst(played_cases, "delay") | worst(played_cases, "asymmetric_delay")
-    print_figures({f"playback_{name}": case for name, case in played_figures.items()})
-    return cases, figures
-
-
 def far_times(models, name):
     """{input transition: the largest far-end delay plus slew over a route's cases} from its reduced models."""
     found = {}
@@ -282,80 +191,15 @@ def reference_batches(cell, run, loads, far, slews_ns=INPUT_SLEWS_NS):
     return measured
 
 
-def print_paths(outcomes):
-    """Print the cases and nets on each path, with the reason of every direct net; returns the model's share in percent."""
-    cases = {path: sum(1 for outcome in outcomes.values() if outcome.path == path) for path in ("model", "direct")}
-    nets = {path: sorted({outcome.route for outcome in outcomes.values() if outcome.path == path})
-            for path in ("model", "direct")}
-    print(f"Ixlo: {cases['model']} cases on {len(nets['model'])} nets on the current-source model, {cases['direct']} cases on "
-          f"{len(nets['direct'])} nets outside its domain and simulated directly")
-    for route in nets["direct"]:
-        reason = next(outcome.reason for outcome in outcomes.values() if outcome.route == route)
-        print(f"  direct: {route} ({reason})")
-    return 100 * cases["model"] / len(outcomes)
-
-
-def pi_cards(pi, prefix):
-    """The pi model from {prefix}_in to {prefix}_far."""
-    return "\n".join([f"C{prefix}_near {prefix}_in 0 {pi.c1:.12g}", f"R{prefix} {prefix}_in {prefix}_far {pi.r:.12g}",
-                      f"C{prefix}_far {prefix}_far 0 {pi.c2:.12g}"]) + "\n"
-
-
-def playback_loads(routes, corner):
-    """References (r0, r1, ...) of the routes and pi models (p0, p1, ...) of all but the drawn ones, for one batch."""
-    loads = reference_loads(routes, corner)
-    for k, route in enumerate(routes):
-        if route.set == DRAWN:
-            continue
-        pi = pi_model(route_ladder(route, corner))
-        loads[f"p{k}"] = ((lambda group, pi=pi, k=k: pi_cards(pi, f"p{k}g{group}")), f"p{k}g{{group}}_in", None)
-    return loads
-
-
-def playback_cases(routes, measured):
-    """Driver-output delay of each pi model against its reference ladder; the asymmetric set counted apart."""
-    cases = []
-    for k, route in enumerate(routes):
-        if route.set == DRAWN:
-            continue
-        quantity = "asymmetric_delay" if route.set == "asymmetric" else "delay"
-        for group, slew in enumerate(INPUT_SLEWS_NS):
-            for edge in ("rise", "fall"):
-                cases.append(error_case(quantity, route.name, slew, edge, measured[f"p{k}", group, edge]["d_drv"],
-                                        measured[f"r{k}", group, edge]["d_drv"], "pi"))
-    return cases
-
-
-def playback_bench(cell, corner_name=None):
-    """The pi model's driver-output delay against the full reference ladder, same driver, same run."""
-    run = setup(cell, corner_name, "playback")
-    routes = routes_for(cell, ("resistive", "unseen", "asymmetric"))
-    announce("playback", cell, run.corner, routes)
-
-    # Size the transient from the reduced model alone
-    _, models = analyze_routes(cell, run.corner, routes, INPUT_SLEWS_NS, limit=UNLIMITED)
-    window = window_ns([sum(result.far_end["far"]) for result in models.values()])
-    measured = direct.run(cell, run, playback_loads(routes, run.corner), INPUT_SLEWS_NS, window, "playback")
-
-    cases = playback_cases(routes, measured)
-    print_cases(cases)
-    figures = worst(cases, "delay") | worst(cases, "asymmetric_delay")
-    print_figures(figures)
-    return cases, figures
-
-
-def main(bench, argv=None):
+def cell_bench_main(bench, function, argv=None):
+    """Run a bench of one cell from the command line; prints the failure and returns 1 on an error."""
     parser = argparse.ArgumentParser(description=f"Ixlo {bench} bench")
     parser.add_argument("cell")
     parser.add_argument("--corner")
     args = parser.parse_args(argv)
     try:
-        {"delay": delay_bench, "playback": playback_bench}[bench](args.cell, args.corner)
+        function(args.cell, args.corner)
     except (BenchError, direct.DirectError, spice.SpiceError, DrawnError, ValueError, KeyError) as problem:
         print(f"{bench} bench failed: {type(problem).__name__}: {problem}")
         return 1
     return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main(sys.argv[1]))

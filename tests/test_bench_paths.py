@@ -2,9 +2,9 @@
 
 import pytest
 
-from ixlo import paths_bench
+from ixlo.bench import paths as bench_paths
 from ixlo.paths import ROOT
-from ixlo.paths_bench import BenchError, PathError, StaError
+from ixlo.bench.paths import BenchError, PathError, StaError
 from ixlo.corners import corner
 
 CASES = ROOT / "tests" / "cases" / "paths"
@@ -55,7 +55,7 @@ def refused(error_type, call, *words):
 # Path file
 
 def test_design_file_loads():
-    timed, logic = paths_bench.load_paths()
+    timed, logic = bench_paths.load_paths()
     print(f"{timed.name}: {[(stage.instance, stage.cell, stage.route.layer) for stage in timed.stages]}")
     assert (timed.input, timed.output, timed.input_transition_ns) == ("in", "out", 0.1)
     assert [stage.cell for stage in timed.stages] == [INV, BUF]
@@ -70,19 +70,19 @@ def test_design_file_loads():
 
 def test_side_inputs_are_tied_in_netlist_and_deck(tmp_path):
     print("nand3_1, mux2i_2 and ebufn_2 stages: every other input tied to its side level in Verilog and in ngspice")
-    timed = paths_bench.choose(paths_bench.load_paths(), "nand_mux_ebuf")
-    verilog = paths_bench.verilog_text(timed)
+    timed = bench_paths.choose(bench_paths.load_paths(), "nand_mux_ebuf")
+    verilog = bench_paths.verilog_text(timed)
     assert "sky130_fd_sc_hd__nand3_1 u1 (.A(in), .B(1'b1), .C(1'b1), .Y(n1));" in verilog
     assert "sky130_fd_sc_hd__mux2i_2 u2 (.A0(n1), .A1(1'b0), .S(1'b0), .Y(n2));" in verilog
     assert "sky130_fd_sc_hd__ebufn_2 u3 (.A(n2), .TE_B(1'b0), .Z(out));" in verilog
     netlist = tmp_path / "cells.spice"
     netlist.write_text(".subckt sky130_fd_sc_hd__nand3_1 A B C Y VPWR VGND VPB VNB\n.ends\n")
-    card = paths_bench.stage_card(timed.stages[0], netlist, "in", "n1_in")
+    card = bench_paths.stage_card(timed.stages[0], netlist, "in", "n1_in")
     assert card == "Xu1 in vpwr vpwr n1_in vpwr 0 vpwr 0 sky130_fd_sc_hd__nand3_1"
 
 
 def test_small_file_loads(tmp_path):
-    (timed,) = paths_bench.load_paths(write(tmp_path, width="0.3"))
+    (timed,) = bench_paths.load_paths(write(tmp_path, width="0.3"))
     print(f"loaded {timed.name} with {len(timed.stages)} stages")
     assert timed.stages[0].route.width_um == 0.3
 
@@ -90,58 +90,58 @@ def test_small_file_loads(tmp_path):
 def test_missing_key_fails(tmp_path):
     path = write(tmp_path)
     path.write_text(path.read_text().replace('instance = "second"\n', ""))
-    refused(PathError, lambda: paths_bench.load_paths(path), "stage 2", "'instance'")
+    refused(PathError, lambda: bench_paths.load_paths(path), "stage 2", "'instance'")
 
 
 def test_missing_path_key_fails(tmp_path):
     path = write(tmp_path)
     path.write_text(path.read_text().replace("input_transition_ns = 0.1\n", ""))
-    refused(PathError, lambda: paths_bench.load_paths(path), "'input_transition_ns'")
+    refused(PathError, lambda: bench_paths.load_paths(path), "'input_transition_ns'")
 
 
 def test_unknown_cell_fails(tmp_path):
     path = write(tmp_path, second_cell="sky130_fd_sc_hd__inv_99")
-    refused(PathError, lambda: paths_bench.load_paths(path), "unknown cell", "inv_99")
+    refused(PathError, lambda: bench_paths.load_paths(path), "unknown cell", "inv_99")
 
 
 def test_garbled_file_fails(tmp_path):
     path = write(tmp_path)
     path.write_text(path.read_text().replace("[[path.stage]]", "[[path.stage]", 1))
-    refused(PathError, lambda: paths_bench.load_paths(path), "not valid TOML")
+    refused(PathError, lambda: bench_paths.load_paths(path), "not valid TOML")
 
 
 def test_missing_file_fails(tmp_path):
-    refused(PathError, lambda: paths_bench.load_paths(tmp_path / "none.toml"), "cannot read")
+    refused(PathError, lambda: bench_paths.load_paths(tmp_path / "none.toml"), "cannot read")
 
 
 def test_limits(tmp_path):
     print("input transition just past zero passes, zero fails")
-    paths_bench.load_paths(write(tmp_path, transition="0.001"))
-    refused(PathError, lambda: paths_bench.load_paths(write(tmp_path, transition="0")), "input_transition_ns")
+    bench_paths.load_paths(write(tmp_path, transition="0.001"))
+    refused(PathError, lambda: bench_paths.load_paths(write(tmp_path, transition="0")), "input_transition_ns")
 
     print("met3 width at the kit minimum passes, just below fails")
-    refused(PathError, lambda: paths_bench.load_paths(write(tmp_path, width="0.299")), "minimum width")
+    refused(PathError, lambda: bench_paths.load_paths(write(tmp_path, width="0.299")), "minimum width")
 
     print("a load on a route that ends on a cell pin fails")
-    refused(PathError, lambda: paths_bench.load_paths(write(tmp_path, inner_load="0.001")), "load_ff must be 0")
+    refused(PathError, lambda: bench_paths.load_paths(write(tmp_path, inner_load="0.001")), "load_ff must be 0")
 
     print("the last route must carry the output port's name")
-    refused(PathError, lambda: paths_bench.load_paths(write(tmp_path, last_name="link2")), "output port")
+    refused(PathError, lambda: bench_paths.load_paths(write(tmp_path, last_name="link2")), "output port")
 
 
 def test_choose():
-    timed = paths_bench.choose(paths_bench.load_paths(), "inv_buf")
-    assert paths_bench.choose([timed], None) is timed
-    refused(PathError, lambda: paths_bench.choose([timed], "other"), "no path named")
-    refused(PathError, lambda: paths_bench.choose([timed, timed], None), "--path")
+    timed = bench_paths.choose(bench_paths.load_paths(), "inv_buf")
+    assert bench_paths.choose([timed], None) is timed
+    refused(PathError, lambda: bench_paths.choose([timed], "other"), "no path named")
+    refused(PathError, lambda: bench_paths.choose([timed, timed], None), "--path")
 
 
 # OpenSTA report
 
 def test_arrivals_from_captured_report():
     text = REPORT.read_text()
-    paths_bench.check_sta_output(text, 0)
-    arrivals = paths_bench.parse_arrivals(text, "in", "out")
+    bench_paths.check_sta_output(text, 0)
+    arrivals = bench_paths.parse_arrivals(text, "in", "out")
     print(f"arrivals {arrivals}")
     assert set(arrivals) == {"rise", "fall"}
     assert arrivals["rise"][1] == "fall" and arrivals["fall"][1] == "rise"
@@ -153,25 +153,25 @@ def test_report_without_arrival_fails():
     lines = REPORT.read_text().splitlines()
     first = next(k for k, line in enumerate(lines) if "data arrival time" in line)
     text = "\n".join(lines[:first] + lines[first + 1:])
-    refused(StaError, lambda: paths_bench.parse_arrivals(text, "in", "out"), "rise", "0 data arrival times")
+    refused(StaError, lambda: bench_paths.parse_arrivals(text, "in", "out"), "rise", "0 data arrival times")
 
 
 def test_report_without_section_fails():
     text = REPORT.read_text()
     text = text[:text.index("ixlo path fall from in")] + "ixlo path done\n"
-    refused(StaError, lambda: paths_bench.parse_arrivals(text, "in", "out"), "no report for the input fall")
+    refused(StaError, lambda: bench_paths.parse_arrivals(text, "in", "out"), "no report for the input fall")
 
 
 def test_report_of_other_output_fails():
-    refused(StaError, lambda: paths_bench.parse_arrivals(REPORT.read_text(), "in", "y"), "output y")
+    refused(StaError, lambda: bench_paths.parse_arrivals(REPORT.read_text(), "in", "y"), "output y")
 
 
 def test_warning_in_output_fails():
     text = REPORT.read_text().replace("ixlo path done", "Warning 366: port 'x' not found.\nixlo path done")
-    refused(StaError, lambda: paths_bench.check_sta_output(text, 0), "Warning 366")
-    refused(StaError, lambda: paths_bench.check_sta_output(REPORT.read_text(), 1), "status 1")
+    refused(StaError, lambda: bench_paths.check_sta_output(text, 0), "Warning 366")
+    refused(StaError, lambda: bench_paths.check_sta_output(REPORT.read_text(), 1), "status 1")
     text = REPORT.read_text().replace("ixlo path done", "")
-    refused(StaError, lambda: paths_bench.check_sta_output(text, 0), "ixlo path done")
+    refused(StaError, lambda: bench_paths.check_sta_output(text, 0), "ixlo path done")
 
 
 # ngspice measures
@@ -181,53 +181,53 @@ SETTLED = {"delay_rise": 0.5e-9, "delay_fall": 0.8e-9, "level_before_rise": 1.6,
 
 
 def test_settled_measures():
-    delays = paths_bench.spice_delays(SETTLED)
+    delays = bench_paths.spice_delays(SETTLED)
     print(f"delays {delays}")
     assert delays == {"rise": (0.5, "fall"), "fall": (0.8, "rise")}
     rising = dict(SETTLED, level_before_rise=0.0, level_before_fall=1.6, level_end=0.0)
-    assert paths_bench.spice_delays(rising)["rise"][1] == "rise"
+    assert bench_paths.spice_delays(rising)["rise"][1] == "rise"
 
 
 def test_settle_limit():
     print("0.9% off the rail before the fall passes, 1.1% fails")
-    paths_bench.spice_delays(dict(SETTLED, level_before_fall=0.009 * 1.6))
-    refused(BenchError, lambda: paths_bench.spice_delays(dict(SETTLED, level_before_fall=0.011 * 1.6)), "before the input fall")
-    refused(BenchError, lambda: paths_bench.spice_delays(dict(SETTLED, level_end=1.6 * 0.989)), "end of the run")
-    refused(BenchError, lambda: paths_bench.spice_delays(dict(SETTLED, level_before_rise=0.8)), "input rise")
+    bench_paths.spice_delays(dict(SETTLED, level_before_fall=0.009 * 1.6))
+    refused(BenchError, lambda: bench_paths.spice_delays(dict(SETTLED, level_before_fall=0.011 * 1.6)), "before the input fall")
+    refused(BenchError, lambda: bench_paths.spice_delays(dict(SETTLED, level_end=1.6 * 0.989)), "end of the run")
+    refused(BenchError, lambda: bench_paths.spice_delays(dict(SETTLED, level_before_rise=0.8)), "input rise")
 
 
 def test_delay_window():
-    refused(BenchError, lambda: paths_bench.spice_delays(dict(SETTLED, delay_fall=-1e-12)), "window")
-    refused(BenchError, lambda: paths_bench.spice_delays(dict(SETTLED, delay_rise=10.01e-9)), "window")
+    refused(BenchError, lambda: bench_paths.spice_delays(dict(SETTLED, delay_fall=-1e-12)), "window")
+    refused(BenchError, lambda: bench_paths.spice_delays(dict(SETTLED, delay_rise=10.01e-9)), "window")
 
 
 def test_missing_measure_fails():
     values = dict(SETTLED)
     del values["delay_fall"]
-    refused(BenchError, lambda: paths_bench.spice_delays(values), "delay_fall")
+    refused(BenchError, lambda: bench_paths.spice_delays(values), "delay_fall")
 
 
 # Figures
 
 def test_worst_error_both_orders():
     print("rise worse, then fall worse")
-    assert paths_bench.worst_error(-7.5, 3.0) == 7.5
-    assert paths_bench.worst_error(2.0, -4.0) == 4.0
-    assert paths_bench.worst_error(4.0, -2.0) == 4.0
-    assert paths_bench.error_pct(1.1, 1.0) == pytest.approx(10.0)
-    refused(BenchError, lambda: paths_bench.error_pct(1.0, 0.0), "not positive")
+    assert bench_paths.worst_error(-7.5, 3.0) == 7.5
+    assert bench_paths.worst_error(2.0, -4.0) == 4.0
+    assert bench_paths.worst_error(4.0, -2.0) == 4.0
+    assert bench_paths.error_pct(1.1, 1.0) == pytest.approx(10.0)
+    refused(BenchError, lambda: bench_paths.error_pct(1.0, 0.0), "not positive")
 
 
 def test_figures_and_polarity():
     arrivals = {"rise": (0.55, "fall"), "fall": (0.72, "rise")}
     delays = {"rise": (0.5, "fall"), "fall": (0.8, "rise")}
-    values = paths_bench.figures(arrivals, delays)
+    values = bench_paths.figures(arrivals, delays)
     print(values)
     assert values["path_rise_error_pct"] == pytest.approx(10.0)
     assert values["path_fall_error_pct"] == pytest.approx(-10.0)
     assert values["path_error_pct"] == pytest.approx(10.0)
     swapped = {"rise": (0.55, "rise"), "fall": (0.72, "fall")}
-    refused(BenchError, lambda: paths_bench.figures(swapped, delays), "polarity mismatch")
+    refused(BenchError, lambda: bench_paths.figures(swapped, delays), "polarity mismatch")
 
 
 # Liberty, netlists and deck
@@ -279,19 +279,19 @@ def liberty(tmp_path, lower_fall=20, second=True):
 
 
 def test_liberty_facts(tmp_path):
-    timed = paths_bench.choose(paths_bench.load_paths(), "inv_buf")
-    levels = paths_bench.liberty_facts(liberty(tmp_path), corner("ss_n40C_1v60"), timed)
+    timed = bench_paths.choose(bench_paths.load_paths(), "inv_buf")
+    levels = bench_paths.liberty_facts(liberty(tmp_path), corner("ss_n40C_1v60"), timed)
     print(levels)
     assert levels["input_threshold_pct"] == 0.5
-    assert paths_bench.full_ramp_ns(0.1, levels) == pytest.approx(0.1 / 0.6)
+    assert bench_paths.full_ramp_ns(0.1, levels) == pytest.approx(0.1 / 0.6)
 
 
 def test_liberty_faults(tmp_path):
-    timed = paths_bench.choose(paths_bench.load_paths(), "inv_buf")
+    timed = bench_paths.choose(bench_paths.load_paths(), "inv_buf")
     cold = corner("ss_n40C_1v60")
-    refused(BenchError, lambda: paths_bench.liberty_facts(liberty(tmp_path, lower_fall=10), cold, timed), "differ")
-    refused(BenchError, lambda: paths_bench.liberty_facts(liberty(tmp_path, second=False), cold, timed), BUF)
-    refused(BenchError, lambda: paths_bench.liberty_facts(liberty(tmp_path), corner("ss_100C_1v60"), timed),
+    refused(BenchError, lambda: bench_paths.liberty_facts(liberty(tmp_path, lower_fall=10), cold, timed), "differ")
+    refused(BenchError, lambda: bench_paths.liberty_facts(liberty(tmp_path, second=False), cold, timed), BUF)
+    refused(BenchError, lambda: bench_paths.liberty_facts(liberty(tmp_path), corner("ss_100C_1v60"), timed),
             "ss_100C_1v60")
 
 
@@ -301,26 +301,26 @@ def test_subcircuit_through_include(tmp_path):
     (cells / "inv.spice").write_text(f".subckt {INV} VPB VNB VPWR VGND Y A\n.ends\n")
     top = tmp_path / "bench_cells.spice"
     top.write_text(f'* The cells\n.include "{cells / "inv.spice"}"\n')
-    found = paths_bench.subcircuit_file([top], INV)
+    found = bench_paths.subcircuit_file([top], INV)
     print(f"found {INV} in {found.name}")
     assert found == top
-    refused(BenchError, lambda: paths_bench.subcircuit_file([top], BUF), BUF)
+    refused(BenchError, lambda: bench_paths.subcircuit_file([top], BUF), BUF)
 
-    timed = paths_bench.choose(paths_bench.load_paths(), "inv_buf")
-    card = paths_bench.stage_card(timed.stages[0], found, "in", "route_mid_in")
+    timed = bench_paths.choose(bench_paths.load_paths(), "inv_buf")
+    card = bench_paths.stage_card(timed.stages[0], found, "in", "route_mid_in")
     print(card)
     assert card == f"Xu1 vpwr 0 vpwr 0 route_mid_in in {INV}"
 
 
 def test_deck(tmp_path):
-    timed = paths_bench.choose(paths_bench.load_paths(), "inv_buf")
+    timed = bench_paths.choose(bench_paths.load_paths(), "inv_buf")
     netlist = tmp_path / "cells.spice"
     netlist.write_text(f".subckt {INV} A Y VPWR VGND VPB VNB\n.ends\n.subckt {BUF} X A VGND VPWR VNB VPB\n.ends\n")
     header = tmp_path / "header.spice"
     header.write_text("* header\n")
     levels = {"input_threshold_pct": 0.5, "output_threshold_pct": 0.5, "slew_lower_threshold_pct": 0.2,
               "slew_upper_threshold_pct": 0.8, "slew_derate": 1.0}
-    deck = paths_bench.path_deck(timed, corner("ss_n40C_1v60"), header, [netlist], levels)
+    deck = bench_paths.path_deck(timed, corner("ss_n40C_1v60"), header, [netlist], levels)
     lines = deck.splitlines()
     print("\n".join(line for line in lines if not line.startswith(("R", "C"))))
     assert lines[0].startswith("* Ixlo timed path inv_buf")
@@ -334,23 +334,23 @@ def test_deck(tmp_path):
 # Environment
 
 def test_setting_faults(tmp_path):
-    refused(BenchError, lambda: paths_bench.setting(None, {"SIGNOFF_CORNER": "ss_n40C_1v60"}), "SIGNOFF_HEADER")
-    refused(BenchError, lambda: paths_bench.setting(None, {}), "no corner")
+    refused(BenchError, lambda: bench_paths.setting(None, {"SIGNOFF_CORNER": "ss_n40C_1v60"}), "SIGNOFF_HEADER")
+    refused(BenchError, lambda: bench_paths.setting(None, {}), "no corner")
     header = tmp_path / "header.spice"
     header.write_text("* header\n")
     environment = {"SIGNOFF_CORNER": "ss_n40C_1v60", "SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(header),
                    "SIGNOFF_DIR": str(tmp_path), "SIGNOFF_TEMP": "100"}
-    refused(BenchError, lambda: paths_bench.setting(None, environment), "SIGNOFF_TEMP")
-    refused(BenchError, lambda: paths_bench.setting("ss_100C_1v60", environment), "disagrees")
+    refused(BenchError, lambda: bench_paths.setting(None, environment), "SIGNOFF_TEMP")
+    refused(BenchError, lambda: bench_paths.setting("ss_100C_1v60", environment), "disagrees")
     environment["SIGNOFF_TEMP"] = "-40"
-    chosen = paths_bench.setting(None, environment)
+    chosen = bench_paths.setting(None, environment)
     assert chosen.signoff and chosen.netlists == [header]
 
 
 # Whole path
 
 def test_whole_run_standalone(capsys):
-    status = paths_bench.main(["--corner", "ss_n40C_1v60", "--path", "inv_buf"], environment={})
+    status = bench_paths.main(["--corner", "ss_n40C_1v60", "--path", "inv_buf"], environment={})
     output = capsys.readouterr()
     with capsys.disabled():
         print("\n" + output.out + output.err)

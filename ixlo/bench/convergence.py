@@ -1,4 +1,3 @@
-#!/usr/bin/env python3
 """Reference convergence run."""
 
 import argparse
@@ -7,20 +6,16 @@ import sys
 import threading
 import time
 from concurrent.futures import ThreadPoolExecutor
-from pathlib import Path
 
-# Import the package of this tree, so that a patched copy runs its own code
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-
-from ixlo import spice  # noqa: E402
-from ixlo.benches import INPUT_SLEWS_NS, BenchError, routes_for  # noqa: E402
-from ixlo.corners import corner as corner_named  # noqa: E402
-from ixlo.delay import direct  # noqa: E402
-from ixlo.delay.domain import UNLIMITED, DomainError, analyze_routes, window_ns  # noqa: E402
-from ixlo.nets.drawn import DrawnError, magic_route_for  # noqa: E402
-from ixlo.nets.reference import (DRAWN_MIN_SECTIONS, DRAWN_SECTION_UM, MAX_SEGMENT_UM, check_sections,  # noqa: E402
+from ixlo import spice
+from ixlo.bench.common import INPUT_SLEWS_NS, BenchError, routes_for
+from ixlo.corners import corner as corner_named
+from ixlo.delay import direct
+from ixlo.delay.domain import UNLIMITED, DomainError, analyze_routes, window_ns
+from ixlo.nets.drawn import DrawnError, magic_route_for
+from ixlo.nets.reference import (DRAWN_MIN_SECTIONS, DRAWN_SECTION_UM, MAX_SEGMENT_UM, check_sections,
                                  write_magic_reference, write_reference)
-from ixlo.nets.routes import DRAWN  # noqa: E402
+from ixlo.nets.routes import DRAWN
 
 SETS = ("unseen", "resistive", DRAWN, "asymmetric")
 MEASURES = ("d_drv", "s_drv", "d_far", "s_far")

@@ -1,21 +1,16 @@
-#!/usr/bin/env python3
 """Analysis speed against direct ngspice runs."""
 
 import argparse
 import statistics
 import sys
 import time
-from pathlib import Path
 
-# Import the package of this tree
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-
-from ixlo import benches  # noqa: E402
-from ixlo.cells.drivers import driver  # noqa: E402
-from ixlo.cells.table import load_char  # noqa: E402
-from ixlo.corners import corner as corner_named  # noqa: E402
-from ixlo.delay import csm, direct  # noqa: E402
-from ixlo.delay.domain import UNLIMITED, analyze_routes, window_ns  # noqa: E402
+from ixlo.bench.common import INPUT_SLEWS_NS, reference_loads, routes_for
+from ixlo.cells.drivers import driver
+from ixlo.cells.table import load_char
+from ixlo.corners import corner as corner_named
+from ixlo.delay import csm, direct
+from ixlo.delay.domain import UNLIMITED, analyze_routes, window_ns
 
 SETS = ("unseen", "resistive")
 
@@ -27,8 +22,8 @@ def main(argv=None):
     parser.add_argument("--corner", default="ss_100C_1v60")
     args = parser.parse_args(argv)
     corner = corner_named(args.corner)
-    routes = benches.routes_for(args.cell, SETS)
-    slews = benches.INPUT_SLEWS_NS
+    routes = routes_for(args.cell, SETS)
+    slews = INPUT_SLEWS_NS
     print(f"speed: {args.cell} at {corner.name}, {len(routes)} routes of the unseen and resistive sets, input transitions "
           f"{slews} ns, both edges; the direct run holds every net in one batch and loads the models once; no cached "
           "result is used")
@@ -49,7 +44,7 @@ def main(argv=None):
     # Direct runs of every net in one batch
     run = direct.own_setup(args.cell, corner, f"speed_{args.cell}_{corner.name}")
     start = time.perf_counter()
-    direct.run(args.cell, run, benches.reference_loads(routes, corner), slews, window_ns(windows), "reference",
+    direct.run(args.cell, run, reference_loads(routes, corner), slews, window_ns(windows), "reference",
                use_cache=False)
     batch_s = time.perf_counter() - start
     per_net = batch_s / len(routes)
