@@ -138,7 +138,7 @@ A route of the set ``drawn`` (nets/drawn.toml) may also turn and change layer:
 
 Every arc of the six drivers can drive a route. Each driver's first arc is its data arc (A to Y or X for inv_2, buf_8, clkbuf_4 and nand3_1, A0 to Y when ``!A1&!S`` for mux2i_2, A to Z for ebufn_2). Side inputs are held at the levels of the arc's ``when`` (nand3_1's other inputs high). A pin that the driver does not have, a ``when`` that it does not have and a ``when`` left out where the pin has several are refused on the line of the key. ebufn_2's TE_B names its three_state_enable arc, because a disable arc leaves the route floating and has no delay to time. An enable arc times the edge on which Z leaves its driven-off state, so its route gives one output edge for each input transition (Z rises for ``when = "A"`` and falls for ``when = "!A"``). Z and the whole route start at the opposite rail. In the model they start there with the driver off, and a direct ngspice run turns the driver off, pulls the route over through 1 kOhm and lets go before the enabling edge, as the characterisation of the enable tables does. results.csv and report.md name the arc of every row.
 
-Ixlo draws a drawn route with KLayout, extracts it with Magic and analyses the extraction split into segments, where every other route is analysed on the tech-file ladder of its description. ``make extract`` and the ``run`` step draw and extract the drawn routes into build/drawn/; ``python3 -m ixlo.nets.drawn --compare`` prints Magic's totals against the tech file. Lengths, turns and via points must fall on the kit's 5 nm grid.
+Ixlo draws a drawn route with KLayout, extracts it with Magic and analyses the extraction split into segments, where every other route is analysed on the tech-file ladder of its description. ``make extract`` and the ``run`` step draw and extract the drawn routes into build/drawn/; ``python3 -m ixlo.nets.analysed`` then prints the extracted totals against the tech file. Lengths, turns and via points must fall on the kit's 5 nm grid.
 
 Wire resistance is the sheet resistance of the Magic tech file's ngspice() style, scaled to the corner's temperature with the kit's tc1 and tc2 for that metal. The ground capacitance per um is the area capacitance times the width plus twice the fringe capacitance. The SPEF that Ixlo writes carries the scaled resistance, so decks and OpenSTA never scale it again.
 

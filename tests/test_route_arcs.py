@@ -8,7 +8,7 @@ from ixlo import analysis
 from ixlo.cells.drivers import driver, route_arc
 from ixlo.corners import corner
 from ixlo.delay import direct, domain
-from ixlo.nets.ladder import route_ladder
+from ixlo.nets.analysed import route_ladder
 from ixlo.nets.routes import load_routes
 
 COLD = corner("ss_n40C_1v60")

@@ -229,7 +229,7 @@ def test_unparsed_and_repeated_lines_fail():
 
 def test_drawn_routes_read_cleanly_at_both_corners(tmp_path):
     """OpenSTA reads the SPEF of every drawn route with no warning, and its wire capacitance is Magic's split ladder."""
-    from ixlo.nets.ladder import route_ladder
+    from ixlo.nets.analysed import route_ladder
 
     routes = load_routes("nets/drawn.toml")
     cells = tuple(DRIVERS)

@@ -9,7 +9,7 @@ from ixlo.bench.playback import playback_cases, playback_loads
 from ixlo.cells.drivers import arc_label, driver, route_arc
 from ixlo.delay import direct
 from ixlo.delay.domain import UNLIMITED, analyze_routes
-from ixlo.nets.ladder import route_ladder
+from ixlo.nets.analysed import route_ladder
 from ixlo.nets.routes import DRAWN
 
 # Arcs beyond each driver's first that the delay bench runs on the resistive set, by input pin and when

@@ -15,7 +15,8 @@ from ixlo.corners import corner as corner_named
 from ixlo.delay import direct
 from ixlo.delay.ceff import ANCHOR, ANCHORS
 from ixlo.delay.domain import LIMITS, UNLIMITED, Limit, analyze_routes
-from ixlo.nets.ladder import build_ladder, route_ladder
+from ixlo.nets.analysed import route_ladder
+from ixlo.nets.ladder import build_ladder
 
 SLEWS_NS = (0.03, 0.2, 0.8, 5.0)
 MARGIN_PCT = 4.0

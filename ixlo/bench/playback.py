@@ -6,7 +6,7 @@ from ixlo.bench.common import (INPUT_SLEWS_NS, announce, cell_bench_main, error_
                                reference_loads, routes_for, setup, worst)
 from ixlo.delay import direct
 from ixlo.delay.domain import UNLIMITED, analyze_routes, window_ns
-from ixlo.nets.ladder import route_ladder
+from ixlo.nets.analysed import route_ladder
 from ixlo.nets.routes import DRAWN
 from ixlo.reduce.pi import pi_model
 

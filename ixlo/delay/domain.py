@@ -8,7 +8,7 @@ from ixlo.cells.table import CharError, find_arc, load_char, lookup
 from ixlo.delay import csm, direct
 from ixlo.delay.ceff import ANCHOR, analyze
 from ixlo.kit import liberty_header
-from ixlo.nets.ladder import route_ladder
+from ixlo.nets.analysed import route_ladder
 from ixlo.reduce.moments import voltage_moments
 from ixlo.paths import ROOT
 from ixlo.tables import check_keys, read_tables

@@ -12,9 +12,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from ixlo.cells.extract import full_name, netlist_path
-from ixlo.corners import CORNERS
 from ixlo.kit import KitError, metal
-from ixlo.kit.models import cut_scale
 from ixlo.kit.source import checked, kit_path, number
 from ixlo.kit.tech import (CENTIMICRON_UM, CIF_UNITS_UM, DEFAULT_STYLE, DRC_STYLE, lambda_um, single, style_body,
                            tech_file, type_list)
@@ -706,68 +704,30 @@ def magic_route_for(route, folder=FOLDER):
     return read_magic_route(path, route)
 
 
-# Comparison with the tech file
-
-def comparison_rows(routes, corners, folder=FOLDER):
-    """Each drawn route's total resistance and wire capacitance from Magic, scaled to each corner as Ixlo's split
-    scales it, against the tech-file ladder of the same description at that corner."""
-    from ixlo.nets.ladder import build_ladder, route_ladder
-
-    rows = []
-    for route in routes:
-        if route.set != DRAWN:
-            continue
-        magic = magic_route_for(route, folder)
-        for corner in corners:
-            cuts = sum(run.ohms * cut_scale(run.layer, corner.temp) for run in magic.runs if run.layer in CUTS)
-            split, tech = route_ladder(route, corner), build_ladder(route, corner)
-            load = route.load_ff * 1e-15
-            rows.append({
-                "route": route.name, "corner": corner.name,
-                "magic_ohms": math.fsum(ohms for *_, ohms in split.resistors),
-                "tech_ohms": math.fsum(ohms for *_, ohms in tech.resistors),
-                "magic_ff": (math.fsum(split.grounded) - load) * 1e15,
-                "tech_ff": (math.fsum(tech.grounded) - load) * 1e15,
-                "cut_ohms": cuts, "cuts": sum(1 for run in magic.runs if run.layer in CUTS),
-            })
-    return rows
-
-
-def print_comparison(rows):
-    """The comparison as the rows of a reStructuredText list-table."""
-    print(".. list-table::\n   :header-rows: 1\n")
-    heads = ("Route", "Corner", "R Magic (ohm)", "R tech file (ohm)", "Ratio", "Of which cuts (ohm)", "C Magic (fF)",
-             "C tech file (fF)", "Ratio")
-    print("\n".join(("   * - " if k == 0 else "     - ") + head for k, head in enumerate(heads)))
-    for row in rows:
-        cells = (row["route"], row["corner"], f"{row['magic_ohms']:.2f}", f"{row['tech_ohms']:.2f}",
-                 f"{row['magic_ohms'] / row['tech_ohms']:.3f}", f"{row['cut_ohms']:.2f}", f"{row['magic_ff']:.2f}",
-                 f"{row['tech_ff']:.2f}",
-                 f"{row['magic_ff'] / row['tech_ff']:.3f}")
-        print("\n".join(("   * - " if k == 0 else "     - ") + cell for k, cell in enumerate(cells)))
-
-
 # Command
+
+def chosen_routes(path, names):
+    """The drawn routes of a route file, or those of the given names; an unknown name or an empty choice is an error."""
+    routes = [route for route in load_routes(path) if route.set == DRAWN]
+    unknown = set(names) - {route.name for route in routes}
+    if unknown:
+        raise RouteError(f"{path}: no drawn route {', '.join(sorted(unknown))}")
+    if names:
+        routes = [route for route in routes if route.name in names]
+    if not routes:
+        raise RouteError(f"{path}: no route of the set {DRAWN!r}")
+    return routes
+
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Draw the drawn routes with KLayout, extract them with Magic and "
                                                  "print each route's total R and C.")
     parser.add_argument("--routes", default=DEFAULT_ROUTES, help=f"route file (default {DEFAULT_ROUTES})")
     parser.add_argument("--route", action="append", default=[], help="draw only this route (repeatable)")
-    parser.add_argument("--compare", action="store_true",
-                        help="after extraction, print each route's totals at both corners against the tech file as a "
-                             "reStructuredText table")
     args = parser.parse_args(argv)
 
     try:
-        routes = [route for route in load_routes(args.routes) if route.set == DRAWN]
-        unknown = set(args.route) - {route.name for route in routes}
-        if unknown:
-            raise RouteError(f"{args.routes}: no drawn route {', '.join(sorted(unknown))}")
-        if args.route:
-            routes = [route for route in routes if route.name in args.route]
-        if not routes:
-            raise RouteError(f"{args.routes}: no route of the set {DRAWN!r}")
+        routes = chosen_routes(args.routes, args.route)
 
         print(f"{'route':24} {'legs':22} {'R Magic':>9} {'R tech':>9} {'ratio':>6} {'C Magic':>9} {'C tech':>9} "
               f"{'ratio':>6} {'draw':>6} {'extract':>8}", flush=True)
@@ -789,8 +749,6 @@ def main(argv=None):
                   f"{drawn:6.2f} {extracted:8.2f}", flush=True)
         print(f"drawn: {len(routes)} routes drawn, checked and extracted into {FOLDER} in "
               f"{time.perf_counter() - started:.1f} s")
-        if args.compare:
-            print_comparison(comparison_rows(routes, CORNERS.values()))
     except (RouteError, KitError, DrawnError, MagicRouteError, RuntimeError) as error:
         print(f"drawn: error: {error}", file=sys.stderr)
         return 1

@@ -4,7 +4,7 @@ import math
 from dataclasses import dataclass, field
 
 from ixlo.kit import metal, resistance_scale
-from ixlo.nets.routes import DRAWN, width
+from ixlo.nets.routes import width
 
 MAX_SEGMENT_UM = 20.0
 MIN_SEGMENTS = 10
@@ -74,12 +74,3 @@ def build_ladder(route, corner):
     return Ladder(nodes=nodes, resistors=resistors, grounded=grounded, sinks={FAR: last},
                   segments=segments, name=route.name, loads={FAR: load}, corner=corner.name)
 
-
-def route_ladder(route, corner):
-    """The ladder that Ixlo analyses: Magic's extraction split into segments for a drawn route, the tech-file ladder
-    for every other route."""
-    if route.set == DRAWN:
-        from ixlo.nets.drawn import magic_route_for
-        from ixlo.nets.split import split_route
-        return split_route(magic_route_for(route), route, corner)
-    return build_ladder(route, corner)

@@ -10,7 +10,7 @@ from pathlib import Path
 from typing import NamedTuple
 
 from ixlo.cells.drivers import driver
-from ixlo.nets.ladder import route_ladder
+from ixlo.nets.analysed import route_ladder
 from ixlo.nets.routes import arc_of
 from ixlo.nets.spef import SpefNet, write_spef
 from ixlo.paths import BUILD, ROOT
