@@ -15,7 +15,7 @@ from ixlo.cells.characterize import (
     PointResult,
     bilinear,
     check_settled,
-    connections,
+    dut_card,
     geometric_axis,
     internal_energy,
     midpoint_error,
@@ -153,20 +153,20 @@ def test_refinement_small_delays_one_picosecond():
 # Deck pieces
 
 def test_ports_connected_by_name_for_shuffled_netlist(tmp_path):
-    print("connections: shuffled .subckt port order")
+    print("X card: shuffled .subckt port order")
     netlist = tmp_path / "shuffled.spice"
     netlist.write_text(".subckt sky130_fd_sc_hd__inv_2 A VNB Y VPWR VGND VPB\n.ends\n")
     ports = subckt_ports(netlist, "sky130_fd_sc_hd__inv_2")
-    assert connections(ports, driver("inv_2"), netlist) == ["a", "0", "y", "vdd", "0", "vdd"]
+    assert dut_card(ports, driver("inv_2"), netlist) == "Xdut a 0 y vdd 0 vdd sky130_fd_sc_hd__inv_2"
 
 
 def test_ports_unknown_or_missing(tmp_path):
-    print("connections: extra port and missing port")
+    print("X card: extra port and missing port")
     netlist = tmp_path / "odd.spice"
     with pytest.raises(CharacterisationError, match="port B of sky130_fd_sc_hd__inv_2 has no connection"):
-        connections(["A", "B", "Y", "VPWR", "VGND", "VPB", "VNB"], driver("inv_2"), netlist)
+        dut_card(["A", "B", "Y", "VPWR", "VGND", "VPB", "VNB"], driver("inv_2"), netlist)
     with pytest.raises(CharacterisationError, match="lacks ports VNB"):
-        connections(["A", "Y", "VPWR", "VGND", "VPB"], driver("inv_2"), netlist)
+        dut_card(["A", "Y", "VPWR", "VGND", "VPB"], driver("inv_2"), netlist)
 
 
 def test_check_settled_one_percent():

@@ -41,9 +41,6 @@ EDGE_SPACING_NS = 10.0
 STEP_DIVISOR = 50.0
 SETTLE_FRACTION = 0.01
 
-# Supplies of every sky130_fd_sc_hd cell
-SUPPLY_NODES = {"VPWR": "vpwr", "VPB": "vpwr", "VGND": "0", "VNB": "0"}
-
 # OpenSTA report
 STA_DONE = "ixlo path done"
 STA_SECTION = re.compile(r"^ixlo path (rise|fall) from (\S+)\s*$")
@@ -349,18 +346,10 @@ def parse_arrivals(text, input_port, output_port):
 
 def stage_card(stage, netlist, input_node, output_node):
     """An X card for the stage's cell with its ports connected by name."""
-    nets = dict(SUPPLY_NODES)
-    nets[stage.input_pin] = input_node
-    nets[stage.output_pin] = output_node
-    nets |= {pin: "vpwr" if level else "0" for pin, level in stage.side_inputs}
+    nodes = {stage.input_pin: input_node, stage.output_pin: output_node}
+    nodes |= {pin: "vpwr" if level else "0" for pin, level in stage.side_inputs}
     ports = spice.subckt_ports(netlist, stage.cell)
-    missing = [port for port in ports if port not in nets]
-    if missing:
-        raise BenchError(f"{netlist}: ports {missing} of {stage.cell} have no connection in the bench")
-    unknown = sorted({stage.input_pin, stage.output_pin} - set(ports))
-    if unknown:
-        raise BenchError(f"{netlist}: {stage.cell} has no port {unknown[0]}")
-    return f"X{stage.instance} {' '.join(nets[port] for port in ports)} {stage.cell}"
+    return spice.instance_card(stage.instance, stage.cell, ports, nodes, "vpwr", BenchError, netlist)
 
 
 def subcircuit_file(netlists, cell):

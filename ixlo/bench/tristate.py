@@ -9,7 +9,7 @@ from ixlo import spice
 from ixlo.bench.common import SPLIT_NS, BenchError, setup
 from ixlo.cells.characterize import DISABLE_FRACTION
 from ixlo.cells.pull import disable_pull_ohms
-from ixlo.cells.drivers import POWER_PINS, driver, evaluate
+from ixlo.cells.drivers import driver, evaluate
 from ixlo.cells.liberty_reader import LibertyReadError, read_liberty
 from ixlo.delay import direct
 from ixlo.paths import ROOT
@@ -33,14 +33,10 @@ def liberty_figures(cell, corner_name, library_folder=None):
     return pin.number("capacitance"), disable[0].simple["related_pin"], tables
 
 
-def ports_line(data, netlist, nodes):
-    """Deck nodes of the cell's ports in the .subckt order."""
+def dut_card(data, netlist, nodes):
+    """The X card of the cell with its ports connected by name."""
     ports = spice.subckt_ports(netlist, data.full_name)
-    names = {"VPWR": "vpwr", "VPB": "vpwr", "VGND": "0", "VNB": "0", **nodes}
-    missing = [port for port in ports if port not in names]
-    if missing or set(ports) < set(POWER_PINS):
-        raise BenchError(f"{netlist}: ports {missing} of {data.full_name} have no connection")
-    return " ".join(names[port] for port in ports)
+    return spice.instance_card("dut", data.full_name, ports, nodes, "vpwr", BenchError, netlist)
 
 
 def off_states(data, pin):
@@ -68,7 +64,7 @@ def ac_capacitance(data, run, pin):
     nodes = {name: name.lower() for name in data.inputs} | {pin: pin.lower()}
     deck = spice.render("tristate_ac", cell=data.full_name, pin=pin, corner=run.corner.name, header=run.header,
                         netlist=run.netlist, vdd=f"{vdd:g}", inputs="\n".join(inputs),
-                        ports=ports_line(data, run.netlist, nodes), pin_node=pin.lower(), steps="\n".join(steps))
+                        instance=dut_card(data, run.netlist, nodes), pin_node=pin.lower(), steps="\n".join(steps))
     values = spice.measures(spice.run(deck, f"{run.name}_ac", netlists=[run.netlist], use_cache=run.cache))
     per_state = []
     for s in range(len(states)):
@@ -93,7 +89,7 @@ def disable_delay(data, run, pin, related_pin, edge, slew, load):
         "tristate_disable", cell=data.full_name, related_pin=related_pin, pin=pin, corner=run.corner.name, edge=edge,
         header=run.header, netlist=run.netlist, vdd=f"{vdd:g}", inputs="\n".join(inputs),
         related_node=related_pin.lower(), start=f"{start:g}n", end=f"{start + full:.9g}n",
-        ports=ports_line(data, run.netlist, nodes), pin_node=pin.lower(), load=f"{load:.9g}p",
+        instance=dut_card(data, run.netlist, nodes), pin_node=pin.lower(), load=f"{load:.9g}p",
         pull_node="0" if driven else "vpwr", pull_ohms=f"{pull_ohms:g}",
         offset=f"{(-1 if driven else 1) * DISABLE_FRACTION * vdd:.9g}",
         trigger=f"{level['input_rise'] * vdd:.9g}", step=f"{min(full / 100, 0.002):.6g}n", stop=f"{stop:.6g}n")

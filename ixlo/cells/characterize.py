@@ -11,7 +11,7 @@ import time
 from dataclasses import dataclass, field, replace
 from itertools import product
 
-from ixlo.cells.drivers import POWER_PINS, driver as driver_named, evaluate
+from ixlo.cells.drivers import driver as driver_named, evaluate
 from ixlo.cells.pull import disable_pull_ohms
 from ixlo.cells.table import merge_char_file
 from ixlo import progress
@@ -19,7 +19,7 @@ from ixlo.corners import corner as corner_named
 from ixlo.kit import KitError, cell_area, liberty_header
 from ixlo.paths import BUILD, ROOT
 from ixlo.pool import run_jobs
-from ixlo.spice import SpiceError, measures, model_lines, ngspice_version, render, run, subckt_ports
+from ixlo.spice import SpiceError, instance_card, measures, model_lines, ngspice_version, render, run, subckt_ports
 
 # Grid
 SLEW_FIRST = 0.005
@@ -292,21 +292,10 @@ def split_axis(index, misses):
 
 # Decks
 
-def connections(ports, driver, netlist):
-    """The deck node of each port in the .subckt order: supplies by name, signals by lower-case pin."""
-    nodes = []
-    for port in ports:
-        if port in POWER_PINS:
-            nodes.append(POWER_PINS[port])
-        elif port in driver.inputs or port in driver.functions():
-            nodes.append(port.lower())
-        else:
-            raise CharacterisationError(f"{netlist}: port {port} of {driver.full_name} has no connection")
-    missing = set(POWER_PINS) | set(driver.inputs) | set(driver.functions())
-    missing -= set(ports)
-    if missing:
-        raise CharacterisationError(f"{netlist}: .subckt {driver.full_name} lacks ports {', '.join(sorted(missing))}")
-    return nodes
+def dut_card(ports, driver, netlist):
+    """The X card of the driver: supplies by name, signals by lower-case pin."""
+    nodes = {pin: pin.lower() for pin in (*driver.inputs, *driver.functions())}
+    return instance_card("dut", driver.full_name, ports, nodes, "vdd", CharacterisationError, netlist)
 
 
 def check_settled(value, rail, vdd, where):
@@ -459,7 +448,7 @@ class Bench:
         return steps
 
     def deck(self, points):
-        ports = " ".join(connections(self.ports, self.driver, self.netlist))
+        instance = dut_card(self.ports, self.driver, self.netlist)
         steps = self.leakage_steps()
         for k, (slew, load) in enumerate(points):
             steps += self.point_steps(k, slew, load)
@@ -473,7 +462,7 @@ class Bench:
             netlist=str(self.netlist),
             options=OPTIONS,
             inputs="\n".join(self.input_source_lines()),
-            ports=ports,
+            instance=instance,
             pin_node=self.arc.pin.lower(),
             fixture=self.fixture(),
             steps="\n".join(steps),
@@ -753,10 +742,10 @@ def off_capacitance(bench, pin):
                   f"meas tran q{k}_fall integ i(vpin) from={seconds(hold)} to={seconds(stop + OFF_HOLD_NS)}"]
     first = states[0]
     inputs = [f"Vin_{name.lower()} {name.lower()} 0 dc {first[name] * bench.vdd:g}" for name in driver.inputs]
-    ports = connections(bench.ports, driver, bench.netlist)
+    instance = dut_card(bench.ports, driver, bench.netlist)
     deck = render("off_capacitance", cell=driver.full_name, corner=bench.corner.name, pin=pin,
                   models="\n".join(model_lines(bench.corner)), netlist=str(bench.netlist), options=OPTIONS,
-                  inputs="\n".join(inputs), ports=" ".join(ports), pin_node=pin.lower(), vdd=f"{bench.vdd:g}",
+                  inputs="\n".join(inputs), instance=instance, pin_node=pin.lower(), vdd=f"{bench.vdd:g}",
                   start=seconds(start), top=seconds(top), hold=seconds(hold), stop=seconds(stop),
                   steps="\n".join(steps))
     name = f"char_{driver.name}_{bench.corner.name}_{pin}_off"

@@ -8,7 +8,6 @@ from ixlo.paths import BUILD
 
 LIBRARY = "sky130_fd_sc_hd"
 ROUTE_TIMING_TYPES = ("combinational", "three_state_enable")
-POWER_PINS = {"VPWR": "vdd", "VPB": "vdd", "VGND": "0", "VNB": "0"}
 
 
 @dataclass(frozen=True)

@@ -5,7 +5,7 @@ import sys
 
 from ixlo.cells.drivers import driver as driver_named
 from ixlo.corners import CORNERS, corner as corner_named
-from ixlo.spice import SpiceError, measures, model_lines, render, run, subckt_ports
+from ixlo.spice import SpiceError, instance_card, measures, model_lines, render, run, subckt_ports
 
 # Candidate pulls, strongest first, and the share of the swing by which the driven level may give way
 CANDIDATE_OHMS = (10e3, 20e3, 50e3, 100e3, 200e3, 500e3)
@@ -66,12 +66,8 @@ def held_levels(cell, corner_name, candidates=CANDIDATE_OHMS, netlist=None):
         on = {name: data.enabled_level(name, pin, {other: 0 for other in data.inputs}) for name in enable_pins}
     except ValueError as error:
         raise PullError(str(error)) from None
-    nets = {"VPWR": "vpwr", "VPB": "vpwr", "VGND": "0", "VNB": "0", data_pins[0]: "data", pin: pin.lower()}
-    nets |= {name: "vpwr" if level else "0" for name, level in on.items()}
-    ports = subckt_ports(netlist, data.full_name)
-    missing = [port for port in ports if port not in nets]
-    if missing:
-        raise PullError(f"{netlist}: ports {missing} of {data.full_name} have no connection")
+    nodes = {data_pins[0]: "data", pin: pin.lower()} | {name: "vpwr" if level else "0" for name, level in on.items()}
+    card = instance_card("dut", data.full_name, subckt_ports(netlist, data.full_name), nodes, "vpwr", PullError, netlist)
 
     # Drive each rail against a pull to the other one
     steps = []
@@ -80,7 +76,7 @@ def held_levels(cell, corner_name, candidates=CANDIDATE_OHMS, netlist=None):
             steps += [f"alter vdata dc={rail * corner.vdd:g}", f"alter vrail dc={(1 - rail) * corner.vdd:g}",
                       f"alter rpull r={ohms:g}", "op", f"let held{k}_{rail} = v({pin.lower()})", f"print held{k}_{rail}"]
     deck = render("disable_pull", cell=data.full_name, corner=corner.name, pin=pin, models="\n".join(model_lines(corner)),
-                  netlist=netlist, vdd=f"{corner.vdd:g}", ports=" ".join(nets[port] for port in ports),
+                  netlist=netlist, vdd=f"{corner.vdd:g}", instance=card,
                   pin_node=pin.lower(), steps="\n".join(steps))
     values = measures(run(deck, f"pull_{data.name}_{corner.name}", netlists=[netlist]))
     found = {}

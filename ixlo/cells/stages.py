@@ -11,14 +11,14 @@ from pathlib import Path
 
 import numpy as np
 
-from ixlo.cells.drivers import POWER_PINS, driver as driver_named
+from ixlo.cells.drivers import driver as driver_named
 from ixlo.cells.structure import FORCED_PORT, STRUCTURES, CellNetlist, StructureError, find_structure, forced_subckt
 from ixlo.cells.table import CharError, OutsideTable, char_path, merge_char_file, read_char_file
 from ixlo import progress
 from ixlo.corners import corner as corner_named
 from ixlo.paths import BUILD, ROOT
 from ixlo.pool import run_jobs
-from ixlo.spice import SpiceError, measures, model_lines, ngspice_version, render, run
+from ixlo.spice import SpiceError, instance_card, measures, model_lines, ngspice_version, render, run
 from ixlo.spice.runner import run_folder
 
 # Voltage axis of every table; the three-axis output stages take a coarser step, since a 40 mV cube of 61 planes cost
@@ -273,14 +273,12 @@ class StageDecks:
 
     # Circuit text
 
-    def node(self, port):
-        if port in POWER_PINS:
-            return POWER_PINS[port]
-        if port == FORCED_PORT:
-            return INTERNAL_NODE
-        if port in self.inputs or port in self.outputs:
-            return port.lower()
-        raise StageError(f"{self.cell}: port {port} has no connection")
+    def instance(self, circuit):
+        """The X card of the circuit's subcircuit with its ports connected by name."""
+        nodes = {pin: pin.lower() for pin in self.inputs + self.outputs}
+        if circuit.internal is not None:
+            nodes[FORCED_PORT] = INTERNAL_NODE
+        return instance_card("dut", circuit.subckt, circuit.ports, nodes, "vdd", StageError, self.cell)
 
     def circuit_text(self, circuit, analysis):
         nodes = [pin.lower() for pin in self.inputs + self.outputs]
@@ -299,8 +297,7 @@ class StageDecks:
             netlist=circuit.netlist,
             vdd=f"{self.vdd:g}",
             sources="\n".join(sources),
-            ports=" ".join(self.node(port) for port in circuit.ports),
-            subckt=circuit.subckt,
+            instance=self.instance(circuit),
         )
 
     def deck(self, analysis, steps):

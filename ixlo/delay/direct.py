@@ -69,14 +69,11 @@ def instance(cell, netlist, name, input_node, output_node, arc=None):
     data = driver(cell)
     ports = spice.subckt_ports(netlist, data.full_name)
     arc = arc or data.arcs[0]
-    nets = {"VPWR": "vpwr", "VPB": "vpwr", "VGND": "0", "VNB": "0", arc.related_pin: input_node, arc.pin: output_node}
+    nodes = {arc.related_pin: input_node, arc.pin: output_node}
 
     # Hold every other input at the analysed arc's side level
-    nets |= {pin: "vpwr" if level else "0" for pin, level in arc.side_inputs}
-    missing = [port for port in ports if port not in nets]
-    if missing:
-        raise DirectError(f"{netlist}: ports {missing} of {data.full_name} have no connection")
-    return f"X{name} {' '.join(nets[port] for port in ports)} {data.full_name}"
+    nodes |= {pin: "vpwr" if level else "0" for pin, level in arc.side_inputs}
+    return spice.instance_card(name, data.full_name, ports, nodes, "vpwr", DirectError, netlist)
 
 
 def ramp(name, slew_ns, window_ns, vdd, level, rises_first=True):

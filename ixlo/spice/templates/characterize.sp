@@ -10,7 +10,7 @@ Vvdd vdd 0 {vdd}
 ${inputs}
 
 * Cell and load
-Xdut ${ports} ${cell}
+${instance}
 Cload ${pin_node} 0 1e-15
 ${fixture}
 

@@ -8,7 +8,7 @@ Vdata data 0 dc 0
 Vrail rail 0 dc 0
 
 * Cell with the driver on, and the pull
-Xdut ${ports} ${cell}
+${instance}
 Rpull ${pin_node} rail 1e4
 
 .control

@@ -10,7 +10,7 @@ Vvdd vdd 0 {vdd}
 ${inputs}
 
 * Cell, and the pin swept rail to rail
-Xdut ${ports} ${cell}
+${instance}
 Vpin ${pin_node} 0 pwl(0 0 ${start} 0 ${top} ${vdd} ${hold} ${vdd} ${stop} 0)
 
 .control

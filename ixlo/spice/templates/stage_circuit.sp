@@ -10,4 +10,4 @@ Vvdd vdd 0 ${vdd}
 ${sources}
 
 * Cell
-Xdut ${ports} ${subckt}
+${instance}

@@ -9,7 +9,7 @@ Vvdd vpwr 0 ${vdd}
 ${inputs}
 
 * Cell, and the pin held at a bias with a unit AC source
-Xdut ${ports} ${cell}
+${instance}
 Vpin ${pin_node} 0 dc 0 ac 1
 
 .control

@@ -10,7 +10,7 @@ ${inputs}
 Ven ${related_node} 0 pwl(0 0 ${start} 0 ${end} ${vdd})
 
 * Cell, load and pull towards the opposite rail
-Xdut ${ports} ${cell}
+${instance}
 Cload ${pin_node} 0 ${load}
 Rpull ${pin_node} ${pull_node} ${pull_ohms}
 
