@@ -393,6 +393,108 @@ def test_liberty_unknown_corner_and_missing_file(tmp_path):
         liberty_header("ss_n40C_1v60", path=tmp_path / "missing.lib")
 
 
+# Library header as the line reader of the kit Liberty gave it before the group reader took its place
+HEADERS = {"ss_n40C_1v60": {"time_unit": "1ns",
+                      "voltage_unit": "1V",
+                      "current_unit": "1mA",
+                      "pulling_resistance_unit": "1kohm",
+                      "leakage_power_unit": "1nW",
+                      "default_operating_conditions": "ss_n40C_1v60",
+                      "delay_model": "table_lookup",
+                      "input_threshold_pct_rise": 50.0,
+                      "input_threshold_pct_fall": 50.0,
+                      "output_threshold_pct_rise": 50.0,
+                      "output_threshold_pct_fall": 50.0,
+                      "slew_lower_threshold_pct_rise": 20.0,
+                      "slew_lower_threshold_pct_fall": 20.0,
+                      "slew_upper_threshold_pct_rise": 80.0,
+                      "slew_upper_threshold_pct_fall": 80.0,
+                      "slew_derate_from_library": 1.0,
+                      "nom_process": 1.0,
+                      "nom_voltage": 1.6,
+                      "nom_temperature": -40.0,
+                      "default_max_transition": 1.5,
+                      "capacitive_load_unit": (1.0, "pf"),
+                      "voltage_map": {"KAPWR": 1.6,
+                                      "LOWLVPWR": 1.6,
+                                      "VGND": 0.0,
+                                      "VNB": 0.0,
+                                      "VPB": 1.6,
+                                      "VPWR": 1.6,
+                                      "VPWRIN": 1.6},
+                      "operating_conditions": {"ss_n40C_1v60": {"voltage": 1.6,
+                                                                "process": 1.0,
+                                                                "temperature": -40.0,
+                                                                "tree_type": "balanced_tree"}}},
+     "ss_100C_1v60": {"time_unit": "1ns",
+                      "voltage_unit": "1V",
+                      "current_unit": "1mA",
+                      "pulling_resistance_unit": "1kohm",
+                      "leakage_power_unit": "1nW",
+                      "default_operating_conditions": "ss_100C_1v60",
+                      "delay_model": "table_lookup",
+                      "input_threshold_pct_rise": 50.0,
+                      "input_threshold_pct_fall": 50.0,
+                      "output_threshold_pct_rise": 50.0,
+                      "output_threshold_pct_fall": 50.0,
+                      "slew_lower_threshold_pct_rise": 20.0,
+                      "slew_lower_threshold_pct_fall": 20.0,
+                      "slew_upper_threshold_pct_rise": 80.0,
+                      "slew_upper_threshold_pct_fall": 80.0,
+                      "slew_derate_from_library": 1.0,
+                      "nom_process": 1.0,
+                      "nom_voltage": 1.6,
+                      "nom_temperature": 100.0,
+                      "default_max_transition": 1.5,
+                      "capacitive_load_unit": (1.0, "pf"),
+                      "voltage_map": {"VPWR": 1.6,
+                                      "VSS": 0.0,
+                                      "KAPWR": 1.6,
+                                      "LOWLVPWR": 1.6,
+                                      "VGND": 0.0,
+                                      "VNB": 0.0,
+                                      "VPB": 1.6,
+                                      "VPWRIN": 1.6},
+                      "operating_conditions": {"ss_100C_1v60": {"voltage": 1.6,
+                                                                "process": 1.0,
+                                                                "temperature": 100.0,
+                                                                "tree_type": "balanced_tree"}}}}
+
+
+@pytest.mark.parametrize("name", CORNER_NAMES)
+def test_liberty_header_unchanged(name):
+    print(f"Liberty header of {name} against the header recorded from the line reader")
+    header = liberty_header(name)
+    assert header == HEADERS[name]
+    assert list(header) == list(HEADERS[name])
+    assert list(header["voltage_map"]) == list(HEADERS[name]["voltage_map"])
+    assert isinstance(header["capacitive_load_unit"], tuple)
+
+
+def test_liberty_header_read_once_and_copied():
+    print("a second call is served from the cache, as a copy the caller may change")
+    from ixlo.kit.liberty import _header
+    first = liberty_header("ss_100C_1v60")
+    hits = _header.cache_info().hits
+    first["voltage_map"].clear()
+    second = liberty_header("ss_100C_1v60")
+    assert _header.cache_info().hits == hits + 1
+    assert second == HEADERS["ss_100C_1v60"]
+
+
+@pytest.mark.parametrize("target, replace, message", [
+    ("time_unit", lambda text: text.replace('"1ns";', '"1ns'), "no end|unparsed"),
+    ("nom_voltage", lambda text: text.replace(":", "@"), "cannot read line"),
+    ("operating_conditions", lambda text: text.replace("{", ""), "no cell group"),
+    ("default_max_transition", lambda text: text + "    default_max_transition : 2.0;\n", "repeated with another value"),
+])
+def test_liberty_garbled_header(tmp_path, target, replace, message):
+    print(f"garbled header at {target}: {message}")
+    copy, _ = liberty_copy(tmp_path, lambda text: text.strip().startswith(target), replace)
+    with pytest.raises(KitError, match=message):
+        liberty_header("ss_n40C_1v60", path=copy)
+
+
 # Cell LEF
 
 def test_lef_against_kit():

@@ -72,3 +72,40 @@ def test_missing_and_repeated_groups_fail(tmp_path):
         library.one("cell", "c1").one("pin", "A")
     with pytest.raises(LibertyReadError, match="cannot read the file"):
         read_liberty(tmp_path / "absent.lib")
+
+
+HEADER = """library (small) {
+    time_unit : "1ns";
+    voltage_map ("VPWR", 1.6);
+    voltage_map ("VGND", 0.0);
+    operating_conditions ("hot") {
+        temperature : 100;
+    }
+"""
+
+
+def test_repeated_complex_attributes_are_kept(tmp_path):
+    print("both voltage_map lines are kept, in file order, with their lines")
+    library = read_liberty(write(tmp_path, HEADER + '    cell ("c1") {\n    }\n}\n'))
+    assert library.complex["voltage_map"] == [["VPWR", "1.6"], ["VGND", "0.0"]]
+    assert library.lines["voltage_map"] == [3, 4]
+    assert library.one("operating_conditions", "hot").line == 5
+
+
+def test_header_read_stops_at_the_first_cell(tmp_path):
+    print("the header read ends at the first cell group and never reads the cells, which here cannot be read")
+    path = tmp_path / "small.lib"
+    cells = '    cell ("c1") {\n        area @ 2.5;\n' + "        /* padding past the reader's buffer */\n" * 4000
+    path.write_bytes((HEADER + cells).encode() + b"\xff\xfe\n")
+    library = read_liberty(path, header=True)
+    assert library.simple["time_unit"] == "1ns" and library.end_line == 8 and not library.find("cell")
+    with pytest.raises(LibertyReadError):
+        read_liberty(path)
+
+
+def test_header_without_a_cell_or_with_a_repeated_key_fails(tmp_path):
+    with pytest.raises(LibertyReadError, match="no cell group"):
+        read_liberty(write(tmp_path, HEADER), header=True)
+    with pytest.raises(LibertyReadError, match="small.lib:3: time_unit repeated with another value \\(line 2\\)"):
+        read_liberty(write(tmp_path, HEADER.replace("    voltage_map (\"VPWR\", 1.6);", '    time_unit : "1ps";')),
+                     header=True)
