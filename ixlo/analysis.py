@@ -5,7 +5,7 @@ import os
 from concurrent.futures import FIRST_COMPLETED, ProcessPoolExecutor, wait
 from dataclasses import dataclass
 
-from ixlo.corners import corner as corner_named
+from ixlo.corners import Corner
 from ixlo.progress import PERIOD_S
 
 FIELDS = ("corner", "extrapolated", "driver", "arc", "tables", "route", "set", "layer", "length_um", "load_ff", "input_ns", "output_edge",
@@ -16,7 +16,7 @@ FIELDS = ("corner", "extrapolated", "driver", "arc", "tables", "route", "set", "
 @dataclass(frozen=True)
 class ModelJob:
     cell: str
-    corner: str
+    corner: Corner
     routes: tuple
     slews_ns: tuple
     arc: object = None
@@ -26,7 +26,7 @@ class ModelJob:
 @dataclass(frozen=True)
 class DirectJob:
     cell: str
-    corner: str
+    corner: Corner
     net: object
     slews_ns: tuple
 
@@ -61,7 +61,7 @@ def run_model(job):
     from ixlo.delay.domain import model_outcomes
 
     char = load_char(job.cell, job.corner, committed=job.committed)
-    outcomes, _, leaving = model_outcomes(job.cell, corner_named(job.corner), job.routes, job.slews_ns, char=char,
+    outcomes, _, leaving = model_outcomes(job.cell, job.corner, job.routes, job.slews_ns, char=char,
                                           arc=job.arc)
     return outcomes, leaving, char["tables"]
 
@@ -72,7 +72,7 @@ def run_direct(job):
     with under_way.get_lock():
         under_way.value += 1
     try:
-        return direct_net(job.cell, corner_named(job.corner), job.net, job.slews_ns)
+        return direct_net(job.cell, job.corner, job.net, job.slews_ns)
     finally:
         with under_way.get_lock():
             under_way.value -= 1
@@ -89,10 +89,10 @@ def analyze_all(routes, cells, corners, slews_ns, jobs=0, log=print, chosen=None
     from ixlo.delay.domain import apply_direct
 
     workers = jobs or os.cpu_count() or 1
-    pairs = [(cell, name) for name in corners for cell in cells]
+    pairs = [(cell, corner) for corner in corners for cell in cells]
     if len(set(pairs)) != len(pairs):
         raise ValueError("analyze: a driver or a corner is given twice")
-    model_jobs = [ModelJob(cell, name, group, tuple(slews_ns), arc, cell in committed) for cell, name in pairs
+    model_jobs = [ModelJob(cell, corner, group, tuple(slews_ns), arc, cell in committed) for cell, corner in pairs
                   for arc, group in arc_groups(cell, routes, chosen)]
     total = sum(len(job.routes) for job in model_jobs)
     outcomes, tables = {}, {}
@@ -124,7 +124,7 @@ def analyze_all(routes, cells, corners, slews_ns, jobs=0, log=print, chosen=None
                     for net in leaving:
                         pending[pool.submit(run_direct, DirectJob(job.cell, job.corner, net, job.slews_ns))] = \
                             DirectJob(job.cell, job.corner, net, job.slews_ns)
-                    log(f"analyze: {job.cell} {arc_label(job.arc)} at {job.corner} on the model, {len(leaving)} of "
+                    log(f"analyze: {job.cell} {arc_label(job.arc)} at {job.corner.name} on the model, {len(leaving)} of "
                         f"{len(job.routes)} nets go direct")
                 else:
                     apply_direct(outcomes[job.cell, job.corner], job.net.route, result)
@@ -148,17 +148,17 @@ def rows(routes, cells, corners, slews_ns, outcomes, chosen=None, tables=None):
     from ixlo.nets.routes import arc_of
 
     table = []
-    for name in corners:
-        corner = corner_named(name)
+    for corner in corners:
+        name = corner.name
         for cell in cells:
             for route in routes_of(cell, routes):
                 arc = arc_of(route, cell, chosen)
                 for slew in slews_ns:
                     for edge in driver(cell).output_edges(arc):
-                        outcome = outcomes[cell, name][route.name, slew, edge]
+                        outcome = outcomes[cell, corner][route.name, slew, edge]
                         table.append({
                             "corner": name, "extrapolated": corner.extrapolated, "driver": cell,
-                            "arc": arc_label(arc), "tables": (tables or {}).get((cell, name), ""),
+                            "arc": arc_label(arc), "tables": (tables or {}).get((cell, corner), ""),
                             "route": route.name,
                             "set": route.set, "layer": route.layer, "length_um": route.length_um,
                             "load_ff": route.load_ff, "input_ns": slew, "output_edge": edge, "path": outcome.path,

@@ -46,13 +46,14 @@ def characterize(args):
     workers = args.jobs or os.cpu_count() or 1
     timing_workers = min(len(args.characterize) * len(args.corners), max(1, workers - 1))
     stage_workers = max(1, workers - timing_workers) if args.characterize else workers
-    stage_command = [sys.executable, "-m", "ixlo.cells.stages", "--cells", *args.cells, "--corners", *args.corners,
+    names = [corner.name for corner in args.corners]
+    stage_command = [sys.executable, "-m", "ixlo.cells.stages", "--cells", *args.cells, "--corners", *names,
                      "--jobs", str(stage_workers)]
     stage_run = subprocess.Popen(stage_command, cwd=ROOT)
     try:
         failed = []
         if args.characterize:
-            argv = ["--cells", *args.characterize, "--corners", *args.corners, "--routes", args.routes,
+            argv = ["--cells", *args.characterize, "--corners", *names, "--routes", args.routes,
                     "--jobs", str(timing_workers)]
             if timing.main(argv):
                 failed.append(f"the timing tables of {', '.join(args.characterize)}")
@@ -72,10 +73,10 @@ def check_tables(args):
     be read, or a committed Liberty without the driver."""
     from ixlo.cells.table import CharError, load_char
 
-    for name in args.corners:
+    for corner in args.corners:
         for cell in args.cells:
             try:
-                load_char(cell, name, committed=cell not in args.characterize)
+                load_char(cell, corner, committed=cell not in args.characterize)
             except CharError as error:
                 raise CommandError(str(error)) from None
 
@@ -84,10 +85,11 @@ def nets(args):
     """Write each route's ladder as SPEF, with a netlist of one instance of every analysed driver per route."""
     from ixlo.nets.sta_nets import write_sta_nets
 
-    for name in args.corners:
-        folder = BUILD / "nets" / name
-        written = write_sta_nets(args.route_set.routes, args.cells, corner_named(name), folder, args.chosen_arcs)
-        print(f"nets: {len(written.nets)} nets of {len(args.route_set.routes)} routes at {name} written to {folder}")
+    for corner in args.corners:
+        folder = BUILD / "nets" / corner.name
+        written = write_sta_nets(args.route_set.routes, args.cells, corner, folder, args.chosen_arcs)
+        print(f"nets: {len(written.nets)} nets of {len(args.route_set.routes)} routes at {corner.name} written to "
+              f"{folder}")
 
 
 def analyze(args):
@@ -121,8 +123,8 @@ def run(args):
     characterize(args)
     from ixlo.cells.liberty import write_liberty
 
-    for name in args.corners:
-        path = BUILD / "lib" / f"ixlo_{name}.lib"
+    for corner in args.corners:
+        path = BUILD / "lib" / f"ixlo_{corner.name}.lib"
 
         # Remove an earlier run's Liberty rather than leave it looking like this run's
         if not args.characterize:
@@ -130,7 +132,7 @@ def run(args):
                 path.unlink()
                 print(f"run: no driver was characterised afresh, so the earlier {path} was removed")
             continue
-        written, left_out = write_liberty(name, args.characterize, path)
+        written, left_out = write_liberty(corner, args.characterize, path)
         for cell, reason in left_out:
             print(f"run: {cell} left out of {path}: {reason}")
     nets(args)
@@ -170,6 +172,7 @@ def check_arguments(args):
         repeated = sorted({value for value in values if values.count(value) > 1})
         if repeated:
             raise CommandError(f"{option}: {', '.join(repeated)} given twice")
+    args.corners = [corner_named(name) for name in args.corners]
     if args.jobs < 0:
         raise CommandError(f"--jobs must be 0 (every core) or a positive count, not {args.jobs}")
     args.chosen_arcs = chosen_arcs(args.arc, args.cells)
@@ -178,11 +181,11 @@ def check_arguments(args):
     if args.command in ("characterize", "analyze", "run"):
         from ixlo.cells.table import committed_liberty, in_committed_liberty
 
-        for name in args.corners:
+        for corner in args.corners:
             for cell in args.cells:
-                if cell not in args.characterize and not in_committed_liberty(cell, name):
-                    raise CommandError(f"{cell} is not in the committed {committed_liberty(name)} at {name}; give "
-                                       f"--characterize {cell} to characterise its timing tables afresh")
+                if cell not in args.characterize and not in_committed_liberty(cell, corner):
+                    raise CommandError(f"{cell} is not in the committed {committed_liberty(corner)} at {corner.name}; "
+                                       f"give --characterize {cell} to characterise its timing tables afresh")
     if args.command in ROUTE_STEPS:
         args.route_set = load_route_set(args.routes)
         check_analysed(args.route_set.routes, args.cells)

@@ -7,10 +7,12 @@ from dataclasses import replace
 import pytest
 
 from ixlo import analysis
+from ixlo.corners import corner
 from ixlo.delay import domain
 from ixlo.nets.routes import load_routes
 
 SLEWS = (0.06, 0.4)
+COLD, HOT = corner("ss_n40C_1v60"), corner("ss_100C_1v60")
 
 
 def fake_model_outcomes(cell, corner, routes, slews_ns, *args, **kwargs):
@@ -46,7 +48,7 @@ def test_rows_in_corner_driver_and_file_order_with_direct_nets_applied(fakes, jo
     print(f"{jobs} workers: every case of every driver and corner, in order; direct nets carry their run's figures")
     routes = [route for route in load_routes("nets/default.toml") if route.set == "fit" and route.name != "fit_m4_3000_min"]
     messages = []
-    rows = analysis.analyze_all(routes, ("inv_2", "buf_8"), ("ss_n40C_1v60", "ss_100C_1v60"), SLEWS, jobs, messages.append)
+    rows = analysis.analyze_all(routes, ("inv_2", "buf_8"), (COLD, HOT), SLEWS, jobs, messages.append)
     print("\n".join(messages[-3:]))
 
     # Check the order
@@ -71,7 +73,7 @@ def test_rows_in_corner_driver_and_file_order_with_direct_nets_applied(fakes, jo
 def test_a_failed_direct_run_fails_the_analysis(fakes):
     routes = [route for route in load_routes("nets/default.toml") if route.name == "fit_m4_3000_min"]
     with pytest.raises(RuntimeError, match="ngspice failed on purpose"):
-        analysis.analyze_all(routes, ("inv_2", "buf_8"), ("ss_n40C_1v60",), SLEWS, 2, lambda message: None)
+        analysis.analyze_all(routes, ("inv_2", "buf_8"), (COLD,), SLEWS, 2, lambda message: None)
 
 
 def test_a_driver_analyses_only_its_routes():
@@ -92,7 +94,7 @@ def test_direct_runs_under_way_never_exceed_the_workers(monkeypatch):
     monkeypatch.setattr(domain, "direct_net", slow_direct_net)
     routes = [route for route in load_routes("nets/default.toml") if route.name.startswith("fit_m4")][:4]
     messages = []
-    analysis.analyze_all(routes, ("inv_2",), ("ss_n40C_1v60", "ss_100C_1v60"), SLEWS, 2, messages.append)
+    analysis.analyze_all(routes, ("inv_2",), (COLD, HOT), SLEWS, 2, messages.append)
     counts = [int(re.search(r"(\d+) under way", message).group(1)) for message in messages if "under way" in message]
     print(f"under way: {counts}")
     assert counts and max(counts) <= 2 and counts[-1] == 0
@@ -100,6 +102,6 @@ def test_direct_runs_under_way_never_exceed_the_workers(monkeypatch):
 
 def test_a_repeated_driver_or_corner_is_refused(fakes):
     routes = load_routes("nets/default.toml")[:1]
-    for cells, corners in ((("inv_2", "inv_2"), ("ss_n40C_1v60",)), (("inv_2",), ("ss_n40C_1v60", "ss_n40C_1v60"))):
+    for cells, corners in ((("inv_2", "inv_2"), (COLD,)), (("inv_2",), (COLD, COLD))):
         with pytest.raises(ValueError, match="given twice"):
             analysis.analyze_all(routes, cells, corners, SLEWS, 1, lambda message: None)

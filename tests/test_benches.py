@@ -76,7 +76,7 @@ def test_delay_bench_on_withheld_table_runs_and_is_marked(tmp_path, monkeypatch,
     routes = common.routes_for("inv_2", ("resistive", "unseen"))[:1]
     asymmetric = common.routes_for("inv_2", ("asymmetric",))
     monkeypatch.setattr(delay, "routes_for", lambda cell, sets: asymmetric if sets == ("asymmetric",) else routes)
-    monkeypatch.setattr(delay, "setup", lambda cell, name, bench: direct.Setup(COLD, tmp_path / "h", tmp_path / "n", "t"))
+    monkeypatch.setattr(delay, "setup", lambda cell, at, bench: direct.Setup(COLD, tmp_path / "h", tmp_path / "n", "t"))
     outcome = domain.Outcome(routes[0].name, 0.06, "rise", "model", None, 0.01, 0.02, 0.099, 0.049, 0.100, 0.050, 0.120,
                              0.060)
     outcomes = {(routes[0].name, slew, edge): outcome for slew in common.INPUT_SLEWS_NS for edge in ("rise", "fall")}
@@ -91,7 +91,7 @@ def test_delay_bench_on_withheld_table_runs_and_is_marked(tmp_path, monkeypatch,
     measured |= {(tag, 0, edge): {"d_drv": value} for tag, value in (("p0", 0.102), ("p1", 0.0995))
                  for edge in ("rise", "fall")}
     monkeypatch.setattr(direct, "run", lambda *args, **kwargs: measured)
-    cases, figures = delay.delay_bench("inv_2", "ss_n40C_1v60")
+    cases, figures = delay.delay_bench("inv_2", COLD)
     out = capsys.readouterr().out
     assert "withheld from the committed Liberty" in out
     assert "driver_delay_pct = 0.9901" in out
@@ -189,7 +189,10 @@ def test_a_failed_reference_batch_fails_the_bench(monkeypatch):
 def test_bench_without_corner_fails(monkeypatch):
     monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
     with pytest.raises(common.BenchError, match="no corner"):
-        common.setup("inv_2", None, "delay")
+        common.bench_corner(None)
+    monkeypatch.setenv("SIGNOFF_CORNER", "ss_100C_1v60")
+    print("SIGNOFF_CORNER comes before the corner named on the command line")
+    assert common.bench_corner("ss_n40C_1v60") == corner("ss_100C_1v60")
 
 
 def test_unknown_route_set_fails():
@@ -248,9 +251,9 @@ def test_domain_limits_file(tmp_path):
             'load_per_max_capacitance = [3.0, 3.5, 2.5, 2.0]\nlower_bound = [true, true, false, false]\n')
     path = tmp_path / "limits.toml"
     path.write_text("# comment\n[[limit]]\n" + good)
-    assert domain.limit_for("inv_2", "ss_n40C_1v60", path) == LIMIT
+    assert domain.limit_for("inv_2", COLD, path) == LIMIT
     with pytest.raises(domain.DomainError, match="no limit for buf_8"):
-        domain.limit_for("buf_8", "ss_n40C_1v60", path)
+        domain.limit_for("buf_8", COLD, path)
     for text, message in (("[[limit]]\n" + good.replace("0.5,", "-0.5,"), "ratio must hold positive numbers"),
                           ("[[limit]]\n" + good.replace("[true,", '["yes",'), "lower_bound must hold true or false"),
                           ("[[limit]]\n" + good.replace("0.3]", "0.3, 0.2]"), "ratio must be a list of one value"),

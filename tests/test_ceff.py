@@ -25,12 +25,12 @@ FF = 1e-15
 
 @pytest.fixture(scope="module")
 def char():
-    return load_char("buf_8", CORNER, root=CASES)
+    return load_char("buf_8", corner(CORNER), root=CASES)
 
 
 @pytest.fixture(scope="module")
 def header():
-    return liberty_header(CORNER)
+    return liberty_header(corner(CORNER))
 
 
 def linear_stages(r_kohm=1.9, output_pf=0.01, rises=True):

@@ -26,8 +26,12 @@ from ixlo.cells.characterize import (
     worst_transition,
 )
 from ixlo.cells.drivers import driver
+from ixlo.corners import corner
 from ixlo.kit import liberty_header
 from ixlo.spice import measures, model_lines, run, subckt_ports
+
+COLD = corner("ss_n40C_1v60")
+HOT = corner("ss_100C_1v60")
 
 
 # Grid builder
@@ -216,8 +220,8 @@ def test_driver_data():
 
 def test_thresholds_from_kit_header():
     print("thresholds: kit header of ss_n40C_1v60")
-    facts = thresholds("ss_n40C_1v60", 1.6, -40.0)
-    header = liberty_header("ss_n40C_1v60")
+    facts = thresholds(COLD)
+    header = liberty_header(COLD)
     assert facts.max_transition == header["default_max_transition"]
     assert facts.lower_rise == header["slew_lower_threshold_pct_rise"] / 100
 
@@ -234,26 +238,26 @@ def test_thresholds_from_kit_header():
 ])
 def test_thresholds_refuse_bad_header(monkeypatch, change, message):
     print(f"thresholds: header with {change}")
-    header = dict(liberty_header("ss_n40C_1v60"), **change)
-    monkeypatch.setattr(characterize, "liberty_header", lambda name: header)
+    header = dict(liberty_header(COLD), **change)
+    monkeypatch.setattr(characterize, "liberty_header", lambda corner: header)
     with pytest.raises(CharacterisationError, match=message):
-        thresholds("ss_n40C_1v60", 1.6, -40.0)
+        thresholds(COLD)
 
 
 def test_thresholds_missing_key(monkeypatch):
     print("thresholds: header without output_threshold_pct_fall")
-    header = dict(liberty_header("ss_n40C_1v60"))
+    header = dict(liberty_header(COLD))
     del header["output_threshold_pct_fall"]
-    monkeypatch.setattr(characterize, "liberty_header", lambda name: header)
+    monkeypatch.setattr(characterize, "liberty_header", lambda corner: header)
     with pytest.raises(CharacterisationError, match="no output_threshold_pct_fall"):
-        thresholds("ss_n40C_1v60", 1.6, -40.0)
+        thresholds(COLD)
 
 
 def test_missing_netlist(monkeypatch, tmp_path):
     print("Bench: extracted netlist absent")
     monkeypatch.setattr(drivers, "BUILD", tmp_path)
     with pytest.raises(CharacterisationError, match="sky130_fd_sc_hd__buf_8.spice: extracted netlist not found"):
-        Bench(Job("buf_8", "ss_n40C_1v60", 0.1))
+        Bench(Job("buf_8", COLD, 0.1))
 
 
 # One delay against a plain deck
@@ -276,7 +280,7 @@ meas tran plain_rise trig v(a) val={half} rise=1 targ v(x) val={half} rise=1
 
 def test_cell_rise_against_plain_deck():
     print("buf_8 at 0.1 ns and 20 fF, ss_n40C_1v60: characterisation deck against a plain deck")
-    bench = Bench(Job("buf_8", "ss_n40C_1v60", 0.1))
+    bench = Bench(Job("buf_8", COLD, 0.1))
     bench.estimate = Estimate([0.1], [0.05], [2.0])
     point = (0.1, 0.02)
     cell_rise = bench.simulate([point], "test_point")[point].delay["rise"]
@@ -287,7 +291,7 @@ def test_cell_rise_against_plain_deck():
     nodes = {"VPWR": "vdd", "VPB": "vdd", "VGND": "0", "VNB": "0", "A": "a", "X": "x"}
     ramp = 0.1e-9 / 0.6
     deck = PLAIN.format(
-        models="\n".join(model_lines("ss_n40C_1v60")),
+        models="\n".join(model_lines(COLD)),
         netlist=bench.netlist,
         ports=" ".join(nodes[port] for port in ports),
         start="50p",
@@ -302,7 +306,7 @@ def test_cell_rise_against_plain_deck():
 
 def test_run_folders_are_per_job():
     print("Bench: run names hold cell, corner and tag")
-    bench = Bench(Job("inv_2", "ss_100C_1v60", 0.1))
+    bench = Bench(Job("inv_2", HOT, 0.1))
     assert bench.run_name("grid") == "char_inv_2_ss_100C_1v60_AY_grid"
 
 
@@ -369,7 +373,7 @@ def test_max_capacitance_tolerance(monkeypatch, offset, accepted):
 
 def test_inverter_deck_edges_and_ramp():
     print("Bench.deck: inv_2 at 0.1 ns and 20 fF")
-    bench = Bench(Job("inv_2", "ss_n40C_1v60", 0.1))
+    bench = Bench(Job("inv_2", COLD, 0.1))
     bench.estimate = Estimate([0.1], [0.05], [2.0])
     deck = bench.deck([(0.1, 0.02)])
     lines = deck.splitlines()
@@ -388,7 +392,7 @@ def test_inverter_deck_edges_and_ramp():
 
 def test_non_unate_select_arcs_take_their_sense_from_the_side_state():
     print("mux2i_2 S to Y: with A0 high and A1 low Y follows S; with A0 low and A1 high Y inverts S")
-    job = Job("mux2i_2", "ss_n40C_1v60", 0.1)
+    job = Job("mux2i_2", COLD, 0.1)
     select = [arc for arc in driver("mux2i_2").arcs if arc.related_pin == "S"]
     follows, inverts = (Bench(job, arc) for arc in select)
     assert (follows.arc.when, follows.rises, follows.output_edge("rise")) == ("A0&!A1", True, "rise")
@@ -401,7 +405,7 @@ def test_non_unate_select_arcs_take_their_sense_from_the_side_state():
 
 
 def three_state_benches():
-    job = Job("ebufn_2", "ss_n40C_1v60", 0.1)
+    job = Job("ebufn_2", COLD, 0.1)
     benches = [characterize.bench_for(job, arc) for arc in driver("ebufn_2").arcs]
     for bench in benches:
         bench.estimate = Estimate([0.1], [0.05], [2.0])
@@ -477,7 +481,7 @@ def test_side_states_of_arcs_without_when(plain_mux):
 
 def test_table_takes_the_slowest_side_state_at_each_point(plain_mux):
     print("two side states whose slower one swaps between grid points, in both orders")
-    job = Job("mux2i_2", "ss_n40C_1v60", 0.1)
+    job = Job("mux2i_2", COLD, 0.1)
     groups = characterize.arc_groups([bench for arc in plain_mux.arcs for bench in characterize.benches_for(job, arc)])
     assert [len(group) for group in groups] == [2, 2, 1, 1]
     grid = [(0.1, 0.01), (0.1, 0.02)]

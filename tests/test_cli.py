@@ -242,7 +242,7 @@ def test_driver_missing_from_the_committed_liberty_is_refused_before_any_step(mo
     forbid_steps(monkeypatch)
     present = table.in_committed_liberty
     monkeypatch.setattr(table, "in_committed_liberty",
-                        lambda cell, name, folder=None: present(cell, name, folder) and (cell, name) != ("nand3_1", "ss_100C_1v60"))
+                        lambda cell, at, folder=None: present(cell, at, folder) and (cell, at.name) != ("nand3_1", "ss_100C_1v60"))
     assert cli.main(["run"]) == 1
     line = one_error_line(capsys)
     assert "nand3_1 is not in the committed" in line and "ixlo_ss_100C_1v60.lib at ss_100C_1v60" in line

@@ -20,8 +20,8 @@ COLD = corner("ss_n40C_1v60")
 
 def setting(cell="inv_2"):
     pin = "Y" if cell == "inv_2" else "X"
-    char = load_char(cell, COLD.name)
-    return char, csm.load_arc(cell, COLD, "A", pin), find_arc(char, "A", pin), liberty_header(COLD.name)
+    char = load_char(cell, COLD)
+    return char, csm.load_arc(cell, COLD, "A", pin), find_arc(char, "A", pin), liberty_header(COLD)
 
 
 def result_at(load_ff, base, char, stages, index, header, slew=0.4, edge="fall"):
@@ -66,8 +66,8 @@ def test_every_input_transition_of_the_table_integrates(cell, corner_name):
           "transition, both edges, without error")
     at = corner(corner_name)
     pin = "Y" if cell == "inv_2" else "X"
-    char = load_char(cell, at.name)
-    stages, index, header = csm.load_arc(cell, at, "A", pin), find_arc(char, "A", pin), liberty_header(at.name)
+    char = load_char(cell, at)
+    stages, index, header = csm.load_arc(cell, at, "A", pin), find_arc(char, "A", pin), liberty_header(at)
     slews = char["arcs"][index]["index_1"]
     for name in ("fit_m4_50_min", "fit_m2_3500_min_l5"):
         route = next(route for route in load_routes("nets/default.toml") if route.name == name)
@@ -82,7 +82,7 @@ def test_net_past_the_table_goes_direct(monkeypatch):
     print("inv_2 at ss_100C_1v60: 5.5 mm of minimum met2 lies past the table's load axis and goes direct by its load; "
           "one just inside the axis and past the load limit runs the model and goes direct too")
     hot = corner("ss_100C_1v60")
-    char = load_char("inv_2", hot.name)
+    char = load_char("inv_2", hot)
     last = char["arcs"][find_arc(char, "A", "Y")]["index_2"][-1]
     base = next(route for route in load_routes("nets/default.toml") if route.name == "fit_m2_3500_min_l5")
     heavy = replace(base, name="heavy", length_um=5500.0)
@@ -115,7 +115,7 @@ def test_net_past_a_table_lighter_than_the_limit_goes_direct(monkeypatch):
     print("inv_2 at ss_100C_1v60 with a limit that allows ten times the table's last load: a net just past the last "
           "load goes direct by its load, and one just inside stays on the model")
     hot = corner("ss_100C_1v60")
-    char = load_char("inv_2", hot.name)
+    char = load_char("inv_2", hot)
     last = char["arcs"][find_arc(char, "A", "Y")]["index_2"][-1]
     max_capacitance = char["pins"]["Y"]["max_capacitance"]
     base = next(route for route in load_routes("nets/default.toml") if route.name == "fit_m2_50_min")
@@ -137,7 +137,7 @@ def test_input_transition_past_the_table_is_refused():
     char, _, index, _ = setting()
     last = char["arcs"][index]["index_1"][-1]
     route = next(route for route in load_routes("nets/default.toml") if route.name == "fit_m2_50_min")
-    domain.check_transitions(char, index, (last,), "inv_2", COLD.name)
+    domain.check_transitions(char, index, (last,), "inv_2", COLD)
     with pytest.raises(domain.DomainError, match="outside the input axis of inv_2"):
         domain.model_outcomes("inv_2", COLD, [route], (0.06, last * 1.001))
 

@@ -8,9 +8,11 @@ from ixlo.cells import characterize, pull, stages
 from ixlo.cells.drivers import driver
 from ixlo.cells.extract import netlist_path
 from ixlo.cells.structure import CellNetlist
+from ixlo.corners import corner
 from ixlo.delay import direct
 
 DRIVERS = ("inv_2", "buf_8", "clkbuf_4", "nand3_1", "mux2i_2", "ebufn_2")
+COLD = corner("ss_n40C_1v60")
 
 # Cards written by each caller before the callers shared one mapping, on the extracted netlists of build/extract
 EXPECTED = {
@@ -69,8 +71,7 @@ def written_cards(monkeypatch):
         ports = spice.subckt_ports(data.netlist, data.full_name)
         cards[f"characterize {cell}"] = characterize.dut_card(ports, data, data.netlist)
         _, circuits = stages.plan(data, CellNetlist(data.netlist, data.full_name))
-        decks = stages.StageDecks(data.full_name, "ss_n40C_1v60", "", 1.6, data.inputs, tuple(data.functions()),
-                                  circuits, [])
+        decks = stages.StageDecks(data.full_name, COLD, "", data.inputs, tuple(data.functions()), circuits, [])
         for circuit in circuits:
             cards[f"stages {cell} circuit {circuit.number}"] = decks.instance(circuit)
 
@@ -92,7 +93,7 @@ def written_cards(monkeypatch):
 
     monkeypatch.setattr(pull, "run", capture)
     with pytest.raises(Captured):
-        pull.held_levels("ebufn_2", "ss_n40C_1v60")
+        pull.held_levels("ebufn_2", COLD)
     return cards
 
 

@@ -305,7 +305,7 @@ def test_models_missing_file_and_layer(tmp_path):
 @pytest.mark.parametrize("name", CORNER_NAMES)
 def test_liberty_header_against_kit(name):
     print(f"Liberty header of {name}")
-    header = liberty_header(name)
+    header = liberty_header(corner(name))
 
     # time_unit : "1ns";
     assert header["time_unit"] == "1ns"
@@ -333,9 +333,9 @@ def test_liberty_header_against_kit(name):
 def test_liberty_temperatures():
     print("nom_temperature of both corners")
     # sky130_fd_sc_hd__ss_n40C_1v60.lib: nom_temperature : -40.000000000;
-    assert liberty_header("ss_n40C_1v60")["nom_temperature"] == -40.0
+    assert liberty_header(corner("ss_n40C_1v60"))["nom_temperature"] == -40.0
     # sky130_fd_sc_hd__ss_100C_1v60.lib: temperature : 100.00000000; (operating_conditions)
-    assert liberty_header("ss_100C_1v60")["operating_conditions"]["ss_100C_1v60"]["temperature"] == 100.0
+    assert liberty_header(corner("ss_100C_1v60"))["operating_conditions"]["ss_100C_1v60"]["temperature"] == 100.0
 
 
 def liberty_copy(tmp_path, is_target, replace):
@@ -350,7 +350,7 @@ def test_liberty_garbled_number(tmp_path):
         lambda text: text.replace("1.0000000000", "1.0.0"),
     )
     with pytest.raises(KitError, match=f"{copy}:{line}: garbled number '1.0.0'"):
-        liberty_header("ss_n40C_1v60", path=copy)
+        liberty_header(corner("ss_n40C_1v60"), path=copy)
 
 
 def test_liberty_missing_key_and_unparsed_line(tmp_path):
@@ -361,7 +361,7 @@ def test_liberty_missing_key_and_unparsed_line(tmp_path):
         lambda text: "\n",
     )
     with pytest.raises(KitError, match=f"{copy}: no slew_lower_threshold_pct_rise in the library header"):
-        liberty_header("ss_n40C_1v60", path=copy)
+        liberty_header(corner("ss_n40C_1v60"), path=copy)
 
     copy, line = liberty_copy(
         tmp_path,
@@ -369,28 +369,28 @@ def test_liberty_missing_key_and_unparsed_line(tmp_path):
         lambda text: text.replace(";", ""),
     )
     with pytest.raises(KitError, match=f"{copy}:{line}: unparsed line"):
-        liberty_header("ss_n40C_1v60", path=copy)
+        liberty_header(corner("ss_n40C_1v60"), path=copy)
 
 
 def test_liberty_wrong_corner_and_truncated(tmp_path):
     print("file of the other corner, header without a cell")
     other = corner("ss_100C_1v60").kit_liberty
     with pytest.raises(KitError, match="default_operating_conditions is 'ss_100C_1v60'"):
-        liberty_header("ss_n40C_1v60", path=other)
+        liberty_header(corner("ss_n40C_1v60"), path=other)
 
     truncated = tmp_path / "truncated.lib"
     with open(corner("ss_n40C_1v60").kit_liberty) as source:
         truncated.write_text("".join(next(source) for _ in range(60)))
     with pytest.raises(KitError, match="no cell group"):
-        liberty_header("ss_n40C_1v60", path=truncated)
+        liberty_header(corner("ss_n40C_1v60"), path=truncated)
 
 
 def test_liberty_unknown_corner_and_missing_file(tmp_path):
     print("unknown corner, missing Liberty")
     with pytest.raises(ValueError, match="unknown corner 'nokit'"):
-        liberty_header("nokit")
+        liberty_header(corner("nokit"))
     with pytest.raises(KitError, match="kit file not found"):
-        liberty_header("ss_n40C_1v60", path=tmp_path / "missing.lib")
+        liberty_header(corner("ss_n40C_1v60"), path=tmp_path / "missing.lib")
 
 
 # Library header as the line reader of the kit Liberty gave it before the group reader took its place
@@ -464,7 +464,7 @@ HEADERS = {"ss_n40C_1v60": {"time_unit": "1ns",
 @pytest.mark.parametrize("name", CORNER_NAMES)
 def test_liberty_header_unchanged(name):
     print(f"Liberty header of {name} against the header recorded from the line reader")
-    header = liberty_header(name)
+    header = liberty_header(corner(name))
     assert header == HEADERS[name]
     assert list(header) == list(HEADERS[name])
     assert list(header["voltage_map"]) == list(HEADERS[name]["voltage_map"])
@@ -474,10 +474,10 @@ def test_liberty_header_unchanged(name):
 def test_liberty_header_read_once_and_copied():
     print("a second call is served from the cache, as a copy the caller may change")
     from ixlo.kit.liberty import _header
-    first = liberty_header("ss_100C_1v60")
+    first = liberty_header(corner("ss_100C_1v60"))
     hits = _header.cache_info().hits
     first["voltage_map"].clear()
-    second = liberty_header("ss_100C_1v60")
+    second = liberty_header(corner("ss_100C_1v60"))
     assert _header.cache_info().hits == hits + 1
     assert second == HEADERS["ss_100C_1v60"]
 
@@ -492,7 +492,7 @@ def test_liberty_garbled_header(tmp_path, target, replace, message):
     print(f"garbled header at {target}: {message}")
     copy, _ = liberty_copy(tmp_path, lambda text: text.strip().startswith(target), replace)
     with pytest.raises(KitError, match=message):
-        liberty_header("ss_n40C_1v60", path=copy)
+        liberty_header(corner("ss_n40C_1v60"), path=copy)
 
 
 # Cell LEF
@@ -570,14 +570,14 @@ def test_wrong_kit(tmp_path, monkeypatch):
     wrong.mkdir()
     monkeypatch.setenv("PDK_ROOT", str(wrong))
     for reader in (lambda: metal("met3"), lambda: metal_tc("met3"), lambda: cell_size("buf_8"),
-                   lambda: liberty_header("ss_n40C_1v60")):
+                   lambda: liberty_header(corner("ss_n40C_1v60"))):
         with pytest.raises(KitError, match="nokit"):
             reader()
 
     # Hold an empty sky130A folder, so every file is missing
     (wrong / "sky130A").mkdir()
     for reader in (lambda: metal("met3"), lambda: metal_tc("met3"), lambda: cell_pins("buf_8"),
-                   lambda: liberty_header("ss_100C_1v60")):
+                   lambda: liberty_header(corner("ss_100C_1v60"))):
         with pytest.raises(KitError, match="nokit.*kit file not found"):
             reader()
 

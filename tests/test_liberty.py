@@ -128,7 +128,7 @@ def written(request, tmp_path_factory):
     corner = request.param
     out = tmp_path_factory.mktemp("lib") / f"ixlo_{corner}.lib"
     print(f"writing {out.name} from the synthetic cases")
-    result = write_liberty(corner, CELLS, out, char_root=CASES)
+    result = write_liberty(CORNERS[corner], CELLS, out, char_root=CASES)
     text = out.read_text()
     return corner, result, text, parse_liberty(text)
 
@@ -148,7 +148,7 @@ def test_first_line_names_generator(written):
 
 def test_header_follows_kit(written):
     corner, _, _, (name, body) = written
-    header = liberty_header(corner)
+    header = liberty_header(CORNERS[corner])
     assert name == f"ixlo_{corner}"
     assert float(attribute(body, "nom_temperature")) == KIT_NOM_TEMPERATURE[corner]
     assert float(attribute(body, "nom_voltage")) == KIT_NOM_VOLTAGE
@@ -284,13 +284,13 @@ def test_three_state_pin_and_arcs(written):
 
 def test_withheld_cell_left_out(tmp_path):
     out = tmp_path / "withheld.lib"
-    cells, left_out = write_liberty(HOT, ["inv_2", "buf_8"], out, char_root=CASES, withheld=("buf_8",))
+    cells, left_out = write_liberty(CORNERS[HOT], ["inv_2", "buf_8"], out, char_root=CASES, withheld=("buf_8",))
     assert cells == ["inv_2"]
     assert left_out == [("buf_8", "withheld")]
     assert "sky130_fd_sc_hd__buf_8" not in out.read_text()
 
     # A single name is one cell, not a set of letters
-    cells, left_out = write_liberty(HOT, ["inv_2", "buf_8"], out, char_root=CASES, withheld="buf_8")
+    cells, left_out = write_liberty(CORNERS[HOT], ["inv_2", "buf_8"], out, char_root=CASES, withheld="buf_8")
     assert cells == ["inv_2"] and left_out == [("buf_8", "withheld")]
 
 
@@ -299,7 +299,7 @@ def test_when_on_arc_is_written(tmp_path):
     data["arcs"][0]["when"] = "!A"
     write_case(tmp_path, "inv_2", HOT, data)
     out = tmp_path / "when.lib"
-    write_liberty(HOT, ["inv_2"], out, char_root=tmp_path)
+    write_liberty(CORNERS[HOT], ["inv_2"], out, char_root=tmp_path)
     _, body = parse_liberty(out.read_text())
     pin = group(group(body, "cell", "sky130_fd_sc_hd__inv_2"), "pin", "Y")
     assert attribute(group(pin, "timing"), "when") == "!A"
@@ -310,7 +310,7 @@ def test_zero_first_index_is_accepted(tmp_path):
     data = case("inv_2", HOT)
     data["arcs"][0]["index_2"][0] = 0.0
     path = write_case(tmp_path, "inv_2", HOT, data)
-    record, reason = read_characterisation(path, "inv_2", HOT)
+    record, reason = read_characterisation(path, "inv_2", CORNERS[HOT])
     assert reason is None and record["arcs"][0]["index_2"][0] == 0.0
 
 
@@ -404,7 +404,7 @@ def test_garbled_json_names_file(tmp_path, name):
     print(f"garbled case: {name}")
     path = write_case(tmp_path, "inv_2", HOT, garble(mutate))
     with pytest.raises(LibertyError) as raised:
-        write_liberty(HOT, ["inv_2"], tmp_path / "x.lib", char_root=tmp_path)
+        write_liberty(CORNERS[HOT], ["inv_2"], tmp_path / "x.lib", char_root=tmp_path)
     assert str(path) in str(raised.value)
     assert message in str(raised.value)
     assert not (tmp_path / "x.lib").exists()
@@ -415,7 +415,7 @@ def test_three_state_without_capacitance(tmp_path):
     del data["pins"]["Z"]["capacitance"]
     path = write_case(tmp_path, "ebufn_2", HOT, data)
     with pytest.raises(LibertyError, match="missing key 'capacitance'") as raised:
-        read_characterisation(path, "ebufn_2", HOT)
+        read_characterisation(path, "ebufn_2", CORNERS[HOT])
     assert str(path) in str(raised.value)
 
 
@@ -425,7 +425,7 @@ def test_disable_arc_with_one_power_table(tmp_path):
     disable["rise_power"] = data["arcs"][0]["rise_power"]
     path = write_case(tmp_path, "ebufn_2", HOT, data)
     with pytest.raises(LibertyError, match="one power table without the other"):
-        read_characterisation(path, "ebufn_2", HOT)
+        read_characterisation(path, "ebufn_2", CORNERS[HOT])
 
 
 def test_nan_names_file_and_line(tmp_path):
@@ -435,7 +435,7 @@ def test_nan_names_file_and_line(tmp_path):
     path.write_text(text)
     line = [number for number, content in enumerate(text.splitlines(), start=1) if "NaN" in content][0]
     with pytest.raises(LibertyError, match=f"line {line}: NaN is not a number") as raised:
-        write_liberty(HOT, ["inv_2"], tmp_path / "x.lib", char_root=tmp_path)
+        write_liberty(CORNERS[HOT], ["inv_2"], tmp_path / "x.lib", char_root=tmp_path)
     assert str(path) in str(raised.value)
 
 
@@ -444,69 +444,71 @@ def test_broken_json_names_file_and_line(tmp_path):
     path.parent.mkdir(parents=True)
     path.write_text('{\n "cell": "sky130_fd_sc_hd__inv_2",\n "area": 3.91\n')
     with pytest.raises(LibertyError, match="line 4: not valid JSON") as raised:
-        write_liberty(HOT, ["inv_2"], tmp_path / "x.lib", char_root=tmp_path)
+        write_liberty(CORNERS[HOT], ["inv_2"], tmp_path / "x.lib", char_root=tmp_path)
     assert str(path) in str(raised.value)
 
 
 def test_missing_json_names_file(tmp_path):
     with pytest.raises(LibertyError) as raised:
-        write_liberty(HOT, ["inv_2"], tmp_path / "x.lib", char_root=tmp_path)
+        write_liberty(CORNERS[HOT], ["inv_2"], tmp_path / "x.lib", char_root=tmp_path)
     assert str(tmp_path / "char" / "inv_2" / f"{HOT}.json") in str(raised.value)
 
 
 def test_failed_write_keeps_previous_file(tmp_path):
     out = tmp_path / "keep.lib"
-    write_liberty(HOT, ["inv_2"], out, char_root=CASES)
+    write_liberty(CORNERS[HOT], ["inv_2"], out, char_root=CASES)
     before = out.read_text()
     write_case(tmp_path, "inv_2", HOT, garble(lambda d: d["arcs"][0]["cell_rise"].pop()))
     with pytest.raises(LibertyError):
-        write_liberty(HOT, ["inv_2"], out, char_root=tmp_path)
+        write_liberty(CORNERS[HOT], ["inv_2"], out, char_root=tmp_path)
     assert out.read_text() == before
 
 
 def test_every_cell_left_out_is_an_error(tmp_path):
     with pytest.raises(LibertyError, match="no cell left to write"):
-        write_liberty(HOT, ["clkbuf_4", "inv_2"], tmp_path / "x.lib", char_root=CASES, withheld=["inv_2"])
+        write_liberty(CORNERS[HOT], ["clkbuf_4", "inv_2"], tmp_path / "x.lib", char_root=CASES, withheld=["inv_2"])
 
 
 def test_repeated_and_empty_cell_lists(tmp_path):
     with pytest.raises(LibertyError, match="asked for twice: inv_2"):
-        write_liberty(HOT, ["inv_2", "buf_8", "inv_2"], tmp_path / "x.lib", char_root=CASES)
+        write_liberty(CORNERS[HOT], ["inv_2", "buf_8", "inv_2"], tmp_path / "x.lib", char_root=CASES)
     with pytest.raises(LibertyError, match="no cell"):
-        write_liberty(HOT, [], tmp_path / "x.lib", char_root=CASES)
+        write_liberty(CORNERS[HOT], [], tmp_path / "x.lib", char_root=CASES)
 
 
-def test_unknown_corner(tmp_path):
-    with pytest.raises(ValueError, match="nokit"):
-        write_liberty("nokit", ["inv_2"], tmp_path / "x.lib", char_root=CASES)
+def test_unknown_corner(tmp_path, capsys):
+    status = liberty.main(["--corner", "nokit", "--cells", "inv_2", "--out", str(tmp_path / "x.lib"),
+                           "--char-root", str(CASES)])
+    assert status == 1
+    assert "liberty: unknown corner 'nokit'" in capsys.readouterr().err
 
 
 # Refused header
 
 def header_record():
-    record, _ = read_characterisation(CASES / "char" / "inv_2" / f"{HOT}.json", "inv_2", HOT)
+    record, _ = read_characterisation(CASES / "char" / "inv_2" / f"{HOT}.json", "inv_2", CORNERS[HOT])
     return record
 
 
 def test_header_missing_key():
-    header = dict(liberty_header(HOT))
+    header = dict(liberty_header(CORNERS[HOT]))
     del header["slew_derate_from_library"]
     with pytest.raises(LibertyError, match="has no slew_derate_from_library"):
-        liberty_text(HOT, [header_record()], header)
+        liberty_text(CORNERS[HOT], [header_record()], header)
 
 
 def test_header_default_conditions_undefined():
-    header = dict(liberty_header(HOT))
+    header = dict(liberty_header(CORNERS[HOT]))
     header["default_operating_conditions"] = "nokit_conditions"
     with pytest.raises(LibertyError, match="does not define"):
-        liberty_text(HOT, [header_record()], header)
+        liberty_text(CORNERS[HOT], [header_record()], header)
 
 
 def test_header_voltage_map_without_well():
-    header = dict(liberty_header(HOT))
+    header = dict(liberty_header(CORNERS[HOT]))
     header["voltage_map"] = {name: volts for name, volts in header["voltage_map"].items() if name != "VPB"}
     with pytest.raises(LibertyError, match="no voltage_map for VPB"):
-        liberty_text(HOT, [header_record()], header)
+        liberty_text(CORNERS[HOT], [header_record()], header)
 
 
 @pytest.mark.parametrize("corner_name", ["ss_n40C_1v60", "ss_100C_1v60"])

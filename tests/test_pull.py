@@ -3,6 +3,7 @@
 import pytest
 
 from ixlo.cells.pull import CANDIDATE_OHMS, PullError, disable_pull_ohms, held_levels, holds, strongest_holding
+from ixlo.corners import corner
 
 VDD = 1.6
 
@@ -41,7 +42,7 @@ def test_strongest_pull_held_at_every_corner():
 def test_ebufn_2_holds_100_kohm_and_gives_way_to_50_kohm(corner_name):
     print(f"ebufn_2 at {corner_name}, operating points of the extracted cell: Z held within 0.16 V of its rail against "
           "100 kOhm and not against 50 kOhm")
-    found = held_levels("ebufn_2", corner_name)
+    found = held_levels("ebufn_2", corner(corner_name))
     for ohms in CANDIDATE_OHMS:
         print(f"  {ohms / 1e3:g} kOhm: {found[ohms][1]:.4f} V high, {found[ohms][0]:.4f} V low")
     assert holds(found[100e3], VDD) and not holds(found[50e3], VDD)
@@ -54,4 +55,4 @@ def test_disable_pull_of_ebufn_2():
 
 def test_driver_without_three_state_output_has_no_pull():
     with pytest.raises(PullError, match="no three-state output"):
-        held_levels("inv_2", "ss_n40C_1v60")
+        held_levels("inv_2", corner("ss_n40C_1v60"))

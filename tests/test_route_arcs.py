@@ -39,7 +39,7 @@ def test_rows_follow_each_routes_arc(monkeypatch):
     print("a route through mux2i_2's S arc and one through ebufn_2's enable give rows of their arcs; the enable arc "
           "times one output edge; a route without an arc takes the first arc or the one chosen for its driver")
     monkeypatch.setattr(domain, "model_outcomes", fake_model_outcomes)
-    rows = analysis.analyze_all(routes_with_arcs(), ("ebufn_2", "mux2i_2"), ("ss_n40C_1v60",), (0.06,), 1, lambda _: None,
+    rows = analysis.analyze_all(routes_with_arcs(), ("ebufn_2", "mux2i_2"), (COLD,), (0.06,), 1, lambda _: None,
                                 chosen={"mux2i_2": ("S", "A0&!A1")})
     found = [(row["driver"], row["route"], row["arc"], row["output_edge"], row["driver_delay_ns"]) for row in rows]
     print("\n".join(map(str, found)))

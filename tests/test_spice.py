@@ -6,6 +6,7 @@ import pytest
 
 import ixlo.spice.cache as cache
 import ixlo.spice.runner as runner
+from ixlo.corners import corner
 from ixlo.paths import pdk_root
 from ixlo.spice import SpiceError, measures, model_lines, run, subckt_ports
 
@@ -103,14 +104,14 @@ def test_subckt_ports_missing_cell_and_file(tmp_path):
 def test_model_lines_name_the_kit_library_and_corner():
     print("model_lines: ss_n40C_1v60")
     library = pdk_root() / "libs.tech" / "combined" / "sky130.lib.spice"
-    assert model_lines("ss_n40C_1v60") == [f'.lib "{library}" ss', ".temp -40", ".param vdd=1.6"]
-    assert model_lines("ss_100C_1v60")[1] == ".temp 100"
+    assert model_lines(corner("ss_n40C_1v60")) == [f'.lib "{library}" ss', ".temp -40", ".param vdd=1.6"]
+    assert model_lines(corner("ss_100C_1v60"))[1] == ".temp 100"
 
 
 def test_model_lines_unknown_corner():
     print("model_lines: unknown corner")
     with pytest.raises(ValueError, match="nokit"):
-        model_lines("nokit")
+        model_lines(corner("nokit"))
 
 
 # Runs and cache

@@ -58,7 +58,7 @@ def libs(tmp_path_factory):
     for corner in sorted(CORNERS):
         paths[corner] = folder / f"ixlo_{corner}.lib"
         print(f"writing {paths[corner].name}")
-        write_liberty(corner, CELLS, paths[corner], char_root=CASES)
+        write_liberty(CORNERS[corner], CELLS, paths[corner], char_root=CASES)
     return paths
 
 
@@ -174,7 +174,7 @@ def test_yosys_maps_chain(mapped):
 
 def test_yosys_fails_on_missing_cell(tmp_path):
     lib = tmp_path / "inv_only.lib"
-    write_liberty(HOT, ["inv_2"], lib, char_root=CASES)
+    write_liberty(CORNERS[HOT], ["inv_2"], lib, char_root=CASES)
     with pytest.raises(SynthError, match="sky130_fd_sc_hd__buf_8"):
         map_design(lib, run_root=tmp_path)
 

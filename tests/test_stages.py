@@ -34,6 +34,7 @@ from ixlo.cells.table import CharError, OutsideTable
 from ixlo.corners import CORNERS
 
 CASES = Path(__file__).resolve().parent / "cases" / "stages"
+COLD = CORNERS["ss_n40C_1v60"]
 FIRST, STEP, COUNT = -0.4, 0.04, 61
 LAST = 2.0
 
@@ -170,7 +171,7 @@ def expected_entries(name):
 @pytest.mark.parametrize("name, corner_name", every_cell_and_corner())
 def test_op_checks_of_characterised_driver(name, corner_name):
     print(f"{name} {corner_name}: every table against ngspice's operating point, within 1%")
-    data = load_stages(name, corner_name)
+    data = load_stages(name, CORNERS[corner_name])
     found = {(arc["related_pin"], arc["pin"], tuple(sorted(arc["side_inputs"].items()))) for arc in data["arcs"]}
     assert found == expected_entries(name)
     for arc in data["arcs"]:
@@ -210,7 +211,7 @@ def test_op_checks_of_characterised_driver(name, corner_name):
 @pytest.mark.parametrize("corner_name", CORNERS)
 def test_inverter_current_sign(corner_name):
     print(f"inv_2 {corner_name}: current into Y is positive at A = 0 V, negative at A = 1.6 V, Y = 0.8 V")
-    data = load_stages("inv_2", corner_name)
+    data = load_stages("inv_2", CORNERS[corner_name])
     (arc,) = data["arcs"]
     table = stage_table(data, arc, "output_stage")
     assert table.value(0.0, 0.8) > 0
@@ -221,7 +222,7 @@ def test_inverter_current_sign(corner_name):
 @pytest.mark.parametrize("name, corner_name", every_cell_and_corner())
 def test_capacitances_of_characterised_driver(name, corner_name):
     print(f"{name} {corner_name}: capacitances positive, means inside their spreads")
-    data = load_stages(name, corner_name)
+    data = load_stages(name, CORNERS[corner_name])
     for arc in data["arcs"]:
         for key, value in arc["capacitance"].items():
             if value is None:
@@ -257,7 +258,7 @@ def write_file(root, document):
 def test_load_stages_reads_synthetic_file(tmp_path):
     print("load_stages: a synthetic one-stage file comes back with arrays")
     write_file(tmp_path, {"cell": "sky130_fd_sc_hd__inv_2", "corner": "ss_n40C_1v60", "stages": synthetic_stages()})
-    data = load_stages("inv_2", "ss_n40C_1v60", root=tmp_path)
+    data = load_stages("inv_2", COLD, root=tmp_path)
     (arc,) = data["arcs"]
     assert isinstance(arc["output_stage"], np.ndarray) and arc["output_stage"].shape == (COUNT, COUNT)
     assert stage_table(data, arc, "output_stage").value(0.0, 0.8) == pytest.approx(0.0, abs=1e-9)
@@ -299,7 +300,7 @@ def test_load_stages_refuses_bad_part(tmp_path, kind, message):
     document = {"cell": "sky130_fd_sc_hd__inv_2", "corner": "ss_n40C_1v60", "stages": synthetic_stages()}
     path = write_file(tmp_path, garble(kind, document))
     with pytest.raises(CharError, match=message) as error:
-        load_stages("inv_2", "ss_n40C_1v60", root=tmp_path)
+        load_stages("inv_2", COLD, root=tmp_path)
     assert str(path) in str(error.value)
 
 
@@ -307,11 +308,11 @@ def test_load_stages_missing_and_garbled_file(tmp_path):
     print("load_stages: missing file and garbled JSON")
     path = tmp_path / "char" / "inv_2" / "ss_n40C_1v60.json"
     with pytest.raises(CharError, match=f"{path}: no characterisation file; rebuild it with `ixlo characterize"):
-        load_stages("inv_2", "ss_n40C_1v60", root=tmp_path)
+        load_stages("inv_2", COLD, root=tmp_path)
     path.parent.mkdir(parents=True)
     path.write_text('{"cell": "sky130_fd_sc_hd__inv_2", "stages": {')
     with pytest.raises(CharError, match=f"{path}, line 1: not valid JSON"):
-        load_stages("inv_2", "ss_n40C_1v60", root=tmp_path)
+        load_stages("inv_2", COLD, root=tmp_path)
 
 
 # Writers keep each other's part
@@ -319,17 +320,17 @@ def test_load_stages_missing_and_garbled_file(tmp_path):
 def test_stage_writer_creates_and_merges(tmp_path):
     print("write_stages: a new file gets cell, corner and generator; an existing file keeps its other keys")
     inv = driver("inv_2")
-    path = write_stages(inv, "ss_n40C_1v60", {"generator": "ixlo.cells.stages (test)"}, root=tmp_path)
+    path = write_stages(inv, COLD, {"generator": "ixlo.cells.stages (test)"}, root=tmp_path)
     document = json.loads(path.read_text())
     assert document == {"generator": "ixlo.cells.stages (test)", "cell": "sky130_fd_sc_hd__inv_2",
                         "corner": "ss_n40C_1v60", "stages": {"generator": "ixlo.cells.stages (test)"}}
     path.write_text(json.dumps({"generator": "nldm", "cell": "sky130_fd_sc_hd__inv_2", "corner": "ss_n40C_1v60",
                                 "arcs": [1]}))
-    write_stages(inv, "ss_n40C_1v60", {"generator": "second"}, root=tmp_path)
+    write_stages(inv, COLD, {"generator": "second"}, root=tmp_path)
     assert json.loads(path.read_text()) == {"generator": "nldm", "cell": "sky130_fd_sc_hd__inv_2",
                                             "corner": "ss_n40C_1v60", "arcs": [1], "stages": {"generator": "second"}}
     path.write_text("{")
-    write_stages(inv, "ss_n40C_1v60", {"generator": "third"}, root=tmp_path)
+    write_stages(inv, COLD, {"generator": "third"}, root=tmp_path)
     assert json.loads(path.read_text())["stages"] == {"generator": "third"}
     assert path.with_name("ss_n40C_1v60.json.unreadable").read_text() == "{"
 
@@ -354,7 +355,7 @@ def test_overlapping_writers_keep_both_parts(tmp_path):
     path = tmp_path / "char" / "inv_2" / "ss_n40C_1v60.json"
     document = {"generator": "nldm", "cell": "sky130_fd_sc_hd__inv_2", "corner": "ss_n40C_1v60", "arcs": [1]}
     with multiprocessing.Pool(4) as pool:
-        jobs = [pool.apply_async(write_stages, (inv, "ss_n40C_1v60", {"generator": f"stages {k}"}), {"root": tmp_path})
+        jobs = [pool.apply_async(write_stages, (inv, COLD, {"generator": f"stages {k}"}), {"root": tmp_path})
                 for k in range(8)]
         jobs += [pool.apply_async(characterize.write_document, (path, dict(document, arcs=[k]))) for k in range(8)]
         for job in jobs:
@@ -376,7 +377,7 @@ def sweep_file(folder, name, change=None):
 def reader_decks():
     structure = Structure("fake", "A", "Y", "one_stage", None, (), ("A",), ())
     entry = Entry("A", "Y", None, (), False, structure, 0)
-    return StageDecks("fake", "ss_n40C_1v60", "", 1.6, ("A",), ("Y",), [], [entry])
+    return StageDecks("fake", COLD, "", ("A",), ("Y",), [], [entry])
 
 
 def test_read_table_checks_axes(tmp_path):
@@ -414,7 +415,7 @@ def fake_decks():
         Entry("A", "Y", None, (), True, Structure("fake", "A", "Y", "two_stage", internal, ("A",), ("fake_internal",),
                                                   ()), 1),
     ]
-    return StageDecks("fake", "ss_n40C_1v60", "", 1.6, ("A",), ("Y",), circuits, entries)
+    return StageDecks("fake", COLD, "", ("A",), ("Y",), circuits, entries)
 
 
 def test_capacitance_extraction_against_plain_capacitors(build):

@@ -8,9 +8,11 @@ from pathlib import Path
 import pytest
 
 from ixlo.cells.table import CharError, OutsideTable, find_arc, load_char, lookup, merge_char_file, slope_2
+from ixlo.corners import CORNERS
 
 CASES = Path(__file__).resolve().parent / "cases" / "delay"
 CORNER = "ss_100C_1v60"
+HOT = CORNERS[CORNER]
 
 # Every corner of every cell differs
 INDEX_1 = [0.1, 0.4, 1.0]
@@ -108,23 +110,26 @@ def copy_case(tmp_path, change):
 
 def test_load_char_reads_case():
     print("read the synthetic buf_8 case")
-    char = load_char("buf_8", CORNER, root=CASES)
+    char = load_char("buf_8", HOT, root=CASES)
 
     # "area": 15.0144
     assert char["area"] == 15.0144
     assert char["arcs"][0]["index_2"][3] == 0.027
-    assert load_char("sky130_fd_sc_hd__buf_8", CORNER, root=CASES)["cell"] == "sky130_fd_sc_hd__buf_8"
+    assert load_char("sky130_fd_sc_hd__buf_8", HOT, root=CASES)["cell"] == "sky130_fd_sc_hd__buf_8"
 
 
 def test_load_char_missing_file(tmp_path):
     path = tmp_path / "char" / "buf_8" / f"{CORNER}.json"
     with pytest.raises(CharError, match=str(path)):
-        load_char("buf_8", CORNER, root=tmp_path)
+        load_char("buf_8", HOT, root=tmp_path)
 
 
-def test_load_char_unknown_corner(tmp_path):
-    with pytest.raises(ValueError, match="nokit"):
-        load_char("buf_8", "nokit", root=tmp_path)
+def test_load_char_of_the_other_corner(tmp_path):
+    print("a file of ss_100C_1v60 under the name of ss_n40C_1v60 is refused")
+    path = copy_case(tmp_path, lambda document: None)
+    path.rename(path.with_name("ss_n40C_1v60.json"))
+    with pytest.raises(CharError, match="corner is 'ss_100C_1v60', expected ss_n40C_1v60"):
+        load_char("buf_8", CORNERS["ss_n40C_1v60"], root=tmp_path)
 
 
 def test_load_char_bad_json(tmp_path):
@@ -133,7 +138,7 @@ def test_load_char_bad_json(tmp_path):
     lines[5] = lines[5] + " ,,"
     path.write_text("\n".join(lines))
     with pytest.raises(CharError, match=rf"{path}, line \d+: not valid JSON"):
-        load_char("buf_8", CORNER, root=tmp_path)
+        load_char("buf_8", HOT, root=tmp_path)
 
 
 def set_value(document, where, value):
@@ -159,19 +164,19 @@ def test_load_char_garbled(tmp_path, where, value, message):
     print(f"set {where} to {value!r}")
     path = copy_case(tmp_path, lambda document: set_value(document, where, value))
     with pytest.raises(CharError, match=f"{path}: {message}"):
-        load_char("buf_8", CORNER, root=tmp_path)
+        load_char("buf_8", HOT, root=tmp_path)
 
 
 def test_load_char_missing_table(tmp_path):
     path = copy_case(tmp_path, lambda document: document["arcs"][0].pop("rise_transition"))
     with pytest.raises(CharError, match=rf"{path}: arcs\[0\] has no rise_transition table"):
-        load_char("buf_8", CORNER, root=tmp_path)
+        load_char("buf_8", HOT, root=tmp_path)
 
 
 # Arcs
 
 def two_conditions(order):
-    char = load_char("buf_8", CORNER, root=CASES)
+    char = load_char("buf_8", HOT, root=CASES)
     first = char["arcs"][0]
     second = copy.deepcopy(first)
     first["when"], second["when"] = order
@@ -188,7 +193,7 @@ def test_find_arc_by_condition(order):
 
 
 def test_find_arc_missing_and_ambiguous():
-    char = load_char("buf_8", CORNER, root=CASES)
+    char = load_char("buf_8", HOT, root=CASES)
     assert find_arc(char, "A", "X") == 0
     with pytest.raises(CharError, match="no arc B->X"):
         find_arc(char, "B", "X")
@@ -207,7 +212,7 @@ def test_stage_only_file_takes_timing_from_the_committed_liberty(tmp_path):
     folder.mkdir(parents=True)
     (folder / f"{corner_name}.json").write_text(json.dumps(
         {"cell": "sky130_fd_sc_hd__inv_2", "corner": corner_name, "stages": {}}))
-    char = load_char("inv_2", corner_name, root=tmp_path)
+    char = load_char("inv_2", CORNERS[corner_name], root=tmp_path)
     timing = read_liberty(ROOT / "lib" / f"ixlo_{corner_name}.lib").one("cell", "sky130_fd_sc_hd__inv_2").one(
         "pin", "Y").one("timing")
     index_1, index_2, values = timing.one("cell_fall").table()
@@ -216,7 +221,7 @@ def test_stage_only_file_takes_timing_from_the_committed_liberty(tmp_path):
     assert arc["index_1"] == index_1 and arc["index_2"] == index_2 and arc["cell_fall"] == values
     assert char["pins"]["Y"]["max_capacitance"] > 0 and "with the timing tables of" in char["path"]
     with pytest.raises(CharError, match="nolib/ixlo_ss_100C_1v60.lib: .*cannot read the file"):
-        load_char("inv_2", corner_name, root=tmp_path, library_folder=tmp_path / "nolib")
+        load_char("inv_2", CORNERS[corner_name], root=tmp_path, library_folder=tmp_path / "nolib")
 
 
 # Refinement verdicts
@@ -225,21 +230,21 @@ def test_unconverged_arc_is_refused_with_driver_corner_and_arc(tmp_path):
     print("an arc whose own refinement did not converge stops the read, naming buf_8, the corner and A->X")
     path = copy_case(tmp_path, lambda document: document["arcs"][0].update(converged=False))
     with pytest.raises(CharError, match=rf"buf_8 at {CORNER}: the refinement of arc A->X did not converge \({path}\)"):
-        load_char("buf_8", CORNER, root=tmp_path)
+        load_char("buf_8", HOT, root=tmp_path)
 
 
 def test_converged_arc_in_a_file_that_did_not_converge_is_read(tmp_path):
     print("an arc's own verdict outranks the file's")
     copy_case(tmp_path, lambda document: (document["arcs"][0].update(converged=True),
                                           document["refinement"].update(converged=False)))
-    assert load_char("buf_8", CORNER, root=tmp_path)["arcs"][0]["converged"] is True
+    assert load_char("buf_8", HOT, root=tmp_path)["arcs"][0]["converged"] is True
 
 
 def test_older_file_is_judged_by_its_overall_verdict(tmp_path):
     print("a file without verdicts per arc and with converged false names every arc")
     copy_case(tmp_path, lambda document: document["refinement"].update(converged=False))
     with pytest.raises(CharError, match="arc A->X did not converge"):
-        load_char("buf_8", CORNER, root=tmp_path)
+        load_char("buf_8", HOT, root=tmp_path)
 
 
 @pytest.mark.parametrize("verdict", [None, "yes", 1])
@@ -247,7 +252,7 @@ def test_garbled_verdict_is_refused(tmp_path, verdict):
     print(f"a verdict of {verdict!r} is neither true nor false")
     copy_case(tmp_path, lambda document: (document["arcs"][0].update(converged=verdict), document.pop("refinement")))
     with pytest.raises(CharError, match="has no refinement verdict"):
-        load_char("buf_8", CORNER, root=tmp_path)
+        load_char("buf_8", HOT, root=tmp_path)
 
 
 def test_committed_tables_replace_the_file_s_own(tmp_path):
@@ -260,8 +265,8 @@ def test_committed_tables_replace_the_file_s_own(tmp_path):
     folder.mkdir(parents=True)
     (folder / f"{CORNER}.json").write_text(json.dumps(document))
     with pytest.raises(CharError, match="did not converge"):
-        load_char("inv_2", CORNER, root=tmp_path)
-    char = load_char("inv_2", CORNER, root=tmp_path, committed=True)
+        load_char("inv_2", HOT, root=tmp_path)
+    char = load_char("inv_2", HOT, root=tmp_path, committed=True)
     assert char["tables"] == f"lib/ixlo_{CORNER}.lib" and (ROOT / char["tables"]).is_file()
     assert [arc["pin"] for arc in char["arcs"]] == ["Y"]
 
@@ -295,7 +300,7 @@ def test_reading_a_truncated_file_says_how_to_rebuild_it(tmp_path):
     path.write_text(path.read_text()[:200])
     with pytest.raises(CharError, match=rf"not valid JSON .*rebuild it with `ixlo characterize --cells buf_8 --corners "
                                         rf"{CORNER}`, adding --characterize buf_8 where .* an unreadable file is moved aside"):
-        load_char("buf_8", CORNER, root=tmp_path)
+        load_char("buf_8", HOT, root=tmp_path)
 
 
 def test_driver_outside_the_sample_takes_the_committed_tables_by_default(tmp_path):
@@ -305,8 +310,8 @@ def test_driver_outside_the_sample_takes_the_committed_tables_by_default(tmp_pat
     folder = tmp_path / "char" / "clkbuf_4"
     folder.mkdir(parents=True)
     (folder / f"{CORNER}.json").write_text(json.dumps(document))
-    assert load_char("clkbuf_4", CORNER, root=tmp_path)["tables"] == f"lib/ixlo_{CORNER}.lib"
-    assert load_char("clkbuf_4", CORNER, root=tmp_path, committed=False)["tables"].endswith(f"clkbuf_4/{CORNER}.json")
+    assert load_char("clkbuf_4", HOT, root=tmp_path)["tables"] == f"lib/ixlo_{CORNER}.lib"
+    assert load_char("clkbuf_4", HOT, root=tmp_path, committed=False)["tables"].endswith(f"clkbuf_4/{CORNER}.json")
 
 
 def test_fresh_tables_asked_of_a_stage_only_file_are_refused(tmp_path):
@@ -314,7 +319,7 @@ def test_fresh_tables_asked_of_a_stage_only_file_are_refused(tmp_path):
     folder.mkdir(parents=True)
     (folder / f"{CORNER}.json").write_text(json.dumps({"cell": "sky130_fd_sc_hd__inv_2", "corner": CORNER, "stages": {}}))
     with pytest.raises(CharError, match="holds no timing tables of inv_2; characterise them with .*--characterize inv_2"):
-        load_char("inv_2", CORNER, root=tmp_path, committed=False)
+        load_char("inv_2", HOT, root=tmp_path, committed=False)
 
 
 def test_unconverged_driver_missing_from_the_committed_liberty_gets_its_own_advice(tmp_path):
@@ -322,4 +327,4 @@ def test_unconverged_driver_missing_from_the_committed_liberty_gets_its_own_advi
     copy_case(tmp_path, lambda document: document["arcs"][0].update(converged=False))
     (tmp_path / "lib").mkdir()
     with pytest.raises(CharError, match=f"not in the committed Liberty at {CORNER} either"):
-        load_char("buf_8", CORNER, root=tmp_path, library_folder=tmp_path / "lib")
+        load_char("buf_8", HOT, root=tmp_path, library_folder=tmp_path / "lib")

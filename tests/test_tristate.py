@@ -5,6 +5,7 @@ import pytest
 from ixlo.bench import tristate
 from ixlo.bench.common import BenchError
 from ixlo.cells.drivers import driver
+from ixlo.corners import corner
 
 LIBRARY = """library (small) {
     cell ("sky130_fd_sc_hd__ebufn_2") {
@@ -35,14 +36,14 @@ def write(tmp_path, body):
 
 
 def test_liberty_figures_read_capacitance_and_both_disable_tables(tmp_path):
-    capacitance, related, tables = tristate.liberty_figures("ebufn_2", "ss_100C_1v60", write(tmp_path, DISABLE))
+    capacitance, related, tables = tristate.liberty_figures("ebufn_2", corner("ss_100C_1v60"), write(tmp_path, DISABLE))
     assert (capacitance, related) == (0.0045, "TE_B")
     assert tables["rise"][2] == [[1, 2], [3, 4], [5, 6]] and tables["fall"][2][2] == [11, 12]
 
 
 def test_missing_disable_group_fails(tmp_path):
     with pytest.raises(BenchError, match="has 0 three_state_disable groups"):
-        tristate.liberty_figures("ebufn_2", "ss_100C_1v60", write(tmp_path, ""))
+        tristate.liberty_figures("ebufn_2", corner("ss_100C_1v60"), write(tmp_path, ""))
 
 
 def test_off_states_are_those_with_te_b_high():
@@ -63,7 +64,7 @@ def test_disable_starts_from_a_logic_level(corner_name):
     from ixlo.bench.common import setup
 
     data = driver("ebufn_2")
-    run = setup("ebufn_2", corner_name, "tristate_level")
+    run = setup("ebufn_2", corner(corner_name), "tristate_level")
     vdd = run.corner.vdd
     for edge in ("rise", "fall"):
         _, level = tristate.disable_delay(data, run, "Z", "TE_B", edge, 0.259, 0.0189)

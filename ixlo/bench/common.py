@@ -29,12 +29,16 @@ class BenchError(RuntimeError):
     pass
 
 
-def setup(cell, corner_name, bench):
-    """Models and netlist from the sign-off tool's environment, or Ixlo's own when run alone."""
-    name = os.environ.get("SIGNOFF_CORNER") or corner_name
+def bench_corner(name):
+    """The corner that the sign-off tool sets in SIGNOFF_CORNER, else the one named on the command line."""
+    name = os.environ.get("SIGNOFF_CORNER") or name
     if not name:
         raise BenchError("no corner: set SIGNOFF_CORNER or pass --corner")
-    corner = corner_named(name)
+    return corner_named(name)
+
+
+def setup(cell, corner, bench):
+    """Models and netlist from the sign-off tool's environment, or Ixlo's own when run alone."""
     run_name = f"{bench}_{cell}_{corner.name}"
     if os.environ.get("SIGNOFF_HEADER") and os.environ.get("SIGNOFF_NETLIST"):
         netlist = Path(os.environ["SIGNOFF_NETLIST"])
@@ -114,7 +118,7 @@ def print_figures(figures):
 
 def announce(bench, cell, corner, routes):
     print(f"{bench} bench: {cell} at {corner.name}, {len(routes)} routes, input transitions {INPUT_SLEWS_NS} ns, "
-          f"timing tables from {load_char(cell, corner.name)['tables']}")
+          f"timing tables from {load_char(cell, corner)['tables']}")
     if withheld(cell, corner):
         print(f"note: {cell} at {corner.name} is withheld from the committed Liberty; these results rest on a withheld table")
 
@@ -198,7 +202,7 @@ def cell_bench_main(bench, function, argv=None):
     parser.add_argument("--corner")
     args = parser.parse_args(argv)
     try:
-        function(args.cell, args.corner)
+        function(args.cell, bench_corner(args.corner))
     except (BenchError, direct.DirectError, spice.SpiceError, DrawnError, ValueError, KeyError) as problem:
         print(f"{bench} bench failed: {type(problem).__name__}: {problem}")
         return 1

@@ -34,10 +34,10 @@ def labelled(outcomes, arc, tag):
             if hasattr(outcome, "route") else outcome for (route, *key), outcome in outcomes.items()}
 
 
-def delay_bench(cell, corner_name=None):
+def delay_bench(cell, corner):
     """Ixlo's driver and far-end delay and slew against the extracted driver on reference ladders, and, from the same
     batch, the pi model's driver-output delay against those ladders (the playback figures)."""
-    run = setup(cell, corner_name, "delay")
+    run = setup(cell, corner, "delay")
     arcs = bench_arcs(cell)
     routes = arcs[0][2]
     played = routes + routes_for(cell, ("asymmetric",))

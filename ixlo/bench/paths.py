@@ -208,7 +208,7 @@ def choose(paths, name):
 def liberty_facts(liberty, corner, timed):
     """Thresholds of the Liberty, checked against the corner, and the path's cells in it."""
     try:
-        header = liberty_header(corner.name, liberty)
+        header = liberty_header(corner, liberty)
     except KitError as error:
         raise BenchError(f"Liberty header: {error}") from None
 

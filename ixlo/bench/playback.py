@@ -42,9 +42,9 @@ def playback_cases(routes, measured):
     return cases
 
 
-def playback_bench(cell, corner_name=None):
+def playback_bench(cell, corner):
     """The pi model's driver-output delay against the full reference ladder, same driver, same run."""
-    run = setup(cell, corner_name, "playback")
+    run = setup(cell, corner, "playback")
     routes = routes_for(cell, ("resistive", "unseen", "asymmetric"))
     announce("playback", cell, run.corner, routes)
 

@@ -30,7 +30,7 @@ def main(argv=None):
 
     # Model, one net at a time with its anchor runs, on tables read once as in a run over many nets
     arc = driver(args.cell).arcs[0]
-    char = load_char(args.cell, corner.name)
+    char = load_char(args.cell, corner)
     stages = csm.load_arc(args.cell, corner, arc.related_pin, arc.pin, arc.when)
     model_s, windows = {}, []
     print("route, model_s")

@@ -3,25 +3,24 @@
 import argparse
 import math
 import sys
-from pathlib import Path
 
 from ixlo import spice
-from ixlo.bench.common import SPLIT_NS, BenchError, setup
+from ixlo.bench.common import SPLIT_NS, BenchError, bench_corner, setup
 from ixlo.cells.characterize import DISABLE_FRACTION
 from ixlo.cells.pull import disable_pull_ohms
 from ixlo.cells.drivers import driver, evaluate
 from ixlo.cells.liberty_reader import LibertyReadError, read_liberty
+from ixlo.cells.table import committed_liberty
 from ixlo.delay import direct
-from ixlo.paths import ROOT
 
 CELL = "ebufn_2"
 AC_FREQUENCY = 1e6
 AC_BIASES = 9
 
 
-def liberty_figures(cell, corner_name, library_folder=None):
+def liberty_figures(cell, corner, library_folder=None):
     """The output's capacitance and the three_state_disable tables of the cell in the committed Liberty."""
-    path = Path(library_folder or ROOT / "lib") / f"ixlo_{corner_name}.lib"
+    path = committed_liberty(corner, library_folder)
     data = driver(cell)
     pin_name, _ = data.three_state[0]
     library = read_liberty(path)
@@ -102,10 +101,10 @@ def judged_pct(found, reference):
     return 100 * abs(found - reference) / max(abs(reference), SPLIT_NS)
 
 
-def three_state_bench(corner_name=None, library_folder=None):
+def three_state_bench(corner, library_folder=None):
     data = driver(CELL)
-    run = setup(CELL, corner_name, "tristate")
-    capacitance, related_pin, tables = liberty_figures(CELL, run.corner.name, library_folder)
+    run = setup(CELL, corner, "tristate")
+    capacitance, related_pin, tables = liberty_figures(CELL, corner, library_folder)
     pin, _ = data.three_state[0]
     print(f"tristate bench: {CELL} at {run.corner.name}, netlist {run.netlist}")
 
@@ -135,7 +134,7 @@ def main(argv=None):
     parser.add_argument("--corner")
     args = parser.parse_args(argv)
     try:
-        three_state_bench(args.corner)
+        three_state_bench(bench_corner(args.corner))
     except (BenchError, LibertyReadError, spice.SpiceError, ValueError, KeyError) as problem:
         print(f"tristate bench failed: {type(problem).__name__}: {problem}")
         return 1

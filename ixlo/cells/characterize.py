@@ -15,7 +15,7 @@ from ixlo.cells.drivers import driver as driver_named, evaluate
 from ixlo.cells.pull import disable_pull_ohms
 from ixlo.cells.table import merge_char_file
 from ixlo import progress
-from ixlo.corners import corner as corner_named
+from ixlo.corners import Corner, corner as corner_named
 from ixlo.kit import KitError, cell_area, liberty_header
 from ixlo.paths import BUILD, ROOT
 from ixlo.pool import run_jobs
@@ -125,7 +125,7 @@ class PointResult:
 @dataclass
 class Job:
     cell: str
-    corner: str
+    corner: Corner
     net_capacitance: float
 
 
@@ -142,10 +142,11 @@ def unit_text(unit):
     return str(unit).replace('"', "").replace(" ", "").lower()
 
 
-def thresholds(corner_name, vdd, temp):
+def thresholds(corner):
     """Measurement thresholds from the kit Liberty header, as fractions."""
-    header = liberty_header(corner_name)
-    source = f"kit Liberty header of {corner_name}"
+    header = liberty_header(corner)
+    source = f"kit Liberty header of {corner.name}"
+    vdd, temp = corner.vdd, corner.temp
 
     def number(key):
         try:
@@ -330,10 +331,10 @@ class Bench:
 
     def __init__(self, job, arc=None):
         self.driver = driver_named(job.cell)
-        self.corner = corner_named(job.corner)
+        self.corner = job.corner
         self.arc = arc if arc is not None else self.driver.arcs[0]
         self.vdd = self.corner.vdd
-        self.thresholds = thresholds(self.corner.name, self.vdd, self.corner.temp)
+        self.thresholds = thresholds(self.corner)
         self.estimate = Estimate()
         self.netlist = self.driver.netlist
         if not self.netlist.is_file():
@@ -929,13 +930,13 @@ def arc_groups(benches):
 
 def characterize(job):
     """Characterise one cell at one corner and write build/char/CELL/CORNER.json."""
-    with progress.Heartbeat(f"{job.cell} {job.corner}", log):
+    with progress.Heartbeat(f"{job.cell} {job.corner.name}", log):
         return characterize_job(job)
 
 
 def characterize_job(job):
     started = time.time()
-    log(f"start {job.cell} {job.corner}")
+    log(f"start {job.cell} {job.corner.name}")
     driver = driver_named(job.cell)
     benches = [bench for arc in driver.arcs for bench in benches_for(job, arc)]
     driving = [bench for bench in benches if not isinstance(bench, ThreeStateBench)]
@@ -945,7 +946,7 @@ def characterize_job(job):
     max_capacitance = min(find_max_capacitance(bench, slews) for bench in driving)
     load_last = max(MAX_CAPACITANCE_MARGIN * max_capacitance, covering(job.net_capacitance))
     loads = geometric_axis(LOAD_FIRST, load_last, AXIS_POINTS)
-    log(f"{job.cell} {job.corner}: max_capacitance {max_capacitance:.5g} pF, load axis to {load_last:.5g} pF")
+    log(f"{job.cell} {job.corner.name}: max_capacitance {max_capacitance:.5g} pF, load axis to {load_last:.5g} pF")
 
     # Size the three-state windows from the driving arc's transition estimate
     for bench in benches:
@@ -961,9 +962,9 @@ def characterize_job(job):
     elapsed = time.time() - started
     refinement = document["refinement"]
     grids = ", ".join(f"{len(arc.slews)}x{len(arc.loads)}" for arc in arcs)
-    log(f"done {job.cell} {job.corner}: grid {grids}, converged {refinement['converged']}, "
+    log(f"done {job.cell} {job.corner.name}: grid {grids}, converged {refinement['converged']}, "
         f"{elapsed:.0f} s, wrote {path.relative_to(ROOT) if path.is_relative_to(ROOT) else path}")
-    return {"cell": job.cell, "corner": job.corner, "seconds": elapsed, "grid": grids,
+    return {"cell": job.cell, "corner": job.corner.name, "seconds": elapsed, "grid": grids,
             "max_capacitance": max_capacitance, "converged": refinement["converged"], "rounds": refinement["rounds"]}
 
 
@@ -1073,7 +1074,7 @@ def json_document(driver, bench, arcs, max_capacitance, output_capacitance=None)
 
 # Command line
 
-def largest_net_capacitance(corner_name, cell, routes_path=DEFAULT_ROUTES):
+def largest_net_capacitance(corner, cell, routes_path=DEFAULT_ROUTES):
     """The largest total net capacitance (pF) over the routes of the route file (or glob) that the cell drives."""
     try:
         from ixlo.nets.ladder import total_capacitance
@@ -1085,7 +1086,7 @@ def largest_net_capacitance(corner_name, cell, routes_path=DEFAULT_ROUTES):
     routes = [route for route in load_routes(routes_path) if not route.drivers or cell in route.drivers]
     if not routes:
         raise CharacterisationError(f"{routes_path} holds no route for {cell}; give --net-capacitance in pF")
-    return max(total_capacitance(route, corner_named(corner_name)) for route in routes) * 1e12
+    return max(total_capacitance(route, corner) for route in routes) * 1e12
 
 
 def netlist_size(job):
@@ -1107,13 +1108,13 @@ def main(argv=None):
     for name in arguments.cells:
         driver_named(name)
     jobs = []
-    for corner_name in arguments.corners:
-        corner_named(corner_name)
+    for name in arguments.corners:
+        corner = corner_named(name)
         for cell in arguments.cells:
             net = arguments.net_capacitance
             if net is None:
-                net = largest_net_capacitance(corner_name, driver_named(cell).name, arguments.routes)
-            jobs.append(Job(cell, corner_name, net))
+                net = largest_net_capacitance(corner, driver_named(cell).name, arguments.routes)
+            jobs.append(Job(cell, corner, net))
 
     log(f"{len(jobs)} jobs ({', '.join(arguments.cells)} at {', '.join(arguments.corners)}) on "
         f"{max(1, min(arguments.jobs, len(jobs)))} workers")

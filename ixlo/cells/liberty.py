@@ -8,7 +8,7 @@ import re
 import sys
 from pathlib import Path
 
-from ixlo.corners import LIBRARY, corner
+from ixlo.corners import LIBRARY, corner as corner_named
 from ixlo.kit import liberty_header
 from ixlo.kit.liberty import THRESHOLD_KEYS
 from ixlo.paths import BUILD
@@ -49,9 +49,9 @@ class LibertyError(RuntimeError):
     """A characterisation file or kit header that cannot be written as Liberty."""
 
 
-def char_file(char_root, cell, corner_name):
+def char_file(char_root, cell, corner):
     """The characterisation JSON of a cell at a corner."""
-    return Path(char_root) / "char" / cell / f"{corner_name}.json"
+    return Path(char_root) / "char" / cell / f"{corner.name}.json"
 
 
 # JSON input
@@ -271,7 +271,7 @@ def _read_arcs(reader, data, pins):
     return result
 
 
-def read_characterisation(path, cell, corner_name):
+def read_characterisation(path, cell, corner):
     """The checked contents of one characterisation file, or None with a reason if it did not converge."""
     path = Path(path)
     data = _load_json(path)
@@ -283,8 +283,8 @@ def read_characterisation(path, cell, corner_name):
     full_name = f"{LIBRARY}__{cell}"
     if reader.field(data, "cell", "top level") != full_name:
         reader.fail("cell", f"{data['cell']!r} where {full_name!r} was expected")
-    if reader.field(data, "corner", "top level") != corner_name:
-        reader.fail("corner", f"{data['corner']!r} where {corner_name!r} was expected")
+    if reader.field(data, "corner", "top level") != corner.name:
+        reader.fail("corner", f"{data['corner']!r} where {corner.name!r} was expected")
     reader.text(reader.field(data, "generator", "top level"), "generator")
 
     # Leave out a cell whose grid refinement did not converge
@@ -320,15 +320,15 @@ def _values(numbers):
     return ", ".join(_number(value) for value in numbers)
 
 
-def _header_value(header, key, corner_name):
+def _header_value(header, key, corner):
     if key not in header or header[key] is None:
-        raise LibertyError(f"kit Liberty header of {corner_name} has no {key}")
+        raise LibertyError(f"kit Liberty header of {corner.name} has no {key}")
     return header[key]
 
 
-def _header_lines(library_name, header, corner_name):
+def _header_lines(library_name, header, corner):
     def value(key):
-        return _header_value(header, key, corner_name)
+        return _header_value(header, key, corner)
 
     lines = [
         GENERATOR_LINE,
@@ -349,13 +349,13 @@ def _header_lines(library_name, header, corner_name):
     conditions = value("operating_conditions")
     default = value("default_operating_conditions")
     if default not in conditions:
-        raise LibertyError(f"kit Liberty header of {corner_name} names default operating conditions {default!r} "
+        raise LibertyError(f"kit Liberty header of {corner.name} names default operating conditions {default!r} "
                            "that it does not define")
     for name, condition in conditions.items():
         lines.append(f'    operating_conditions ("{name}") {{')
         for key in CONDITION_KEYS:
-            lines.append(f"        {key} : {_number(_header_value(condition, key, corner_name))};")
-        lines.append(f'        tree_type : "{_header_value(condition, "tree_type", corner_name)}";')
+            lines.append(f"        {key} : {_number(_header_value(condition, key, corner))};")
+        lines.append(f'        tree_type : "{_header_value(condition, "tree_type", corner)}";')
         lines.append("    }")
     lines.append(f'    default_operating_conditions : "{default}";')
     lines.append(f"    default_max_transition : {_number(value('default_max_transition'))};")
@@ -368,7 +368,7 @@ def _header_lines(library_name, header, corner_name):
     voltage_map = value("voltage_map")
     for name, _, _ in PG_PINS:
         if name not in voltage_map:
-            raise LibertyError(f"kit Liberty header of {corner_name} has no voltage_map for {name}")
+            raise LibertyError(f"kit Liberty header of {corner.name} has no voltage_map for {name}")
     for name, volts in voltage_map.items():
         lines.append(f'    voltage_map ("{name}", {_number(volts)});')
     return lines
@@ -478,9 +478,9 @@ def _cell_lines(record):
     return lines
 
 
-def liberty_text(corner_name, records, header):
+def liberty_text(corner, records, header):
     """The Liberty text of checked cell records under a kit header."""
-    lines = _header_lines(f"ixlo_{corner_name}", header, corner_name)
+    lines = _header_lines(f"ixlo_{corner.name}", header, corner)
 
     # Templates by table size
     sizes = {"delay": set(), "power": set()}
@@ -500,9 +500,8 @@ def liberty_text(corner_name, records, header):
     return "\n".join(lines) + "\n"
 
 
-def write_liberty(corner_name, cells, out_path, char_root=BUILD, withheld=()):
+def write_liberty(corner, cells, out_path, char_root=BUILD, withheld=()):
     """Write the Liberty of a corner; returns (written, left_out) with left_out as (cell, reason) pairs."""
-    corner(corner_name)
     withheld = {withheld} if isinstance(withheld, str) else set(withheld)
     cells = list(cells)
     if not cells:
@@ -517,7 +516,7 @@ def write_liberty(corner_name, cells, out_path, char_root=BUILD, withheld=()):
         if cell in withheld:
             left_out.append((cell, "withheld"))
             continue
-        record, reason = read_characterisation(char_file(char_root, cell, corner_name), cell, corner_name)
+        record, reason = read_characterisation(char_file(char_root, cell, corner), cell, corner)
         if record is None:
             left_out.append((cell, reason))
             continue
@@ -525,9 +524,9 @@ def write_liberty(corner_name, cells, out_path, char_root=BUILD, withheld=()):
         written.append(cell)
     if not records:
         reasons = "; ".join(f"{cell}: {reason}" for cell, reason in left_out)
-        raise LibertyError(f"no cell left to write for {corner_name} ({reasons})")
+        raise LibertyError(f"no cell left to write for {corner.name} ({reasons})")
 
-    text = liberty_text(corner_name, records, liberty_header(corner_name))
+    text = liberty_text(corner, records, liberty_header(corner))
 
     # Replace the file in one step so a failed run leaves no partial Liberty
     out_path = Path(out_path)
@@ -548,7 +547,7 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     try:
         written, left_out = write_liberty(
-            arguments.corner, arguments.cells, arguments.out, arguments.char_root, arguments.withhold
+            corner_named(arguments.corner), arguments.cells, arguments.out, arguments.char_root, arguments.withhold
         )
     except (LibertyError, ValueError, RuntimeError) as error:
         print(f"liberty: {error}", file=sys.stderr)

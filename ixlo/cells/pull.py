@@ -48,10 +48,9 @@ def strongest_holding(found, vdds, fraction=HOLD_FRACTION):
     raise PullError(f"no candidate pull up to {candidates[-1]:g} Ohm is held within {fraction:.0%} of the swing")
 
 
-def held_levels(cell, corner_name, candidates=CANDIDATE_OHMS, netlist=None):
+def held_levels(cell, corner, candidates=CANDIDATE_OHMS, netlist=None):
     """{ohms: {driven rail: level}} of a three-state driver turned on, from one ngspice batch of operating points."""
     data = driver_named(cell)
-    corner = corner_named(corner_name)
     if not data.three_state:
         raise PullError(f"{data.name} has no three-state output")
     (pin, disabled), = data.three_state
@@ -89,11 +88,11 @@ def held_levels(cell, corner_name, candidates=CANDIDATE_OHMS, netlist=None):
     return found
 
 
-def disable_pull_ohms(cell, corners=CORNERS):
+def disable_pull_ohms(cell, corners=tuple(CORNERS.values())):
     """The strongest candidate pull that the driver holds within HOLD_FRACTION of the swing at every corner, from its
     own operating points; the characteriser's disable stimulus and the tristate bench both take it."""
-    found = {(name, ohms): levels for name in corners for ohms, levels in held_levels(cell, name).items()}
-    return strongest_holding(found, {name: corner_named(name).vdd for name in corners})
+    found = {(corner.name, ohms): levels for corner in corners for ohms, levels in held_levels(cell, corner).items()}
+    return strongest_holding(found, {corner.name: corner.vdd for corner in corners})
 
 
 def main(argv=None):
@@ -105,8 +104,9 @@ def main(argv=None):
     args = parser.parse_args(argv)
     found, vdds = {}, {}
     for name in args.corners:
-        vdds[name] = corner_named(name).vdd
-        for ohms, levels in held_levels(args.cell, name).items():
+        corner = corner_named(name)
+        vdds[name] = corner.vdd
+        for ohms, levels in held_levels(args.cell, corner).items():
             found[name, ohms] = levels
             print(f"pull: {args.cell} at {name}, {ohms / 1e3:g} kOhm: held {levels[1]:.4f} V high and {levels[0]:.4f} V "
                   f"low ({'holds' if holds(levels, vdds[name]) else 'gives way'})", flush=True)

@@ -15,7 +15,7 @@ from ixlo.cells.drivers import driver as driver_named
 from ixlo.cells.structure import FORCED_PORT, STRUCTURES, CellNetlist, StructureError, find_structure, forced_subckt
 from ixlo.cells.table import CharError, OutsideTable, char_path, merge_char_file, read_char_file
 from ixlo import progress
-from ixlo.corners import corner as corner_named
+from ixlo.corners import Corner, corner as corner_named
 from ixlo.paths import BUILD, ROOT
 from ixlo.pool import run_jobs
 from ixlo.spice import SpiceError, instance_card, measures, model_lines, ngspice_version, render, run
@@ -257,16 +257,16 @@ class Circuit:
 class StageDecks:
     """The DC and AC decks of the stages of one cell at one corner."""
 
-    def __init__(self, cell, corner_name, models, vdd, inputs, outputs, circuits, entries):
+    def __init__(self, cell, corner, models, inputs, outputs, circuits, entries):
         self.cell = cell
-        self.corner_name = corner_name
+        self.corner = corner
         self.models = models
-        self.vdd = vdd
+        self.vdd = corner.vdd
         self.inputs = tuple(inputs)
         self.outputs = tuple(outputs)
         self.circuits = list(circuits)
         self.entries = list(entries)
-        self.axis = axis_for(vdd)
+        self.axis = axis_for(self.vdd)
 
     def axis_of(self, axes):
         return table_axis(self.vdd, len(axes))
@@ -289,7 +289,7 @@ class StageDecks:
             "stage_circuit",
             analysis=analysis,
             cell=self.cell,
-            corner=self.corner_name,
+            corner=self.corner.name,
             number=circuit.number,
             forced=circuit.forced_label,
             models=self.models,
@@ -595,21 +595,21 @@ def nested(array):
 @dataclass
 class Job:
     cell: str
-    corner: str
+    corner: Corner
 
 
 def characterize_stages(job):
     """Stage tables of one cell at one corner, merged into build/char/CELL/CORNER.json."""
     started = time.time()
     driver = driver_named(job.cell)
-    corner = corner_named(job.corner)
+    corner = job.corner
     label = f"{driver.name} {corner.name}"
     log(f"start {label}")
     if not driver.netlist.is_file():
         raise StageError(f"{driver.netlist}: extracted netlist not found")
     netlist = CellNetlist(driver.netlist, driver.full_name)
     entries, circuits = plan(driver, netlist)
-    decks = StageDecks(driver.full_name, corner.name, "\n".join(model_lines(corner)), corner.vdd,
+    decks = StageDecks(driver.full_name, corner, "\n".join(model_lines(corner)),
                        driver.inputs, tuple(driver.functions()), circuits, entries)
     first, step, count = decks.axis
     three = table_axis(corner.vdd, 3)
@@ -674,23 +674,23 @@ def characterize_stages(job):
         "axis_three": {"first": three[0], "step": three[1], "count": three[2]},
         "arcs": arcs,
     }
-    path = write_stages(driver, corner.name, stages)
+    path = write_stages(driver, corner, stages)
     elapsed = time.time() - started
     shown = path.relative_to(ROOT) if path.is_relative_to(ROOT) else path
     log(f"done {label}: {len(arcs)} arcs, {elapsed:.0f} s, wrote {shown}")
     return {"cell": driver.name, "corner": corner.name, "seconds": elapsed, "arcs": arcs}
 
 
-def write_stages(driver, corner_name, stages, root=BUILD):
+def write_stages(driver, corner, stages, root=BUILD):
     """Merge the stages into the cell's characterisation file."""
-    path = char_path(driver.name, corner_name, root)
+    path = char_path(driver.name, corner, root)
 
     def update(document):
         if document is None:
-            return {"generator": stages["generator"], "cell": driver.full_name, "corner": corner_name, "stages": stages}
+            return {"generator": stages["generator"], "cell": driver.full_name, "corner": corner.name, "stages": stages}
         if not isinstance(document, dict) or document.get("cell") != driver.full_name \
-                or document.get("corner") != corner_name:
-            raise StageError(f"{path}: not the characterisation of {driver.full_name} at {corner_name}")
+                or document.get("corner") != corner.name:
+            raise StageError(f"{path}: not the characterisation of {driver.full_name} at {corner.name}")
         return dict(document, stages=stages)
 
     return merge_char_file(path, update, StageError, log)
@@ -780,10 +780,10 @@ def _check_arc(arc, count, path, where, count_three=None):
         _fail(path, f"{where}.checks", "is not a list")
 
 
-def load_stages(cell, corner_name, root=BUILD):
+def load_stages(cell, corner, root=BUILD):
     """The stage tables of a cell (short name, as buf_8) at a corner, checked; tables come back as arrays."""
-    vdd = corner_named(corner_name).vdd
-    document, path = read_char_file(cell, corner_name, root)
+    vdd = corner.vdd
+    document, path = read_char_file(cell, corner, root)
     stages = document.get("stages")
     if not isinstance(stages, dict):
         _fail(path, "stages", "is missing; run python3 -m ixlo.cells.stages" if stages is None else "is not an object")
@@ -833,11 +833,11 @@ def find_stage_arc(stages, related_pin, pin, when=None):
 def guarded(job):
     """Run one job; an error comes back as text so that the other jobs go on."""
     try:
-        with progress.Heartbeat(f"{job.cell} {job.corner}", log):
+        with progress.Heartbeat(f"{job.cell} {job.corner.name}", log):
             return characterize_stages(job)
     except (StageError, StructureError, SpiceError, CharError, ValueError, OSError) as error:
-        log(f"failed {job.cell} {job.corner}: {error}")
-        return {"cell": job.cell, "corner": job.corner, "error": str(error)}
+        log(f"failed {job.cell} {job.corner.name}: {error}")
+        return {"cell": job.cell, "corner": job.corner.name, "error": str(error)}
 
 
 def job_weight(job):
@@ -850,7 +850,7 @@ def job_weight(job):
         entries, _ = plan(driver, netlist)
     except (StructureError, StageError):
         return math.inf
-    vdd = corner_named(job.corner).vdd
+    vdd = job.corner.vdd
     points = sum(table_axis(vdd, len(axes))[2] ** len(axes) for entry in entries for _, axes, _ in entry.tables())
     return len(netlist.transistors) * points
 
@@ -864,9 +864,8 @@ def main(argv=None):
 
     for name in arguments.cells:
         driver_named(name)
-    for name in arguments.corners:
-        corner_named(name)
-    jobs = [Job(driver_named(cell).name, corner_name) for corner_name in arguments.corners for cell in arguments.cells]
+    corners = [corner_named(name) for name in arguments.corners]
+    jobs = [Job(driver_named(cell).name, corner) for corner in corners for cell in arguments.cells]
 
     log(f"{len(jobs)} jobs ({', '.join(arguments.cells)} at {', '.join(arguments.corners)}) on "
         f"{max(1, min(arguments.jobs, len(jobs)))} workers")

@@ -7,7 +7,7 @@ import math
 import os
 from pathlib import Path
 
-from ixlo.corners import LIBRARY, corner
+from ixlo.corners import LIBRARY
 from ixlo.paths import BUILD, ROOT
 
 TIMING_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
@@ -66,8 +66,8 @@ def slope_2(index_1, index_2, values, x, y, name="table"):
 
 # Characterisation files
 
-def char_path(cell, corner_name, root=BUILD):
-    return Path(root) / "char" / cell / f"{corner_name}.json"
+def char_path(cell, corner, root=BUILD):
+    return Path(root) / "char" / cell / f"{corner.name}.json"
 
 
 def unreadable_path(path):
@@ -171,14 +171,13 @@ def _check_arc(arc, path, where):
         arc[table] = _check_values(arc[table], len(index_1), len(index_2), path, f"{where}.{table}")
 
 
-def read_char_file(cell, corner_name, root=BUILD):
+def read_char_file(cell, corner, root=BUILD):
     """The characterisation file of a cell (short name, as buf_8) at a corner, read and checked for its identity."""
-    corner(corner_name)
     cell = _short_name(cell)
-    path = char_path(cell, corner_name, root)
+    path = char_path(cell, corner, root)
 
     # Read the file
-    rebuild = (f"; rebuild it with `ixlo characterize --cells {cell} --corners {corner_name}`, adding "
+    rebuild = (f"; rebuild it with `ixlo characterize --cells {cell} --corners {corner.name}`, adding "
                f"--characterize {cell} where its timing tables are characterised afresh; an unreadable file is moved "
                "aside")
     try:
@@ -197,16 +196,16 @@ def read_char_file(cell, corner_name, root=BUILD):
         raise CharError(f"{path}: top level is not an object{rebuild}")
     if char.get("cell") != f"{LIBRARY}__{cell}":
         raise CharError(f"{path}: cell is {char.get('cell')!r}, expected {LIBRARY}__{cell}")
-    if char.get("corner") != corner_name:
-        raise CharError(f"{path}: corner is {char.get('corner')!r}, expected {corner_name}")
+    if char.get("corner") != corner.name:
+        raise CharError(f"{path}: corner is {char.get('corner')!r}, expected {corner.name}")
     return char, path
 
 
-def timing_from_liberty(cell, corner_name, library_folder):
+def timing_from_liberty(cell, corner, library_folder):
     """The pins and arcs of a cell as the committed Liberty of the corner holds them, in the characterisation layout."""
     from ixlo.cells.liberty_reader import LibertyReadError, read_liberty
 
-    path = committed_liberty(corner_name, library_folder)
+    path = committed_liberty(corner, library_folder)
     try:
         record = read_liberty(path).one("cell", f"{LIBRARY}__{_short_name(cell)}")
         pins, arcs = {}, []
@@ -230,14 +229,14 @@ def timing_from_liberty(cell, corner_name, library_folder):
     return pins, arcs, path
 
 
-def committed_liberty(corner_name, library_folder=None):
+def committed_liberty(corner, library_folder=None):
     """The committed Liberty of a corner (lib/ixlo_CORNER.lib unless library_folder is given)."""
-    return Path(library_folder or ROOT / "lib") / f"ixlo_{corner_name}.lib"
+    return Path(library_folder or ROOT / "lib") / f"ixlo_{corner.name}.lib"
 
 
-def in_committed_liberty(cell, corner_name, library_folder=None):
+def in_committed_liberty(cell, corner, library_folder=None):
     """True where the committed Liberty of the corner holds the cell; a missing file holds none."""
-    path = committed_liberty(corner_name, library_folder)
+    path = committed_liberty(corner, library_folder)
     return path.is_file() and f'cell ("{LIBRARY}__{_short_name(cell)}")' in path.read_text()
 
 
@@ -259,7 +258,7 @@ def unconverged(char, path):
     return found
 
 
-def load_char(cell, corner_name, root=BUILD, library_folder=None, committed=None):
+def load_char(cell, corner, root=BUILD, library_folder=None, committed=None):
     """The characterisation of a cell (short name, as buf_8) at a corner, checked.
 
     The pins and timing tables come from the committed Liberty of the corner in library_folder (lib/ by default) where
@@ -269,16 +268,16 @@ def load_char(cell, corner_name, root=BUILD, library_folder=None, committed=None
     """
     from ixlo.cells.drivers import SAMPLE
 
-    char, path = read_char_file(cell, corner_name, root)
+    char, path = read_char_file(cell, corner, root)
     short = _short_name(cell)
     holds = "arcs" in char or "pins" in char
     if committed is False and not holds:
         raise CharError(f"{path}: holds no timing tables of {short}; characterise them with `ixlo characterize --cells "
-                        f"{short} --corners {corner_name} --characterize {short}`")
+                        f"{short} --corners {corner.name} --characterize {short}`")
     fresh = holds and (committed is False or (committed is None and short in SAMPLE))
     source = path
     if not fresh:
-        char["pins"], char["arcs"], source = timing_from_liberty(cell, corner_name, library_folder)
+        char["pins"], char["arcs"], source = timing_from_liberty(cell, corner, library_folder)
         path = f"{path} with the timing tables of {source}"
     char["tables"] = _shown(source)
 
@@ -295,15 +294,15 @@ def load_char(cell, corner_name, root=BUILD, library_folder=None, committed=None
     if fresh:
         missed = unconverged(char, path)
         if missed:
-            if in_committed_liberty(short, corner_name, library_folder):
+            if in_committed_liberty(short, corner, library_folder):
                 advice = (f"analyse {short} on the committed Liberty's tables by leaving it out of --characterize, or "
                           f"characterise it against lighter routes with `ixlo characterize --routes FILE` and then "
                           f"`ixlo analyze` your routes (those heavier than the table go direct)")
             else:
-                advice = (f"{short} is not in the committed Liberty at {corner_name} either, so characterise it "
+                advice = (f"{short} is not in the committed Liberty at {corner.name} either, so characterise it "
                           f"against lighter routes with `ixlo characterize --routes FILE` and then `ixlo analyze` your "
                           f"routes (those heavier than the table go direct)")
-            raise CharError(f"{short} at {corner_name}: the refinement of arc {', '.join(missed)} did not converge "
+            raise CharError(f"{short} at {corner.name}: the refinement of arc {', '.join(missed)} did not converge "
                             f"({path}), so its tables are not used; {advice}")
 
     char["path"] = str(path)

@@ -74,7 +74,7 @@ class Stages:
 
 def load_arc(cell, corner, related_pin, pin, when=None, root=None):
     """The stages of one arc of a cell at a corner, from its characterisation file."""
-    stages = load_stages(cell, corner.name, **({} if root is None else {"root": root}))
+    stages = load_stages(cell, corner, **({} if root is None else {"root": root}))
     arc = find_stage_arc(stages, related_pin, pin, when)
     output = stage_table(stages, arc, "output_stage")
     first = stage_table(stages, arc, "stage_1") if arc["stage_1"] is not None else None

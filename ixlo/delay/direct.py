@@ -45,7 +45,7 @@ def own_setup(cell, corner, name):
 
 def levels(corner):
     """Threshold fractions of the kit header of the corner."""
-    header = liberty_header(corner.name)
+    header = liberty_header(corner)
     return {
         "delay_rise": header["output_threshold_pct_rise"] / 100, "delay_fall": header["output_threshold_pct_fall"] / 100,
         "input_rise": header["input_threshold_pct_rise"] / 100, "input_fall": header["input_threshold_pct_fall"] / 100,

@@ -87,13 +87,13 @@ def load_limits(path=LIMITS):
     return limits
 
 
-def limit_for(cell, corner_name, path=LIMITS):
+def limit_for(cell, corner, path=LIMITS):
     """The measured limit of a driver at a corner; a driver whose domain was never measured is an error."""
     limits = load_limits(path)
     try:
-        return limits[cell, corner_name]
+        return limits[cell, corner.name]
     except KeyError:
-        raise DomainError(f"{path}: no limit for {cell} at {corner_name}; run `make domain`") from None
+        raise DomainError(f"{path}: no limit for {cell} at {corner.name}; run `make domain`") from None
 
 
 @dataclass
@@ -171,12 +171,12 @@ def window_ns(far_times):
     return max(2.0, float(math.ceil(WINDOW_FACTOR * max(far_times))))
 
 
-def check_transitions(char, index, slews_ns, cell, corner_name):
+def check_transitions(char, index, slews_ns, cell, corner):
     """Refuse an input transition outside the driver's characterised input axis."""
     axis = char["arcs"][index]["index_1"]
     for slew in slews_ns:
         if not axis[0] <= slew <= axis[-1]:
-            raise DomainError(f"input transition {slew:g} ns lies outside the input axis of {cell} at {corner_name} "
+            raise DomainError(f"input transition {slew:g} ns lies outside the input axis of {cell} at {corner.name} "
                               f"({axis[0]:g} to {axis[-1]:g} ns)")
 
 
@@ -206,14 +206,14 @@ def model_outcomes(cell, corner, routes, slews_ns, limit=None, char=None, stages
     """Model outcomes for every route, input transition and output edge that the arc times, the model results, and the
     nets that leave the domain; arc defaults to the driver's first, limit to the measured one of the driver and corner,
     and UNLIMITED keeps every net."""
-    char = char or load_char(cell, corner.name)
+    char = char or load_char(cell, corner)
     arc = arc or driver(cell).arcs[0]
     edges = driver(cell).output_edges(arc)
     index = arc_index(char, arc)
-    check_transitions(char, index, slews_ns, cell, corner.name)
+    check_transitions(char, index, slews_ns, cell, corner)
     stages = stages or csm.load_arc(cell, corner, arc.related_pin, arc.pin, arc.when)
-    header = liberty_header(corner.name)
-    limit = limit or limit_for(cell, corner.name)
+    header = liberty_header(corner)
+    limit = limit or limit_for(cell, corner)
     max_capacitance = char["pins"][arc.pin]["max_capacitance"]
 
     # Model first; a net takes one path for all its cases

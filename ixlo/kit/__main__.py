@@ -28,8 +28,8 @@ def main():
         print(f"{layer}: tc1 {tc1:g}  tc2 {tc2:g}  tref {tref:g} C  resistance scale {scales}")
 
     # Print Liberty thresholds of each corner
-    for name in CORNERS:
-        header = liberty_header(name)
+    for name, corner in CORNERS.items():
+        header = liberty_header(corner)
         print(f"{name}: " + "  ".join(f"{key} {header[key]:g}" for key in THRESHOLD_KEYS))
         print(f"  time_unit {header['time_unit']}  capacitive_load_unit {header['capacitive_load_unit']}"
               f"  nom_voltage {header['nom_voltage']:g}  nom_temperature {header['nom_temperature']:g}")

@@ -4,7 +4,6 @@ import copy
 import functools
 
 from ixlo.cells.liberty_reader import LibertyReadError, read_liberty
-from ixlo.corners import corner
 from ixlo.kit import KitError
 from ixlo.kit.source import checked, number
 
@@ -33,22 +32,20 @@ CONDITION_NUMBERS = ("voltage", "process", "temperature")
 CONDITION_TEXTS = ("tree_type",)
 
 
-def liberty_header(corner_name, path=None):
+def liberty_header(target, path=None):
     """Library-level attributes of the kit Liberty of one corner."""
-    target = corner(corner_name)
     if path is None:
         try:
             path = target.kit_liberty
         except RuntimeError as error:
             raise KitError(str(error)) from None
     stat = checked(path)
-    return copy.deepcopy(_header(target.name, str(path), stat.st_mtime_ns, stat.st_size))
+    return copy.deepcopy(_header(target, str(path), stat.st_mtime_ns, stat.st_size))
 
 
 @functools.lru_cache(maxsize=8)
-def _header(corner_name, path, mtime_ns, size):
+def _header(target, path, mtime_ns, size):
     """The header of one Liberty file, read once for each corner and state of the file."""
-    target = corner(corner_name)
     try:
         library = read_liberty(path, header=True)
     except LibertyReadError as error:

@@ -54,7 +54,7 @@ def write_report(results_path, out_path, library_folder=None):
         for cell in dict.fromkeys(row["driver"] for row in rows if row["corner"] == corner):
             chosen = [row for row in rows if row["corner"] == corner and row["driver"] == cell]
             marks = []
-            if not in_committed_liberty(cell, corner, library_folder):
+            if not in_committed_liberty(cell, corner_named(corner), library_folder):
                 marks.append("rests on a table withheld from the committed Liberty")
             if any(row["extrapolated"] == "True" for row in chosen):
                 marks.append("extrapolated")

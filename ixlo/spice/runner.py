@@ -7,7 +7,6 @@ import subprocess
 from pathlib import Path
 from string import Template
 
-from ixlo.corners import Corner, corner as corner_named
 from ixlo.paths import BUILD, pdk_root
 from ixlo.spice import cache
 from ixlo.spice.errors import SpiceError
@@ -32,8 +31,6 @@ def model_library():
 
 def model_lines(corner):
     """The deck lines that load the kit's device models at the corner."""
-    if not isinstance(corner, Corner):
-        corner = corner_named(corner)
     library = model_library()
     if not library.is_file():
         raise SpiceError(f"{library}: kit model library not found")
