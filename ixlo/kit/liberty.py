@@ -43,6 +43,18 @@ def liberty_header(target, path=None):
     return copy.deepcopy(_header(target, str(path), stat.st_mtime_ns, stat.st_size))
 
 
+def _values(group, keys, texts, path, missing):
+    """The simple attributes of a group under keys, as text where the key is among texts and as numbers elsewhere;
+    missing gives the message for an absent key."""
+    found = {}
+    for key in keys:
+        if key not in group.simple:
+            raise KitError(missing(key))
+        value = group.simple[key]
+        found[key] = value if key in texts else number(value, path, group.lines[key][-1])
+    return found
+
+
 @functools.lru_cache(maxsize=8)
 def _header(target, path, mtime_ns, size):
     """The header of one Liberty file, read once for each corner and state of the file."""
@@ -57,23 +69,17 @@ def _header(target, path, mtime_ns, size):
     for group in library.find("operating_conditions"):
         if len(group.arguments) != 1:
             raise KitError(f"{path}:{group.line}: operating_conditions needs one name")
-        if group.arguments[0] in conditions:
-            raise KitError(f"{path}:{group.line}: second operating_conditions {group.arguments[0]!r}")
-        condition = {}
-        for key in CONDITION_NUMBERS + CONDITION_TEXTS:
-            if key not in group.simple:
-                raise KitError(f"{path}:{group.line}: operating_conditions {group.arguments[0]!r} has no {key}")
-            value = group.simple[key]
-            condition[key] = value if key in CONDITION_TEXTS else number(value, path, group.lines[key][-1])
-        conditions[group.arguments[0]] = condition
+        name = group.arguments[0]
+        if name in conditions:
+            raise KitError(f"{path}:{group.line}: second operating_conditions {name!r}")
+        conditions[name] = _values(group, CONDITION_NUMBERS + CONDITION_TEXTS, CONDITION_TEXTS, path,
+                                   lambda key: f"{path}:{group.line}: operating_conditions {name!r} has no {key}")
 
     # Collect the interface keys
-    header = {}
-    for key in TEXT_KEYS + NUMBER_KEYS:
-        if key not in library.simple:
-            raise KitError(f"{path}: no {key} in the library header ({span})")
-        value = library.simple[key]
-        header[key] = value if key in TEXT_KEYS else number(value, path, library.lines[key][-1])
+    header = _values(library, TEXT_KEYS + NUMBER_KEYS, TEXT_KEYS, path,
+                     lambda key: f"{path}: no {key} in the library header ({span})")
+
+    # Take the load unit and the supplies
     load_units = library.complex.get("capacitive_load_unit", [])
     if len(load_units) != 1:
         raise KitError(f"{path}: expected one capacitive_load_unit in the library header ({span}), found {len(load_units)}")

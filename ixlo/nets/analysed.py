@@ -1,16 +1,13 @@
 """Analysed route ladders."""
 
-import argparse
 import math
 import sys
 
 from ixlo.corners import CORNERS
-from ixlo.kit import KitError
 from ixlo.kit.models import cut_scale
-from ixlo.nets.drawn import CUTS, DEFAULT_ROUTES, FOLDER, DrawnError, chosen_routes, magic_route_for
+from ixlo.nets.drawn import CUTS, FOLDER, magic_route_for, route_command
 from ixlo.nets.ladder import build_ladder
-from ixlo.nets.magic_route import MagicRouteError
-from ixlo.nets.routes import DRAWN, RouteError
+from ixlo.nets.routes import DRAWN
 from ixlo.nets.split import split_route
 
 
@@ -64,18 +61,9 @@ def print_comparison(rows):
 # Command
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Print each extracted drawn route's totals at both corners against "
-                                                 "the tech file as a reStructuredText table.")
-    parser.add_argument("--routes", default=DEFAULT_ROUTES, help=f"route file (default {DEFAULT_ROUTES})")
-    parser.add_argument("--route", action="append", default=[], help="compare only this route (repeatable)")
-    args = parser.parse_args(argv)
-
-    try:
-        print_comparison(comparison_rows(chosen_routes(args.routes, args.route), CORNERS.values()))
-    except (RouteError, KitError, DrawnError, MagicRouteError, RuntimeError) as error:
-        print(f"drawn: error: {error}", file=sys.stderr)
-        return 1
-    return 0
+    return route_command("Print each extracted drawn route's totals at both corners against the tech file as a "
+                         "reStructuredText table.", "compare",
+                         lambda routes: print_comparison(comparison_rows(routes, CORNERS.values())), argv)
 
 
 if __name__ == "__main__":

@@ -719,40 +719,48 @@ def chosen_routes(path, names):
     return routes
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(description="Draw the drawn routes with KLayout, extract them with Magic and "
-                                                 "print each route's total R and C.")
+def route_command(description, verb, step, argv=None):
+    """Run step on the drawn routes that --routes and --route choose; an error is reported in one line."""
+    parser = argparse.ArgumentParser(description=description)
     parser.add_argument("--routes", default=DEFAULT_ROUTES, help=f"route file (default {DEFAULT_ROUTES})")
-    parser.add_argument("--route", action="append", default=[], help="draw only this route (repeatable)")
+    parser.add_argument("--route", action="append", default=[], help=f"{verb} only this route (repeatable)")
     args = parser.parse_args(argv)
 
     try:
-        routes = chosen_routes(args.routes, args.route)
-
-        print(f"{'route':24} {'legs':22} {'R Magic':>9} {'R tech':>9} {'ratio':>6} {'C Magic':>9} {'C tech':>9} "
-              f"{'ratio':>6} {'draw':>6} {'extract':>8}", flush=True)
-        print(f"{'':24} {'':22} {'ohm':>9} {'ohm':>9} {'':>6} {'fF':>9} {'fF':>9} {'':>6} {'s':>6} {'s':>8}")
-        started = time.perf_counter()
-        for route in routes:
-            folder = FOLDER / route.name
-            clock = time.perf_counter()
-            gds = draw_route(route, folder)
-            check_drawing(gds, route)
-            drawn = time.perf_counter() - clock
-            clock = time.perf_counter()
-            magic = read_magic_route(extract_route(route, gds, folder), route)
-            extracted = time.perf_counter() - clock
-            ohms, farads = tech_estimate(route)
-            legs = " ".join(f"{layer}:{length:g}" for layer, length, _ in route.legs)
-            print(f"{route.name:24} {legs:22} {magic.total_ohms:9.2f} {ohms:9.2f} {magic.total_ohms / ohms:6.3f} "
-                  f"{magic.total_farads * 1e15:9.2f} {farads * 1e15:9.2f} {magic.total_farads / farads:6.3f} "
-                  f"{drawn:6.2f} {extracted:8.2f}", flush=True)
-        print(f"drawn: {len(routes)} routes drawn, checked and extracted into {FOLDER} in "
-              f"{time.perf_counter() - started:.1f} s")
+        step(chosen_routes(args.routes, args.route))
     except (RouteError, KitError, DrawnError, MagicRouteError, RuntimeError) as error:
         print(f"drawn: error: {error}", file=sys.stderr)
         return 1
     return 0
+
+
+def extract_and_print(routes):
+    """Draw, check and extract each route, printing its totals against the tech file and the time taken."""
+    print(f"{'route':24} {'legs':22} {'R Magic':>9} {'R tech':>9} {'ratio':>6} {'C Magic':>9} {'C tech':>9} "
+          f"{'ratio':>6} {'draw':>6} {'extract':>8}", flush=True)
+    print(f"{'':24} {'':22} {'ohm':>9} {'ohm':>9} {'':>6} {'fF':>9} {'fF':>9} {'':>6} {'s':>6} {'s':>8}")
+    started = time.perf_counter()
+    for route in routes:
+        folder = FOLDER / route.name
+        clock = time.perf_counter()
+        gds = draw_route(route, folder)
+        check_drawing(gds, route)
+        drawn = time.perf_counter() - clock
+        clock = time.perf_counter()
+        magic = read_magic_route(extract_route(route, gds, folder), route)
+        extracted = time.perf_counter() - clock
+        ohms, farads = tech_estimate(route)
+        legs = " ".join(f"{layer}:{length:g}" for layer, length, _ in route.legs)
+        print(f"{route.name:24} {legs:22} {magic.total_ohms:9.2f} {ohms:9.2f} {magic.total_ohms / ohms:6.3f} "
+              f"{magic.total_farads * 1e15:9.2f} {farads * 1e15:9.2f} {magic.total_farads / farads:6.3f} "
+              f"{drawn:6.2f} {extracted:8.2f}", flush=True)
+    print(f"drawn: {len(routes)} routes drawn, checked and extracted into {FOLDER} in "
+          f"{time.perf_counter() - started:.1f} s")
+
+
+def main(argv=None):
+    return route_command("Draw the drawn routes with KLayout, extract them with Magic and print each route's total R "
+                         "and C.", "draw", extract_and_print, argv)
 
 
 if __name__ == "__main__":
