@@ -11,15 +11,15 @@ import time
 from dataclasses import dataclass, field, replace
 from itertools import product
 
-from ixlo.cells.drivers import POWER_PINS, driver as driver_named, evaluate
+from ixlo.cells.drivers import driver as driver_named, evaluate
 from ixlo.cells.pull import disable_pull_ohms
 from ixlo.cells.table import merge_char_file
 from ixlo import progress
-from ixlo.corners import corner as corner_named
+from ixlo.corners import Corner, corner as corner_named
 from ixlo.kit import KitError, cell_area, liberty_header
 from ixlo.paths import BUILD, ROOT
 from ixlo.pool import run_jobs
-from ixlo.spice import SpiceError, measures, model_lines, ngspice_version, render, run, subckt_ports
+from ixlo.spice import SpiceError, instance_card, measures, model_lines, ngspice_version, render, run, subckt_ports
 
 # Grid
 SLEW_FIRST = 0.005
@@ -125,7 +125,7 @@ class PointResult:
 @dataclass
 class Job:
     cell: str
-    corner: str
+    corner: Corner
     net_capacitance: float
 
 
@@ -142,10 +142,11 @@ def unit_text(unit):
     return str(unit).replace('"', "").replace(" ", "").lower()
 
 
-def thresholds(corner_name, vdd, temp):
+def thresholds(corner):
     """Measurement thresholds from the kit Liberty header, as fractions."""
-    header = liberty_header(corner_name)
-    source = f"kit Liberty header of {corner_name}"
+    header = liberty_header(corner)
+    source = f"kit Liberty header of {corner.name}"
+    vdd, temp = corner.vdd, corner.temp
 
     def number(key):
         try:
@@ -292,21 +293,10 @@ def split_axis(index, misses):
 
 # Decks
 
-def connections(ports, driver, netlist):
-    """The deck node of each port in the .subckt order: supplies by name, signals by lower-case pin."""
-    nodes = []
-    for port in ports:
-        if port in POWER_PINS:
-            nodes.append(POWER_PINS[port])
-        elif port in driver.inputs or port in driver.functions():
-            nodes.append(port.lower())
-        else:
-            raise CharacterisationError(f"{netlist}: port {port} of {driver.full_name} has no connection")
-    missing = set(POWER_PINS) | set(driver.inputs) | set(driver.functions())
-    missing -= set(ports)
-    if missing:
-        raise CharacterisationError(f"{netlist}: .subckt {driver.full_name} lacks ports {', '.join(sorted(missing))}")
-    return nodes
+def dut_card(ports, driver, netlist):
+    """The X card of the driver: supplies by name, signals by lower-case pin."""
+    nodes = {pin: pin.lower() for pin in (*driver.inputs, *driver.functions())}
+    return instance_card("dut", driver.full_name, ports, nodes, "vdd", CharacterisationError, netlist)
 
 
 def check_settled(value, rail, vdd, where):
@@ -341,10 +331,10 @@ class Bench:
 
     def __init__(self, job, arc=None):
         self.driver = driver_named(job.cell)
-        self.corner = corner_named(job.corner)
+        self.corner = job.corner
         self.arc = arc if arc is not None else self.driver.arcs[0]
         self.vdd = self.corner.vdd
-        self.thresholds = thresholds(self.corner.name, self.vdd, self.corner.temp)
+        self.thresholds = thresholds(self.corner)
         self.estimate = Estimate()
         self.netlist = self.driver.netlist
         if not self.netlist.is_file():
@@ -459,7 +449,7 @@ class Bench:
         return steps
 
     def deck(self, points):
-        ports = " ".join(connections(self.ports, self.driver, self.netlist))
+        instance = dut_card(self.ports, self.driver, self.netlist)
         steps = self.leakage_steps()
         for k, (slew, load) in enumerate(points):
             steps += self.point_steps(k, slew, load)
@@ -473,7 +463,7 @@ class Bench:
             netlist=str(self.netlist),
             options=OPTIONS,
             inputs="\n".join(self.input_source_lines()),
-            ports=ports,
+            instance=instance,
             pin_node=self.arc.pin.lower(),
             fixture=self.fixture(),
             steps="\n".join(steps),
@@ -753,10 +743,10 @@ def off_capacitance(bench, pin):
                   f"meas tran q{k}_fall integ i(vpin) from={seconds(hold)} to={seconds(stop + OFF_HOLD_NS)}"]
     first = states[0]
     inputs = [f"Vin_{name.lower()} {name.lower()} 0 dc {first[name] * bench.vdd:g}" for name in driver.inputs]
-    ports = connections(bench.ports, driver, bench.netlist)
+    instance = dut_card(bench.ports, driver, bench.netlist)
     deck = render("off_capacitance", cell=driver.full_name, corner=bench.corner.name, pin=pin,
                   models="\n".join(model_lines(bench.corner)), netlist=str(bench.netlist), options=OPTIONS,
-                  inputs="\n".join(inputs), ports=" ".join(ports), pin_node=pin.lower(), vdd=f"{bench.vdd:g}",
+                  inputs="\n".join(inputs), instance=instance, pin_node=pin.lower(), vdd=f"{bench.vdd:g}",
                   start=seconds(start), top=seconds(top), hold=seconds(hold), stop=seconds(stop),
                   steps="\n".join(steps))
     name = f"char_{driver.name}_{bench.corner.name}_{pin}_off"
@@ -940,13 +930,13 @@ def arc_groups(benches):
 
 def characterize(job):
     """Characterise one cell at one corner and write build/char/CELL/CORNER.json."""
-    with progress.Heartbeat(f"{job.cell} {job.corner}", log):
+    with progress.Heartbeat(f"{job.cell} {job.corner.name}", log):
         return characterize_job(job)
 
 
 def characterize_job(job):
     started = time.time()
-    log(f"start {job.cell} {job.corner}")
+    log(f"start {job.cell} {job.corner.name}")
     driver = driver_named(job.cell)
     benches = [bench for arc in driver.arcs for bench in benches_for(job, arc)]
     driving = [bench for bench in benches if not isinstance(bench, ThreeStateBench)]
@@ -956,7 +946,7 @@ def characterize_job(job):
     max_capacitance = min(find_max_capacitance(bench, slews) for bench in driving)
     load_last = max(MAX_CAPACITANCE_MARGIN * max_capacitance, covering(job.net_capacitance))
     loads = geometric_axis(LOAD_FIRST, load_last, AXIS_POINTS)
-    log(f"{job.cell} {job.corner}: max_capacitance {max_capacitance:.5g} pF, load axis to {load_last:.5g} pF")
+    log(f"{job.cell} {job.corner.name}: max_capacitance {max_capacitance:.5g} pF, load axis to {load_last:.5g} pF")
 
     # Size the three-state windows from the driving arc's transition estimate
     for bench in benches:
@@ -972,9 +962,9 @@ def characterize_job(job):
     elapsed = time.time() - started
     refinement = document["refinement"]
     grids = ", ".join(f"{len(arc.slews)}x{len(arc.loads)}" for arc in arcs)
-    log(f"done {job.cell} {job.corner}: grid {grids}, converged {refinement['converged']}, "
+    log(f"done {job.cell} {job.corner.name}: grid {grids}, converged {refinement['converged']}, "
         f"{elapsed:.0f} s, wrote {path.relative_to(ROOT) if path.is_relative_to(ROOT) else path}")
-    return {"cell": job.cell, "corner": job.corner, "seconds": elapsed, "grid": grids,
+    return {"cell": job.cell, "corner": job.corner.name, "seconds": elapsed, "grid": grids,
             "max_capacitance": max_capacitance, "converged": refinement["converged"], "rounds": refinement["rounds"]}
 
 
@@ -1084,7 +1074,7 @@ def json_document(driver, bench, arcs, max_capacitance, output_capacitance=None)
 
 # Command line
 
-def largest_net_capacitance(corner_name, cell, routes_path=DEFAULT_ROUTES):
+def largest_net_capacitance(corner, cell, routes_path=DEFAULT_ROUTES):
     """The largest total net capacitance (pF) over the routes of the route file (or glob) that the cell drives."""
     try:
         from ixlo.nets.ladder import total_capacitance
@@ -1096,7 +1086,7 @@ def largest_net_capacitance(corner_name, cell, routes_path=DEFAULT_ROUTES):
     routes = [route for route in load_routes(routes_path) if not route.drivers or cell in route.drivers]
     if not routes:
         raise CharacterisationError(f"{routes_path} holds no route for {cell}; give --net-capacitance in pF")
-    return max(total_capacitance(route, corner_named(corner_name)) for route in routes) * 1e12
+    return max(total_capacitance(route, corner) for route in routes) * 1e12
 
 
 def netlist_size(job):
@@ -1118,13 +1108,13 @@ def main(argv=None):
     for name in arguments.cells:
         driver_named(name)
     jobs = []
-    for corner_name in arguments.corners:
-        corner_named(corner_name)
+    for name in arguments.corners:
+        corner = corner_named(name)
         for cell in arguments.cells:
             net = arguments.net_capacitance
             if net is None:
-                net = largest_net_capacitance(corner_name, driver_named(cell).name, arguments.routes)
-            jobs.append(Job(cell, corner_name, net))
+                net = largest_net_capacitance(corner, driver_named(cell).name, arguments.routes)
+            jobs.append(Job(cell, corner, net))
 
     log(f"{len(jobs)} jobs ({', '.join(arguments.cells)} at {', '.join(arguments.corners)}) on "
         f"{max(1, min(arguments.jobs, len(jobs)))} workers")

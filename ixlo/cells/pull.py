@@ -5,7 +5,7 @@ import sys
 
 from ixlo.cells.drivers import driver as driver_named
 from ixlo.corners import CORNERS, corner as corner_named
-from ixlo.spice import SpiceError, measures, model_lines, render, run, subckt_ports
+from ixlo.spice import SpiceError, instance_card, measures, model_lines, render, run, subckt_ports
 
 # Candidate pulls, strongest first, and the share of the swing by which the driven level may give way
 CANDIDATE_OHMS = (10e3, 20e3, 50e3, 100e3, 200e3, 500e3)
@@ -48,10 +48,9 @@ def strongest_holding(found, vdds, fraction=HOLD_FRACTION):
     raise PullError(f"no candidate pull up to {candidates[-1]:g} Ohm is held within {fraction:.0%} of the swing")
 
 
-def held_levels(cell, corner_name, candidates=CANDIDATE_OHMS, netlist=None):
+def held_levels(cell, corner, candidates=CANDIDATE_OHMS, netlist=None):
     """{ohms: {driven rail: level}} of a three-state driver turned on, from one ngspice batch of operating points."""
     data = driver_named(cell)
-    corner = corner_named(corner_name)
     if not data.three_state:
         raise PullError(f"{data.name} has no three-state output")
     (pin, disabled), = data.three_state
@@ -66,12 +65,8 @@ def held_levels(cell, corner_name, candidates=CANDIDATE_OHMS, netlist=None):
         on = {name: data.enabled_level(name, pin, {other: 0 for other in data.inputs}) for name in enable_pins}
     except ValueError as error:
         raise PullError(str(error)) from None
-    nets = {"VPWR": "vpwr", "VPB": "vpwr", "VGND": "0", "VNB": "0", data_pins[0]: "data", pin: pin.lower()}
-    nets |= {name: "vpwr" if level else "0" for name, level in on.items()}
-    ports = subckt_ports(netlist, data.full_name)
-    missing = [port for port in ports if port not in nets]
-    if missing:
-        raise PullError(f"{netlist}: ports {missing} of {data.full_name} have no connection")
+    nodes = {data_pins[0]: "data", pin: pin.lower()} | {name: "vpwr" if level else "0" for name, level in on.items()}
+    card = instance_card("dut", data.full_name, subckt_ports(netlist, data.full_name), nodes, "vpwr", PullError, netlist)
 
     # Drive each rail against a pull to the other one
     steps = []
@@ -80,7 +75,7 @@ def held_levels(cell, corner_name, candidates=CANDIDATE_OHMS, netlist=None):
             steps += [f"alter vdata dc={rail * corner.vdd:g}", f"alter vrail dc={(1 - rail) * corner.vdd:g}",
                       f"alter rpull r={ohms:g}", "op", f"let held{k}_{rail} = v({pin.lower()})", f"print held{k}_{rail}"]
     deck = render("disable_pull", cell=data.full_name, corner=corner.name, pin=pin, models="\n".join(model_lines(corner)),
-                  netlist=netlist, vdd=f"{corner.vdd:g}", ports=" ".join(nets[port] for port in ports),
+                  netlist=netlist, vdd=f"{corner.vdd:g}", instance=card,
                   pin_node=pin.lower(), steps="\n".join(steps))
     values = measures(run(deck, f"pull_{data.name}_{corner.name}", netlists=[netlist]))
     found = {}
@@ -93,11 +88,11 @@ def held_levels(cell, corner_name, candidates=CANDIDATE_OHMS, netlist=None):
     return found
 
 
-def disable_pull_ohms(cell, corners=CORNERS):
+def disable_pull_ohms(cell, corners=tuple(CORNERS.values())):
     """The strongest candidate pull that the driver holds within HOLD_FRACTION of the swing at every corner, from its
     own operating points; the characteriser's disable stimulus and the tristate bench both take it."""
-    found = {(name, ohms): levels for name in corners for ohms, levels in held_levels(cell, name).items()}
-    return strongest_holding(found, {name: corner_named(name).vdd for name in corners})
+    found = {(corner.name, ohms): levels for corner in corners for ohms, levels in held_levels(cell, corner).items()}
+    return strongest_holding(found, {corner.name: corner.vdd for corner in corners})
 
 
 def main(argv=None):
@@ -109,8 +104,9 @@ def main(argv=None):
     args = parser.parse_args(argv)
     found, vdds = {}, {}
     for name in args.corners:
-        vdds[name] = corner_named(name).vdd
-        for ohms, levels in held_levels(args.cell, name).items():
+        corner = corner_named(name)
+        vdds[name] = corner.vdd
+        for ohms, levels in held_levels(args.cell, corner).items():
             found[name, ohms] = levels
             print(f"pull: {args.cell} at {name}, {ohms / 1e3:g} kOhm: held {levels[1]:.4f} V high and {levels[0]:.4f} V "
                   f"low ({'holds' if holds(levels, vdds[name]) else 'gives way'})", flush=True)

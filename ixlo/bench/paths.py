@@ -10,6 +10,7 @@ from dataclasses import dataclass, replace
 from pathlib import Path
 
 from ixlo import spice
+from ixlo.bench.common import BenchError
 from ixlo.cells.characterize import OPTIONS
 from ixlo.cells.drivers import driver
 from ixlo.cells.extract import netlist_path
@@ -40,9 +41,6 @@ EDGE_SPACING_NS = 10.0
 STEP_DIVISOR = 50.0
 SETTLE_FRACTION = 0.01
 
-# Supplies of every sky130_fd_sc_hd cell
-SUPPLY_NODES = {"VPWR": "vpwr", "VPB": "vpwr", "VGND": "0", "VNB": "0"}
-
 # OpenSTA report
 STA_DONE = "ixlo path done"
 STA_SECTION = re.compile(r"^ixlo path (rise|fall) from (\S+)\s*$")
@@ -52,10 +50,6 @@ ENDPOINT_EDGE = r"^\s*(?:[-+]?\d\S*\s+)+([\^v])\s+{port}\s+\({port}\)\s*$"
 
 class PathError(ValueError):
     """A path file that cannot be read, or a path the bench cannot time."""
-
-
-class BenchError(RuntimeError):
-    """A run of the bench that produced no usable figure."""
 
 
 @dataclass(frozen=True)
@@ -214,7 +208,7 @@ def choose(paths, name):
 def liberty_facts(liberty, corner, timed):
     """Thresholds of the Liberty, checked against the corner, and the path's cells in it."""
     try:
-        header = liberty_header(corner.name, liberty)
+        header = liberty_header(corner, liberty)
     except KitError as error:
         raise BenchError(f"Liberty header: {error}") from None
 
@@ -250,7 +244,7 @@ def full_ramp_ns(transition_ns, levels):
 def verilog_text(timed):
     """A structural Verilog netlist of the path."""
     inner = [stage.route.name for stage in timed.stages[:-1]]
-    lines = [f"// Timed path {timed.name}, written by ixlo.paths_bench", "",
+    lines = [f"// Timed path {timed.name}, written by ixlo.bench.paths", "",
              f"module {timed.name} ({timed.input}, {timed.output});",
              f"  input {timed.input};", f"  output {timed.output};"]
     lines += [f"  wire {name};" for name in inner]
@@ -352,18 +346,10 @@ def parse_arrivals(text, input_port, output_port):
 
 def stage_card(stage, netlist, input_node, output_node):
     """An X card for the stage's cell with its ports connected by name."""
-    nets = dict(SUPPLY_NODES)
-    nets[stage.input_pin] = input_node
-    nets[stage.output_pin] = output_node
-    nets |= {pin: "vpwr" if level else "0" for pin, level in stage.side_inputs}
+    nodes = {stage.input_pin: input_node, stage.output_pin: output_node}
+    nodes |= {pin: "vpwr" if level else "0" for pin, level in stage.side_inputs}
     ports = spice.subckt_ports(netlist, stage.cell)
-    missing = [port for port in ports if port not in nets]
-    if missing:
-        raise BenchError(f"{netlist}: ports {missing} of {stage.cell} have no connection in the bench")
-    unknown = sorted({stage.input_pin, stage.output_pin} - set(ports))
-    if unknown:
-        raise BenchError(f"{netlist}: {stage.cell} has no port {unknown[0]}")
-    return f"X{stage.instance} {' '.join(nets[port] for port in ports)} {stage.cell}"
+    return spice.instance_card(stage.instance, stage.cell, ports, nodes, "vpwr", BenchError, netlist)
 
 
 def subcircuit_file(netlists, cell):
@@ -608,3 +594,7 @@ def main(argv=None, environment=None):
     for name, value in values.items():
         print(f"{name} = {value:.6g}", flush=True)
     return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
