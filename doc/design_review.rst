@@ -494,3 +494,74 @@ Two further changes were given with the requirement to a second reviewer, before
      - The domain reports of mux2i_2 and ebufn_2 under reports/domain/.
 
 The reviewer also noted that a net heavier than the table has no model figure to size its window from. No bench net is, and a load without one now fails the bench by name (``tests/test_benches.py::test_load_without_a_model_time_fails_the_bench``). The reviewer found no fault in buf_8's limits per transition computed from the earlier reports (every limit at 0.03, 0.2 and 0.8 ns a lower bound) or in the windows' settling margin in the decks it ran.
+
+Review of the main job on six drivers, failed tables and the bench package
+--------------------------------------------------------------------------
+
+Five changes were given with the requirement to a reviewer who had no part in them: ``ixlo run`` on all six drivers with the timing tables of drivers outside the CI sample read from the committed Liberty, progress lines, a stop on a table whose refinement did not converge, a characterisation file that cannot be read moved aside, and one package for the benches with one port mapping, one Liberty reader and one Corner object. The first four were drafted in the work tree, and none was committed. The reviewer read the code, ran the table lookups in Python and tried the import of a copied package, without running ngspice. The findings and their fixes follow.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Finding and failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - I1
+     - A table characterised against routes lighter than the domain's load limit allows crashed the analysis. mux2i_2 characterised afresh against routes under 0.09 pF ends its load axis at 0.105 pF at ss_100C_1v60, while its limit allows 0.395 pF, so fit_m2_3000_min (0.244 pF) stayed on the model and its lookup failed.
+     - high
+     - Every net heavier than its table's last load goes direct (reason ``max_capacitance``), whatever the limit says.
+     - ``tests/test_domain.py::test_net_past_a_table_lighter_than_the_limit_goes_direct`` (it fails on the old rule). The heavy route of the finding below was run after the fix: inv_2 with 5 pF went direct on the committed table.
+   * - I2
+     - The benches chose their tables by whether the file holds timing tables, so a developer's earlier run with fresh tables of clkbuf_4 would be signed off in place of the committed Liberty, with no note.
+     - medium
+     - A driver outside the CI sample takes the committed tables unless fresh ones are asked for (``--characterize``), whatever its file holds. Every bench prints where its timing tables came from.
+     - ``tests/test_table.py::test_driver_outside_the_sample_takes_the_committed_tables_by_default``
+   * - I3
+     - The rebuild message sent a user in a circle: ``ixlo characterize --cells mux2i_2`` builds no timing tables for a driver outside the sample.
+     - medium
+     - ``--characterize`` is taken by every step. The messages name it, ``ixlo characterize`` says which drivers get stage tables only, and asking for fresh tables of a file that holds none is an error naming the command.
+     - ``tests/test_table.py::test_fresh_tables_asked_of_a_stage_only_file_are_refused`` and ``test_reading_a_truncated_file_says_how_to_rebuild_it``
+   * - I4
+     - The first remedy for a table that did not converge, a lighter route file given to ``run``, would silently drop the design's heavy nets from the report.
+     - medium
+     - The message first advises leaving the driver out of ``--characterize``, else characterising against lighter routes and then analysing the design's routes, where the heavy ones go direct (row I1).
+     - ``tests/test_cli.py::test_table_that_did_not_converge_stops_analyze``
+   * - I5
+     - The group reader kept only the last of a repeated complex attribute (the kit header has 8 ``voltage_map`` lines), read all of the 12.8 MB kit Liberty, and was not cached, while ``liberty_header`` is called for every bench, model job and direct run.
+     - medium
+     - The one reader keeps every occurrence of a complex attribute, refuses a header key repeated with another value, can stop at the first cell, and the header is read once for each corner.
+     - ``tests/test_kit.py`` (both corners' headers equal those read before the change, the cache, four garbled headers) and ``tests/test_liberty_reader.py``
+   * - I6
+     - "One port mapping" missed two of the six places (characterisation and the stage decks), whose supply nodes differ, and a changed deck text would miss the whole ngspice cache.
+     - low
+     - One function writes every X card, with each caller's own supply nodes.
+     - ``tests/test_instance_cards.py`` (37 cards equal to those of the code before the change)
+   * - I7
+     - A run that characterised no driver afresh left an earlier run's build/lib Liberty looking like its own.
+     - low
+     - Such a run removes build/lib/ixlo_CORNER.lib and says so.
+     - ``ixlo/cli.py`` (``run``); not covered by a test
+   * - I8
+     - Moving ``route_ladder`` above drawn.py would leave a function-level import circle through ``drawn.comparison_rows``.
+     - low
+     - ``route_ladder`` and the drawn-route comparison moved to ixlo/nets/analysed.py, which imports drawn, ladder and split, none of which imports another but split of ladder.
+     - ``tests/test_analysed.py`` (imports in a fresh interpreter)
+   * - I9
+     - The stop message named ebufn_2's enable and disable arcs alike (TE_B->Z), and told a driver withheld from the committed Liberty to fall back on it.
+     - low
+     - The arc carries its timing type, and a withheld driver gets its own advice.
+     - ``tests/test_table.py::test_unconverged_driver_missing_from_the_committed_liberty_gets_its_own_advice``
+   * - I10
+     - Removing benches/ touched more files than the plan listed (the playback command, Makefile targets, a test that loads the domain script by path, commands in the documents, the generator line of limits.toml).
+     - low
+     - All were moved to ``python3 -m ixlo.bench.NAME``. Commands quoted as the record of a dated run keep the form that was run then.
+     - The clean-clone ``.ci/run`` (signoff runs every bench command and applies every fault patch)
+   * - I11
+     - ``ixlo run`` built the stage tables and then the timing tables, where ``make sample`` runs them side by side.
+     - low
+     - ``run`` starts the stage tables in a process of their own beside the timing tables.
+     - The clean-clone ``make run`` of 5e0ba39 (4.3 min)
+
+The reviewer found that ``python3 -m`` run from a copy's root imports the copy's package before an editable install, that every fault patch touches a file that stays in place, that an unreadable file met by both the stage and the timing job keeps both parts, and that the committed tables' last load equals the domain's load limit for every driver and corner.
