@@ -168,7 +168,9 @@ Outputs
    * - build/nets/CORNER/routes.spef, routes.v
      - one net per route and analysed driver (``ROUTE__CELL``), driven by its own instance of that driver (``ROUTE__CELL_drv``, input port ``ROUTE__CELL_in``, other inputs tied to the analysed arc's side levels) and ending at an output port (``ROUTE__CELL_far``). The SPEF holds the whole ladder with its far-end load, so the net's total capacitance in OpenSTA is the ladder's
    * - build/report/results.csv, report.md
-     - Ceff, driver and far-end delay and slew for every route, driver, input transition and edge
+     - Ceff, driver and far-end delay and slew, and the wire delay, for every route, driver, input transition and edge
+   * - build/report/provenance.json
+     - the facts of the analysis that report.md states: date, commit, ngspice, Magic and kit versions, extraction styles, route files and their SHA-256
 
 Each result carries its path. ``model`` means the current-source model gave it. ``direct`` means the net lay outside the model's measured domain and was simulated in ngspice with the extracted driver on Ixlo's own ladder. The report gives the count of each and, for every direct net, the reason.
 
@@ -186,6 +188,8 @@ Each result carries its path. ``model`` means the current-source model gave it. 
 
 The limits are measured at fit input transitions of 0.03, 0.2, 0.8 and 5 ns. A case at one of them takes its limits, and a case between two takes the smaller limits of the two.
 
-Every row also gives Ceff and the table's delay and slew at Ceff, which are what a table-based timer sees.
+Every row also gives Ceff and the table's delay and slew at Ceff, which are what a table-based timer sees. A net heavier than the table's load axis has no Ceff on the table, so its Ceff is found by the same closed-form charge into the pi model, with the direct run's driver slew in place of the table's. results.csv names the source of each Ceff in ``ceff_source`` (``table`` or ``direct slew``).
+
+report.md begins with the run's provenance and a summary of each driver and corner. For each corner it then ranks the ten slowest cases by far-end delay and by far-end slew, and it lists every case whose driver slew exceeds the driver output pin's max_transition, or whose far-end slew exceeds the library's default_max_transition, both read from the committed Liberty of the corner. Last, each route has a table of its own, in the route file's order, with both corners side by side for each driver, input transition and edge: the path and why, Ceff (marked * where it comes from the direct slew), driver delay and slew, wire delay (far-end delay less driver delay), and far-end delay and slew. A missing or garbled results.csv or provenance.json, or a committed Liberty without max_transition, stops ``ixlo report``.
 
 A net whose Ceff iteration does not converge in 30 iterations is reported as not converged, with no delay. A lookup outside a driver's table, a stage node outside its stage table, a Newton iteration that does not converge in 20 iterations and an integration that does not finish in 20,000 steps are each an error for that net, never an extrapolation or a default.

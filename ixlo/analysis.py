@@ -9,8 +9,8 @@ from ixlo.corners import Corner
 from ixlo.progress import PERIOD_S
 
 FIELDS = ("corner", "extrapolated", "driver", "arc", "tables", "route", "set", "layer", "length_um", "load_ff", "input_ns", "output_edge",
-          "path", "reason", "ratio", "ceff_pf", "table_delay_ns", "table_slew_ns", "driver_delay_ns", "driver_slew_ns",
-          "far_delay_ns", "far_slew_ns")
+          "path", "reason", "ratio", "ceff_pf", "ceff_source", "table_delay_ns", "table_slew_ns", "driver_delay_ns",
+          "driver_slew_ns", "far_delay_ns", "far_slew_ns", "wire_delay_ns")
 
 
 @dataclass(frozen=True)
@@ -127,7 +127,7 @@ def analyze_all(routes, cells, corners, slews_ns, jobs=0, log=print, chosen=None
                     log(f"analyze: {job.cell} {arc_label(job.arc)} at {job.corner.name} on the model, {len(leaving)} of "
                         f"{len(job.routes)} nets go direct")
                 else:
-                    apply_direct(outcomes[job.cell, job.corner], job.net.route, result)
+                    apply_direct(outcomes[job.cell, job.corner], job.net, result, job.corner)
                     nets_done += 1
                     direct_done += 1
             running = counter.value
@@ -139,6 +139,13 @@ def analyze_all(routes, cells, corners, slews_ns, jobs=0, log=print, chosen=None
     pool.shutdown()
 
     return rows(routes, cells, corners, slews_ns, outcomes, chosen, tables)
+
+
+def wire_delay(outcome):
+    """Far-end delay less driver delay, or None where either is missing."""
+    if outcome.far_delay_ns is None or outcome.driver_delay_ns is None:
+        return None
+    return outcome.far_delay_ns - outcome.driver_delay_ns
 
 
 def rows(routes, cells, corners, slews_ns, outcomes, chosen=None, tables=None):
@@ -163,7 +170,9 @@ def rows(routes, cells, corners, slews_ns, outcomes, chosen=None, tables=None):
                             "set": route.set, "layer": route.layer, "length_um": route.length_um,
                             "load_ff": route.load_ff, "input_ns": slew, "output_edge": edge, "path": outcome.path,
                             "reason": outcome.reason or "", "ratio": outcome.ratio, "ceff_pf": outcome.ceff_pf,
+                            "ceff_source": outcome.ceff_source or "",
                             "table_delay_ns": outcome.table_delay_ns, "table_slew_ns": outcome.table_slew_ns,
                             "driver_delay_ns": outcome.driver_delay_ns, "driver_slew_ns": outcome.driver_slew_ns,
-                            "far_delay_ns": outcome.far_delay_ns, "far_slew_ns": outcome.far_slew_ns})
+                            "far_delay_ns": outcome.far_delay_ns, "far_slew_ns": outcome.far_slew_ns,
+                            "wire_delay_ns": wire_delay(outcome)})
     return table

@@ -95,13 +95,16 @@ def nets(args):
 def analyze(args):
     """Ixlo's delay and slew for every route, driver, corner and edge; nets outside the domain run in ngspice."""
     from ixlo.analysis import FIELDS, analyze_all
+    from ixlo.report import provenance
 
     check_tables(args)
+    facts = provenance.gather(args.route_set.files)
     committed = tuple(cell for cell in args.cells if cell not in args.characterize)
     rows = analyze_all(args.route_set.routes, args.cells, args.corners, args.input_transitions, args.jobs,
                        log=lambda message: print(message, flush=True), chosen=args.chosen_arcs, committed=committed)
     folder = BUILD / "report"
     folder.mkdir(parents=True, exist_ok=True)
+    provenance.write(folder / "provenance.json", facts)
     path = folder / "results.csv"
     with open(path, "w", newline="") as stream:
         writer = csv.DictWriter(stream, fieldnames=FIELDS)

@@ -1,5 +1,6 @@
 """Method domain tests on the characterised tables."""
 
+import math
 from dataclasses import replace
 from pathlib import Path
 
@@ -103,10 +104,14 @@ def test_net_past_the_table_goes_direct(monkeypatch):
     for edge in ("rise", "fall"):
         assert outcomes["heavy", 0.06, edge].path == "direct"
         assert outcomes["heavy", 0.06, edge].reason == domain.MAX_CAPACITANCE
-        assert outcomes["heavy", 0.06, edge].ceff_pf is None
+        assert outcomes["heavy", 0.06, edge].ceff_source == domain.CEFF_DIRECT
+        assert outcomes["heavy", 0.06, edge].ceff_pf == pytest.approx(
+            domain.direct_ceff(build_ladder(heavy, hot), hot, edge, 1.0), rel=1e-12)
+        assert outcomes["heavy", 0.06, edge].ratio is None and outcomes["heavy", 0.06, edge].table_delay_ns is None
         assert outcomes["inside", 0.06, edge].path == "direct"
         assert outcomes["inside", 0.06, edge].reason.startswith(domain.MAX_CAPACITANCE)
         assert outcomes["inside", 0.06, edge].ceff_pf is not None
+        assert outcomes["inside", 0.06, edge].ceff_source == domain.CEFF_TABLE
     assert not any(key[0] == "heavy" for key in models)
     assert [loads for loads, _ in calls] == [["n0"], ["n0"]] and all(window >= 2.0 for _, window in calls)
 
@@ -188,3 +193,28 @@ def test_direct_run_holds_a_three_state_output_at_its_rail():
     run = direct.own_setup("ebufn_2", hot, "ringing_ebufn_2")
     found = direct.run("ebufn_2", run, reference_loads(route, hot), (0.03,), 59.0, "probe")
     assert found["r0", 0, "fall"]["d_drv"] > 0
+
+
+def test_direct_ceff_against_hand_values():
+    print("the Ceff of a direct row against the pi's charge worked by hand, and its bounds")
+    from ixlo.delay.edges import Thresholds
+    from ixlo.kit import liberty_header
+    from ixlo.reduce.pi import pi_model
+
+    hot = corner("ss_100C_1v60")
+    base = next(route for route in load_routes("nets/default.toml") if route.name == "res_m2_3000_min")
+    ladder = build_ladder(base, hot)
+    pi = pi_model(ladder)
+    c1, c2, r = pi.c1 * 1e12, pi.c2 * 1e12, pi.r * 1e-3
+    for edge in ("rise", "fall"):
+        thresholds = Thresholds.from_header(liberty_header(hot), edge)
+        slew = 0.8
+        ramp = slew * thresholds.derate / thresholds.span
+        t = thresholds.mid * ramp
+        tau = r * c2
+        charge = c1 * thresholds.mid * 1.6 + c2 * 1.6 / ramp * (t - tau * (1 - math.exp(-t / tau)))
+        assert domain.direct_ceff(ladder, hot, edge, slew) == pytest.approx(charge / (thresholds.mid * 1.6), rel=1e-9)
+
+        # A slower driver sees more of the far capacitance, never less than C1 nor more than the total
+        fast, slow = domain.direct_ceff(ladder, hot, edge, 0.2), domain.direct_ceff(ladder, hot, edge, 2.0)
+        assert c1 < fast < slow < c1 + c2

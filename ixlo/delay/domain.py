@@ -6,10 +6,12 @@ from dataclasses import dataclass
 from ixlo.cells.drivers import driver
 from ixlo.cells.table import CharError, find_arc, load_char, lookup
 from ixlo.delay import csm, direct
-from ixlo.delay.ceff import ANCHOR, analyze
+from ixlo.delay.ceff import ANCHOR, KOHM_PER_OHM, PF_PER_F, analyze, ceff_from_ramp
+from ixlo.delay.edges import Thresholds
 from ixlo.kit import liberty_header
 from ixlo.nets.analysed import route_ladder
 from ixlo.reduce.moments import voltage_moments
+from ixlo.reduce.pi import pi_model
 from ixlo.paths import ROOT
 from ixlo.tables import check_keys, read_tables
 
@@ -19,6 +21,10 @@ RATIO = "ratio"
 WINDOW_FACTOR = 3.5
 INPUT_TRANSITION = "input_transition"
 MAX_CAPACITANCE = "max_capacitance"
+
+# Where a row's Ceff comes from
+CEFF_TABLE = "table"
+CEFF_DIRECT = "direct slew"
 
 
 class DomainError(ValueError):
@@ -111,6 +117,7 @@ class Outcome:
     driver_slew_ns: float | None
     far_delay_ns: float | None
     far_slew_ns: float | None
+    ceff_source: str | None = None
 
     @property
     def converged(self):
@@ -249,7 +256,7 @@ def model_outcomes(cell, corner, routes, slews_ns, limit=None, char=None, stages
             far_delay, far_slew = result.far_end["far"]
             outcomes[route.name, slew, edge] = Outcome(
                 route.name, slew, edge, "model", reason, result.ratio, result.ceff_pf, result.table_delay_ns,
-                result.table_slew_ns, result.driver_delay_ns, result.driver_slew_ns, far_delay, far_slew)
+                result.table_slew_ns, result.driver_delay_ns, result.driver_slew_ns, far_delay, far_slew, CEFF_TABLE)
         if reason and cases:
             leaving.append(Leaving(route, ladder, [sum(result.far_end["far"]) for result in cases.values()], arc))
     return outcomes, models, leaving
@@ -281,15 +288,28 @@ def direct_net(cell, corner, net, slews_ns, use_cache=True):
             for edge in driver(cell).output_edges(net.arc or driver(cell).arcs[0])}
 
 
-def apply_direct(outcomes, route, found):
-    """Put a direct run's figures on the net's outcomes; a case whose Ceff did not converge stays as it is."""
+def direct_ceff(ladder, corner, edge, driver_slew_ns):
+    """Ceff (pF) by the charge that a ramp with the direct run's driver slew delivers into the net's pi model up to the
+    output threshold, the closed form of the table's iteration with the measured slew in place of the table's."""
+    thresholds = Thresholds.from_header(liberty_header(corner), edge)
+    pi = pi_model(ladder)
+    return ceff_from_ramp(pi.c1 * PF_PER_F, pi.r * KOHM_PER_OHM, pi.c2 * PF_PER_F,
+                          thresholds.ramp_time(driver_slew_ns), thresholds.mid, corner.vdd)
+
+
+def apply_direct(outcomes, net, found, corner):
+    """Put a direct run's figures on the net's outcomes; a case whose Ceff did not converge stays as it is. A case
+    that the table could not give a Ceff, being heavier than it, takes the Ceff of its direct driver slew."""
     for (slew, edge), figures in found.items():
-        outcome = outcomes[route.name, slew, edge]
+        outcome = outcomes[net.route.name, slew, edge]
         if not outcome.converged:
             continue
         outcome.path = "direct"
         outcome.driver_delay_ns, outcome.driver_slew_ns = figures["d_drv"], figures["s_drv"]
         outcome.far_delay_ns, outcome.far_slew_ns = figures["d_far"], figures["s_far"]
+        if outcome.ceff_pf is None:
+            outcome.ceff_pf = direct_ceff(net.ladder, corner, edge, outcome.driver_slew_ns)
+            outcome.ceff_source = CEFF_DIRECT
 
 
 def analyze_routes(cell, corner, routes, slews_ns, limit=None, char=None, stages=None, use_cache=True, anchor=ANCHOR,
@@ -301,5 +321,5 @@ def analyze_routes(cell, corner, routes, slews_ns, limit=None, char=None, stages
     """
     outcomes, models, leaving = model_outcomes(cell, corner, routes, slews_ns, limit, char, stages, anchor, arc)
     for net in leaving:
-        apply_direct(outcomes, net.route, direct_net(cell, corner, net, slews_ns, use_cache=use_cache))
+        apply_direct(outcomes, net, direct_net(cell, corner, net, slews_ns, use_cache=use_cache), corner)
     return outcomes, models

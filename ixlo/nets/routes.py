@@ -80,6 +80,7 @@ class RouteSet:
     routes: list
     input_transitions_ns: tuple | None
     transitions_where: str | None
+    files: tuple = ()
 
 
 def width(route, layer=None):
@@ -117,7 +118,7 @@ def load_route_set(path_or_glob):
                 raise RouteError(f"{route.where_key('name')}: duplicate name, first defined at {first_seen[route.name]}")
             first_seen[route.name] = route.where_key("name").rpartition(": route")[0]
             routes.append(route)
-    return RouteSet(routes, transitions, transitions_where)
+    return RouteSet(routes, transitions, transitions_where, tuple(files))
 
 
 def check_input_transitions(values, where):
