@@ -362,6 +362,9 @@ def test_whole_run_standalone(capsys):
             name, value = line.split(" = ")
             values[name] = float(value)
     assert set(values) == {"sta_rise_ns", "sta_fall_ns", "spice_rise_ns", "spice_fall_ns",
-                           "path_rise_error_pct", "path_fall_error_pct", "path_error_pct"}
+                           "path_rise_error_pct", "path_fall_error_pct", "path_error_pct", "sdf_rise_ns", "sdf_fall_ns",
+                           "sdf_path_rise_error_pct", "sdf_path_fall_error_pct", "sdf_path_error_pct"}
     assert values["path_error_pct"] == max(abs(values["path_rise_error_pct"]), abs(values["path_fall_error_pct"]))
+    assert values["sdf_path_error_pct"] == max(abs(values["sdf_path_rise_error_pct"]),
+                                               abs(values["sdf_path_fall_error_pct"]))
     assert "Liberty used: lib/ixlo_ss_n40C_1v60.lib" in output.out

@@ -14,7 +14,9 @@ from ixlo.bench.common import BenchError
 from ixlo.cells.characterize import OPTIONS
 from ixlo.cells.drivers import driver
 from ixlo.cells.extract import netlist_path
+from ixlo.cells.liberty_reader import LibertyReadError, read_liberty
 from ixlo.corners import corner as corner_named
+from ixlo.delay.sdf import SdfStage, stage_outcome, time_stages, write_sdf
 from ixlo.kit import KitError, liberty_header
 from ixlo.nets.ladder import build_ladder
 from ixlo.nets.reference import write_reference
@@ -27,6 +29,7 @@ from ixlo.sta import StaError, output_problems, sta_command
 
 DESIGN = ROOT / "designs" / "paths.toml"
 SCRIPT = ROOT / "sta" / "path_delay.tcl"
+SDF_SCRIPT = ROOT / "sta" / "path_sdf.tcl"
 NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_]*\Z")
 EDGES = ("rise", "fall")
 SIGNOFF_KEYS = ("SIGNOFF_CORNER", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
@@ -47,6 +50,17 @@ STA_SECTION = re.compile(r"^ixlo path (rise|fall) from (\S+)\s*$")
 ARRIVAL = re.compile(r"^\s*([-+]?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?)\s+data arrival time\s*$")
 ENDPOINT_EDGE = r"^\s*(?:[-+]?\d\S*\s+)+([\^v])\s+{port}\s+\({port}\)\s*$"
 
+# OpenSTA output with the SDF
+SDF_READ = "ixlo sdf read"
+SDF_DONE = "ixlo sdf done"
+SDF_ARRIVAL = re.compile(r"^ixlo sdf (rise|fall) from (\S+) ([-+]?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?) ([\^v])$")
+ANNOTATION_HEAD = (re.compile(r"^\s+Not\s*$"), re.compile(r"^Delay type\s+Total\s+Annotated\s+Annotated\s*$"),
+                   re.compile(r"^-+$"))
+ANNOTATION_ROW = re.compile(r"^(cell arcs|internal net arcs|net arcs from primary inputs|net arcs to primary outputs)"
+                            r"\s+(\d+)\s+(\d+)\s+(\d+)\s*$")
+ANNOTATION_TOTAL = re.compile(r"^\s+(\d+)\s+(\d+)\s+(\d+)\s*$")
+UNROUTED = "net arcs from primary inputs"
+
 
 class PathError(ValueError):
     """A path file that cannot be read, or a path the bench cannot time."""
@@ -59,6 +73,7 @@ class Stage:
     input_pin: str
     output_pin: str
     route: Route
+    arc: object
     side_inputs: tuple = ()
 
 
@@ -172,7 +187,7 @@ def _stage(table, source, where):
     arc = data.arcs[0]
     route = _route(table["route"], source, f"{where} ({instance})", data.full_name)
     return Stage(instance=instance, cell=data.full_name, input_pin=arc.related_pin, output_pin=arc.pin, route=route,
-                 side_inputs=tuple(arc.side_inputs))
+                 arc=arc, side_inputs=tuple(arc.side_inputs))
 
 
 def _route(table, source, where, cell):
@@ -269,10 +284,8 @@ def write_sta_inputs(timed, corner, folder):
     return verilog, spef
 
 
-def run_sta(timed, liberty, verilog, spef, folder):
-    """Run sta/path_delay.tcl and return its output; any warning or error fails."""
-    if not SCRIPT.is_file():
-        raise StaError(f"{SCRIPT} not found")
+def sta_environment(timed, liberty, verilog, spef):
+    """The settings of the path scripts, over the caller's environment."""
     environment = dict(os.environ)
     environment.update({
         "IXLO_STA_LIBERTY": str(Path(liberty).resolve()),
@@ -284,15 +297,27 @@ def run_sta(timed, liberty, verilog, spef, folder):
         "IXLO_STA_INPUT_TRANSITION_NS": f"{timed.input_transition_ns:.12g}",
         "IXLO_STA_LOAD_PF": f"{timed.output_load_ff / 1000:.12g}",
     })
+    return environment
+
+
+def run_script(script, environment, folder, log_name):
+    """Run one OpenSTA script in the folder and keep its output there; returns the output and the exit status."""
+    if not script.is_file():
+        raise StaError(f"{script} not found")
     try:
-        run = subprocess.run(sta_command(SCRIPT), cwd=folder, env=environment, stdin=subprocess.DEVNULL,
+        run = subprocess.run(sta_command(script), cwd=folder, env=environment, stdin=subprocess.DEVNULL,
                              stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, errors="replace")
     except OSError as error:
         raise StaError(f"OpenSTA could not be started: {error}") from None
-    report = folder / "sta.log"
-    report.write_text(run.stdout, encoding="utf-8")
-    check_sta_output(run.stdout, run.returncode, report)
-    return run.stdout
+    (folder / log_name).write_text(run.stdout, encoding="utf-8")
+    return run.stdout, run.returncode
+
+
+def run_sta(timed, liberty, verilog, spef, folder):
+    """Run sta/path_delay.tcl and return its output; any warning or error fails."""
+    output, status = run_script(SCRIPT, sta_environment(timed, liberty, verilog, spef), folder, "sta.log")
+    check_sta_output(output, status, folder / "sta.log")
+    return output
 
 
 def check_sta_output(text, returncode, source="OpenSTA output"):
@@ -340,6 +365,149 @@ def parse_arrivals(text, input_port, output_port):
                            "expected 1")
         arrivals[edge] = (arrival, "rise" if edges[0] == "^" else "fall")
     return arrivals
+
+
+# SDF
+
+def capacitance_ff(library, liberty):
+    """fF in one capacitance unit of the Liberty."""
+    try:
+        value, unit = library.attribute("capacitive_load_unit")
+        scale = {"ff": 1.0, "pf": 1000.0}[unit.strip('"').lower()]
+        return float(value) * scale
+    except (LibertyReadError, KeyError, ValueError):
+        raise BenchError(f"{liberty}: capacitive_load_unit must be a number of pf or ff") from None
+
+
+def pin_loads_ff(library, liberty, cell, pin):
+    """{edge: capacitance (fF)} of a cell's input pin: its rise_ and fall_capacitance where the Liberty gives them, else
+    its capacitance, as OpenSTA takes them."""
+    unit = capacitance_ff(library, liberty)
+    try:
+        record = library.one("cell", cell).one("pin", pin)
+        loads = {}
+        for edge in EDGES:
+            key = f"{edge}_capacitance" if f"{edge}_capacitance" in record.simple else "capacitance"
+            loads[edge] = record.number(key) * unit
+    except LibertyReadError as error:
+        raise BenchError(f"{liberty}: {error}") from None
+    if not all(math.isfinite(load) and load > 0 for load in loads.values()):
+        raise BenchError(f"{liberty}: {cell} pin {pin} capacitance {loads} is not positive")
+    return loads
+
+
+def sdf_stages(timed, liberty):
+    """The stages as the SDF writer takes them; a route that ends on a cell pin carries that pin's capacitance from the
+    Liberty, which the SPEF leaves out and OpenSTA adds, and the last route keeps its own load on the output port."""
+    try:
+        library = read_liberty(liberty)
+    except LibertyReadError as error:
+        raise BenchError(str(error)) from None
+    stages = []
+    for number, stage in enumerate(timed.stages):
+        if number + 1 < len(timed.stages):
+            following = timed.stages[number + 1]
+            sink = f"{following.instance}/{following.input_pin}"
+            loads = pin_loads_ff(library, liberty, following.cell, following.input_pin)
+        else:
+            sink = timed.output
+            loads = {edge: stage.route.load_ff for edge in EDGES}
+        stages.append(SdfStage(stage.instance, stage.cell, stage.arc, stage.route, sink, loads))
+    return stages
+
+
+def write_path_sdf(timed, corner, liberty, folder, outcome=stage_outcome):
+    """Time every stage with Ixlo and write the path's SDF in the folder; returns the file and the timings."""
+    stages = sdf_stages(timed, liberty)
+    timings = time_stages(stages, corner, timed.input_transition_ns, outcome)
+    for stage, timing in zip(stages, timings):
+        for edge in EDGES:
+            found = timing[edge]
+            log(f"{stage.instance} {stage.cell} output {edge} (path input {found.path_edge}): {found.method}, input "
+                f"{found.input_ns:.4g} ns, load {stage.load_ff[edge]:.4g} fF, driver {found.driver_delay_ns:.4g} ns, "
+                f"wire {found.wire_delay_ns:.4g} ns, far slew {found.far_slew_ns:.4g} ns")
+    sdf = write_sdf(folder / f"{timed.name}.sdf", timed.name, "ixlo.bench.paths", stages, timings)
+    return sdf, timings
+
+
+def run_sta_sdf(timed, liberty, verilog, spef, sdf, folder):
+    """Run sta/path_sdf.tcl and return its output; any warning or error fails."""
+    environment = sta_environment(timed, liberty, verilog, spef)
+    environment["IXLO_STA_SDF"] = str(Path(sdf).resolve())
+    environment["IXLO_STA_REPORT"] = str((folder / "sdf_paths.rpt").resolve())
+    output, status = run_script(SDF_SCRIPT, environment, folder, "sta_sdf.log")
+    problems = output_problems(output, status, SDF_DONE, "sta")
+    if problems:
+        raise StaError(f"OpenSTA path delay with the SDF failed ({folder / 'sta_sdf.log'}):\n  " + "\n  ".join(problems))
+    return output
+
+
+def parse_sdf_output(text, input_port, stage_count):
+    """{edge of the input: (data arrival time in ns, edge of the output)} from the SDF run's output, after checking
+    that every line is understood and that every driver and route took its SDF values."""
+    lines = [line for line in text.splitlines() if line.strip()]
+    if not lines or lines[0] != SDF_READ:
+        raise StaError(f"the SDF run's output does not begin with {SDF_READ!r}")
+    if lines[-1] != SDF_DONE:
+        raise StaError(f"the SDF run's output does not end with {SDF_DONE!r}")
+
+    # Read every line
+    rows, totals, arrivals = {}, [], {}
+    for line in lines[1:-1]:
+        row, total, arrival = ANNOTATION_ROW.match(line), ANNOTATION_TOTAL.match(line), SDF_ARRIVAL.match(line)
+        if row:
+            if row.group(1) in rows:
+                raise StaError(f"the annotation report gives {row.group(1)} twice")
+            rows[row.group(1)] = tuple(int(count) for count in row.groups()[1:])
+        elif total:
+            totals.append(tuple(int(count) for count in total.groups()))
+        elif arrival:
+            edge, port, value, end = arrival.groups()
+            if port != input_port:
+                raise StaError(f"SDF arrival for input {port!r}, expected {input_port!r}")
+            if edge in arrivals:
+                raise StaError(f"two SDF arrivals for the input {edge}")
+            value = float(value)
+            if not math.isfinite(value) or value <= 0:
+                raise StaError(f"the SDF arrival for the input {edge} is {value}")
+            arrivals[edge] = (value, "rise" if end == "^" else "fall")
+        elif not any(head.match(line) for head in ANNOTATION_HEAD):
+            raise StaError(f"unparsed line in the SDF run's output: {line!r}")
+
+    # Check the annotation counts
+    wanted = {"cell arcs": stage_count, "internal net arcs": stage_count - 1, "net arcs to primary outputs": 1}
+    for name, least in wanted.items():
+        if least and name not in rows:
+            raise StaError(f"the annotation report has no {name} row")
+    for name, (total, annotated, missing) in rows.items():
+        if annotated + missing != total:
+            raise StaError(f"the annotation report gives {name} as {total} = {annotated} + {missing}")
+
+        # The input port's own net has no route, so the SDF gives it no INTERCONNECT and OpenSTA times it as zero
+        # with or without the SDF
+        if name == UNROUTED:
+            continue
+        if missing:
+            raise StaError(f"{missing} {name} of {total} took no value from the SDF")
+        if annotated < wanted.get(name, 0):
+            raise StaError(f"{annotated} {name} took values from the SDF, expected at least {wanted[name]}")
+    if len(totals) != 1 or totals[0] != tuple(map(sum, zip(*rows.values()))):
+        raise StaError(f"the annotation report's totals {totals} do not match its rows")
+    missing = [edge for edge in EDGES if edge not in arrivals]
+    if missing:
+        raise StaError(f"the SDF run's output has no arrival for the input {' or '.join(missing)}")
+    return arrivals
+
+
+def check_sdf_sums(arrivals, timings):
+    """Check that OpenSTA's arrival with the SDF is the sum of the SDF's values along the path, to their rounding."""
+    tolerance = 1e-6 * (2 * len(timings) + 1)
+    for edge in EDGES:
+        found = [timing for stage in timings for timing in stage.values() if timing.path_edge == edge]
+        total = sum(timing.far_delay_ns for timing in found)
+        if abs(arrivals[edge][0] - total) > tolerance:
+            raise StaError(f"for the input {edge}, OpenSTA's arrival with the SDF is {arrivals[edge][0]:.6f} ns but "
+                           f"the SDF's values add up to {total:.6f} ns")
 
 
 # ngspice
@@ -472,12 +640,16 @@ def worst_error(rise_pct, fall_pct):
     return max(abs(rise_pct), abs(fall_pct))
 
 
-def figures(arrivals, delays):
-    """The printed figures, after checking that OpenSTA and ngspice agree on each output edge."""
+def check_polarity(arrivals, delays, timer="OpenSTA"):
     for edge in EDGES:
         if arrivals[edge][1] != delays[edge][1]:
-            raise BenchError(f"polarity mismatch: for the input {edge}, OpenSTA reports the output {arrivals[edge][1]} "
+            raise BenchError(f"polarity mismatch: for the input {edge}, {timer} reports the output {arrivals[edge][1]} "
                              f"and ngspice the output {delays[edge][1]}")
+
+
+def figures(arrivals, delays):
+    """The printed figures, after checking that OpenSTA and ngspice agree on each output edge."""
+    check_polarity(arrivals, delays)
     values = {}
     for edge in EDGES:
         values[f"sta_{edge}_ns"] = arrivals[edge][0]
@@ -486,6 +658,18 @@ def figures(arrivals, delays):
     for edge in EDGES:
         values[f"path_{edge}_error_pct"] = error_pct(arrivals[edge][0], delays[edge][0])
     values["path_error_pct"] = worst_error(values["path_rise_error_pct"], values["path_fall_error_pct"])
+    return values
+
+
+def sdf_figures(arrivals, delays):
+    """The printed figures of the timing with the SDF, against the same ngspice run."""
+    check_polarity(arrivals, delays, "OpenSTA with the SDF")
+    values = {}
+    for edge in EDGES:
+        values[f"sdf_{edge}_ns"] = arrivals[edge][0]
+    for edge in EDGES:
+        values[f"sdf_path_{edge}_error_pct"] = error_pct(arrivals[edge][0], delays[edge][0])
+    values["sdf_path_error_pct"] = worst_error(values["sdf_path_rise_error_pct"], values["sdf_path_fall_error_pct"])
     return values
 
 
@@ -557,12 +741,20 @@ def run_bench(timed, chosen, liberty):
     log(f"running OpenSTA in {folder / 'sta'}")
     arrivals = parse_arrivals(run_sta(timed, liberty, verilog, spef, folder / "sta"), timed.input, timed.output)
 
+    # Time the path with Ixlo's SDF
+    log("timing each stage with Ixlo for the SDF")
+    sdf, timings = write_path_sdf(timed, corner, liberty, folder / "sta")
+    log(f"running OpenSTA with {sdf.name} in {folder / 'sta'}")
+    output = run_sta_sdf(timed, liberty, verilog, spef, sdf, folder / "sta")
+    sdf_arrivals = parse_sdf_output(output, timed.input, len(timed.stages))
+    check_sdf_sums(sdf_arrivals, timings)
+
     # Simulate the path with ngspice
     deck = path_deck(timed, corner, chosen.header, netlists, levels)
     log(f"running ngspice in {folder / 'spice'}")
     delays = spice_delays(spice.measures(simulate(deck, folder / "spice"), source=str(folder / "spice" / "deck.log")))
 
-    return figures(arrivals, delays)
+    return figures(arrivals, delays) | sdf_figures(sdf_arrivals, delays)
 
 
 def shown(path):
