@@ -36,8 +36,8 @@ set_cmd_units -time ns -capacitance pF
 set_input_transition $input_transition [get_ports $input_port]
 set_load $output_load [get_ports $output_port]
 
-# Count the annotated arcs
-report_annotated_delay
+# List the arcs with and without SDF values
+report_annotated_delay -report_annotated -report_unannotated
 
 # Print one arrival for each input edge and keep the full reports in a file
 file delete -force $reports

@@ -59,7 +59,8 @@ ANNOTATION_HEAD = (re.compile(r"^\s+Not\s*$"), re.compile(r"^Delay type\s+Total\
 ANNOTATION_ROW = re.compile(r"^(cell arcs|internal net arcs|net arcs from primary inputs|net arcs to primary outputs)"
                             r"\s+(\d+)\s+(\d+)\s+(\d+)\s*$")
 ANNOTATION_TOTAL = re.compile(r"^\s+(\d+)\s+(\d+)\s+(\d+)\s*$")
-UNROUTED = "net arcs from primary inputs"
+ANNOTATION_LISTS = {"Annotated Arcs": True, "Unannotated Arcs": False}
+ANNOTATION_ARC = re.compile(r"^ (delay|internal net|primary input net|primary output net)\s+(\S+) -> (\S+)\s*$")
 
 
 class PathError(ValueError):
@@ -442,9 +443,26 @@ def run_sta_sdf(timed, liberty, verilog, spef, sdf, folder):
     return output
 
 
-def parse_sdf_output(text, input_port, stage_count):
+def annotation_arcs(timed):
+    """The arcs that must take values from the SDF, and those that may not: the input port's own net, which has no route,
+    and the arcs from side inputs, which are tied to a rail. Each is (kind, from pin, to pin) as OpenSTA lists it."""
+    wanted, untimed = set(), {("primary input net", timed.input, f"{timed.stages[0].instance}/{timed.stages[0].input_pin}")}
+    for number, stage in enumerate(timed.stages):
+        output = f"{stage.instance}/{stage.output_pin}"
+        wanted.add(("delay", f"{stage.instance}/{stage.input_pin}", output))
+        untimed |= {("delay", f"{stage.instance}/{pin}", output) for pin, _ in stage.side_inputs}
+        if number + 1 < len(timed.stages):
+            following = timed.stages[number + 1]
+            wanted.add(("internal net", output, f"{following.instance}/{following.input_pin}"))
+        else:
+            wanted.add(("primary output net", output, timed.output))
+    return wanted, untimed
+
+
+def parse_sdf_output(text, timed):
     """{edge of the input: (data arrival time in ns, edge of the output)} from the SDF run's output, after checking
-    that every line is understood and that every driver and route took its SDF values."""
+    that every line is understood, that every driver and route of the path took its values from the SDF and that no
+    other arc lacks one."""
     lines = [line for line in text.splitlines() if line.strip()]
     if not lines or lines[0] != SDF_READ:
         raise StaError(f"the SDF run's output does not begin with {SDF_READ!r}")
@@ -452,19 +470,25 @@ def parse_sdf_output(text, input_port, stage_count):
         raise StaError(f"the SDF run's output does not end with {SDF_DONE!r}")
 
     # Read every line
-    rows, totals, arrivals = {}, [], {}
+    rows, totals, arrivals, listed = {}, [], {}, {True: [], False: []}
+    section = None
     for line in lines[1:-1]:
-        row, total, arrival = ANNOTATION_ROW.match(line), ANNOTATION_TOTAL.match(line), SDF_ARRIVAL.match(line)
+        row, total, arrival, arc = (pattern.match(line) for pattern in (ANNOTATION_ROW, ANNOTATION_TOTAL, SDF_ARRIVAL,
+                                                                         ANNOTATION_ARC))
         if row:
             if row.group(1) in rows:
                 raise StaError(f"the annotation report gives {row.group(1)} twice")
             rows[row.group(1)] = tuple(int(count) for count in row.groups()[1:])
         elif total:
             totals.append(tuple(int(count) for count in total.groups()))
+        elif line in ANNOTATION_LISTS:
+            section = ANNOTATION_LISTS[line]
+        elif arc and section is not None:
+            listed[section].append(arc.groups())
         elif arrival:
             edge, port, value, end = arrival.groups()
-            if port != input_port:
-                raise StaError(f"SDF arrival for input {port!r}, expected {input_port!r}")
+            if port != timed.input:
+                raise StaError(f"SDF arrival for input {port!r}, expected {timed.input!r}")
             if edge in arrivals:
                 raise StaError(f"two SDF arrivals for the input {edge}")
             value = float(value)
@@ -474,25 +498,25 @@ def parse_sdf_output(text, input_port, stage_count):
         elif not any(head.match(line) for head in ANNOTATION_HEAD):
             raise StaError(f"unparsed line in the SDF run's output: {line!r}")
 
-    # Check the annotation counts
-    wanted = {"cell arcs": stage_count, "internal net arcs": stage_count - 1, "net arcs to primary outputs": 1}
-    for name, least in wanted.items():
-        if least and name not in rows:
-            raise StaError(f"the annotation report has no {name} row")
+    # Check the counts against the lists
     for name, (total, annotated, missing) in rows.items():
         if annotated + missing != total:
             raise StaError(f"the annotation report gives {name} as {total} = {annotated} + {missing}")
-
-        # The input port's own net has no route, so the SDF gives it no INTERCONNECT and OpenSTA times it as zero
-        # with or without the SDF
-        if name == UNROUTED:
-            continue
-        if missing:
-            raise StaError(f"{missing} {name} of {total} took no value from the SDF")
-        if annotated < wanted.get(name, 0):
-            raise StaError(f"{annotated} {name} took values from the SDF, expected at least {wanted[name]}")
-    if len(totals) != 1 or totals[0] != tuple(map(sum, zip(*rows.values()))):
+    if len(totals) != 1 or not rows or totals[0] != tuple(map(sum, zip(*rows.values()))):
         raise StaError(f"the annotation report's totals {totals} do not match its rows")
+    for annotated, count in ((True, totals[0][1]), (False, totals[0][2])):
+        if len(listed[annotated]) != count:
+            raise StaError(f"the annotation report counts {count} {'' if annotated else 'un'}annotated arcs but lists "
+                           f"{len(listed[annotated])}")
+
+    # Check each arc
+    wanted, untimed = annotation_arcs(timed)
+    lacking = sorted(wanted - set(listed[True]))
+    if lacking:
+        raise StaError("no value from the SDF on " + ", ".join(f"{kind} {start} -> {stop}" for kind, start, stop in lacking))
+    stray = [arc for arc in listed[False] if arc not in untimed]
+    if stray:
+        raise StaError("no value from the SDF on " + ", ".join(f"{kind} {start} -> {stop}" for kind, start, stop in stray))
     missing = [edge for edge in EDGES if edge not in arrivals]
     if missing:
         raise StaError(f"the SDF run's output has no arrival for the input {' or '.join(missing)}")
@@ -746,7 +770,7 @@ def run_bench(timed, chosen, liberty):
     sdf, timings = write_path_sdf(timed, corner, liberty, folder / "sta")
     log(f"running OpenSTA with {sdf.name} in {folder / 'sta'}")
     output = run_sta_sdf(timed, liberty, verilog, spef, sdf, folder / "sta")
-    sdf_arrivals = parse_sdf_output(output, timed.input, len(timed.stages))
+    sdf_arrivals = parse_sdf_output(output, timed)
     check_sdf_sums(sdf_arrivals, timings)
 
     # Simulate the path with ngspice
