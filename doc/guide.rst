@@ -169,6 +169,8 @@ Outputs
      - one net per route and analysed driver (``ROUTE__CELL``), driven by its own instance of that driver (``ROUTE__CELL_drv``, input port ``ROUTE__CELL_in``, other inputs tied to the analysed arc's side levels) and ending at an output port (``ROUTE__CELL_far``). The SPEF holds the whole ladder with its far-end load, so the net's total capacitance in OpenSTA is the ladder's
    * - build/report/results.csv, report.md
      - Ceff, driver and far-end delay and slew for every route, driver, input transition and edge
+   * - build/paths/CORNER/PATH/sta/PATH.sdf
+     - the SDF that the paths bench (``python3 -m ixlo.bench.paths``) writes for one timed path, with an IOPATH for each stage carrying Ixlo's driver delay and an INTERCONNECT to each sink carrying the far-end delay less the driver delay, for each output edge. OpenSTA's log of the run that reads it is sta_sdf.log in the same folder, and its path reports are sdf_paths.rpt. Under the sign-off tool the folder is PATH/sta in the bench's own run folder
 
 Each result carries its path. ``model`` means the current-source model gave it. ``direct`` means the net lay outside the model's measured domain and was simulated in ngspice with the extracted driver on Ixlo's own ladder. The report gives the count of each and, for every direct net, the reason.
 

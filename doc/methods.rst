@@ -875,6 +875,45 @@ The paths bench gave 6.23% at ss_n40C_1v60 and 3.76% at ss_100C_1v60 against its
 
 The faults of signoff/ixlo.toml were each caught in the same run. The swapped pi moved buf_8's playback figure on the asymmetric route to 36.9% and 74.6%, the doubled segment failed the ten-segment test, the anchor's delay shift with the wrong sign moved buf_8's worst driver delay to 4.88% at ss_100C_1v60 and 5.37% at ss_n40C_1v60, and the inverted slew scale of the anchor moved buf_8's worst driver slew to 15.95% and 16.97%. The sign fault is a narrow catch, because the shift that the anchor applies to the bench's nets is at most about 4% of their delay.
 
+SDF of the timed paths
+~~~~~~~~~~~~~~~~~~~~~~
+
+The paths bench also times each path with an SDF that Ixlo writes. OpenSTA reads the SDF on top of the same Liberty, Verilog and SPEF, and its path delay for each input edge is compared with the same ngspice run as the Liberty and SPEF timing (``sdf_path_error_pct``, bound 10%). The SDF holds an IOPATH for each stage, from the input pin of the stage's arc to its output pin, with Ixlo's driver delay for each output edge. It also holds an INTERCONNECT from that output pin to the next stage's input pin, or to the output port after the last stage, with Ixlo's far-end delay less its driver delay. Values are in ns (TIMESCALE 1ns), with the same value for min, typ and max.
+
+Each stage is analysed with ``analyze_routes`` as any route is, so a net outside the model's domain is simulated directly. A route that ends on a cell pin carries that pin's capacitance from the Liberty being timed, rise_capacitance for a rising edge and fall_capacitance for a falling one, which is the load that OpenSTA adds to the SPEF's net. The last route keeps its own load on the output port. The side inputs are held at the levels of the stage's first arc, as in the Verilog and the ngspice deck.
+
+The rising and the falling path input are carried through the chain separately. The first stage sees the path's input transition, and each later stage sees the far-end slew of the stage before for the edge that reaches it, following each cell's sense. The two output edges of a stage therefore come from opposite path edges after an inverting stage. A stage whose analysis gives no value stops the bench.
+
+OpenSTA lists every arc with and without an SDF value. The bench fails on any warning or error, on any line of OpenSTA's output that it does not recognise, and on any driver or route of the path that took no value. The only arcs allowed to go without one are the input port's net, which has no route, and the arcs from the tied side inputs. The bench also checks that each arrival equals the sum of the SDF's values along the path, to their rounding.
+
+The figures below come from ``python3 -m ixlo.bench.paths --path PATH --corner CORNER`` of 2026-12-21, run alone with the committed Liberty and Ixlo's own models and netlists. Every stage and edge lay on the model.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Path
+     - Corner
+     - path_error_pct
+     - sdf_path_error_pct
+   * - inv_buf
+     - ss_n40C_1v60
+     - 6.23%
+     - 6.42%
+   * - inv_buf
+     - ss_100C_1v60
+     - 3.76%
+     - 3.75%
+   * - nand_mux_ebuf
+     - ss_n40C_1v60
+     - 4.38%
+     - 5.41%
+   * - nand_mux_ebuf
+     - ss_100C_1v60
+     - 3.76%
+     - 5.16%
+
+In every case both timings are low against ngspice. The worst SDF figure of nand_mux_ebuf is on the falling path input at both corners.
+
 Reference sections and time step
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
