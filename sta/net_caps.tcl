@@ -1,12 +1,7 @@
 # OpenSTA net capacitances
 
 # Every setting comes from the environment, as ixlo.nets.sta_nets sets it
-proc ixlo_setting {name} {
-    if {![info exists ::env($name)] || [string trim $::env($name)] eq ""} {
-        error "net_caps: $name is not set"
-    }
-    return [string trim $::env($name)]
-}
+source [file join [file dirname [info script]] setting.tcl]
 
 set liberty [ixlo_setting IXLO_STA_LIBERTY]
 set verilog [ixlo_setting IXLO_STA_VERILOG]

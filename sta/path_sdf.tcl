@@ -1,12 +1,7 @@
 # OpenSTA path delay from an SDF
 
 # Every setting comes from the environment, as ixlo.bench.paths sets it
-proc ixlo_setting {name} {
-    if {![info exists ::env($name)] || [string trim $::env($name)] eq ""} {
-        error "path_sdf: $name is not set"
-    }
-    return [string trim $::env($name)]
-}
+source [file join [file dirname [info script]] setting.tcl]
 
 set liberty [ixlo_setting IXLO_STA_LIBERTY]
 set verilog [ixlo_setting IXLO_STA_VERILOG]

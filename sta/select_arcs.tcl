@@ -1,11 +1,6 @@
 # OpenSTA arrival through mux2i_2 S to Y for each pair of edges
 
-proc ixlo_setting {name} {
-    if {![info exists ::env($name)] || [string trim $::env($name)] eq ""} {
-        error "select_arcs: $name is not set"
-    }
-    return [string trim $::env($name)]
-}
+source [file join [file dirname [info script]] setting.tcl]
 
 read_liberty [ixlo_setting IXLO_STA_LIBERTY]
 read_verilog [ixlo_setting IXLO_STA_VERILOG]

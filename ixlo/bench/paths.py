@@ -664,6 +664,13 @@ def worst_error(rise_pct, fall_pct):
     return max(abs(rise_pct), abs(fall_pct))
 
 
+def error_figures(arrivals, delays, prefix):
+    """The error of each edge and the worst of the two, under names that begin with the prefix."""
+    values = {f"{prefix}_{edge}_error_pct": error_pct(arrivals[edge][0], delays[edge][0]) for edge in EDGES}
+    values[f"{prefix}_error_pct"] = worst_error(*values.values())
+    return values
+
+
 def check_polarity(arrivals, delays, timer="OpenSTA"):
     for edge in EDGES:
         if arrivals[edge][1] != delays[edge][1]:
@@ -679,22 +686,14 @@ def figures(arrivals, delays):
         values[f"sta_{edge}_ns"] = arrivals[edge][0]
     for edge in EDGES:
         values[f"spice_{edge}_ns"] = delays[edge][0]
-    for edge in EDGES:
-        values[f"path_{edge}_error_pct"] = error_pct(arrivals[edge][0], delays[edge][0])
-    values["path_error_pct"] = worst_error(values["path_rise_error_pct"], values["path_fall_error_pct"])
-    return values
+    return values | error_figures(arrivals, delays, "path")
 
 
 def sdf_figures(arrivals, delays):
     """The printed figures of the timing with the SDF, against the same ngspice run."""
     check_polarity(arrivals, delays, "OpenSTA with the SDF")
-    values = {}
-    for edge in EDGES:
-        values[f"sdf_{edge}_ns"] = arrivals[edge][0]
-    for edge in EDGES:
-        values[f"sdf_path_{edge}_error_pct"] = error_pct(arrivals[edge][0], delays[edge][0])
-    values["sdf_path_error_pct"] = worst_error(values["sdf_path_rise_error_pct"], values["sdf_path_fall_error_pct"])
-    return values
+    values = {f"sdf_{edge}_ns": arrivals[edge][0] for edge in EDGES}
+    return values | error_figures(arrivals, delays, "sdf_path")
 
 
 # Command
