@@ -171,6 +171,8 @@ Outputs
      - Ceff, driver and far-end delay and slew, and the wire delay, for every route, driver, input transition and edge
    * - build/report/provenance.json
      - the facts of the analysis that report.md states: date, commit, ngspice, Magic and kit versions, extraction styles, route files and their SHA-256
+   * - build/paths/CORNER/PATH/sta/PATH.sdf
+     - the SDF that the paths bench (``python3 -m ixlo.bench.paths``) writes for one timed path, with an IOPATH for each stage carrying Ixlo's driver delay and an INTERCONNECT to each sink carrying the far-end delay less the driver delay, for each output edge. OpenSTA's log of the run that reads it is sta_sdf.log in the same folder, and its path reports are sdf_paths.rpt. Under the sign-off tool the folder is PATH/sta in the bench's own run folder
 
 Each result carries its path. ``model`` means the current-source model gave it. ``direct`` means the net lay outside the model's measured domain and was simulated in ngspice with the extracted driver on Ixlo's own ladder. The report gives the count of each and, for every direct net, the reason.
 
