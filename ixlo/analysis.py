@@ -20,7 +20,7 @@ class ModelJob:
     routes: tuple
     slews_ns: tuple
     arc: object = None
-    committed: bool = False
+    committed: bool | None = None
 
 
 @dataclass(frozen=True)
@@ -78,12 +78,14 @@ def run_direct(job):
             under_way.value -= 1
 
 
-def analyze_all(routes, cells, corners, slews_ns, jobs=0, log=print, chosen=None, committed=()):
+def analyze_all(routes, cells, corners, slews_ns, jobs=0, log=print, chosen=None, committed=None):
     """Result rows of every driver, corner, route, input transition and output edge, in corner, driver and file order.
 
     Each route takes its own arc, else the arc chosen for its driver ({cell: (input pin, when)}), else the driver's
-    first. The drivers in committed take their timing tables from the committed Liberty. The model runs of each driver, corner and arc go to one worker; every net that leaves the domain then gets a
-    direct run of its own on the next free worker. Progress is logged as each job ends.
+    first. Where committed is given, its drivers take the committed Liberty's timing tables and every other driver its
+    own fresh ones; where it is None, load_char chooses for each driver. The model runs of each driver, corner and arc
+    go to one worker; every net that leaves the domain then gets a direct run of its own on the next free worker.
+    Progress is logged as each job ends.
     """
     from ixlo.cells.drivers import arc_label
     from ixlo.delay.domain import apply_direct
@@ -92,7 +94,8 @@ def analyze_all(routes, cells, corners, slews_ns, jobs=0, log=print, chosen=None
     pairs = [(cell, corner) for corner in corners for cell in cells]
     if len(set(pairs)) != len(pairs):
         raise ValueError("analyze: a driver or a corner is given twice")
-    model_jobs = [ModelJob(cell, corner, group, tuple(slews_ns), arc, cell in committed) for cell, corner in pairs
+    model_jobs = [ModelJob(cell, corner, group, tuple(slews_ns), arc, None if committed is None else cell in committed)
+                  for cell, corner in pairs
                   for arc, group in arc_groups(cell, routes, chosen)]
     total = sum(len(job.routes) for job in model_jobs)
     outcomes, tables = {}, {}
