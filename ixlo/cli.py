@@ -14,6 +14,7 @@ DEFAULT_DRIVERS = ("inv_2", "buf_8", "clkbuf_4", "nand3_1", "mux2i_2", "ebufn_2"
 SAMPLE = ("inv_2", "buf_8")
 DEFAULT_INPUT_TRANSITIONS_NS = (0.06, 0.4)
 ROUTE_STEPS = ("characterize", "nets", "analyze", "run")
+TRANSITION_STEPS = (*ROUTE_STEPS, "compare")
 
 
 class CommandError(Exception):
@@ -117,6 +118,17 @@ def report(args):
     print(f"report: {path}")
 
 
+def compare(args):
+    """Ixlo and OpenSTA's delay calculators against ngspice on the unseen, resistive and drawn routes."""
+    from ixlo.report.compare import compare as run_compare
+
+    if args.arc:
+        print("compare: --arc is not used here, because every driver is compared on its first arc")
+    command = " ".join(["python3 -m ixlo.cli", *args.argv])
+    run_compare(args.cells, args.corners, args.input_transitions, args.jobs or os.cpu_count() or 1, command,
+                log=lambda message: print(message, flush=True))
+
+
 def run(args):
     """Every step; the routes were read and checked before extraction starts."""
     extract(args)
@@ -138,6 +150,7 @@ def run(args):
     nets(args)
     analyze(args)
     report(args)
+    compare(args)
 
 
 def input_transitions(args):
@@ -186,9 +199,12 @@ def check_arguments(args):
                 if cell not in args.characterize and not in_committed_liberty(cell, corner):
                     raise CommandError(f"{cell} is not in the committed {committed_liberty(corner)} at {corner.name}; "
                                        f"give --characterize {cell} to characterise its timing tables afresh")
-    if args.command in ROUTE_STEPS:
+    if args.command in TRANSITION_STEPS:
         args.route_set = load_route_set(args.routes)
-        check_analysed(args.route_set.routes, args.cells)
+
+        # Compare takes the bench's route files, so it reads --routes for its input transitions alone
+        if args.command != "compare":
+            check_analysed(args.route_set.routes, args.cells)
         args.input_transitions, where = input_transitions(args)
 
         # Refuse a transition past the input axis that characterisation writes, before any step runs
@@ -235,6 +251,7 @@ def main(argv=None):
         "nets": (nets, "write each route as SPEF and Verilog for OpenSTA"),
         "analyze": (analyze, "find Ceff, driver and far-end delay and slew of every route"),
         "report": (report, "write build/report/report.md from the results"),
+        "compare": (compare, "compare Ixlo and OpenSTA's delay calculators with ngspice, with error histograms"),
         "run": (run, "every step above, with the Liberty of the drivers characterised afresh in build/lib/"),
     }
     for name, (function, text) in steps.items():
@@ -263,6 +280,7 @@ def main(argv=None):
         sub.add_argument("--debug", action="store_true", help="print the traceback of an error")
         sub.set_defaults(function=function)
     args = parser.parse_args(argv)
+    args.argv = list(sys.argv[1:] if argv is None else argv)
     os.chdir(ROOT)
 
     # Report every error in one line; the traceback only with --debug

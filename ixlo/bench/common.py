@@ -163,8 +163,9 @@ def split_by_window(windows, parts=BATCH_PARTS):
     return batches[::-1]
 
 
-def reference_batches(cell, run, loads, far, slews_ns=INPUT_SLEWS_NS):
-    """The references of every load, in batches by input transition and window, run side by side.
+def reference_batches(cell, run, loads, far, slews_ns=INPUT_SLEWS_NS, processes=BATCH_PROCESSES):
+    """The references of every load, in batches by input transition and window, at most processes of them side by
+    side.
 
     far maps each load's tag to {input transition: the far-end delay plus slew of its reduced models}, which size its
     own window. Every batch keeps the maximum step of the fastest transition. Returns
@@ -187,7 +188,7 @@ def reference_batches(cell, run, loads, far, slews_ns=INPUT_SLEWS_NS):
 
     # Start the longest batches first, then wait for all; a failure of any fails the bench
     jobs.sort(key=lambda job: -len(job[1]) * job[2])
-    with ThreadPoolExecutor(min(len(jobs), BATCH_PROCESSES)) as pool:
+    with ThreadPoolExecutor(max(1, min(len(jobs), processes))) as pool:
         parts = [pool.submit(batch, job) for job in jobs]
     measured = {}
     for part in parts:

@@ -85,5 +85,10 @@ def write_report(results_path, out_path, library_folder=None):
                 lines.append(f"| {row['route']} | {row['arc']} | {row['set']} | {row['input_ns']} | {row['output_edge']} | "
                              f"{row['path']} | {why} | {ratio} | " + " | ".join(figures) + " |")
             lines.append("")
+
+    # Link the comparison with OpenSTA where one was made, whichever step ran first
+    from ixlo.report.compare import report_section
+
+    lines += report_section(out_path.parent)
     out_path.write_text("\n".join(lines))
     return out_path
