@@ -53,6 +53,9 @@ Running Ixlo
    * - ``report``
      - build/report/results.csv
      - build/report/report.md
+   * - ``compare``
+     - nets/default.toml and nets/drawn.toml, lib/ixlo_CORNER.lib, build/char, reports/domain/limits.toml
+     - build/report/compare.csv, compare.md, histograms/ and compare/, and a section of report.md
    * - ``run``
      - the route file, then what each step above reads
      - what each step above writes, and the Liberty of the drivers characterised afresh in build/lib/ixlo_CORNER.lib
@@ -169,6 +172,10 @@ Outputs
      - one net per route and analysed driver (``ROUTE__CELL``), driven by its own instance of that driver (``ROUTE__CELL_drv``, input port ``ROUTE__CELL_in``, other inputs tied to the analysed arc's side levels) and ending at an output port (``ROUTE__CELL_far``). The SPEF holds the whole ladder with its far-end load, so the net's total capacitance in OpenSTA is the ladder's
    * - build/report/results.csv, report.md
      - Ceff, driver and far-end delay and slew for every route, driver, input transition and edge
+   * - build/report/compare.csv, compare.md, histograms/CORNER_CELL_LAYER.png
+     - Ixlo and OpenSTA's delay calculators against ngspice, described under Comparison with OpenSTA
+   * - reports/compare.md
+     - a committed copy of compare.md, whose header names the run that made it
 
 Each result carries its path. ``model`` means the current-source model gave it. ``direct`` means the net lay outside the model's measured domain and was simulated in ngspice with the extracted driver on Ixlo's own ladder. The report gives the count of each and, for every direct net, the reason.
 
@@ -189,3 +196,60 @@ The limits are measured at fit input transitions of 0.03, 0.2, 0.8 and 5 ns. A c
 Every row also gives Ceff and the table's delay and slew at Ceff, which are what a table-based timer sees.
 
 A net whose Ceff iteration does not converge in 30 iterations is reported as not converged, with no delay. A lookup outside a driver's table, a stage node outside its stage table, a Newton iteration that does not converge in 20 iterations and an integration that does not finish in 20,000 steps are each an error for that net, never an extrapolation or a default.
+
+Comparison with OpenSTA
+-----------------------
+
+``ixlo compare`` times the same nets with Ixlo, with OpenSTA 3.1 and with ngspice, and reports how far Ixlo and each of OpenSTA's delay calculators lie from ngspice. ``run`` ends with it, so ``make run`` writes its outputs. It takes every route of the unseen, resistive and drawn sets of nets/default.toml and nets/drawn.toml, whatever ``--routes`` gives, and every driver of ``--cells`` that the committed Liberty of the corner holds, each on its first arc. The input transitions are those of the run. The drawn routes are drawn and extracted first, as ``extract`` does.
+
+The three methods see the same routes:
+
+- ngspice runs the extracted driver on the separately written reference ladders, in the batches of the delay bench, so a deck that was run before comes from build/cache.
+- Ixlo analyses the routes as ``analyze`` does, on the timing tables of the committed Liberty, and a net outside the model's domain goes direct.
+- OpenSTA reads the committed Liberty of the corner with the SPEF and Verilog that ``nets`` writes (one instance of each driver per route), in one process for each calculator, corner and input transition.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Calculator
+     - Note
+   * - ``dmp_ceff_elmore``
+     - Ceff on the table, with an Elmore wire delay to the far end
+   * - ``dmp_ceff_two_pole``
+     - Ceff on the table, with a two-pole wire delay
+   * - ``arnoldi``
+     - a reduced-order model of the net
+   * - ``prima``
+     - falls back to the ``dmp_ceff_elmore`` result without a message, because the Liberty holds no output current data
+   * - ``lumped_cap``
+     - the table at the total net capacitance, with no wire delay
+   * - ``ccs_ceff``
+     - not run, because the Liberty holds no CCS groups
+
+The values come from OpenSTA's timing graph. After ``set_input_transition`` on every input, ``set_delay_calculator`` and a discarded ``report_checks``, the arrival and slew of each edge are read with ``get_property`` at the driver's output pin and at the pin of the far port. Note these habits of OpenSTA 3.1:
+
+- ``report_dcalc`` prints the table value at the total net capacitance for ``arnoldi``, ``prima`` and ``lumped_cap``, not what they compute, and prints nothing for the wire arc to an output port. Its text is kept for reference only.
+- ``get_property`` of an arrival as the first timing query after ``read_spef`` ends in a segmentation fault, so a ``report_checks`` comes first.
+- Setting ``dmp_ceff_two_pole`` after ``dmp_ceff_elmore`` in the same process drops the wire delay, so each calculator runs in a process of its own.
+- A port object has no arrival property, so the far end is read on the port's pin.
+- OpenSTA adds ebufn_2's own Z pin capacitance to the route, which Ixlo's driver model already holds.
+
+A calculator that gives no value is an error for the whole step, never a blank. This covers a missing value, ``NA``, a line that the script does not print, a crash, and any warning or error line in OpenSTA's output.
+
+.. list-table::
+   :header-rows: 1
+
+   * - File
+     - Content
+   * - build/report/compare.csv
+     - one row per corner, driver, route, input transition, output edge and quantity (``driver_delay``, ``driver_slew``, ``far_delay``, ``far_slew``), in the route files' order. Each row holds the ngspice value, Ixlo's value and path, each calculator's value, and the error of Ixlo and of each calculator against ngspice
+   * - build/report/compare.md
+     - for each corner, method and layer, the worst error (with its sign) and the median of the errors' magnitudes of each quantity
+   * - build/report/histograms/CORNER_CELL_LAYER.png
+     - the errors of every method, one panel per quantity
+   * - build/report/compare/CORNER/
+     - the SPEF and Verilog of the compared nets, and for each calculator and input transition OpenSTA's log and timing.txt, which holds each net's values beside the ``report_dcalc`` text of its driver arc
+
+An error is the method's value less ngspice's, in percent of ngspice's value, or in percent of 40 ps where ngspice's value is shorter, as in the delay bench. A drawn route counts under the layer that the route file gives it, which is the layer at its driver, so drawn_m2_m4_1500_min counts under met2. report.md links compare.md and the histograms in a section of its own, whichever of ``report`` and ``compare`` ran last.
+
+Copy compare.md to reports/compare.md when you commit new figures. Its header names the command, the commit and the date of the run.
