@@ -212,7 +212,12 @@ def check_arguments(args):
             if not SLEW_FIRST <= value <= SLEW_LAST:
                 raise CommandError(f"{where}: input transition {value:g} ns lies outside the characterised input axis "
                                    f"({SLEW_FIRST:g} to {SLEW_LAST:g} ns)")
-        print(f"ixlo {args.command}: {len(args.route_set.routes)} routes from {args.routes}, input transitions "
+        routes = f"{len(args.route_set.routes)} routes from {args.routes}"
+        if args.command == "compare":
+            from ixlo.bench.common import ROUTES
+
+            routes = f"the unseen, resistive and drawn routes of {' and '.join(ROUTES)}"
+        print(f"ixlo {args.command}: {routes}, input transitions "
               f"{', '.join(f'{value:g}' for value in args.input_transitions)} ns from {where}")
 
 

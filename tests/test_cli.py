@@ -20,7 +20,7 @@ def forbid_steps(monkeypatch):
     def refuse(args):
         raise AssertionError("a step ran although the arguments were refused")
 
-    for name in ("extract", "characterize", "nets", "analyze", "report"):
+    for name in ("extract", "characterize", "nets", "analyze", "report", "compare"):
         monkeypatch.setattr(cli, name, refuse)
 
 
@@ -275,3 +275,35 @@ def test_table_that_did_not_converge_stops_analyze(tmp_path, monkeypatch, capsys
     line = one_error_line(capsys)
     assert "ixlo analyze: error: buf_8 at ss_n40C_1v60: the refinement of arc A->X did not converge" in line
     assert "its tables are not used" in line and "leaving it out of --characterize" in line
+
+
+# Comparison with OpenSTA
+
+def test_compare_takes_the_run_transitions_and_the_cells(monkeypatch):
+    print("compare: the cells, corners, input transitions and command line reach the comparison, and the default "
+          "route file's buf_8 routes do not stop a run of inv_2 alone")
+    from ixlo.report import compare
+
+    seen = {}
+
+    def fake_compare(cells, corners, slews, processes, command, log=print):
+        seen.update(cells=tuple(cells), corners=[corner.name for corner in corners], slews=tuple(slews),
+                    processes=processes, command=command)
+
+    monkeypatch.setattr(compare, "compare", fake_compare)
+    argv = ["compare", "--cells", "inv_2", "--corners", "ss_n40C_1v60", "--input-transitions", "0.1", "--jobs", "2"]
+    assert cli.main(argv) == 0
+    assert seen == {"cells": ("inv_2",), "corners": ["ss_n40C_1v60"], "slews": (0.1,), "processes": 2,
+                    "command": "python3 -m ixlo.cli " + " ".join(argv)}
+
+
+def test_run_ends_with_compare(monkeypatch):
+    print("run: compare runs after report")
+    from ixlo.cells import liberty
+
+    order = []
+    for name in ("extract", "characterize", "nets", "analyze", "report", "compare"):
+        monkeypatch.setattr(cli, name, lambda args, name=name: order.append(name))
+    monkeypatch.setattr(liberty, "write_liberty", lambda corner, cells, path: (path, []))
+    assert cli.main(["run", "--cells", "inv_2", "buf_8", "--corners", "ss_n40C_1v60"]) == 0
+    assert order == ["extract", "characterize", "nets", "analyze", "report", "compare"]
