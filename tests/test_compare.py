@@ -123,7 +123,7 @@ def test_lumped_cap_is_the_table_at_total_capacitance(tmp_path):
 # ngspice
 
 def test_reference_matches_a_direct_run():
-    print("ngspice: the reference of inv_2 on a short route agrees with a direct run on Ixlo's own ladder within 1.5%, "
+    print("ngspice: the reference of inv_2 on a short route agrees with a direct run on Ixlo's own ladder within 0.5%, "
           "edge by edge")
     route = short_route()
     models = {(route.name, 0.06, edge): type("Model", (), {"far_end": {"far": (0.2, 0.2)}})()
@@ -135,7 +135,7 @@ def test_reference_matches_a_direct_run():
         for key in ("d_drv", "s_drv", "d_far", "s_far"):
             print(f"  {edge} {key}: reference {reference[SHORT, 0.06, edge][key]:.5f} ns, "
                   f"direct {second[0.06, edge][key]:.5f} ns")
-            assert reference[SHORT, 0.06, edge][key] == pytest.approx(second[0.06, edge][key], rel=0.015)
+            assert reference[SHORT, 0.06, edge][key] == pytest.approx(second[0.06, edge][key], rel=0.005)
     assert reference[SHORT, 0.06, "rise"]["d_drv"] != pytest.approx(reference[SHORT, 0.06, "fall"]["d_drv"], rel=0.05)
 
 

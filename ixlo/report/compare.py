@@ -302,7 +302,8 @@ def summary_lines(rows, header):
     lines = ["# Ixlo and OpenSTA against ngspice", "", *header, "",
              f"Drivers {', '.join(cells)} on their first arc, on every unseen, resistive and drawn route, at input "
              f"transitions of {', '.join(slews)} ns. Errors are in percent. The worst error keeps its sign, and the "
-             "median is that of the errors' magnitudes. Each row holds every driver of the corner.", ""]
+             "median is that of the errors' magnitudes. Each line of a table takes every driver of the corner "
+             "together.", ""]
     lines += [f"- {note}" for note in NOTES] + [""]
     heads = [f"{quantity.replace('_', ' ')} {figure}" for quantity in QUANTITIES for figure in ("worst", "median")]
     for (corner,), chosen in groups(rows, ("corner",)).items():

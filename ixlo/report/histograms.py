@@ -8,6 +8,7 @@ import matplotlib.pyplot as plt
 import numpy as np
 
 BINS = 24
+STYLES = ("-", "--", "-.", ":")
 
 
 class HistogramError(RuntimeError):
@@ -36,8 +37,10 @@ def draw_histograms(path, title, panels, bins=BINS):
     found = {}
     for axis, (quantity, errors) in zip(axes.flat, panels.items()):
         edges, counts = histogram_counts(errors, bins)
-        for method, values in counts.items():
-            axis.stairs(values, edges, label=method)
+
+        # Dash every other method, because prima's counts lie on dmp_ceff_elmore's
+        for k, (method, values) in enumerate(counts.items()):
+            axis.stairs(values, edges, label=method, linestyle=STYLES[k % len(STYLES)], linewidth=1.5)
         axis.set_title(quantity.replace("_", " "))
         axis.set_xlabel("error (%)")
         axis.set_ylabel("cases")
