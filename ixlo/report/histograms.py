@@ -56,16 +56,16 @@ def draw_histograms(path, title, panels, bins=BINS):
     return found
 
 
-def write_histograms(rows, folder, methods=None, quantities=None):
+def write_histograms(rows, folder):
     """A PNG for each corner, driver and layer of the comparison's rows; returns {path: {quantity: {method: counts}}}."""
     from ixlo.report.compare import METHODS, QUANTITIES, groups
 
-    methods = methods or METHODS
-    quantities = quantities or QUANTITIES
     written = {}
     for (corner, cell, layer), chosen in groups(rows, ("corner", "driver", "layer")).items():
-        panels = {quantity: {method: [float(row[f"{method}_error_pct"]) for row in chosen if row["quantity"] == quantity]
-                             for method in methods} for quantity in quantities}
+        panels = {}
+        for quantity in QUANTITIES:
+            picked = [row for row in chosen if row["quantity"] == quantity]
+            panels[quantity] = {method: [float(row[f"{method}_error_pct"]) for row in picked] for method in METHODS}
         path = folder / f"{corner}_{cell}_{layer}.png"
         written[path] = draw_histograms(path, f"{cell} on {layer} at {corner}: error against ngspice", panels)
     return written
