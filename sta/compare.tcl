@@ -1,38 +1,13 @@
 # OpenSTA route timing
 
-# Every setting comes from the environment, as ixlo.report.compare sets it
-proc ixlo_setting {name} {
-    if {![info exists ::env($name)] || [string trim $::env($name)] eq ""} {
-        error "compare: $name is not set"
-    }
-    return [string trim $::env($name)]
-}
+source [file join [file dirname [info script]] design.tcl]
 
-set liberty [ixlo_setting IXLO_STA_LIBERTY]
-set verilog [ixlo_setting IXLO_STA_VERILOG]
-set spef [ixlo_setting IXLO_STA_SPEF]
-set top [ixlo_setting IXLO_STA_TOP]
 set calculator [ixlo_setting IXLO_STA_CALCULATOR]
 set transition [ixlo_setting IXLO_STA_INPUT_TRANSITION]
 
 # One net a line: net, driver input pin, driver output pin
-set nets {}
-foreach line [split [ixlo_setting IXLO_STA_NETS] "\n"] {
-    if {[string trim $line] ne ""} {
-        lappend nets [string trim $line]
-    }
-}
-
-# Design
-read_liberty $liberty
-puts "ixlo sta liberty read"
-read_verilog $verilog
-if {![link_design $top]} {
-    error "compare: link_design $top failed"
-}
-puts "ixlo sta linked $top"
-read_spef $spef
-puts "ixlo sta spef read"
+set nets [ixlo_lines IXLO_STA_NETS]
+set top [ixlo_read_design]
 
 # Keep times in ns and capacitances in pF whatever the library's units
 set_cmd_units -time ns -capacitance pF

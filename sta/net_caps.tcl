@@ -1,34 +1,9 @@
 # OpenSTA net capacitances
 
-# Every setting comes from the environment, as ixlo.nets.sta_nets sets it
-proc ixlo_setting {name} {
-    if {![info exists ::env($name)] || [string trim $::env($name)] eq ""} {
-        error "net_caps: $name is not set"
-    }
-    return [string trim $::env($name)]
-}
+source [file join [file dirname [info script]] design.tcl]
 
-set liberty [ixlo_setting IXLO_STA_LIBERTY]
-set verilog [ixlo_setting IXLO_STA_VERILOG]
-set spef [ixlo_setting IXLO_STA_SPEF]
-set top [ixlo_setting IXLO_STA_TOP]
-set nets {}
-foreach net [split [ixlo_setting IXLO_STA_NETS] "\n"] {
-    if {[string trim $net] ne ""} {
-        lappend nets [string trim $net]
-    }
-}
-
-# Design
-read_liberty $liberty
-puts "ixlo sta liberty read"
-read_verilog $verilog
-if {![link_design $top]} {
-    error "net_caps: link_design $top failed"
-}
-puts "ixlo sta linked $top"
-read_spef $spef
-puts "ixlo sta spef read"
+set nets [ixlo_lines IXLO_STA_NETS]
+set top [ixlo_read_design]
 
 # Keep capacitances in pF whatever the library's units
 set_cmd_units -capacitance pF
