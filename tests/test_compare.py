@@ -66,26 +66,22 @@ def test_far_end_value_from_captured_output():
     assert "A ^ -> Z ^" in reports["unseen_m2_120_min__ebufn_2"]
 
 
-def test_na_value_is_an_error():
-    print("parse: NA in place of a far-end arrival is an error, never a blank")
-    text = captured().replace("far 0.181083", "far NA")
-    with pytest.raises(CompareError, match="no value of far_delay rise"):
-        parse_sta_output(text, NETS)
+FAULTS = {
+    "NA in place of a far-end arrival": (("far 0.181083", "far NA"), "no value of far_delay rise"),
+    "a missing far-end line": (("ixlo value unseen_m2_120_min__ebufn_2 far 0.573020 0.381206 0.562151 0.147703\n", ""),
+                               "no value for 4 items"),
+    "a line that the script does not print": (("ixlo sta spef read\n", "ixlo sta spef read\nSomething else\n"),
+                                              "unparsed line"),
+}
 
 
-def test_missing_line_is_an_error():
-    print("parse: a net whose far-end line is missing is an error")
-    text = "\n".join(line for line in captured().splitlines()
-                     if not line.startswith("ixlo value unseen_m2_120_min__ebufn_2 far"))
-    with pytest.raises(CompareError, match="no value for 4 items"):
-        parse_sta_output(text, NETS)
-
-
-def test_unparsed_line_is_an_error():
-    print("parse: a line that the script does not print is an error")
-    text = captured().replace("ixlo sta spef read\n", "ixlo sta spef read\nSomething else\n")
-    with pytest.raises(CompareError, match="unparsed line"):
-        parse_sta_output(text, NETS)
+@pytest.mark.parametrize("fault", FAULTS)
+def test_output_fault_is_an_error(fault):
+    print(f"parse: {fault} is an error, never a blank")
+    (old, new), message = FAULTS[fault]
+    assert old in captured()
+    with pytest.raises(CompareError, match=message):
+        parse_sta_output(captured().replace(old, new), NETS)
 
 
 def test_warning_line_is_an_error():
