@@ -39,7 +39,8 @@ HISTOGRAMS = REPORT / "histograms"
 SECTION = "## Comparison with OpenSTA"
 FIELDS = ("corner", "driver", "route", "set", "layer", "input_ns", "output_edge", "quantity", "ngspice_ns", "ixlo_ns",
           "ixlo_path", *(f"{calculator}_ns" for calculator in CALCULATORS),
-          *(f"{method}_error_pct" for method in METHODS))
+          *(f"{method}_error_pct" for method in METHODS), "note")
+DRIVER_NOTES = {"ebufn_2": "OpenSTA adds Z's own pin capacitance to the route, which Ixlo's driver model already holds"}
 NOTES = (
     "The error of a method is its value less ngspice's, in percent of ngspice's value, or in percent of 40 ps where "
     "ngspice's value is shorter, as the delay bench judges its cases.",
@@ -59,11 +60,6 @@ class CompareError(RuntimeError):
 
 
 # Cases
-
-def compare_routes(cell):
-    """The routes of the compared sets that the driver drives, in the route files' order."""
-    return routes_for(cell, SETS)
-
 
 def compared_cells(cells, corner, log=print):
     """The drivers among cells that the committed Liberty of the corner holds."""
@@ -245,6 +241,7 @@ def table_rows(corner, cell, routes, slews_ns, reference, outcomes, sta):
                     row |= {f"{calculator}_ns": f"{values[calculator]:.6f}" for calculator in CALCULATORS}
                     row |= {f"{method}_error_pct": f"{signed_error(quantity, values[method], spice_ns):.3f}"
                             for method in METHODS}
+                    row["note"] = DRIVER_NOTES.get(cell, "")
                     rows.append(row)
     return rows
 
@@ -352,13 +349,16 @@ def compare(cells, corners, slews_ns, processes, command, log=print):
     from ixlo.nets.drawn import draw_and_extract
     from ixlo.report.histograms import write_histograms
 
+    # Name the run by the commit it starts from
+    header = run_header(command)
+
     draw_and_extract(drawn_routes(), log=log)
     rows = []
     for corner in corners:
         held = compared_cells(cells, corner, log)
         if not held:
             raise CompareError(f"no driver of {', '.join(cells)} is in {committed_liberty(corner)}")
-        routes = {cell: compare_routes(cell) for cell in held}
+        routes = {cell: routes_for(cell, SETS) for cell in held}
         ordered = list({route.name: route for cell in held for route in routes[cell]}.values())
         folder = FOLDER / corner.name
         nets = write_sta_nets(ordered, held, corner, folder)
@@ -382,7 +382,7 @@ def compare(cells, corners, slews_ns, processes, command, log=print):
     if HISTOGRAMS.is_dir():
         shutil.rmtree(HISTOGRAMS)
     counts = write_histograms(rows, HISTOGRAMS)
-    SUMMARY.write_text("\n".join(summary_lines(rows, run_header(command))))
+    SUMMARY.write_text("\n".join(summary_lines(rows, header)))
     linked = link_in_report(REPORT / "report.md")
     log(f"compare: {len(rows)} rows in {TABLE}, {len(counts)} histograms in {HISTOGRAMS}, summary in {SUMMARY}"
         + (", linked from report.md" if linked else ""))
