@@ -1,10 +1,8 @@
 #!/usr/bin/env python3
 """Captured OpenSTA output."""
 
-# Runs sta/compare.tcl with dmp_ceff_elmore at a 0.06 ns input transition on
-# inv_2 and ebufn_2, each on unseen_m2_120_min at ss_n40C_1v60, with the
-# committed Liberty, and keeps OpenSTA's output under a header of comment
-# lines, which the tests drop before parsing.
+# OpenSTA's output is kept under a header of comment lines, which the tests drop
+# before parsing.
 
 import sys
 import tempfile
