@@ -119,3 +119,25 @@ def test_rows_without_one_source_of_tables_are_refused(tmp_path, sources):
     rows = [dict(row("model"), tables=sources[0]), dict(row("direct", reason="ratio"), tables=sources[1])]
     with pytest.raises(ValueError, match="do not name one source of timing tables"):
         summary.write_report(write(tmp_path, rows), tmp_path / "report.md", tmp_path)
+
+
+def test_comparison_is_linked_whichever_step_ran_last(tmp_path):
+    print("report.md holds the comparison's section once, whether report runs before compare or after it")
+    from ixlo.report.compare import SECTION, link_in_report
+
+    results = write(tmp_path, [row("model")])
+    summary.write_report(results, tmp_path / "report.md", tmp_path)
+    assert SECTION not in (tmp_path / "report.md").read_text()
+
+    # Compare after report, then report again
+    (tmp_path / "compare.md").write_text("# Ixlo and OpenSTA against ngspice\n")
+    (tmp_path / "histograms").mkdir()
+    (tmp_path / "histograms" / "ss_n40C_1v60_inv_2_met3.png").write_bytes(b"")
+    link_in_report(tmp_path / "report.md")
+    after_compare = (tmp_path / "report.md").read_text()
+    summary.write_report(results, tmp_path / "report.md", tmp_path)
+    after_report = (tmp_path / "report.md").read_text()
+    assert after_compare == after_report
+    assert after_report.count(SECTION) == 1
+    assert "[compare.md](compare.md)" in after_report
+    assert "(histograms/ss_n40C_1v60_inv_2_met3.png)" in after_report
