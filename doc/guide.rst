@@ -224,7 +224,7 @@ The three methods see the same routes:
    * - ``lumped_cap``
      - the table at the total net capacitance, with no wire delay
    * - ``ccs_ceff``
-     - not run, because the Liberty holds no CCS groups
+     - not run, because the Liberty holds no CCS groups. A Liberty with output current groups is refused, because it would make ``ccs_ceff`` apply and change what ``prima`` computes
 
 The values come from OpenSTA's timing graph. After ``set_input_transition`` on every input, ``set_delay_calculator`` and a discarded ``report_checks``, the arrival and slew of each edge are read with ``get_property`` at the driver's output pin and at the pin of the far port. Note these habits of OpenSTA 3.1:
 

@@ -12,9 +12,9 @@ from ixlo.corners import CORNERS
 from ixlo.delay.domain import Leaving, direct_net
 from ixlo.nets.analysed import route_ladder
 from ixlo.nets.sta_nets import write_sta_nets
-from ixlo.report.compare import (CALCULATORS, METHODS, QUANTITIES, SECTION, CompareError, check_sta_run,
-                                 link_in_report, median, parse_sta_output, reference_values, signed_error,
-                                 sta_timing, summary_lines, table_rows, worst)
+from ixlo.report.compare import (CALCULATORS, METHODS, QUANTITIES, SECTION, CompareError, check_no_ccs,
+                                 check_sta_run, link_in_report, median, parse_sta_output, reference_values,
+                                 signed_error, sta_timing, summary_lines, table_rows, worst)
 from ixlo.report.histograms import histogram_counts, write_histograms
 from ixlo.sta import output_problems
 
@@ -94,6 +94,16 @@ def test_warning_line_is_an_error():
         check_sta_run(text, problems, "dmp_ceff_elmore", "sta.log")
     check_sta_run(captured(), output_problems(captured(), 0, "ixlo sta compare done", "sta"), "dmp_ceff_elmore",
                   "sta.log")
+
+
+def test_liberty_with_ccs_groups_is_refused(tmp_path):
+    print("notes: the committed Liberty holds no CCS groups, and a Liberty that does is refused")
+    check_no_ccs(committed_liberty(COLD))
+    check_no_ccs(committed_liberty(CORNERS["ss_100C_1v60"]))
+    liberty = tmp_path / "ccs.lib"
+    liberty.write_text("library (x) {\n  output_current_rise () {\n  }\n}\n")
+    with pytest.raises(CompareError, match="CCS"):
+        check_no_ccs(liberty)
 
 
 def test_lumped_cap_is_the_table_at_total_capacitance(tmp_path):

@@ -70,6 +70,13 @@ def compared_cells(cells, corner, log=print):
     return held
 
 
+def check_no_ccs(liberty):
+    """Refuse a Liberty with output current groups, where the notes on ccs_ceff and prima would no longer hold."""
+    if re.search(r"\boutput_current_(rise|fall)\b", Path(liberty).read_text()):
+        raise CompareError(f"{liberty} holds CCS output current groups, so ccs_ceff applies and prima no longer falls "
+                           "back to dmp_ceff_elmore; the comparison runs neither case")
+
+
 def drawn_routes():
     return [route for path in ROUTES for route in load_routes(path) if route.set == DRAWN]
 
@@ -363,6 +370,7 @@ def compare(cells, corners, slews_ns, processes, command, log=print):
         folder = FOLDER / corner.name
         nets = write_sta_nets(ordered, held, corner, folder)
         liberty = committed_liberty(corner)
+        check_no_ccs(liberty)
 
         # Run OpenSTA once for each calculator and input transition
         sta = {}
