@@ -14,6 +14,7 @@ DEFAULT_DRIVERS = ("inv_2", "buf_8", "clkbuf_4", "nand3_1", "mux2i_2", "ebufn_2"
 SAMPLE = ("inv_2", "buf_8")
 DEFAULT_INPUT_TRANSITIONS_NS = (0.06, 0.4)
 ROUTE_STEPS = ("characterize", "nets", "analyze", "run")
+TRANSITION_STEPS = (*ROUTE_STEPS, "compare")
 
 
 class CommandError(Exception):
@@ -120,6 +121,17 @@ def report(args):
     print(f"report: {path}")
 
 
+def compare(args):
+    """Ixlo and OpenSTA's delay calculators against ngspice on the unseen, resistive and drawn routes."""
+    from ixlo.report.compare import compare as run_compare
+
+    if args.arc:
+        print("compare: --arc is not used here, because every driver is compared on its first arc")
+    command = " ".join(["python3 -m ixlo.cli", *args.argv])
+    run_compare(args.cells, args.corners, args.input_transitions, args.jobs or os.cpu_count() or 1, command,
+                log=lambda message: print(message, flush=True))
+
+
 def run(args):
     """Every step; the routes were read and checked before extraction starts."""
     extract(args)
@@ -141,6 +153,7 @@ def run(args):
     nets(args)
     analyze(args)
     report(args)
+    compare(args)
 
 
 def input_transitions(args):
@@ -189,9 +202,12 @@ def check_arguments(args):
                 if cell not in args.characterize and not in_committed_liberty(cell, corner):
                     raise CommandError(f"{cell} is not in the committed {committed_liberty(corner)} at {corner.name}; "
                                        f"give --characterize {cell} to characterise its timing tables afresh")
-    if args.command in ROUTE_STEPS:
+    if args.command in TRANSITION_STEPS:
         args.route_set = load_route_set(args.routes)
-        check_analysed(args.route_set.routes, args.cells)
+
+        # Compare takes the bench's route files, so it reads --routes for its input transitions alone
+        if args.command != "compare":
+            check_analysed(args.route_set.routes, args.cells)
         args.input_transitions, where = input_transitions(args)
 
         # Refuse a transition past the input axis that characterisation writes, before any step runs
@@ -199,7 +215,12 @@ def check_arguments(args):
             if not SLEW_FIRST <= value <= SLEW_LAST:
                 raise CommandError(f"{where}: input transition {value:g} ns lies outside the characterised input axis "
                                    f"({SLEW_FIRST:g} to {SLEW_LAST:g} ns)")
-        print(f"ixlo {args.command}: {len(args.route_set.routes)} routes from {args.routes}, input transitions "
+        routes = f"{len(args.route_set.routes)} routes from {args.routes}"
+        if args.command == "compare":
+            from ixlo.bench.common import ROUTES
+
+            routes = f"the unseen, resistive and drawn routes of {' and '.join(ROUTES)}"
+        print(f"ixlo {args.command}: {routes}, input transitions "
               f"{', '.join(f'{value:g}' for value in args.input_transitions)} ns from {where}")
 
 
@@ -238,6 +259,7 @@ def main(argv=None):
         "nets": (nets, "write each route as SPEF and Verilog for OpenSTA"),
         "analyze": (analyze, "find Ceff, driver and far-end delay and slew of every route"),
         "report": (report, "write build/report/report.md from the results"),
+        "compare": (compare, "compare Ixlo and OpenSTA's delay calculators with ngspice, with error histograms"),
         "run": (run, "every step above, with the Liberty of the drivers characterised afresh in build/lib/"),
     }
     for name, (function, text) in steps.items():
@@ -266,6 +288,7 @@ def main(argv=None):
         sub.add_argument("--debug", action="store_true", help="print the traceback of an error")
         sub.set_defaults(function=function)
     args = parser.parse_args(argv)
+    args.argv = list(sys.argv[1:] if argv is None else argv)
     os.chdir(ROOT)
 
     # Report every error in one line; the traceback only with --debug

@@ -234,5 +234,10 @@ def write_report(results_path, out_path, library_folder=None, provenance_path=No
             cells.append("; ".join(f"{corner}: {flags[id(row)]}" for corner, row in found.items() if flags[id(row)]))
             lines.append("| " + " | ".join(str(cell_text) for cell_text in cells) + " |")
         lines.append("")
+
+    # Link the comparison with OpenSTA where one was made, whichever step ran first
+    from ixlo.report.compare import report_section
+
+    lines += report_section(out_path.parent)
     out_path.write_text("\n".join(lines))
     return out_path
