@@ -8,6 +8,7 @@ import re
 import shutil
 import statistics
 import subprocess
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from ixlo.bench.common import ROUTES, error_case, far_times, reference_batches, reference_loads, routes_for
@@ -360,7 +361,7 @@ def compare(cells, corners, slews_ns, processes, command, log=print):
     header = run_header(command)
 
     draw_and_extract(drawn_routes(), log=log)
-    rows = []
+    jobs, sta = [], {}
     for corner in corners:
         held = compared_cells(cells, corner, log)
         if not held:
@@ -373,18 +374,28 @@ def compare(cells, corners, slews_ns, processes, command, log=print):
         check_no_ccs(liberty)
 
         # Run OpenSTA once for each calculator and input transition
-        sta = {}
         for calculator in CALCULATORS:
             for slew in slews_ns:
-                sta[calculator, slew] = sta_timing(liberty, nets, calculator, slew, folder / f"{calculator}_{slew:g}ns")
+                sta[corner, calculator, slew] = sta_timing(liberty, nets, calculator, slew,
+                                                           folder / f"{calculator}_{slew:g}ns")
         log(f"compare: OpenSTA timed {len(nets.nets)} nets at {corner.name} with {len(CALCULATORS)} calculators")
+        jobs += [(corner, cell, routes[cell]) for cell in held]
 
-        # Run Ixlo and the ngspice references of each driver
-        for cell in held:
-            outcomes, models = ixlo_values(cell, corner, routes[cell], slews_ns)
-            reference = reference_values(cell, corner, routes[cell], slews_ns, models, processes)
-            rows += table_rows(corner, cell, routes[cell], slews_ns, reference, outcomes, sta)
-            log(f"compare: {cell} at {corner.name}, {len(routes[cell])} routes against ngspice")
+    # Run Ixlo and the ngspice references of every driver and corner, several side by side with two ngspice
+    # processes each, so that no driver waits for the slowest batch of another
+    per_job = min(2, processes)
+    side_by_side = max(1, processes // per_job)
+
+    def timed(job):
+        corner, cell, routes = job
+        outcomes, models = ixlo_values(cell, corner, routes, slews_ns)
+        reference = reference_values(cell, corner, routes, slews_ns, models, per_job)
+        log(f"compare: {cell} at {corner.name}, {len(routes)} routes against ngspice")
+        found = {(calculator, slew): sta[corner, calculator, slew] for calculator in CALCULATORS for slew in slews_ns}
+        return table_rows(corner, cell, routes, slews_ns, reference, outcomes, found)
+
+    with ThreadPoolExecutor(max_workers=side_by_side) as pool:
+        rows = [row for found in pool.map(timed, jobs) for row in found]
 
     write_table(rows)
     if HISTOGRAMS.is_dir():
