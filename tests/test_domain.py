@@ -79,12 +79,17 @@ def test_every_input_transition_of_the_table_integrates(cell, corner_name):
                 assert result.converged and result.driver_slew_ns > 0 and result.far_end["far"][1] > 0
 
 
+def hot_inv_2():
+    """The hot corner, inv_2's characterisation there and the last load of its table."""
+    hot = corner("ss_100C_1v60")
+    char = load_char("inv_2", hot)
+    return hot, char, char["arcs"][find_arc(char, "A", "Y")]["index_2"][-1]
+
+
 def test_net_past_the_table_goes_direct(monkeypatch):
     print("inv_2 at ss_100C_1v60: 5.5 mm of minimum met2 lies past the table's load axis and goes direct by its load; "
           "one just inside the axis and past the load limit runs the model and goes direct too")
-    hot = corner("ss_100C_1v60")
-    char = load_char("inv_2", hot)
-    last = char["arcs"][find_arc(char, "A", "Y")]["index_2"][-1]
+    hot, char, last = hot_inv_2()
     base = next(route for route in load_routes("nets/default.toml") if route.name == "fit_m2_3500_min_l5")
     heavy = replace(base, name="heavy", length_um=5500.0)
     wire = sum(build_ladder(replace(base, load_ff=0.0), hot).grounded) * 1e12
@@ -119,9 +124,7 @@ def test_net_past_the_table_goes_direct(monkeypatch):
 def test_net_past_a_table_lighter_than_the_limit_goes_direct(monkeypatch):
     print("inv_2 at ss_100C_1v60 with a limit that allows ten times the table's last load: a net just past the last "
           "load goes direct by its load, and one just inside stays on the model")
-    hot = corner("ss_100C_1v60")
-    char = load_char("inv_2", hot)
-    last = char["arcs"][find_arc(char, "A", "Y")]["index_2"][-1]
+    hot, char, last = hot_inv_2()
     max_capacitance = char["pins"]["Y"]["max_capacitance"]
     base = next(route for route in load_routes("nets/default.toml") if route.name == "fit_m2_50_min")
     wire = sum(build_ladder(replace(base, load_ff=0.0), hot).grounded) * 1e12
