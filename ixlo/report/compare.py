@@ -22,6 +22,9 @@ from ixlo.paths import BUILD, ROOT
 from ixlo.sta import run_logged, sta_command
 
 SETS = ("unseen", "resistive", DRAWN)
+
+# Drivers whose reference batches take longest, from the delay benches' times
+SLOWEST = ("mux2i_2", "ebufn_2", "nand3_1")
 CALCULATORS = ("dmp_ceff_elmore", "dmp_ceff_two_pole", "arnoldi", "prima", "lumped_cap")
 METHODS = ("ixlo", *CALCULATORS)
 QUANTITIES = ("driver_delay", "driver_slew", "far_delay", "far_slew")
@@ -394,8 +397,11 @@ def compare(cells, corners, slews_ns, processes, command, log=print):
         found = {(calculator, slew): sta[corner, calculator, slew] for calculator in CALCULATORS for slew in slews_ns}
         return table_rows(corner, cell, routes, slews_ns, reference, outcomes, found)
 
+    # Start the drivers with the slowest reference batches first
+    slowest_first = sorted(jobs, key=lambda job: SLOWEST.index(job[1]) if job[1] in SLOWEST else len(SLOWEST))
     with ThreadPoolExecutor(max_workers=side_by_side) as pool:
-        rows = [row for found in pool.map(timed, jobs) for row in found]
+        found = dict(zip(((corner.name, cell) for corner, cell, _ in slowest_first), pool.map(timed, slowest_first)))
+    rows = [row for corner, cell, _ in jobs for row in found[corner.name, cell]]
 
     write_table(rows)
     if HISTOGRAMS.is_dir():
