@@ -37,3 +37,7 @@ This summary names the run that made each figure. The methods and the full table
 | CI time | 31 min, of which characterisation 12.6 min and signoff 15.4 min (244cfb2, two drivers' benches); 43 min (2fdec00) and 36 min (a546a8b), with four drivers' delay benches, while domain runs and benches loaded the same machine; 66 min (5f0e72e, six drivers' delay benches, the two longest started last, on a machine that probe runs loaded), of which characterisation 12.8 min and the benches 40 min; 54 min (2e0c544, with the drawn set and one reference batch per input transition), of which characterisation 14.2 min, unit tests 2.8 min and signoff 35.9 min; 18.2 min (afc83e2, 80 mV three-axis stage tables, references batched by window at 2.5 ps, mux2i_2's S arcs and ebufn_2's enable arcs added, unit tests beside signoff), of which characterisation 4.5 min and signoff with the unit tests 13.1 min | `.ci/run` on clean clones, 2026-12-20 and 2026-12-21 |
 | Delay benches of the further arcs (mux2i_2 S to Y in both states, ebufn_2 TE_B to Z enable in both states, resistive set) | worst 0.53% (mux2i_2) and 0.58% (ebufn_2), every case on the model | the CI run of afc83e2 |
 | Delay bench, least share of cases on the model, after the domain per input transition | 100% for all six drivers at both corners | the CI run of afc83e2 |
+| Timed paths with Ixlo's SDF, OpenSTA against ngspice | inv_buf 6.42% (ss_n40C_1v60) and 3.75% (ss_100C_1v60), nand_mux_ebuf 5.41% and 5.16% (bound 10%) | `python3 -m ixlo.bench.paths --path PATH --corner CORNER`, 2026-12-21 |
+| Ixlo and OpenSTA's delay calculators against ngspice, unseen, resistive and drawn routes, six drivers, both corners (4608 rows) | worst Ixlo +2.19%, dmp_ceff_elmore and prima -30.5%, dmp_ceff_two_pole -30.6%, arnoldi +37.9%, lumped_cap +78.6%; medians 0.05% (Ixlo) to 1.31% (lumped_cap); tables in reports/compare.md | `python3 -m ixlo.cli compare --jobs 2` at b6737f2, 2026-12-21 |
+| Bench figures before and after the bench package, the one port mapping, the one Liberty reader and the Corner objects | all 94 spec figures identical, and every case line of the delay, paths and tristate benches | the clean-clone CI runs of 64ccc9e and 8e2c40c, 2026-12-21 |
+| `make run` from a fresh clone, six drivers and the comparison with OpenSTA | 8.9 min | `make run` on a clean clone of ebf191d with an empty HOME, 2026-12-21 |
