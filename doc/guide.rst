@@ -214,6 +214,8 @@ The three methods see the same routes:
 - Ixlo analyses the routes as ``analyze`` does, on the timing tables of the committed Liberty, and a net outside the model's domain goes direct.
 - OpenSTA reads the committed Liberty of the corner with the SPEF and Verilog that ``nets`` writes (one instance of each driver per route), in one process for each calculator, corner and input transition.
 
+The drivers and corners run side by side with two ngspice processes each, mux2i_2, ebufn_2 and nand3_1 first because their reference batches take longest. ``compare`` prints a line as each driver and corner ends, and a line with the step it is at whenever 50 s pass without one.
+
 .. list-table::
    :header-rows: 1
 

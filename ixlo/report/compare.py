@@ -11,6 +11,7 @@ import subprocess
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+from ixlo import progress
 from ixlo.bench.common import ROUTES, error_case, far_times, reference_batches, reference_loads, routes_for
 from ixlo.cells.drivers import driver
 from ixlo.cells.table import committed_liberty, in_committed_liberty, load_char
@@ -391,15 +392,19 @@ def compare(cells, corners, slews_ns, processes, command, log=print):
 
     def timed(job):
         corner, cell, routes = job
+        heartbeat.note(f"compare: {cell} at {corner.name} started")
         outcomes, models = ixlo_values(cell, corner, routes, slews_ns)
         reference = reference_values(cell, corner, routes, slews_ns, models, per_job)
-        log(f"compare: {cell} at {corner.name}, {len(routes)} routes against ngspice")
+        done.append(f"{cell} at {corner.name}")
+        heartbeat.note(f"compare: {cell} at {corner.name} done, {len(done)} of {len(jobs)} drivers and corners")
+        log(f"compare: {cell} at {corner.name}, {len(routes)} routes against ngspice ({len(done)} of {len(jobs)})")
         found = {(calculator, slew): sta[corner, calculator, slew] for calculator in CALCULATORS for slew in slews_ns}
         return table_rows(corner, cell, routes, slews_ns, reference, outcomes, found)
 
-    # Start the drivers with the slowest reference batches first
+    # Start the drivers with the slowest reference batches first, with a line at least once a minute
     slowest_first = sorted(jobs, key=lambda job: SLOWEST.index(job[1]) if job[1] in SLOWEST else len(SLOWEST))
-    with ThreadPoolExecutor(max_workers=side_by_side) as pool:
+    done = []
+    with progress.Heartbeat("compare", log) as heartbeat, ThreadPoolExecutor(max_workers=side_by_side) as pool:
         found = dict(zip(((corner.name, cell) for corner, cell, _ in slowest_first), pool.map(timed, slowest_first)))
     rows = [row for corner, cell, _ in jobs for row in found[corner.name, cell]]
 
