@@ -47,6 +47,9 @@ Running Ixlo
    * - ``nets``
      - the route file
      - build/nets/CORNER/routes.spef and routes.v
+   * - ``sdf``
+     - designs/paths.toml, build/char, lib/ixlo_CORNER.lib
+     - build/nets/CORNER/PATH.sdf, PATH.v and PATH.spef for each timed path, read back by OpenSTA
    * - ``analyze``
      - the route file, build/char, lib/ixlo_CORNER.lib for drivers not characterised afresh, reports/domain/limits.toml
      - build/report/results.csv
@@ -174,6 +177,8 @@ Outputs
      - Ceff, driver and far-end delay and slew, and the wire delay, for every route, driver, input transition and edge
    * - build/report/provenance.json
      - the facts of the analysis that report.md states: date, commit, ngspice, Magic and kit versions, extraction styles, route files and their SHA-256
+   * - build/nets/CORNER/PATH.sdf, PATH.v, PATH.spef
+     - the SDF, Verilog and SPEF of each timed path of designs/paths.toml, written by ``sdf`` (and so by ``make run``) in the same way as the paths bench writes them. OpenSTA reads them with the committed Liberty, must give no warning, and its path arrivals must equal the sums of the SDF's values; its log is PATH/sta_sdf.log. A path whose cells are not all among ``--cells`` is left out with a line that says so
    * - build/paths/CORNER/PATH/sta/PATH.sdf
      - the SDF that the paths bench (``python3 -m ixlo.bench.paths``) writes for one timed path, with an IOPATH for each stage carrying Ixlo's driver delay and an INTERCONNECT to each sink carrying the far-end delay less the driver delay, for each output edge. OpenSTA's log of the run that reads it is sta_sdf.log in the same folder, and its path reports are sdf_paths.rpt. Under the sign-off tool the folder is PATH/sta in the bench's own run folder
    * - build/report/compare.csv, compare.md, histograms/CORNER_CELL_LAYER.png

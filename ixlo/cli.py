@@ -114,6 +114,24 @@ def analyze(args):
     print(f"analyze: {len(rows)} results in {path}")
 
 
+def sdf(args):
+    """SDF of every timed path of the default design at every corner, in build/nets/CORNER/, read back by OpenSTA."""
+    from ixlo.bench.paths import design_sdf, load_paths
+    from ixlo.cells.drivers import driver
+    from ixlo.cells.table import committed_liberty
+
+    for timed in load_paths():
+        missing = sorted({driver(stage.cell).name for stage in timed.stages} - set(args.cells))
+        if missing:
+            print(f"sdf: {timed.name} left out, because {', '.join(missing)} are not among --cells")
+            continue
+        for corner in args.corners:
+            path, arrivals = design_sdf(timed, corner, committed_liberty(corner), BUILD / "nets" / corner.name)
+            print(f"sdf: {timed.name} at {corner.name} in {path}, read by OpenSTA with no warning; path delay "
+                  f"{arrivals['rise'][0] * 1000:.1f} ps to a rising and {arrivals['fall'][0] * 1000:.1f} ps to a "
+                  "falling output", flush=True)
+
+
 def report(args):
     from ixlo.report.summary import write_report
 
@@ -151,6 +169,7 @@ def run(args):
         for cell, reason in left_out:
             print(f"run: {cell} left out of {path}: {reason}")
     nets(args)
+    sdf(args)
     analyze(args)
     report(args)
     compare(args)
@@ -258,6 +277,7 @@ def main(argv=None):
         "characterize": (characterize, "characterise the drivers' stage and timing tables with ngspice"),
         "nets": (nets, "write each route as SPEF and Verilog for OpenSTA"),
         "analyze": (analyze, "find Ceff, driver and far-end delay and slew of every route"),
+        "sdf": (sdf, "write the SDF of the timed paths in designs/paths.toml and have OpenSTA read it"),
         "report": (report, "write build/report/report.md from the results"),
         "compare": (compare, "compare Ixlo and OpenSTA's delay calculators with ngspice, with error histograms"),
         "run": (run, "every step above, with the Liberty of the drivers characterised afresh in build/lib/"),

@@ -20,7 +20,7 @@ def forbid_steps(monkeypatch):
     def refuse(args):
         raise AssertionError("a step ran although the arguments were refused")
 
-    for name in ("extract", "characterize", "nets", "analyze", "report", "compare"):
+    for name in ("extract", "characterize", "nets", "sdf", "analyze", "report", "compare"):
         monkeypatch.setattr(cli, name, refuse)
 
 
@@ -298,12 +298,24 @@ def test_compare_takes_the_run_transitions_and_the_cells(monkeypatch):
 
 
 def test_run_ends_with_compare(monkeypatch):
-    print("run: compare runs after report")
+    print("run: the SDF of the timed paths follows the nets, and compare runs after report")
     from ixlo.cells import liberty
 
     order = []
-    for name in ("extract", "characterize", "nets", "analyze", "report", "compare"):
+    for name in ("extract", "characterize", "nets", "sdf", "analyze", "report", "compare"):
         monkeypatch.setattr(cli, name, lambda args, name=name: order.append(name))
     monkeypatch.setattr(liberty, "write_liberty", lambda corner, cells, path: (path, []))
     assert cli.main(["run", "--cells", "inv_2", "buf_8", "--corners", "ss_n40C_1v60"]) == 0
-    assert order == ["extract", "characterize", "nets", "analyze", "report", "compare"]
+    assert order == ["extract", "characterize", "nets", "sdf", "analyze", "report", "compare"]
+
+
+def test_sdf_leaves_out_a_path_whose_cells_are_not_analysed(monkeypatch, capsys):
+    print("sdf with inv_2 and buf_8 only writes inv_buf and says why nand_mux_ebuf is left out")
+    from ixlo.bench import paths
+
+    written = []
+    monkeypatch.setattr(paths, "design_sdf", lambda timed, corner, liberty, folder: (
+        written.append((timed.name, corner.name)) or (folder / f"{timed.name}.sdf", {"rise": (1.0,), "fall": (2.0,)})))
+    assert cli.main(["sdf", "--cells", "inv_2", "buf_8", "--corners", "ss_n40C_1v60"]) == 0
+    assert written == [("inv_buf", "ss_n40C_1v60")]
+    assert "sdf: nand_mux_ebuf left out, because ebufn_2, mux2i_2, nand3_1 are not among --cells" in capsys.readouterr().out

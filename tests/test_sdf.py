@@ -226,3 +226,14 @@ def test_garbled_output_fails(label, change, words):
     print(f"{label}: {caught.value}")
     for word in words:
         assert word in str(caught.value)
+
+
+def test_design_sdf_is_written_and_read_back(tmp_path):
+    print("ixlo sdf's writer: inv_buf at ss_100C_1v60 gives Verilog, SPEF and SDF, which OpenSTA reads with no warning")
+    hot = corner("ss_100C_1v60")
+    liberty = ROOT / "lib" / f"ixlo_{hot.name}.lib"
+    path, arrivals = bench_paths.design_sdf(path_named("inv_buf"), hot, liberty, tmp_path)
+    assert path == tmp_path / "inv_buf.sdf" and (tmp_path / "inv_buf.v").is_file() and (tmp_path / "inv_buf.spef").is_file()
+    assert 'PROGRAM "Ixlo ixlo.cli sdf"' in path.read_text()
+    assert (tmp_path / "inv_buf" / "sta_sdf.log").is_file()
+    assert arrivals["rise"][0] > 0 and arrivals["fall"][0] > 0 and arrivals["rise"][0] != arrivals["fall"][0]

@@ -417,7 +417,7 @@ def sdf_stages(timed, liberty):
     return stages
 
 
-def write_path_sdf(timed, corner, liberty, folder, outcome=stage_outcome):
+def write_path_sdf(timed, corner, liberty, folder, outcome=stage_outcome, program="ixlo.bench.paths"):
     """Time every stage with Ixlo and write the path's SDF in the folder; returns the file and the timings."""
     stages = sdf_stages(timed, liberty)
     timings = time_stages(stages, corner, timed.input_transition_ns, outcome)
@@ -427,8 +427,21 @@ def write_path_sdf(timed, corner, liberty, folder, outcome=stage_outcome):
             log(f"{stage.instance} {stage.cell} output {edge} (path input {found.path_edge}): {found.method}, input "
                 f"{found.input_ns:.4g} ns, load {stage.load_ff[edge]:.4g} fF, driver {found.driver_delay_ns:.4g} ns, "
                 f"wire {found.wire_delay_ns:.4g} ns, far slew {found.far_slew_ns:.4g} ns")
-    sdf = write_sdf(folder / f"{timed.name}.sdf", timed.name, "ixlo.bench.paths", stages, timings)
+    sdf = write_sdf(folder / f"{timed.name}.sdf", timed.name, program, stages, timings)
     return sdf, timings
+
+
+def design_sdf(timed, corner, liberty, folder):
+    """Verilog, SPEF and SDF of one timed path in the folder, the SDF read back by OpenSTA with no warning and every
+    arrival the sum of its values; returns the SDF and OpenSTA's path delay for each output edge (ns). The OpenSTA run
+    keeps its log in a folder of the path's own name."""
+    verilog, spef = write_sta_inputs(timed, corner, folder)
+    sdf, timings = write_path_sdf(timed, corner, liberty, folder, program="ixlo.cli sdf")
+    run_folder = folder / timed.name
+    run_folder.mkdir(parents=True, exist_ok=True)
+    arrivals = parse_sdf_output(run_sta_sdf(timed, liberty, verilog, spef, sdf, run_folder), timed)
+    check_sdf_sums(arrivals, timings)
+    return sdf, arrivals
 
 
 def run_sta_sdf(timed, liberty, verilog, spef, sdf, folder):
