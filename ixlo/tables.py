@@ -5,6 +5,7 @@ import tomllib
 from pathlib import Path
 
 HEADER = re.compile(r"\s*\[\[?\s*([A-Za-z0-9_.-]+)\s*\]\]?")
+TOML_PLACE = re.compile(r"\(at line (\d+), column \d+\)")
 ASSIGNMENT = re.compile(r"\s*(?:([A-Za-z0-9_-]+)|\"([A-Za-z0-9_-]+)\"|'([A-Za-z0-9_-]+)')\s*=")
 
 
@@ -19,7 +20,8 @@ def read_tables(path, key, error, extra=()):
     try:
         document = tomllib.loads(text)
     except tomllib.TOMLDecodeError as problem:
-        raise error(f"{path}: not valid TOML: {problem}") from None
+        place = TOML_PLACE.search(str(problem))
+        raise error(f"{path}{':' + place.group(1) if place else ''}: not valid TOML: {problem}") from None
 
     # Check the top level
     unknown = sorted(set(document) - {key, *extra})
