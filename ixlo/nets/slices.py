@@ -66,9 +66,9 @@ def _slice(table, path, line, keys, signal_lines):
 
     # Read the straps
     strap_layer = _layer(table["strap_layer"], "strap_layer", at("strap_layer"))
-    vpwr = _width(table["vpwr_width_um"], "vpwr_width_um", strap_layer, at("vpwr_width_um"))
-    vgnd = _width(table["vgnd_width_um"], "vgnd_width_um", strap_layer, at("vgnd_width_um"))
-    vgnd_gap = _spacing(table["vgnd_spacing_um"], "vgnd_spacing_um", strap_layer, at("vgnd_spacing_um"))
+    vpwr = _drawn(table["vpwr_width_um"], "vpwr_width_um", strap_layer, "min_width", at("vpwr_width_um"))
+    vgnd = _drawn(table["vgnd_width_um"], "vgnd_width_um", strap_layer, "min_width", at("vgnd_width_um"))
+    vgnd_gap = _drawn(table["vgnd_spacing_um"], "vgnd_spacing_um", strap_layer, "min_spacing", at("vgnd_spacing_um"))
 
     # Read the signals
     signals = table["signals"]
@@ -122,8 +122,8 @@ def _signal(entry, index, where):
         raise SliceError(f"{where}: no driver {driver!r}; known drivers are {', '.join(DRIVERS)}")
 
     # Check the numbers
-    width = _width(entry["width_um"], "width_um", layer, where)
-    gap = _spacing(entry["spacing_um"], "spacing_um", layer, where) if "spacing_um" in entry else None
+    width = _drawn(entry["width_um"], "width_um", layer, "min_width", where)
+    gap = _drawn(entry["spacing_um"], "spacing_um", layer, "min_spacing", where) if "spacing_um" in entry else None
     load = _number(entry["load_ff"], "load_ff", where)
     if load < 0:
         raise SliceError(f"{where}: load_ff must not be negative, got {load:g}")
@@ -140,24 +140,16 @@ def _layer(value, key, where):
     return value
 
 
-def _width(value, key, layer, where):
-    least = metal(layer).min_width
+def _drawn(value, key, layer, rule, where):
+    """A width or spacing in um, with "min" read from the kit's rule (min_width or min_spacing); less is refused."""
+    least = getattr(metal(layer), rule)
     if value == MIN:
         return least
-    width = _positive(value, key, where)
-    if round(width, WIDTH_DIGITS) < round(least, WIDTH_DIGITS):
-        raise SliceError(f"{where}: {key} {width:g} is below the {layer} minimum width {least:g} um")
-    return width
-
-
-def _spacing(value, key, layer, where):
-    least = metal(layer).min_spacing
-    if value == MIN:
-        return least
-    spacing = _positive(value, key, where)
-    if round(spacing, WIDTH_DIGITS) < round(least, WIDTH_DIGITS):
-        raise SliceError(f"{where}: {key} {spacing:g} is below the {layer} minimum spacing {least:g} um")
-    return spacing
+    drawn = _positive(value, key, where)
+    if round(drawn, WIDTH_DIGITS) < round(least, WIDTH_DIGITS):
+        rule_name = rule.replace("min_", "minimum ")
+        raise SliceError(f"{where}: {key} {drawn:g} is below the {layer} {rule_name} {least:g} um")
+    return drawn
 
 
 def _positive(value, key, where):
