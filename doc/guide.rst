@@ -157,6 +157,102 @@ Ixlo draws a drawn route with KLayout, extracts it with Magic and analyses the e
 
 Wire resistance is the sheet resistance of the Magic tech file's ngspice() style, scaled to the corner's temperature with the kit's tc1 and tc2 for that metal. The ground capacitance per um is the area capacitance times the width plus twice the fringe capacitance. The SPEF that Ixlo writes carries the scaled resistance, so decks and OpenSTA never scale it again.
 
+Slices and the 2X rule
+----------------------
+
+A slice is a group of parallel signals between a VPWR strap and a VGND strap on the same layer, all of one length. A two-layer slice adds signals on a second layer under the same straps. Every driver sits at the near end, at the grid's tap, where both straps are tied to the ideal supply, and every signal ends in its far-end load. The return current of each edge flows back to the tap along both straps in parallel.
+
+Slices are described in nets/slices.toml, one ``[[slice]]`` table each, with one inline table per signal in the ``signals`` list.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Slice key
+     - Meaning
+   * - ``name``
+     - an identifier, unique over the file
+   * - ``set``
+     - fit, unseen or return
+   * - ``length_um``
+     - the length of every wire of the slice in um
+   * - ``strap_layer``
+     - the layer of both straps (met2, met3 or met4)
+   * - ``vpwr_width_um``, ``vgnd_width_um``
+     - the width of the VPWR strap (the leftmost wire on its layer) and of the VGND strap (the rightmost)
+   * - ``vgnd_spacing_um``
+     - the spacing from the strap layer's rightmost signal to the VGND strap, or from VPWR where the strap layer holds no signal
+   * - ``signals``
+     - the signals, each layer's written together from left to right, the strap layer's first
+
+.. list-table::
+   :header-rows: 1
+
+   * - Signal key
+     - Meaning
+   * - ``layer``
+     - met2, met3 or met4
+   * - ``width_um``
+     - the drawn width in um
+   * - ``spacing_um``
+     - the spacing to the wire on its left on the same layer. The first signal on the strap layer is spaced from the VPWR strap. The first signal on another layer has no wire to its left and must leave the key out
+   * - ``driver``
+     - the short name of one of the six drivers
+   * - ``load_ff``
+     - the far-end load in fF
+   * - ``switching``
+     - optional, ``false`` for a quiet signal (default ``true``)
+   * - ``name``
+     - optional, unique within the slice (default s1, s2 and so on in file order)
+
+Every width and spacing is a number in um or ``"min"`` for the layer's minimum width or spacing in the kit. The reader lists each slice's wires layer by layer from left to right, the strap layer first with VPWR as its first wire and VGND as its last. A missing key, an unknown key, layer or driver, a width or spacing that is not positive or lies below the layer's minimum, a repeated name and a line that is not valid TOML are refused with the file and the line.
+
+The 2X rule
+~~~~~~~~~~~
+
+The conductance of a wire per unit length is its width over its sheet resistance scaled to the corner. The return conductance of a slice is the sum of the conductances of its two straps, and its activity is the count of its switching signals, which can all switch in the same direction at once. The slice passes the 2X rule when
+
+    ratio = (return conductance / activity) / smallest signal conductance >= 1.
+
+The ratio is computed in exact rational arithmetic. Each width, sheet resistance and corner scale becomes the fraction that its decimal text spells, and the ratio takes only sums, products and quotients of these, so a slice at exactly 1.02 passes and one at exactly 0.98 fails. Floating point would put a ratio of exactly 1 a unit in the last place off (0.4 um and 0.8 um straps over four 0.3 um met3 signals give 1.0000000000000002). A slice with no switching signal is refused.
+
+Where the straps and the signals share one layer, the sheet resistance and its corner scale cancel, and the ratio is the same at both corners. A two-layer slice's met2 signals take met2's sheet resistance and scale, so its ratio moves with the corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Slices (set return)
+     - Signals
+     - Straps
+     - Ratio at ss_n40C_1v60
+     - Ratio at ss_100C_1v60
+   * - m3_DRIVER_1mm_r102, m3_DRIVER_2mm_r102
+     - four minimum met3 at minimum spacing, 10 fF each
+     - 0.612 um each
+     - 1.02
+     - 1.02
+   * - m3_DRIVER_1mm_r098, m3_DRIVER_2mm_r098
+     - four minimum met3 at minimum spacing, 10 fF each
+     - 0.588 um each
+     - 0.98
+     - 0.98
+   * - m3_buf8_1mm_unequal
+     - four minimum met3 buf_8 at minimum spacing, 10 fF each
+     - VPWR 0.4 um, VGND 0.8 um
+     - 1
+     - 1
+   * - m2m3_buf8_1mm
+     - four minimum met3 and four minimum met2 buf_8, 10 fF each
+     - 0.612 um each
+     - 2.978144
+     - 2.863777
+
+DRIVER stands for buf8, inv2 or clkbuf4, and buf_8, inv_2 or clkbuf_4 drives all four signals of the slice. The ratios are those that the 2X rule gives on the kit's sheet resistances and temperature coefficients, and ``python3 -m pytest -s tests/test_slices.py`` prints them.
+
+The slice network
+~~~~~~~~~~~~~~~~~
+
+The screen analyses a slice on a linear RC network whose ground is the ideal supply at the tap. Each signal and each strap is cut into the same equal segments as a route ladder (each at most 20 um long, and at least 10 of them), each a pi section, so the positions of all wires line up. Each segment of a signal places its area and fringe capacitance half on the VPWR node and half on the VGND node at the same position, sidewall capacitance to a neighbouring signal stays a coupling capacitance, and sidewall capacitance to a strap goes to that strap's node. The far-end load is split equally between the two strap nodes at the far end. A strap's own area and fringe capacitance goes to ground, and its first segment's resistor ties it to the tap. The network with ideal rails has no strap resistance, so every capacitance to a strap goes to ground. Its capacitance equals the real network's capacitance on the signals, which leaves out only the straps' own.
+
 Outputs
 -------
 
