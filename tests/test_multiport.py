@@ -10,9 +10,11 @@ from ixlo.cells.stages import StageTable
 from ixlo.delay.csm import IntegrationError, Stages, simulate
 from ixlo.delay.multiport import simulate_ports
 from ixlo.nets.ladder import Ladder
+from ixlo.reduce import multiport
 from ixlo.reduce.multiport import reduce_network
 from ixlo.reduce.prima import reduce
 from ixlo.screens.network import Network, NetworkError
+from test_csm import ramp_rc_crossing
 
 VDD = 1.6
 FIRST, STEP, COUNT = -0.4, 0.04, 61
@@ -140,6 +142,15 @@ def test_floating_part_without_a_port_is_refused():
     assert reduce_network(network).floating_ports == ("A",)
 
 
+def test_model_that_misses_the_direct_current_response_is_refused(monkeypatch):
+    print("a basis of random vectors in place of the Krylov basis: the model's DC offset is refused")
+    generator = np.random.default_rng(7)
+    monkeypatch.setattr(multiport, "krylov_basis",
+                        lambda moments, incidence, order: np.linalg.qr(generator.normal(size=(moments.count, 8)))[0])
+    with pytest.raises(NetworkError, match="the model's DC offset at .* misses the network's"):
+        reduce_network(slice_network())
+
+
 @pytest.mark.parametrize("fault, message", [
     ("two ports", "ports A and B drive one floating part"),
     ("negative capacitance", "has value"),
@@ -212,17 +223,6 @@ def pair(coupling_farad):
     return Network("pair", ["a", "b"], [], capacitors, {"A": 0, "B": 1}, {"a": 0, "b": 1})
 
 
-def rc_crossing(tau, ramp, level):
-    """Hand value: time at which a single-node RC driven by a 0-to-1 ramp of length ramp reaches level."""
-
-    def value(t):
-        if t <= ramp:
-            return (t - tau * -math.expm1(-t / tau)) / ramp
-        return 1 - tau / ramp * math.expm1(ramp / tau) * math.exp(-t / tau)
-
-    return scipy.optimize.brentq(lambda t: value(t) - level, 1e-9, 50 * (tau + ramp), xtol=1e-15)
-
-
 def ramp_response(rate, t):
     """Integral of exp(-rate (t - s)) r(s) ds over 0 to t, for the unit input ramp r of length RAMP."""
     if t <= RAMP:
@@ -278,7 +278,7 @@ def test_two_ports_against_hand_value(directions, coupling_ff):
     hand = pair_crossings(conductance, capacitance, swings, 0.5)
     if not coupling_ff:
         # Without coupling each node is its own RC
-        lone = [rc_crossing(r * c, RAMP, 0.5) for r, c in zip(resistances, (0.05, 0.08))]
+        lone = [ramp_rc_crossing(r * c, RAMP, 0.5) for r, c in zip(resistances, (0.05, 0.08))]
         assert hand == pytest.approx(lone, abs=1e-9)
         hand = lone
     misses = [abs(times[output][0] - value) for output, value in zip(("a", "b"), hand)]
@@ -292,7 +292,7 @@ def test_a_late_driver_lands_on_its_ramp():
     model = reduce_network(pair(0.0))
     drivers = {"A": (conductance_driver(2.0), True, 0.05, 0.0), "B": (conductance_driver(3.0), True, 0.2, 0.5)}
     times, _ = simulate_ports(drivers, model, {"a": (True, [0.5 * VDD]), "b": (True, [0.5 * VDD])})
-    expected = [rc_crossing(0.1, 0.05, 0.5), 0.5 + rc_crossing(0.24, 0.2, 0.5)]
+    expected = [ramp_rc_crossing(0.1, 0.05, 0.5), 0.5 + ramp_rc_crossing(0.24, 0.2, 0.5)]
     print(f"B starts 0.5 ns after A: 50% at {times['a'][0]:.6f} and {times['b'][0]:.6f} ns, hand {expected[0]:.6f} "
           f"and {expected[1]:.6f} ns")
     assert [times["a"][0], times["b"][0]] == pytest.approx(expected, abs=1e-4)

@@ -8,7 +8,8 @@ import scipy.linalg
 import scipy.sparse
 import scipy.sparse.linalg
 
-from ixlo.reduce.prima import DEFLATION, KOHM_PER_OHM, ORDER, PF_PER_F, SETTLE_TOLERANCE
+from ixlo.reduce.prima import (DEFLATION, KOHM_PER_OHM, ORDER, PF_PER_F, SETTLE_TOLERANCE, joined,
+                               projected_modes)
 from ixlo.screens.network import NetworkError
 
 
@@ -39,25 +40,13 @@ class PortModel:
 
 
 def parts_of(network):
-    """The resistive parts of the network: for each node, the index of its part, and the set of parts tied to ground."""
+    """The resistive parts of the network: for each node, the number of its part, and the set of parts tied to ground."""
     count = len(network.nodes)
-    leader = list(range(count + 1))
 
-    def find(node):
-        while leader[node] != node:
-            leader[node] = leader[leader[node]]
-            node = leader[node]
-        return node
-
-    # Ground takes the last index
-    for a, b, _ in network.resistors:
-        first, second = find(count if a is None else a), find(count if b is None else b)
-        if first != second:
-            leader[max(first, second)] = min(first, second)
-    numbers = {}
-    part = [numbers.setdefault(find(node), len(numbers)) for node in range(count)]
-    grounded = {numbers[find(count)]} if find(count) in numbers else set()
-    return part, grounded
+    # Ground takes the last number
+    ends = [tuple(count if node is None else node for node in (a, b)) for a, b, _ in network.resistors]
+    numbers = joined(count + 1, ends)
+    return numbers[:count], {numbers[count]}
 
 
 def matrices(network, port_pf):
@@ -210,20 +199,9 @@ def reduce_network(network, order=ORDER, port_pf=None):
     conductance, capacitance, incidence = matrices(network, port_pf)
     moments = Moments(conductance, capacitance, floating, held, name)
     basis = krylov_basis(moments, incidence, order)
-    reduced_conductance = basis.T @ (conductance @ basis)
-    reduced_capacitance = basis.T @ (capacitance @ basis)
-    reduced_conductance = (reduced_conductance + reduced_conductance.T) / 2
-    reduced_capacitance = (reduced_capacitance + reduced_capacitance.T) / 2
+    rates, vectors = projected_modes(basis, conductance @ basis, capacitance @ basis, name, NetworkError)
 
-    # Solve G z = rate C z, with one mode at rate zero for each floating part
-    try:
-        rates, vectors = scipy.linalg.eigh(reduced_conductance, reduced_capacitance)
-    except np.linalg.LinAlgError as error:
-        raise NetworkError(f"{name}: reduced capacitance matrix is not positive definite ({error})") from None
-    largest = float(np.max(np.abs(rates), initial=0.0))
-    if np.any(rates < -1e-9 * max(largest, 1.0)):
-        raise NetworkError(f"{name}: negative rate {float(np.min(rates)):.6g} 1/ns")
-    rates = np.where(rates < 1e-12 * largest, 0.0, rates)
+    # Expect one mode at rate zero for each floating part
     if np.count_nonzero(rates == 0.0) != len(floating_parts):
         raise NetworkError(f"{name}: {np.count_nonzero(rates == 0.0)} modes at rate zero for "
                            f"{len(floating_parts)} floating parts")

@@ -23,24 +23,26 @@ class ModelError(ValueError):
     """A reduced model that cannot be built."""
 
 
-def shorted_groups(ladder):
-    """Model node of each ladder node; nodes joined by zero-ohm resistors share one."""
-    leader = list(range(len(ladder.nodes)))
+def joined(count, pairs):
+    """Group number of each of count items once every pair is joined, numbered in item order."""
+    leader = list(range(count))
 
-    def find(node):
-        while leader[node] != node:
-            leader[node] = leader[leader[node]]
-            node = leader[node]
-        return node
+    def find(item):
+        while leader[item] != item:
+            leader[item] = leader[leader[item]]
+            item = leader[item]
+        return item
 
-    for a, b, ohm in ladder.resistors:
-        if ohm == 0:
-            first, second = sorted((find(a), find(b)))
-            leader[second] = first
-
-    # Number the groups in node order, so that node 0 stays model node 0
+    for a, b in pairs:
+        first, second = sorted((find(a), find(b)))
+        leader[second] = first
     numbers = {}
-    return [numbers.setdefault(find(node), len(numbers)) for node in range(len(ladder.nodes))]
+    return [numbers.setdefault(find(item), len(numbers)) for item in range(count)]
+
+
+def shorted_groups(ladder):
+    """Model node of each ladder node; nodes joined by zero-ohm resistors share one, and node 0 stays model node 0."""
+    return joined(len(ladder.nodes), [(a, b) for a, b, ohm in ladder.resistors if ohm == 0])
 
 
 def system(ladder, node_pf=0.0):
@@ -117,6 +119,25 @@ def krylov_basis(conductance, capacitance, order):
     return np.column_stack(basis)
 
 
+def projected_modes(basis, conductance_basis, capacitance_basis, name, error=ModelError):
+    """Rates (1/ns, ascending, those within 1e-12 of the largest set to zero) and C-normalised vectors of the modes of
+    G and C projected on the basis, given G and C times the basis; a negative rate is refused."""
+    reduced_conductance = basis.T @ conductance_basis
+    reduced_capacitance = basis.T @ capacitance_basis
+    reduced_conductance = (reduced_conductance + reduced_conductance.T) / 2
+    reduced_capacitance = (reduced_capacitance + reduced_capacitance.T) / 2
+
+    # Solve G z = rate C z; C is positive definite and G positive semi-definite
+    try:
+        rates, vectors = scipy.linalg.eigh(reduced_conductance, reduced_capacitance)
+    except np.linalg.LinAlgError as failure:
+        raise error(f"{name}: reduced capacitance matrix is not positive definite ({failure})") from None
+    largest = float(np.max(np.abs(rates), initial=0.0))
+    if np.any(rates < -1e-9 * max(largest, 1.0)):
+        raise error(f"{name}: negative rate {float(np.min(rates)):.6g} 1/ns")
+    return np.where(rates < 1e-12 * largest, 0.0, rates), vectors
+
+
 @dataclass
 class CurrentModel:
     """Modes of a ladder driven by a current i (mA) at node 0: q' = -rate q + gain i, v(output) = coefficient . q.
@@ -155,22 +176,9 @@ def reduce(ladder, outputs=None, order=ORDER, node_pf=0.0):
     if not capacitance.sum() > 0:
         raise ModelError(f"{name}: no capacitance")
 
-    # Project with the Krylov basis
+    # Project with the Krylov basis; the uniform mode comes out at rate zero
     basis = krylov_basis(conductance, capacitance, min(order, len(capacitance) - 1))
-    reduced_conductance = basis.T @ (conductance @ basis)
-    reduced_capacitance = basis.T @ (capacitance[:, None] * basis)
-    reduced_conductance = (reduced_conductance + reduced_conductance.T) / 2
-    reduced_capacitance = (reduced_capacitance + reduced_capacitance.T) / 2
-
-    # Solve G z = rate C z; C is positive definite, G positive semi-definite with the uniform mode at rate zero
-    try:
-        rates, vectors = scipy.linalg.eigh(reduced_conductance, reduced_capacitance)
-    except np.linalg.LinAlgError as error:
-        raise ModelError(f"{name}: reduced capacitance matrix is not positive definite ({error})") from None
-    largest = float(np.max(np.abs(rates), initial=0.0))
-    if np.any(rates < -1e-9 * max(largest, 1.0)):
-        raise ModelError(f"{name}: negative rate {float(np.min(rates)):.6g} 1/ns")
-    rates = np.where(rates < 1e-12 * largest, 0.0, rates)
+    rates, vectors = projected_modes(basis, conductance @ basis, capacitance[:, None] * basis, name)
     if len(rates) > 1 and rates[1] == 0.0:
         raise ModelError(f"{name}: more than one mode at rate zero; the ladder is not connected")
 
