@@ -4,6 +4,7 @@ import math
 
 import numpy as np
 import pytest
+import scipy.integrate
 import scipy.optimize
 
 from ixlo.cells.stages import StageTable
@@ -335,3 +336,42 @@ def test_refused_drivers(fault, message):
         drivers["C"] = drivers["A"]
     with pytest.raises(IntegrationError, match=message):
         simulate_ports(drivers, reduce_network(network), levels)
+
+
+def test_lines_and_straps_against_ode():
+    network = slice_network(tied=False)
+    model = reduce_network(network, order=40)
+    resistances, ramp = {"A": 1.0, "B": 1.5}, 0.05
+    drivers = {port: (conductance_driver(r_kohm), True, ramp, 0.0) for port, r_kohm in resistances.items()}
+    conductance, capacitance, incidence = dense(network)
+    nodes = network.outputs
+
+    # C v' = -G v + B i, with each driver pulling its port toward its ramp
+    elastance = np.linalg.inv(capacitance)
+    pulls = np.array([incidence[:, column] / r_kohm for column, r_kohm in enumerate(resistances.values())]).T
+    system = elastance @ (conductance + pulls @ incidence.T)
+    drive = elastance @ pulls.sum(axis=1)
+
+    def derivative(t, v):
+        return drive * VDD * min(t / ramp, 1.0) - system @ v
+
+    solution = scipy.integrate.solve_ivp(derivative, (0.0, 1.0), np.zeros(len(network.nodes)), method="Radau",
+                                         rtol=1e-10, atol=1e-13, dense_output=True, jac=-system)
+    grid = np.linspace(0.0, 1.0, 10001)
+    bounce = solution.sol(grid)[nodes["vgnd far"]]
+    level = 0.5 * float(np.max(bounce))
+
+    def first_crossing(node, volts):
+        values = solution.sol(grid)[node] - volts
+        k = int(np.argmax(values >= 0))
+        return scipy.optimize.brentq(lambda t: solution.sol(t)[node] - volts, grid[k - 1], grid[k], xtol=1e-13)
+
+    expected = {"a far": first_crossing(nodes["a far"], 0.5 * VDD), "b far": first_crossing(nodes["b far"], 0.5 * VDD),
+                "vgnd far": first_crossing(nodes["vgnd far"], level)}
+    times, steps = simulate_ports(drivers, model, {"a far": (True, [0.5 * VDD]), "b far": (True, [0.5 * VDD]),
+                                                   "vgnd far": (True, [level])})
+    for output, value in expected.items():
+        print(f"{output}: {'bounce of ' + format(level * 1e3, '.3f') + ' mV' if output == 'vgnd far' else '50%'} at "
+              f"{times[output][0]:.6f} ns, scipy {value:.6f} ns")
+    print(f"{model.order} modes, {steps} steps")
+    assert [times[output][0] for output in expected] == pytest.approx(list(expected.values()), rel=1e-3)
