@@ -193,3 +193,31 @@ def test_pair_push_positive_and_ideal_matches_alone():
             print(f"  {signal} {edge}: ideal {ideal * 1000:.3f} ps, alone {single * 1000:.3f} ps")
             assert abs(ideal - single) <= 0.02 * single
     assert all(push > 0 for *_, push in pushes.values()), "a push is not positive"
+
+
+# Slices the writer refuses or holds quiet
+
+def test_opposite_drivers_fail():
+    kit = metal("met3")
+    conductors = list(pair().conductors)
+    conductors[2] = Conductor("b", SIGNAL, "met3", kit.min_width, kit.min_spacing, "inv_2", LOAD_FF, True)
+    print("pair of a buf_8 and an inv_2 signal on one input: must fail, since they switch opposite ways")
+    with pytest.raises(SliceDirectError, match="opposite directions"):
+        write_batch([Slice("mixed", "test", 100.0, tuple(conductors))], corner("ss_100C_1v60"), title="read")
+
+
+def test_strap_inside_fails():
+    conductors = list(pair().conductors)
+    conductors[1], conductors[0] = conductors[0], Conductor("a", SIGNAL, "met3", 0.3, None, "buf_8", LOAD_FF, True)
+    print("VPWR strap second on its layer: must fail")
+    with pytest.raises(SliceDirectError, match="first and last wires"):
+        slice_cards(Slice("inside", "test", 100.0, tuple(conductors)), 0, STRAPS, corner("ss_100C_1v60"))
+
+
+def test_quiet_signal_has_no_measure():
+    conductors = list(pair().conductors)
+    conductors[2] = Conductor("b", SIGNAL, "met3", 0.3, 0.3, "buf_8", LOAD_FF, False)
+    batch = write_batch([Slice("quiet", "test", 100.0, tuple(conductors))], corner("ss_100C_1v60"), title="read")
+    print("pair whose b is quiet: b's drivers hold their input low and only a is measured")
+    assert {signal for _, signal, _, _ in batch.delays.values()} == {"a"}
+    assert re.search(r"^Xr0_2 \S+ \S+ \S+ \S+ 0 r0_2_0 sky130_fd_sc_hd__buf_8$", batch.deck, re.M)

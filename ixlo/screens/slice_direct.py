@@ -18,11 +18,13 @@ from ixlo.screens.network import SIGNAL, STRAP, VGND, VPWR, Conductor, Slice
 # One input transition for the direct runs and for the screen
 SLICE_INPUT_NS = 0.06
 
-# Sections of every signal and strap, the delay bench's reference length. Halving 50 um sections moved no measure of
-# the delay bench by more than 0.025 ps (Reference sections and time step).
+# Sections of every signal and strap, the delay bench's reference length (Reference sections and time step). Halving
+# them moved no far-end delay of four buf_8 signals on 1 mm and 2 mm of met3 by more than 0.01 ps, and no push by more
+# than 0.01 points, at either corner.
 SECTION_UM = 50.0
 
-# Window of the transient after each edge: WINDOW_FACTOR times the slowest far end's bound, in whole ns
+# Window after each edge, in whole ns. The far-end bound already doubles its RC terms, so twice the bound leaves the
+# settling check, which every run makes before each next edge, its own margin.
 WINDOW_FACTOR = 2.0
 WINDOW_FLOOR_NS = 2.0
 
@@ -174,7 +176,7 @@ def driver_set(slice_):
     return tuple(sorted({signal.driver for signal in slice_.signals}))
 
 
-def output_edges(slice_):
+def slice_edges(slice_):
     """The output edge after each input edge, the same for every switching signal of the slice."""
     switching = [signal for signal in slice_.signals if signal.switching]
     if not switching:
@@ -252,7 +254,7 @@ def write_batch(slices, corner, input_ns=SLICE_INPUT_NS, section_um=SECTION_UM, 
     batch = Batch(name, cells, corner, "", list(netlists.values()))
     instances, loads, measures, saves = [], [], [], [f"v({INPUT})"]
     for index, slice_ in enumerate(slices):
-        edges = output_edges(slice_)
+        edges = slice_edges(slice_)
         for case in (STRAPS, IDEAL):
             cards, near, far = slice_cards(slice_, index, case, corner, section_um)
             loads.append(cards)
