@@ -565,3 +565,55 @@ Five changes were given with the requirement to a reviewer who had no part in th
      - The clean-clone ``make run`` of 5e0ba39 (4.3 min)
 
 The reviewer found that ``python3 -m`` run from a copy's root imports the copy's package before an editable install, that every fault patch touches a file that stays in place, that an unreadable file met by both the stage and the timing job keeps both parts, and that the committed tables' last load equals the domain's load limit for every driver and corner.
+
+Review of the return-path screen
+--------------------------------
+
+The design review of the whole design found two faults in the return path (R16 and R17 below), which the design took before anything was built. Building the slice network and the direct runs then showed that the far end, read against the tap's ground, crosses its threshold sooner with resistive straps than with ideal rails on every slice (-0.9% to -6.1% on four buf_8 signals at 1 mm and 2 mm), because the return current lifts the far-end strap nodes in the direction of the edge. The changed plan reads the far end against the midpoint of the two far-end strap nodes, the receiver's own rails, in the screen and in the direct runs alike. It was given with the requirement to a reviewer who had no part in it, after the screen and the bench were drafted in the work tree and before they were committed. The reviewer simulated the unreduced slice network in scipy with linear drivers and ran a hand deck in ngspice, and the findings are J1 to J5.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 24 22
+
+   * - Row
+     - Finding and failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R16
+     - The screen deck of one pi per signal with one resistor per strap cannot hold the push within 1 point. Four minimum met3 signals driven by buf_8 over 1 mm between straps at ratio 1.02 missed the direct push by 3.1 points cold and 8.9 points at 2 mm.
+     - high
+     - The screen reduces the whole slice (coupled signal ladders at the builder's segmentation, each strap its own ladder) by PRIMA with one port for each driver, driven by the current-source models, and reads each signal's far-end node.
+     - The return bench's push agreement row at both corners, and the ``rail_zero`` fault on that bench; ``tests/test_multiport.py`` (the reduction against the full network's moments at each port, the integrator on two ports against a hand value) and ``tests/test_return_screen.py::test_screen_push_against_its_own_network_in_ngspice`` (within 0.2 point of the screen's network run in ngspice with the extracted buf_8).
+   * - R17
+     - The 2X rule sums both straps, but a slice deck with the taps at the far end returns each edge through one strap, so the 1.02 and 0.98 slices pushed alike and the drivers drew their supply through the straps.
+     - medium
+     - The drivers sit at the tap with an ideal supply, and each signal's ground capacitance and far-end load are split equally between the two strap nodes beside them, so both straps carry every edge back to the tap.
+     - ``tests/test_slice_network.py`` (equal return charge in the two straps of a symmetric slice for a rising and a falling edge, unequal on the unequal slice) and the return bench's rows on the 1.02 and 0.98 slices.
+   * - J1
+     - On m3_buf8_1mm_unequal the verdict depends on the rail the receiver is read against, and no receiver threshold is specified. The reviewer's linear model gave 5.39% against VPWR, 3.69% at the midpoint and 1.92% against VGND at ss_100C_1v60, across the 4% margin. The built screen gives 5.10%, 3.25% and 1.36% there.
+     - high
+     - The agreement with the direct run stays on the midpoint, which both read alike. The verdict takes the larger of the readings against VPWR and against VGND.
+     - ``tests/test_return_screen.py::test_rail_readings_bracket_the_midpoint`` and the worst-push lines of the return bench.
+   * - J2
+     - The 1.02 and 0.98 slices say little about the rule: in the reviewer's linear model their pushes differed by 0.1 to 0.4 points (3.39% and 3.53% at 1 mm), while 2 mm pushed about 2.7 times as much as 1 mm.
+     - medium
+     - The bench counts every signal and edge of a 0.98 slice whose push, in the screen or the direct run, is not larger than on its 1.02 twin (row ``return_two_x_order_reversed``, at most 0). The guide states that the rule and the margin are separate checks.
+     - The return bench at both corners.
+   * - J3
+     - The two-layer slice rates 2.98 and 2.86 because its weakest signal is a met2 wire, yet its met3 signals push more than those of m3_buf8_1mm_r102, whose straps are the same (a ratio of about 0.5 against a met3 signal).
+     - medium
+     - The bench prints the ratio against each layer's weakest signal beside the rule's. The rule keeps the requirement's wording (the smallest signal conductance of the slice), and the question stands in the closing note of the change.
+     - The 2X lines of the return bench.
+   * - J4
+     - A strap resistance written as zero makes the network refuse the resistor, so a fault of that kind would fail the bench by an error, not by a value.
+     - medium
+     - The ``rail_zero`` patch ties every strap node to the supply, which is a strap of no resistance, so the screen's push falls to zero and the row fails on its value.
+     - ``tests/test_return_screen.py::test_straps_without_resistance_push_nothing`` and the ``rail_zero`` fault.
+   * - J5
+     - The plan's reading added VDD / 2 and the VPWR rail, which holds only for absolute voltages, while the screen's strap nodes are deviations from their rails.
+     - low
+     - The screen reads the far end less the midpoint of the strap nodes' bounces, and the direct probe the absolute form. Both rest at the driver's level.
+     - ``tests/test_return_screen.py::test_screen_push_against_its_own_network_in_ngspice`` and the return bench.
+
+The reviewer found that the midpoint reading gives a positive push on every slice, signal and driver strength tried (+1.3% to +18% in the linear model), that the behavioural probe of the direct runs draws no current (the far-end delay and the supply charge were the same with and without it), that the anchor's shift cancels in the push's numerator and moves it by under 0.1 point through its denominator, and that the 2 mm slices' direct pushes at both corners are well above 1 point, so the ``rail_zero`` fault fails the row. The reviewer did not run the current-source model against transistor-level runs.

@@ -132,6 +132,26 @@ def sdf(args):
                   "falling output", flush=True)
 
 
+def screen_return(args):
+    """The return-path screen of every slice of the slice file at every corner, into build/report/return.csv and
+    return.md."""
+    from ixlo.nets.slices import load_slices
+    from ixlo.screens.return_path import FIELDS, report_lines, screen_rows
+    from ixlo.screens.slice_direct import SLICE_INPUT_NS
+
+    slices = load_slices(args.slices)
+    rows = screen_rows(slices, args.corners, SLICE_INPUT_NS)
+    folder = BUILD / "report"
+    folder.mkdir(parents=True, exist_ok=True)
+    with open(folder / "return.csv", "w", newline="") as stream:
+        writer = csv.DictWriter(stream, fieldnames=FIELDS)
+        writer.writeheader()
+        writer.writerows(rows)
+    (folder / "return.md").write_text("\n".join(report_lines(rows, args.slices, SLICE_INPUT_NS)))
+    print(f"return: {len(slices)} slices at {len(args.corners)} corners, {len(rows)} rows in {folder / 'return.csv'} "
+          f"and {folder / 'return.md'}")
+
+
 def report(args):
     from ixlo.report.summary import write_report
 
@@ -278,6 +298,7 @@ def main(argv=None):
         "nets": (nets, "write each route as SPEF and Verilog for OpenSTA"),
         "analyze": (analyze, "find Ceff, driver and far-end delay and slew of every route"),
         "sdf": (sdf, "write the SDF of the timed paths in designs/paths.toml and have OpenSTA read it"),
+        "return": (screen_return, "screen the slices of the slice file for return-path delay push and the 2X rule"),
         "report": (report, "write build/report/report.md from the results"),
         "compare": (compare, "compare Ixlo and OpenSTA's delay calculators with ngspice, with error histograms"),
         "run": (run, "every step above, with the Liberty of the drivers characterised afresh in build/lib/"),
@@ -295,6 +316,8 @@ def main(argv=None):
         sub.add_argument("--routes", default=DEFAULT_ROUTES, metavar="FILE",
                          help="route file, or a quoted glob of route files, read by characterisation for its load "
                               f"axis and by nets and analyze (default: {DEFAULT_ROUTES})")
+        sub.add_argument("--slices", default="nets/slices.toml", metavar="FILE",
+                         help="slice file that the return step screens (default: nets/slices.toml)")
         sub.add_argument("--jobs", type=int, default=0, metavar="N",
                          help="worker processes for characterisation and analysis (default 0: every core)")
         sub.add_argument("--input-transitions", type=float, nargs="+", default=None, metavar="NS",

@@ -4,6 +4,7 @@ import argparse
 import math
 import re
 import time
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 
 from ixlo import spice
@@ -167,7 +168,20 @@ def slice_cards(slice_, index, case, corner, section_um=SECTION_UM):
     for number, ((a, b), farads) in enumerate(capacitors.items()):
         cards.append(f"C{tag}_{number} {a} {b} {farads:.12g}")
     signals = [k for k, conductor in enumerate(slice_.conductors) if conductor.kind == SIGNAL]
-    return "\n".join(cards) + "\n", {k: node(k, 0) for k in signals}, {k: node(k, count) for k in signals}
+    rails_far = (node(vpwr, count), node(vgnd, count))
+    return "\n".join(cards) + "\n", {k: node(k, 0) for k in signals}, {k: node(k, count) for k in signals}, rails_far
+
+
+def receiver_probe(tag, far, rails_far, vdd):
+    """A behavioural source that gives the far end as its receiver sees it, against the midpoint of the two strap nodes
+    at the far end (the receiver's own rails), offset by half the supply so that the Liberty thresholds apply. It
+    draws no current, so the slice does not see it. Returns its card and its node."""
+    def volts(node):
+        return "0" if node == "0" else f"v({node})"
+
+    probe = f"{tag}_rx"
+    midpoint = f"0.5*({volts(rails_far[0])}+{volts(rails_far[1])})"
+    return f"B{probe} {probe} 0 V={volts(far)}-{midpoint}+{vdd / 2:.12g}", probe
 
 
 # Batches
@@ -236,27 +250,34 @@ def window_ns(slices, corner, input_ns):
     return max(WINDOW_FLOOR_NS, float(math.ceil(WINDOW_FACTOR * bound)))
 
 
-def write_batch(slices, corner, input_ns=SLICE_INPUT_NS, section_um=SECTION_UM, title="slices"):
-    """The deck of slices that share one driver set, with both cases of every slice in one transient."""
+def write_batch(slices, corner, input_ns=SLICE_INPUT_NS, section_um=SECTION_UM, title="slices", files=None):
+    """The deck of slices that share one driver set, with both cases of every slice in one transient.
+
+    files, where given, is the model header and the netlist of each cell to use in place of Ixlo's own, as the
+    sign-off tool gives them.
+    """
     cells = driver_set(slices[0])
     if any(driver_set(slice_) != cells for slice_ in slices):
         raise SliceDirectError(f"slices {', '.join(slice_.name for slice_ in slices)} do not share one driver set")
     name = f"slice_direct_{title}_{'_'.join(cells)}_{corner.name}"
     vdd = corner.vdd
     level = direct.levels(corner)
-    setup = direct.own_setup(cells[0], corner, name)
-    netlists = {cell: netlist_path(cell) for cell in cells}
+    if files is None:
+        header = direct.own_setup(cells[0], corner, name).header
+        netlists = {cell: netlist_path(cell) for cell in cells}
+    else:
+        header, netlists = files[0], {cell: files[1][cell] for cell in cells}
 
     window = window_ns(slices, corner, input_ns)
     source, full = direct.ramp(INPUT, input_ns, window, vdd, level)
     stop = direct.START_NS + 2 * full + 2 * window
 
-    batch = Batch(name, cells, corner, "", list(netlists.values()))
+    batch = Batch(name, cells, corner, "", list(dict.fromkeys(netlists.values())))
     instances, loads, measures, saves = [], [], [], [f"v({INPUT})"]
     for index, slice_ in enumerate(slices):
         edges = slice_edges(slice_)
         for case in (STRAPS, IDEAL):
-            cards, near, far = slice_cards(slice_, index, case, corner, section_um)
+            cards, near, far, rails_far = slice_cards(slice_, index, case, corner, section_um)
             loads.append(cards)
             for k, node in near.items():
                 conductor = slice_.conductors[k]
@@ -266,9 +287,11 @@ def write_batch(slices, corner, input_ns=SLICE_INPUT_NS, section_um=SECTION_UM, 
                 if not conductor.switching:
                     continue
 
-                # Measure the far end and check that it settled before each edge
-                saves.append(f"v({far[k]})")
-                measures += direct.crossing_measures(tag, INPUT, far[k], conductor.driver, vdd, level)
+                # Measure the far end as its receiver sees it, and check that it settled before each edge
+                card, probe = receiver_probe(tag, far[k], rails_far, vdd)
+                loads.append(card)
+                saves.append(f"v({probe})")
+                measures += direct.crossing_measures(tag, INPUT, probe, conductor.driver, vdd, level)
                 for edge in edges.values():
                     batch.delays[f"d_{tag}_{edge}"] = (slice_.name, conductor.name, edge, case)
                     for kind in "ds":
@@ -276,13 +299,13 @@ def write_batch(slices, corner, input_ns=SLICE_INPUT_NS, section_um=SECTION_UM, 
                 settle = [(direct.START_NS + full + window * 0.98, vdd if edges["rise"] == "rise" else 0.0),
                           (direct.START_NS + 2 * full + window * 1.98, vdd if edges["fall"] == "rise" else 0.0)]
                 for number, (at, wanted) in enumerate(settle):
-                    measures.append(f"meas tran v_{tag}_{number} find v({far[k]}) at={at:.6g}n")
+                    measures.append(f"meas tran v_{tag}_{number} find v({probe}) at={at:.6g}n")
                     batch.settles.append((f"v_{tag}_{number}", wanted))
                     batch.labels[f"v_{tag}_{number}"] = (f"slice {slice_.name}, signal {conductor.name}, "
                                                         f"{list(edges.values())[number]} edge, {case} case")
 
     batch.deck = spice.render("slice_direct", cells=", ".join(cells), corner=corner.name, title=title,
-                              header=setup.header, includes="\n".join(f'.include "{path}"' for path in netlists.values()),
+                              header=header, includes="\n".join(f'.include "{path}"' for path in batch.netlists),
                               vdd=f"{vdd:g}", source=source, instances="\n".join(instances), slices="\n".join(loads),
                               saves=" ".join(saves), step="1p", stop=f"{stop:.6g}n",
                               max_step=f"{direct.max_step([input_ns], corner) * 1000:.4g}p",
@@ -327,11 +350,11 @@ def read_delays(log_text, batch):
 
 
 def direct_pushes(slices, corner, input_ns=SLICE_INPUT_NS, section_um=SECTION_UM, title="slices", use_cache=True,
-                  log=None):
+                  log=None, files=None, processes=1):
     """{(slice, signal, edge): (delay with straps, delay with ideal rails, push in percent)} of every switching signal,
     delays in ns, from one transistor-level batch per driver set at the corner (a Corner or its name).
 
-    log, where given, takes a line for each batch with its slices and wall time.
+    log, where given, takes a line for each batch with its slices and wall time; processes batches run at once.
     """
     corner = named_corner(corner) if isinstance(corner, str) else corner
     names = [slice_.name for slice_ in slices]
@@ -341,9 +364,8 @@ def direct_pushes(slices, corner, input_ns=SLICE_INPUT_NS, section_um=SECTION_UM
     for slice_ in slices:
         groups.setdefault(driver_set(slice_), []).append(slice_)
 
-    pushes = {}
-    for cells, group in groups.items():
-        batch = write_batch(group, corner, input_ns, section_um, title)
+    def run(group):
+        batch = write_batch(group, corner, input_ns, section_um, title, files)
         start = time.monotonic()
         try:
             log_text = spice.run(batch.deck, batch.name, netlists=batch.netlists, use_cache=use_cache)
@@ -352,7 +374,14 @@ def direct_pushes(slices, corner, input_ns=SLICE_INPUT_NS, section_um=SECTION_UM
         if log:
             log(f"{batch.name}: {len(group)} slices ({', '.join(slice_.name for slice_ in group)}) in "
                 f"{time.monotonic() - start:.1f} s")
-        pushes |= read_delays(log_text, batch)
+        return read_delays(log_text, batch)
+
+    # Run the batches of the driver sets side by side, the largest first
+    ordered = sorted(groups.values(), key=lambda group: -sum(slice_.length_um * len(slice_.conductors) for slice_ in group))
+    pushes = {}
+    with ThreadPoolExecutor(max_workers=max(1, processes)) as pool:
+        for found in pool.map(run, ordered):
+            pushes |= found
     return pushes
 
 
