@@ -1100,3 +1100,221 @@ These parts stand on signoff/pending. Their rules were settled from cases put to
      - Capacitive glitches of several aggressors add in the linear model at the worst times that their switching windows allow. The 390 ps exclusivity rule applies to inductive coupling only. One two-aggressor case is confirmed by a direct ngspice run.
    * - Coupling glitch, class figure
      - The absolute figure of each class of net is set before the confirming runs, as a stated fraction of the 64 mV budget (4% of 1.6 V), and it is added to the screened peak before the peak is compared with the budget.
+
+Return path
+-----------
+
+The return-path screen drives each slice of nets/slices.toml with the current-source models of all its drivers together, on the slice network reduced by PRIMA with one current port for each driver (order 4 block moments, one mode at rate zero for each floating signal). Each driver is anchored to its table's delay at its signal's whole capacitance (ground, straps, coupling to its neighbours and its load), as the delay model anchors a net, and the same shift is added with straps and with ideal rails. The input transition is 0.06 ns.
+
+The far end is read against the midpoint of the two strap nodes at the far end, the receiver's own rails. Read against the tap's ground, the far end crossed its threshold sooner with resistive straps than with ideal rails on every slice that was run (-0.9% to -6.1% in direct runs of four buf_8 signals on 1 mm and 2 mm of met3 at both corners, 2026-12-21), because the return current lifts the far-end strap nodes in the direction of the edge. The screen also reads the far end against each strap node alone, and the verdict takes the larger of those two readings, which differ from the midpoint only where the straps differ (doc/design_review.rst, row J1).
+
+The direct confirmation runs the extracted drivers on the same slices, written by a writer of its own (``ixlo.screens.slice_direct``) in 50 um pi sections with the far end read by a behavioural probe against the same midpoint. Halving the sections to 25 um moved no far-end delay by more than 0.01 ps and no push by more than 0.01 points on the four-signal buf_8 slices at 1 mm and 2 mm at both corners. One batch holds every slice of one driver set at one corner, both cases side by side, so a corner takes three batches (buf_8 with six slices, inv_2 and clkbuf_4 with four each), run three at a time.
+
+The table gives each slice's worst push at each corner from ``python3 -m ixlo.bench.return_path --corner CORNER`` at bb10447 (2026-12-21). The direct decks of that run came from build/cache, where a run of the same deck text made them the same day (347 s at ss_100C_1v60 and 389 s at ss_n40C_1v60 on a loaded machine, the buf_8 batch setting both). The direct column gives the direct push of the screen's worst signal and edge, or the worst direct push where the screen has none. The worst disagreement over every slice, signal and edge was 0.32 points at ss_n40C_1v60 (m3_inv2_1mm_r102, s3 rise, 0.65% against 0.34%) and 0.09 points at ss_100C_1v60 (m2m3_buf8_1mm, s2 fall), against a bound of 1 point. Every 0.98 slice pushed more than its 1.02 twin on every signal and edge, in the screen and in the direct runs. inv_2 on 2 mm of met3 carries 604 fF a signal, past its table's last load of 395 fF, so the screen has no anchor there and those two slices stand on signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Slice
+     - Screen, worst rail (%)
+     - Screen, midpoint (%)
+     - Direct, midpoint (%)
+     - Margin (%)
+     - Verdict
+   * - ss_n40C_1v60
+     - m3_buf8_1mm_r102
+     - 1.41
+     - 1.41
+     - 1.39
+     - 4
+     - within
+   * - ss_n40C_1v60
+     - m3_buf8_1mm_r098
+     - 1.47
+     - 1.47
+     - 1.45
+     - 4
+     - within
+   * - ss_n40C_1v60
+     - m3_buf8_2mm_r102
+     - 3.93
+     - 3.93
+     - 3.92
+     - 4
+     - within
+   * - ss_n40C_1v60
+     - m3_buf8_2mm_r098
+     - 4.10
+     - 4.10
+     - 4.09
+     - 4
+     - over
+   * - ss_n40C_1v60
+     - m3_inv2_1mm_r102
+     - 1.04
+     - 1.04
+     - 1.04
+     - 4
+     - within
+   * - ss_n40C_1v60
+     - m3_inv2_1mm_r098
+     - 1.09
+     - 1.09
+     - 1.09
+     - 4
+     - within
+   * - ss_n40C_1v60
+     - m3_inv2_2mm_r102
+     - 
+     - 
+     - 2.10
+     - 4
+     - not screened
+   * - ss_n40C_1v60
+     - m3_inv2_2mm_r098
+     - 
+     - 
+     - 2.19
+     - 4
+     - not screened
+   * - ss_n40C_1v60
+     - m3_clkbuf4_1mm_r102
+     - 0.75
+     - 0.75
+     - 0.73
+     - 4
+     - within
+   * - ss_n40C_1v60
+     - m3_clkbuf4_1mm_r098
+     - 0.78
+     - 0.78
+     - 0.76
+     - 4
+     - within
+   * - ss_n40C_1v60
+     - m3_clkbuf4_2mm_r102
+     - 1.79
+     - 1.79
+     - 1.77
+     - 4
+     - within
+   * - ss_n40C_1v60
+     - m3_clkbuf4_2mm_r098
+     - 1.86
+     - 1.86
+     - 1.84
+     - 4
+     - within
+   * - ss_n40C_1v60
+     - m3_buf8_1mm_unequal
+     - 2.89
+     - 1.83
+     - 1.82
+     - 4
+     - within
+   * - ss_n40C_1v60
+     - m2m3_buf8_1mm
+     - 2.35
+     - 2.35
+     - 2.32
+     - 8
+     - within
+   * - ss_100C_1v60
+     - m3_buf8_1mm_r102
+     - 2.50
+     - 2.50
+     - 2.47
+     - 4
+     - within
+   * - ss_100C_1v60
+     - m3_buf8_1mm_r098
+     - 2.61
+     - 2.61
+     - 2.57
+     - 4
+     - within
+   * - ss_100C_1v60
+     - m3_buf8_2mm_r102
+     - 6.88
+     - 6.88
+     - 6.86
+     - 4
+     - over
+   * - ss_100C_1v60
+     - m3_buf8_2mm_r098
+     - 7.18
+     - 7.18
+     - 7.16
+     - 4
+     - over
+   * - ss_100C_1v60
+     - m3_inv2_1mm_r102
+     - 1.49
+     - 1.49
+     - 1.49
+     - 4
+     - within
+   * - ss_100C_1v60
+     - m3_inv2_1mm_r098
+     - 1.55
+     - 1.55
+     - 1.55
+     - 4
+     - within
+   * - ss_100C_1v60
+     - m3_inv2_2mm_r102
+     - 
+     - 
+     - 3.00
+     - 4
+     - not screened
+   * - ss_100C_1v60
+     - m3_inv2_2mm_r098
+     - 
+     - 
+     - 3.12
+     - 4
+     - not screened
+   * - ss_100C_1v60
+     - m3_clkbuf4_1mm_r102
+     - 1.20
+     - 1.20
+     - 1.18
+     - 4
+     - within
+   * - ss_100C_1v60
+     - m3_clkbuf4_1mm_r098
+     - 1.25
+     - 1.25
+     - 1.23
+     - 4
+     - within
+   * - ss_100C_1v60
+     - m3_clkbuf4_2mm_r102
+     - 2.77
+     - 2.77
+     - 2.75
+     - 4
+     - within
+   * - ss_100C_1v60
+     - m3_clkbuf4_2mm_r098
+     - 2.89
+     - 2.89
+     - 2.87
+     - 4
+     - within
+   * - ss_100C_1v60
+     - m3_buf8_1mm_unequal
+     - 5.10
+     - 3.25
+     - 3.22
+     - 4
+     - over
+   * - ss_100C_1v60
+     - m2m3_buf8_1mm
+     - 4.14
+     - 4.14
+     - 4.08
+     - 8
+     - within
