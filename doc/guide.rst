@@ -260,7 +260,7 @@ The delay push
 
 The far end is read as its receiver sees it. With the tap at the near end, the return current lifts the strap nodes at the far end in the direction of the edge, so the far-end voltage against the tap's ground crosses its threshold sooner with resistive straps, and the push read that way comes out negative on every slice. A receiver switches against its own rails, the two strap nodes at the far end. The push is therefore read against the midpoint of their bounces, and also against each of them alone. On equal straps the three readings agree. On unequal straps they differ (on m3_buf8_1mm_unequal at ss_100C_1v60, 5.10% against VPWR, 3.25% at the midpoint and 1.36% against VGND), and the verdict takes the larger rail reading against the margin of 4% of delay for each switching layer.
 
-The 2X rule and the push margin are separate checks. The rule follows from the widths alone, while the push grows with length far more than with the ratio (the 1.02 and 0.98 slices of one length differ by 0.1 to 0.4 points). A signal heavier than its driver's table has no anchor, so its slice is reported as not screened (inv_2 on 2 mm of met3, 604 fF against a table that ends at 395 fF).
+The 2X rule and the push margin are separate checks. The rule follows from the widths alone, while the push grows with length far more than with the ratio (the 1.02 and 0.98 slices of one length differ by 0.1 to 0.4 points). A signal heavier than its driver's table has no anchor, so ``ixlo return`` runs its slice directly in ngspice, as the analysis runs a net past its table, and marks its rows ``direct`` (inv_2 on 2 mm of met3, 604 fF against a table that ends at 395 fF). Those rows read the far end against the midpoint alone.
 
 The return bench (``python3 -m ixlo.bench.return_path``) confirms the screen at each corner with direct ngspice runs of the extracted drivers on every slice, written by a writer of their own in 50 um sections, both with straps and with ideal rails, in one batch for each driver set. It prints the worst difference between the screen's push and the direct push (at most 1 point), the count of 1.02 slices that fail the rule and of 0.98 slices that pass it (both 0), and the count of cases where a 0.98 slice does not push more than its 1.02 twin (0).
 

@@ -209,12 +209,15 @@ def margin_pct(slice):
 # Report
 
 FIELDS = ("corner", "slice", "set", "length_um", "switching_layers", "two_x_ratio", "two_x", "signal", "driver",
-          "output_edge", "ideal_delay_ns", "straps_delay_ns", "push_pct", "vpwr_push_pct", "vgnd_push_pct",
+          "output_edge", "path", "ideal_delay_ns", "straps_delay_ns", "push_pct", "vpwr_push_pct", "vgnd_push_pct",
           "margin_pct", "verdict")
 
 
-def screen_rows(slices, corners, input_ns):
-    """One row for each corner, slice, signal and output edge, in file order."""
+def screen_rows(slices, corners, input_ns, log=print):
+    """One row for each corner, slice, signal and output edge, in file order. A slice whose signals lie past their
+    drivers' tables is run directly in ngspice, with its push read against the midpoint of the far-end rails alone."""
+    from ixlo.screens.slice_direct import direct_pushes
+
     rows = []
     for corner in corners:
         for slice in slices:
@@ -224,19 +227,26 @@ def screen_rows(slices, corners, input_ns):
                       "switching_layers": len(slice.switching_layers), "two_x_ratio": f"{float(ratio.ratio):.6f}",
                       "two_x": "pass" if ratio.passes else "fail", "margin_pct": f"{margin:g}"}
 
-            # Keep a slice past its drivers' tables in the report, with no push
+            # Run a slice past its drivers' tables directly, as the delay analysis runs a net past its table
             try:
                 pushes = screen_pushes(slice, corner, input_ns)
             except PastTable as error:
-                rows.append(common | {"signal": "", "driver": "", "output_edge": "", "ideal_delay_ns": "",
-                                      "straps_delay_ns": "", "push_pct": "", "vpwr_push_pct": "", "vgnd_push_pct": "",
-                                      "verdict": f"not screened: {error}"})
+                log(f"return: {slice.name} at {corner.name} runs directly in ngspice, because {error}")
+                found = direct_pushes([slice], corner, input_ns, title="screen")
+                for signal in slice.signals:
+                    for edge in ("rise", "fall"):
+                        straps, ideal, push = found[slice.name, signal.name, edge]
+                        rows.append(common | {"signal": signal.name, "driver": signal.driver, "output_edge": edge,
+                                              "path": "direct", "ideal_delay_ns": f"{ideal:.6f}",
+                                              "straps_delay_ns": f"{straps:.6f}", "push_pct": f"{push:.4f}",
+                                              "vpwr_push_pct": "", "vgnd_push_pct": "",
+                                              "verdict": "within" if push <= margin else "over"})
                 continue
             for signal in slice.signals:
                 for edge in ("rise", "fall"):
                     push = pushes[signal.name, edge]
                     rows.append(common | {"signal": signal.name, "driver": signal.driver, "output_edge": edge,
-                                          "ideal_delay_ns": f"{push.ideal_ns:.6f}",
+                                          "path": "screen", "ideal_delay_ns": f"{push.ideal_ns:.6f}",
                                           "straps_delay_ns": f"{push.straps_ns:.6f}", "push_pct": f"{push.push_pct:.4f}",
                                           "vpwr_push_pct": f"{push.vpwr_push_pct:.4f}",
                                           "vgnd_push_pct": f"{push.vgnd_push_pct:.4f}",
@@ -251,7 +261,8 @@ def report_lines(rows, source, input_ns):
              "the weakest signal's. The push is the increase of each signal's far-end delay over the same slice with ideal "
              "rails, read against the midpoint of the two strap nodes at the far end (the receiver's own rails) and "
              "against each of them alone. The verdict takes the larger of the two rail readings against the margin of 4% "
-             "of delay for each switching layer. The 2X rule and the push margin are separate checks.", "",
+             "of delay for each switching layer. A slice past its drivers' tables is run directly in ngspice and read against "
+             "the midpoint alone. The 2X rule and the push margin are separate checks.", "",
              "| Corner | Slice | 2X ratio | 2X rule | Worst push (%) | Against VPWR, VGND (%) | Signal and edge | Margin (%) "
              "| Verdict |",
              "|---|---|---|---|---|---|---|---|---|"]
@@ -259,12 +270,13 @@ def report_lines(rows, source, input_ns):
     for row in rows:
         groups.setdefault((row["corner"], row["slice"]), []).append(row)
     for (corner, name), found in groups.items():
-        if not found[0]["push_pct"]:
-            lines.append(f"| {corner} | {name} | {found[0]['two_x_ratio']} | {found[0]['two_x']} | | | | "
-                         f"{found[0]['margin_pct']} | {found[0]['verdict']} |")
+        verdict = "over" if any(row["verdict"] == "over" for row in found) else "within"
+        if found[0]["path"] == "direct":
+            worst = max(found, key=lambda row: float(row["push_pct"]))
+            lines.append(f"| {corner} | {name} | {worst['two_x_ratio']} | {worst['two_x']} | {float(worst['push_pct']):.2f} "
+                         f"(direct) | | {worst['signal']} {worst['output_edge']} | {worst['margin_pct']} | {verdict} |")
             continue
         worst = max(found, key=lambda row: max(float(row["vpwr_push_pct"]), float(row["vgnd_push_pct"])))
-        verdict = "over" if any(row["verdict"] == "over" for row in found) else "within"
         lines.append(f"| {corner} | {name} | {worst['two_x_ratio']} | {worst['two_x']} | {float(worst['push_pct']):.2f} | "
                      f"{float(worst['vpwr_push_pct']):.2f}, {float(worst['vgnd_push_pct']):.2f} | "
                      f"{worst['signal']} {worst['output_edge']} | {worst['margin_pct']} | {verdict} |")
