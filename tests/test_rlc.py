@@ -173,3 +173,17 @@ def test_four_cases_about_the_bounds(name):
     lower, upper = (length / factor for length, factor in ((found[0][1], 1.02), (found[2][1], 0.98)))
     assert close(found[1][1], 0.98 * lower) and close(found[3][1], 1.02 * upper)
     assert not flagged(lower * 0.999, bench.RAMP_S, line) and flagged(upper * 0.999, bench.RAMP_S, line)
+
+
+def test_doubled_inductance_is_past_the_second_writer_bound():
+    print("the bench's line at ss_100C_1v60 with L doubled in the first writer alone: the second writer's check, "
+          "judged as the bench judges it, must exceed 5%")
+    line = line_of(bench.LAYER, bench.WIDTH_UM, CORNER)
+    length = dict((name, length) for name, length, _ in bench.cases(line))[bench.RUN_CASE]
+    common = (length, bench.RAMP_S, bench.SOURCE_OHM, bench.LOAD_F, CORNER)
+    doubled = rlc.run_line(replace(line, inductance=2 * line.inductance), *common, bench.PI_SECTIONS, "doubled_l")
+    second = line_reference.far_delays(line, *common, bench.T_SECTIONS, "doubled_l")
+    judged = bench.judged_pct(doubled.delay_rise, second["rise"])
+    print(f"  first writer with 2L {doubled.delay_rise * 1e12:.3f} ps, second writer {second['rise'] * 1e12:.3f} ps, "
+          f"judged {judged:.2f}%")
+    assert judged > 5
