@@ -1318,3 +1318,57 @@ The table gives each slice's worst push at each corner from ``python3 -m ixlo.be
      - 4.08
      - 8
      - within
+
+Inductance
+----------
+
+The inductance screen gives a uniform line its resistance R, its capacitance C to every quiet conductor and its inductance L = er / (c0² C) per unit length, and flags a line whose length lies strictly between tr / (2 sqrt(LC)) and (2 / R) sqrt(L / C). For a flagged line, the same ladder with L in every section is run against the RC ladder in ngspice, and the differences in far-end delay and slew are reported. No route of the six drivers can be flagged, so the inductance bench drives its line from an ideal ramp.
+
+RLC run
+~~~~~~~
+
+The run (``ixlo.screens.rlc``) writes the line as pi sections. Each section holds a series R and L of its length, with half its C at each end, and the RC run is the same deck with the L cards left out. An ideal ramp drives the near end through a source resistance, and the far end carries a load. The ramp's 20% to 80% time is tr by the Liberty thresholds of the corner. It rises, holds, falls and holds again, so that one run times both edges. The far-end delay is taken from the ramp's 50% point to the far end's, and the far-end slew from 20% to 80%. Each hold lasts the ramp's 0% to 100% time plus the larger of 40 flight times of the line and 10 times the Elmore delay of its RC ladder, and the run fails unless the far end lies within 1% of its rail before the next edge. The maximum step is a fiftieth of the ramp's 0% to 100% time and a quarter of one section's flight time. The RLC and RC runs take the window and step of the RLC line, so that they differ in L alone. Each run has its own run folder and is cached by its deck text.
+
+An RC run of 1 mm of 10 um met4 behind 1 kOhm into 10 fF (a 10 ps ramp at ss_100C_1v60) lies 0.10% from 0.69 times its Elmore delay in far-end delay and 0.10% from 1.39 times it in slew, because the source sets nearly all of that delay (``tests/test_rlc.py``).
+
+Second writer
+~~~~~~~~~~~~~
+
+The check writes the same line a second time (``ixlo.screens.line_reference``) straight from the per-length values, as T sections, twice as many as the first writer's pi sections, with half of each section's R and L on either side of its C. It builds its own ramp, window and step, and times each crossing with a measure of its own. The bench compares the two far-end delays by the rule of the delay benches, in percent of the second writer's delay or of 40 ps where that is shorter, so that the bound of 5% is 2 ps on this line. With L doubled in the first writer alone, the far-end delay at ss_100C_1v60 came to 8.559 ps against the second writer's 5.144 ps, which is judged 8.54% and fails (``tests/test_rlc.py``).
+
+Cases and figures
+~~~~~~~~~~~~~~~~~
+
+The bench takes 10 um of met4, whose small R puts the upper bound far above the lower one, and tr = 20 ps. The lower bound is 1.533 mm at both corners. The upper bound is 23.286 mm at ss_n40C_1v60 and 14.254 mm at ss_100C_1v60. Four cases lie 2% either side of each bound, at 1.02 and 0.98 times the lower bound and at 0.98 and 1.02 times the upper. The screen must flag the two cases inside and neither case outside, and a wrong case counts in ``classification_errors`` (bound 0). The RLC run is made on the case just inside the lower bound (1.564 mm), in 50 pi sections, behind 10 ohm into 5 fF. The source lies well below the line's impedance of 41.4 ohm. The second writer runs the same line in 100 T sections, and ``second_writer_delay_error_pct`` has the bound 5%.
+
+The table comes from ``python3 -m ixlo.bench.inductance --corner CORNER`` at commit 8727a51 (2026-12-21), with an empty build folder, so that every deck ran. Both edges gave the same figures to 0.001 ps, and the table gives the rising edge.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Classification errors
+     - RLC far-end delay (ps)
+     - RC far-end delay (ps)
+     - RLC minus RC, delay (%)
+     - RLC minus RC, slew (%)
+     - Second writer (%)
+     - Bench time (s)
+   * - ss_n40C_1v60
+     - 0
+     - 4.7306
+     - 3.2223
+     - +46.81
+     - -34.94
+     - 0.0018
+     - 8.6
+   * - ss_100C_1v60
+     - 0
+     - 5.1454
+     - 3.6700
+     - +40.20
+     - -33.04
+     - 0.0026
+     - 7.9
+
+Just inside the lower bound, inductance lengthened the far-end delay by about 1.5 ps and shortened the far-end slew by a third at both corners. The two writers agree to within 0.001 ps. The bench makes three ngspice runs of at most 100 sections at each corner.
