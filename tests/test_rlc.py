@@ -187,3 +187,19 @@ def test_doubled_inductance_is_past_the_second_writer_bound():
     print(f"  first writer with 2L {doubled.delay_rise * 1e12:.3f} ps, second writer {second['rise'] * 1e12:.3f} ps, "
           f"judged {judged:.2f}%")
     assert judged > 5
+
+
+# Bench exits
+
+def test_bench_fails_on_a_failed_run(monkeypatch, capsys):
+    print("the inductance bench exits 1 and names the failure when ngspice fails, and when no corner is given")
+
+    def failed(*args, **kwargs):
+        raise SpiceError("ngspice log line 12: timestep too small")
+
+    monkeypatch.setattr(rlc.spice, "run", failed)
+    monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
+    assert bench.main(["--corner", "ss_100C_1v60"]) == 1
+    assert "inductance bench failed: SpiceError" in capsys.readouterr().out
+    assert bench.main([]) == 1
+    assert "no corner" in capsys.readouterr().out
