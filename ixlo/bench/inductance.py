@@ -37,7 +37,8 @@ def cases(line, transition_s=RAMP_S):
 
 def classification(line, transition_s=RAMP_S):
     """Each case with the screen's flag, and the count of cases that the screen classifies wrongly."""
-    found = [(name, length, wanted, flagged(length, transition_s, line)) for name, length, wanted in cases(line, transition_s)]
+    found = [(name, length, wanted, flagged(length, transition_s, line))
+             for name, length, wanted in cases(line, transition_s)]
     return found, sum(1 for *_, wanted, got in found if got != wanted)
 
 
@@ -99,7 +100,8 @@ def main(argv=None):
     use_cache = not os.environ.get("SIGNOFF_CORNER")
     try:
         inductance_bench(bench_corner(args.corner), use_cache)
-    except (BenchError, InductanceError, RlcError, LineReferenceError, spice.SpiceError, ValueError, KeyError) as problem:
+    except (BenchError, InductanceError, RlcError, LineReferenceError, spice.SpiceError, ValueError,
+            KeyError) as problem:
         print(f"inductance bench failed: {type(problem).__name__}: {problem}")
         return 1
     return 0
