@@ -5,16 +5,18 @@ import csv
 import os
 import subprocess
 import sys
+from pathlib import Path
 
 from ixlo.corners import CORNERS, corner as corner_named
 from ixlo.paths import BUILD, ROOT
 
 DEFAULT_ROUTES = "nets/default.toml"
+DRAWN_ROUTES = "nets/drawn.toml"
 DEFAULT_DRIVERS = ("inv_2", "buf_8", "clkbuf_4", "nand3_1", "mux2i_2", "ebufn_2")
 SAMPLE = ("inv_2", "buf_8")
 DEFAULT_INPUT_TRANSITIONS_NS = (0.06, 0.4)
 ROUTE_STEPS = ("characterize", "nets", "analyze", "run")
-TRANSITION_STEPS = (*ROUTE_STEPS, "compare")
+TRANSITION_STEPS = (*ROUTE_STEPS, "compare", "inductance")
 
 
 class CommandError(Exception):
@@ -152,6 +154,42 @@ def screen_return(args):
           f"and {folder / 'return.md'}")
 
 
+def inductance(args):
+    """The inductance screen of every route of --routes and the drawn route file, and of every signal of the slice
+    file, for each analysing driver and corner, into build/report/inductance.csv and inductance.md."""
+    from ixlo.nets.routes import check_analysed, load_route_set
+    from ixlo.nets.slices import load_slices
+    from ixlo.screens import inductance_report as screen
+
+    # Add the drawn routes unless --routes already holds them
+    route_set = args.route_set
+    files = [Path(path).resolve() for path in route_set.files]
+    routes = list(route_set.routes)
+    drawn = (ROOT / DRAWN_ROUTES).resolve()
+    if drawn not in files:
+        routes += load_route_set(DRAWN_ROUTES).routes
+        files.append(drawn)
+    check_analysed(routes, args.cells)
+    slices = load_slices(args.slices)
+
+    cases = screen.route_cases(routes, args.cells) + screen.slice_cases(slices)
+    folder = BUILD / "report"
+    results = screen.read_results(folder, files)
+    transitions = screen.driver_transitions(cases, args.corners, args.input_transitions, args.chosen_arcs, results,
+                                            log=lambda message: print(message, flush=True))
+    rows = screen.case_rows(cases, args.corners, transitions)
+    sources = [str(path.relative_to(ROOT)) if path.is_relative_to(ROOT) else str(path) for path in files]
+    table, summary = screen.write_report(folder, rows, [*sources, str(args.slices)], args.corners)
+    reused = sum(1 for transition in transitions.values() if transition.source == screen.FROM_RESULTS)
+    flagged = sorted({row["route"] for row in rows if row["verdict"] == "flagged"})
+    undecided = sorted({row["route"] for row in rows if row["verdict"].startswith("undecided")})
+    print(f"inductance: {len(rows)} rows of {len(cases)} nets at {len(args.corners)} corners in {table} and {summary}; "
+          f"{reused} of {len(transitions)} driver transitions from an earlier results.csv; "
+          f"{len(flagged)} routes flagged{': ' + ', '.join(flagged) if flagged else ''}")
+    if undecided:
+        raise CommandError(f"no driver-pin transition for {', '.join(undecided)}, so their verdicts are undecided")
+
+
 def report(args):
     from ixlo.report.summary import write_report
 
@@ -233,7 +271,7 @@ def check_arguments(args):
     args.chosen_arcs = chosen_arcs(args.arc, args.cells)
 
     # Refuse a driver that has no timing tables to read, before any step runs
-    if args.command in ("characterize", "analyze", "run"):
+    if args.command in ("characterize", "analyze", "run", "inductance"):
         from ixlo.cells.table import committed_liberty, in_committed_liberty
 
         for corner in args.corners:
@@ -299,6 +337,8 @@ def main(argv=None):
         "analyze": (analyze, "find Ceff, driver and far-end delay and slew of every route"),
         "sdf": (sdf, "write the SDF of the timed paths in designs/paths.toml and have OpenSTA read it"),
         "return": (screen_return, "screen the slices of the slice file for return-path delay push and the 2X rule"),
+        "inductance": (inductance, "screen the routes and slice signals for inductance by the two-sided length "
+                                   "inequality"),
         "report": (report, "write build/report/report.md from the results"),
         "compare": (compare, "compare Ixlo and OpenSTA's delay calculators with ngspice, with error histograms"),
         "run": (run, "every step above, with the Liberty of the drivers characterised afresh in build/lib/"),
@@ -317,7 +357,7 @@ def main(argv=None):
                          help="route file, or a quoted glob of route files, read by characterisation for its load "
                               f"axis and by nets and analyze (default: {DEFAULT_ROUTES})")
         sub.add_argument("--slices", default="nets/slices.toml", metavar="FILE",
-                         help="slice file that the return step screens (default: nets/slices.toml)")
+                         help="slice file that the return and inductance steps screen (default: nets/slices.toml)")
         sub.add_argument("--jobs", type=int, default=0, metavar="N",
                          help="worker processes for characterisation and analysis (default 0: every core)")
         sub.add_argument("--input-transitions", type=float, nargs="+", default=None, metavar="NS",
