@@ -208,3 +208,22 @@ def test_margin_against_a_hand_calculation():
     assert judged.total_capacitance == pytest.approx(total, rel=1e-6)
     assert judged.margin == pytest.approx(margin, rel=1e-6)
     assert not judged.flagged
+
+
+def test_slice_signals_couple_to_straps_alone():
+    print("in a slice, the outer signals take sidewall capacitance to the strap beside them, the inner ones none, "
+          "because their neighbours switch; met2 signals under met3 straps take none")
+    from ixlo.kit import metal
+    from ixlo.nets.slices import load_slices
+    from ixlo.paths import ROOT
+
+    slices = {found.name: found for found in load_slices(ROOT / "nets" / "slices.toml")}
+    strap = metal("met3").coupling_per_um(0.30)
+    cases = {case.name: case for case in report.slice_cases([slices["m3_buf8_1mm_r102"], slices["m2m3_buf8_1mm"]])}
+    expected = {"m3_buf8_1mm_r102.s1": strap, "m3_buf8_1mm_r102.s2": 0.0, "m3_buf8_1mm_r102.s3": 0.0,
+                "m3_buf8_1mm_r102.s4": strap, "m2m3_buf8_1mm.s5": 0.0, "m2m3_buf8_1mm.s8": 0.0}
+    for name, coupling in expected.items():
+        print(f"  {name}: {cases[name].coupling_f_per_um * 1e18:.3f} aF/um")
+        assert cases[name].coupling_f_per_um == pytest.approx(coupling, rel=1e-12)
+    line = report.route_lines(cases["m3_buf8_1mm_r102.s1"], COLD)[0][2]
+    assert line.capacitance == pytest.approx((12.37e-18 * 0.30 + 2 * 40.99e-18 + strap) * 1e6, rel=1e-9)
