@@ -617,3 +617,21 @@ The design review of the whole design found two faults in the return path (R16 a
      - ``tests/test_return_screen.py::test_screen_push_against_its_own_network_in_ngspice`` and the return bench.
 
 The reviewer found that the midpoint reading gives a positive push on every slice, signal and driver strength tried (+1.3% to +18% in the linear model), that the behavioural probe of the direct runs draws no current (the far-end delay and the supply charge were the same with and without it), that the anchor's shift cancels in the push's numerator and moves it by under 0.1 point through its denominator, and that the 2 mm slices' direct pushes at both corners are well above 1 point, so the ``rail_zero`` fault fails the row. The reviewer did not run the current-source model against transistor-level runs.
+
+Inductance screen
+-----------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 24 22
+
+   * - Row
+     - Finding and failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R19
+     - The screen took L from the coupling to the straps alone and used the whole C in the inequality, so sqrt(LC) was 11.0 ps/mm where the relation gives 6.58 ps/mm, inner slice signals had no L, and tr was the far-end transition, where the power grid noise paper uses the line's input. With the six drivers no route can be flagged, because the inequality reduces to the driver's transition slope (buf_8, 861 to 3233 Ohm) against twice the line impedance (38 to 74 Ohm).
+     - medium
+     - L = er / (c0^2 C), with C the capacitance to every quiet conductor and the same C in the inequality, and tr the driver-pin transition. ``ixlo inductance`` states for every route, driver and corner whether it is flagged and by what margin it misses.
+     - ``tests/test_inductance.py``: ``test_bounds_just_inside_and_just_outside`` (1e-9 either side of each bound, two lines whose bounds swap order, in both orders), ``test_minimum_met3_in_si_units`` (6.58 ps/mm), ``test_slice_signals_couple_to_straps_alone``, ``test_transition_is_read_at_the_driver_pin`` and ``test_far_end_transition_would_change_the_verdict``. On minimum met4 the upper bound is 1.45 mm at ss_n40C_1v60 and 0.89 mm at ss_100C_1v60, so the 5 mm case lies past it at any transition, and the test shows the swap deciding the lower bound at 5 mm and the verdict at half the upper bound. The RLC run of the review's fix is not part of these tests.

@@ -264,6 +264,47 @@ The 2X rule and the push margin are separate checks. The rule follows from the w
 
 The return bench (``python3 -m ixlo.bench.return_path``) confirms the screen at each corner with direct ngspice runs of the extracted drivers on every slice, written by a writer of their own in 50 um sections, both with straps and with ideal rails, in one batch for each driver set. It prints the worst difference between the screen's push and the direct push (at most 1 point), the count of 1.02 slices that fail the rule and of 0.98 slices that pass it (both 0), and the count of cases where a 0.98 slice does not push more than its 1.02 twin (0).
 
+Inductance screen
+-----------------
+
+No inductance extractor is run. The screen finds each line's inductance per unit length from its capacitance, as L = er / (c0^2 C), where er is the tech file's dielectric constant of the layer and C is the capacitance per unit length to every quiet conductor around the line, all of which are taken as its returns. R is the sheet resistance scaled to the corner over the width. A net is flagged when its length l lies inside the two-sided inequality of the power grid noise paper,
+
+    tr / (2 sqrt(LC)) < l < (2 / R) sqrt(L / C),
+
+where tr is the transition at the line's input (the driver pin). The same C enters L and the inequality, so sqrt(LC) is the line's flight time per unit length (6.58 ps/mm on met3). As the seminar notes caution, the relation assumes a lossless, uniform line. The margin is the driver's transition over the net's whole capacitance (wire and load), over twice the line impedance sqrt(L / C). With the load included it never exceeds the lower bound over the length, so a net with a margin above 1 cannot be flagged, and the margin is the factor by which it misses.
+
+``ixlo inductance`` screens every route of ``--routes`` and of nets/drawn.toml, for each driver that analyses it (the route's drivers, or every driver of ``--cells``), and every signal of ``--slices`` with its own driver, at the run's corners. It writes build/report/inductance.csv and inductance.md and is not part of ``run``. tr is Ixlo's driver slew from the analysis (the model, or the direct run outside the model's domain). For each input transition of the run the slower output edge is taken, and of those the faster, which gives the smaller lower bound. Where build/report/results.csv and provenance.json name the same route file, by its SHA-256, the rows of a route whose set, layer, length, load and arc agree are used, and every other route is analysed by the step itself. A results.csv without the needed columns stops the step.
+
+A route's C is its area and fringe capacitance only, because the route files have no neighbours. A slice signal adds its sidewall capacitance to a strap beside it on its own layer (and to a quiet signal), but not to a switching signal, which is no return. Its transition is the driver slew of the signal's driver on a route of the signal's layer, width, length and load. That route lacks the slice's sidewall capacitance, so its driver slew is faster than the slice's and its lower bound smaller.
+
+A drawn route on two layers (drawn_m2_m4_1500_min) is judged over its whole length with the line of each of its layers, and is flagged where either line holds the inequality. Each line's margin takes the net's capacitance as that line over the whole length with the load, and the route's margin is the smaller of the two. The route's flight time and its resistance lie between those of its two lines over the whole length, so neither bound can be looser than the worse of the two lines gives. Judging each leg by its own length would leave out the flight time of the other leg. inductance.csv has a row for each of the route's layers, and the route's verdict and margin stand on both.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Column
+     - Content
+   * - ``set``, ``route``
+     - the route set and name; a slice signal is named SLICE.SIGNAL in the set ``slice``
+   * - ``layers``, ``layer``
+     - every layer of the route, and the layer of this row's line
+   * - ``length_um``, ``layer_length_um``
+     - the route's whole length, and its length on this row's layer
+   * - ``driver``, ``corner``
+     - the analysing driver and the corner
+   * - ``input_ns``, ``tr_ps``, ``tr_source``
+     - the input transition that gave tr, the driver-pin transition, and its source (``results.csv``, ``model`` or ``direct``)
+   * - ``r_ohm_per_mm``, ``c_ff_per_mm``, ``l_nh_per_mm``
+     - R, C and L per unit length of the line
+   * - ``flight_ps_per_mm``, ``z0_ohm``
+     - sqrt(LC) and the line impedance sqrt(L / C)
+   * - ``lower_mm``, ``upper_mm``, ``layer_inside``
+     - both bounds, and whether the route's whole length lies between them on this line
+   * - ``total_c_ff``, ``margin``, ``verdict``
+     - the net's whole capacitance on this row's line, the route's margin, and ``flagged`` or ``not flagged``
+
+A net whose analysis gives no driver slew (a Ceff that does not converge) is reported as undecided with no margin, and the step exits with status 1 after writing both files. A zero width or an unknown layer stops the step with the route's name. inductance.md repeats the caution, states that no extractor is run, names every flagged route and the smallest margin, and gives for each route and corner the driver of the smallest margin with its transition and bounds.
+
 Outputs
 -------
 
@@ -282,6 +323,8 @@ Outputs
      - one net per route and analysed driver (``ROUTE__CELL``), driven by its own instance of that driver (``ROUTE__CELL_drv``, input port ``ROUTE__CELL_in``, other inputs tied to the analysed arc's side levels) and ending at an output port (``ROUTE__CELL_far``). The SPEF holds the whole ladder with its far-end load, so the net's total capacitance in OpenSTA is the ladder's
    * - build/report/results.csv, report.md
      - Ceff, driver and far-end delay and slew, and the wire delay, for every route, driver, input transition and edge
+   * - build/report/inductance.csv, inductance.md
+     - the inductance screen of every route and slice signal, described under Inductance screen
    * - build/report/provenance.json
      - the facts of the analysis that report.md states: date, commit, ngspice, Magic and kit versions, extraction styles, route files and their SHA-256
    * - build/nets/CORNER/PATH.sdf, PATH.v, PATH.spef
