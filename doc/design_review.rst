@@ -634,4 +634,4 @@ Inductance screen
      - The screen took L from the coupling to the straps alone and used the whole C in the inequality, so sqrt(LC) was 11.0 ps/mm where the relation gives 6.58 ps/mm, inner slice signals had no L, and tr was the far-end transition, where the power grid noise paper uses the line's input. With the six drivers no route can be flagged, because the inequality reduces to the driver's transition slope (buf_8, 861 to 3233 Ohm) against twice the line impedance (38 to 74 Ohm).
      - medium
      - L = er / (c0^2 C), with C the capacitance to every quiet conductor and the same C in the inequality, and tr the driver-pin transition. ``ixlo inductance`` states for every route, driver and corner whether it is flagged and by what margin it misses.
-     - ``tests/test_inductance.py``: ``test_bounds_just_inside_and_just_outside`` (1e-9 either side of each bound, two lines whose bounds swap order, in both orders), ``test_minimum_met3_in_si_units`` (6.58 ps/mm), ``test_slice_signals_couple_to_straps_alone``, ``test_transition_is_read_at_the_driver_pin`` and ``test_far_end_transition_would_change_the_verdict``. On minimum met4 the upper bound is 1.45 mm at ss_n40C_1v60 and 0.89 mm at ss_100C_1v60, so the 5 mm case lies past it at any transition, and the test shows the swap deciding the lower bound at 5 mm and the verdict at half the upper bound. The RLC run of the review's fix is not part of these tests.
+     - ``tests/test_inductance.py``: ``test_bounds_just_inside_and_just_outside`` (1e-9 either side of each bound, two lines whose bounds swap order, in both orders), ``test_minimum_met3_in_si_units`` (6.58 ps/mm), ``test_slice_signals_couple_to_straps_alone``, ``test_transition_is_read_at_the_driver_pin`` and ``test_far_end_transition_against_the_driver_pin``. On minimum met4 the upper bound is 1.45 mm at ss_n40C_1v60 and 0.89 mm at ss_100C_1v60, so the 5 mm case lies past it at any transition, and the test shows the swap deciding the lower bound at 5 mm and the verdict at half the upper bound. The RLC run of the review's fix is not part of these tests.

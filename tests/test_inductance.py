@@ -53,8 +53,8 @@ def test_bounds_just_inside_and_just_outside():
         judged = report.judge(length_um, transition, lines, 0.0)
         print(f"  order {lines[0][0]}, {lines[1][0]}: flagged {judged.flagged}, margin {judged.margin:.6g}")
         assert judged.flagged
-        assert judged.margin == pytest.approx(min(slope_margin(transition, judged.total_capacitance, line)
-                                                  for _, _, line in lines), rel=1e-12)
+        assert judged.margin == pytest.approx(min(slope_margin(transition, total, line) for total, (_, _, line)
+                                                  in zip(judged.total_capacitance, lines)), rel=1e-12)
 
 
 # Per-length values
@@ -137,7 +137,7 @@ def test_transition_is_read_at_the_driver_pin(monkeypatch):
     assert transition.transition_ns == 0.32
 
 
-def test_far_end_transition_would_change_the_verdict():
+def test_far_end_transition_against_the_driver_pin():
     print("with the driver pin's transition just inside the lower bound and the far end's just outside it, the lower "
           "side of the inequality holds for the first and not the second")
     for at in (COLD, HOT):
@@ -192,6 +192,11 @@ def test_route_on_two_layers_is_judged_on_its_whole_length():
         assert judged.flagged
         assert dict(zip(order, judged.inside)) == {"met4": True, "met3": False}
 
+        # Check that each line's margin stays at or below its lower bound over the length
+        for (layer, _, line), total in zip(report.route_lines(report.route_cases([shaped], ["buf_8"])[0], COLD),
+                                           judged.total_capacitance):
+            assert slope_margin(transition, total, line) <= bounds(transition, line)[0] / 1400e-6
+
 
 def test_margin_against_a_hand_calculation():
     print("1 mm of minimum met3 with 10 fF and a 200 ps transition: the margin is the slope over twice the line "
@@ -205,7 +210,7 @@ def test_margin_against_a_hand_calculation():
     margin = 200e-12 / total / (2 * impedance)
     judged = report.judge(1000, 200e-12, lines, 10)
     print(f"  net {total * 1e15:.3f} fF, Z0 {impedance:.3f} ohm, margin {judged.margin:.4f} (hand {margin:.4f})")
-    assert judged.total_capacitance == pytest.approx(total, rel=1e-6)
+    assert judged.total_capacitance[0] == pytest.approx(total, rel=1e-6)
     assert judged.margin == pytest.approx(margin, rel=1e-6)
     assert not judged.flagged
 

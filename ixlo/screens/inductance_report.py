@@ -107,16 +107,17 @@ class Judgement:
     flagged: bool
     margin: float
     inside: tuple
-    total_capacitance: float
+    total_capacitance: tuple
 
 
 def judge(length_um, transition_s, lines, load_ff):
     """The route's verdict: flagged where the line of any of its layers, taken over the route's whole length, satisfies
-    the inequality. The margin is the smallest of its layers' slope margins on the net's whole capacitance."""
-    total = math.fsum(line.capacitance * layer_um * M_PER_UM for _, layer_um, line in lines) + load_ff * 1e-15
+    the inequality. Each line's margin takes the net's capacitance as that line over the whole length with the load,
+    so that a margin above 1 leaves that line unflagged; the route's margin is the smallest."""
+    totals = tuple(line.capacitance * length_um * M_PER_UM + load_ff * 1e-15 for _, _, line in lines)
     inside = tuple(flagged(length_um * M_PER_UM, transition_s, line) for _, _, line in lines)
-    margin = min(slope_margin(transition_s, total, line) for _, _, line in lines)
-    return Judgement(any(inside), margin, inside, total)
+    margin = min(slope_margin(transition_s, total, line) for total, (_, _, line) in zip(totals, lines))
+    return Judgement(any(inside), margin, inside, totals)
 
 
 # Driver-pin transitions
@@ -270,7 +271,7 @@ def case_rows(cases, corners, transitions):
                         "input_ns": f"{transition.input_ns:g}", "tr_ps": f"{transition.transition_ns * 1000:.6g}",
                         "lower_mm": f"{lower * 1e3:.6g}", "upper_mm": f"{upper * 1e3:.6g}",
                         "layer_inside": "yes" if judged.inside[k] else "no",
-                        "total_c_ff": f"{judged.total_capacitance * 1e15:.6g}", "margin": f"{judged.margin:.6g}",
+                        "total_c_ff": f"{judged.total_capacitance[k] * 1e15:.6g}", "margin": f"{judged.margin:.6g}",
                         "verdict": "flagged" if judged.flagged else "not flagged"})
     return rows
 
