@@ -271,7 +271,7 @@ No inductance extractor is run. The screen finds each line's inductance per unit
 
     tr / (2 sqrt(LC)) < l < (2 / R) sqrt(L / C),
 
-where tr is the transition at the line's input (the driver pin). The same C enters L and the inequality, so sqrt(LC) is the line's flight time per unit length (6.58 ps/mm on met3). As the seminar notes caution, the relation assumes a lossless, uniform line. The margin is the driver's transition over the net's whole capacitance (wire and load), over twice the line impedance sqrt(L / C). With the load included it never exceeds the lower bound over the length, so a net with a margin above 1 cannot be flagged, and the margin is the factor by which it misses.
+where tr is the transition at the line's input (the driver pin). The same C enters L and the inequality, so sqrt(LC) is the line's flight time per unit length (6.58 ps/mm on minimum met3, as ``python3 -m pytest -s tests/test_inductance.py`` prints). As the seminar notes caution, the relation assumes a lossless, uniform line. The margin is the driver's transition over the net's whole capacitance (wire and load), over twice the line impedance sqrt(L / C). With the load included it never exceeds the lower bound over the length, so a net with a margin above 1 cannot be flagged, and the margin is the factor by which it misses.
 
 ``ixlo inductance`` screens every route of ``--routes`` and of nets/drawn.toml, for each driver that analyses it (the route's drivers, or every driver of ``--cells``), and every signal of ``--slices`` with its own driver, at the run's corners. It writes build/report/inductance.csv and inductance.md and is not part of ``run``. tr is Ixlo's driver slew from the analysis (the model, or the direct run outside the model's domain). For each input transition of the run the slower output edge is taken, and of those the faster, which gives the smaller lower bound. Where build/report/results.csv and provenance.json name the same route file, by its SHA-256, the rows of a route whose set, layer, length, load and arc agree are used, and every other route is analysed by the step itself. A results.csv without the needed columns stops the step.
 
