@@ -231,6 +231,7 @@ def run(args):
     analyze(args)
     report(args)
     compare(args)
+    inductance(args)
 
 
 def input_transitions(args):

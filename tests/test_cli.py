@@ -20,7 +20,7 @@ def forbid_steps(monkeypatch):
     def refuse(args):
         raise AssertionError("a step ran although the arguments were refused")
 
-    for name in ("extract", "characterize", "nets", "sdf", "analyze", "report", "compare"):
+    for name in ("extract", "characterize", "nets", "sdf", "analyze", "report", "compare", "inductance"):
         monkeypatch.setattr(cli, name, refuse)
 
 
@@ -298,15 +298,15 @@ def test_compare_takes_the_run_transitions_and_the_cells(monkeypatch):
 
 
 def test_run_ends_with_compare(monkeypatch):
-    print("run: the SDF of the timed paths follows the nets, and compare runs after report")
+    print("run: the SDF of the timed paths follows the nets, and compare and the inductance screen run after report")
     from ixlo.cells import liberty
 
     order = []
-    for name in ("extract", "characterize", "nets", "sdf", "analyze", "report", "compare"):
+    for name in ("extract", "characterize", "nets", "sdf", "analyze", "report", "compare", "inductance"):
         monkeypatch.setattr(cli, name, lambda args, name=name: order.append(name))
     monkeypatch.setattr(liberty, "write_liberty", lambda corner, cells, path: (path, []))
     assert cli.main(["run", "--cells", "inv_2", "buf_8", "--corners", "ss_n40C_1v60"]) == 0
-    assert order == ["extract", "characterize", "nets", "sdf", "analyze", "report", "compare"]
+    assert order == ["extract", "characterize", "nets", "sdf", "analyze", "report", "compare", "inductance"]
 
 
 def test_sdf_leaves_out_a_path_whose_cells_are_not_analysed(monkeypatch, capsys):
