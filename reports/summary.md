@@ -43,3 +43,5 @@ This summary names the run that made each figure. The methods and the full table
 | `make run` from a fresh clone, six drivers and the comparison with OpenSTA | 8.9 min | `make run` on a clean clone of ebf191d with an empty HOME, 2026-12-21 |
 | Return-path screen against direct runs, 14 slices, every signal and edge | worst 0.32 points (ss_n40C_1v60) and 0.09 points (ss_100C_1v60) (bound 1); 2X classification of the 1.02 and 0.98 slices exact, every 0.98 slice pushing more than its 1.02 twin; two inv_2 slices past inv_2's table not screened | `python3 -m ixlo.bench.return_path --corner CORNER` at bb10447, 2026-12-21 |
 | Fault rail_zero (straps without resistance in the screen) | push disagreement 7.16 points at ss_100C_1v60 (bound 1) | `python3 -m ixlo.bench.return_path --corner ss_100C_1v60` on a copy of af59d9c with tests/faults/rail_zero.patch applied, 2026-12-21 |
+| Inductance screen, every route of the default, drawn and slice sets, six drivers, both corners (820 rows) | no route flagged; smallest margin 11.47 (fit_m2_5000_min_l5, buf_8, ss_100C_1v60) | `python3 -m ixlo.cli inductance` at d7850fb, 2026-12-21 |
+| Inductance bench: ideal-ramp cases 2% either side of each bound, RLC against RC just inside the lower bound (10 um met4, 1.564 mm, 20 ps ramp behind 10 Ohm into 5 fF) | classification exact; RLC far delay +46.8% (ss_n40C_1v60) and +40.2% (ss_100C_1v60) over RC, slew -34.9% and -33.0%; second writer within 0.003% of 40 ps | `python3 -m ixlo.bench.inductance --corner CORNER`, 2026-12-21 |
