@@ -8,10 +8,10 @@ You need the sky130A kit under `$PDK_ROOT`, ngspice, Magic, OpenSTA (`sta`), Yos
 
 | Command | What it does |
 |---|---|
-| `make run` | installs the package and its Python dependencies with pip, extracts the six drivers, builds their stage tables, characterises the timing tables of inv_2 and buf_8 afresh (the other four are timed on the committed lib/ixlo_CORNER.lib), analyses the 52 routes of nets/default.toml with all six drivers at both corners, compares Ixlo and OpenSTA's delay calculators with ngspice on the unseen, resistive and drawn routes, and writes build/report/ |
+| `make run` | installs the package and its Python dependencies with pip, extracts the six drivers, builds their stage tables, characterises the timing tables of inv_2 and buf_8 afresh (the other four are timed on the committed lib/ixlo_CORNER.lib), analyses the 52 routes of nets/default.toml with all six drivers at both corners, writes the SDF of the timed paths, compares Ixlo and OpenSTA's delay calculators with ngspice on the unseen, resistive and drawn routes, screens every route for inductance, and writes build/report/ |
 | `make test` | installs in the same way, builds the CI sample (timing tables of inv_2 and buf_8, stage tables of all six drivers, characterised afresh), then runs every unit test beside `signoff run signoff/ixlo.toml`, printing the tests' log after signoff's |
 
-From a fresh clone with an empty cache, `make run` of ebf191d took 8.9 min on an 8-core machine (2026-12-21): about 4 min for extraction, characterisation and the analysis (2416 result rows, 11 of 604 nets simulated directly), and the rest for the comparison with OpenSTA and its ngspice references (4608 rows). A second run takes its ngspice results from build/cache. Both install into the Python that make runs (`PYTHON=python3` by default), once for each Python, so an activated virtual environment gets its own install.
+From a fresh clone with an empty cache, `make run` of d7850fb took 11.4 min on an 8-core machine (2026-12-21): about 4 min for extraction, characterisation, the timed paths' SDF and the analysis (2416 result rows, 11 of 604 nets simulated directly), about 5 min for the comparison with OpenSTA and its ngspice references (4608 rows), and the rest for the inductance screen of every route and slice signal (820 rows). A second run takes its ngspice results from build/cache. Both install into the Python that make runs (`PYTHON=python3` by default), once for each Python, so an activated virtual environment gets its own install.
 
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed stands on signoff/pending, the list of what is not met or not built yet.
 

@@ -41,6 +41,7 @@ This summary names the run that made each figure. The methods and the full table
 | Ixlo and OpenSTA's delay calculators against ngspice, unseen, resistive and drawn routes, six drivers, both corners (4608 rows) | worst Ixlo +2.19%, dmp_ceff_elmore and prima -30.5%, dmp_ceff_two_pole -30.6%, arnoldi +37.9%, lumped_cap +78.6%; medians 0.05% (Ixlo) to 1.31% (lumped_cap); tables in reports/compare.md | `python3 -m ixlo.cli compare --jobs 2` at b6737f2, 2026-12-21 |
 | Bench figures before and after the bench package, the one port mapping, the one Liberty reader and the Corner objects | all 94 spec figures identical, and every case line of the delay, paths and tristate benches | the clean-clone CI runs of 64ccc9e and 8e2c40c, 2026-12-21 |
 | `make run` from a fresh clone, six drivers and the comparison with OpenSTA | 8.9 min | `make run` on a clean clone of ebf191d with an empty HOME, 2026-12-21 |
+| `make run` from a fresh clone, with the SDF of the timed paths and the inductance screen as well | 11.4 min | `make run` on a clean clone of d7850fb with an empty HOME, 2026-12-21 |
 | Return-path screen against direct runs, 14 slices, every signal and edge | worst 0.32 points (ss_n40C_1v60) and 0.09 points (ss_100C_1v60) (bound 1); 2X classification of the 1.02 and 0.98 slices exact, every 0.98 slice pushing more than its 1.02 twin; two inv_2 slices past inv_2's table not screened | `python3 -m ixlo.bench.return_path --corner CORNER` at bb10447, 2026-12-21 |
 | Fault rail_zero (straps without resistance in the screen) | push disagreement 7.16 points at ss_100C_1v60 (bound 1) | `python3 -m ixlo.bench.return_path --corner ss_100C_1v60` on a copy of af59d9c with tests/faults/rail_zero.patch applied, 2026-12-21 |
 | Inductance screen, every route of the default, drawn and slice sets, six drivers, both corners (820 rows) | no route flagged; smallest margin 11.47 (fit_m2_5000_min_l5, buf_8, ss_100C_1v60) | `python3 -m ixlo.cli inductance` at d7850fb, 2026-12-21 |
