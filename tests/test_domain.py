@@ -199,7 +199,7 @@ def test_direct_run_holds_a_three_state_output_at_its_rail():
 
 
 def test_direct_ceff_against_hand_values():
-    print("the Ceff of a direct row against the pi's charge worked by hand, and its bounds")
+    print("the Ceff of a direct row against the charge into the pi that the test computes, and its bounds")
     from ixlo.delay.edges import Thresholds
     from ixlo.kit import liberty_header
     from ixlo.reduce.pi import pi_model

@@ -91,9 +91,17 @@ def test_undefined_line_is_refused(layer, width_um, expected):
 
 def test_garbled_results_file_is_refused(tmp_path):
     print("a results.csv without the driver_slew_ns column stops the screen rather than being passed over")
+    from ixlo.report import provenance
+
     (tmp_path / "results.csv").write_text("corner,driver,route\nss_n40C_1v60,buf_8,r\n")
+    provenance.write(tmp_path / "provenance.json", {
+        "date": "2026-12-21 06:30 UTC", "commit": "0123abc", "ngspice": "ngspice-45", "magic": "8.3.629",
+        "kit": "sky130A", "driver_extraction": "Magic ngspice(hrhc)", "wire_extraction": "tech-file ladders",
+        "route_files": [{"path": "nets/default.toml", "sha256": "5d4d0d8bffc7c496"}]})
+    with pytest.raises(InductanceError, match="lacks the columns .*driver_slew_ns"):
+        report.read_results(tmp_path, [])
     (tmp_path / "provenance.json").write_text('{"route_files": []}\n')
-    with pytest.raises(InductanceError, match="no column"):
+    with pytest.raises(InductanceError, match="provenance.json: no date"):
         report.read_results(tmp_path, [])
 
 
@@ -200,7 +208,7 @@ def test_route_on_two_layers_is_judged_on_its_whole_length():
 
 def test_margin_against_a_hand_calculation():
     print("1 mm of minimum met3 with 10 fF and a 200 ps transition: the margin is the slope over twice the line "
-          "impedance, by hand")
+          "impedance, from the formula in the test")
     case = report.route_cases([route("m3_1mm", "met3", "min", 1000, 10)], ["buf_8"])[0]
     lines = report.route_lines(case, COLD)
     capacitance = (12.37e-18 * 0.30 + 2 * 40.99e-18) * 1e6

@@ -109,7 +109,7 @@ def test_capacitance_and_strap_resistance_match_hand_formulas(name, corner):
     network = slice_network(item, corner)
     total = sum(value for _, _, value in network.capacitors)
     hand = hand_capacitance(item)
-    print(f"{name} at {corner.name}: total C {total * 1e15:.4f} fF, by hand {hand * 1e15:.4f} fF")
+    print(f"{name} at {corner.name}: total C {total * 1e15:.4f} fF, formula {hand * 1e15:.4f} fF")
     assert math.isclose(total, hand, rel_tol=1e-9)
 
     # Every wire is cut as the route ladders cut it
@@ -122,7 +122,7 @@ def test_capacitance_and_strap_resistance_match_hand_formulas(name, corner):
         kit = metal(strap.layer)
         resistance = sum(ohm for _, _, ohm in on_wire(network, strap.name))
         hand = kit.sheet_res * resistance_scale(strap.layer, corner.temp) * item.length_um / strap.width_um
-        print(f"  {strap.name} {strap.width_um} um: {resistance:.4f} ohm, by hand {hand:.4f} ohm")
+        print(f"  {strap.name} {strap.width_um} um: {resistance:.4f} ohm, formula {hand:.4f} ohm")
         assert math.isclose(resistance, hand, rel_tol=1e-9)
 
     # Check each signal end to end, met2 on its own sheet resistance and scale

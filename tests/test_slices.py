@@ -101,7 +101,7 @@ def test_two_layer_ratio_by_hand(corner):
     hand = (strap_sum * Fraction(repr(met2.sheet_res)) * scale2
             / (8 * Fraction(repr(met3.sheet_res)) * scale3 * Fraction(repr(met2.min_width))))
     result = two_x(item, corner)
-    print(f"two-layer slice at {corner.name}: {float(result.ratio):.9f}, by hand {float(hand):.9f}")
+    print(f"two-layer slice at {corner.name}: {float(result.ratio):.9f}, formula {float(hand):.9f}")
     assert float(result.ratio) == pytest.approx(1.224 * 0.125 * float(scale2) / (8 * 0.047 * float(scale3) * 0.14),
                                                 rel=1e-12)
     assert result.ratio == hand

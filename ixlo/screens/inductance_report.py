@@ -1,17 +1,15 @@
 """Inductance report."""
 
 import csv
-import json
 import math
 from dataclasses import dataclass
 from pathlib import Path
 
 from ixlo.kit import metal
 from ixlo.nets.routes import Route, width
-from ixlo.screens.inductance import InductanceError, bounds, flagged, line_of, slope_margin
+from ixlo.screens.inductance import M_PER_UM, InductanceError, bounds, flagged, line_of, slope_margin
 from ixlo.screens.network import STRAP
 
-M_PER_UM = 1e-6
 SLICE_SET = "slice"
 FROM_RESULTS = "results.csv"
 FROM_MODEL = "model"
@@ -20,8 +18,6 @@ FROM_DIRECT = "direct"
 FIELDS = ("set", "route", "layers", "layer", "length_um", "layer_length_um", "driver", "corner", "input_ns",
           "tr_ps", "tr_source", "r_ohm_per_mm", "c_ff_per_mm", "l_nh_per_mm", "flight_ps_per_mm", "z0_ohm",
           "lower_mm", "upper_mm", "layer_inside", "total_c_ff", "margin", "verdict")
-RESULT_KEYS = ("corner", "driver", "arc", "route", "set", "layer", "length_um", "load_ff", "input_ns", "output_edge",
-               "path", "driver_slew_ns")
 
 
 @dataclass(frozen=True)
@@ -135,28 +131,24 @@ def slowest_edge(outcomes, route_name, slews_ns, edges):
 
 
 def read_results(folder, route_files):
-    """{(corner, driver, route): rows} of an analysis's results.csv whose provenance names the same route files as
-    now (by SHA-256); {} where either file is missing. A garbled file is an error."""
-    from ixlo.report.provenance import file_hash
+    """{(corner, driver, route): rows} of an analysis's results.csv, read as the report reads it, and the route files
+    that its provenance names with the same SHA-256 as now; {} where either file is missing. A garbled file is an
+    error."""
+    from ixlo.report.provenance import ProvenanceError, file_hash, read
+    from ixlo.report.summary import ReportError, read_results as read_rows
 
     path, facts = Path(folder) / "results.csv", Path(folder) / "provenance.json"
     if not path.is_file() or not facts.is_file():
         return {}, set()
     try:
-        named = {Path(entry["path"]).name: entry["sha256"] for entry in json.loads(facts.read_text())["route_files"]}
-    except (ValueError, KeyError, TypeError) as error:
-        raise InductanceError(f"{facts}: cannot read the route files of the run ({error!r})") from None
+        named = {Path(entry["path"]).name: entry["sha256"] for entry in read(facts)["route_files"]}
+        found = read_rows(path)
+    except (ProvenanceError, ReportError, KeyError, TypeError) as error:
+        raise InductanceError(f"cannot take transitions from an earlier analysis: {error}") from None
     same = {Path(file).resolve() for file in route_files if named.get(Path(file).name) == file_hash(file)}
-    with open(path, newline="") as stream:
-        reader = csv.DictReader(stream)
-        missing = [key for key in RESULT_KEYS if key not in (reader.fieldnames or ())]
-        if missing:
-            raise InductanceError(f"{path}: no column {', '.join(missing)}")
-        rows = {}
-        for number, row in enumerate(reader, 2):
-            if None in row or any(row[key] is None for key in RESULT_KEYS):
-                raise InductanceError(f"{path}:{number}: the row does not match the header")
-            rows.setdefault((row["corner"], row["driver"], row["route"]), []).append(row)
+    rows = {}
+    for row in found:
+        rows.setdefault((row["corner"], row["driver"], row["route"]), []).append(row)
     return rows, same
 
 
