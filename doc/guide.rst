@@ -258,9 +258,9 @@ The delay push
 
 ``ixlo return`` screens every slice of ``--slices`` (nets/slices.toml by default) at the run's corners and writes build/report/return.csv and return.md. It is not part of ``run``. The screen reduces the slice network by PRIMA with one current port for each driver, and integrates the current-source models of all the drivers together, every input ramping at once (0.06 ns), so that every signal switches in the same direction. Each driver is anchored as in the delay model, to its table's delay at its signal's whole capacitance. The same is done on the network with ideal rails, and the push of each signal and output edge is the increase of its far-end delay over the ideal-rail delay, in percent of the ideal-rail delay.
 
-The far end is read as its receiver sees it. With the tap at the near end, the return current lifts the strap nodes at the far end in the direction of the edge, so the far-end voltage against the tap's ground crosses its threshold sooner with resistive straps, and the push read that way comes out negative on every slice. A receiver switches against its own rails, the two strap nodes at the far end. The push is therefore read against the midpoint of their bounces, and also against each of them alone. On equal straps the three readings agree. On unequal straps they differ (on m3_buf8_1mm_unequal at ss_100C_1v60, 5.10% against VPWR, 3.25% at the midpoint and 1.36% against VGND), and the verdict takes the larger rail reading against the margin of 4% of delay for each switching layer.
+The far end is read as its receiver sees it. With the tap at the near end, the return current lifts the strap nodes at the far end in the direction of the edge, so the far-end voltage against the tap's ground crosses its threshold sooner with resistive straps, and the push read that way came out negative on every slice that was run (-0.9% to -6.1% in direct runs of four buf_8 signals on 1 mm and 2 mm of met3 at both corners, ``python3 -m ixlo.screens.slice_direct``, 2026-12-21). A receiver switches against its own rails, the two strap nodes at the far end. The push is therefore read against the midpoint of their bounces, and also against each of them alone. On equal straps the three readings agree. On unequal straps they differ (on m3_buf8_1mm_unequal at ss_100C_1v60, 5.10% against VPWR, 3.25% at the midpoint and 1.36% against VGND, from ``python3 -m ixlo.bench.return_path --corner ss_100C_1v60`` at bb10447, 2026-12-21), and the verdict takes the larger rail reading against the margin of 4% of delay for each switching layer.
 
-The 2X rule and the push margin are separate checks. The rule follows from the widths alone, while the push grows with length far more than with the ratio (the 1.02 and 0.98 slices of one length differ by 0.1 to 0.4 points). A signal heavier than its driver's table has no anchor, so ``ixlo return`` runs its slice directly in ngspice, as the analysis runs a net past its table, and marks its rows ``direct`` (inv_2 on 2 mm of met3, 604 fF against a table that ends at 395 fF). Those rows read the far end against the midpoint alone.
+The 2X rule and the push margin are separate checks. The rule follows from the widths alone, while the push grows with length far more than with the ratio (in the same return bench runs, each 0.98 slice's worst push lies 0.03 to 0.3 points above its 1.02 twin's, while the 2 mm slices push 2.3 to 2.8 times as much as the 1 mm ones). A signal heavier than its driver's table has no anchor, so ``ixlo return`` runs its slice directly in ngspice, as the analysis runs a net past its table, and marks its rows ``direct`` (inv_2 on 2 mm of met3, 604 fF against a table that ends at 395 fF). Those rows read the far end against the midpoint alone.
 
 The return bench (``python3 -m ixlo.bench.return_path``) confirms the screen at each corner with direct ngspice runs of the extracted drivers on every slice, written by a writer of their own in 50 um sections, both with straps and with ideal rails, in one batch for each driver set. It prints the worst difference between the screen's push and the direct push (at most 1 point), the count of 1.02 slices that fail the rule and of 0.98 slices that pass it (both 0), and the count of cases where a 0.98 slice does not push more than its 1.02 twin (0).
 
