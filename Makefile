@@ -71,12 +71,14 @@ sample: extract
 	done
 	$(call STAMP,characterisation done)
 
-# Committed library of every driver, and the CI sample's cells from the same run for the rebuilt check
+# Committed library of every driver, the timing groups withheld from it, and the CI sample's cells from the same run
+# for the rebuilt check
 lib: install extract
 	$(PYTHON) -m ixlo.cells.stages --cells $(STAGE_CELLS) --corners $(CORNERS) --jobs $(JOBS)
 	$(PYTHON) -m ixlo.cells.characterize --cells $(DRIVERS) --corners $(CORNERS) --jobs $(JOBS)
 	for corner in $(CORNERS); do \
-	  $(PYTHON) -m ixlo.cells.liberty --corner $$corner --cells $(DRIVERS) --out lib/ixlo_$$corner.lib || exit 1; \
+	  $(PYTHON) -m ixlo.cells.liberty --corner $$corner --cells $(DRIVERS) --out lib/ixlo_$$corner.lib \
+	    --withheld-out lib/withheld/ixlo_$$corner.lib || exit 1; \
 	  $(PYTHON) -m ixlo.cells.liberty --corner $$corner --cells $(SAMPLE) --out lib/sample/ixlo_$$corner.lib || exit 1; \
 	done
 

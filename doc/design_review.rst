@@ -296,6 +296,11 @@ Characterising clkbuf_4, nand3_1, mux2i_2 and ebufn_2 changed the plan in four p
      - high
      - Each data arc is written once per side state with ``when``, as the S arcs are, so every table belongs to one state of the circuit.
      - ``tests/test_select_arcs.py`` (OpenSTA takes the slower ``when``), ``tests/test_characterize.py::test_side_states_of_arcs_without_when`` and the paths_logic bench.
+   * - D5
+     - Enable tables made after a 1.5 ns disable miss 2 us and settled runs by up to 16%.
+     - high
+     - No table holds every history, so enable timing is withheld and listed. TE_B power stays.
+     - tristate bench enable rows, ``tests/test_liberty.py``.
 
 The reviewer found the choice of the slower state uniform over every grid point of both data arcs, both edges and both corners, so the merged tables had no kink, and found the 1% preset check of the enable run met with 10.2 mV of its 16 mV.
 

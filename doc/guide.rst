@@ -108,7 +108,7 @@ Characterisation merges its stage and timing tables into build/char/CELL/CORNER.
 
 Note that ``run`` characterises the timing tables of ``--characterize`` again before it analyses. Where the heaviest route of a driver lies past 3.5 times the driver's max_capacitance, it sets the top of that driver's load axis, so a change to that route's load moves every interior load point of the axis and with it every model row of the driver. ``analyze`` alone keeps the tables as they are.
 
-``make lib`` characterises all six drivers at both corners and rewrites lib/ixlo_CORNER.lib, which is committed, and lib/sample/ixlo_CORNER.lib, which holds inv_2 and buf_8 from the same run. CI characterises those two afresh and compares them with lib/sample. A driver whose timing tables were not characterised in the build at hand (the other four, in CI) is analysed on the tables of the committed Liberty, with its stage tables from the build. Rerun it whenever the characteriser, a deck template or a grid changes. ``make domain`` measures the model's domain on the fit routes and rewrites reports/domain/, which is committed too. Rerun it whenever the model, the stage tables or the fit routes change. ``make test`` builds the CI sample, then runs the unit tests in the background beside ``signoff run signoff/ixlo.toml`` and prints their log after signoff's. It fails when either fails.
+``make lib`` characterises all six drivers at both corners and rewrites lib/ixlo_CORNER.lib, which is committed, lib/withheld/ixlo_CORNER.lib, which holds the timing groups withheld from it, and lib/sample/ixlo_CORNER.lib, which holds inv_2 and buf_8 from the same run. CI characterises those two afresh and compares them with lib/sample. A driver whose timing tables were not characterised in the build at hand (the other four, in CI) is analysed on the tables of the committed Liberty, with its stage tables from the build. Rerun it whenever the characteriser, a deck template or a grid changes. ``make domain`` measures the model's domain on the fit routes and rewrites reports/domain/, which is committed too. Rerun it whenever the model, the stage tables or the fit routes change. ``make test`` builds the CI sample, then runs the unit tests in the background beside ``signoff run signoff/ixlo.toml`` and prints their log after signoff's. It fails when either fails.
 
 Routes
 ------
@@ -137,7 +137,7 @@ Routes are described in nets/default.toml, one ``[[route]]`` table each. An opti
    * - ``input_pin``
      - optional input pin of the arc that drives the route, for every driver in ``drivers``, which must then be given. Without it the route takes the arc chosen with ``--arc``, else the driver's first arc
    * - ``when``
-     - the Liberty condition of the arc, needed where the pin has arcs under several side states (mux2i_2's A0, A1 and S, ebufn_2's TE_B)
+     - the Liberty condition of the arc, needed where the pin has arcs under several side states (mux2i_2's A0, A1 and S)
 
 A route of the set ``drawn`` (nets/drawn.toml) may also turn and change layer:
 
@@ -151,7 +151,9 @@ A route of the set ``drawn`` (nets/drawn.toml) may also turn and change layer:
    * - ``via_at_um``, ``via_layer``
      - the distance at which the route climbs or drops through a via stack, and the layer it continues on
 
-Every arc of the six drivers can drive a route. Each driver's first arc is its data arc (A to Y or X for inv_2, buf_8, clkbuf_4 and nand3_1, A0 to Y when ``!A1&!S`` for mux2i_2, A to Z for ebufn_2). Side inputs are held at the levels of the arc's ``when`` (nand3_1's other inputs high). A pin that the driver does not have, a ``when`` that it does not have and a ``when`` left out where the pin has several are refused on the line of the key. ebufn_2's TE_B names its three_state_enable arc, because a disable arc leaves the route floating and has no delay to time. An enable arc times the edge on which Z leaves its driven-off state, so its route gives one output edge for each input transition (Z rises for ``when = "A"`` and falls for ``when = "!A"``). Z and the whole route start at the opposite rail. In the model they start there with the driver off, and a direct ngspice run turns the driver off, pulls the route over through 1 kOhm and lets go before the enabling edge, as the characterisation of the enable tables does. results.csv and report.md name the arc of every row.
+Every arc of the six drivers that the Liberty holds can drive a route. Each driver's first arc is its data arc (A to Y or X for inv_2, buf_8, clkbuf_4 and nand3_1, A0 to Y when ``!A1&!S`` for mux2i_2, A to Z for ebufn_2). Side inputs are held at the levels of the arc's ``when`` (nand3_1's other inputs high). A pin that the driver does not have, a ``when`` that it does not have and a ``when`` left out where the pin has several are refused on the line of the key. results.csv and report.md name the arc of every row.
+
+ebufn_2's TE_B to Z three_state_enable arc is withheld from the Liberty at both corners, so a route or ``--arc`` that names TE_B is refused with the key of the arc's row on signoff/pending. The enable delay depends on how long the driver was off before it is enabled, and no single table holds every such history within 5% or 2 ps. At 0.5 fF the withheld tables, made after a 1.5 ns disable, are up to 16.41% fast in delay and 25.58% slow in transition against a driver that has been off for good (ss_100C_1v60, ``python3 -m ixlo.bench.tristate``, 2026-12-21). doc/methods.rst (Characterisation) gives both corners and edges. A disable arc cannot drive a route, because it leaves the route floating. Note that OpenSTA then times no TE_B to Z enable through ebufn_2 and gives no warning about it, while the disable arcs and the A to Z arc are timed as before.
 
 Ixlo draws a drawn route with KLayout, extracts it with Magic and analyses the extraction split into segments, where every other route is analysed on the tech-file ladder of its description. ``make extract`` and the ``run`` step draw and extract the drawn routes into build/drawn/; ``python3 -m ixlo.nets.analysed`` then prints the extracted totals against the tech file. Lengths, turns and via points must fall on the kit's 5 nm grid.
 
@@ -315,6 +317,8 @@ Outputs
      - Content
    * - lib/ixlo_CORNER.lib
      - the Liberty of all six drivers at one corner, committed
+   * - lib/withheld/ixlo_CORNER.lib
+     - the timing groups withheld from lib/ixlo_CORNER.lib because their tables miss ngspice (ebufn_2's TE_B to Z enable), from the same run, committed for the tristate bench. It is not meant for a timer
    * - lib/sample/ixlo_CORNER.lib
      - inv_2 and buf_8 from the same run, committed, for CI's rebuilt check
    * - build/lib/ixlo_CORNER.lib

@@ -63,7 +63,7 @@ Pin capacitance is the input charge over the swing during the input ramp. Leakag
 
 An arc without ``when`` must give the delay of its slowest side state, so every side state that passes the input to the output is characterised on the same grid, and each table entry is taken from the state with the longer delay for that edge, with that state's transition and energy. mux2i_2's data arcs were first written that way. Their two side states differ by up to 41% in delay, and the slower state is A1 high for a rising Y and A1 low for a falling Y at every grid point of A0 to Y at both corners (A0 likewise for A1 to Y). A merged arc would take its rise from one state and its fall from the other, which no single state of the circuit shows and which a current-source model of one state cannot follow. Each data arc is therefore written once per side state with ``when`` (``!A1&!S`` and ``A1&!S`` for A0, ``!A0&S`` and ``A0&S`` for A1), as the S arcs are (``A0&!A1`` and ``!A0&A1``). A timer that does not know the other inputs takes the slower arc. None of the six drivers now has an arc that needs the merge.
 
-ebufn_2's three-state arcs need their own stimulus, because a disabled output only floats. Each of the four runs (enable and disable, A high and A low) times one output edge, and the Liberty writes one three_state_enable and one three_state_disable group of TE_B to Z, each with the rise edge from one run and the fall edge from the other.
+ebufn_2's three-state arcs need their own stimulus, because a disabled output only floats. Each of the four runs (enable and disable, A high and A low) times one output edge. The Liberty writes one three_state_disable group of TE_B to Z, and lib/withheld/ holds the three_state_enable group (below), each with the rise edge from one run and the fall edge from the other.
 
 .. list-table::
    :header-rows: 1
@@ -81,7 +81,30 @@ ebufn_2's three-state arcs need their own stimulus, because a disabled output on
      - TE_B high, A at each level, Z swept from rail to rail and back by a voltage source with 0.5 ns ramps
      - the mean charge over the swing of the four ramps
 
-The enable run first presets Z with ``.ic``, as the design planned. signoff's arcs check reaches the same starting level through a disable and a pull, which leaves the cell's inner stack nodes as a real bus would, and it measured the ``.ic`` tables 6.0% to 7.9% slow in delay and 5.4% to 6.9% fast in transition at its check points of TE_B to Z rise (``signoff run signoff/ixlo.toml --only liberty,logic,arcs,reference``, 2026-12-20). The disable and pull sequence took its place. The delay then depends on how long Z was disabled, because a node of the PMOS stack keeps discharging into Z: at ss_100C_1v60, 5 ns and 0.5 fF the rise delay was 620.6 ps after a 0.5 ns pull, 659.5 ps after 1.5 ns and 692.6 ps after 5 ns (review row D1 of doc/design_review.rst). The 1.5 ns pull is the one that agrees with signoff's stimulus.
+The enable delay depends on how long the driver was off before it is enabled. While TE_B is high, the node between the two PMOS devices of the output stack keeps discharging into Z for microseconds, and the enable grows slower all the while. No single table holds every such history, so the three_state_enable group of TE_B to Z is withheld from lib/ixlo_CORNER.lib at both corners and written to lib/withheld/ixlo_CORNER.lib, and no route can name the arc. It stands on signoff/pending with its measured error. Its internal power stays in the Liberty, because the supply energy of an enable moves far less than signoff's factor of 1.35 with the history (3.5% at 0.5 fF between a 1.5 ns disable and the settled state at ss_100C_1v60, in the ngspice runs of the review of this change, 2026-12-21). The withheld tables come from the run above, with the pull held 1.5 ns.
+
+The tristate bench measures the miss. At the lightest load (0.5 fF) and at both ends of the input axis (5 ps and 5 ns), it times the withheld tables of both edges against ngspice runs of its own after three histories: the output held at the opposite rail for 0.5 ns and for 2 us with the driver off, and the settled state, which starts from the operating point with the driver off and the output held. Each run lets the output float for 0.1 ns before the enabling ramp, and a breakpoint every 1 ps from then on keeps the 2 us run to about 15 s at a maximum step of 0.1 ns. The worst errors of the table over the two transitions and three histories are these, in percent of the run. Each is against the settled state (``python3 -m ixlo.bench.tristate --corner CORNER``, 2026-12-21).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Table
+     - ss_n40C_1v60
+     - ss_100C_1v60
+   * - cell_rise
+     - -11.49% (5 ps)
+     - -16.41% (5 ns)
+   * - rise_transition
+     - +21.46% (5 ns)
+     - +25.58% (5 ns)
+   * - cell_fall
+     - -3.55% (5 ps)
+     - -5.36% (5 ps)
+   * - fall_transition
+     - +9.74% (5 ns)
+     - +13.08% (5 ns)
+
+At ss_100C_1v60 the rise delay of the three histories spreads from 629.0 to 789.0 ps at 5 ns and from 90.3 to 103.8 ps at 5 ps, so no single value lies within 5% or 2 ps of all three. The same holds for the rise delay at 5 ps at ss_n40C_1v60 and for both transitions at 5 ns at both corners.
 
 The disable pull must be one that the enabled driver holds within 10% of the swing at every corner, so that the disable delay is timed from a logic level. ``python3 -m ixlo.cells.pull`` finds it from operating points of the extracted cell with TE_B low, Z driven to each rail against a resistor to the other, over the candidates 10, 20, 50, 100, 200 and 500 kOhm, and takes the strongest that holds at both corners. The characteriser and the tristate bench run the same search. The design first named 10 kOhm, which ebufn_2 cannot hold at ss: Z then sat at 0.41 V and 0.57 V with A high, below the output threshold, and cell_fall of the disable group was negative at slow ramps (down to -2.8 ns at 5 ns). The held levels (``python3 -m ixlo.cells.pull``, 2026-12-21) are these.
 
@@ -269,7 +292,7 @@ The kit median is signoff's reference check: the median error of Ixlo's delay an
 
 The hot median of the nominal style was above 9% and above the 10% bound, so the hrhc style was measured. It meets the bound at both corners and is the style Ixlo uses. The hot corner keeps only 0.11 points of margin. The largest contributions come from cell_rise of buf_8 and both delay tables of inv_2 at the hot corner.
 
-With the load axes stretched to 394.85 fF and ebufn_2's disable tables made with its 100 kOhm pull, the medians of all six drivers were 8.61% at ss_n40C_1v60 and 8.75% at ss_100C_1v60 (``.ci/run`` on a clean clone of b748cec, 2026-12-21). Before those changes, with all six drivers in the library, the medians were 8.65% at ss_n40C_1v60 and 8.99% at ss_100C_1v60, over 3980 and 4604 entries that have a kit counterpart (``signoff run signoff/ixlo.toml --only liberty,logic,arcs,reference``, 2026-12-20, with the tables of ``make lib``'s characteriser). The medians of each cell below are taken from the same run's models/reference.CORNER.csv. The tables of ebufn_2's TE_B to Z enable arcs and of mux2i_2's ``when`` arcs are compared with the kit's arcs of the same pins.
+With the load axes stretched to 394.85 fF and ebufn_2's disable tables made with its 100 kOhm pull, the medians of all six drivers were 8.61% at ss_n40C_1v60 and 8.75% at ss_100C_1v60 (``.ci/run`` on a clean clone of b748cec, 2026-12-21). Before those changes, with all six drivers in the library, the medians were 8.65% at ss_n40C_1v60 and 8.99% at ss_100C_1v60, over 3980 and 4604 entries that have a kit counterpart (``signoff run signoff/ixlo.toml --only liberty,logic,arcs,reference``, 2026-12-20, with the tables of ``make lib``'s characteriser). The medians of each cell below are taken from the same run's models/reference.CORNER.csv. In those runs the tables of ebufn_2's TE_B to Z enable arcs and of mux2i_2's ``when`` arcs were compared with the kit's arcs of the same pins. With ebufn_2's enable group withheld, the medians of the six drivers are 8.60% at ss_n40C_1v60 and 8.82% at ss_100C_1v60, and signoff's arcs check passes 281 of 281 items (``signoff run signoff/ixlo.toml --only liberty,logic,arcs,reference``, 2026-12-21).
 
 .. list-table::
    :header-rows: 1
@@ -616,9 +639,9 @@ Method domain
 
 The model is used for a net only where two measured limits hold for every input transition and edge of the net. The ratio of the pi resistance R to the driver resistance must not exceed the ratio limit. The driver resistance is the slope of the table's delay against load, taken as a secant over 10% either side of Ceff, so that the ratio does not jump where Ceff crosses a grid line. The net's total capacitance must not exceed the load limit, a multiple of the driver's max_capacitance. A net outside either is simulated directly in ngspice, with the extracted driver on Ixlo's own ladder, and the report names the reason. A net heavier than the table's load axis goes direct with no Ceff. Each direct net runs in a deck of its own, with a window sized from that net's own model results (or, for a net past the load axis, from an upper bound of its settling time) and rounded up to whole nanoseconds. Its cached result therefore depends on that net, the driver, the corner and the input transitions alone, so a change to one route runs that route again and leaves every other row exactly as it was. The earlier build ran every direct net of a driver and corner in one batch, which loads the models once but ties every net's result to the others' through the shared window and deck. The tests of this rule run three short nets forced direct and change one load (tests/test_domain.py).
 
-``make domain`` measures both limits on the fit routes, which the accuracy benches do not use (``python3 -m ixlo.bench.domain CELL --corner CORNER`` for each driver and corner, then ``python3 -m ixlo.bench.domain --collect``). Each case is compared with ngspice on the reference ladders, through every arc that the driver's delay bench runs (mux2i_2's S arc in both ``when`` states and ebufn_2's enable arcs beside each first arc). The limits are measured for each fit input transition (0.03, 0.2, 0.8 and 5 ns), because the model's error depends on it: buf_8 loses up to 5% of driver slew at 5 ns on the most resistive routes, while the same routes hold within 1% at 0.8 ns and below. At each transition the ratio limit is the largest ratio below which every case keeps all four figures within 4% (one point inside the 5% bound), and the load limit is measured the same way over the cases within the ratio limit. Where no fit case at a transition fails, each limit is the largest value of the fit set there and is a lower bound. A case at a fit transition takes that transition's limits, a case between two takes the smaller limits of the two, and a case outside the fit transitions has none and its net goes direct. The domain must reach at least 25% past the highest ratio of any case of the delay bench. The fit set therefore holds minimum met2 routes longer and more resistive than any bench route (3.5 mm, 4.5 mm and 5 mm with 5 fF, and 3 mm with 40 fF) and, for buf_8 alone, two heavy routes that reach its max_capacitance. The 4.5 mm and 5 mm routes set the load axes of inv_2, nand3_1, mux2i_2 and ebufn_2 at 394.85 fF. ebufn_2 first left them out, because with the 10 kOhm disable pull its three_state_disable tables at ss_100C_1v60 did not converge in 15 load points on an axis stretched to them (``python3 -m ixlo.cells.characterize --cells ebufn_2``, 2026-12-20). The outputs are committed under reports/domain/, and the limits that Ixlo reads are in reports/domain/limits.toml.
+``make domain`` measures both limits on the fit routes, which the accuracy benches do not use (``python3 -m ixlo.bench.domain CELL --corner CORNER`` for each driver and corner, then ``python3 -m ixlo.bench.domain --collect``). Each case is compared with ngspice on the reference ladders, through every arc that the driver's delay bench runs (mux2i_2's S arc in both ``when`` states beside its first arc). The limits are measured for each fit input transition (0.03, 0.2, 0.8 and 5 ns), because the model's error depends on it: buf_8 loses up to 5% of driver slew at 5 ns on the most resistive routes, while the same routes hold within 1% at 0.8 ns and below. At each transition the ratio limit is the largest ratio below which every case keeps all four figures within 4% (one point inside the 5% bound), and the load limit is measured the same way over the cases within the ratio limit. Where no fit case at a transition fails, each limit is the largest value of the fit set there and is a lower bound. A case at a fit transition takes that transition's limits, a case between two takes the smaller limits of the two, and a case outside the fit transitions has none and its net goes direct. The domain must reach at least 25% past the highest ratio of any case of the delay bench. The fit set therefore holds minimum met2 routes longer and more resistive than any bench route (3.5 mm, 4.5 mm and 5 mm with 5 fF, and 3 mm with 40 fF) and, for buf_8 alone, two heavy routes that reach its max_capacitance. The 4.5 mm and 5 mm routes set the load axes of inv_2, nand3_1, mux2i_2 and ebufn_2 at 394.85 fF. ebufn_2 first left them out, because with the 10 kOhm disable pull its three_state_disable tables at ss_100C_1v60 did not converge in 15 load points on an axis stretched to them (``python3 -m ixlo.cells.characterize --cells ebufn_2``, 2026-12-20). The outputs are committed under reports/domain/, and the limits that Ixlo reads are in reports/domain/limits.toml.
 
-The table comes from the domain runs of 2026-12-20, and of 2026-12-21 for ebufn_2 (``python3 benches/domain.py CELL --corner CORNER``, references in 50 um sections at 2.5 ps steps, batched by window as in the delay bench). A ratio limit marked (m) is measured, where a fit case at that transition failed; the others are lower bounds. The load limit is the same at every transition. The reach is the least, over the bench's two input transitions, of the limit that governs that transition over the highest ratio of any bench case there.
+The table comes from the domain runs of 2026-12-20 (``python3 benches/domain.py CELL --corner CORNER``), and for ebufn_2 through its A to Z arc alone from ``python3 -m ixlo.bench.domain ebufn_2 --corner CORNER`` of 2026-12-21, with references in 50 um sections at 2.5 ps steps, batched by window as in the delay bench. A ratio limit marked (m) is measured, where a fit case at that transition failed; the others are lower bounds. The load limit is the same at every transition. The reach is the least, over the bench's two input transitions, of the limit that governs that transition over the highest ratio of any bench case there.
 
 .. list-table::
    :header-rows: 1
@@ -691,18 +714,18 @@ The table comes from the domain runs of 2026-12-20, and of 2026-12-21 for ebufn_
      - 1.556
    * - ebufn_2
      - ss_n40C_1v60
-     - 0.388 / 0.388 / 0.387 / 0.389
+     - 0.387 / 0.387 / 0.387 / 0.389
      - 7.080
-     - 0.2490 (res_m2_3000_min, TE_B->Z when !A)
-     - 1.556
+     - 0.2489 (res_m2_3000_min, A->Z)
+     - 1.557
    * - ebufn_2
      - ss_100C_1v60
      - 0.503 / 0.503 / 0.503 / 0.504
      - 5.167
-     - 0.3233 (res_m2_3000_min, TE_B->Z when !A)
-     - 1.556
+     - 0.3233 (res_m2_3000_min, A->Z)
+     - 1.557
 
-Every driver reaches more than 25% past its bench routes. ebufn_2 reached only 1.095 and 1.096 (ss_100C_1v60 and ss_n40C_1v60) while it was left out of the longest fit routes, and 1.556 once its 100 kOhm disable pull let its load axis take them (the domain runs of ebufn_2 of 2026-12-21). buf_8's only failing fit cases are at 5 ns, on the most resistive minimum met2 routes, where its limit is 1.139 (ss_n40C_1v60) and 1.465 (ss_100C_1v60). No bench case at 0.06 ns or 0.4 ns is judged by the 5 ns limit, so res_m2_3000_min now stays on the model for buf_8 at both corners.
+Every driver reaches more than 25% past its bench routes. ebufn_2 reached only 1.095 and 1.096 (ss_100C_1v60 and ss_n40C_1v60) while it was left out of the longest fit routes, and 1.557 once its 100 kOhm disable pull let its load axis take them (the domain runs of ebufn_2 of 2026-12-21). buf_8's only failing fit cases are at 5 ns, on the most resistive minimum met2 routes, where its limit is 1.139 (ss_n40C_1v60) and 1.465 (ss_100C_1v60). No bench case at 0.06 ns or 0.4 ns is judged by the 5 ns limit, so res_m2_3000_min now stays on the model for buf_8 at both corners.
 
 The first domain run of ebufn_2 at ss_100C_1v60 stopped because the output of the lightest fit route (fit_m2_50_min) left 0 V about 35 ns after its falling edge and swung between 0 V and 0.23 V until the end of the run, with A and TE_B held. A single instance on that route reproduced it with the trapezoidal rule and not with Gear integration, which held the output at 16 nV. Every direct deck (delay bench references, domain references and the analysis's direct runs) now integrates with Gear, and the domain runs above were all made with it.
 
@@ -746,7 +769,7 @@ Accuracy benches
 
 The delay bench of each driver compares Ixlo's driver delay, driver slew, far-end delay and far-end slew with ngspice runs of the extracted driver on the reference ladders, which a separate writer builds straight from the route description in sections of at most 50 um. It covers the resistive, unseen and drawn route sets at input transitions of 0.06 ns and 0.4 ns, both edges. A case whose ngspice value is 40 ps or more is judged in percent (5%), a shorter one in picoseconds (2 ps). The share of its cases on the model must be at least 90%. The playback figures compare the driver-output delay of the extracted driver on each route's pi model with that on its reference ladder, over the same sets and the asymmetric route. Both sit in the delay bench's batches beside the reference ladders, so the ladders are simulated once (``python3 -m ixlo.bench.playback CELL`` runs the playback batch alone). The delay bench and the domain runs batch their references by input transition and by each load's own window, which is 3.5 times the largest far-end delay plus slew of its reduced models at that transition. The loads of a transition are sorted by window and cut into at most three batches where the costliest batch (loads times window) comes out cheapest, each batch with the longest window of its own loads. A bench runs at most four ngspice processes at a time, the costliest batches first, each at a maximum step of 2.5 ps (Reference sections and time step, below). Direct runs of nets outside the domain, the playback command and ``make bench`` keep both transitions in one batch. The delay bench also covers the drawn set, on references written from Magic's netlists (Drawn routes, above), with no pi model of its own in the batch. The paths bench times inv_2, 1 mm of met3, buf_8 and 2 mm of met4 into 20 fF, and nand3_1, 300 um of met2, mux2i_2, 400 um of met3, ebufn_2 and 500 um of met3 into 10 fF, with OpenSTA, Ixlo's Liberty and Ixlo's SPEF, against one transistor-level ngspice run of each path. Each stage times its driver's first arc with the other inputs tied to that arc's side levels (nand3_1 B and C high, mux2i_2 A1 and S low, ebufn_2 TE_B low). The tristate bench compares ebufn_2's Z capacitance in the Liberty with the mean of small-signal AC runs of the same netlist from rail to rail with the driver off (10%), and the middle point of each disable table with a plain deck of its own (5% or 2 ps).
 
-The delay benches of mux2i_2 and ebufn_2 also run further arcs on the resistive set at both corners: mux2i_2's S to Y in both ``when`` states, and ebufn_2's TE_B to Z enable in both ``when`` states, which times the one edge on which Z leaves its driven-off state. These cases sit in the same batches as the first arc's, each driver instance wired for its own arc, and count under the same rows and in the share. The reference run of an enable case follows the characteriser's enable stimulus. TE_B starts low with Z driven, turns the driver off with a 50 ps edge, and a 1 kOhm pull then holds the driver pin at the opposite rail for the characteriser's time (8 time constants of 1 kOhm over the load plus 10 fF, and at least 1.5 ns), lengthened by 8 times the wire's Elmore delay so that the far end reaches the rail too. The pull lets go, and TE_B turns the driver on with its ramp 0.1 ns later. Each run checks that the far end lies within 1% of the opposite rail before that ramp. The model starts its output and its load at the same rail, with its internal node at rest for TE_B high, and is anchored to the Liberty's three_state_enable table, which was characterised after the same sequence. A first version preset the pin with ``.ic`` in the operating point, which leaves the cell's inner nodes as a disable of unlimited length would. Against it, the model missed by 4.1% to 5.1% of driver delay on the lightest fit routes at inputs of 0.8 ns and 5 ns (ebufn_2 at ss_100C_1v60), and with the sequence above by 1.30% and 1.79% on fit_m2_50_min (``python3 benches/domain.py ebufn_2`` and a direct run of that route, 2026-12-20), because a node of the PMOS stack keeps discharging into Z for as long as the driver is off.
+The delay bench of mux2i_2 also runs its S to Y arc in both ``when`` states on the resistive set at both corners. These cases sit in the same batches as the first arc's, each driver instance wired for its own arc, and count under the same rows and in the share. ebufn_2's delay bench runs its A to Z arc alone, because its enable arc is withheld (Characterisation, above).
 
 The figures below come from ``signoff run signoff/ixlo.toml`` of 2026-12-21, run by ``.ci/run`` on a clean clone of commit afc83e2, with the inv_2 and buf_8 tables that its ``make sample`` had just characterised and the committed tables of the other four drivers. The delay benches cover the resistive, unseen and drawn sets through each driver's first arc, and the resistive set through the further arcs of mux2i_2 and ebufn_2. Each figure is the worst over both corners, with the corner where it occurred. The drawn set's figures below the table come from the earlier run of commit 2e0c544.
 
@@ -826,7 +849,7 @@ The figures below come from ``signoff run signoff/ixlo.toml`` of 2026-12-21, run
      - 0.012% (ss_100C_1v60)
      - 5%
 
-The further arcs of the same run stayed far inside the bounds. mux2i_2's S to Y cases were worst at 0.53% of driver delay (when A0&!A1, res_m3_1000_min, 0.4 ns, ss_100C_1v60) and at 0.33% of driver slew (when !A0&A1, res_m2_3000_min, ss_n40C_1v60). ebufn_2's enable cases were worst at 0.58% of driver delay (when !A, res_m4_1000_min, 0.4 ns, ss_100C_1v60) and at 0.17% of driver slew. Every case of both lay on the model. With the domain measured for each input transition, buf_8's res_m2_3000_min stays on the model at ss_100C_1v60, where the earlier single limit had sent it direct, so every driver now has all its cases on the model.
+The further arcs of the same run stayed far inside the bounds. mux2i_2's S to Y cases were worst at 0.53% of driver delay (when A0&!A1, res_m3_1000_min, 0.4 ns, ss_100C_1v60) and at 0.33% of driver slew (when !A0&A1, res_m2_3000_min, ss_n40C_1v60). Every case lay on the model. With the domain measured for each input transition, buf_8's res_m2_3000_min stays on the model at ss_100C_1v60, where the earlier single limit had sent it direct, so every driver now has all its cases on the model.
 
 The drawn set alone gave these worst figures in the run of 2e0c544, every case on the model:
 

@@ -304,7 +304,7 @@ def check_arguments(args):
 
 def chosen_arcs(values, cells):
     """{cell: (input pin, when)} from --arc CELL:PIN[:WHEN], each checked against the driver's arcs."""
-    from ixlo.cells.drivers import route_arc
+    from ixlo.cells.drivers import written_route_arc
 
     chosen = {}
     for value in values or ():
@@ -317,7 +317,7 @@ def chosen_arcs(values, cells):
         if cell in chosen:
             raise CommandError(f"--arc: {cell} is given twice")
         try:
-            route_arc(cell, pin, when or None)
+            written_route_arc(cell, pin, when or None)
         except ValueError as error:
             raise CommandError(f"--arc {value!r}: {error}") from None
         chosen[cell] = (pin, when or None)

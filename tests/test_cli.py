@@ -189,8 +189,17 @@ def test_transitions_at_the_ends_of_the_axis_pass(monkeypatch):
 
 def test_arc_option_reaches_the_analysis(monkeypatch):
     seen = captured_transitions(monkeypatch, ["analyze", "--cells", "buf_8", "mux2i_2", "ebufn_2", "--arc", "mux2i_2:S:A0&!A1",
-                                              "--arc", "ebufn_2:TE_B:!A"])
-    assert seen["chosen"] == {"mux2i_2": ("S", "A0&!A1"), "ebufn_2": ("TE_B", "!A")}
+                                              "--arc", "ebufn_2:A"])
+    assert seen["chosen"] == {"mux2i_2": ("S", "A0&!A1"), "ebufn_2": ("A", None)}
+
+
+@pytest.mark.parametrize("arc", ["ebufn_2:TE_B:!A", "ebufn_2:TE_B"])
+def test_withheld_arc_option_is_refused(capsys, arc):
+    assert cli.main(["analyze", "--cells", "ebufn_2", "--arc", arc]) == 1
+    error = capsys.readouterr().err
+    print(error)
+    assert f"--arc {arc!r}: ebufn_2 TE_B->Z (three_state_enable) is withheld from the Liberty" in error
+    assert "withheld:ebufn_2:TE_B_Z_three_state_enable" in error
 
 
 @pytest.mark.parametrize("arc, message", [

@@ -2,7 +2,7 @@
 
 import pytest
 
-from ixlo.cells.drivers import DRIVERS, Arc, driver, evaluate, route_arc
+from ixlo.cells.drivers import DRIVERS, Arc, driver, evaluate, route_arc, withheld_key, written_route_arc
 
 
 # Liberty functions
@@ -140,6 +140,29 @@ def test_enable_arc_times_the_driven_edge_alone():
     assert buffer.output_edges(high) == ("rise",) and buffer.output_edges(low) == ("fall",)
     assert not buffer.starts_disabled(buffer.arcs[0])
     assert buffer.output_edges(buffer.arcs[0]) == ("rise", "fall")
+
+
+def test_withheld_arcs_are_ebufn_2_enable_alone():
+    print("ebufn_2's TE_B to Z enable is withheld under its pending key, its disable and data arcs are not")
+    key = "withheld:ebufn_2:TE_B_Z_three_state_enable"
+    assert withheld_key("ebufn_2", "TE_B", "Z", "three_state_enable") == key
+    assert withheld_key("sky130_fd_sc_hd__ebufn_2", "TE_B", "Z", "three_state_enable") == key
+    assert withheld_key("ebufn_2", "TE_B", "Z", "three_state_disable") is None
+    assert withheld_key("ebufn_2", "A", "Z", "combinational") is None
+    withheld = [(cell, arc.related_pin, arc.when) for cell, data in DRIVERS.items() for arc in data.arcs
+                if withheld_key(cell, arc.related_pin, arc.pin, arc.timing_type)]
+    assert withheld == [("ebufn_2", "TE_B", "A"), ("ebufn_2", "TE_B", "!A")]
+
+
+def test_written_route_arc_refuses_the_withheld_pin_with_or_without_when():
+    for when in ("A", "!A", None):
+        with pytest.raises(ValueError, match=r"ebufn_2 TE_B->Z \(three_state_enable\) is withheld from the Liberty"):
+            written_route_arc("ebufn_2", "TE_B", when)
+    assert written_route_arc("ebufn_2", "A") == driver("ebufn_2").arcs[0]
+    assert written_route_arc("ebufn_2") == driver("ebufn_2").arcs[0]
+    assert written_route_arc("mux2i_2", "S", "A0&!A1") == route_arc("mux2i_2", "S", "A0&!A1")
+    with pytest.raises(ValueError, match="name one with when"):
+        written_route_arc("mux2i_2", "S")
 
 
 @pytest.mark.parametrize("cell, pin, when, message", [

@@ -274,11 +274,19 @@ def test_route_arc_is_read_and_resolved(tmp_path):
     assert arc_of(second, "mux2i_2", {"mux2i_2": ("S", "A0&!A1")}).when == "!A0&A1"
 
 
-def test_enable_pin_names_the_enable_arc(tmp_path):
-    (_, second) = load_routes(write(tmp_path, drivers='["ebufn_2"]', input_pin='"TE_B"', when='"A"'))
-    from ixlo.nets.routes import arc_of
-
-    assert arc_of(second, "ebufn_2").timing_type == "three_state_enable"
+def test_withheld_enable_arc_is_refused_on_its_line(tmp_path):
+    print("ebufn_2's TE_B names its enable arc, which is withheld from the Liberty, so a route on it fails on the line "
+          "of the key that names it, with or without when")
+    path = write(tmp_path, drivers='["ebufn_2"]', input_pin='"TE_B"', when='"A"')
+    line = path.read_text().splitlines().index('when = "A"') + 1
+    message = refused(path, "ebufn_2 TE_B->Z (three_state_enable) is withheld from the Liberty",
+                      "withheld:ebufn_2:TE_B_Z_three_state_enable")
+    assert f"{path}:{line}: route 'second'" in message
+    path = write(tmp_path, drivers='["ebufn_2"]', input_pin='"TE_B"')
+    line = path.read_text().splitlines().index('input_pin = "TE_B"') + 1
+    message = refused(path, "is withheld from the Liberty")
+    assert f"{path}:{line}: route 'second'" in message
+    assert load_routes(write(tmp_path, drivers='["ebufn_2"]', input_pin='"A"'))[1].input_pin == "A"
 
 
 def test_unknown_pin_is_refused_on_its_line(tmp_path):

@@ -86,22 +86,33 @@ def enable_group(tables=("cell_rise", "cell_fall", "rise_transition", "fall_tran
             }}"""
 
 
+def write_withheld(tmp_path, body):
+    folder = tmp_path / "withheld"
+    folder.mkdir(exist_ok=True)
+    (folder / "ixlo_ss_100C_1v60.lib").write_text(LIBRARY % body)
+    return tmp_path
+
+
 def test_enable_tables_and_points_at_the_lightest_load_and_both_input_ends(tmp_path):
-    print("the enable points are the first load at the first and last input transition, for each edge")
-    related, tables = tristate.enable_tables("ebufn_2", corner("ss_100C_1v60"), write(tmp_path, DISABLE + enable_group()))
+    print("the enable points are the first load at the first and last input transition, for each edge, read from the "
+          "withheld timing groups")
+    related, tables = tristate.enable_tables("ebufn_2", corner("ss_100C_1v60"), write_withheld(tmp_path, enable_group()))
     assert related == "TE_B"
     assert tristate.enable_points(tables) == [("rise", 0.005, 0.0005, 0.1, 2.1), ("rise", 5, 0.0005, 0.5, 2.5),
                                               ("fall", 0.005, 0.0005, 1.1, 3.1), ("fall", 5, 0.0005, 1.5, 3.5)]
 
 
-def test_missing_or_doubled_enable_group_and_missing_table_fail(tmp_path):
+def test_missing_or_doubled_enable_group_and_missing_table_or_file_fail(tmp_path):
+    cold, hot = corner("ss_n40C_1v60"), corner("ss_100C_1v60")
     with pytest.raises(BenchError, match="has 0 three_state_enable groups"):
-        tristate.enable_tables("ebufn_2", corner("ss_100C_1v60"), write(tmp_path, DISABLE))
+        tristate.enable_tables("ebufn_2", hot, write_withheld(tmp_path, DISABLE))
     with pytest.raises(BenchError, match="has 2 three_state_enable groups"):
-        tristate.enable_tables("ebufn_2", corner("ss_100C_1v60"), write(tmp_path, enable_group() + enable_group()))
+        tristate.enable_tables("ebufn_2", hot, write_withheld(tmp_path, enable_group() + enable_group()))
     with pytest.raises(LibertyReadError):
-        tristate.enable_tables("ebufn_2", corner("ss_100C_1v60"), write(tmp_path, enable_group(("cell_rise", "cell_fall",
-                                                                                                  "rise_transition"))))
+        tristate.enable_tables("ebufn_2", hot, write_withheld(tmp_path, enable_group(("cell_rise", "cell_fall",
+                                                                                       "rise_transition"))))
+    with pytest.raises(LibertyReadError):
+        tristate.enable_tables("ebufn_2", cold, tmp_path)
 
 
 def flat(points):
@@ -160,7 +171,7 @@ def enable_setup(corner_name):
 
 def test_enable_run_after_the_characterisers_hold_reproduces_the_table():
     print("a second writer of the characteriser's stimulus: a 1.5 ns hold at 5 ps and 0.5 fF, ss_100C_1v60, against "
-          "the committed tables of both edges, which differ by half")
+          "the withheld tables of both edges, which differ by half")
     from ixlo.paths import ROOT
 
     _, tables = tristate.enable_tables("ebufn_2", corner("ss_100C_1v60"), ROOT / "lib")
@@ -175,22 +186,26 @@ def test_enable_run_after_the_characterisers_hold_reproduces_the_table():
         assert found[0] == pytest.approx(delay, rel=0.01) and found[1] == pytest.approx(transition, rel=0.01)
 
 
-def test_step_marks_agree_with_a_fine_step_throughout(monkeypatch):
-    print("a 20 ns hold at 5 ps and 0.5 fF with a 0.1 ns maximum step and the marks, against a 1 ps maximum step "
-          "throughout, within 0.1%")
-    data, run = driver("ebufn_2"), enable_setup("ss_n40C_1v60")
+@pytest.mark.parametrize("corner_name, edge, slew, transition", [
+    ("ss_n40C_1v60", "rise", 0.005, 0.09), ("ss_100C_1v60", "fall", 0.005, 0.04),
+    ("ss_100C_1v60", "rise", 5.0, 0.66), ("ss_n40C_1v60", "fall", 5.0, 0.084)])
+def test_step_marks_agree_with_a_fine_step_throughout(monkeypatch, corner_name, edge, slew, transition):
+    print(f"{corner_name}, Z {edge}, {slew:g} ns: a 20 ns hold with a 0.1 ns maximum step and the marks, against a 1 ps "
+          "maximum step throughout, within 0.1%")
+    data, run = driver("ebufn_2"), enable_setup(corner_name)
     history = (20.0, "hold20ns", "a 20 ns disable")
-    marked = tristate.enable_run(data, run, "Z", "TE_B", "rise", 0.005, 0.0005, history, 0.09)
+    marked = tristate.enable_run(data, run, "Z", "TE_B", edge, slew, 0.0005, history, transition)
     monkeypatch.setattr(tristate, "MAX_STEP_NS", tristate.FINE_NS)
-    fine = tristate.enable_run(data, run, "Z", "TE_B", "rise", 0.005, 0.0005, history, 0.09)
+    fine = tristate.enable_run(data, run, "Z", "TE_B", edge, slew, 0.0005, history, transition)
     print(f"marked {marked[0] * 1000:.3f} and {marked[1] * 1000:.3f} ps, fine {fine[0] * 1000:.3f} and "
           f"{fine[1] * 1000:.3f} ps")
-    assert marked == pytest.approx(fine, rel=0.001)
+    assert marked[:2] == pytest.approx(fine[:2], rel=0.001)
 
 
-def test_enable_run_refuses_an_output_that_was_not_held_over(monkeypatch):
-    print("a hold of 30 uS leaves Z about 0.1 V from its rail after 0.5 ns, so the run must fail rather than time the edge")
+def test_enable_run_refuses_an_output_that_the_hold_did_not_bring_over(monkeypatch):
+    print("a hold of 30 uS leaves Z about 0.1 V from its rail after 0.5 ns, so the run must fail rather than time the "
+          "edge")
     monkeypatch.setattr(tristate, "HOLD_SIEMENS", 3e-5)
-    with pytest.raises(BenchError, match="when the enabling ramp began, not within 1%"):
+    with pytest.raises(BenchError, match="the hold left Z at .* not within 1% of 0 V"):
         tristate.enable_run(driver("ebufn_2"), enable_setup("ss_100C_1v60"), "Z", "TE_B", "rise", 0.005, 0.0005,
                             (0.5, "hold0.5ns", "a 0.5 ns disable"), 0.08)

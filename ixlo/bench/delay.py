@@ -13,7 +13,7 @@ from ixlo.nets.analysed import route_ladder
 from ixlo.nets.routes import DRAWN
 
 # Arcs beyond each driver's first that the delay bench runs on the resistive set, by input pin and when
-FURTHER_ARCS = {"mux2i_2": (("S", "A0&!A1"), ("S", "!A0&A1")), "ebufn_2": (("TE_B", "A"), ("TE_B", "!A"))}
+FURTHER_ARCS = {"mux2i_2": (("S", "A0&!A1"), ("S", "!A0&A1"))}
 QUANTITIES = ("driver_delay", "driver_slew", "far_delay", "far_slew")
 
 

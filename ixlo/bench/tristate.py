@@ -11,7 +11,7 @@ from ixlo.cells.characterize import DISABLE_FRACTION
 from ixlo.cells.pull import disable_pull_ohms
 from ixlo.cells.drivers import driver, evaluate
 from ixlo.cells.liberty_reader import LibertyReadError, read_liberty
-from ixlo.cells.table import committed_liberty
+from ixlo.cells.table import committed_liberty, withheld_liberty
 from ixlo.delay import direct
 
 CELL = "ebufn_2"
@@ -52,8 +52,9 @@ def liberty_figures(cell, corner, library_folder=None):
 
 
 def enable_tables(cell, corner, library_folder=None):
-    """The enable pin and the four timing tables of the cell's three_state_enable group in the committed Liberty."""
-    path = committed_liberty(corner, library_folder)
+    """The enable pin and the four timing tables of the cell's three_state_enable group, which the committed Liberty
+    withholds, from lib/withheld."""
+    path = withheld_liberty(corner, library_folder)
     data = driver(cell)
     pin_name, _ = data.three_state[0]
     pin = read_liberty(path).one("cell", data.full_name).one("pin", pin_name)
@@ -150,7 +151,8 @@ def enable_timeline(hold_ns, ramp_ns, transition_ns):
         if not hold_ns > 0:
             raise BenchError(f"a hold of {hold_ns:g} ns is not a disable")
         enable = [(0, 0), (OFF_AT_NS, 0), (off_end, 1)]
-        hold = [(0, 0), (off_end, 0), (off_end + SWITCH_NS, HOLD_SIEMENS), (off_end + SWITCH_NS + hold_ns, HOLD_SIEMENS)]
+        hold = [(0, 0), (off_end, 0), (off_end + SWITCH_NS, HOLD_SIEMENS),
+                (off_end + SWITCH_NS + hold_ns, HOLD_SIEMENS)]
     release = hold[-1][0] + SWITCH_NS
     hold.append((release, 0))
     start = release + FLOAT_NS
@@ -161,7 +163,8 @@ def enable_timeline(hold_ns, ramp_ns, transition_ns):
 
 
 def enable_run(data, run, pin, related_pin, edge, slew, load, history, transition_ns):
-    """Delay and transition (ns) of one enable edge of Z after one history, from a deck of the bench's own."""
+    """Delay and transition (ns) of one enable edge of Z after one history, from a deck of the bench's own, and the
+    output's level (V) when the enabling ramp begins."""
     hold_ns, key, _ = history
     vdd = run.corner.vdd
     level = direct.levels(run.corner)
@@ -190,7 +193,8 @@ def enable_run(data, run, pin, related_pin, edge, slew, load, history, transitio
         enable_points=" ".join(f"{time:.9g}n {value * vdd:g}" for time, value in times["enable"]),
         instance=dut_card(data, run.netlist, nodes), pin_node=pin.lower(), load=f"{load:.9g}p",
         hold_points=" ".join(f"{time:.9g}n {value:g}" for time, value in times["hold"]), opposite=f"{opposite:g}",
-        mark_start=f"{mark_start:.9g}n", fine=f"{FINE_NS:g}n", mark_period=f"{period:g}n", mark_count=count,
+        release=f"{times['release']:.9g}n", mark_start=f"{mark_start:.9g}n", fine=f"{FINE_NS:g}n",
+        mark_period=f"{period:g}n", mark_count=count,
         settled=f"{times['settled']:.9g}n", stop=f"{times['stop']:.9g}n", max_step=f"{MAX_STEP_NS:g}n",
         edge_start=f"{times['start']:.9g}n",
         trigger=f"{level['input_fall'] * vdd:.9g}", target=f"{target * vdd:.9g}", first_level=f"{first * vdd:.9g}",
@@ -198,14 +202,14 @@ def enable_run(data, run, pin, related_pin, edge, slew, load, history, transitio
     name = f"{run.name}_enable_{edge}_{slew:g}ns_{key}"
     values = spice.measures(spice.run(deck, name, netlists=[run.netlist], use_cache=run.cache), source=name)
 
-    # Refuse a run whose output did not start at the opposite rail or did not reach its own
+    # Refuse a run whose hold did not bring the output to the opposite rail, or whose output did not reach its own.
+    # The output may leave the rail while it floats, because the inner node charges it, and that is left as it is.
     where = f"enable {edge} at {slew:g} ns and {load * 1000:.3f} fF after {history[2]}"
-    if abs(values["preset"] - opposite) > SETTLE_FRACTION * vdd:
-        raise BenchError(f"{where}: {pin} stood at {values['preset']:.4g} V when the enabling ramp began, not within "
-                         f"1% of {opposite:g} V")
+    if abs(values["held"] - opposite) > SETTLE_FRACTION * vdd:
+        raise BenchError(f"{where}: the hold left {pin} at {values['held']:.4g} V, not within 1% of {opposite:g} V")
     if abs(values["settled"] - driven * vdd) > SETTLE_FRACTION * vdd:
         raise BenchError(f"{where}: {pin} ended at {values['settled']:.4g} V, not within 1% of {driven * vdd:g} V")
-    return values["delay"] * 1e9, values["transition"] * 1e9
+    return values["delay"] * 1e9, values["transition"] * 1e9, values["preset"]
 
 
 def enable_points(tables):
@@ -244,7 +248,9 @@ def enable_rows(data, run, pin, related_pin, tables):
         found = list(pool.map(lambda job: enable_run(data, run, pin, related_pin, job[0][0], job[0][1], job[0][2],
                                                      job[1], job[0][4]), jobs))
     cases = []
-    for ((edge, slew, load, delay, transition), history), runs in zip(jobs, found):
+    for ((edge, slew, load, delay, transition), history), (*runs, level) in zip(jobs, found):
+        print(f"enable {edge} at {slew:g} ns and {load * 1000:.3f} fF after {history[2]}: Z at {level:.4f} V when the "
+              "enabling ramp began")
         for (quantity, _), table, value in zip(ENABLE_QUANTITIES, (delay, transition), runs):
             if not math.isfinite(value) or value <= 0:
                 raise BenchError(f"enable {edge} {quantity} at {slew:g} ns after {history[2]}: the run gave {value} ns")

@@ -9,6 +9,10 @@ from ixlo.paths import BUILD
 LIBRARY = "sky130_fd_sc_hd"
 ROUTE_TIMING_TYPES = ("combinational", "three_state_enable")
 
+# Arcs whose timing tables miss ngspice at both corners, by cell, related pin, pin and timing type, with the key of
+# their row on signoff/pending. The Liberty writer leaves their timing groups out, and no route may name them.
+WITHHELD_ARCS = {("ebufn_2", "TE_B", "Z", "three_state_enable"): "withheld:ebufn_2:TE_B_Z_three_state_enable"}
+
 
 @dataclass(frozen=True)
 class Arc:
@@ -268,6 +272,30 @@ def route_arc(cell, input_pin=None, when=None):
         if arc.when == wanted:
             return arc
     raise ValueError(f"{data.name} input {input_pin} has no arc when {when!r}; its arcs run when {' and when '.join(states)}")
+
+
+def withheld_key(cell, related_pin, pin, timing_type):
+    """The pending key of a withheld arc of a driver (short or full name), None for an arc that is written."""
+    return WITHHELD_ARCS.get((cell.removeprefix(f"{LIBRARY}__"), related_pin, pin, timing_type))
+
+
+def written_route_arc(cell, input_pin=None, when=None):
+    """The arc of route_arc, refused where it is withheld from the Liberty. A pin whose every route arc is withheld is
+    refused before its when is asked for."""
+    data = driver(cell)
+    of_pin = [arc for arc in data.arcs if arc.related_pin == input_pin and arc.timing_type in ROUTE_TIMING_TYPES]
+    withheld = [arc for arc in of_pin if withheld_key(cell, arc.related_pin, arc.pin, arc.timing_type)]
+    if of_pin and len(withheld) == len(of_pin):
+        chosen = withheld[0]
+        key = withheld_key(cell, chosen.related_pin, chosen.pin, chosen.timing_type)
+    else:
+        chosen = route_arc(cell, input_pin, when)
+        key = withheld_key(cell, chosen.related_pin, chosen.pin, chosen.timing_type)
+        if key is None:
+            return chosen
+    raise ValueError(f"{data.name} {chosen.related_pin}->{chosen.pin} ({chosen.timing_type}) is withheld from the "
+                     f"Liberty, because its tables miss ngspice (signoff/pending, {key}), so no "
+                     "route can be timed through it")
 
 
 def driver(name):

@@ -234,6 +234,12 @@ def committed_liberty(corner, library_folder=None):
     return Path(library_folder or ROOT / "lib") / f"ixlo_{corner.name}.lib"
 
 
+def withheld_liberty(corner, library_folder=None):
+    """The timing groups withheld from the committed Liberty of a corner (lib/withheld/ixlo_CORNER.lib unless
+    library_folder is given)."""
+    return Path(library_folder or ROOT / "lib") / "withheld" / f"ixlo_{corner.name}.lib"
+
+
 def in_committed_liberty(cell, corner, library_folder=None):
     """True where the committed Liberty of the corner holds the cell; a missing file holds none."""
     path = committed_liberty(corner, library_folder)

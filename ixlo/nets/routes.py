@@ -7,7 +7,7 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from ixlo.cells.drivers import DRIVERS, route_arc
+from ixlo.cells.drivers import DRIVERS, route_arc, written_route_arc
 from ixlo.kit import metal
 from ixlo.paths import ROOT
 from ixlo.tables import key_lines, read_tables, top_level_lines
@@ -279,7 +279,7 @@ def route_from_table(table, where, source="", line=0, set_name=None, key_where=N
         for cell in drivers:
             known_pin = arc_keys["input_pin"] in DRIVERS[cell].inputs
             try:
-                route_arc(cell, arc_keys["input_pin"], arc_keys.get("when"))
+                written_route_arc(cell, arc_keys["input_pin"], arc_keys.get("when"))
             except ValueError as error:
                 raise RouteError(f"{at('when' if known_pin and 'when' in arc_keys else 'input_pin')}: {error}") from None
 

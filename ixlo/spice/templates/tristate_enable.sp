@@ -24,6 +24,7 @@ Rmark mark 0 1k
 .control
 set num_threads=1
 tran ${fine} ${stop} 0 ${max_step}
+meas tran held find v(${pin_node}) at=${release}
 meas tran preset find v(${pin_node}) at=${edge_start}
 meas tran delay trig v(${related_node}) val=${trigger} fall=1 td=${edge_start} targ v(${pin_node}) val=${target} ${edge}=1 td=${edge_start}
 meas tran transition trig v(${pin_node}) val=${first_level} ${edge}=1 td=${edge_start} targ v(${pin_node}) val=${second_level} ${edge}=1 td=${edge_start}

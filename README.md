@@ -15,7 +15,7 @@ From a fresh clone with an empty cache, `make run` of d7850fb took 11.4 min on a
 
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed stands on signoff/pending, the list of what is not met or not built yet.
 
-Other targets are `make lib`, which characterises all six drivers at both corners and rewrites the committed lib/ixlo_CORNER.lib and lib/sample/ixlo_CORNER.lib (the CI sample's cells from the same run, which CI's rebuilt check compares), `make domain`, which measures the current-source model's domain on the fit routes and rewrites reports/domain/, and `make bench`, which times the model per net against a batched direct ngspice run of the same nets.
+Other targets are `make lib`, which characterises all six drivers at both corners and rewrites the committed lib/ixlo_CORNER.lib, lib/withheld/ixlo_CORNER.lib (the timing groups withheld from it because their tables miss ngspice, which the tristate bench judges) and lib/sample/ixlo_CORNER.lib (the CI sample's cells from the same run, which CI's rebuilt check compares), `make domain`, which measures the current-source model's domain on the fit routes and rewrites reports/domain/, and `make bench`, which times the model per net against a batched direct ngspice run of the same nets.
 
 ## Documents
 

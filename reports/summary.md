@@ -7,9 +7,11 @@ This summary names the run that made each figure. The methods and the full table
 | Kit median, ss_n40C_1v60, all six drivers | 8.65% (bound 10%) | `signoff run signoff/ixlo.toml` by `.ci/run` on a clean clone of 244cfb2, 2026-12-20 |
 | Kit median, ss_100C_1v60, all six drivers | 8.99% (bound 10%) | the same run |
 | Kit median of all six drivers with the load axes to 394.85 fF and ebufn_2's 100 kOhm disable pull | 8.61% (ss_n40C_1v60) and 8.75% (ss_100C_1v60) (bound 10%) | `signoff run signoff/ixlo.toml` by `.ci/run` on a clean clone of b748cec, 2026-12-21 |
+| Kit median of all six drivers with ebufn_2's enable group withheld | 8.60% (ss_n40C_1v60) and 8.82% (ss_100C_1v60) (bound 10%) | `signoff run signoff/ixlo.toml --only liberty,logic,arcs,reference`, 2026-12-21 |
 | Kit median of inv_2 and buf_8 alone (hrhc extraction) | 9.21% and 9.89% | `signoff run signoff/ixlo.toml`, 2026-12-19 |
 | Kit median with nominal extraction | 8.74% and 10.25% | `signoff run signoff/ixlo.toml --only reference,arcs,liberty,logic` on the nominal extraction, 2026-12-19 |
-| Arcs of all six drivers | 297 of 297 within 5% or 2 ps | `.ci/run` on a clean clone of 244cfb2, 2026-12-20 |
+| Arcs of all six drivers, with ebufn_2's TE_B to Z enable group withheld | 281 of 281 within 5% or 2 ps | `signoff run signoff/ixlo.toml --only liberty,logic,arcs,reference`, 2026-12-21 |
+| ebufn_2's TE_B to Z enable tables, withheld from the Liberty and listed on signoff/pending, at 0.5 fF against runs after a 0.5 ns and a 2 us disable and from the settled state | worst cell_rise -16.41%, rise_transition +25.58%, cell_fall -5.36%, fall_transition +13.08% (ss_100C_1v60); -11.49%, +21.46%, -3.55% and +9.74% (ss_n40C_1v60), each against the settled state (bound 5% or 2 ps); no single table value holds every history | `python3 -m ixlo.bench.tristate --corner CORNER`, 2026-12-21 |
 | Tristate bench, ebufn_2 Z capacitance against small-signal AC | 0.53% and 1.95% (bound 10%) | `python3 benches/tristate.py --corner CORNER`, 2026-12-20; 1.95% in the CI run of 244cfb2 |
 | Tristate bench, disable points against a direct run, with the 100 kOhm disable pull | 0.010% and 0.046% (ss_n40C_1v60), 0.013% and 0.006% (ss_100C_1v60) (bound 5%) | `python3 benches/tristate.py --corner CORNER`, 2026-12-21 |
 | Disable pull of ebufn_2, the strongest held within 10% of the swing | 100 kOhm: Z held at 1.473 V and 0.038 V (ss_n40C_1v60), 1.480 V and 0.050 V (ss_100C_1v60); 50 kOhm gives way (1.335 V and 1.362 V high) | `python3 -m ixlo.cells.pull`, 2026-12-21 |
@@ -30,12 +32,12 @@ This summary names the run that made each figure. The methods and the full table
 | Timed path, OpenSTA against ngspice | 6.23% (ss_n40C_1v60) | the CI run of 244cfb2 |
 | Faults caught | 4 of 4 (pi_swapped, segment_doubled, anchor_sign, anchor_scale) | the CI run of 244cfb2 |
 | Fault anchor_scale | caught at 17.4% | `signoff run signoff/ixlo.toml --only faults`, 2026-12-20 |
-| Domain ratio limits at the 0.2 ns fit transition (pi resistance over driver resistance), measured for each fit transition through every arc of the delay bench | inv_2 0.758 and 1.003, buf_8 2.250 and 3.230, clkbuf_4 0.833 and 1.106, nand3_1 0.155 and 0.235, mux2i_2 0.365 and 0.482, ebufn_2 0.388 and 0.503 (ss_n40C_1v60 and ss_100C_1v60) | `python3 benches/domain.py CELL --corner CORNER`, 2026-12-20, outputs in reports/domain/ |
+| Domain ratio limits at the 0.2 ns fit transition (pi resistance over driver resistance), measured for each fit transition through every arc of the delay bench | inv_2 0.758 and 1.003, buf_8 2.250 and 3.230, clkbuf_4 0.833 and 1.106, nand3_1 0.155 and 0.235, mux2i_2 0.365 and 0.482, ebufn_2 0.387 and 0.503 (ss_n40C_1v60 and ss_100C_1v60) | `python3 benches/domain.py CELL --corner CORNER`, 2026-12-20, and for ebufn_2 through its A to Z arc alone `python3 -m ixlo.bench.domain ebufn_2 --corner CORNER`, 2026-12-21, outputs in reports/domain/ |
 | Domain reach, the governing limit over the highest ratio of the delay bench | 1.498 to 1.649 for all six drivers at both corners (wanted 1.25) | the same runs, and those of ebufn_2 of 2026-12-21 |
 | Stage table operating point checks | worst 0.079% with 40 mV three-axis tables; with 80 mV three-axis tables and six more checks on each, 0.357% (ebufn_2, ss_n40C_1v60) and 0.282% (mux2i_2) (bound 1%) | `python3 -m ixlo.cells.stages` for all six drivers at both corners, and for mux2i_2 and ebufn_2 on the 80 mV grid, 2026-12-20 |
 | Speed of the model against batched direct ngspice runs | 86 times faster per net (goal 100) | `make bench`, 2026-12-20 |
 | CI time | 31 min, of which characterisation 12.6 min and signoff 15.4 min (244cfb2, two drivers' benches); 43 min (2fdec00) and 36 min (a546a8b), with four drivers' delay benches, while domain runs and benches loaded the same machine; 66 min (5f0e72e, six drivers' delay benches, the two longest started last, on a machine that probe runs loaded), of which characterisation 12.8 min and the benches 40 min; 54 min (2e0c544, with the drawn set and one reference batch per input transition), of which characterisation 14.2 min, unit tests 2.8 min and signoff 35.9 min; 18.2 min (afc83e2, 80 mV three-axis stage tables, references batched by window at 2.5 ps, mux2i_2's S arcs and ebufn_2's enable arcs added, unit tests beside signoff), of which characterisation 4.5 min and signoff with the unit tests 13.1 min | `.ci/run` on clean clones, 2026-12-20 and 2026-12-21 |
-| Delay benches of the further arcs (mux2i_2 S to Y in both states, ebufn_2 TE_B to Z enable in both states, resistive set) | worst 0.53% (mux2i_2) and 0.58% (ebufn_2), every case on the model | the CI run of afc83e2 |
+| Delay bench of the further arcs (mux2i_2 S to Y in both states, resistive set) | worst 0.53%, every case on the model | the CI run of afc83e2 |
 | Delay bench, least share of cases on the model, after the domain per input transition | 100% for all six drivers at both corners | the CI run of afc83e2 |
 | Timed paths with Ixlo's SDF, OpenSTA against ngspice | inv_buf 6.42% (ss_n40C_1v60) and 3.75% (ss_100C_1v60), nand_mux_ebuf 5.41% and 5.16% (bound 10%) | `python3 -m ixlo.bench.paths --path PATH --corner CORNER`, 2026-12-21 |
 | Ixlo and OpenSTA's delay calculators against ngspice, unseen, resistive and drawn routes, six drivers, both corners (4608 rows) | worst Ixlo +2.19%, dmp_ceff_elmore and prima -30.5%, dmp_ceff_two_pole -30.6%, arnoldi +37.9%, lumped_cap +78.6%; medians 0.05% (Ixlo) to 1.31% (lumped_cap); tables in reports/compare.md | `python3 -m ixlo.cli compare --jobs 2` at b6737f2, 2026-12-21 |
