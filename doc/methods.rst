@@ -83,7 +83,7 @@ ebufn_2's three-state arcs need their own stimulus, because a disabled output on
 
 The enable delay depends on how long the driver was off before it is enabled. While TE_B is high, the node between the two PMOS devices of the output stack keeps discharging into Z for microseconds, and the enable grows slower all the while. No single table holds every such history, so the three_state_enable group of TE_B to Z is withheld from lib/ixlo_CORNER.lib at both corners and written to lib/withheld/ixlo_CORNER.lib, and no route can name the arc. It stands on signoff/pending with its measured error. Its internal power stays in the Liberty, because the supply energy of an enable moves far less than signoff's factor of 1.35 with the history (3.5% at 0.5 fF between a 1.5 ns disable and the settled state at ss_100C_1v60, in the ngspice runs of the review of this change, 2026-12-21). The withheld tables come from the run above, with the pull held 1.5 ns.
 
-The tristate bench measures the miss. At the lightest load (0.5 fF) and at both ends of the input axis (5 ps and 5 ns), it times the withheld tables of both edges against ngspice runs of its own after three histories: the output held at the opposite rail for 0.5 ns and for 2 us with the driver off, and the settled state, which starts from the operating point with the driver off and the output held. Each run lets the output float for 0.1 ns before the enabling ramp, and a breakpoint every 1 ps from then on keeps the 2 us run to about 15 s at a maximum step of 0.1 ns. The worst errors of the table over the two transitions and three histories are these, in percent of the run. Each is against the settled state (``python3 -m ixlo.bench.tristate --corner CORNER``, 2026-12-21).
+The tristate bench measures the miss. At the lightest load (0.5 fF) and at both ends of the input axis (5 ps and 5 ns), it times the withheld tables of both edges against ngspice runs of its own after three histories: the output held at the opposite rail for 0.5 ns and for 2 us with the driver off, and the settled state, which starts from the operating point with the driver off and the output held. Each run lets the output float for 0.1 ns before the enabling ramp. The maximum step is 0.1 ns, and a breakpoint every 1 ps from the release of the hold to the end keeps the edge finely resolved, so that the whole bench with its twelve enable runs took 86 s and 89 s a corner in the clean-clone ``.ci/run`` of 48877af (2026-12-21). The worst errors of the table over the two transitions and three histories are these, in percent of the run. Each is against the settled state (``python3 -m ixlo.bench.tristate --corner CORNER``, 2026-12-21).
 
 .. list-table::
    :header-rows: 1
@@ -104,7 +104,7 @@ The tristate bench measures the miss. At the lightest load (0.5 fF) and at both 
      - +9.74% (5 ns)
      - +13.08% (5 ns)
 
-At ss_100C_1v60 the rise delay of the three histories spreads from 629.0 to 789.0 ps at 5 ns and from 90.3 to 103.8 ps at 5 ps, so no single value lies within 5% or 2 ps of all three. The same holds for the rise delay at 5 ps at ss_n40C_1v60 and for both transitions at 5 ns at both corners.
+In the same runs, the rise delay of the three histories at ss_100C_1v60 spreads from 629.0 to 789.0 ps at 5 ns and from 90.3 to 103.8 ps at 5 ps, so no single value lies within 5% or 2 ps of all three. The same holds for the rise delay at 5 ps at ss_n40C_1v60 and for both transitions at 5 ns at both corners.
 
 The disable pull must be one that the enabled driver holds within 10% of the swing at every corner, so that the disable delay is timed from a logic level. ``python3 -m ixlo.cells.pull`` finds it from operating points of the extracted cell with TE_B low, Z driven to each rail against a resistor to the other, over the candidates 10, 20, 50, 100, 200 and 500 kOhm, and takes the strongest that holds at both corners. The characteriser and the tristate bench run the same search. The design first named 10 kOhm, which ebufn_2 cannot hold at ss: Z then sat at 0.41 V and 0.57 V with A high, below the output threshold, and cell_fall of the disable group was negative at slow ramps (down to -2.8 ns at 5 ns). The held levels (``python3 -m ixlo.cells.pull``, 2026-12-21) are these.
 

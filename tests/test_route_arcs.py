@@ -181,3 +181,14 @@ def test_enable_stages_start_with_the_driver_off():
     assert csm.load_arc("ebufn_2", COLD, "TE_B", "Z", "A").starts_disabled
     assert not csm.load_arc("ebufn_2", COLD, "A", "Z").starts_disabled
     assert not csm.load_arc("mux2i_2", COLD, "S", "Y", "A0&!A1").starts_disabled
+
+
+def test_delay_bench_refuses_a_withheld_further_arc(monkeypatch):
+    print("the delay bench takes its further arcs through the same refusal as route files, so ebufn_2's TE_B cannot be "
+          "put back among them while its enable arc is withheld")
+    from ixlo.bench import delay
+
+    assert [arc.related_pin for arc, _, _ in delay.bench_arcs("mux2i_2")] == ["A0", "S", "S"]
+    monkeypatch.setitem(delay.FURTHER_ARCS, "ebufn_2", (("TE_B", "A"),))
+    with pytest.raises(ValueError, match="withheld:ebufn_2:TE_B_Z_three_state_enable"):
+        delay.bench_arcs("ebufn_2")

@@ -6,7 +6,7 @@ from dataclasses import replace
 from ixlo.bench.common import (INPUT_SLEWS_NS, BenchError, announce, cell_bench_main, error_case, far_times,
                                print_cases, print_figures, reference_batches, reference_loads, routes_for, setup, worst)
 from ixlo.bench.playback import playback_cases, playback_loads
-from ixlo.cells.drivers import arc_label, driver, route_arc
+from ixlo.cells.drivers import arc_label, driver, written_route_arc
 from ixlo.delay import direct
 from ixlo.delay.domain import UNLIMITED, analyze_routes
 from ixlo.nets.analysed import route_ladder
@@ -20,7 +20,7 @@ QUANTITIES = ("driver_delay", "driver_slew", "far_delay", "far_slew")
 def bench_arcs(cell):
     """The driver's arcs that the delay bench runs: the first on every bench route, and further arcs on the resistive
     set as (arc, tag, routes)."""
-    extra = [(route_arc(cell, pin, when), f"a{j}", routes_for(cell, ("resistive",)))
+    extra = [(written_route_arc(cell, pin, when), f"a{j}", routes_for(cell, ("resistive",)))
              for j, (pin, when) in enumerate(FURTHER_ARCS.get(cell, ()))]
     return [(driver(cell).arcs[0], "", routes_for(cell, ("resistive", "unseen", DRAWN)))] + extra
 

@@ -7,7 +7,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 from ixlo import spice
 from ixlo.bench.common import SPLIT_NS, BenchError, bench_corner, setup
-from ixlo.cells.characterize import DISABLE_FRACTION
+from ixlo.cells.characterize import DISABLE_FRACTION, SETTLE_FRACTION
 from ixlo.cells.pull import disable_pull_ohms
 from ixlo.cells.drivers import driver, evaluate
 from ixlo.cells.liberty_reader import LibertyReadError, read_liberty
@@ -28,45 +28,42 @@ OFF_AT_NS = 1.0
 SWITCH_NS = 0.05
 FLOAT_NS = 0.1
 HOLD_SIEMENS = 1e-3
-SETTLE_FRACTION = 0.01
 SETTLE_TRANSITIONS = 8.0
 SETTLE_LEAST_NS = 1.0
 FINE_NS = 0.001
-MARK_LEAD_NS = 0.05
+STOP_MARGIN_NS = 0.05
 MAX_STEP_NS = 0.1
 ENABLE_PROCESSES = 4
 
 
-def liberty_figures(cell, corner, library_folder=None):
-    """The output's capacitance and the three_state_disable tables of the cell in the committed Liberty."""
-    path = committed_liberty(corner, library_folder)
+def three_state_group(path, cell, timing_type):
+    """The three-state output pin of the cell in a Liberty file, and its one timing group of the timing type."""
     data = driver(cell)
     pin_name, _ = data.three_state[0]
-    library = read_liberty(path)
-    pin = library.one("cell", data.full_name).one("pin", pin_name)
-    disable = [group for group in pin.find("timing") if group.simple.get("timing_type") == "three_state_disable"]
-    if len(disable) != 1:
-        raise BenchError(f"{path}: {data.full_name} pin {pin_name} has {len(disable)} three_state_disable groups")
-    tables = {edge: disable[0].one(f"cell_{edge}").table() for edge in ("rise", "fall")}
-    return pin.number("capacitance"), disable[0].simple["related_pin"], tables
+    pin = read_liberty(path).one("cell", data.full_name).one("pin", pin_name)
+    groups = [group for group in pin.find("timing") if group.simple.get("timing_type") == timing_type]
+    if len(groups) != 1:
+        raise BenchError(f"{path}: {data.full_name} pin {pin_name} has {len(groups)} {timing_type} groups")
+    return pin, groups[0]
+
+
+def liberty_figures(cell, corner, library_folder=None):
+    """The output's capacitance and the three_state_disable tables of the cell in the committed Liberty."""
+    pin, disable = three_state_group(committed_liberty(corner, library_folder), cell, "three_state_disable")
+    tables = {edge: disable.one(f"cell_{edge}").table() for edge in ("rise", "fall")}
+    return pin.number("capacitance"), disable.simple["related_pin"], tables
 
 
 def enable_tables(cell, corner, library_folder=None):
     """The enable pin and the four timing tables of the cell's three_state_enable group, which the committed Liberty
     withholds, from lib/withheld."""
-    path = withheld_liberty(corner, library_folder)
-    data = driver(cell)
-    pin_name, _ = data.three_state[0]
-    pin = read_liberty(path).one("cell", data.full_name).one("pin", pin_name)
-    enable = [group for group in pin.find("timing") if group.simple.get("timing_type") == "three_state_enable"]
-    if len(enable) != 1:
-        raise BenchError(f"{path}: {data.full_name} pin {pin_name} has {len(enable)} three_state_enable groups")
+    _, enable = three_state_group(withheld_liberty(corner, library_folder), cell, "three_state_enable")
     tables = {}
     for edge in ("rise", "fall"):
         for _, table in ENABLE_QUANTITIES:
             name = table.format(edge=edge)
-            tables[name] = enable[0].one(name).table()
-    return enable[0].simple["related_pin"], tables
+            tables[name] = enable.one(name).table()
+    return enable.simple["related_pin"], tables
 
 
 def dut_card(data, netlist, nodes):
@@ -142,7 +139,7 @@ def enable_timeline(hold_ns, ramp_ns, transition_ns):
     """Times (ns) of one enable run: the enable pin's and the hold's PWL points, the start of the enabling ramp, the
     time at which the output must have settled and the stop time. A run with hold_ns starts enabled, turns the driver
     off, holds the output at the opposite rail for hold_ns and lets it float FLOAT_NS before the ramp; the settled run
-    starts off and held, from its operating point. The output must have settled MARK_LEAD_NS before the stop."""
+    starts off and held, from its operating point. The output must have settled STOP_MARGIN_NS before the stop."""
     off_end = OFF_AT_NS + SWITCH_NS
     if hold_ns is None:
         enable = [(0, 1)]
@@ -159,7 +156,7 @@ def enable_timeline(hold_ns, ramp_ns, transition_ns):
     enable += [(start, 1), (start + ramp_ns, 0)]
     settled = start + ramp_ns + max(SETTLE_TRANSITIONS * transition_ns, SETTLE_LEAST_NS)
     return {"enable": enable, "hold": hold, "release": hold[-2][0], "start": start, "settled": settled,
-            "stop": settled + MARK_LEAD_NS}
+            "stop": settled + STOP_MARGIN_NS}
 
 
 def enable_run(data, run, pin, related_pin, edge, slew, load, history, transition_ns):

@@ -257,7 +257,7 @@ def route_arc(cell, input_pin=None, when=None):
         owners = [other.name for other in DRIVERS.values() if input_pin in other.inputs]
         elsewhere = f"; {input_pin} is an input of {', '.join(owners)}" if owners else ""
         raise ValueError(f"{data.name} has no input pin {input_pin!r} (its inputs are {', '.join(data.inputs)}){elsewhere}")
-    arcs = [arc for arc in data.arcs if arc.related_pin == input_pin and arc.timing_type in ROUTE_TIMING_TYPES]
+    arcs = pin_route_arcs(data, input_pin)
     states = [arc.when for arc in arcs]
 
     # Take the one arc of a pin without side states
@@ -279,23 +279,26 @@ def withheld_key(cell, related_pin, pin, timing_type):
     return WITHHELD_ARCS.get((cell.removeprefix(f"{LIBRARY}__"), related_pin, pin, timing_type))
 
 
+def pin_route_arcs(data, input_pin):
+    """The arcs of a driver's input pin that can drive a route."""
+    return [arc for arc in data.arcs if arc.related_pin == input_pin and arc.timing_type in ROUTE_TIMING_TYPES]
+
+
 def written_route_arc(cell, input_pin=None, when=None):
     """The arc of route_arc, refused where it is withheld from the Liberty. A pin whose every route arc is withheld is
     refused before its when is asked for."""
     data = driver(cell)
-    of_pin = [arc for arc in data.arcs if arc.related_pin == input_pin and arc.timing_type in ROUTE_TIMING_TYPES]
-    withheld = [arc for arc in of_pin if withheld_key(cell, arc.related_pin, arc.pin, arc.timing_type)]
-    if of_pin and len(withheld) == len(of_pin):
-        chosen = withheld[0]
-        key = withheld_key(cell, chosen.related_pin, chosen.pin, chosen.timing_type)
+    of_pin = pin_route_arcs(data, input_pin)
+    if of_pin and all(withheld_key(cell, arc.related_pin, arc.pin, arc.timing_type) for arc in of_pin):
+        chosen = of_pin[0]
     else:
         chosen = route_arc(cell, input_pin, when)
-        key = withheld_key(cell, chosen.related_pin, chosen.pin, chosen.timing_type)
-        if key is None:
-            return chosen
+    key = withheld_key(cell, chosen.related_pin, chosen.pin, chosen.timing_type)
+    if key is None:
+        return chosen
     raise ValueError(f"{data.name} {chosen.related_pin}->{chosen.pin} ({chosen.timing_type}) is withheld from the "
-                     f"Liberty, because its tables miss ngspice (signoff/pending, {key}), so no "
-                     "route can be timed through it")
+                     f"Liberty, because its tables miss ngspice (signoff/pending, {key}), so no route can be timed "
+                     "through it")
 
 
 def driver(name):
