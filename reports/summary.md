@@ -36,7 +36,7 @@ This summary names the run that made each figure. The methods and the full table
 | Domain reach, the governing limit over the highest ratio of the delay bench | 1.498 to 1.649 for all six drivers at both corners (wanted 1.25) | the same runs, and those of ebufn_2 of 2026-12-21 |
 | Stage table operating point checks | worst 0.079% with 40 mV three-axis tables; with 80 mV three-axis tables and six more checks on each, 0.357% (ebufn_2, ss_n40C_1v60) and 0.282% (mux2i_2) (bound 1%) | `python3 -m ixlo.cells.stages` for all six drivers at both corners, and for mux2i_2 and ebufn_2 on the 80 mV grid, 2026-12-20 |
 | Speed of the model against batched direct ngspice runs | 86 times faster per net (goal 100) | `make bench`, 2026-12-20 |
-| CI time | 31 min, of which characterisation 12.6 min and signoff 15.4 min (244cfb2, two drivers' benches); 43 min (2fdec00) and 36 min (a546a8b), with four drivers' delay benches, while domain runs and benches loaded the same machine; 66 min (5f0e72e, six drivers' delay benches, the two longest started last, on a machine that probe runs loaded), of which characterisation 12.8 min and the benches 40 min; 54 min (2e0c544, with the drawn set and one reference batch per input transition), of which characterisation 14.2 min, unit tests 2.8 min and signoff 35.9 min; 18.2 min (afc83e2, 80 mV three-axis stage tables, references batched by window at 2.5 ps, mux2i_2's S arcs and ebufn_2's enable arcs added, unit tests beside signoff), of which characterisation 4.5 min and signoff with the unit tests 13.1 min | `.ci/run` on clean clones, 2026-12-20 and 2026-12-21 |
+| CI time | 31 min, of which characterisation 12.6 min and signoff 15.4 min (244cfb2, two drivers' benches); 43 min (2fdec00) and 36 min (a546a8b), with four drivers' delay benches, while domain runs and benches loaded the same machine; 66 min (5f0e72e, six drivers' delay benches, the two longest started last, on a machine that probe runs loaded), of which characterisation 12.8 min and the benches 40 min; 54 min (2e0c544, with the drawn set and one reference batch per input transition), of which characterisation 14.2 min, unit tests 2.8 min and signoff 35.9 min; 18.2 min (afc83e2, 80 mV three-axis stage tables, references batched by window at 2.5 ps, mux2i_2's S arcs and ebufn_2's enable arcs added, unit tests beside signoff), of which characterisation 4.5 min and signoff with the unit tests 13.1 min; 54.4 min (48877af) and 54.5 min (8c5fc23, ebufn_2's enable arc withheld and the tristate bench's enable rows added), of which characterisation 8.3 and 8.75 min and signoff with the unit tests 45.0 and 45.6 min, over the design's 45 min (signoff/pending, budget:runs:ci_whole) | `.ci/run` on clean clones, 2026-12-20 and 2026-12-21 |
 | Delay bench of the further arcs (mux2i_2 S to Y in both states, resistive set) | worst 0.53%, every case on the model | the CI run of afc83e2 |
 | Delay bench, least share of cases on the model, after the domain per input transition | 100% for all six drivers at both corners | the CI run of afc83e2 |
 | Timed paths with Ixlo's SDF, OpenSTA against ngspice | inv_buf 6.42% (ss_n40C_1v60) and 3.75% (ss_100C_1v60), nand_mux_ebuf 5.41% and 5.16% (bound 10%) | `python3 -m ixlo.bench.paths --path PATH --corner CORNER`, 2026-12-21 |
